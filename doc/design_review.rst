@@ -38,7 +38,9 @@ form.
        negative K.
      - One convention: a bank bit at 1 adds capacitance, fine = 128 - y.
      - Logic bench known answer: with the loop open, +16 LSB of y for 8 cycles moves the phase
-       earlier by 6.4 +- 1 codes at K = 0.05. The planted filter-sign fault is still to come.
+       earlier by 6.4 +- 1 codes at K = 0.05 (measured -6.400). tests/test_logic.py plants the
+       filter-sign slip on a copy and the bench catches it. The signoff fault entry waits until
+       logic_bench passes.
    * - R4
      - blocker
      - A flip-flop sampling DIV on REF and a separate TDC window disagree near zero, so the loop
@@ -106,6 +108,8 @@ form.
    * - S4
      - major
      - K = (1 - r) / alpha0 ignores the 1.5-cycle latency, so it reads K 20 % high at tt and
-       rejects good fast parts.
+       rejects good fast parts. The roots of z^3 - z^2 + (K alpha0 / 2)(z + 1), computed once with
+       numpy, confirm it: at K = 0.05 the slow pole is 0.878 and the estimate 0.061, and at
+       K = 0.08 the estimate is 0.124, above the 0.12 cal_fail bound.
      - Calibrate at alpha = 1 and use K = 2 r^2 (1 - r) / (alpha (1 + r)).
      - Not built yet. Kept in signoff/pending.

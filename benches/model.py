@@ -1,0 +1,619 @@
+#!/usr/bin/env python3
+"""Loop bench: fits of the DCO and TDC at this corner, the settling run, ten cycles on transistors."""
+
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[0] = str(ROOT)
+
+import numpy as np  # noqa: E402
+
+from model import decks, fit, waves  # noqa: E402
+from model.waves import MeasureError  # noqa: E402
+
+CIRCUITS = ROOT / "circuits"
+LEVELS = CIRCUITS / "levels"
+BENCHES = ROOT / "benches"
+
+REF_PERIOD = 8e-9
+REF_EDGE = 20e-12
+F_TARGET = 4.0e9
+L_TANK = 1.2e-9
+
+# Loop set-up
+SETPOINT = 25
+SECL = 7
+SECH = 8
+ALPHA0 = 2.0
+START_ERROR = 60e-12
+START_STEPS_TRANSISTOR = 4
+SETTLE_CYCLES = 192
+LAST_CYCLES = 32
+TRANSISTOR_CYCLES = 10
+
+# Fast set-up clock of loop_harness.sv, which is done with it 22.5 ns after time zero
+LOGIC_DELAY = 10e-12
+FAST_NS = 1.0
+WAIT_REF = 1
+SETUP_END = 23e-9
+
+# DCO scan (both ends of the coarse bank) and fit windows (fine 128, then 64 from FINE_LOW_AT, then 192)
+SCAN_STOP = 8e-9
+SCAN_WINDOW = 4e-9
+FIT_WINDOW = (30e-9, 44e-9)
+FINE_LOW_AT = 44e-9
+FINE_HIGH_AT = 52e-9
+FIT_STOP = 60e-9
+FIT_SETTLE = 1.5e-9
+
+# The logic samples the TDC word long after it settles, so mixed decks keep the analog trtol.
+XTRTOL = 7
+
+# TDC fit sweep of the REF-to-DIV interval
+TDC_POINTS = 50
+TDC_SWEEP = (-20e-12, 580e-12)
+
+
+class Corner:
+    def __init__(self):
+        env = os.environ
+        try:
+            self.name = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.dir = Path(env["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"model.py runs under signoff: {missing} is not set")
+
+
+def simulate(work, deck_text, name, osdi=(), xtrtol=None):
+    """Write and run one deck in its own folder; return the CPU seconds it took."""
+    work.mkdir(parents=True, exist_ok=True)
+    decks.spiceinit(work, osdi, xtrtol)
+    deck = work / f"{name}.sp"
+    deck.write_text(deck_text)
+    cpu = decks.run(["ngspice", "-b", deck.name], work, work / f"{name}.log")
+    log = (work / f"{name}.log").read_text(errors="replace").lower()
+    for bad in ["error", "timestep too small", "aborted", "transient solution failed", "could not be simulated"]:
+        if bad in log:
+            raise RuntimeError(f"{name}: ngspice reported '{bad}', see {work / (name + '.log')}")
+    return cpu
+
+
+def load_run(path, names, stop):
+    """Vectors of a finished run; a run that stopped short of its end time fails."""
+    trace = waves.load_raw(path, names)
+    if trace["time"][-1] < stop * 0.999:
+        raise MeasureError(f"{path.name} ends at {trace['time'][-1]:.4g} s, before {stop:.4g} s")
+    return trace
+
+
+def head(corner, title, levels=()):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {path}" for path in levels]
+    return "\n".join(lines)
+
+
+def pwl_bit(schedule, k, vdd, edge=50e-12):
+    """PWL of bit k for a list of (time, code), the code held between entries."""
+    points = [(0.0, vdd * ((schedule[0][1] >> k) & 1))]
+    for at, code in schedule[1:]:
+        level = vdd * ((code >> k) & 1)
+        points += [(at, points[-1][1]), (at + edge, level)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+# ---------------------------------------------------------------------------------------------
+# DCO fit
+
+def tank_deck(corner, title, coarse, fine, stop):
+    """Transistor tank with its product loads; coarse and fine are (time, code) schedules."""
+    dco_sp, divider_sp, outpath_sp = LEVELS / "dco.sp", LEVELS / "divider.sp", LEVELS / "outpath.sp"
+    vdd = corner.vdd
+    nets = {"TP": "tp", "TN": "tn", "PTAT": "ptat", "EN": "en", "VDD": "vdd", "VSS": "0",
+            "DIV": "div", "NBIAS": "nbias", "VCM": "vcm", "SEL": "sel", "OUTP": "outp", "OUTN": "outn",
+            "PD": "0"}
+    nets.update({f"C{k}": f"c{k}" for k in range(6)})
+    nets.update({f"F{k}": f"f{k}" for k in range(8)})
+    sources = [f"vc{k} c{k} 0 {pwl_bit(coarse, k, vdd)}" for k in range(6)]
+    sources += [f"vf{k} f{k} 0 {pwl_bit(fine, k, vdd)}" for k in range(8)]
+
+    return f"""{head(corner, title, [dco_sp, divider_sp, outpath_sp])}
+
+vdd vdd 0 {vdd}
+ven en_l 0 {vdd}
+rsel sel 0 1k
+{chr(10).join(sources)}
+
+{decks.instance("BIAS", CIRCUITS / "bias_beta.sp", "bias_beta", nets)}
+{decks.instance("DCO", dco_sp, "dco", nets)}
+XEN en en_l vdd 0 sg13g2_buf_1
+XL tp tn 0 coil_pi
+{decks.instance("DIVIDER", divider_sp, "divider", nets)}
+{decks.instance("OUT", outpath_sp, "outpath", nets)}
+* a kit inverter stands in for the TDC input on DIV
+XDIVLOAD divload div vdd 0 sg13g2_inv_1
+cloadp outp 0 0.25p
+cloadn outn 0 0.25p
+.ic v(tp)=0.7 v(tn)=0.5
+
+.options method=trap
+.save v(tp) v(tn) v(div)
+.control
+tran 5p {stop:.6g} 0 5p
+write tank.raw v(tp) v(tn) v(div)
+quit 0
+.endc
+.end
+"""
+
+
+def tank_edges(work, vdd, stop):
+    trace = load_run(work / "tank.raw", ["tp", "tn", "div"], stop)
+    return (waves.crossings(trace["time"], trace["tp"] - trace["tn"], 0.0),
+            waves.crossings(trace["time"], trace["div"], vdd / 2))
+
+
+def dco_scan(corner, work):
+    """Frequency at the two ends of the coarse bank, fine 128, each from its own operating point."""
+    freqs = {}
+    cpu = 0.0
+    for code in (0, fit.BANDS - 1):
+        deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}", [(0.0, code)], [(0.0, 128)],
+                         SCAN_STOP)
+        cpu += simulate(work / f"coarse{code}", deck, "tank")
+        edges, _ = tank_edges(work / f"coarse{code}", corner.vdd, SCAN_STOP)
+        freqs[code] = waves.window_frequency(edges, SCAN_STOP - SCAN_WINDOW, SCAN_STOP)
+    coarse = fit.pick_band_linear(freqs[0], freqs[fit.BANDS - 1], F_TARGET)
+    return {"coarse": coarse, "f_top": freqs[0], "f_bottom": freqs[fit.BANDS - 1], "cpu": cpu}
+
+
+def dco_fit(corner, work, coarse):
+    """f at the preset band with fine 128, then fine 64 and 192. The codes start as the transistor run's
+    do: every bit is low in the operating point, since the logic's outputs only arrive after its
+    delay, and a coarse bit switched on settles over tens of nanoseconds. So f is taken in the window
+    where the transistor run's loop starts."""
+    deck = tank_deck(corner, "dco fit: transistor tank with divider, output path and bias",
+                     [(0.0, 0), (LOGIC_DELAY, coarse)],
+                     [(0.0, 0), (LOGIC_DELAY, 128), (FINE_LOW_AT, 64), (FINE_HIGH_AT, 192)], FIT_STOP)
+    cpu = simulate(work, deck, "tank")
+    edges, div = tank_edges(work, corner.vdd, FIT_STOP)
+    f_mid = waves.window_frequency(edges, *FIT_WINDOW)
+    f_low_code = waves.window_frequency(edges, FINE_LOW_AT + FIT_SETTLE, FINE_HIGH_AT)
+    f_high_code = waves.window_frequency(edges, FINE_HIGH_AT + FIT_SETTLE, FIT_STOP)
+    kf = fit.fit_kf(f_low_code, f_high_code, 64, 192)
+    fine_preset = fit.fine_for(F_TARGET, f_mid, 128, kf)
+    div = div[(div >= FIT_WINDOW[0]) & (div <= FIT_WINDOW[1])]
+    if div.size < 2:
+        raise MeasureError("DIV did not toggle in the DCO fit window")
+    return {"f_mid": f_mid, "kf": kf, "coarse": coarse, "fine": fine_preset, "div_edges": div, "cpu": cpu}
+
+
+# ---------------------------------------------------------------------------------------------
+# TDC fit
+
+def tdc_nets(raw_width):
+    nets = {"REF": "ref", "DIV": "div", "RSTB": "rstb", "EARLY": "early", "DONE": "done",
+            "VDD": "vdd", "VSS": "0"}
+    nets.update({f"SECL{k}": f"secl{k}" for k in range(5)})
+    nets.update({f"SECH{k}": f"sech{k}" for k in range(5)})
+    nets.update({f"RAW{k}": f"raw{k}" for k in range(raw_width)})
+    return nets
+
+
+def raw_width():
+    """Width of the raw word: the TDC's RAW ports, which must agree with the logic's TDC_RAW_W."""
+    ports = decks.subckt_ports(LEVELS / "tdc.sp", "tdc")
+    width = sum(1 for port in ports if port.startswith("RAW"))
+    text = (decks.RTL / "tdc_raw.svh").read_text().split()
+    logic_width = int(text[text.index("TDC_RAW_W") + 1])
+    if width != logic_width:
+        raise RuntimeError(f"the TDC has {width} RAW ports but rtl/tdc_raw.svh sets TDC_RAW_W {logic_width}")
+    return width
+
+
+def control_drivers():
+    """Kit buffers from logic levels to the TDC's control pins."""
+    lines = [f"XSL{k} secl{k} secl{k}_l vdd 0 sg13g2_buf_1" for k in range(5)]
+    lines += [f"XSH{k} sech{k} sech{k}_l vdd 0 sg13g2_buf_1" for k in range(5)]
+    lines.append("XRSTB rstb rstb_l vdd 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def tdc_inputs_to_logic(width):
+    analog = ["ref"] + [f"raw{k}" for k in reversed(range(width))] + ["early", "done"]
+    digital = [f"d_{net}" for net in analog]
+    return f"atdc [{' '.join(analog)}] [{' '.join(digital)}] to_logic", digital
+
+
+def ref_source(delay, vdd):
+    high = REF_PERIOD / 2 - REF_EDGE
+    return (f"vref ref_src 0 pulse(0 {vdd} {delay:.6g} {REF_EDGE} {REF_EDGE} {high} {REF_PERIOD})\n"
+            "XREFBUF ref ref_src vdd 0 sg13g2_buf_2")
+
+
+def tdc_fit(corner, work):
+    """About fifty conversions through the transistor TDC, interval swept over and past its range."""
+    tdc_sp = LEVELS / "tdc.sp"
+    width = raw_width()
+    vdd = corner.vdd
+    ref_delay = 2e-9
+    intervals = np.linspace(*TDC_SWEEP, TDC_POINTS)
+    first = 3
+    points = [(0.0, 0.0)]
+    for n, interval in enumerate(intervals):
+        rise = ref_delay + (first + n) * REF_PERIOD + interval
+        fall = rise + REF_PERIOD / 2
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    div_pwl = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    stop = ref_delay + (first + TDC_POINTS + 1) * REF_PERIOD
+
+    build = work / "logic"
+    sources = [BENCHES / "tdc_fit_harness.sv", decks.RTL / "tdc_decode.sv"]
+    vvp = decks.compile_logic(build, "tdc_fit", "tdc_fit_harness", sources, {"SECL": SECL, "SECH": SECH})
+    to_logic, digital_in = tdc_inputs_to_logic(width)
+    outputs = [f"secl{k}_l" for k in reversed(range(5))] + [f"sech{k}_l" for k in reversed(range(5))] + ["rstb_l"]
+    digital_out = [f"d_{net}" for net in outputs]
+
+    deck = f"""{head(corner, "tdc fit: transistor TDC with kit-cell drivers, swept REF-to-DIV interval", [tdc_sp])}
+
+vdd vdd 0 {vdd}
+{ref_source(ref_delay, vdd)}
+vdiv div_src 0 {div_pwl}
+XDIVBUF div div_src vdd 0 sg13g2_buf_1
+{decks.instance("TDC", tdc_sp, "tdc", tdc_nets(width))}
+{control_drivers()}
+
+{decks.bridges(vdd)}
+{decks.cosim_model("fit_logic", vvp, LOGIC_DELAY)}
+{to_logic}
+alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] fit_logic
+aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog
+
+.options method=trap klu
+.save v(ref_src) v(ref) v(div_src) v(div)
+.control
+tran 10p {stop:.6g} 0 25p
+write tdc_fit.raw v(ref_src) v(ref) v(div_src) v(div)
+quit 0
+.endc
+.end
+"""
+    cpu = simulate(work, deck, "tdc_fit", xtrtol=XTRTOL)
+    trace = load_run(work / "tdc_fit.raw", ["ref_src", "ref", "div_src", "div"], stop)
+    level = vdd / 2
+    ref = waves.crossings(trace["time"], trace["ref"], level)
+    ref_src = waves.crossings(trace["time"], trace["ref_src"], level)
+    div = waves.crossings(trace["time"], trace["div"], level)
+    div_src = waves.crossings(trace["time"], trace["div_src"], level)
+    if ref.size != ref_src.size or div.size != div_src.size or div.size != TDC_POINTS:
+        raise MeasureError("REF or DIV edges lost between source and TDC pin")
+    ref_buffer = float(np.median(ref - ref_src))
+    div_buffer = float(np.median(div - div_src))
+
+    try:
+        rows = np.loadtxt(work / "tdc_codes.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read the TDC code log: {error}") from error
+    codes = waves.codes_by_edge(rows, ref, REF_PERIOD)
+    conversions = range(first, first + TDC_POINTS)
+    if any(n not in codes for n in conversions):
+        raise MeasureError("a conversion is missing from the TDC code log")
+    measured = waves.pair_intervals(ref[first:first + TDC_POINTS], div, REF_PERIOD)
+    code = np.array([codes[n] for n in conversions])
+    step, t0 = fit.fit_tdc(measured, code)
+    return {"step": step, "t0": t0, "ref_buffer": ref_buffer, "div_buffer": div_buffer,
+            "intervals": measured, "codes": code, "cpu": cpu}
+
+
+# ---------------------------------------------------------------------------------------------
+# Settling run: behavioural DCO and dividers, everything else as built
+
+def loop_logic(work, coarse_preset, fine_preset):
+    sources = [BENCHES / "loop_harness.sv", decks.RTL / "farlock_logic.sv", decks.RTL / "tdc_decode.sv"]
+    sources += [decks.RTL / name for name in decks.CORE_SOURCES]
+    parameters = {"PRESET_COARSE": coarse_preset, "PRESET_FINE": fine_preset, "SETPOINT": SETPOINT,
+                  "SECL": SECL, "SECH": SECH, "WAIT_REF": WAIT_REF, "FAST_NS": FAST_NS,
+                  "ALPHA0": decks.ALPHA0, "ALPHA": decks.ALPHA, "RHO": decks.RHO}
+    return decks.compile_logic(work / "logic", "loop", "loop_harness", sources, parameters)
+
+
+def logic_outputs():
+    nets = [f"c{k}_l" for k in reversed(range(6))] + [f"f{k}_l" for k in reversed(range(8))]
+    nets += [f"secl{k}_l" for k in reversed(range(5))] + [f"sech{k}_l" for k in reversed(range(5))]
+    nets += ["rstb_l", "div2_l", "lock", "start", "fault"]
+    return nets
+
+
+def settle(corner, work, scan, dco, tdc, t_set):
+    tdc_sp = LEVELS / "tdc.sp"
+    width = raw_width()
+    vdd = corner.vdd
+    ref_delay = 2e-9
+    ref_pin = ref_delay + REF_EDGE / 2 + tdc["ref_buffer"]
+    div_delay = ref_pin + t_set + START_ERROR - tdc["div_buffer"]
+
+    table = fit.linear_table(scan["f_top"], scan["f_bottom"], dco["f_mid"], dco["coarse"], 128, dco["kf"], L_TANK)
+    params = {"l_tank": L_TANK, "kf": dco["kf"], "f_kf": dco["f_mid"], "div_delay": div_delay,
+              "div_edge": 16e-12}
+    vvp = loop_logic(work, dco["coarse"], dco["fine"])
+    osdi = decks.compile_dco(work / "logic")
+    to_logic, digital_in = tdc_inputs_to_logic(width)
+    outputs = logic_outputs()
+    digital_out = [f"d_{net}" for net in outputs]
+    coarse = [f"c{k}" for k in range(6)]
+    fine = [f"f{k}" for k in range(8)]
+    drivers = [f"XDC{k} c{k} c{k}_l vdd 0 sg13g2_buf_1" for k in range(6)]
+    drivers += [f"XDF{k} f{k} f{k}_l vdd 0 sg13g2_buf_1" for k in range(8)]
+    stop = stop_time(ref_delay, SETTLE_CYCLES)
+
+    deck = f"""{head(corner, "settling run: dco.va with the transistor TDC, bias, drivers and farlock_logic", [tdc_sp])}
+
+vdd vdd 0 {vdd}
+vtemp temp 0 {corner.temp}
+{ref_source(ref_delay, vdd)}
+
+* behavioural DCO and dividers, fitted at this corner
+{decks.dco_model("dco_fit", params, [(c, c) for c in table])}
+{decks.dco_instance("dco", "dco_fit", coarse, fine, "temp", "start", "div_model", "freq", "vdd", "0")}
+{chr(10).join(drivers)}
+XDIVBUF div div_model vdd 0 sg13g2_buf_1
+
+* blocks as built
+{decks.instance("TDC", tdc_sp, "tdc", tdc_nets(width))}
+{control_drivers()}
+{decks.instance("BIAS", CIRCUITS / "bias_beta.sp", "bias_beta", {"VDD": "vdd", "VSS": "0", "PD": "0", "NBIAS": "nbias", "VCM": "vcm", "PTAT": "ptat"})}
+
+{decks.bridges(vdd)}
+{decks.cosim_model("loop_logic", vvp, LOGIC_DELAY)}
+{to_logic}
+alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] loop_logic
+aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog
+
+.options method=trap klu
+.save v(ref) v(div) v(start) v(fault) v(freq)
+.control
+tran 20p {stop:.6g} 0 20p
+write settle.raw v(ref) v(div) v(start) v(fault) v(freq)
+quit 0
+.endc
+.end
+"""
+    cpu = simulate(work, deck, "settle", [osdi], xtrtol=XTRTOL)
+    trace = load_run(work / "settle.raw", ["ref", "div", "start", "fault"], stop)
+    check_setup(trace, vdd)
+    errors = cycle_errors(trace, vdd, t_set, tdc["step"], SETTLE_CYCLES)
+    return {"errors": errors, "lock_err_steps": waves.worst_abs(errors, LAST_CYCLES), "cpu": cpu}
+
+
+def stop_time(ref_delay, cycles):
+    """End of a loop run: the harness hands over on the first REF falling edge after its set-up,
+    acquire starts WAIT_REF + 1 cycles later, and the last cycle's code change must be seen."""
+    first_fall = ref_delay + REF_PERIOD / 2
+    handover = first_fall + REF_PERIOD * max(0, -(-(SETUP_END - first_fall) // REF_PERIOD))
+    return handover + (WAIT_REF + 1 + cycles) * REF_PERIOD + 2e-9
+
+
+def check_setup(trace, vdd):
+    if np.max(trace["fault"]) > vdd / 2:
+        raise MeasureError("the harness found the logic off its presets at the hand-over to REF")
+
+
+def cycle_errors(trace, vdd, t_set, step, cycles):
+    """Phase error in TDC steps for the first `cycles` REF edges after START."""
+    level = vdd / 2
+    start = waves.crossings(trace["time"], trace["start"], level)
+    if start.size != 1:
+        raise MeasureError(f"START rose {start.size} times")
+    ref = waves.crossings(trace["time"], trace["ref"], level)
+    ref = ref[ref > start[0] - REF_PERIOD][:cycles]
+    if ref.size < cycles:
+        raise MeasureError(f"only {ref.size} REF cycles after START, {cycles} needed")
+    div = waves.crossings(trace["time"], trace["div"], level)
+    intervals = waves.pair_intervals(ref, div, REF_PERIOD)
+    return waves.phase_error_steps(intervals, t_set, step)
+
+
+# ---------------------------------------------------------------------------------------------
+# Ten cycles with every block as transistors
+
+def transistor_run(corner, work, dco, tdc, t_set):
+    tdc_sp, dco_sp = LEVELS / "tdc.sp", LEVELS / "dco.sp"
+    divider_sp, outpath_sp = LEVELS / "divider.sp", LEVELS / "outpath.sp"
+    width = raw_width()
+    vdd = corner.vdd
+
+    # REF placed so that DIV, predicted from the fit run, lands a few steps after the setpoint
+    f_preset = dco["f_mid"] - (dco["fine"] - 128) * dco["kf"]
+    drift = (f_preset - dco["f_mid"]) / dco["f_mid"]
+    predicted = dco["div_edges"] * (1 - drift)
+    target = predicted[-1] - t_set - START_STEPS_TRANSISTOR * tdc["step"] - tdc["ref_buffer"] - REF_EDGE / 2
+    ref_delay = target % REF_PERIOD
+
+    nets = {"TP": "tp", "TN": "tn", "PTAT": "ptat", "EN": "en", "VDD": "vdd", "VSS": "0",
+            "DIV": "div", "NBIAS": "nbias", "VCM": "vcm", "SEL": "sel", "OUTP": "outp", "OUTN": "outn",
+            "PD": "0"}
+    nets.update({f"C{k}": f"c{k}_l" for k in range(6)})
+    nets.update({f"F{k}": f"f{k}_l" for k in range(8)})
+    vvp = loop_logic(work, dco["coarse"], dco["fine"])
+    to_logic, digital_in = tdc_inputs_to_logic(width)
+    outputs = logic_outputs()
+    digital_out = [f"d_{net}" for net in outputs]
+    stop = stop_time(ref_delay, TRANSISTOR_CYCLES)
+
+    deck = f"""{head(corner, "ten cycles on transistors: every block as built, farlock_logic in d_cosim", [dco_sp, divider_sp, outpath_sp, tdc_sp])}
+
+vdd vdd 0 {vdd}
+ven en_l 0 {vdd}
+{ref_source(ref_delay, vdd)}
+
+{decks.instance("BIAS", CIRCUITS / "bias_beta.sp", "bias_beta", nets)}
+{decks.instance("DCO", dco_sp, "dco", nets)}
+XEN en en_l vdd 0 sg13g2_buf_1
+XL tp tn 0 coil_pi
+{decks.instance("DIVIDER", divider_sp, "divider", nets)}
+{decks.instance("OUT", outpath_sp, "outpath", nets)}
+XSEL sel div2_l vdd 0 sg13g2_buf_1
+cloadp outp 0 0.25p
+cloadn outn 0 0.25p
+{decks.instance("TDC", tdc_sp, "tdc", tdc_nets(width))}
+{control_drivers()}
+.ic v(tp)=0.7 v(tn)=0.5
+
+{decks.bridges(vdd)}
+{decks.cosim_model("loop_logic", vvp, LOGIC_DELAY)}
+{to_logic}
+alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] loop_logic
+aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog
+
+.options method=trap klu
+.save v(ref) v(div) v(tp) v(tn) v(start) v(fault) i(vdd) {' '.join(f'v(f{k}_l)' for k in range(8))}
+.control
+tran 5p {stop:.6g} 0 5p
+write transistor.raw v(ref) v(div) v(tp) v(tn) v(start) v(fault) i(vdd) {' '.join(f'v(f{k}_l)' for k in range(8))}
+quit 0
+.endc
+.end
+"""
+    cpu = simulate(work, deck, "transistor", xtrtol=XTRTOL)
+    names = ["ref", "div", "tp", "tn", "start", "fault", "i(vdd)"] + [f"f{k}_l" for k in range(8)]
+    trace = load_run(work / "transistor.raw", names, stop)
+    check_setup(trace, vdd)
+    return measure_transistor(trace, vdd, dco, tdc, t_set) | {"cpu": cpu, "ref_delay": ref_delay}
+
+
+def fine_code(trace, at, vdd):
+    index = np.searchsorted(trace["time"], at)
+    return sum(int(trace[f"f{k}_l"][index] > vdd / 2) << k for k in range(8))
+
+
+def measure_transistor(trace, vdd, dco, tdc, t_set):
+    level = vdd / 2
+    time_axis = trace["time"]
+    errors = cycle_errors(trace, vdd, t_set, tdc["step"], TRANSISTOR_CYCLES)
+    start = waves.crossings(time_axis, trace["start"], level)[0]
+    ref = waves.crossings(time_axis, trace["ref"], level)
+    ref = ref[ref > start - REF_PERIOD][:TRANSISTOR_CYCLES]
+    window = (ref[0], ref[-1])
+
+    # divide ratio from edge counts
+    dco_edges = waves.crossings(time_axis, trace["tp"] - trace["tn"], 0.0)
+    div = waves.crossings(time_axis, trace["div"], level)
+    div = div[(div >= window[0]) & (div <= window[1] + REF_PERIOD)]
+    div_ratio = waves.cycles_per_cycle(dco_edges, div)
+
+    # first code change after START: frequency over the REF cycle before and after it
+    fine_rise = ref + REF_PERIOD / 2
+    codes = [fine_code(trace, at + 1e-9, vdd) for at in fine_rise]
+    change = waves.first_change(codes)
+    settle = 1e-9
+    f_before = waves.window_frequency(dco_edges, fine_rise[change - 1] + settle, fine_rise[change])
+    f_after = waves.window_frequency(dco_edges, fine_rise[change] + settle, fine_rise[change] + REF_PERIOD)
+
+    # the model's answer to the phase error that caused the change, 1.5 cycles earlier
+    # The type-I filter answers from the preset, so the first change is alpha0 times the error.
+    cause = change - 1
+    delta_y = ALPHA0 * errors[cause]
+    correction = waves.correction_ratio(f_before, f_after, dco["kf"], delta_y)
+
+    # supply power over the measured cycles
+    inside = (time_axis >= window[0]) & (time_axis <= window[1])
+    t, i = time_axis[inside], trace["i(vdd)"][inside]
+    current = -float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))) / (t[-1] - t[0])
+    return {"errors": errors, "div_ratio": div_ratio, "correction_ratio": correction,
+            "power_mw": current * vdd * 1e3, "codes": codes, "f_before": f_before, "f_after": f_after}
+
+
+# ---------------------------------------------------------------------------------------------
+
+def missing_blocks():
+    needed = [LEVELS / "dco.sp", LEVELS / "divider.sp", LEVELS / "outpath.sp", LEVELS / "tdc.sp",
+              CIRCUITS / "coil_pi.sp", CIRCUITS / "bias_beta.sp", decks.RTL / "tdc_decode.sv",
+              decks.RTL / "farlock_logic.sv"]
+    return [str(path.relative_to(ROOT)) for path in needed if not path.exists()]
+
+
+def tank_fits(corner, work):
+    scan = dco_scan(corner, work / "dco_scan")
+    return scan, dco_fit(corner, work / "dco_fit", scan["coarse"])
+
+
+def loop(corner):
+    missing = missing_blocks()
+    if missing:
+        raise RuntimeError(f"blocks not in the tree yet: {', '.join(missing)}")
+    work = corner.dir
+
+    # The fits, then the two loop runs, go two at a time.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tank_job = pool.submit(tank_fits, corner, work)
+        tdc_job = pool.submit(tdc_fit, corner, work / "tdc_fit")
+        scan, dco = tank_job.result()
+        tdc = tdc_job.result()
+
+    print("run dco_scan: transistor DCO, coil, divider, output path, bias at coarse 0 and 63")
+    print(f"f_coarse0_ghz = {scan['f_top'] * 1e-9:.4f}")
+    print(f"f_coarse63_ghz = {scan['f_bottom'] * 1e-9:.4f}")
+    print(f"cpu_dco_scan_s = {scan['cpu']:.1f}")
+    print("run dco_fit: the same blocks at the preset band, fine 128, 64 and 192 (fit of dco.va)")
+    print(f"f_preset_ghz = {dco['f_mid'] * 1e-9:.5f}")
+    print(f"kf_khz = {dco['kf'] * 1e-3:.2f}")
+    print(f"preset_coarse = {dco['coarse']}")
+    print(f"preset_fine = {dco['fine']}")
+    print(f"cpu_dco_fit_s = {dco['cpu']:.1f}")
+    print("run tdc_fit: transistor TDC with kit-cell drivers, decoded by rtl/tdc_decode.sv")
+    print(f"tdc_step_ps = {tdc['step'] * 1e12:.3f}")
+    print(f"tdc_t0_ps = {tdc['t0'] * 1e12:.2f}")
+    print(f"cpu_tdc_fit_s = {tdc['cpu']:.1f}")
+    print(f"loop_gain_k = {REF_PERIOD * dco['kf'] / (F_TARGET * tdc['step']):.4f}")
+    sys.stdout.flush()
+
+    t_set = tdc["t0"] + SETPOINT * tdc["step"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settle, corner, work / "settle", scan, dco, tdc, t_set)
+        transistor_job = pool.submit(transistor_run, corner, work / "transistor", dco, tdc, t_set)
+        result = settle_job.result()
+        run = transistor_job.result()
+
+    np.savetxt(work / "settle" / "phase_error_steps.txt", result["errors"], fmt="%.4f")
+    print("run settle: dco.va fitted here, transistor TDC, bias, kit-cell drivers, farlock_logic")
+    print(f"lock_err_steps = {result['lock_err_steps']:.3f}")
+    print(f"start_err_steps = {result['errors'][0]:.2f}")
+    print(f"cpu_settle_s = {result['cpu']:.1f}")
+    print("run transistor: every block as transistors, farlock_logic in d_cosim, 4.0 GHz output mode")
+    print(f"div_ratio = {run['div_ratio']:.4f}")
+    print(f"correction_ratio = {run['correction_ratio']:.3f}")
+    print(f"power_mw = {run['power_mw']:.2f}")
+    print(f"transistor_start_err_steps = {run['errors'][0]:.2f}")
+    print(f"cpu_transistor_s = {run['cpu']:.1f}")
+    total = scan["cpu"] + dco["cpu"] + tdc["cpu"] + result["cpu"] + run["cpu"]
+    print(f"cpu_total_s = {total:.1f}")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        print("usage: model.py model|loop", file=sys.stderr)
+        return 2
+    if sys.argv[1] == "model":
+        print("model mode (jitter, bandwidth, peaking, lock time, ramp, spur) is not built yet", file=sys.stderr)
+        return 1
+    corner = Corner()
+    started = time.time()
+    try:
+        loop(corner)
+    except Exception:
+        traceback.print_exc()
+        return 1
+    print(f"wall_s = {time.time() - started:.0f}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

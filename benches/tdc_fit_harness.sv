@@ -1,0 +1,41 @@
+`timescale 1ns/1fs
+`include "tdc_raw.svh"
+
+// Decodes the transistor TDC's word on REF falling, as farlock_logic does, and logs each code
+module tdc_fit_harness #(
+    parameter integer SECL = 8,
+    parameter integer SECH = 9
+) (
+    input  logic                  ref_clk,
+    input  logic [`TDC_RAW_W-1:0] tdc_raw,
+    input  logic                  tdc_early,
+    input  logic                  tdc_done,
+    output logic [4:0]            secl,
+    output logic [4:0]            sech,
+    output logic                  tdc_rstb
+);
+
+    logic signed [7:0] code;
+    integer            log_file;
+
+    tdc_decode u_decode (.raw(tdc_raw), .early(tdc_early), .done(tdc_done), .code(code));
+
+    assign secl = 5'(SECL);
+    assign sech = 5'(SECH);
+
+    initial begin
+        tdc_rstb = 1'b0;
+        log_file = $fopen("tdc_codes.txt", "w");
+        @(negedge ref_clk);
+        tdc_rstb = 1'b1;
+    end
+
+    // The word of the REF rising edge 4 ns earlier is read on this falling edge
+    always @(negedge ref_clk) begin
+        if (tdc_rstb) begin
+            $fdisplay(log_file, "%.6f %0d", $realtime, code);
+            $fflush(log_file);
+        end
+    end
+
+endmodule

@@ -1,0 +1,187 @@
+"""Edge extraction and the loop measurements taken from simulated waveforms."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def load_wrdata(path, names):
+    """Read an ngspice wrdata file written with one vector per name (time repeated before each)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite samples")
+    waves = {"time": data[:, 0]}
+    for k, name in enumerate(names):
+        waves[name] = data[:, 2 * k + 1]
+    return waves
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("non-finite samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+
+    below = value < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pair_intervals(ref_edges, div_edges, period):
+    """DIV minus REF for every REF edge, taking the one DIV edge within half a period of it."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size == 0:
+        raise MeasureError("no REF edges")
+    intervals = np.empty(ref_edges.size)
+    for n, t_ref in enumerate(ref_edges):
+        near = div_edges[(div_edges >= t_ref - period / 2) & (div_edges < t_ref + period / 2)]
+        if near.size != 1:
+            raise MeasureError(f"REF edge at {t_ref:.4e} s has {near.size} DIV edges within half a period")
+        intervals[n] = near[0] - t_ref
+    return intervals
+
+
+def phase_error_steps(intervals, t_set, step):
+    """Phase error in TDC steps from measured REF-to-DIV intervals."""
+    if not step > 0:
+        raise MeasureError(f"TDC step must be positive, got {step}")
+    return (np.asarray(intervals, dtype=float) - t_set) / step
+
+
+def worst_abs(values, last):
+    """Largest magnitude over the last `last` values."""
+    values = np.asarray(values, dtype=float)
+    if last < 1 or values.size < last:
+        raise MeasureError(f"need {last} values, have {values.size}")
+    tail = values[-last:]
+    if not np.all(np.isfinite(tail)):
+        raise MeasureError("non-finite values")
+    return float(np.max(np.abs(tail)))
+
+
+def frequency(edges):
+    """Mean frequency over a run of rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("need two or more edges for a frequency")
+    span = edges[-1] - edges[0]
+    if not span > 0:
+        raise MeasureError("edges are not increasing")
+    return (edges.size - 1) / span
+
+
+def cycles_per_cycle(fast_edges, slow_edges):
+    """Fast cycles per slow cycle, from edge counts between the first and last slow edge."""
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if slow_edges.size < 2:
+        raise MeasureError("need two or more slow edges")
+    if np.any(np.diff(slow_edges) <= 0):
+        raise MeasureError("slow edges are not increasing")
+    inside = np.count_nonzero((fast_edges >= slow_edges[0]) & (fast_edges < slow_edges[-1]))
+    if inside == 0:
+        raise MeasureError("no fast edges between the slow edges")
+    return inside / (slow_edges.size - 1)
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency of the rising edges inside a time window."""
+    edges = np.asarray(edges, dtype=float)
+    return frequency(edges[(edges >= start) & (edges <= stop)])
+
+
+def first_change(values):
+    """Index of the first entry that differs from the one before it."""
+    for n in range(1, len(values)):
+        if values[n] != values[n - 1]:
+            return n
+    raise MeasureError("the value never changed")
+
+
+def codes_by_edge(rows, ref_edges, period):
+    """Codes logged on REF falling as (time in ns, code) rows, keyed by the index of the REF rising edge
+    less than one period before each."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] == 0 or rows.shape[1] != 2:
+        raise MeasureError("code log is empty or garbled")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    codes = {}
+    for at, code in rows:
+        at *= 1e-9
+        before = np.nonzero((ref_edges < at) & (ref_edges > at - period))[0]
+        if before.size == 1:
+            codes[int(before[0])] = int(code)
+    return codes
+
+
+def correction_ratio(freq_before, freq_after, kf, delta_y):
+    """Measured frequency change over the model's kf * delta_y; positive means the right sign."""
+    expected = kf * delta_y
+    if expected == 0 or not np.isfinite(expected):
+        raise MeasureError("the model's correction is zero")
+    return (freq_after - freq_before) / expected
+
+
+def load_raw(path, names):
+    """Read chosen vectors from an ngspice binary raw file of a transient (real data only)."""
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode("latin-1").splitlines()
+
+    count = points = None
+    variables = []
+    in_variables = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise MeasureError(f"{path}: complex data")
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables and line.strip():
+            variables.append(line.split()[1].lower())
+    if count is None or points is None or len(variables) != count:
+        raise MeasureError(f"{path}: garbled header")
+
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    points = min(points, data.size // count)
+    if points < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    data = data[: points * count].reshape(points, count)
+
+    waves = {"time": data[:, 0].copy()}
+    for name in names:
+        key = name.lower()
+        if key not in variables:
+            key = f"v({key})"
+        if key not in variables:
+            raise MeasureError(f"{path}: no vector {name}")
+        waves[name] = data[:, variables.index(key)].copy()
+    return waves

@@ -1,0 +1,176 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import waves  # noqa: E402
+from model.waves import MeasureError  # noqa: E402
+
+PERIOD = 8e-9
+
+
+def square(edges, stop, step=1e-12, high=1.2, width=4e-9, ramp=20e-12):
+    """Trapezoid pulses rising at the given times, sampled every step."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for at in edges:
+        value = np.maximum(value, np.clip((time - at) / ramp, 0, 1) * np.clip((at + width - time) / ramp, 0, 1))
+    return time, high * value
+
+
+def test_crossings_known_answer():
+    time, value = square([1e-9, 9e-9], 16e-9)
+    rising = waves.crossings(time, value, 0.6)
+    falling = waves.crossings(time, value, 0.6, rising=False)
+    assert rising == pytest.approx([1.01e-9, 9.01e-9], abs=1e-15)
+    assert falling == pytest.approx([4.99e-9, 12.99e-9], abs=1e-15)
+
+
+def test_crossings_interpolate_between_samples():
+    rising = waves.crossings([0.0, 1e-9], [0.0, 1.2], 0.3)
+    assert rising == pytest.approx([0.25e-9])
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(MeasureError):
+        waves.crossings([0.0, 2e-9, 1e-9], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(MeasureError):
+        waves.crossings([0.0, 1e-9], [0.0, np.nan], 0.5)
+    with pytest.raises(MeasureError):
+        waves.crossings([0.0], [0.0], 0.5)
+    with pytest.raises(MeasureError):
+        waves.crossings([0.0, 1e-9, 2e-9], [0.0, 1.0], 0.5)
+
+
+def test_pair_intervals_sign_and_size():
+    ref = np.array([2e-9, 10e-9, 18e-9])
+    late = waves.pair_intervals(ref, ref + 260e-12, PERIOD)
+    early = waves.pair_intervals(ref, ref - 100e-12, PERIOD)
+    assert late == pytest.approx([260e-12] * 3)
+    assert early == pytest.approx([-100e-12] * 3)
+
+
+def test_pair_intervals_missing_div_fails():
+    ref = np.array([2e-9, 10e-9, 18e-9])
+    div = np.array([2.2e-9, 18.2e-9])
+    with pytest.raises(MeasureError):
+        waves.pair_intervals(ref, div, PERIOD)
+
+
+def test_pair_intervals_extra_div_fails():
+    ref = np.array([2e-9, 10e-9])
+    div = np.array([2.2e-9, 10.2e-9, 11e-9])
+    with pytest.raises(MeasureError):
+        waves.pair_intervals(ref, div, PERIOD)
+
+
+def test_phase_error_known_answer_and_step():
+    intervals = np.array([260e-12, 200e-12, 184e-12])
+    errors = waves.phase_error_steps(intervals, 200e-12, 8e-12)
+    assert errors == pytest.approx([7.5, 0.0, -2.0])
+    doubled = waves.phase_error_steps(intervals, 200e-12, 16e-12)
+    assert doubled == pytest.approx([3.75, 0.0, -1.0])
+    with pytest.raises(MeasureError):
+        waves.phase_error_steps(intervals, 200e-12, 0.0)
+
+
+def test_worst_abs_picks_largest_magnitude_in_both_orders():
+    assert waves.worst_abs([0.5, -1.5, 1.0], 3) == 1.5
+    assert waves.worst_abs([1.0, -1.5, 0.5], 3) == 1.5
+    assert waves.worst_abs([1.0, 1.8, -0.2], 3) == 1.8
+    assert waves.worst_abs([-0.2, 1.8, 1.0], 3) == 1.8
+
+
+def test_worst_abs_looks_only_at_the_tail():
+    assert waves.worst_abs([9.0, 0.5, -0.25], 2) == 0.5
+    with pytest.raises(MeasureError):
+        waves.worst_abs([0.5], 2)
+    with pytest.raises(MeasureError):
+        waves.worst_abs([0.5, np.nan], 2)
+
+
+def test_frequency_known_answer():
+    edges = np.arange(0, 101) * 250e-12
+    assert waves.frequency(edges) == pytest.approx(4e9)
+    assert waves.frequency(edges[::2]) == pytest.approx(2e9)
+    with pytest.raises(MeasureError):
+        waves.frequency(edges[:1])
+    with pytest.raises(MeasureError):
+        waves.frequency(edges[::-1])
+
+
+def test_cycles_per_cycle_counts_divide_ratio():
+    fast = np.arange(0, 400) * 250e-12 + 10e-12
+    slow = np.arange(0, 4) * 8e-9
+    assert waves.cycles_per_cycle(fast, slow) == 32
+    assert waves.cycles_per_cycle(fast[::2], slow) == 16
+    assert waves.cycles_per_cycle(fast, slow[::2]) == 64
+
+
+def test_cycles_per_cycle_garbled_fails():
+    with pytest.raises(MeasureError):
+        waves.cycles_per_cycle([1e-9], [0.0])
+    with pytest.raises(MeasureError):
+        waves.cycles_per_cycle([1e-9], [8e-9, 0.0])
+    with pytest.raises(MeasureError):
+        waves.cycles_per_cycle([], [0.0, 8e-9])
+
+
+def test_correction_ratio_sign():
+    assert waves.correction_ratio(4.0e9, 4.0016e9, 200e3, 8) == pytest.approx(1.0)
+    assert waves.correction_ratio(4.0e9, 3.9984e9, 200e3, 8) == pytest.approx(-1.0)
+    assert waves.correction_ratio(4.0e9, 4.0016e9, 400e3, 8) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        waves.correction_ratio(4.0e9, 4.0016e9, 200e3, 0)
+
+
+def test_raw_file_round_trip(tmp_path):
+    names = ["time", "v(ref)", "v(div)"]
+    data = np.array([[0.0, 0.0, 1.2], [1e-9, 1.2, 0.0], [2e-9, 0.0, 1.2]])
+    header = ["Title: t", "Date: x", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {data.shape[0]}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    path = tmp_path / "t.raw"
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())
+    trace = waves.load_raw(path, ["ref", "div"])
+    assert trace["ref"] == pytest.approx([0.0, 1.2, 0.0])
+    assert trace["div"] == pytest.approx([1.2, 0.0, 1.2])
+    with pytest.raises(MeasureError):
+        waves.load_raw(path, ["missing"])
+    path.write_bytes(b"garbage")
+    with pytest.raises(MeasureError):
+        waves.load_raw(path, ["ref"])
+
+
+def test_window_frequency_sees_only_its_window():
+    slow = np.arange(0, 40) * 250e-12
+    fast = slow[-1] + np.arange(1, 41) * 125e-12
+    edges = np.concatenate([slow, fast])
+    assert waves.window_frequency(edges, 0.0, slow[-1]) == pytest.approx(4e9)
+    assert waves.window_frequency(edges, slow[-1] + 1e-12, fast[-1]) == pytest.approx(8e9)
+    with pytest.raises(MeasureError):
+        waves.window_frequency(edges, 20e-9, 30e-9)
+
+
+def test_first_change():
+    assert waves.first_change([135, 135, 127, 120]) == 2
+    assert waves.first_change([135, 140]) == 1
+    with pytest.raises(MeasureError):
+        waves.first_change([135, 135, 135])
+
+
+def test_codes_by_edge_pairs_each_code_with_its_rising_edge():
+    ref = np.array([2e-9, 10e-9, 18e-9])
+    rows = [[6.01, 12], [14.01, -64], [22.01, 64]]
+    assert waves.codes_by_edge(rows, ref, PERIOD) == {0: 12, 1: -64, 2: 64}
+    assert waves.codes_by_edge(rows[1:], ref, PERIOD) == {1: -64, 2: 64}
+
+
+def test_codes_by_edge_garbled_fails():
+    with pytest.raises(MeasureError):
+        waves.codes_by_edge([], [2e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        waves.codes_by_edge([[6.0, 1.0, 2.0]], [2e-9], PERIOD)
