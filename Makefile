@@ -9,7 +9,7 @@ RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv \
        rtl/lock_detect.sv rtl/regs.sv rtl/pll_core.sv rtl/farlock_logic.sv
 
 .PHONY: all build osdi rtl test signoff pending clean \
-        bench-dco bench-tdc bench-divider bench-bias bench-output bench-loop bench-logic
+        bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic loop tdc-sweep
 
 all: build
 
@@ -34,6 +34,13 @@ test: build
 # one bench at one corner while designing: make bench-dco CORNER=ss
 bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# long runs, outside CI: the loop bench, and the quarter-LSB TDC sweep (step about 12 ps at tt)
+loop: build
+	signoff sim benches/loop.toml loop --corner $(CORNER)
+
+tdc-sweep: build
+	TDC_FINE_STEP_PS=2.5 signoff sim $(CONFIG) tdc --corner $(CORNER) --samples 0
 
 signoff: build
 	signoff run $(CONFIG)

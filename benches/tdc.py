@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""TDC transfer sweep: one conversion per 8 ns REF cycle, decoded and measured."""
+
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from tdc_decode import RAW_WIDTH, decode, linear_value
+from tdc_measure import MeasureError, max_reversal, transfer_figures
+from tdc_rawfile import read_raw
+
+PERIOD_NS = 8.0
+FIRST_EDGE_NS = 8.0
+FINE_STEP_PS = float(os.environ.get("TDC_FINE_STEP_PS", "20"))
+FINE_FROM_PS, FINE_TO_PS = -50.0, 450.0
+SPARSE_PS = [int(x) for x in os.environ.get("TDC_SPARSE_PS", "-1000,-200,-100,550,700,1000").split(",")]
+
+# default section codes, eight sections a stage on L and nine on H
+SECTION_CODE_L = int(os.environ.get("TDC_SECL", "7"))
+SECTION_CODE_H = int(os.environ.get("TDC_SECH", "8"))
+
+
+def fail(message):
+    print(f"tdc bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def intervals_ps():
+    fine = np.arange(FINE_FROM_PS, FINE_TO_PS + 1e-9, FINE_STEP_PS)
+    return sorted(set(np.round(np.concatenate([fine, SPARSE_PS]), 3)))
+
+
+def tie(pin, value):
+    cell = "sg13g2_tiehi" if value else "sg13g2_tielo"
+    return f"XTIE_{pin} {pin} VDDT 0 {cell}"
+
+
+def deck(header, netlist, levels, delays_ps, stop_ns):
+    div_edges = ["0 0"]
+    for n, delay in enumerate(delays_ps):
+        rise = FIRST_EDGE_NS + n * PERIOD_NS + delay / 1000
+        div_edges += [f"{rise:.5f}n 0", f"{rise + 0.02:.5f}n {{vdd}}",
+                      f"{rise + 4:.5f}n {{vdd}}", f"{rise + 4.02:.5f}n 0"]
+    sections = []
+    for prefix, value in (("SECL", SECTION_CODE_L), ("SECH", SECTION_CODE_H)):
+        for bit in range(5):
+            sections.append(tie(f"{prefix}{bit}", (value >> bit) & 1))
+    raw = " ".join(f"RAW{k}" for k in range(RAW_WIDTH))
+    loads = "\n".join(f"CLOAD{k} RAW{k} 0 2f" for k in range(RAW_WIDTH))
+    saves = " ".join(f"v(raw{k})" for k in range(RAW_WIDTH))
+    return f"""TDC transfer sweep, one conversion per REF cycle
+.include {header}
+.include {netlist}
+.include {levels}
+
+* TDC supply measured on its own, bench drivers on another. Both ramp up from zero and the
+* run starts without an operating point, which the latches and keepers make hard to find.
+VDDT VDDT 0 PWL(0 0 1n {{vdd}})
+VDDB VDDB 0 PWL(0 0 1n {{vdd}})
+
+* REF and DIV through kit buffers, DIV moved by one interval a cycle
+VREF REFS 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS}n 20p 20p {PERIOD_NS / 2 - 0.02}n {PERIOD_NS}n)
+VDIV DIVS 0 PWL({" ".join(div_edges)})
+VRST RSTS 0 PWL(0 0 6n 0 6.02n {{vdd}})
+XBREF REF REFS VDDB 0 sg13g2_buf_2
+XBDIV DIV DIVS VDDB 0 sg13g2_buf_2
+XBRST RSTB RSTS VDDB 0 sg13g2_buf_1
+
+* default sections
+{chr(10).join(sections)}
+
+XTDC REF DIV RSTB SECL0 SECL1 SECL2 SECL3 SECL4 SECH0 SECH1 SECH2 SECH3 SECH4 {raw} EARLY DONE VDDT 0 tdc
+
+* the logic's capture flops: one gate each on EARLY and DONE, and 2 fF in place of the gate
+* on each raw bit, which saves a hundred devices in the longest run
+{loads}
+XLOADE EARLYL EARLY VDDB 0 sg13g2_inv_1
+XLOADD DONEL DONE VDDB 0 sg13g2_inv_1
+
+* Gear integration, because the trapezoidal rule stopped at ff with a timestep too small
+.option method=gear
+.control
+set num_threads=1
+save v(ref) v(div) v(early) v(done) v(xtdc.enl) v(xtdc.l1) v(xtdc.h1) i(vddt) {saves}
+tran 10p {stop_ns}n 0 100p uic
+write tdc_sweep.raw
+quit 0
+.endc
+.end
+"""
+
+
+def crossings(t, v, level, rising):
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    frac = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + frac * (t[index + 1] - t[index])
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        fail(f"environment incomplete: {error}")
+    root = os.getcwd()
+    levels = os.path.join(root, "circuits", "levels", "tdc.sp")
+    delays = intervals_ps()
+    stop_ns = FIRST_EDGE_NS + len(delays) * PERIOD_NS - 0.5
+
+    # the kit's start-up file loads the PSP models
+    pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    shutil.copy(os.path.join(pdk, "libs.tech", "ngspice", ".spiceinit"), os.path.join(workdir, ".spiceinit"))
+    with open(os.path.join(workdir, "tdc_sweep.sp"), "w") as handle:
+        handle.write(deck(header, netlist, levels, delays, stop_ns))
+
+    started = time.process_time()
+    env = dict(os.environ, PDK_ROOT=os.path.dirname(pdk), PDK="ihp-sg13g2")
+    with open(os.path.join(workdir, "tdc_sweep.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "tdc_sweep.sp"], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, env=env)
+    cpu_s = time.process_time() - started + sum(os.times()[2:4])
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}, see tdc_sweep.log")
+    try:
+        data = read_raw(os.path.join(workdir, "tdc_sweep.raw"))
+    except (OSError, ValueError) as error:
+        fail(f"no simulation result: {error}")
+
+    t = data["time"]
+    settled = FIRST_EDGE_NS * 1e-9 - 1e-9
+    ref_rise = [x for x in crossings(t, data["v(ref)"], vdd / 2, True) if x > settled]
+    ref_fall = [x for x in crossings(t, data["v(ref)"], vdd / 2, False) if x > settled]
+    div_rise = crossings(t, data["v(div)"], vdd / 2, True)
+    enable_fall = crossings(t, data["v(xtdc.enl)"], vdd / 2, False)
+    if len(ref_rise) != len(delays) or len(ref_fall) < len(delays):
+        fail(f"{len(ref_rise)} REF edges for {len(delays)} cycles")
+
+    # one conversion a cycle, captured just before REF falls
+    measured, codes, linear, undecided, conversion = [], [], [], 0, []
+    for n, start in enumerate(ref_rise):
+        near = div_rise[np.argmin(np.abs(div_rise - (start + delays[n] * 1e-12)))]
+        measured.append((near - start) * 1e12)
+        capture = ref_fall[n] - 50e-12
+        def bit(name):
+            nonlocal undecided
+            value = np.interp(capture, t, data[name])
+            if abs(value - vdd / 2) < 0.3 * vdd:
+                undecided += 1
+            return int(value > vdd / 2)
+        raw = sum(bit(f"v(raw{k})") << k for k in range(RAW_WIDTH))
+        early, done = bit("v(early)"), bit("v(done)")
+        code = decode(raw, early, done)
+        codes.append(code)
+        linear.append(bool(done and not early and 0 <= linear_value(raw) <= 63))
+        stops = enable_fall[(enable_fall > start) & (enable_fall < start + PERIOD_NS * 1e-9)]
+        if len(stops):
+            conversion.append((stops[-1] - start) * 1e9)
+        print(f"# interval {measured[-1]:8.2f} ps  code {code:4d}  raw {raw:013x}  early {early} done {done}")
+
+    window = (t >= ref_rise[0]) & (t <= ref_rise[-1] + PERIOD_NS * 1e-9)
+    supply = -np.trapezoid(data["i(vddt)"][window], t[window]) / (t[window][-1] - t[window][0])
+    try:
+        figures = transfer_figures(measured, codes, linear, FINE_STEP_PS)
+        reversal = max_reversal(measured, codes)
+    except MeasureError as error:
+        fail(str(error))
+    if not conversion:
+        fail("the rings never stopped")
+
+    print(f"step_ps = {figures['step_ps']:.3f}")
+    print(f"range_ps = {figures['range_ps']:.1f}")
+    # a reversal only counts on a sweep of quarter-LSB steps or finer
+    if FINE_STEP_PS <= figures["step_ps"] / 4:
+        print(f"max_reversal_lsb = {reversal:.0f}")
+    print(f"dnl_max_lsb = {figures['dnl_max_lsb']:.2f}")
+    print(f"conv_ns = {max(conversion):.3f}")
+    print(f"power_mw = {supply * vdd * 1e3:.3f}")
+    print(f"offset_ps = {figures['offset_ps']:.1f}")
+    print(f"undecided_bits = {undecided}")
+    print(f"cpu_s = {cpu_s:.0f}")
+
+
+if __name__ == "__main__":
+    main()
