@@ -64,3 +64,7 @@ the sign-off configuration. A settling run with every block as transistors would
 192 x 185 s, close to 10 CPU hours at tt, so it does not fit in 30 minutes either. Almost all of the
 loop bench's time goes into the TDC, which has about 6000 equations and needs about 60 ms of CPU a
 time point while its rings run.
+
+The whole of CI (.ci/run on a clean clone with an empty HOME: install, build, the project's tests and
+the sign-off run) took 1277 s of wall time and 127 CPU minutes on 8 cores, most of it the eleven runs of
+the tdc bench (three corners and eight mismatch samples at ss).

@@ -47,8 +47,10 @@ form.
        can false-lock before REF.
      - One REF/DIV SR arbiter decides EARLY and gates the start of the fast ring. Setpoint
        mid-range.
-     - The tdc bench sweeps the interval from -1 ns to +1 ns at every corner, and max_reversal_lsb
-       counts a wrong sign at zero as a reversal.
+     - The tdc bench converts sparse intervals out to -1 ns and +1 ns at every corner, so EARLY and
+       the saturated codes are seen on both sides. max_reversal_lsb, which counts a wrong sign at
+       zero as a reversal, is printed only from the quarter-LSB sweep (make tdc-sweep), which has
+       not been run on the first-cut TDC.
    * - R5
      - major
      - Drift tracking subtracted a coarse step that nothing measured.
@@ -67,13 +69,16 @@ form.
        fit.
      - Full sweeps only in the tdc bench, short fits elsewhere, a 192-cycle settling run with a
        behavioural DCO and dividers, ten cycles on every transistor block.
-     - CPU time of every bench at tt is recorded in doc/cpu_times.rst.
+     - CPU time of every bench at tt, and the wall time of the whole of CI on a clean clone
+       (1277 s), are recorded in doc/cpu_times.rst. The loop bench does not fit yet and is a make
+       target (make loop) outside CI.
    * - R8
      - major
      - The tank sits at VDD/2, so a DC-coupled CML divider's tail falls into triode.
      - cml_div2 inputs AC-coupled to VCM from bias_beta.
-     - The dco bench drives the real cml_div2 and prints div2_ok and tail_vds_min_v (at least
-       0.15 V).
+     - The dco bench drives the real cml_div2 on the tank, and the project rows
+       dco_divider_toggles and dco_divider_tail (tail V_DS at least 0.15 V) hold it at every corner
+       and both temperature ends.
    * - R9
      - major
      - Half a cycle of latency cannot be built.
@@ -83,8 +88,8 @@ form.
      - major
      - The IIR stages were left out of the peaking budget.
      - IIR bypassed at reset, the legal settings listed, other writes refused.
-     - Partly. The logic bench checks the reset value and a refused write. The sweep of every
-       legal setting in the noise budget is still to come.
+     - Partly. The logic bench checks the IIR reset value, a refused write and a two-stage step
+       response. The sweep of every legal setting in the noise budget is still to come.
    * - S1
      - major
      - After band search the DCO can sit up to about 12 MHz off. Type-I acquire with alpha0 = 2

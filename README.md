@@ -22,10 +22,37 @@ fine bank of MOS varactors. A CML buffer drives the output at 4.0 GHz, or at 2.0
 
 ## Results
 
-RESULTS_TABLE
+The first cut of every analog block exists as transistors. The closed loop locks in the model, but not
+yet on the transistor TDC, whose Vernier fine part does not work yet (codes come in groups of about 14
+steps). The figures below come from the sign-off run of .ci/run at tt, ss and ff unless another run is
+named. All transistor figures are from the schematic, nothing is extracted yet.
 
-Figures marked schematic come from transistor netlists with junction areas and estimated wire loads.
-Nothing is extracted yet. Rows still open, with their best figures, are listed in signoff/pending.
+| figure | result | limit | run, source |
+|---|---|---|---|
+| DCO lowest frequency, largest codes | 3.59 to 3.69 GHz | at most 3.90 GHz | dco bench, every corner at -40 and 125 C, schematic |
+| DCO highest frequency, smallest codes | 4.35 to 4.39 GHz | at least 4.10 GHz | dco bench, every corner at -40 and 125 C, schematic |
+| smallest overlap of adjacent coarse bands | 74.8 % of the fine span | at least 10 % | dco bench, ss, schematic |
+| fine gain K_f near mid code | 244 kHz/LSB at tt, 188 to 303 over corners | 150 to 250 (plan) | dco bench run alone (signoff sim) at each corner and temperature end, schematic |
+| TDC mean step | 12.4 ps tt, 16.9 ps ss, 6.7 ps ff | at most 15 ps | tdc bench, first cut, schematic |
+| TDC range | 693 ps tt, 711 ps ss, 320 ps ff | at least 400 ps | tdc bench, first cut, schematic |
+| TDC conversion time | 4.2 to 4.3 ns | 3 ns (plan) | tdc bench, first cut, schematic |
+| divide ratio of the divider chain at 4.0 GHz | 32 | exactly 32 | divider bench, every corner, schematic |
+| smallest CML tail V_DS on the real tank | 0.20 V | at least 0.15 V | dco bench, ss at 125 C, schematic |
+| output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
+| logic testbench | 51 checks pass, 1 listed miss (no gain calibration yet) | no failure | logic bench, Icarus |
+| unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
+| worst phase error, last 32 of 192 cycles, +60 ps start | 0.39 TDC steps | at most 2 | behavioural loop at tt (model/behavioural.py), model |
+| DCO cycles per DIV cycle, every block as transistors | 32.0 | 31.9 to 32.1 | loop bench, transistor stage run alone at tt, schematic |
+| supply power in lock, 4.0 GHz mode | 22.8 mW | at most 90 mW | loop bench, transistor stage run alone at tt, schematic |
+
+![Behavioural lock at tt](doc/lock_transient.png)
+
+The plot is the behavioural loop at tt (model): Verilog-A DCO and divider, behavioural TDC with an 8 ps
+step, and the RTL in d_cosim, starting 60 ps late with 64 type-I cycles before the gear shift.
+
+Schematic figures come from transistor netlists with junction areas and estimated wire loads. Rows still
+open, with their best figures, are listed in signoff/pending, and doc/cpu_times.rst gives the CPU time of
+every bench.
 
 ## Getting started
 
