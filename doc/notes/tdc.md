@@ -177,3 +177,26 @@ Mismatch comes from the kit's mos_ss_mismatch (and res, cap, hbt) sections, whic
 from the seed that signoff sets with .option seed. Two seeds at ss on a 25 ps grid gave different
 codes from each other and from the nominal run, so mismatch does act on the bench. The
 eight-sample run has not been made.
+
+## Third attempt: window inside the flag (not in the netlist)
+
+We tried the flag window as a transistor stack inside each arbiter, with a precharged flag node
+discharged through the latch output, a window device and a first-lap enable, and a rising-edge twin
+with a PMOS stack. The result is not in the netlist. Two H nodes never make a window at SECH = 31,
+because the nodes take about 90 ps to slew against a 70 ps stage, and the flag node only fell to
+0.9 V. Taking the window from the L node of event s + 2 instead gave full swings.
+
+Measured at tt with SECL = 18 and SECH = 31 (schematic, plain ngspice runs of the parent, 46
+conversions between 120 and 340 ps): tau_L is 87 ps, tau_H 70 ps, so D is about 17 ps and k about 5.1.
+DONE comes about 1.2 ns after DIV. Even diagonals mostly follow the Vernier, and the flags on
+diagonal 2 clear at about 0, 12, 45 and 55 ps of lead against 0, 17, 51 and 68 ps expected. Odd
+diagonals read an H win on every flag, because the L complement inverters that now also drive the
+window gates lag the L nodes by a whole L stage (about 90 ps). With both rings' complement inverters
+three times wider the lag fell to 52 ps and diagonal 1 resolved monotonically, with steps of about
+25 ps. The L phase sampler still picks the wrong diagonal for leads of 57 to 185 ps, and one flag
+(m = 2) stays set across conversions in long sweeps.
+
+The next cut should drive the window gates from a small complement of their own, find why that flag
+carries over, and either retime the L phase sampler or read the diagonal from the flags, where the
+diagonals change from all set to all clear. Then the first-lap decoder (K = 5, no win read as m = 6)
+can go in with its Icarus check.
