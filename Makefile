@@ -36,8 +36,15 @@ bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # long runs, outside CI: the loop bench, and the quarter-LSB TDC sweep (step about 12 ps at tt)
-loop: build
-	signoff sim benches/loop.toml loop --corner $(CORNER)
+loop: build $(BUILD)/loop.toml
+	signoff sim $(BUILD)/loop.toml loop --corner $(CORNER)
+
+# the sign-off cells with the loop bench added, so the two cell lists cannot drift apart
+$(BUILD)/loop.toml: $(CONFIG)
+	mkdir -p $(dir $@)
+	sed '/^# ---- benches ----/q' $< > $@
+	printf '[[bench]]\nname = "loop"\ncommand = "python3 benches/model.py loop"\nminutes = 180\ncell = [%s]\n' \
+	  "$$(sed '/^# ---- benches ----/q' $< | sed -n 's/^name = \("[^"]*"\)$$/\1/p' | paste -sd, -)" >> $@
 
 tdc-sweep: build
 	TDC_FINE_STEP_PS=2.5 signoff sim $(CONFIG) tdc --corner $(CORNER) --samples 0
