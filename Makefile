@@ -9,7 +9,7 @@ RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv \
        rtl/lock_detect.sv rtl/regs.sv rtl/pll_core.sv rtl/farlock_logic.sv
 
 .PHONY: all build osdi rtl test signoff pending clean \
-        bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic loop tdc-sweep
+        bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep
 
 all: build
 
@@ -35,17 +35,11 @@ test: build
 bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# long runs, outside CI: the loop bench, and the quarter-LSB TDC sweep (step about 12 ps at tt)
-loop: build $(BUILD)/loop.toml
-	signoff sim $(BUILD)/loop.toml loop --corner $(CORNER)
+# the loop bench at ss and ff, outside CI for its CPU time
+loop-corners: build
+	LOOP_CORNERS=ss,ff signoff sim $(CONFIG) loop --corner ss,ff
 
-# the sign-off cells with the loop bench added, so the two cell lists cannot drift apart
-$(BUILD)/loop.toml: $(CONFIG)
-	mkdir -p $(dir $@)
-	sed '/^# ---- benches ----/q' $< > $@
-	printf '[[bench]]\nname = "loop"\ncommand = "python3 benches/model.py loop"\nminutes = 180\ncell = [%s]\n' \
-	  "$$(sed '/^# ---- benches ----/q' $< | sed -n 's/^name = \("[^"]*"\)$$/\1/p' | paste -sd, -)" >> $@
-
+# the quarter-LSB TDC sweep, outside CI (step about 12 ps at tt)
 tdc-sweep: build
 	TDC_FINE_STEP_PS=2.5 signoff sim $(CONFIG) tdc --corner $(CORNER) --samples 0
 

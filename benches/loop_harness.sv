@@ -13,13 +13,15 @@ module loop_harness #(
     parameter integer ALPHA         = 8'h3a,
     parameter integer RHO           = 8'had,
     parameter integer SETPOINT      = 25,
-    parameter integer SECL          = 8,
-    parameter integer SECH          = 9,
+    parameter integer SECL          = 22,
+    parameter integer SECH          = 24,
     parameter integer WAIT_REF      = 2,
     parameter real    FAST_NS       = 1.0
 ) (
     input  logic                  ref_clk,
-    input  logic [`TDC_RAW_W-1:0] tdc_raw,
+    // d_cosim passes at most 32 bits a port, so the raw word comes in two
+    input  logic [`TDC_RAW_W-33:0] tdc_raw_high,
+    input  logic [31:0]           tdc_raw_low,
     input  logic                  tdc_early,
     input  logic                  tdc_done,
     output logic [5:0]            coarse,
@@ -32,6 +34,9 @@ module loop_harness #(
     output logic                  start,
     output logic                  setup_fault
 );
+
+    logic [`TDC_RAW_W-1:0] tdc_raw;
+    assign tdc_raw = {tdc_raw_high, tdc_raw_low};
 
     localparam logic [7:0] A_CTRL = 8'h00, A_STATUS = 8'h01;
 

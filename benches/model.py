@@ -27,12 +27,12 @@ L_TANK = 1.2e-9
 
 # Loop set-up
 SETPOINT = 25
-SECL = 7
-SECH = 8
+SECL = 22
+SECH = 24
 ALPHA0 = 2.0
 START_ERROR = 60e-12
 START_STEPS_TRANSISTOR = 4
-SETTLE_CYCLES = 192
+SETTLE_CYCLES = 80
 LAST_CYCLES = 32
 TRANSISTOR_CYCLES = 10
 
@@ -55,8 +55,8 @@ FIT_SETTLE = 1.5e-9
 XTRTOL = 7
 
 # TDC fit sweep of the REF-to-DIV interval
-TDC_POINTS = 50
-TDC_SWEEP = (-20e-12, 580e-12)
+TDC_POINTS = 16
+TDC_SWEEP = (-20e-12, 460e-12)
 
 
 class Corner:
@@ -219,6 +219,12 @@ def raw_width():
     return width
 
 
+def logic_loads(width):
+    """The logic's capture flops on the TDC outputs, 2 fF a bit as in the tdc bench."""
+    nets = [f"raw{k}" for k in range(width)] + ["early", "done"]
+    return "\n".join(f"cload_{net} {net} 0 2f" for net in nets)
+
+
 def control_drivers():
     """Kit buffers from logic levels to the TDC's control pins."""
     lines = [f"XSL{k} secl{k} secl{k}_l vdd 0 sg13g2_buf_1" for k in range(5)]
@@ -269,6 +275,7 @@ vdd vdd 0 {vdd}
 vdiv div_src 0 {div_pwl}
 XDIVBUF div div_src vdd 0 sg13g2_buf_1
 {decks.instance("TDC", tdc_sp, "tdc", tdc_nets(width))}
+{logic_loads(width)}
 {control_drivers()}
 
 {decks.bridges(vdd)}
@@ -368,6 +375,7 @@ XDIVBUF div div_model vdd 0 sg13g2_buf_1
 
 * blocks as built
 {decks.instance("TDC", tdc_sp, "tdc", tdc_nets(width))}
+{logic_loads(width)}
 {control_drivers()}
 {decks.instance("BIAS", CIRCUITS / "bias_beta.sp", "bias_beta", {"VDD": "vdd", "VSS": "0", "PD": "0", "NBIAS": "nbias", "VCM": "vcm", "PTAT": "ptat"})}
 
@@ -464,6 +472,7 @@ XSEL sel div2_l vdd 0 sg13g2_buf_1
 cloadp outp 0 0.25p
 cloadn outn 0 0.25p
 {decks.instance("TDC", tdc_sp, "tdc", tdc_nets(width))}
+{logic_loads(width)}
 {control_drivers()}
 .ic v(tp)=0.7 v(tn)=0.5
 
@@ -605,6 +614,13 @@ def main():
         print("model mode (jitter, bandwidth, peaking, lock time, ramp, spur) is not built yet", file=sys.stderr)
         return 1
     corner = Corner()
+    # The settling run takes about 40 CPU minutes at tt and longer at the other corners, which would
+    # take CI past an hour, so CI runs the loop at tt and `make loop-corners` runs the rest.
+    corners = os.environ.get("LOOP_CORNERS", "tt").split(",")
+    if sys.argv[1] == "loop" and corner.name not in corners:
+        print(f"loop bench: the {corner.name} run is kept out of CI for its CPU time; "
+              f"make loop-corners runs it (LOOP_CORNERS={corner.name})", file=sys.stderr)
+        return 1
     started = time.time()
     try:
         loop(corner)

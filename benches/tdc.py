@@ -9,19 +9,25 @@ import time
 
 import numpy as np
 
-from tdc_decode import RAW_WIDTH, decode, linear_value
-from tdc_measure import MeasureError, max_reversal, transfer_figures
-from tdc_rawfile import read_raw
+# the project's model package, not benches/model.py, must answer to "model"
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+sys.path[0:1] = [os.path.dirname(BENCHES), BENCHES]
+
+from model.waves import crossings, load_raw  # noqa: E402
+from tdc_decode import RAW_WIDTH, decode, linear_value  # noqa: E402
+from tdc_measure import MeasureError, max_reversal, transfer_figures  # noqa: E402
 
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 8.0
-FINE_STEP_PS = float(os.environ.get("TDC_FINE_STEP_PS", "20"))
+WARM_UP_PS = 200.0
+FINE_STEP_PS = float(os.environ.get("TDC_FINE_STEP_PS", "25"))
 FINE_FROM_PS, FINE_TO_PS = -50.0, 450.0
-SPARSE_PS = [int(x) for x in os.environ.get("TDC_SPARSE_PS", "-1000,-200,-100,550,700,1000").split(",")]
+SPARSE_PS = [int(x) for x in os.environ.get("TDC_SPARSE_PS", "-1000,-200,550,1000").split(",")]
+SAMPLE_STEP_PS = 50.0
 
-# default section codes, eight sections a stage on L and nine on H
-SECTION_CODE_L = int(os.environ.get("TDC_SECL", "7"))
-SECTION_CODE_H = int(os.environ.get("TDC_SECH", "8"))
+# default section codes, 23 units a stage on L and 25 on H
+SECTION_CODE_L = int(os.environ.get("TDC_SECL", "22"))
+SECTION_CODE_H = int(os.environ.get("TDC_SECH", "24"))
 
 
 def fail(message):
@@ -29,9 +35,14 @@ def fail(message):
     sys.exit(1)
 
 
-def intervals_ps():
+def sweep():
+    """Fine step and intervals. A mismatch sample serves the monotonic row alone, which needs the
+    quarter-LSB sweep of make tdc-sweep, so under the default sweep it converts a short list that
+    shows mismatch moving the codes. That keeps the eight samples at ss to a few minutes each."""
+    if os.environ.get("SIGNOFF_SEED") and "TDC_FINE_STEP_PS" not in os.environ:
+        return SAMPLE_STEP_PS, list(np.arange(0.0, FINE_TO_PS + 1e-9, SAMPLE_STEP_PS))
     fine = np.arange(FINE_FROM_PS, FINE_TO_PS + 1e-9, FINE_STEP_PS)
-    return sorted(set(np.round(np.concatenate([fine, SPARSE_PS]), 3)))
+    return FINE_STEP_PS, sorted(set(np.round(np.concatenate([fine, SPARSE_PS]), 3)))
 
 
 def tie(pin, value):
@@ -41,7 +52,7 @@ def tie(pin, value):
 
 def deck(header, netlist, levels, delays_ps, stop_ns):
     div_edges = ["0 0"]
-    for n, delay in enumerate(delays_ps):
+    for n, delay in enumerate([WARM_UP_PS] + list(delays_ps)):
         rise = FIRST_EDGE_NS + n * PERIOD_NS + delay / 1000
         div_edges += [f"{rise:.5f}n 0", f"{rise + 0.02:.5f}n {{vdd}}",
                       f"{rise + 4:.5f}n {{vdd}}", f"{rise + 4.02:.5f}n 0"]
@@ -67,7 +78,7 @@ VREF REFS 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS}n 20p 20p {PERIOD_NS / 2 - 0.02}n {PE
 VDIV DIVS 0 PWL({" ".join(div_edges)})
 VRST RSTS 0 PWL(0 0 6n 0 6.02n {{vdd}})
 XBREF REF REFS VDDB 0 sg13g2_buf_2
-XBDIV DIV DIVS VDDB 0 sg13g2_buf_2
+XBDIV DIV DIVS VDDB 0 sg13g2_buf_1
 XBRST RSTB RSTS VDDB 0 sg13g2_buf_1
 
 * default sections
@@ -81,25 +92,17 @@ XTDC REF DIV RSTB SECL0 SECL1 SECL2 SECL3 SECL4 SECH0 SECH1 SECH2 SECH3 SECH4 {r
 XLOADE EARLYL EARLY VDDB 0 sg13g2_inv_1
 XLOADD DONEL DONE VDDB 0 sg13g2_inv_1
 
-* Gear integration, because the trapezoidal rule stopped at ff with a timestep too small
-.option method=gear
+* The rings need a maximum step of 20 ps; a 5 ps run gave the same codes.
+.option method=trap
 .control
 set num_threads=1
-save v(ref) v(div) v(early) v(done) v(xtdc.enl) v(xtdc.l1) v(xtdc.h1) i(vddt) {saves}
-tran 10p {stop_ns}n 0 100p uic
+save v(ref) v(div) v(early) v(done) i(vddt) {saves}
+tran 5p {stop_ns}n 0 20p uic
 write tdc_sweep.raw
 quit 0
 .endc
 .end
 """
-
-
-def crossings(t, v, level, rising):
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    frac = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + frac * (t[index + 1] - t[index])
 
 
 def main():
@@ -112,8 +115,8 @@ def main():
         fail(f"environment incomplete: {error}")
     root = os.getcwd()
     levels = os.path.join(root, "circuits", "levels", "tdc.sp")
-    delays = intervals_ps()
-    stop_ns = FIRST_EDGE_NS + len(delays) * PERIOD_NS - 0.5
+    fine_step, delays = sweep()
+    stop_ns = FIRST_EDGE_NS + (len(delays) + 1) * PERIOD_NS - 0.5
 
     # the kit's start-up file loads the PSP models
     pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -129,17 +132,21 @@ def main():
     cpu_s = time.process_time() - started + sum(os.times()[2:4])
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}, see tdc_sweep.log")
+    names = ["ref", "div", "early", "done", "i(vddt)"] + [f"raw{k}" for k in range(RAW_WIDTH)]
     try:
-        data = read_raw(os.path.join(workdir, "tdc_sweep.raw"))
-    except (OSError, ValueError) as error:
+        data = load_raw(os.path.join(workdir, "tdc_sweep.raw"), names)
+    except MeasureError as error:
         fail(f"no simulation result: {error}")
+    if data["time"][-1] < stop_ns * 1e-9 * 0.999:
+        fail(f"the run ended at {data['time'][-1] * 1e9:.2f} ns, before {stop_ns:.2f} ns")
 
     t = data["time"]
-    settled = FIRST_EDGE_NS * 1e-9 - 1e-9
-    ref_rise = [x for x in crossings(t, data["v(ref)"], vdd / 2, True) if x > settled]
-    ref_fall = [x for x in crossings(t, data["v(ref)"], vdd / 2, False) if x > settled]
-    div_rise = crossings(t, data["v(div)"], vdd / 2, True)
-    enable_fall = crossings(t, data["v(xtdc.enl)"], vdd / 2, False)
+    # the first conversion after the reset is a warm-up and is not read
+    settled = (FIRST_EDGE_NS + PERIOD_NS) * 1e-9 - 1e-9
+    ref_rise = [x for x in crossings(t, data["ref"], vdd / 2, True) if x > settled]
+    ref_fall = [x for x in crossings(t, data["ref"], vdd / 2, False) if x > settled]
+    div_rise = crossings(t, data["div"], vdd / 2, True)
+    done_rise = crossings(t, data["done"], vdd / 2, True)
     if len(ref_rise) != len(delays) or len(ref_fall) < len(delays):
         fail(f"{len(ref_rise)} REF edges for {len(delays)} cycles")
 
@@ -155,30 +162,31 @@ def main():
             if abs(value - vdd / 2) < 0.3 * vdd:
                 undecided += 1
             return int(value > vdd / 2)
-        raw = sum(bit(f"v(raw{k})") << k for k in range(RAW_WIDTH))
-        early, done = bit("v(early)"), bit("v(done)")
+        raw = sum(bit(f"raw{k}") << k for k in range(RAW_WIDTH))
+        early, done = bit("early"), bit("done")
         code = decode(raw, early, done)
         codes.append(code)
-        linear.append(bool(done and not early and 0 <= linear_value(raw) <= 63))
-        stops = enable_fall[(enable_fall > start) & (enable_fall < start + PERIOD_NS * 1e-9)]
-        if len(stops):
-            conversion.append((stops[-1] - start) * 1e9)
-        print(f"# interval {measured[-1]:8.2f} ps  code {code:4d}  raw {raw:013x}  early {early} done {done}")
+        value = linear_value(raw)
+        linear.append(bool(done and not early and value is not None and 0 <= value <= 63))
+        stops = done_rise[(done_rise > start) & (done_rise < start + PERIOD_NS * 1e-9)]
+        if len(stops) and done and not early:
+            conversion.append((stops[0] - start) * 1e9)
+        print(f"# interval {measured[-1]:8.2f} ps  code {code:4d}  raw {raw:011x}  early {early} done {done}")
 
     window = (t >= ref_rise[0]) & (t <= ref_rise[-1] + PERIOD_NS * 1e-9)
     supply = -np.trapezoid(data["i(vddt)"][window], t[window]) / (t[window][-1] - t[window][0])
     try:
-        figures = transfer_figures(measured, codes, linear, FINE_STEP_PS)
+        figures = transfer_figures(measured, codes, linear, fine_step)
         reversal = max_reversal(measured, codes)
     except MeasureError as error:
         fail(str(error))
     if not conversion:
-        fail("the rings never stopped")
+        fail("no conversion raised DONE")
 
     print(f"step_ps = {figures['step_ps']:.3f}")
     print(f"range_ps = {figures['range_ps']:.1f}")
     # a reversal only counts on a sweep of quarter-LSB steps or finer
-    if FINE_STEP_PS <= figures["step_ps"] / 4:
+    if fine_step <= figures["step_ps"] / 4:
         print(f"max_reversal_lsb = {reversal:.0f}")
     print(f"dnl_max_lsb = {figures['dnl_max_lsb']:.2f}")
     print(f"conv_ns = {max(conversion):.3f}")

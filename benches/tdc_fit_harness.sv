@@ -3,17 +3,22 @@
 
 // Decodes the transistor TDC's word on REF falling, as farlock_logic does, and logs each code
 module tdc_fit_harness #(
-    parameter integer SECL = 8,
-    parameter integer SECH = 9
+    parameter integer SECL = 22,
+    parameter integer SECH = 24
 ) (
     input  logic                  ref_clk,
-    input  logic [`TDC_RAW_W-1:0] tdc_raw,
+    // d_cosim passes at most 32 bits a port, so the raw word comes in two
+    input  logic [`TDC_RAW_W-33:0] tdc_raw_high,
+    input  logic [31:0]           tdc_raw_low,
     input  logic                  tdc_early,
     input  logic                  tdc_done,
     output logic [4:0]            secl,
     output logic [4:0]            sech,
     output logic                  tdc_rstb
 );
+
+    logic [`TDC_RAW_W-1:0] tdc_raw;
+    assign tdc_raw = {tdc_raw_high, tdc_raw_low};
 
     logic signed [7:0] code;
     integer            log_file;

@@ -4,8 +4,8 @@
 // presented from the next falling edge, filtered during the following cycle, and the new DCO codes are
 // registered on the falling edge after that, 1.5 REF cycles after the edge they answer.
 module pll_core #(
-    parameter logic [4:0] SECL_DEFAULT = 5'd7,
-    parameter logic [4:0] SECH_DEFAULT = 5'd8
+    parameter logic [4:0] SECL_DEFAULT = 5'd22,
+    parameter logic [4:0] SECH_DEFAULT = 5'd24
 ) (
     input  logic              ref_clk,
     input  logic              rst_n,

@@ -1,14 +1,14 @@
 `timescale 1ns/1ps
-// TDC raw word to a signed phase code. The frozen lap counts and taps of both rings give their
-// event counts, and the L phase sampled at H's first event picks the diagonal that was raced.
-// The first H win is the earliest of the last six H events whose flag on that diagonal is set.
-// EARLY reads -64, a conversion without a stop reads +64, and the rest is clamped to 0..63.
+// TDC raw word to a signed phase code. The L ring state sampled at H's first event gives the
+// diagonal d that was raced, the flags along it read as a run of H wins that starts at the first
+// win, and the lap flags place that win in its H lap: code = K d + m - offset. EARLY reads -64,
+// a conversion without a stop or with an impossible word reads +64, the rest is clamped to 0..63.
 `include "tdc_raw.svh"
 
 module tdc_decode #(
-    parameter int STEPS_PER_EVENT = 14,
-    parameter int ODD_CORRECTION = 2,
-    parameter int CODE_OFFSET = 4
+    parameter int STEPS_PER_EVENT = 10,
+    parameter int ODD_CORRECTION = 4,
+    parameter int CODE_OFFSET = 0
 ) (
     input  logic [`TDC_RAW_W-1:0] raw,
     input  logic                  early,
@@ -16,49 +16,65 @@ module tdc_decode #(
     output logic signed [7:0]     code
 );
 
-  // last ring event (mod 6) from the three taps, which hold the complemented nodes
-  function automatic int phase(input logic [2:0] taps);
-    case (~taps)
-      3'b100:  return 0;  // P3 P2 P1 = 1 0 0
-      3'b110:  return 1;
-      3'b010:  return 2;
-      3'b011:  return 3;
-      3'b001:  return 4;
-      default: return 5;
-    endcase
-  endfunction
+    // last L event (mod 6) from the node levels P1 P2 P3
+    logic [2:0] phase;
+    logic       phase_ok;
 
-  function automatic int events(input logic [2:0] count, input logic [2:0] taps);
-    return 6 * int'(count) - 3 + (phase(taps) + 4) % 6;
-  endfunction
-
-  int events_h, events_l, base, diagonal, first_win, value;
-
-  always_comb begin
-    events_h = events(raw[2:0], raw[5:3]);
-    events_l = events(raw[8:6], raw[11:9]);
-
-    // diagonal within a few events of E_L - E_H, picked by the sampled L phase
-    base = events_l - events_h - 2;
-    diagonal = base + (phase(raw[14:12]) - base + 60) % 6;
-
-    // earliest of the last six H events that won on this diagonal
-    first_win = events_h;
-    for (int step = 5; step >= 0; step--) begin
-      int h;
-      h = events_h - 1 - step;
-      if (first_win == events_h && h >= 0 && raw[15 + 6 * ((diagonal + h + 60) % 6) + (h % 6)])
-        first_win = h;
+    always_comb begin
+        phase_ok = 1'b1;
+        case ({raw[0], raw[1], raw[2]})
+            3'b001:  phase = 3'd0;
+            3'b011:  phase = 3'd1;
+            3'b010:  phase = 3'd2;
+            3'b110:  phase = 3'd3;
+            3'b100:  phase = 3'd4;
+            3'b101:  phase = 3'd5;
+            default: begin phase = 3'd0; phase_ok = 1'b0; end
+        endcase
     end
 
-    value = STEPS_PER_EVENT * diagonal + first_win - CODE_OFFSET;
-    if (diagonal % 2 != 0) value = value + ODD_CORRECTION;
+    // At phase 5 the lap flag may have just been set, and the event can only be L's sixth.
+    logic [3:0] diagonal;
+    assign diagonal = (phase == 3'd5 || !raw[3]) ? {1'b0, phase} : {1'b0, phase} + 4'd6;
 
-    if (early) code = -8'sd64;
-    else if (!done) code = 8'sd64;
-    else if (value < 0) code = 8'sd0;
-    else if (value > 63) code = 8'sd63;
-    else code = 8'(value);
-  end
+    // flags along the diagonal: column c holds the race of L event type (c + d) mod 6
+    logic [5:0] along;
+    always_comb begin
+        for (int c = 0; c < 6; c++)
+            along[c] = raw[4 + 6 * ((c + int'(phase)) % 6) + c];
+    end
+
+    // start of the run of H wins
+    logic [2:0] column;
+    logic       found;
+    always_comb begin
+        found = 1'b0;
+        column = 3'd0;
+        for (int c = 5; c >= 0; c--)
+            if (along[c] && !along[(c + 5) % 6]) begin
+                found = 1'b1;
+                column = 3'(c);
+            end
+    end
+
+    // laps of H before the first win: columns 0-2 use the flags of events 6 and 12, columns 3-5
+    // those of events 9 and 15, whichever lies well clear of the stop
+    logic [1:0] laps;
+    assign laps = (column <= 3'd2) ? {1'b0, raw[40]} + {1'b0, raw[42]} : {1'b0, raw[41]} + {1'b0, raw[43]};
+
+    logic [4:0] first_win;
+    assign first_win = {2'b0, column} + 5'd6 * {3'b0, laps};
+
+    int value;
+    always_comb begin
+        value = STEPS_PER_EVENT * int'(diagonal) + int'(first_win) - CODE_OFFSET;
+        if (diagonal[0]) value = value - ODD_CORRECTION;
+
+        if (early) code = -8'sd64;
+        else if (!done || !phase_ok || !found) code = 8'sd64;
+        else if (value < 0) code = 8'sd0;
+        else if (value > 63) code = 8'sd63;
+        else code = 8'(value);
+    end
 
 endmodule

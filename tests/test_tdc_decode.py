@@ -9,63 +9,83 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import tdc_decode  # noqa: E402
-from tdc_decode import ODD_CORRECTION, PHASE, RAW_WIDTH, STEPS_PER_EVENT, CODE_OFFSET, decode  # noqa: E402
+from tdc_decode import (CODE_OFFSET, FLAG_BASE, LAP_BITS, LAP5_BIT, ODD_CORRECTION, PHASE,  # noqa: E402
+                        RAW_WIDTH, STEPS_PER_EVENT, decode)
 
 STATE = {phase: state for state, phase in PHASE.items()}
 
 
-def ring_fields(events):
-    """Lap count and tap bits of a ring that has made this many events."""
-    phase = (events - 1) % 6
-    count = (events + 3 - (phase - 2) % 6) // 6
-    taps = sum((1 - level) << k for k, level in enumerate(STATE[phase]))
-    return count & 7, taps
+def raw_word(diagonal, first_win, lag, noise=None):
+    """Raw word of a conversion that raced this diagonal and won from H event first_win on, with the
+    stop closing the sampler clocks lag events after the first win's own sample. Flags off the
+    diagonal get random bits from noise, which the decoder must ignore."""
+    phase = diagonal % 6
+    raw = sum(level << k for k, level in enumerate(STATE[phase]))
+    if diagonal >= 5:
+        raw |= 1 << LAP5_BIT
+    if noise is not None:
+        for source_l in range(6):
+            for source_h in range(6):
+                if (source_l - source_h) % 6 != phase and noise.getrandbits(1):
+                    raw |= 1 << (FLAG_BASE + 6 * source_l + source_h)
 
-
-def raw_word(diagonal, first_win, lag, lead=0, sampled=None):
-    """Raw word of a conversion that raced this diagonal, won at H event first_win and froze lag
-    H events later, with L one event further on when lead is 1."""
-    events_h = first_win + lag
-    events_l = diagonal + events_h + lead
-    count_h, taps_h = ring_fields(events_h)
-    count_l, taps_l = ring_fields(events_l)
-    phase = diagonal % 6 if sampled is None else sampled
-    sample = sum((1 - level) << k for k, level in enumerate(STATE[phase]))
-    raw = count_h | taps_h << 3 | count_l << 6 | taps_l << 9 | sample << 12
-    for h in range(first_win, events_h):
-        raw |= 1 << (15 + 6 * ((diagonal + h) % 6) + h % 6)
+    # pair m is sampled at H event m + 1, and each column keeps its latest sample
+    sampled = first_win + lag
+    for column in range(6):
+        pairs = [m for m in range(sampled) if m % 6 == column]
+        if pairs and pairs[-1] >= first_win:
+            raw |= 1 << (FLAG_BASE + 6 * ((column + diagonal) % 6) + column)
+    for event, position in LAP_BITS.items():
+        if event <= sampled:
+            raw |= 1 << position
     return raw
 
 
 def expected(diagonal, first_win):
-    value = STEPS_PER_EVENT * diagonal + first_win - CODE_OFFSET + (ODD_CORRECTION if diagonal % 2 else 0)
+    value = STEPS_PER_EVENT * diagonal + first_win - CODE_OFFSET - (ODD_CORRECTION if diagonal % 2 else 0)
     return max(0, min(63, value))
 
 
-@pytest.mark.parametrize("diagonal", [-1, 0, 1, 2, 3, 4])
-@pytest.mark.parametrize("first_win", [0, 1, 5, 12])
-@pytest.mark.parametrize("lag", [1, 3, 6])
-@pytest.mark.parametrize("lead", [0, 1])
-def test_known_conversions(diagonal, first_win, lag, lead):
-    raw = raw_word(diagonal, first_win, lag, lead)
-    assert decode(raw, 0, 1) == expected(diagonal, first_win)
+@pytest.mark.parametrize("diagonal", range(0, 9))
+@pytest.mark.parametrize("first_win", [0, 1, 2, 3, 5, 6, 8, 11, 12, 14, 17])
+@pytest.mark.parametrize("lag", [1, 2, 3])
+def test_known_conversions(diagonal, first_win, lag):
+    noise = random.Random(diagonal * 1000 + first_win * 10 + lag)
+    assert decode(raw_word(diagonal, first_win, lag, noise), 0, 1) == expected(diagonal, first_win)
 
 
-def test_one_more_step_adds_one():
-    assert decode(raw_word(2, 6, 3), 0, 1) - decode(raw_word(2, 5, 3), 0, 1) == 1
-    assert decode(raw_word(2, 5, 3), 0, 1) - decode(raw_word(1, 5, 3), 0, 1) == STEPS_PER_EVENT - ODD_CORRECTION
+def test_one_more_win_adds_one():
+    for first_win in range(1, 15):
+        assert decode(raw_word(2, first_win, 2), 0, 1) - decode(raw_word(2, first_win - 1, 2), 0, 1) == 1
 
 
-def test_early_and_no_stop():
+def test_next_diagonal_adds_k():
+    assert decode(raw_word(3, 4, 2), 0, 1) - decode(raw_word(2, 4, 2), 0, 1) == STEPS_PER_EVENT - ODD_CORRECTION
+    assert decode(raw_word(4, 4, 2), 0, 1) - decode(raw_word(3, 4, 2), 0, 1) == STEPS_PER_EVENT + ODD_CORRECTION
+
+
+def test_lap_flags_place_the_win():
+    # the same column in the first and second lap of H differs by six codes, not zero or twelve
+    assert decode(raw_word(1, 9, 2), 0, 1) - decode(raw_word(1, 3, 2), 0, 1) == 6
+    assert decode(raw_word(1, 13, 1), 0, 1) - decode(raw_word(1, 7, 1), 0, 1) == 6
+
+
+def test_early_no_stop_and_bad_words():
     raw = raw_word(1, 3, 2)
     assert decode(raw, 1, 1) == -64
     assert decode(raw, 1, 0) == -64
     assert decode(raw, 0, 0) == 64
+    assert decode(0, 0, 1) == 64
+    assert decode(0b111, 0, 1) == 64
+    no_run = sum(level << k for k, level in enumerate(STATE[2]))
+    assert decode(no_run, 0, 1) == 64
+    every_flag = no_run | sum(1 << (FLAG_BASE + k) for k in range(36))
+    assert decode(every_flag, 0, 1) == 64
 
 
 def test_clamps():
-    assert decode(raw_word(-1, 0, 2), 0, 1) == 0
-    assert decode(raw_word(6, 0, 2), 0, 1) == 63
+    assert decode(raw_word(0, 0, 1), 0, 1) == 0
+    assert decode(raw_word(8, 14, 2), 0, 1) == 63
 
 
 def rtl_codes(words):
@@ -102,8 +122,8 @@ endmodule
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_rtl_matches_python():
     generator = random.Random(7)
-    words = [(raw_word(d, m, lag, lead), 0, 1) for d in range(-1, 6) for m in (0, 4, 11) for lag in (2, 6) for lead in (0, 1)]
-    words += [(generator.getrandbits(RAW_WIDTH), generator.getrandbits(1), generator.getrandbits(1)) for _ in range(300)]
+    words = [(raw_word(d, m, lag, generator), 0, 1) for d in range(0, 11) for m in (0, 4, 7, 11, 16) for lag in (1, 3)]
+    words += [(generator.getrandbits(RAW_WIDTH), generator.getrandbits(1), generator.getrandbits(1)) for _ in range(400)]
     words += [(0, 0, 0), (0, 0, 1), ((1 << RAW_WIDTH) - 1, 0, 1)]
     assert rtl_codes(words) == [decode(raw, early, done) for raw, early, done in words]
 
@@ -111,3 +131,60 @@ def test_rtl_matches_python():
 def test_raw_width_matches_header():
     with open(os.path.join(ROOT, "rtl", "tdc_raw.svh")) as handle:
         assert f"`define TDC_RAW_W {tdc_decode.RAW_WIDTH}" in handle.read()
+
+
+def ideal_word(interval, tau_l=90e-12, tau_h=81e-12, complement=20e-12, clock_gate=30e-12, latency=100e-12):
+    """Raw word of an ideal TDC of this architecture: rings with constant stage delays, the H side
+    seen one complement late by the unlike-edge latches, and a stop that closes the gated sampler
+    clocks a fixed latency after the first win is sampled."""
+    def l_event(i):
+        return i * tau_l
+
+    def h_event(j):
+        return interval + j * tau_h
+
+    def clock(j):
+        return h_event(j) + (complement if j % 2 == 0 else 0.0) + clock_gate
+
+    count = int(interval // tau_l) + 1
+    phase = (count - 1) % 6
+    raw = sum(level << k for k, level in enumerate(STATE[phase]))
+    if count >= 6:
+        raw |= 1 << LAP5_BIT
+    stop = None
+    for m in range(40):
+        sample = clock(m + 1)
+        if stop is not None and sample > stop:
+            break
+        for source_l in range(6):
+            seen = h_event(m) + (0.0 if (source_l - m) % 2 == 0 else complement)
+            last = int(seen // tau_l)
+            while last >= 0 and last % 6 != source_l:
+                last -= 1
+            l_won = last >= 0 and l_event(last) + 3 * tau_l > sample
+            position = FLAG_BASE + 6 * source_l + m % 6
+            raw = raw & ~(1 << position) | (0 if l_won else 1 << position)
+        if stop is None and flag_set(raw, (m + phase) % 6, m % 6):
+            stop = sample + latency
+    for event, position in LAP_BITS.items():
+        if clock(event) < stop:
+            raw |= 1 << position
+    return raw
+
+
+def flag_set(raw, source_l, source_h):
+    return (raw >> (FLAG_BASE + 6 * source_l + source_h)) & 1
+
+
+@pytest.mark.parametrize("latency", [40e-12, 100e-12, 160e-12])
+@pytest.mark.parametrize("complement", [10e-12, 20e-12])
+def test_ideal_tdc_codes_rise_one_step_at_a_time(latency, complement, monkeypatch):
+    # D = 9 ps and k = 10; the decoder takes K = 10 and the complement in whole steps
+    monkeypatch.setattr(tdc_decode, "STEPS_PER_EVENT", 10)
+    monkeypatch.setattr(tdc_decode, "ODD_CORRECTION", round(complement / 9e-12))
+    monkeypatch.setattr(tdc_decode, "CODE_OFFSET", 0)
+    codes = [decode(ideal_word(t * 1e-12, complement=complement, latency=latency), 0, 1)
+             for t in range(0, 500, 1)]
+    steps = set(b - a for a, b in zip(codes, codes[1:]))
+    assert steps <= {0, 1}
+    assert 9 * (codes[-1] - codes[0]) == pytest.approx(500, abs=25)

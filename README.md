@@ -12,7 +12,7 @@ fine bank of MOS varactors. A CML buffer drives the output at 4.0 GHz, or at 2.0
         |   | sequencer . lock_detect . regs                                                 |
         |   +----^ RAW, EARLY, DONE -----------------------------|coarse[5:0] fine[7:0]------+
         |        |                                         kit-cell drivers
-        +--> [ tdc: REF/DIV arbiter, GRO_L + GRO_H, arbiters, lap counters ]       |
+        +--> [ tdc: GRO_L + GRO_H, 36 latch arbiters, samplers, stop, lap flags ]  |
                  ^ DIV 125 MHz                                                     v
   [tspc_div2]x3 <- [cml2cmos] <- [cml_div2] <- [cml_div2] <=AC= TANK P/N -- [ dco: core, coarse, fine, tc ]
                                                                  |              coil_pi (off-cell)
