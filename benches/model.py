@@ -614,8 +614,8 @@ def main():
         print("model mode (jitter, bandwidth, peaking, lock time, ramp, spur) is not built yet", file=sys.stderr)
         return 1
     corner = Corner()
-    # The settling run takes about 40 CPU minutes at tt and longer at the other corners, which would
-    # take CI past an hour, so CI runs the loop at tt and `make loop-corners` runs the rest.
+    # The loop bench takes about 50 minutes of wall time at tt and longer at the other corners, which
+    # would take CI past an hour, so CI runs the loop at tt and `make loop-corners` runs the rest.
     corners = os.environ.get("LOOP_CORNERS", "tt").split(",")
     if sys.argv[1] == "loop" and corner.name not in corners:
         print(f"loop bench: the {corner.name} run is kept out of CI for its CPU time; "

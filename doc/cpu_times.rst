@@ -1,9 +1,9 @@
 CPU time of the benches
 =======================
 
-Every figure here is the CPU time of one run at tt on this machine (one ngspice thread a run), as
-reported by the run that is named. They are schematic runs. The sign-off run starts its benches in
-parallel on 8 cores, so its wall time is set by the longest chain, not by the sum.
+Every figure here is the CPU time of one run on this machine (one ngspice thread a run), as reported
+by the run that is named. They are schematic runs. The sign-off run starts its benches in parallel on
+8 cores, so its wall time is set by the longest chain, not by the sum.
 
 .. list-table::
    :header-rows: 1
@@ -16,15 +16,19 @@ parallel on 8 cores, so its wall time is set by the longest chain, not by the su
    * - dco
      - three DCO transients and one bank run, at one temperature
      - 124 s
-     - signoff sim, dco bench, tt, two temperatures in 247 s
+     - signoff sim, dco bench, tt, two temperatures in 247 s (first landing, unchanged since)
    * - tdc
-     - 31 conversions, 25 ps steps over -50..450 ps and 10 sparse points to +-1 ns
-     - 512 s
-     - signoff sim, tdc bench, tt (first cut, about 17 s a conversion)
+     - 27 conversions (25 ps steps over -50..450 ps, four points out to -1 and +1 ns, one warm-up)
+     - 558 s tt, 602 s ss, 547 s ff
+     - signoff sim, tdc bench, about 21 s a conversion
+   * - tdc, mismatch sample
+     - 11 conversions, 50 ps steps over 0..450 ps
+     - 263 to 271 s
+     - signoff sim, tdc bench, ss, two samples
    * - divider
      - 4.0 GHz into the /32 chain, then 3.5 and 4.6 GHz
      - 119 s
-     - signoff sim, divider bench, tt
+     - signoff sim, divider bench, tt (first landing, unchanged since)
    * - bias
      - 10 ns and 100 us supply ramps and a power-down release
      - 5 s
@@ -38,33 +42,41 @@ parallel on 8 cores, so its wall time is set by the longest chain, not by the su
      - 2 s
      - signoff sim, logic bench
    * - behavioural loop
-     - 192 cycles, Verilog-A DCO and divider, behavioural TDC, logic in d_cosim
-     - 70 s
+     - 128 cycles, Verilog-A DCO and divider, behavioural TDC, logic in d_cosim
+     - 103 s
      - model/behavioural.py, tt
    * - loop, DCO scan and fit
      - transistor DCO with divider, output path and bias, five transients
-     - 152 s
-     - benches/model.py loop, dco_scan and dco_fit stages, tt
+     - 260 s
+     - loop bench run alone (signoff sim), dco_scan and dco_fit stages, tt
    * - loop, TDC fit
-     - 50 conversions of the transistor TDC through the kit-cell drivers
-     - about 16 min
-     - benches/model.py loop, tdc_fit stage, tt (first-cut TDC, no fit came out)
+     - 16 conversions of the transistor TDC through the kit-cell drivers
+     - 416 s
+     - loop bench run alone, tdc_fit stage, tt
    * - loop, settling run
-     - Verilog-A DCO and divider, transistor TDC, bias, drivers and logic
-     - about 26 s a reference cycle
-     - benches/model.py loop, settle stage, 4 cycles with a stand-in TDC line, tt
+     - 80 cycles: Verilog-A DCO and divider, transistor TDC, bias, drivers and logic
+     - 1979 s
+     - loop bench run alone, settle stage, tt, about 25 s a cycle
    * - loop, ten transistor cycles
      - every block as transistors with the logic, 4.0 GHz mode
-     - 1847 s
-     - benches/model.py loop, transistor stage, tt
+     - 2353 s
+     - loop bench run alone, transistor stage, tt
 
-The settling run of 192 cycles would take about 83 CPU minutes at tt with the first-cut TDC, and the
-whole loop bench about 2.5 hours, so it does not fit the CI target of 30 minutes and is not yet in
-the sign-off configuration. A settling run with every block as transistors would take about
-192 x 185 s, close to 10 CPU hours at tt, so it does not fit in 30 minutes either. Almost all of the
-loop bench's time goes into the TDC, which has about 6000 equations and needs about 60 ms of CPU a
-time point while its rings run.
+Almost all of the loop bench's time goes into the TDC, which has 1324 devices and needs about 23 s
+of CPU a reference cycle while its rings run, against the 9 s aimed at in the plan. The settling run
+is therefore 80 cycles (64 in type-I, 16 in type-II, the last 32 judged) rather than the 192 of the
+first plan. The ten transistor cycles, with the logic's set-up before them, take 2353 s, about 170 s
+a reference cycle, so a settling run of 80 cycles with every block as transistors would take about 4
+CPU hours at tt and does not fit in 30 minutes. The loop bench run alone at tt took 5007 s of CPU
+and 2981 s of wall time, its two loop runs going side by side.
+
+The loop bench at ss and ff would take more than its 83 CPU minutes at tt each, and about 50 minutes
+of wall time each even on free cores, which would take CI past an hour. CI therefore runs it at tt
+only, and ``make loop-corners`` runs the other two. That target has not been run on this TDC.
 
 The whole of CI (.ci/run on a clean clone with an empty HOME: install, build, the project's tests and
-the sign-off run) took 1277 s of wall time and 127 CPU minutes on 8 cores, most of it the eleven runs of
-the tdc bench (three corners and eight mismatch samples at ss).
+the sign-off run) took 3679 s of wall time on 8 cores, 79 s over the hour it must stay under. The
+loop bench at tt was its longest chain (3047 s of wall time): signoff starts it only after the dco
+and tdc runs, about ten minutes in, and its ten transistor cycles (2530 s of CPU) take longer than
+the settling run (2135 s). The tdc bench took 567 to 639 s a corner and its mismatch samples about
+270 s each.

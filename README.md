@@ -22,10 +22,12 @@ fine bank of MOS varactors. A CML buffer drives the output at 4.0 GHz, or at 2.0
 
 ## Results
 
-The first cut of every analog block exists as transistors. The closed loop locks in the model, but not
-yet on the transistor TDC, whose Vernier fine part does not work yet (codes come in groups of about 14
-steps). The figures below come from the sign-off run of .ci/run at tt, ss and ff unless another run is
-named. All transistor figures are from the schematic, nothing is extracted yet.
+Every analog block exists as transistors. The TDC is the second design of the 2D Vernier, whose fine
+part now works. At tt the closed loop with the transistor TDC, bias, kit-cell drivers and the RTL around
+a behavioural DCO and divider fitted at that corner settles to within 0.25 TDC steps, but two single
+conversions near the setpoint read +64 and kick it by up to 2.66 steps, so lock_tt is not met yet. The
+figures below come from the sign-off run of .ci/run at tt, ss and ff unless another run is named. All
+transistor figures are from the schematic, nothing is extracted yet.
 
 | figure | result | limit | run, source |
 |---|---|---|---|
@@ -33,17 +35,25 @@ named. All transistor figures are from the schematic, nothing is extracted yet.
 | DCO highest frequency, smallest codes | 4.35 to 4.39 GHz | at least 4.10 GHz | dco bench, every corner at -40 and 125 C, schematic |
 | smallest overlap of adjacent coarse bands | 74.8 % of the fine span | at least 10 % | dco bench, ss, schematic |
 | fine gain K_f near mid code | 244 kHz/LSB at tt, 188 to 303 over corners | 150 to 250 (plan) | dco bench run alone (signoff sim) at each corner and temperature end, schematic |
-| TDC mean step | 12.4 ps tt, 16.9 ps ss, 6.7 ps ff | at most 15 ps | tdc bench, first cut, schematic |
-| TDC range | 693 ps tt, 711 ps ss, 320 ps ff | at least 400 ps | tdc bench, first cut, schematic |
-| TDC conversion time | 4.2 to 4.3 ns | 3 ns (plan) | tdc bench, first cut, schematic |
+| TDC mean step | 11.9 ps tt, 16.3 ps ss | at most 15 ps | tdc bench, schematic (ff: see the TDC note) |
+| TDC range | 523 ps tt, 975 ps ss, 972 ps ff | at least 400 ps | tdc bench, schematic |
+| TDC conversion end after REF | 2.06 to 3.49 ns | 3.7 ns (plan) | tdc bench, every corner, schematic |
 | divide ratio of the divider chain at 4.0 GHz | 32 | exactly 32 | divider bench, every corner, schematic |
 | smallest CML tail V_DS on the real tank | 0.20 V | at least 0.15 V | dco bench, ss at 125 C, schematic |
 | output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
 | logic testbench | 51 checks pass, 1 listed miss (no gain calibration yet) | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
 | worst phase error, last 32 of 192 cycles, +60 ps start | 0.39 TDC steps | at most 2 | behavioural loop at tt (model/behavioural.py), model |
-| DCO cycles per DIV cycle, every block as transistors | 32.0 | 31.9 to 32.1 | loop bench, transistor stage run alone at tt, schematic |
-| supply power in lock, 4.0 GHz mode | 22.8 mW | at most 90 mW | loop bench, transistor stage run alone at tt, schematic |
+| worst phase error, last 32 of 80 cycles, +60 ps start | 2.66 TDC steps | at most 2 | loop bench settling run at tt: dco.va fitted at tt, transistor TDC, bias and drivers, RTL in d_cosim |
+| DCO cycles per DIV cycle, every block as transistors | 32.0 | 31.9 to 32.1 | loop bench, ten cycles on transistors at tt, schematic |
+| frequency correction over the model's, same phase error | 1.90 | at least 0.5 | loop bench, ten cycles on transistors at tt, schematic |
+| supply power in lock, 4.0 GHz mode | 23.4 mW | at most 90 mW | loop bench, ten cycles on transistors at tt, schematic |
+
+![Lock at tt with the transistor TDC](doc/lock_transient_loop_tt.png)
+
+The plot above is the settling run of the loop bench in the sign-off run of .ci/run at tt (model DCO
+and divider, schematic TDC, bias and drivers, RTL in d_cosim), drawn by model/plot_lock.py from the
+phase errors the bench writes. The kicks at cycles 17 and 67 are the two +64 words.
 
 ![Behavioural lock at tt](doc/lock_transient.png)
 
@@ -66,8 +76,9 @@ make test && signoff run signoff/farlocksynth.toml
 ```
 
 `make test` runs the project's own tests (the measurement code, the logic testbench and its reset test).
-`make bench-dco CORNER=ss` runs one bench at one corner while designing. `.ci/run` does all of this from a
-clean clone and then prints signoff/pending.
+`make bench-dco CORNER=ss` runs one bench at one corner while designing. The loop bench runs at tt in the
+sign-off run, and `make loop-corners` runs it at ss and ff, which takes about an hour each and is kept
+out of CI. `.ci/run` does all of this from a clean clone and then prints signoff/pending.
 
 ## Sign-off
 

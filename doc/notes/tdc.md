@@ -105,7 +105,18 @@ same raw words, with ring events within 3 ps after eight events.
 The tdc bench of the sign-off run (signoff sim or signoff run, benches/tdc.py) converts 25 ps steps
 over -50..450 ps and four points out to -1 and +1 ns at each corner:
 
-TDC_BENCH_TABLE
+| corner | step_ps | range_ps | dnl_max_lsb | conv_ns | power_mw | offset_ps | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 11.88 | 523 | 1.1 | 2.47 | 0.96 | 9.0 | 558 s |
+| ss | 16.25 | 975 | 2.1 | 3.49 | 0.84 | 9.6 | 602 s |
+| ff | 15.94 | 972 | 1.0 | 2.06 | 1.05 | -131 | 547 s |
+
+These are signoff sim runs of the tdc bench at each corner (nominal, no mismatch). The ff line fit
+takes in the +1 ns point, which reads 53 after 62 at 544 ps because the faster L ring has passed
+twelve events and the L state wraps, so its step and offset are skewed; the ff codes themselves step
+about 8.6 ps. At ss the conversion ends 3.49 ns after REF, inside the 3.7 ns limit but with little
+margin left for extraction. Two mismatch samples at ss (a short 50 ps sweep each) gave a mean step of
+15.9 ps and conversion ends from 2.97 to 3.15 ns, so mismatch does move the codes.
 
 A second design of the same architecture, built alongside this one with a different start skew and
 L state sampler, reached D = 11.2 ps but gave two +64 words in 107 conversions from the same
@@ -113,6 +124,13 @@ metastable L state sample, so this one was kept.
 
 ## Open items
 
+- In the loop bench's settling run at tt (the sign-off run of .ci/run, 80 cycles) the loop settled
+  to within 0.25 steps by cycle 36, but two single conversions (cycles 17 and 67) near the setpoint
+  read as +64 and kicked the DCO by 22 and 14 MHz for one cycle, so the worst of the last 32 cycles
+  was 2.66 steps and lock_tt is missed. The kicks come from stopped conversions whose word decodes
+  to nothing, which the decoder reads as late. The next step is a valid output of tdc_decode and a
+  logic top that repeats the last code for such a word, and a regenerating latch after the L state
+  samplers. Neither is in the netlist or the RTL yet.
 - One conversion in 101 of the 5 ps sweep (226 ps) decoded as +64. An L sampler went metastable on
   an L event that fell at its sampling instant, so STOP acted on diagonal 2 while the captured state
   reads diagonal 1, whose flags are all clear. The dynamic TSPC output has no regeneration. A
@@ -151,5 +169,8 @@ metastable L state sample, so this one was kept.
 | L state read as 000 or one event off | slow ring edges at both the clock and the data gave the TSPC an aperture of about 100 ps | three-inverter chains on H1 and the L nodes, 3 um input PMOS |
 | LAP5 set for a state sampled as event 4 (600 ps read as d = 10) | LAP5 came from L3 directly, 0.1 ns ahead of the chained L state | two slow inverters after the LAP5 flag |
 | code fell at odd diagonals in the decoder's first form | the H complement makes H late, so the odd offset must be subtracted, not added | ODD_CORRECTION subtracted, caught by the ideal-TDC test |
+| LAP5 set at random in the sign-off runs | the two inverters after the LAP5 flag had nodes named lap5d and LAP5D, which SPICE reads as one node | the inner node renamed |
+| the logic saw raw bits 32 to 43 as unknown | d_cosim passes at most 32 bits a port, so the upper part of the 44-bit word never reached Icarus | the harnesses take the raw word in two ports of at most 32 bits |
+| two +64 words in a settling run kicked the locked loop by 22 and 14 MHz | a metastable L state sample leaves a stopped conversion without a run on the captured diagonal, which the decoder reads as late | not mended yet (see the open items) |
 | no operating point | latches and keepers | supplies ramp from zero and the run starts with uic |
 | bench slower with a PWL that forced small steps only while the rings ran | each PWL corner is a breakpoint and restarts the step small | plain 20 ps maximum step, checked against 5 ps (same codes and raw words at 100, 200, 300 and 450 ps) |
