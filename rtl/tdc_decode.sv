@@ -57,8 +57,8 @@ module tdc_decode #(
             end
     end
 
-    // laps of H before the first win: columns 0-2 use the flags of events 6 and 12, columns 3-5
-    // those of events 9 and 15, whichever lies well clear of the stop
+    // laps of H before the first win: columns 0-2 use RAW40 and RAW42, columns 3-5 RAW41 and RAW43,
+    // whichever pair lies well clear of the stop (the TDC sets them at H events 8, 11, 14 and 17)
     logic [1:0] laps;
     assign laps = (column <= 3'd2) ? {1'b0, raw[40]} + {1'b0, raw[42]} : {1'b0, raw[41]} + {1'b0, raw[43]};
 
