@@ -133,6 +133,19 @@ module loop_harness #(
         idle();
     end
 
+    // Each captured TDC word with the code the decoder made of it and its valid flag
+    integer word_log;
+    initial word_log = $fopen("tdc_words.txt", "w");
+
+    always @(negedge ref_clk) begin
+        if (use_ref) begin
+            #(FAST_NS / 8);
+            $fdisplay(word_log, "%.6f %0d %0d %h %0d %0d", $realtime, u_logic.decoded, u_logic.decoded_valid,
+                      u_logic.raw_captured, u_logic.early_captured, u_logic.done_captured);
+            $fflush(word_log);
+        end
+    end
+
     // STATUS[7:4] is the sequencer state, acquire is 3 and every later state is higher
     assign start = use_ref && !reg_we && reg_addr == A_STATUS && reg_rdata[7:4] >= 4'd3;
 

@@ -398,7 +398,19 @@ quit 0
     trace = load_run(work / "settle.raw", ["ref", "div", "start", "fault"], stop)
     check_setup(trace, vdd)
     errors = cycle_errors(trace, vdd, t_set, tdc["step"], SETTLE_CYCLES)
-    return {"errors": errors, "lock_err_steps": waves.worst_abs(errors, LAST_CYCLES), "cpu": cpu}
+    start = waves.crossings(trace["time"], trace["start"], vdd / 2)[0]
+    invalid = words_after(work, start)
+    return {"errors": errors, "lock_err_steps": waves.worst_abs(errors, LAST_CYCLES), "invalid": invalid,
+            "cpu": cpu}
+
+
+def words_after(work, start):
+    """TDC words the logic could not decode (and replaced by the previous code) after START."""
+    try:
+        lines = (work / "tdc_words.txt").read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read the TDC word log: {error}") from error
+    return waves.invalid_words(lines, start * 1e9)
 
 
 def stop_time(ref_delay, cycles):
@@ -595,6 +607,7 @@ def loop(corner):
     print("run settle: dco.va fitted here, transistor TDC, bias, kit-cell drivers, farlock_logic")
     print(f"lock_err_steps = {result['lock_err_steps']:.3f}")
     print(f"start_err_steps = {result['errors'][0]:.2f}")
+    print(f"invalid_words = {result['invalid']}")
     print(f"cpu_settle_s = {result['cpu']:.1f}")
     print("run transistor: every block as transistors, farlock_logic in d_cosim, 4.0 GHz output mode")
     print(f"div_ratio = {run['div_ratio']:.4f}")

@@ -20,10 +20,12 @@ module tdc_fit_harness #(
     logic [`TDC_RAW_W-1:0] tdc_raw;
     assign tdc_raw = {tdc_raw_high, tdc_raw_low};
 
+    // an invalid word reads +64, which the fit leaves out with the clamped codes
     logic signed [7:0] code;
+    logic              valid;
     integer            log_file;
 
-    tdc_decode u_decode (.raw(tdc_raw), .early(tdc_early), .done(tdc_done), .code(code));
+    tdc_decode u_decode (.raw(tdc_raw), .early(tdc_early), .done(tdc_done), .code(code), .valid(valid));
 
     assign secl = 5'(SECL);
     assign sech = 5'(SECH);

@@ -47,28 +47,30 @@ by the run that is named. They are schematic runs. The sign-off run starts its b
      - model/behavioural.py, tt
    * - loop, DCO scan and fit
      - transistor DCO with divider, output path and bias, five transients
-     - 260 s
+     - 205 s
      - loop bench run alone (signoff sim), dco_scan and dco_fit stages, tt
    * - loop, TDC fit
      - 16 conversions of the transistor TDC through the kit-cell drivers
-     - 416 s
+     - 372 s
      - loop bench run alone, tdc_fit stage, tt
    * - loop, settling run
      - 80 cycles: Verilog-A DCO and divider, transistor TDC, bias, drivers and logic
-     - 1979 s
-     - loop bench run alone, settle stage, tt, about 25 s a cycle
+     - 2270 s
+     - loop bench run alone, settle stage, tt, about 28 s a cycle
    * - loop, ten transistor cycles
      - every block as transistors with the logic, 4.0 GHz mode
-     - 2353 s
+     - 2551 s
      - loop bench run alone, transistor stage, tt
 
 Almost all of the loop bench's time goes into the TDC, which has 1324 devices and needs about 23 s
 of CPU a reference cycle while its rings run, against the 9 s aimed at in the plan. The settling run
 is therefore 80 cycles (64 in type-I, 16 in type-II, the last 32 judged) rather than the 192 of the
-first plan. The ten transistor cycles, with the logic's set-up before them, take 2353 s, about 170 s
+first plan. The ten transistor cycles, with the logic's set-up before them, take 2551 s, about 180 s
 a reference cycle, so a settling run of 80 cycles with every block as transistors would take about 4
-CPU hours at tt and does not fit in 30 minutes. The loop bench run alone at tt took 5007 s of CPU
-and 2981 s of wall time, its two loop runs going side by side.
+CPU hours at tt and does not fit in 30 minutes. The loop bench run alone at tt took 5397 s of CPU
+and 2930 s of wall time, its two loop runs going side by side (its run on the decoder with the
+neighbouring diagonal and the valid flag; the CPU times vary by about 10 % between runs on a shared
+machine).
 
 The loop bench at ss and ff would take more than its 83 CPU minutes at tt each, and about 50 minutes
 of wall time each even on free cores, which would take CI past an hour. CI therefore runs it at tt

@@ -134,6 +134,31 @@ def codes_by_edge(rows, ref_edges, period):
     return codes
 
 
+def invalid_words(lines, after_ns):
+    """Count of the logic's TDC words logged as not valid after a time (ns). Each line reads: time in ns,
+    code, valid (0 or 1), raw word in hex, EARLY, DONE."""
+    count, rows = 0, 0
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 6:
+                raise ValueError(f"{len(fields)} fields")
+            at, valid = float(fields[0]), int(fields[2])
+            int(fields[1]), int(fields[3], 16), int(fields[4]), int(fields[5])
+            if valid not in (0, 1):
+                raise ValueError(f"valid flag {valid}")
+        except ValueError as error:
+            raise MeasureError(f"garbled TDC word log line {line!r}: {error}") from error
+        rows += 1
+        if at > after_ns and not valid:
+            count += 1
+    if rows == 0:
+        raise MeasureError("the TDC word log is empty")
+    return count
+
+
 def correction_ratio(freq_before, freq_after, kf, delta_y):
     """Measured frequency change over the model's kf * delta_y; positive means the right sign."""
     expected = kf * delta_y

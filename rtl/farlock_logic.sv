@@ -40,12 +40,24 @@ module farlock_logic #(
         end
     end
 
-    // Decode and loop
-    logic signed [7:0] tdc_code;
+    // Decode and loop. A stopped word that decodes to nothing (an L state sample that resolved late)
+    // carries no phase: the loop is given the previous code again, +64 before the first conversion.
+    logic signed [7:0] decoded, tdc_code, last_code;
+    logic              decoded_valid;
 
     tdc_decode u_decode (
-        .raw(raw_captured), .early(early_captured), .done(done_captured), .code(tdc_code)
+        .raw(raw_captured), .early(early_captured), .done(done_captured),
+        .code(decoded), .valid(decoded_valid)
     );
+
+    assign tdc_code = decoded_valid ? decoded : last_code;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            last_code <= 8'sd64;
+        else
+            last_code <= tdc_code;
+    end
 
     pll_core #(
         .SECL_DEFAULT(SECL_DEFAULT),

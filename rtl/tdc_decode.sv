@@ -2,7 +2,14 @@
 // TDC raw word to a signed phase code. The L ring state sampled at H's first event gives the
 // diagonal d that was raced, the flags along it read as a run of H wins that starts at the first
 // win, and the lap flags place that win in its H lap: code = K d + m - offset. EARLY reads -64,
-// a conversion without a stop or with an impossible word reads +64, the rest is clamped to 0..63.
+// a conversion without a stop reads +64, the rest is clamped to 0..63.
+//
+// An L event that falls at the sampling instant of the L state can leave the state samplers and the
+// stop's diagonal select one event apart. The stop then acted on a neighbour of the captured
+// diagonal, and the captured one shows no edge: all flags clear when the stop acted on d + 1 (H has
+// not caught up on d yet), all set when it acted on d - 1 (H has won every race on d). Such a word
+// is read on that neighbour. A stopped word that still shows no run, or an impossible L state, is
+// not valid: it reads +64 and the logic top keeps the previous code for it.
 `include "tdc_raw.svh"
 
 module tdc_decode #(
@@ -13,7 +20,8 @@ module tdc_decode #(
     input  logic [`TDC_RAW_W-1:0] raw,
     input  logic                  early,
     input  logic                  done,
-    output logic signed [7:0]     code
+    output logic signed [7:0]     code,
+    output logic                  valid
 );
 
     // last L event (mod 6) from the node levels P1 P2 P3
@@ -34,14 +42,38 @@ module tdc_decode #(
     end
 
     // At phase 5 the lap flag may have just been set, and the event can only be L's sixth.
-    logic [3:0] diagonal;
-    assign diagonal = (phase == 3'd5 || !raw[3]) ? {1'b0, phase} : {1'b0, phase} + 4'd6;
+    logic [3:0] captured;
+    assign captured = (phase == 3'd5 || !raw[3]) ? {1'b0, phase} : {1'b0, phase} + 4'd6;
 
-    // flags along the diagonal: column c holds the race of L event type (c + d) mod 6
-    logic [5:0] along;
-    always_comb begin
+    // flags along diagonal d: column c holds the race of L event type (c + d) mod 6
+    function automatic logic [5:0] along_of(input logic [`TDC_RAW_W-1:0] word, input int shift);
         for (int c = 0; c < 6; c++)
-            along[c] = raw[4 + 6 * ((c + int'(phase)) % 6) + c];
+            along_of[c] = word[4 + 6 * ((c + shift) % 6) + c];
+    endfunction
+
+    logic [5:0] along_here, along_next, along_prev;
+    assign along_here = along_of(raw, int'(phase));
+    assign along_next = along_of(raw, (int'(phase) + 1) % 6);
+    assign along_prev = along_of(raw, (int'(phase) + 5) % 6);
+
+    // the stop acted on the captured diagonal or, when that one shows no edge, on its neighbour
+    logic [3:0] diagonal;
+    logic [5:0] along;
+    logic       diagonal_ok;
+
+    always_comb begin
+        diagonal_ok = 1'b1;
+        if (along_here == 6'b000000) begin
+            diagonal = captured + 4'd1;
+            along    = along_next;
+        end else if (along_here == 6'b111111) begin
+            diagonal = captured - 4'd1;
+            along    = along_prev;
+            diagonal_ok = captured != 4'd0;
+        end else begin
+            diagonal = captured;
+            along    = along_here;
+        end
     end
 
     // start of the run of H wins
@@ -70,8 +102,13 @@ module tdc_decode #(
         value = STEPS_PER_EVENT * int'(diagonal) + int'(first_win) - CODE_OFFSET;
         if (diagonal[0]) value = value - ODD_CORRECTION;
 
+        valid = 1'b1;
         if (early) code = -8'sd64;
-        else if (!done || !phase_ok || !found) code = 8'sd64;
+        else if (!done) code = 8'sd64;
+        else if (!phase_ok || !diagonal_ok || !found) begin
+            code  = 8'sd64;
+            valid = 1'b0;
+        end
         else if (value < 0) code = 8'sd0;
         else if (value > 63) code = 8'sd63;
         else code = 8'(value);

@@ -174,3 +174,17 @@ def test_codes_by_edge_garbled_fails():
         waves.codes_by_edge([], [2e-9], PERIOD)
     with pytest.raises(MeasureError):
         waves.codes_by_edge([[6.0, 1.0, 2.0]], [2e-9], PERIOD)
+
+
+def test_invalid_words_counts_only_after_the_start():
+    lines = ["6.0 64 0 00000000000 0 1", "14.0 25 1 01870c10062 0 1", "22.0 25 0 01870c10066 0 1",
+             "", "30.0 -64 1 00061870c15 1 1", "38.0 24 0 0 0 1"]
+    assert waves.invalid_words(lines, 10.0) == 2
+    assert waves.invalid_words(lines, 30.0) == 1
+    assert waves.invalid_words(lines, 0.0) == 3
+
+
+@pytest.mark.parametrize("lines", [[], ["6.0 64 0 0 0"], ["6.0 64 2 0 0 1"], ["6.0 x 1 0 0 1"], ["t 1 1 0 0 1"]])
+def test_invalid_words_refuses_a_missing_or_garbled_log(lines):
+    with pytest.raises(MeasureError):
+        waves.invalid_words(lines, 0.0)

@@ -10,7 +10,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import tdc_decode  # noqa: E402
 from tdc_decode import (CODE_OFFSET, FLAG_BASE, LAP_BITS, LAP5_BIT, ODD_CORRECTION, PHASE,  # noqa: E402
-                        RAW_WIDTH, STEPS_PER_EVENT, decode)
+                        RAW_WIDTH, STEPS_PER_EVENT, decode, valid)
 
 STATE = {phase: state for state, phase in PHASE.items()}
 
@@ -81,6 +81,49 @@ def test_early_no_stop_and_bad_words():
     assert decode(no_run, 0, 1) == 64
     every_flag = no_run | sum(1 << (FLAG_BASE + k) for k in range(36))
     assert decode(every_flag, 0, 1) == 64
+    # stopped words that decode to nothing are not valid; EARLY and a missing stop are
+    assert [valid(word, 0, 1) for word in (0, 0b111, no_run, every_flag)] == [False] * 4
+    assert valid(raw, 1, 1) and valid(raw, 0, 0) and valid(raw, 0, 1)
+
+
+def with_state_of(raw, diagonal):
+    """The same word with the L state (and LAP5) of another diagonal, as a metastable L state sample
+    leaves it."""
+    raw &= ~0b1111
+    raw |= sum(level << k for k, level in enumerate(STATE[diagonal % 6]))
+    if diagonal >= 5:
+        raw |= 1 << LAP5_BIT
+    return raw
+
+
+@pytest.mark.parametrize("diagonal", range(1, 9))
+def test_state_one_event_behind_reads_the_next_diagonal(diagonal):
+    # the stop acted on d at its first wins, the state samplers missed L event d
+    for first_win in (0, 1, 2):
+        for lag in (1, 2, 3):
+            word = raw_word(diagonal, first_win, lag)
+            assert decode(with_state_of(word, diagonal - 1), 0, 1) == expected(diagonal, first_win)
+            assert valid(with_state_of(word, diagonal - 1), 0, 1)
+
+
+@pytest.mark.parametrize("diagonal", range(0, 8))
+def test_state_one_event_ahead_reads_the_previous_diagonal(diagonal):
+    # the stop acted on d at its last wins, the state samplers already saw L event d + 1, on whose
+    # diagonal H has won every race by then
+    for first_win in (8, 9, 10):
+        word = raw_word(diagonal, first_win, 3)
+        ahead = with_state_of(word, diagonal + 1)
+        for column in range(6):
+            ahead |= 1 << (FLAG_BASE + 6 * ((column + diagonal + 1) % 6) + column)
+        assert decode(ahead, 0, 1) == expected(diagonal, first_win)
+
+
+def test_metastable_state_word_of_the_tdc_bench():
+    # two words of the tdc bench at ss (schematic, sign-off run): P3 was read high at 319.5 ps, so the
+    # state says L event 1 while the flags are those of diagonal 2, as at 339.5 ps one step later
+    read_late, read_right = 0x01870c10066, 0x01870c10062
+    assert decode(read_right, 0, 1) == 20
+    assert decode(read_late, 0, 1) == 20
 
 
 def test_clamps():
@@ -102,12 +145,13 @@ module bench;
   logic [`TDC_RAW_W-1:0] raw;
   logic early, done;
   logic signed [7:0] code;
-  tdc_decode dut (.raw(raw), .early(early), .done(done), .code(code));
+  logic valid;
+  tdc_decode dut (.raw(raw), .early(early), .done(done), .code(code), .valid(valid));
   initial begin
     $readmemh("{os.path.join(build, 'words.hex')}", words);
     for (int k = 0; k < {len(words)}; k++) begin
       {{raw, early, done}} = words[k];
-      #1 $display("%0d", code);
+      #1 $display("%0d %0d", code, valid);
     end
   end
 endmodule
@@ -116,7 +160,7 @@ endmodule
     subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "rtl"), "-o", binary, bench,
                     os.path.join(ROOT, "rtl", "tdc_decode.sv")], check=True)
     result = subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True)
-    return [int(line) for line in result.stdout.split()]
+    return [tuple(int(field) for field in line.split()) for line in result.stdout.splitlines()]
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
@@ -124,8 +168,9 @@ def test_rtl_matches_python():
     generator = random.Random(7)
     words = [(raw_word(d, m, lag, generator), 0, 1) for d in range(0, 11) for m in (0, 4, 7, 11, 16) for lag in (1, 3)]
     words += [(generator.getrandbits(RAW_WIDTH), generator.getrandbits(1), generator.getrandbits(1)) for _ in range(400)]
-    words += [(0, 0, 0), (0, 0, 1), ((1 << RAW_WIDTH) - 1, 0, 1)]
-    assert rtl_codes(words) == [decode(raw, early, done) for raw, early, done in words]
+    words += [(with_state_of(raw_word(d, 1, 2), d - 1), 0, 1) for d in range(1, 11)]
+    words += [(0x01870c10066, 0, 1), (0, 0, 0), (0, 0, 1), ((1 << RAW_WIDTH) - 1, 0, 1)]
+    assert rtl_codes(words) == [(decode(raw, early, done), int(valid(raw, early, done))) for raw, early, done in words]
 
 
 def test_raw_width_matches_header():
@@ -188,3 +233,62 @@ def test_ideal_tdc_codes_rise_one_step_at_a_time(latency, complement, monkeypatc
     steps = set(b - a for a, b in zip(codes, codes[1:]))
     assert steps <= {0, 1}
     assert 9 * (codes[-1] - codes[0]) == pytest.approx(500, abs=25)
+
+
+def logic_top_codes(words):
+    """Codes that farlock_logic hands to its core, one per REF falling edge, for these captured words."""
+    build = os.path.join(ROOT, "build", "tests", "logic_top_hold")
+    os.makedirs(build, exist_ok=True)
+    bench = os.path.join(build, "bench.sv")
+    lines = "\n".join(f"    raw = {RAW_WIDTH}'h{raw:x}; early = {early}; done = {done}; cycle();"
+                      for raw, early, done in words)
+    with open(bench, "w") as handle:
+        handle.write(f"""`timescale 1ns/1ps
+`include "tdc_raw.svh"
+module bench;
+  logic ref_clk = 1'b1, rst_n = 1'b1;
+  logic [`TDC_RAW_W-1:0] raw = '0;
+  logic early = 1'b0, done = 1'b0;
+  logic [7:0] rdata, fine;
+  logic [5:0] coarse;
+  logic [4:0] secl, sech;
+  logic lock, div2_sel, tdc_rstb;
+  farlock_logic dut (.ref_clk(ref_clk), .rst_n(rst_n), .tdc_raw(raw), .tdc_early(early), .tdc_done(done),
+    .reg_addr(8'h01), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(rdata), .coarse(coarse), .fine(fine),
+    .lock(lock), .div2_sel(div2_sel), .secl(secl), .sech(sech), .tdc_rstb(tdc_rstb));
+  // the word is captured on one falling edge and its code read before the next
+  task automatic cycle();
+    #1 ref_clk = 1'b0;
+    #3 $display("%0d", dut.tdc_code);
+    #1 ref_clk = 1'b1;
+  endtask
+  initial begin
+    #1 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+{lines}
+    $finish(0);
+  end
+endmodule
+""")
+    binary = os.path.join(build, "bench.vvp")
+    sources = [os.path.join(ROOT, "rtl", name) for name in sorted(os.listdir(os.path.join(ROOT, "rtl")))
+               if name.endswith(".sv")]
+    subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "rtl"), "-o", binary, bench] + sources, check=True)
+    result = subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True)
+    return [int(line) for line in result.stdout.split()]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_logic_top_keeps_the_previous_code_for_an_invalid_word():
+    state_2 = sum(level << k for k, level in enumerate(STATE[2]))
+    undecodable = state_2 | sum(1 << (FLAG_BASE + k) for k in range(36))
+    words = [(undecodable, 0, 1),            # before any conversion: +64
+             (raw_word(2, 3, 2), 0, 1),      # 23
+             (undecodable, 0, 1),            # 23 again
+             (undecodable, 0, 1),            # and again
+             (raw_word(1, 9, 2), 0, 1),      # 15
+             (0, 0, 0),                      # no stop: +64, a valid code
+             (undecodable, 0, 1),            # +64 kept
+             (raw_word(3, 2, 2), 1, 1),      # EARLY: -64
+             (undecodable, 0, 1)]            # -64 kept
+    assert logic_top_codes(words) == [64, 23, 23, 23, 15, 64, 64, -64, -64]

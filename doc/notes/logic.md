@@ -18,7 +18,9 @@ SystemVerilog in `rtl/`, one module a file, and every flip-flop is clocked on th
 
 The TDC converts after REF rises. On the next REF falling edge (4 ns later) farlock_logic captures the raw
 word with EARLY and DONE, and tdc_decode turns it into a signed code: EARLY gives -64, a conversion
-that did not finish gives +64, and the linear range is 0 to 63. The filter then has one full cycle, and the
+that did not finish gives +64, and the linear range is 0 to 63. A finished word that decodes to nothing
+(tdc_decode's valid low) carries no phase, and farlock_logic gives the core the previous code again (+64
+before the first conversion); the TDC note says when that happens. The filter then has one full cycle, and the
 new coarse and fine codes are registered on the following REF falling edge. A code therefore answers the
 REF rising edge 12 ns (1.5 cycles) before it appears, which is the latency the model and the noise budget
 use. pll_core takes the decoded code directly, so the behavioural loop can drive it from its own TDC model.

@@ -69,15 +69,29 @@ events 8 and 14, for c1 in 3..5 the sum of those of events 11 and 17, and m = c1
 
     code = K d + m - CODE_OFFSET - ODD_CORRECTION (on odd d)
 
-clamped to 0..63. EARLY gives -64, and a conversion without DONE, an impossible L state or a diagonal
-without a run gives +64. For example, L state 010 without LAP5 gives d = 2, and a run that starts in
-column 3 with the event-11 flag set gives m = 9, so the code is 10 x 2 + 9 = 29.
+clamped to 0..63. EARLY gives -64 and a conversion without DONE gives +64. For example, L state 010
+without LAP5 gives d = 2, and a run that starts in column 3 with the event-11 flag set gives m = 9, so
+the code is 10 x 2 + 9 = 29.
+
+An L event that falls at the instant the L state is sampled can leave the state samplers and the
+stop's diagonal select one event apart: the TSPC output has no regeneration, so the select and the
+RAW buffer may read a half-resolved node differently. The stop then acted on a neighbour of the
+captured diagonal d, and d itself shows no edge. All its flags are clear when the stop acted on d + 1
+(H has not caught up on d when d + 1's first win stops the clocks), and all are set when it acted on
+d - 1 (the stop came late enough for H to win every race on d). The decoder reads such a word on that
+neighbour, which gives the code of the event boundary, where the conversion was. A stopped word that
+still shows no run on the diagonal it is read on, or an impossible L state, is not valid: tdc_decode
+outputs +64 with valid low, and farlock_logic hands the loop the previous code again (+64 before the
+first conversion). The loop bench logs every captured word with its code and valid flag
+(tdc_words.txt) and prints invalid_words, the count after START.
 
 K = 10 is the measured k rounded up, so the code never falls at a change of diagonal. On odd
 diagonals the H complement makes H look 55 ps late, about 4.4 codes, so ODD_CORRECTION is 4.
 CODE_OFFSET is 0. tests/test_tdc_decode.py checks the Python decode on built words, against the RTL in
 Icarus, and on the words of an ideal TDC of this architecture, whose codes must rise one step at a
-time.
+time. It also builds words whose L state is one event behind or ahead of the stop's diagonal, decodes
+a word of the tdc bench that read +64 this way, and runs farlock_logic in Icarus to check that an
+invalid word repeats the previous code.
 
 ## Results
 
@@ -86,8 +100,8 @@ Every figure here is from the schematic with estimated wire loads, at the defaul
 The 5 ps sweep was run while designing, as plain ngspice decks of the parent outside signoff (tt,
 1.2 V, 27 C, trap with a 20 ps maximum step, 101 conversions in two decks with near and far intervals
 interleaved, intervals measured at the TDC pins, the first conversion after reset not read). Its
-transfer is monotonic from -1 ns to +1 ns except one conversion, at 226 ps, which decoded as +64 (see
-below). The time-step check converted 100, 200, 300 and 450 ps with a 5 ps maximum step and gave the
+transfer is monotonic from -1 ns to +1 ns except one conversion, at 226 ps, which the first decoder
+read as +64 and the present one reads on the neighbouring diagonal (see below). The time-step check converted 100, 200, 300 and 450 ps with a 5 ps maximum step and gave the
 same raw words, with ring events within 3 ps after eight events.
 
 | figure (5 ps sweep, tt) | value |
@@ -96,7 +110,7 @@ same raw words, with ring events within 3 ps after eight events.
 | D, mean code step | 12.5 ps, 12.2 ps |
 | k, K, ODD_CORRECTION, CODE_OFFSET | 9.5, 10, 4, 0 |
 | linear codes | 0 to 37 over 8 to 450 ps, 63 from about 740 ps |
-| largest reversal, -1 to +1 ns | 0 LSB apart from the +64 at 226 ps |
+| largest reversal, -1 to +1 ns | 0 LSB apart from the +64 at 226 ps (first decoder) |
 | DNL | -1.0 to +1.9 LSB, codes 6, 8, 18, 19, 28 and 30 never appear |
 | DONE after REF | 1.97 ns at 200 ps, 2.32 ns at 450 ps, 2.60 ns at most |
 | TDC supply power | 0.98 mW average over a cycle |
@@ -118,23 +132,32 @@ about 8.6 ps. At ss the conversion ends 3.49 ns after REF, inside the 3.7 ns lim
 margin left for extraction. Two mismatch samples at ss (a short 50 ps sweep each) gave a mean step of
 15.9 ps and conversion ends from 2.97 to 3.15 ns, so mismatch does move the codes.
 
+In the loop, run alone at tt (signoff sim loop --corner tt on the change that added the neighbouring
+diagonal and the valid flag), the TDC fit gave 12.16 ps a step and the settling run's worst phase error
+over its last 32 of 80 cycles was 0.774 steps, with one word in 80 not valid (see the open items).
+
 A second design of the same architecture, built alongside this one with a different start skew and
 L state sampler, reached D = 11.2 ps but gave two +64 words in 107 conversions from the same
 metastable L state sample, so this one was kept.
 
 ## Open items
 
-- In the loop bench's settling run at tt (the sign-off run of .ci/run, 80 cycles) the loop settled
-  to within 0.25 steps by cycle 36, but two single conversions (cycles 17 and 67) near the setpoint
-  read as +64 and kicked the DCO by 22 and 14 MHz for one cycle, so the worst of the last 32 cycles
-  was 2.66 steps and lock_tt is missed. The kicks come from stopped conversions whose word decodes
-  to nothing, which the decoder reads as late. The next step is a valid output of tdc_decode and a
-  logic top that repeats the last code for such a word, and a regenerating latch after the L state
-  samplers. Neither is in the netlist or the RTL yet.
-- One conversion in 101 of the 5 ps sweep (226 ps) decoded as +64. An L sampler went metastable on
-  an L event that fell at its sampling instant, so STOP acted on diagonal 2 while the captured state
-  reads diagonal 1, whose flags are all clear. The dynamic TSPC output has no regeneration. A
-  regenerating latch after the three state samplers would remove it.
+- In the loop bench's settling run at tt of the first landing of this TDC, two single conversions near
+  the setpoint (cycles 17 and 67) read +64 and kicked the DCO by 22 and 14 MHz for one cycle, so the
+  worst of the last 32 cycles was 2.66 steps and lock_tt was missed. Their words were not logged.
+  The decoder now reads a word on the neighbouring diagonal when the captured one shows no edge, and
+  farlock_logic repeats the previous code for a word that still cannot be decoded; the loop bench
+  logs every word. In its settling run at tt (signoff sim loop --corner tt, run alone on this
+  change) one word in 80 was not valid: at the lock point (code 25, the first win at H event 5 of
+  diagonal 2, a marginal race) every flag of diagonal 2 was set and the event-11 lap flag too, so
+  the stop had come more than five H events after the first win. The L state (010) was clean, so
+  this is the stop of T3, not the L state sample. The logic kept code 25 and the DCO saw no kick.
+- One conversion in 101 of the 5 ps sweep (226 ps), and one each at ss (319.5 ps) and ff (163.6 ps)
+  in an earlier local run of the tdc bench (not the run of .ci/run), read +64: an L sampler went metastable on an L
+  event that fell at its sampling instant, so STOP acted on diagonal 2 while the captured state reads
+  diagonal 1, whose flags are all clear. The decoder now reads these on diagonal 2 (code 20, as the
+  next interval). A regenerating latch after the three state samplers would remove the disagreement
+  at its source; it is not built.
 - D is 12.5 ps against the 10 ps aim. One section unit moves a stage by about 4 ps, too coarse to
   trim D finer, and a D below about 10.5 ps would push the largest first win past the event-17 lap
   flag once the odd-diagonal offset is added.
@@ -171,6 +194,6 @@ metastable L state sample, so this one was kept.
 | code fell at odd diagonals in the decoder's first form | the H complement makes H late, so the odd offset must be subtracted, not added | ODD_CORRECTION subtracted, caught by the ideal-TDC test |
 | LAP5 set at random in the sign-off runs | the two inverters after the LAP5 flag had nodes named lap5d and LAP5D, which SPICE reads as one node | the inner node renamed |
 | the logic saw raw bits 32 to 43 as unknown | d_cosim passes at most 32 bits a port, so the upper part of the 44-bit word never reached Icarus | the harnesses take the raw word in two ports of at most 32 bits |
-| two +64 words in a settling run kicked the locked loop by 22 and 14 MHz | a metastable L state sample leaves a stopped conversion without a run on the captured diagonal, which the decoder reads as late | not mended yet (see the open items) |
+| two +64 words in a settling run kicked the locked loop by 22 and 14 MHz (lock_tt 2.66 steps) | a stopped conversion whose word shows no run on the captured diagonal was read as late: from an L state sample one event off the stop's diagonal, or from a stop more than five events late | the decoder reads a word on the neighbouring diagonal when the captured one shows no edge, marks the rest not valid, and the logic repeats the previous code for them; lock_tt 0.774 steps |
 | no operating point | latches and keepers | supplies ramp from zero and the run starts with uic |
 | bench slower with a PWL that forced small steps only while the rings ran | each PWL corner is a breakpoint and restarts the step small | plain 20 ps maximum step, checked against 5 ps (same codes and raw words at 100, 200, 300 and 450 ps) |
