@@ -54,8 +54,10 @@ FIT_SETTLE = 1.5e-9
 # The logic samples the TDC word long after it settles, so mixed decks keep the analog trtol.
 XTRTOL = 7
 
-# TDC fit sweep of the REF-to-DIV interval
+# TDC fit sweep of the REF-to-DIV interval, in parts that run side by side (each part starts with
+# three cycles of reset and warm-up)
 TDC_POINTS = 16
+TDC_FIT_PARTS = 3
 TDC_SWEEP = (-20e-12, 460e-12)
 
 
@@ -162,17 +164,19 @@ def tank_edges(work, vdd, stop):
 
 
 def dco_scan(corner, work):
-    """Frequency at the two ends of the coarse bank, fine 128, each from its own operating point."""
-    freqs = {}
-    cpu = 0.0
-    for code in (0, fit.BANDS - 1):
+    """Frequency at the two ends of the coarse bank, fine 128, each from its own operating point; the
+    two runs go side by side."""
+    def end(code):
         deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}", [(0.0, code)], [(0.0, 128)],
                          SCAN_STOP)
-        cpu += simulate(work / f"coarse{code}", deck, "tank")
+        cpu = simulate(work / f"coarse{code}", deck, "tank")
         edges, _ = tank_edges(work / f"coarse{code}", corner.vdd, SCAN_STOP)
-        freqs[code] = waves.window_frequency(edges, SCAN_STOP - SCAN_WINDOW, SCAN_STOP)
-    coarse = fit.pick_band_linear(freqs[0], freqs[fit.BANDS - 1], F_TARGET)
-    return {"coarse": coarse, "f_top": freqs[0], "f_bottom": freqs[fit.BANDS - 1], "cpu": cpu}
+        return waves.window_frequency(edges, SCAN_STOP - SCAN_WINDOW, SCAN_STOP), cpu
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (f_top, cpu_top), (f_bottom, cpu_bottom) = pool.map(end, (0, fit.BANDS - 1))
+    coarse = fit.pick_band_linear(f_top, f_bottom, F_TARGET)
+    return {"coarse": coarse, "f_top": f_top, "f_bottom": f_bottom, "cpu": cpu_top + cpu_bottom}
 
 
 def dco_fit(corner, work, coarse):
@@ -245,13 +249,12 @@ def ref_source(delay, vdd):
             "XREFBUF ref ref_src vdd 0 sg13g2_buf_2")
 
 
-def tdc_fit(corner, work):
-    """About fifty conversions through the transistor TDC, interval swept over and past its range."""
+def tdc_fit_part(corner, work, intervals):
+    """Conversions of the transistor TDC at these REF-to-DIV intervals, in one transient of its own."""
     tdc_sp = LEVELS / "tdc.sp"
     width = raw_width()
     vdd = corner.vdd
     ref_delay = 2e-9
-    intervals = np.linspace(*TDC_SWEEP, TDC_POINTS)
     first = 3
     points = [(0.0, 0.0)]
     for n, interval in enumerate(intervals):
@@ -259,7 +262,7 @@ def tdc_fit(corner, work):
         fall = rise + REF_PERIOD / 2
         points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
     div_pwl = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-    stop = ref_delay + (first + TDC_POINTS + 1) * REF_PERIOD
+    stop = ref_delay + (first + len(intervals) + 1) * REF_PERIOD
 
     build = work / "logic"
     sources = [BENCHES / "tdc_fit_harness.sv", decks.RTL / "tdc_decode.sv"]
@@ -300,24 +303,31 @@ quit 0
     ref_src = waves.crossings(trace["time"], trace["ref_src"], level)
     div = waves.crossings(trace["time"], trace["div"], level)
     div_src = waves.crossings(trace["time"], trace["div_src"], level)
-    if ref.size != ref_src.size or div.size != div_src.size or div.size != TDC_POINTS:
+    if ref.size != ref_src.size or div.size != div_src.size or div.size != len(intervals):
         raise MeasureError("REF or DIV edges lost between source and TDC pin")
-    ref_buffer = float(np.median(ref - ref_src))
-    div_buffer = float(np.median(div - div_src))
 
     try:
         rows = np.loadtxt(work / "tdc_codes.txt", ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read the TDC code log: {error}") from error
     codes = waves.codes_by_edge(rows, ref, REF_PERIOD)
-    conversions = range(first, first + TDC_POINTS)
+    conversions = range(first, first + len(intervals))
     if any(n not in codes for n in conversions):
         raise MeasureError("a conversion is missing from the TDC code log")
-    measured = waves.pair_intervals(ref[first:first + TDC_POINTS], div, REF_PERIOD)
-    code = np.array([codes[n] for n in conversions])
+    return {"intervals": waves.pair_intervals(ref[first:first + len(intervals)], div, REF_PERIOD),
+            "codes": np.array([codes[n] for n in conversions]),
+            "ref_buffer": ref - ref_src, "div_buffer": div - div_src, "cpu": cpu}
+
+
+def tdc_fit(parts):
+    """TDC line from the conversions of every part, the interval swept over and past the range."""
+    measured = np.concatenate([part["intervals"] for part in parts])
+    code = np.concatenate([part["codes"] for part in parts])
     step, t0 = fit.fit_tdc(measured, code)
-    return {"step": step, "t0": t0, "ref_buffer": ref_buffer, "div_buffer": div_buffer,
-            "intervals": measured, "codes": code, "cpu": cpu}
+    return {"step": step, "t0": t0,
+            "ref_buffer": float(np.median(np.concatenate([part["ref_buffer"] for part in parts]))),
+            "div_buffer": float(np.median(np.concatenate([part["div_buffer"] for part in parts]))),
+            "intervals": measured, "codes": code, "cpu": sum(part["cpu"] for part in parts)}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -572,12 +582,14 @@ def loop(corner):
         raise RuntimeError(f"blocks not in the tree yet: {', '.join(missing)}")
     work = corner.dir
 
-    # The fits, then the two loop runs, go two at a time.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # The DCO fits and the parts of the TDC fit go side by side, then the two loop runs.
+    sweep = np.array_split(np.linspace(*TDC_SWEEP, TDC_POINTS), TDC_FIT_PARTS)
+    with ThreadPoolExecutor(max_workers=1 + TDC_FIT_PARTS) as pool:
         tank_job = pool.submit(tank_fits, corner, work)
-        tdc_job = pool.submit(tdc_fit, corner, work / "tdc_fit")
+        tdc_jobs = [pool.submit(tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals)
+                    for k, intervals in enumerate(sweep)]
         scan, dco = tank_job.result()
-        tdc = tdc_job.result()
+        tdc = tdc_fit([job.result() for job in tdc_jobs])
 
     print("run dco_scan: transistor DCO, coil, divider, output path, bias at coarse 0 and 63")
     print(f"f_coarse0_ghz = {scan['f_top'] * 1e-9:.4f}")

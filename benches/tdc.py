@@ -23,7 +23,7 @@ WARM_UP_PS = 200.0
 FINE_STEP_PS = float(os.environ.get("TDC_FINE_STEP_PS", "25"))
 FINE_FROM_PS, FINE_TO_PS = -50.0, 450.0
 SPARSE_PS = [int(x) for x in os.environ.get("TDC_SPARSE_PS", "-1000,-200,550,1000").split(",")]
-SAMPLE_STEP_PS = 50.0
+SAMPLE_FROM_PS, SAMPLE_STEP_PS = 50.0, 100.0
 
 # default section codes, 23 units a stage on L and 25 on H
 SECTION_CODE_L = int(os.environ.get("TDC_SECL", "22"))
@@ -37,10 +37,11 @@ def fail(message):
 
 def sweep():
     """Fine step and intervals. A mismatch sample serves the monotonic row alone, which needs the
-    quarter-LSB sweep of make tdc-sweep, so under the default sweep it converts a short list that
-    shows mismatch moving the codes. That keeps the eight samples at ss to a few minutes each."""
+    quarter-LSB sweep of make tdc-sweep, so under the default sweep it converts five intervals
+    (50 to 450 ps) that show mismatch moving the codes. That keeps the eight samples at ss to about
+    three minutes each, which matters because the sign-off run queues them before the loop bench."""
     if os.environ.get("SIGNOFF_SEED") and "TDC_FINE_STEP_PS" not in os.environ:
-        return SAMPLE_STEP_PS, list(np.arange(0.0, FINE_TO_PS + 1e-9, SAMPLE_STEP_PS))
+        return SAMPLE_STEP_PS, list(np.arange(SAMPLE_FROM_PS, FINE_TO_PS + 1e-9, SAMPLE_STEP_PS))
     fine = np.arange(FINE_FROM_PS, FINE_TO_PS + 1e-9, FINE_STEP_PS)
     return FINE_STEP_PS, sorted(set(np.round(np.concatenate([fine, SPARSE_PS]), 3)))
 

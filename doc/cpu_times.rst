@@ -22,9 +22,9 @@ by the run that is named. They are schematic runs. The sign-off run starts its b
      - 558 s tt, 602 s ss, 547 s ff
      - signoff sim, tdc bench, about 21 s a conversion
    * - tdc, mismatch sample
-     - 11 conversions, 50 ps steps over 0..450 ps
-     - 263 to 271 s
-     - signoff sim, tdc bench, ss, two samples
+     - 11 conversions, 50 ps steps over 0..450 ps (now 6: 100 ps steps over 50..450 ps)
+     - 263 to 271 s (308 to 333 s in CI)
+     - signoff sim, tdc bench, ss, two samples (the 11-conversion sweep)
    * - divider
      - 4.0 GHz into the /32 chain, then 3.5 and 4.6 GHz
      - 119 s
@@ -50,7 +50,8 @@ by the run that is named. They are schematic runs. The sign-off run starts its b
      - 205 s
      - loop bench run alone (signoff sim), dco_scan and dco_fit stages, tt
    * - loop, TDC fit
-     - 16 conversions of the transistor TDC through the kit-cell drivers
+     - 16 conversions of the transistor TDC through the kit-cell drivers (now in three transients of
+       five or six conversions that run side by side, with their CPU added)
      - 372 s
      - loop bench run alone, tdc_fit stage, tt
    * - loop, settling run
@@ -77,8 +78,17 @@ of wall time each even on free cores, which would take CI past an hour. CI there
 only, and ``make loop-corners`` runs the other two. That target has not been run on this TDC.
 
 The whole of CI (.ci/run on a clean clone with an empty HOME: install, build, the project's tests and
-the sign-off run) took 3679 s of wall time on 8 cores, 79 s over the hour it must stay under. The
-loop bench at tt was its longest chain (3047 s of wall time): signoff starts it only after the dco
-and tdc runs, about ten minutes in, and its ten transistor cycles (2530 s of CPU) take longer than
-the settling run (2135 s). The tdc bench took 567 to 639 s a corner and its mismatch samples about
-270 s each.
+the sign-off run) took 3679 s of wall time on 8 cores for the first landing of this TDC, and 3946 s
+for the change that reads a word on the neighbouring diagonal (both over the hour it must stay under;
+the same loop bench, its run CPU times vary by about 10 % on this machine). In the second run the
+project's tests took 135 s before signoff started; signoff queues its runs by the order of the
+locked rows, so the loop bench at tt started 9 minutes in, behind the dco runs at two temperatures
+and the eight tdc mismatch samples (310 to 333 s each); its TDC fit took 481 s of CPU and the DCO
+scan and fit 297 s, side by side; then its ten transistor cycles took 2705 s of CPU, longer than the
+settling run (2345 s), and ended the run.
+
+To bring CI under the hour without touching what is judged, .ci/run now runs the project's tests
+beside the sign-off (a failing test still fails CI), a mismatch sample of the tdc bench converts six
+intervals instead of eleven (it serves only tdc_monotonic, which needs the quarter-LSB sweep and is
+pending), and the loop bench runs its TDC fit as three transients side by side and its two DCO scan
+runs side by side. The wall time of the CI run with these changes is recorded below.

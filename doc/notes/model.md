@@ -65,14 +65,15 @@ integrator has nothing left to do.
 
 ## Loop bench (benches/model.py loop)
 
-The bench runs once a corner under signoff and prints each figure under the run that made it. Five
-simulations are made, two at a time:
+The bench runs once a corner under signoff and prints each figure under the run that made it. The DCO
+scan (two transients) and fit, and the TDC fit (three transients), run side by side; then the settling
+run and the transistor run go side by side:
 
 | run | circuit | gives |
 |---|---|---|
 | dco_scan | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128 | preset band |
 | dco_fit | the same at the preset band, fine 128, then 64 and 192 | f at the preset, K_f, preset fine for 4.000 GHz, DIV phase |
-| tdc_fit | transistor TDC with its kit-cell drivers, 50 conversions from -20 to 580 ps, decoded by rtl/tdc_decode.sv | D and the line offset |
+| tdc_fit | transistor TDC with its kit-cell drivers, 16 conversions from -20 to 460 ps in three transients, decoded by rtl/tdc_decode.sv | D and the line offset |
 | settle | dco.va fitted above, transistor TDC, bias, kit-cell drivers, farlock_logic | lock_err_steps |
 | transistor | every block as transistors with farlock_logic, 4.0 GHz output mode | div_ratio, correction_ratio, power_mw |
 
@@ -92,25 +93,24 @@ error, and correction_ratio is the frequency change measured on the transistor t
 
 ## Status at tt
 
-The loop bench has not yet given its figures. In the bench's drive the transistor TDC gives only the
-codes 0, 6, 22 and 63 between -10 and 510 ps and wraps to 0 above, so tdc_fit fails as it must. Each run was checked on its own at tt from the schematic:
+The loop bench on the second TDC, sign-off run of .ci/run at tt on the change that reads a word on the
+neighbouring diagonal (schematic; the DCO and divider of the settling run are dco.va fitted here):
 
 | run | result | CPU |
 |---|---|---|
-| dco_scan | 4.270 GHz at coarse 0, 3.646 GHz at coarse 63, preset band 24 | 38 s |
-| dco_fit | 3.9969 GHz at coarse 24, fine 128, K_f = 281.6 kHz/LSB, preset fine 117 | 114 s |
-| tdc_fit, 50 conversions from -27 to 560 ps | no fit, only the codes -64, 0, 6, 22, 63 and a wrap to 0 near 520 ps | about 17 s a conversion |
-| settle, 4 cycles, with a stand-in TDC line (8 ps, 4 ps) | runs end to end | about 26 s a cycle |
-| transistor, 10 cycles, with the same stand-in line | div_ratio 32.0, power 22.8 mW, DIV 3.4 steps after the setpoint at the start, f 3.9994 GHz at the preset | 1847 s |
+| dco_scan | 4.270 GHz at coarse 0, 3.646 GHz at coarse 63, preset band 24 | 75 s |
+| dco_fit | 3.9969 GHz at coarse 24, fine 128, K_f = 281.6 kHz/LSB, preset fine 117 | 222 s |
+| tdc_fit, 16 conversions from -20 to 460 ps | D = 12.16 ps, line offset 3.0 ps, K = 0.046 | 481 s |
+| settle, 80 cycles from +60 ps | lock_err_steps 0.774 (last 32 cycles), one word in 80 not valid | 2345 s |
+| transistor, 10 cycles | div_ratio 32.0, correction_ratio 1.68, power 23.4 mW | 2705 s |
 
-In that transistor run the first code the TDC gave was 0 for an interval of about 230 ps, so the logic
-moved the fine code from 117 to 167 and correction_ratio came out at -6.7. The DCO answered the code
-with the sign and size the fit predicts (-12.8 MHz for +50 LSB, against -14.1 MHz from K_f), so the
-negative figure comes from the TDC's code and not from the DCO or the bank drivers.
+The TDC fit then ran as one transient; it now runs as three side by side, on the same intervals.
 
-With the TDC at 17 to 26 s of CPU a reference cycle, the whole loop mode needs about 2.5 hours of CPU
-at tt (settling run about 85 minutes, transistor run about 31 minutes, TDC fit about 16 minutes), so
-the bench's minutes is set to 150 for now.
+On the first TDC the bench gave no figures: its transfer had only the codes 0, 6, 22 and 63 between
+-10 and 510 ps, so tdc_fit failed as it must, and a transistor run with a stand-in TDC line read a
+code 0 for about 230 ps and moved the fine code the wrong way (correction_ratio -6.7), while the DCO
+answered the code with the sign and size the fit predicts (-12.8 MHz for +50 LSB against -14.1 MHz
+from K_f).
 
 ## Design notes
 

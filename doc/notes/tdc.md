@@ -129,7 +129,8 @@ These are signoff sim runs of the tdc bench at each corner (nominal, no mismatch
 takes in the +1 ns point, which reads 53 after 62 at 544 ps because the faster L ring has passed
 twelve events and the L state wraps, so its step and offset are skewed; the ff codes themselves step
 about 8.6 ps. At ss the conversion ends 3.49 ns after REF, inside the 3.7 ns limit but with little
-margin left for extraction. Two mismatch samples at ss (a short 50 ps sweep each) gave a mean step of
+margin left for extraction. Two mismatch samples at ss (a short 50 ps sweep each, since cut to
+five intervals 100 ps apart to shorten CI) gave a mean step of
 15.9 ps and conversion ends from 2.97 to 3.15 ns, so mismatch does move the codes.
 
 In the loop, run alone at tt (signoff sim loop --corner tt on the change that added the neighbouring
