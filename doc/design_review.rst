@@ -159,8 +159,8 @@ A (analog blocks).
      - Stop directly from the flags of the selected diagonal.
      - Partly. A domino OR of the selected diagonal's flags closes the sampler clocks 2.4 to 4.1 H events
        after the sampling event (5 ps sweep at tt), inside the five events the lap flags allow but
-       not within the two of the plan. In the loop bench's settling run at tt one word in 80, at a
-       marginal first race, was stopped more than five events late and could not be decoded; the
+       not within the two of the plan. In the loop bench's settling run at tt one or two words in 80, at
+       a marginal first race, were stopped more than five events late and could not be decoded; the
        decoder marks such a word not valid and the logic repeats the previous code
        (tests/test_tdc_decode.py), and the loop bench prints invalid_words. Kept in signoff/pending.
    * - T4

@@ -25,7 +25,7 @@ fine bank of MOS varactors. A CML buffer drives the output at 4.0 GHz, or at 2.0
 Every analog block exists as transistors. The TDC is the second design of the 2D Vernier, whose fine
 part now works. At tt the closed loop with the transistor TDC, bias, kit-cell drivers and the RTL around
 a behavioural DCO and divider fitted at that corner locks from +60 ps of phase error and stays within
-0.78 TDC steps over its last 32 cycles (lock_tt). The figures below come from the sign-off run of
+0.80 TDC steps over its last 32 cycles (lock_tt). The figures below come from the sign-off run of
 .ci/run at tt, ss and ff unless another run is named. All transistor figures are from the schematic,
 nothing is extracted yet.
 
@@ -44,19 +44,21 @@ nothing is extracted yet.
 | logic testbench | 51 checks pass, 1 listed miss (no gain calibration yet) | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
 | worst phase error, last 32 of 192 cycles, +60 ps start | 0.39 TDC steps | at most 2 | behavioural loop at tt (model/behavioural.py), model |
-| worst phase error, last 32 of 80 cycles, +60 ps start | 0.774 TDC steps | at most 2 | loop bench settling run at tt: dco.va fitted at tt, transistor TDC, bias and drivers, RTL in d_cosim |
+| worst phase error, last 32 of 80 cycles, +60 ps start | 0.794 TDC steps | at most 2 | loop bench settling run at tt: dco.va fitted at tt, transistor TDC, bias and drivers, RTL in d_cosim |
 | DCO cycles per DIV cycle, every block as transistors | 32.0 | 31.9 to 32.1 | loop bench, ten cycles on transistors at tt, schematic |
 | frequency correction over the model's, same phase error | 1.68 | at least 0.5 | loop bench, ten cycles on transistors at tt, schematic |
-| supply power in lock, 4.0 GHz mode | 23.4 mW | at most 90 mW | loop bench, ten cycles on transistors at tt, schematic |
+| supply power in lock, 4.0 GHz mode | 23.5 mW | at most 90 mW | loop bench, ten cycles on transistors at tt, schematic |
 
 ![Lock at tt with the transistor TDC](doc/lock_transient_loop_tt.png)
 
-The plot above is the settling run of the loop bench run alone at tt (signoff sim loop --corner tt;
-model DCO and divider, schematic TDC, bias and drivers, RTL in d_cosim), drawn by model/plot_lock.py from
-the phase errors the bench writes. The dashed line is the shift from type I to type II. After it the
-phase wanders inside one TDC code (25) by up to 0.77 steps, which the loop cannot see until the code
-changes. One TDC word of the 80 could not be decoded (a stop more than five H events late); the logic
-gave the loop the previous code for it, as the TDC note describes.
+The plot above is the settling run of the loop bench in the sign-off run of .ci/run at tt (model DCO
+and divider, schematic TDC, bias and drivers, RTL in d_cosim), drawn by model/plot_lock.py from the
+phase errors the bench writes. The dashed line is the shift from type I to type II. The loop rests
+inside one TDC code (25), where it cannot see its phase until the code changes. Two TDC words could not
+be decoded (a stop more than five H events late) and the logic gave the loop the previous code for
+them; a few cycles later one word read 30 where its neighbours read 25 and 26 (a lap flag set though
+the stop came first), and the fall of about 1.3 TDC steps after cycle 65 is the loop's answer to it.
+The TDC note has the words.
 
 ![Behavioural lock at tt](doc/lock_transient.png)
 

@@ -93,18 +93,19 @@ error, and correction_ratio is the frequency change measured on the transistor t
 
 ## Status at tt
 
-The loop bench on the second TDC, sign-off run of .ci/run at tt on the change that reads a word on the
-neighbouring diagonal (schematic; the DCO and divider of the settling run are dco.va fitted here):
+The loop bench on the second TDC, sign-off run of .ci/run at tt (schematic; the DCO and divider of the
+settling run are dco.va fitted here):
 
 | run | result | CPU |
 |---|---|---|
-| dco_scan | 4.270 GHz at coarse 0, 3.646 GHz at coarse 63, preset band 24 | 75 s |
-| dco_fit | 3.9969 GHz at coarse 24, fine 128, K_f = 281.6 kHz/LSB, preset fine 117 | 222 s |
-| tdc_fit, 16 conversions from -20 to 460 ps | D = 12.16 ps, line offset 3.0 ps, K = 0.046 | 481 s |
-| settle, 80 cycles from +60 ps | lock_err_steps 0.774 (last 32 cycles), one word in 80 not valid | 2345 s |
-| transistor, 10 cycles | div_ratio 32.0, correction_ratio 1.68, power 23.4 mW | 2705 s |
+| dco_scan | 4.270 GHz at coarse 0, 3.646 GHz at coarse 63, preset band 24 | 74 s |
+| dco_fit | 3.9969 GHz at coarse 24, fine 128, K_f = 281.6 kHz/LSB, preset fine 117 | 219 s |
+| tdc_fit, 16 conversions from -20 to 460 ps in three transients | D = 12.15 ps, line offset -0.4 ps, K = 0.046 | 745 s |
+| settle, 80 cycles from +60 ps | lock_err_steps 0.794 (last 32 cycles), two words in 80 not valid | 2196 s |
+| transistor, 10 cycles | div_ratio 32.0, correction_ratio 1.68, power 23.5 mW | 2488 s |
 
-The TDC fit then ran as one transient; it now runs as three side by side, on the same intervals.
+With the TDC fit in one transient (the change before) the fit gave 12.16 ps and 3.0 ps and the settling
+run 0.774 steps; the three transients convert the same intervals, each after its own warm-up.
 
 On the first TDC the bench gave no figures: its transfer had only the codes 0, 6, 22 and 63 between
 -10 and 510 ps, so tdc_fit failed as it must, and a transistor run with a stand-in TDC line read a

@@ -133,9 +133,10 @@ margin left for extraction. Two mismatch samples at ss (a short 50 ps sweep each
 five intervals 100 ps apart to shorten CI) gave a mean step of
 15.9 ps and conversion ends from 2.97 to 3.15 ns, so mismatch does move the codes.
 
-In the loop, run alone at tt (signoff sim loop --corner tt on the change that added the neighbouring
-diagonal and the valid flag), the TDC fit gave 12.16 ps a step and the settling run's worst phase error
-over its last 32 of 80 cycles was 0.774 steps, with one word in 80 not valid (see the open items).
+In the loop bench at tt, the TDC fit gave 12.15 ps a step and the settling run's worst phase error
+over its last 32 of 80 cycles was 0.794 steps, with two words in 80 not valid and one misread (sign-off
+run of .ci/run; see the open items). Run alone on the change before, with the TDC fit in one transient
+(12.16 ps), the same run gave 0.774 steps and one word not valid.
 
 A second design of the same architecture, built alongside this one with a different start skew and
 L state sampler, reached D = 11.2 ps but gave two +64 words in 107 conversions from the same
@@ -152,7 +153,14 @@ metastable L state sample, so this one was kept.
   change) one word in 80 was not valid: at the lock point (code 25, the first win at H event 5 of
   diagonal 2, a marginal race) every flag of diagonal 2 was set and the event-11 lap flag too, so
   the stop had come more than five H events after the first win. The L state (010) was clean, so
-  this is the stop of T3, not the L state sample. The logic kept code 25 and the DCO saw no kick.
+  this is the stop of T3, not the L state sample. The logic kept code 25 and the DCO saw no kick. In
+  the sign-off run of .ci/run (TDC fit in three transients, 12.15 ps) the same word came twice in a
+  row near cycle 58, and three cycles later the word 31a7cf9e1e2 read 30 where its neighbours read
+  25 and 26: its diagonal-2 flags say the first win was at H event 4 and the stop came before the
+  lap-1 sample of column 3 (H event 10), but the event-11 lap flag was set, so the decoder added a
+  lap. That +5 code moved the loop by about 1.3 steps (worst 0.794 steps, lock_tt met). At the lock
+  point the first race is marginal and the stop and the event-11 flag are about one event apart; the
+  quick stop of T3 would give that margin back.
 - One conversion in 101 of the 5 ps sweep (226 ps), and one each at ss (319.5 ps) and ff (163.6 ps)
   in an earlier local run of the tdc bench (not the run of .ci/run), read +64: an L sampler went metastable on an L
   event that fell at its sampling instant, so STOP acted on diagonal 2 while the captured state reads
@@ -195,6 +203,6 @@ metastable L state sample, so this one was kept.
 | code fell at odd diagonals in the decoder's first form | the H complement makes H late, so the odd offset must be subtracted, not added | ODD_CORRECTION subtracted, caught by the ideal-TDC test |
 | LAP5 set at random in the sign-off runs | the two inverters after the LAP5 flag had nodes named lap5d and LAP5D, which SPICE reads as one node | the inner node renamed |
 | the logic saw raw bits 32 to 43 as unknown | d_cosim passes at most 32 bits a port, so the upper part of the 44-bit word never reached Icarus | the harnesses take the raw word in two ports of at most 32 bits |
-| two +64 words in a settling run kicked the locked loop by 22 and 14 MHz (lock_tt 2.66 steps) | a stopped conversion whose word shows no run on the captured diagonal was read as late: from an L state sample one event off the stop's diagonal, or from a stop more than five events late | the decoder reads a word on the neighbouring diagonal when the captured one shows no edge, marks the rest not valid, and the logic repeats the previous code for them; lock_tt 0.774 steps |
+| two +64 words in a settling run kicked the locked loop by 22 and 14 MHz (lock_tt 2.66 steps) | a stopped conversion whose word shows no run on the captured diagonal was read as late: from an L state sample one event off the stop's diagonal, or from a stop more than five events late | the decoder reads a word on the neighbouring diagonal when the captured one shows no edge, marks the rest not valid, and the logic repeats the previous code for them; lock_tt 0.794 steps (a lap flag set one event early still misreads a word now and then, see the open items) |
 | no operating point | latches and keepers | supplies ramp from zero and the run starts with uic |
 | bench slower with a PWL that forced small steps only while the rings ran | each PWL corner is a breakpoint and restarts the step small | plain 20 ps maximum step, checked against 5 ps (same codes and raw words at 100, 200, 300 and 450 ps) |
