@@ -40,8 +40,9 @@ module farlock_logic #(
         end
     end
 
-    // Decode and loop. A stopped word that decodes to nothing (an L state sample that resolved late)
-    // carries no phase: the loop is given the previous code again, +64 before the first conversion.
+    // Decode and loop. A stopped word that decodes to nothing (in the loop bench, a stop that came more
+    // than five H events after the first win) carries no phase: the loop is given the previous code
+    // again, +64 before the first conversion.
     logic signed [7:0] decoded, tdc_code, last_code;
     logic              decoded_valid;
 

@@ -119,8 +119,8 @@ def test_state_one_event_ahead_reads_the_previous_diagonal(diagonal):
 
 
 def test_metastable_state_word_of_the_tdc_bench():
-    # two words of the tdc bench at ss (schematic, sign-off run): P3 was read high at 319.5 ps, so the
-    # state says L event 1 while the flags are those of diagonal 2, as at 339.5 ps one step later
+    # two words of an earlier local run of the tdc bench at ss (schematic): P3 was read high at 319.5 ps,
+    # so the state says L event 1 while the flags are those of diagonal 2, as at 339.5 ps one step later
     read_late, read_right = 0x01870c10066, 0x01870c10062
     assert decode(read_right, 0, 1) == 20
     assert decode(read_late, 0, 1) == 20
