@@ -96,5 +96,7 @@ commit that made these changes): the loop bench at tt started 7.6 minutes in (th
 took 190 to 203 s of CPU each), its DCO scan and fit ended 6.5 minutes later under the full load of the
 other runs (TDC fit 745 s of CPU over its three transients), and its ten transistor cycles (2488 s of
 CPU) ended the run after the settling run (2196 s). The project's tests took 182 s beside it. The
+next commit, which changed only documents, took 3052 s the same way with the same figures (settling
+run 2009 s and transistor cycles 2245 s of CPU). The
 margin under the hour is about 10 minutes; the loop bench's two long runs set it, and the lean TDC
 of T8 and a quicker DCO start are what would shorten them.
