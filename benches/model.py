@@ -36,6 +36,11 @@ SETTLE_CYCLES = 80
 LAST_CYCLES = 32
 TRANSISTOR_CYCLES = 10
 
+# Agreement of model and transistors: REF moves this much earlier from this cycle after acquire starts
+PHASE_STEP = 150e-12
+STEP_CYCLE = 1
+STEP_TOLERANCE = 20e-12
+
 # Fast set-up clock of loop_harness.sv, which is done with it 22.5 ns after time zero
 LOGIC_DELAY = 10e-12
 FAST_NS = 1.0
@@ -243,10 +248,22 @@ def tdc_inputs_to_logic(width):
     return f"atdc [{' '.join(analog)}] [{' '.join(digital)}] to_logic", digital
 
 
-def ref_source(delay, vdd):
-    high = REF_PERIOD / 2 - REF_EDGE
-    return (f"vref ref_src 0 pulse(0 {vdd} {delay:.6g} {REF_EDGE} {REF_EDGE} {high} {REF_PERIOD})\n"
-            "XREFBUF ref ref_src vdd 0 sg13g2_buf_2")
+def ref_source(delay, vdd, step_from=None, stop=None):
+    """REF through a kit buffer; with step_from, every edge from that time on comes PHASE_STEP early."""
+    if step_from is None:
+        high = REF_PERIOD / 2 - REF_EDGE
+        source = f"vref ref_src 0 pulse(0 {vdd} {delay:.6g} {REF_EDGE} {REF_EDGE} {high} {REF_PERIOD})"
+    else:
+        points = [] if delay <= 0 else ["0 0"]
+        for k in range(int(stop // REF_PERIOD) + 2):
+            rise = delay + k * REF_PERIOD
+            if rise >= step_from:
+                rise -= PHASE_STEP
+            fall = rise + REF_PERIOD / 2
+            points += [f"{rise:.6g} 0", f"{rise + REF_EDGE:.6g} {vdd}", f"{fall:.6g} {vdd}",
+                       f"{fall + REF_EDGE:.6g} 0"]
+        source = f"vref ref_src 0 pwl({' '.join(points)})"
+    return f"{source}\nXREFBUF ref ref_src vdd 0 sg13g2_buf_2"
 
 
 def tdc_fit_part(corner, work, intervals):
@@ -423,12 +440,17 @@ def words_after(work, start):
     return waves.invalid_words(lines, start * 1e9)
 
 
-def stop_time(ref_delay, cycles):
-    """End of a loop run: the harness hands over on the first REF falling edge after its set-up,
-    acquire starts WAIT_REF + 1 cycles later, and the last cycle's code change must be seen."""
+def acquire_time(ref_delay):
+    """The harness hands over on the first REF falling edge after its set-up, and acquire starts
+    WAIT_REF + 1 cycles later."""
     first_fall = ref_delay + REF_PERIOD / 2
     handover = first_fall + REF_PERIOD * max(0, -(-(SETUP_END - first_fall) // REF_PERIOD))
-    return handover + (WAIT_REF + 1 + cycles) * REF_PERIOD + 2e-9
+    return handover + (WAIT_REF + 1) * REF_PERIOD
+
+
+def stop_time(ref_delay, cycles):
+    """End of a loop run, once the last cycle's code change can be seen."""
+    return acquire_time(ref_delay) + cycles * REF_PERIOD + 2e-9
 
 
 def check_setup(trace, vdd):
@@ -454,7 +476,7 @@ def cycle_errors(trace, vdd, t_set, step, cycles):
 # ---------------------------------------------------------------------------------------------
 # Ten cycles with every block as transistors
 
-def transistor_run(corner, work, dco, tdc, t_set):
+def transistor_run(corner, work, dco, tdc, t_set, stepped=False):
     tdc_sp, dco_sp = LEVELS / "tdc.sp", LEVELS / "dco.sp"
     divider_sp, outpath_sp = LEVELS / "divider.sp", LEVELS / "outpath.sp"
     width = raw_width()
@@ -477,12 +499,16 @@ def transistor_run(corner, work, dco, tdc, t_set):
     outputs = logic_outputs()
     digital_out = [f"d_{net}" for net in outputs]
     stop = stop_time(ref_delay, TRANSISTOR_CYCLES)
+    step_from = acquire_time(ref_delay) + STEP_CYCLE * REF_PERIOD if stepped else None
+    title = "ten cycles on transistors: every block as built, farlock_logic in d_cosim"
+    if stepped:
+        title += f", REF {PHASE_STEP * 1e12:.0f} ps early from cycle {STEP_CYCLE}"
 
-    deck = f"""{head(corner, "ten cycles on transistors: every block as built, farlock_logic in d_cosim", [dco_sp, divider_sp, outpath_sp, tdc_sp])}
+    deck = f"""{head(corner, title, [dco_sp, divider_sp, outpath_sp, tdc_sp])}
 
 vdd vdd 0 {vdd}
 ven en_l 0 {vdd}
-{ref_source(ref_delay, vdd)}
+{ref_source(ref_delay, vdd, step_from, stop)}
 
 {decks.instance("BIAS", CIRCUITS / "bias_beta.sp", "bias_beta", nets)}
 {decks.instance("DCO", dco_sp, "dco", nets)}
@@ -517,6 +543,8 @@ quit 0
     names = ["ref", "div", "tp", "tn", "start", "fault", "i(vdd)"] + [f"f{k}_l" for k in range(8)]
     trace = load_run(work / "transistor.raw", names, stop)
     check_setup(trace, vdd)
+    if stepped:
+        return {"errors": cycle_errors(trace, vdd, t_set, tdc["step"], TRANSISTOR_CYCLES), "cpu": cpu}
     return measure_transistor(trace, vdd, dco, tdc, t_set) | {"cpu": cpu, "ref_delay": ref_delay}
 
 
@@ -609,11 +637,18 @@ def loop(corner):
     sys.stdout.flush()
 
     t_set = tdc["t0"] + SETPOINT * tdc["step"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settle_job = pool.submit(settle, corner, work / "settle", scan, dco, tdc, t_set)
         transistor_job = pool.submit(transistor_run, corner, work / "transistor", dco, tdc, t_set)
+        stepped_job = pool.submit(transistor_run, corner, work / "transistor_step", dco, tdc, t_set, True)
         result = settle_job.result()
         run = transistor_job.result()
+        # A failed step run costs only the agreement figure, which then fails its own row
+        try:
+            stepped = stepped_job.result()
+        except (MeasureError, RuntimeError) as error:
+            print(f"transistor_step run failed: {error}", file=sys.stderr)
+            stepped = None
 
     np.savetxt(work / "settle" / "phase_error_steps.txt", result["errors"], fmt="%.4f")
     print("run settle: dco.va fitted here, transistor TDC, bias, kit-cell drivers, farlock_logic")
@@ -628,6 +663,16 @@ def loop(corner):
     print(f"transistor_start_err_steps = {run['errors'][0]:.2f}")
     print(f"cpu_transistor_s = {run['cpu']:.1f}")
     total = scan["cpu"] + dco["cpu"] + tdc["cpu"] + result["cpu"] + run["cpu"]
+    if stepped is not None:
+        print(f"run transistor_step: the same with REF {PHASE_STEP * 1e12:.0f} ps early from cycle {STEP_CYCLE}")
+        print(f"cpu_transistor_step_s = {stepped['cpu']:.1f}")
+        total += stepped["cpu"]
+        try:
+            response = waves.step_response(run["errors"] * tdc["step"], stepped["errors"] * tdc["step"],
+                                           PHASE_STEP, STEP_TOLERANCE)
+            print(f"transistor_step_back_ps = {response * 1e12:.2f}")
+        except MeasureError as error:
+            print(f"transistor_step: {error}", file=sys.stderr)
     print(f"cpu_total_s = {total:.1f}")
 
 

@@ -167,6 +167,38 @@ def correction_ratio(freq_before, freq_after, kf, delta_y):
     return (freq_after - freq_before) / expected
 
 
+def step_response(plain, stepped, step, tolerance):
+    """Part of a phase step the loop takes back by the last cycle.
+
+    plain and stepped are the REF-to-DIV intervals of two runs from the same state, the second with
+    REF moved earlier by `step` from one cycle on. Their difference is the step's own response, so the
+    state both runs share cancels.
+    """
+    plain = np.asarray(plain, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    if plain.size != stepped.size or plain.size < 4:
+        raise MeasureError(f"need two runs of equal length (4 cycles or more), have {plain.size} and {stepped.size}")
+    if not (np.all(np.isfinite(plain)) and np.all(np.isfinite(stepped))):
+        raise MeasureError("non-finite intervals")
+    difference = stepped - plain
+    landed = np.nonzero(np.abs(difference) > abs(step) / 2)[0]
+    if landed.size == 0:
+        raise MeasureError("the phase step does not show in the stepped run")
+    first = landed[0]
+    if abs(difference[first] - step) > tolerance:
+        raise MeasureError(f"the step landed as {difference[first]:.4g} s, not {step:.4g} s")
+    if first > difference.size - 3:
+        raise MeasureError("the step landed too late to see the loop answer it")
+    return float(difference[first] - difference[-1])
+
+
+def agreement_pct(model, transistor):
+    """Difference of the model's step response from the transistors', as a share of the latter."""
+    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor == 0:
+        raise MeasureError(f"cannot compare responses {model} and {transistor}")
+    return float(abs(model - transistor) / abs(transistor) * 100)
+
+
 def load_raw(path, names):
     """Read chosen vectors from an ngspice binary raw file of a transient (real data only)."""
     try:

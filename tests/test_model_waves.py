@@ -188,3 +188,55 @@ def test_invalid_words_counts_only_after_the_start():
 def test_invalid_words_refuses_a_missing_or_garbled_log(lines):
     with pytest.raises(MeasureError):
         waves.invalid_words(lines, 0.0)
+
+
+def stepped_runs(step=150e-12, back=(0, 0, 10e-12, 30e-12, 45e-12, 55e-12)):
+    plain = np.array([200e-12, 198e-12, 195e-12, 193e-12, 192e-12, 191e-12, 190e-12, 190e-12])
+    stepped = plain.copy()
+    stepped[2:] += step - np.array(back)
+    return plain, stepped
+
+
+def test_step_response_known_answer():
+    plain, stepped = stepped_runs()
+    assert waves.step_response(plain, stepped, 150e-12, 20e-12) == pytest.approx(55e-12)
+
+
+def test_step_response_ignores_what_both_runs_share():
+    plain, stepped = stepped_runs()
+    drift = np.linspace(0, 80e-12, plain.size)
+    assert waves.step_response(plain + drift, stepped + drift, 150e-12, 20e-12) == pytest.approx(55e-12)
+
+
+def test_step_response_sign_and_size():
+    plain, stepped = stepped_runs(back=(0, 0, -10e-12, -20e-12, -30e-12, -40e-12))
+    assert waves.step_response(plain, stepped, 150e-12, 20e-12) == pytest.approx(-40e-12)
+    plain, stepped = stepped_runs(back=(0, 0, 20e-12, 60e-12, 90e-12, 110e-12))
+    assert waves.step_response(plain, stepped, 150e-12, 20e-12) == pytest.approx(110e-12)
+
+
+@pytest.mark.parametrize("case", ["no step", "wrong size", "late", "lengths", "nan"])
+def test_step_response_refuses_bad_runs(case):
+    plain, stepped = stepped_runs()
+    step = 150e-12
+    if case == "no step":
+        stepped = plain.copy()
+    elif case == "wrong size":
+        step = 75e-12 * 4
+    elif case == "late":
+        stepped = plain.copy()
+        stepped[-1] += step
+    elif case == "lengths":
+        stepped = stepped[:-1]
+    else:
+        stepped[4] = np.nan
+    with pytest.raises(waves.MeasureError):
+        waves.step_response(plain, stepped, step, 20e-12)
+
+
+def test_agreement_pct_both_orders_and_zero():
+    assert waves.agreement_pct(60e-12, 50e-12) == pytest.approx(20.0)
+    assert waves.agreement_pct(50e-12, 60e-12) == pytest.approx(100 / 6)
+    assert waves.agreement_pct(-50e-12, 50e-12) == pytest.approx(200.0)
+    with pytest.raises(waves.MeasureError):
+        waves.agreement_pct(50e-12, 0.0)
