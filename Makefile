@@ -9,7 +9,8 @@ RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv \
        rtl/lock_detect.sv rtl/regs.sv rtl/pll_core.sv rtl/farlock_logic.sv
 
 .PHONY: all build osdi rtl test signoff pending clean \
-        bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep
+        bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep \
+        crossings
 
 all: build
 
@@ -42,6 +43,16 @@ loop-corners: build
 # the quarter-LSB TDC sweep, outside CI (step about 12 ps at tt)
 tdc-sweep: build
 	TDC_FINE_STEP_PS=2.5 signoff sim $(CONFIG) tdc --corner $(CORNER) --samples 0
+
+# each block's shortest bench once at the crossings of the ranges (benches/crossings.toml), outside CI
+CROSSINGS := ss_cold ff_hot_low ff_wcs ss_bcs
+CROSSING_BENCHES := bias output divider dco tdc
+
+crossings: build
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out $(BUILD)/crossings/$$bench-$$corner || exit 1; \
+	done; done
 
 signoff: build
 	signoff run $(CONFIG)
