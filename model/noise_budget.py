@@ -315,7 +315,8 @@ class DeckCorner:
         found = [float(value) for value in re.findall(r"^\s*\.temp\s+([-+\d.eE]+)", text, flags=re.M)]
         if not found or abs(found[-1] - self.temp) > 0.5:
             raise NoiseError(f"the header sets .temp {found[-1] if found else 'nowhere'}, not {self.temp:g}")
-        self.name = self.header.parent.name
+        first = text.splitlines()[0].strip() if text.strip() else ""
+        self.name = first[1:].strip() if first.startswith("*") and first[1:].strip() else self.header.parent.name
 
 
 def fourier_fit(theta, values, harmonics):
@@ -503,7 +504,7 @@ def device_noise(header, netlist, vdd, temp, work):
     stage_jitter = edge_volts / slope
     nbias_band = math.sqrt(np.trapezoid(_log_interp(budget_grid(), noise_freq, nbias_psd), budget_grid()))
 
-    return {"freq": freq, "dco_dbc": device_dbc, "bias_dbc": bias_dbc,
+    return {"corner": corner.name, "freq": freq, "dco_dbc": device_dbc, "bias_dbc": bias_dbc,
             "edge_jitter_s": math.sqrt(EDGE_STAGES) * stage_jitter, "stage_jitter_s": stage_jitter,
             "edge_noise_v": edge_volts, "edge_slope_v_per_s": slope, "f_dco_hz": 1.0 / isf["period"],
             "isf_theta": isf["theta"], "isf_rad_per_c": isf["gamma"], "isf_residual": isf["residual"],
@@ -556,7 +557,7 @@ def plot_budget(result, sources, path, caption):
     import matplotlib.pyplot as plt
 
     freq = result["freq"]
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     labels = {"tdc_quantisation": "TDC quantisation", "fine_quantisation": "fine quantisation",
               "reference": "reference (assumed floor)", "divider_tdc": "divider and TDC (estimate)",
               "dco_device": "DCO devices", "bias": "bias (PTAT FM)"}
@@ -611,7 +612,7 @@ def main(argv=None):
     bandwidth, peaking = loop_response(k, args.latency, args.alpha, args.rho, args.iir)
 
     cpu = sum(sources["cpu_s"].values())
-    print(f"corner files {args.corner_files[0]} at {args.vdd:g} V, {args.temp:g} C")
+    print(f"corner {sources['corner']} ({args.corner_files[0]}) at {args.vdd:g} V, {args.temp:g} C, schematic")
     print(f"loop: K {k:.4f}, D {args.step_ps:g} ps, K_f {args.kf_khz:g} kHz, latency {args.latency:g}, "
           f"alpha 0x{args.alpha:02x}, rho 0x{args.rho:02x}, IIR 0x{args.iir:02x}: "
           f"{bandwidth:.3f} MHz, {peaking:.3f} dB")
@@ -631,11 +632,15 @@ def main(argv=None):
     print(f"| rss | {result['jitter_ps']:.3f} |")
     print("ngspice CPU: " + ", ".join(f"{name} {value:.1f} s" for name, value in sources["cpu_s"].items())
           + f", total {cpu:.1f} s")
+    calibrated = budget(sources, K_TARGET, step, kf, args.latency, args.alpha, args.rho, args.iir)
+    print(f"with the gains scaled to K = {K_TARGET:g} (after calibration): "
+          + ", ".join(f"{name} {value:.3f}" for name, value in calibrated["by_source"].items())
+          + f", rss {calibrated['jitter_ps']:.3f} ps")
     print(f"jitter_ps {result['jitter_ps']:.4f}")
 
     if args.plot:
         caption = (f"Estimate from .noise at 16 bias points and {noise_decks.KICKS} charge kicks, "
-                   f"noise_budget.py at {Path(args.corner_files[0]).parent.name}, {args.vdd:g} V, {args.temp:g} C; "
+                   f"noise_budget.py at {sources['corner']}, {args.vdd:g} V, {args.temp:g} C, schematic; "
                    f"K {k:.3f}, D {args.step_ps:g} ps, K_f {args.kf_khz:g} kHz, latency {args.latency:g}")
         plot_budget(result, sources, args.plot, caption)
     return 0

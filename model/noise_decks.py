@@ -18,7 +18,7 @@ COARSE = 28
 FINE = 128
 
 # Kicks
-KICKS = 24
+KICKS = 20
 KICK_START = 5e-9
 KICK_CYCLES = 2
 KICK_CHARGE = 20e-15
@@ -127,8 +127,9 @@ vdd vdd 0 {vdd}
 ven en_l 0 {vdd}
 XEN en en_l vdd 0 sg13g2_buf_1
 {decks.instance("BIAS", CIRCUITS / "bias_beta.sp", "bias_beta", bias_nets)}
-* bench stimulus for the PTAT sensitivity, 0 V at DC
-vptatac ptat_bias ptat dc 0 ac 1
+* bench stimulus for the PTAT sensitivity, 0 V at DC. Its plus side is the DCO's, since the AC volt
+* has to land on the high-impedance varactor side, not on the bias output.
+vptatac ptat ptat_bias dc 0 ac 1
 {decks.instance("DCO", dco_sp, "dco", nets)}
 XL tp tn 0 coil_pi
 

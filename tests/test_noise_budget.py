@@ -171,3 +171,40 @@ def test_garbled_or_missing_noise_output_fails(tmp_path, damage):
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(noise_decks.DeckError):
         noise_decks.read_spectrum(path, freq)
+
+
+# Impulse sensitivity
+
+def synthetic_tank(times, charge, gamma):
+    period = 250e-12
+    time = np.arange(0.0, times[-1] + 6 * period, 1e-12)
+    phase = 2 * np.pi * time / period
+    for at in times:
+        theta = np.mod(2 * np.pi * at / period, 2 * np.pi)
+        phase = phase + np.where(time > at, gamma(theta) * charge, 0.0)
+    swing = 0.3 * np.sin(phase)
+    return {"time": time, "tp": 0.6 + swing, "tn": 0.6 - swing}
+
+
+def test_impulse_sensitivity_of_known_kicks():
+    def gamma(theta):
+        return 3e11 * np.cos(theta) + 2e10
+
+    times = noise_decks.kick_times()
+    charge = noise_decks.KICK_CHARGE
+    reference = synthetic_tank(times, 0.0, gamma)
+    kicked = synthetic_tank(times, charge, gamma)
+    isf = nb.impulse_sensitivity(reference, kicked, times, charge)
+    assert np.allclose(isf["gamma"], gamma(isf["theta"]), atol=0.02 * 3e11)
+    assert isf["period"] == pytest.approx(250e-12, rel=1e-4)
+
+
+def test_kicks_that_move_the_tank_too_far_fail():
+    def gamma(theta):
+        return 5e12 * np.cos(theta)
+
+    times = noise_decks.kick_times()
+    reference = synthetic_tank(times, 0.0, gamma)
+    kicked = synthetic_tank(times, 20 * noise_decks.KICK_CHARGE, gamma)
+    with pytest.raises(nb.NoiseError):
+        nb.impulse_sensitivity(reference, kicked, times, noise_decks.KICK_CHARGE)
