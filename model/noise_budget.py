@@ -569,7 +569,7 @@ def plot_budget(result, sources, path, caption):
     axes.semilogx(freq, time_to_dbc(freq, total), "k", linewidth=2, label=f"total: {result['jitter_ps']:.3f} ps")
     free = sources["freq"]
     keep = (free >= freq[0]) & (free <= freq[-1])
-    axes.semilogx(free[keep], sources["dco_dbc"][keep], "k:", label="DCO free-running")
+    axes.semilogx(free[keep], sources["dco_dbc"][keep], "k:", label="DCO devices, free-running")
     axes.set_xlabel("offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -70)
