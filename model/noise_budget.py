@@ -21,7 +21,6 @@ F_REF = 125e6
 T_REF = 1.0 / F_REF
 N_DIV = 32
 F_DCO = N_DIV * F_REF
-BOLTZMANN = 1.380649e-23
 
 # Design point of the loop after calibration
 K_TARGET = 0.05
@@ -47,6 +46,11 @@ class NoiseError(RuntimeError):
 
 # ---------------------------------------------------------------------------------------------
 # Loop in the z-domain
+
+def loop_gain(step_s, kf_hz):
+    """K in TDC steps per fine LSB: the DIV edge moves T_ref K_f / f0 a cycle for one LSB."""
+    return T_REF * kf_hz / (F_DCO * step_s)
+
 
 def gain_value(byte):
     """Register byte {shift[7:4], mantissa[3:0]} as m 2^-s."""
@@ -111,7 +115,7 @@ def characteristic(k, latency, gain_p, gain_i, iir):
 
 
 def closed_loop_poles(k, latency, gain_p, gain_i, iir):
-    return np.roots(characteristic(k, latency, gain_p, gain_i, iir))
+    return control.poles(control.feedback(loop_system(k, latency, gain_p, gain_i, iir), 1))
 
 
 def open_loop_response(freq, k, latency, gain_p, gain_i, iir):
@@ -129,8 +133,8 @@ def transfers(freq, k, latency, gain_p, gain_i, iir):
     whole = int(math.floor(latency))
     part = latency - whole
     z_inv = np.exp(-2j * np.pi * freq * T_REF)
-    plant = k * z_inv ** (whole + 1) * ((1.0 - part) + part * z_inv) / (1.0 - z_inv)
-    return {"H": gain / (1.0 + gain), "E": 1.0 / (1.0 + gain), "Q": -plant / k / (1.0 + gain)}
+    integrator = z_inv ** (whole + 1) * ((1.0 - part) + part * z_inv) / (1.0 - z_inv)
+    return {"H": gain / (1.0 + gain), "E": 1.0 / (1.0 + gain), "Q": -integrator / (1.0 + gain)}
 
 
 def is_stable(k, latency, gain_p, gain_i, iir):
@@ -172,24 +176,12 @@ def iir_settings():
     return range(256)
 
 
-def iir_table(latency=LATENCY, gain_p=GAIN_P, gain_i=GAIN_I, k=K_TARGET):
-    """Bandwidth and peaking of every IIR setting at the sweep points and at both ends of the K spread."""
-    factors = sorted(set(K_SWEEP) | set(K_SPREAD))
-    rows = {}
-    for setting in iir_settings():
-        rows[setting] = {factor: loop_response(k * factor, latency, gain_p, gain_i, setting)
-                         for factor in factors}
-    return rows
-
-
 def meets_limits(bw_mhz, peaking_db):
     return BW_MIN_MHZ <= bw_mhz <= BW_MAX_MHZ and peaking_db <= PEAKING_MAX_DB
 
 
 def legal_settings(latency=LATENCY, gain_p=GAIN_P, gain_i=GAIN_I, k=K_TARGET, spread=K_SPREAD):
-    """Settings that hold bandwidth and peaking over the K spread left after calibration. Both limits
-    are checked on a grid over the spread, since the bandwidth is not monotonic in K once stages are
-    on."""
+    """Settings that hold bandwidth and peaking on a grid over the K spread left after calibration."""
     grid = np.linspace(spread[0], spread[1], 7)
     legal = []
     for setting in iir_settings():
@@ -606,7 +598,7 @@ def main(argv=None):
         parser.error("a budget needs --corner-files, --step-ps and --kf-khz")
 
     step, kf = args.step_ps * 1e-12, args.kf_khz * 1e3
-    k = args.k if args.k is not None else T_REF * kf / (F_DCO * step)
+    k = args.k if args.k is not None else loop_gain(step, kf)
     sources = device_noise(*args.corner_files, args.vdd, args.temp, args.work)
     result = budget(sources, k, step, kf, args.latency, args.alpha, args.rho, args.iir)
     bandwidth, peaking = loop_response(k, args.latency, args.alpha, args.rho, args.iir)

@@ -48,6 +48,11 @@ def test_bandwidth_of_a_first_order_loop_by_hand():
     assert peaking == pytest.approx(0.0, abs=1e-6)
 
 
+def test_loop_gain_of_the_design_point():
+    assert nb.loop_gain(8e-12, 200e3) == pytest.approx(0.05)
+    assert nb.loop_gain(16e-12, 200e3) == pytest.approx(0.025)
+
+
 def test_design_point_and_a_doubled_k():
     bandwidth, peaking = nb.loop_response(0.05, 2.5, 0x3A, 0xAD, 0)
     assert 1.7 < bandwidth < 1.9

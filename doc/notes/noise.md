@@ -132,7 +132,7 @@ sources were also taken through the loop at K = 0.05.
 | DCO free-running, devices, at 1 MHz | -117.9 dBc/Hz | -117.1 dBc/Hz |
 | DCO free-running, bias, at 1 MHz | -107.9 dBc/Hz | -104.4 dBc/Hz |
 | varactor PTAT gain | -29.7 MHz/V | -38.4 MHz/V |
-| ngspice CPU (kicked and reference tanks, bias points, inverter) | 195 s | 205 s |
+| ngspice CPU (kicked and reference tanks, bias points, inverter) | 202 s | 205 s |
 
 Integrated jitter, 10 kHz to 40 MHz, ps rms:
 
