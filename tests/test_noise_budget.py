@@ -213,3 +213,21 @@ def test_kicks_that_move_the_tank_too_far_fail():
     kicked = synthetic_tank(times, 20 * noise_decks.KICK_CHARGE, gamma)
     with pytest.raises(nb.NoiseError):
         nb.impulse_sensitivity(reference, kicked, times, noise_decks.KICK_CHARGE)
+
+
+def test_white_noise_and_ptat_gain_of_a_known_tank():
+    # Gamma_P = g cos(theta) and flat, uncorrelated currents S give L = g^2 S / (2 (2 pi f)^2); a
+    # varactor charge c sin(theta) on TP (and its mirror on TN) gives g c omega0 / (2 pi) Hz/V
+    g, level, c, period = 3e11, 1e-21, 1e-14, 250e-12
+    isf = {"model": lambda theta: g * np.cos(theta), "period": period}
+    theta = 2 * np.pi * np.arange(16) / 16
+    noise_freq = noise_decks.noise_points(1e3, 1e10, 5)
+    flat = np.full_like(noise_freq, level)
+    noise = [{"p": flat, "n": flat, "s": 2 * flat} for _ in theta]
+    omega_ac = 2 * np.pi * noise_decks.AC_FREQ
+    ac = [(complex(0, c * np.sin(t) * omega_ac), complex(0, -c * np.sin(t) * omega_ac)) for t in theta]
+    freq = np.array([1e5, 1e6])
+    device, bias, extra = nb.dco_spectra(isf, theta, noise, ac, flat, noise_freq, freq)
+    expected = 10 * np.log10(g ** 2 * level / (2 * (2 * np.pi * freq) ** 2))
+    assert np.allclose(device, expected, atol=0.01)
+    assert extra["k_ptat_hz_per_v"] == pytest.approx(g * c * 2 * np.pi / period / (2 * np.pi), rel=1e-6)

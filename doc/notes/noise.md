@@ -38,8 +38,9 @@ setting with a closed-loop pole on or outside the unit circle is reported as uns
 
 At K = 0.05 the register gains give 1.81 MHz and 1.00 dB at 2.5 cycles, and 1.66 MHz and 0.96 dB at 1.5
 cycles. Note that the figures given for 1.5 cycles in the loop logic note (section Filter: 1.54 MHz,
-0.92 dB and the old legal IIR list) come out of this script at a latency of 0.5. That model lets the phase change over a cycle
-follow the code of the same update, which is one cycle less delay than the RTL has.
+0.92 dB and the old legal IIR list) come out of this script at a latency of 0.5. That model lets the
+phase change over a cycle follow the code of the same update, which is one cycle less delay than the
+RTL has.
 
 ## Sources
 
@@ -94,7 +95,7 @@ comes from an AC source of 0 V DC placed in series with the PTAT line in the sam
 the DCO by -4.49 MHz, which is -24 MHz/V for that large step. The noise of the PTAT line comes from the
 same deck. It is about 190 nV/sqrt(Hz) at 1 MHz and rises as flicker below that, since the beta
 multiplier's mirror noise reaches the line through its 24 kohm output and 1 pF. The 10 kohm and 150 fF
-in dco_tc only filter above 100 MHz. This makes the bias the largest DCO-side source in the band: a
+in dco_tc only filter above 100 MHz. This makes the bias the largest DCO-side source in the band. A
 PTAT filter with its corner near 10 kHz would remove most of it.
 
 The noise on NBIAS (160 uV rms in the band at tt) reaches the CML divider tails. It is printed but not
@@ -108,7 +109,7 @@ inductor with its input AC-grounded, and its output noise is integrated from 1 M
 copy switched by a kit inverter gives the output slope. At tt this is 2.85 mV over 39 V/ns, or 72 fs a
 stage. We count 20 stage delays between the tank and the TDC's decision: two CML latches, the converter
 and three TSPC stages of about two gates each, and the TDC's start paths and about 200 ps of ring at
-the setpoint. Their sum (324 fs rms at tt) is taken as white edge jitter once a reference cycle. The
+the setpoint. Their rms sum (324 fs at tt) is taken as white edge jitter once a reference cycle. The
 noise at the trip point sees the stage's full DC gain, which an edge passing through does not, so this
 estimate is likely high.
 
