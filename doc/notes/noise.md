@@ -155,12 +155,13 @@ shows the tt run by source. The ff corner has no jitter row and was not run.
 
 Every IIR setting was swept at K x0.5, x1 and x2 of 0.05, and at both ends of the spread that remains
 after calibration, with the register gains and 2.5 cycles of latency. The spread is +-15 %, which is
-what the gain calibration is designed to leave. The calibration runs once at start-up, so the loop must tolerate the error of its
-K estimate from eight setpoint steps plus what D and K_f do afterwards with temperature and with the
-fine code moving over the middle half of its range, where drift tracking is to keep it. K_f alone moves by 5 % over temperature
-at tt in the dco bench. A setting is legal when bandwidth (0.6 to 2.0 MHz) and peaking (1.5 dB or less)
-both hold at seven points over K x0.85 to x1.15. The order of the stages does not change the loop, so
-each row stands for every permutation (the settings column counts them).
+what the gain calibration is designed to leave. The calibration runs once at start-up, so the loop must
+tolerate the error of its K estimate from eight setpoint steps plus what D and K_f do afterwards with
+temperature and with the fine code moving over the middle half of its range, where drift tracking is to
+keep it. K_f alone moves by 5 % over temperature at tt in the dco bench. A setting is legal when
+bandwidth (0.6 to 2.0 MHz) and peaking (1.5 dB or less) both hold at seven points over K x0.85 to x1.15.
+The order of the stages does not change the loop, so each row stands for every permutation (the settings
+column counts them).
 
 | stages on | settings | K x0.5 (MHz / dB) | K x0.85 (MHz / dB) | K x1 (MHz / dB) | K x1.15 (MHz / dB) | K x2 (MHz / dB) | legal |
 |---|---|---|---|---|---|---|---|
