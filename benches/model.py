@@ -56,6 +56,8 @@ FINE_HIGH_AT = 52e-9
 FIT_STOP = 60e-9
 FIT_SETTLE = 1.5e-9
 
+SUPPLY_RAMP = 1e-9
+
 # The logic samples the TDC word long after it settles, so mixed decks keep the analog trtol.
 XTRTOL = 7
 
@@ -106,6 +108,12 @@ def head(corner, title, levels=()):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {path}" for path in levels]
     return "\n".join(lines)
+
+
+def supply(vdd):
+    """The supply ramps up from zero and the run starts without an operating point, as a chip does:
+    KLU finds no operating point for the TDC's latches and keepers at ff and -40 C."""
+    return f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.6g} {vdd})"
 
 
 def pwl_bit(schedule, k, vdd, edge=50e-12):
@@ -290,7 +298,7 @@ def tdc_fit_part(corner, work, intervals):
 
     deck = f"""{head(corner, "tdc fit: transistor TDC with kit-cell drivers, swept REF-to-DIV interval", [tdc_sp])}
 
-vdd vdd 0 {vdd}
+{supply(vdd)}
 {ref_source(ref_delay, vdd)}
 vdiv div_src 0 {div_pwl}
 XDIVBUF div div_src vdd 0 sg13g2_buf_1
@@ -307,7 +315,7 @@ aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog
 .options method=trap klu
 .save v(ref_src) v(ref) v(div_src) v(div)
 .control
-tran 10p {stop:.6g} 0 25p
+tran 10p {stop:.6g} 0 25p uic
 write tdc_fit.raw v(ref_src) v(ref) v(div_src) v(div)
 quit 0
 .endc
@@ -390,7 +398,7 @@ def settle(corner, work, scan, dco, tdc, t_set):
 
     deck = f"""{head(corner, "settling run: dco.va with the transistor TDC, bias, drivers and farlock_logic", [tdc_sp])}
 
-vdd vdd 0 {vdd}
+{supply(vdd)}
 vtemp temp 0 {corner.temp}
 {ref_source(ref_delay, vdd)}
 
@@ -415,7 +423,7 @@ aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog
 .options method=trap klu
 .save v(ref) v(div) v(start) v(fault) v(freq)
 .control
-tran 20p {stop:.6g} 0 20p
+tran 20p {stop:.6g} 0 20p uic
 write settle.raw v(ref) v(div) v(start) v(fault) v(freq)
 quit 0
 .endc
