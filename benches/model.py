@@ -30,6 +30,7 @@ SETPOINT = 25
 SECL = 22
 SECH = 24
 ALPHA0 = 2.0
+LATENCY = 2.5
 START_ERROR = 60e-12
 START_STEPS_TRANSISTOR = 4
 SETTLE_CYCLES = 80
@@ -584,9 +585,9 @@ def measure_transistor(trace, vdd, dco, tdc, t_set):
     f_before = waves.window_frequency(dco_edges, fine_rise[change - 1] + settle, fine_rise[change])
     f_after = waves.window_frequency(dco_edges, fine_rise[change] + settle, fine_rise[change] + REF_PERIOD)
 
-    # the model's answer to the phase error that caused the change, 1.5 cycles earlier
+    # the model's answer to the phase error that caused the change, LATENCY cycles earlier
     # The type-I filter answers from the preset, so the first change is alpha0 times the error.
-    cause = change - 1
+    cause = change - round(LATENCY - 0.5)
     delta_y = ALPHA0 * errors[cause]
     correction = waves.correction_ratio(f_before, f_after, dco["kf"], delta_y)
 
