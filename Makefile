@@ -5,8 +5,9 @@ CONFIG := signoff/farlocksynth.toml
 CORNER ?= tt
 BUILD := build
 
-RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv \
-       rtl/lock_detect.sv rtl/regs.sv rtl/pll_core.sv rtl/farlock_logic.sv
+RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv rtl/freq_count.sv \
+       rtl/band_search.sv rtl/gain_cal.sv rtl/drift_track.sv rtl/lock_detect.sv rtl/regs.sv \
+       rtl/pll_core.sv rtl/farlock_logic.sv
 
 .PHONY: all build osdi rtl test signoff pending clean \
         bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep

@@ -56,6 +56,9 @@ module loop_harness #(
     assign coarse = following ? logic_coarse : 6'(PRESET_COARSE);
     assign fine   = following ? logic_fine : 8'(PRESET_FINE);
 
+    // DIV is not brought into this deck. Without DIV edges the sequencer waits in its settle state until
+    // use_presets is set, as this set-up needs.
+
     // The hand-over is made while REF is low, so the logic sees no extra falling edge
     assign logic_clk = use_ref ? ref_clk : fast_clk;
 
@@ -63,7 +66,7 @@ module loop_harness #(
         .SECL_DEFAULT(5'(SECL)),
         .SECH_DEFAULT(5'(SECH))
     ) u_logic (
-        .ref_clk(logic_clk), .rst_n(rst_n),
+        .ref_clk(logic_clk), .rst_n(rst_n), .div(1'b0),
         .tdc_raw(tdc_raw), .tdc_early(tdc_early), .tdc_done(tdc_done),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .coarse(logic_coarse), .fine(logic_fine), .lock(lock), .div2_sel(div2_sel),

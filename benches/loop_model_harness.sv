@@ -34,7 +34,7 @@ module loop_model_harness #(
     );
 
     pll_core u_core (
-        .ref_clk(ref_clk), .rst_n(rst_n), .tdc_code(tdc_code),
+        .ref_clk(ref_clk), .rst_n(rst_n), .div(div_clk), .tdc_code(tdc_code),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .coarse(coarse), .fine(fine), .lock(lock), .div2_sel(div2_sel),
         .secl(secl), .sech(sech), .tdc_rstb(tdc_rstb)

@@ -1,13 +1,14 @@
 `timescale 1ns/1ps
 `include "tdc_raw.svh"
 
-// Logic top: captures the TDC word on REF falling, decodes it and runs the loop
+// Logic top: captures the TDC word on REF falling, decodes it and runs the loop on the decoded code
 module farlock_logic #(
     parameter logic [4:0] SECL_DEFAULT = 5'd22,
     parameter logic [4:0] SECH_DEFAULT = 5'd24
 ) (
     input  logic                   ref_clk,
     input  logic                   rst_n,
+    input  logic                   div,
     input  logic [`TDC_RAW_W-1:0]  tdc_raw,
     input  logic                   tdc_early,
     input  logic                   tdc_done,
@@ -64,7 +65,7 @@ module farlock_logic #(
         .SECL_DEFAULT(SECL_DEFAULT),
         .SECH_DEFAULT(SECH_DEFAULT)
     ) u_core (
-        .ref_clk(ref_clk), .rst_n(rst_n), .tdc_code(tdc_code),
+        .ref_clk(ref_clk), .rst_n(rst_n), .div(div), .tdc_code(tdc_code),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .coarse(coarse), .fine(fine), .lock(lock), .div2_sel(div2_sel),
         .secl(secl), .sech(sech), .tdc_rstb(tdc_rstb)

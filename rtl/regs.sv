@@ -20,6 +20,11 @@ module regs #(
     input  logic [3:0] state,
     input  logic [5:0] coarse,
     input  logic [7:0] fine,
+    input  logic [7:0] step_up,
+    input  logic [7:0] step_down,
+    input  logic [7:0] cal_alpha,
+    input  logic [7:0] cal_rho,
+    input  logic [7:0] k_estimate,
 
     output logic       enable,
     output logic       div2_sel,
@@ -34,7 +39,9 @@ module regs #(
     output logic [7:0] iir,
     output logic [5:0] setpoint,
     output logic [4:0] secl,
-    output logic [4:0] sech
+    output logic [4:0] sech,
+    output logic [7:0] preset_step_up,
+    output logic [7:0] preset_step_down
 );
 
     // Address map
@@ -51,6 +58,16 @@ module regs #(
     localparam logic [7:0] A_SECH     = 8'h0a;
     localparam logic [7:0] A_COARSE   = 8'h0b;
     localparam logic [7:0] A_FINE     = 8'h0c;
+    localparam logic [7:0] A_STEP_UP_P   = 8'h0d;
+    localparam logic [7:0] A_STEP_DOWN_P = 8'h0e;
+    localparam logic [7:0] A_STEP_UP     = 8'h0f;
+    localparam logic [7:0] A_STEP_DOWN   = 8'h10;
+    localparam logic [7:0] A_CAL_ALPHA   = 8'h11;
+    localparam logic [7:0] A_CAL_RHO     = 8'h12;
+    localparam logic [7:0] A_K_ESTIMATE  = 8'h13;
+
+    // Coarse steps in fine LSB with one fractional bit: 60 LSB, 12 MHz at 200 kHz a LSB
+    localparam logic [7:0] STEP_DEFAULT = 8'd120;
 
     // Gains are {shift, mantissa}: alpha0 = 2, alpha = 10/8, rho = 13/1024
     localparam logic [7:0] ALPHA0_DEFAULT = 8'h02;
@@ -82,6 +99,8 @@ module regs #(
             setpoint      <= 6'd25;
             secl          <= SECL_DEFAULT;
             sech          <= SECH_DEFAULT;
+            preset_step_up   <= STEP_DEFAULT;
+            preset_step_down <= STEP_DEFAULT;
         end else begin
             restart <= 1'b0;
             if (loss && lock)
@@ -106,6 +125,8 @@ module regs #(
                     A_SETPOINT: if (setpoint_ok) setpoint <= wdata[5:0];
                     A_SECL:     secl <= wdata[4:0];
                     A_SECH:     sech <= wdata[4:0];
+                    A_STEP_UP_P:   preset_step_up   <= wdata;
+                    A_STEP_DOWN_P: preset_step_down <= wdata;
                     default: ;
                 endcase
             end
@@ -128,6 +149,13 @@ module regs #(
             A_SECH:     rdata = {3'b000, sech};
             A_COARSE:   rdata = {2'b00, coarse};
             A_FINE:     rdata = fine;
+            A_STEP_UP_P:   rdata = preset_step_up;
+            A_STEP_DOWN_P: rdata = preset_step_down;
+            A_STEP_UP:     rdata = step_up;
+            A_STEP_DOWN:   rdata = step_down;
+            A_CAL_ALPHA:   rdata = cal_alpha;
+            A_CAL_RHO:     rdata = cal_rho;
+            A_K_ESTIMATE:  rdata = k_estimate;
             default:    rdata = 8'h00;
         endcase
     end

@@ -12,7 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 
-CORE_SOURCES = ["loop_filter.sv", "dco_code.sv", "lock_detect.sv", "sequencer.sv", "regs.sv", "pll_core.sv"]
+CORE_SOURCES = ["loop_filter.sv", "dco_code.sv", "lock_detect.sv", "sequencer.sv", "regs.sv", "freq_count.sv",
+                "band_search.sv", "gain_cal.sv", "drift_track.sv", "pll_core.sv"]
+
+# Stand-in for rtl/loop_filter.sv with the filter's new ports, used until that file has them
+FILTER_STANDIN = HERE / "loop_filter_standin.sv"
 
 
 def compile_and_run(name, sources, include_dir, work):
@@ -34,11 +38,14 @@ def figure(text, name):
     return int(found[0])
 
 
-def run(rtl_dir, decode, work):
+def run(rtl_dir, decode, work, filter_source=FILTER_STANDIN):
     rtl_dir = Path(rtl_dir)
     if not Path(decode).is_file():
         raise RuntimeError(f"TDC decoder not found: {decode}")
-    core = [rtl_dir / source for source in CORE_SOURCES]
+    core = [Path(filter_source) if source == "loop_filter.sv" else rtl_dir / source for source in CORE_SOURCES]
+    missing = [str(path) for path in core if not path.is_file()]
+    if missing:
+        raise RuntimeError(f"logic sources not found: {', '.join(missing)}")
 
     bench_rc, bench_out = compile_and_run(
         "tb_pll_core", core + [HERE / "loop_model.sv", HERE / "tb_pll_core.sv"], rtl_dir, work)

@@ -16,14 +16,18 @@ module tb_reset;
     logic [7:0]            fine;
     logic                  lock, div2_sel, tdc_rstb;
     logic [4:0]            secl, sech;
+    logic                  div = 1'b0;
 
     int unknown_total = 0;
     int wrong_values = 0;
 
     always #4 ref_clk = ~ref_clk;
 
+    // DIV runs from the start, unrelated to REF
+    always #4.03 div = ~div;
+
     farlock_logic dut (
-        .ref_clk(ref_clk), .rst_n(rst_n),
+        .ref_clk(ref_clk), .rst_n(rst_n), .div(div),
         .tdc_raw(tdc_raw), .tdc_early(tdc_early), .tdc_done(tdc_done),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .coarse(coarse), .fine(fine), .lock(lock), .div2_sel(div2_sel),
