@@ -39,14 +39,25 @@ module gain_cal #(
     localparam logic signed [19:0] LOW  = 20'(AREA_MIN);
     localparam logic signed [19:0] HIGH = 20'(AREA_MAX);
 
-    // Gain as {shift, mantissa}, the largest shift that keeps the rounded mantissa within 4 bits
+    // Gain as {shift, mantissa}: the four bits below and at the leading one, rounded, with shift = 27 - its
+    // position. A value rounding up to 16 takes mantissa 8 and one shift less.
     function automatic logic [7:0] encode(input logic [39:0] value_q24);
-        logic [39:0] mantissa;
-        encode = 8'h0f;
-        for (int shift = 0; shift < 16; shift++) begin
-            mantissa = (value_q24 + (40'd1 << (23 - shift))) >> (24 - shift);
-            if (mantissa <= 40'd15 && mantissa != 40'd0)
-                encode = {4'(shift), mantissa[3:0]};
+        logic [4:0]  top;
+        logic [39:0] shifted;
+        logic [5:0]  rounded;
+        top = 5'd12;
+        for (int k = 13; k <= 27; k++)
+            if (value_q24[k])
+                top = 5'(k);
+        if (|value_q24[39:28])
+            encode = 8'h0f;
+        else begin
+            shifted = value_q24 >> (top - 5'd4);
+            rounded = (6'(shifted[4:0]) + 6'd1) >> 1;
+            if (rounded == 6'd16)
+                encode = {4'(5'd26 - top), 4'd8};
+            else
+                encode = {4'(5'd27 - top), rounded[3:0]};
         end
     endfunction
 

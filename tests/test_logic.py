@@ -1,12 +1,11 @@
 """Logic testbench, reset test and synthesis check of the loop logic."""
 
-import math
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,20 +33,39 @@ def test_bench_fails_only_its_listed_misses(tmp_path):
     assert reset_x == 0, log
 
 
-def test_filter_sign_fault_is_caught(tmp_path):
-    # Deliberate test bug on a copy: the phase error with its sign reversed
-    faulty = tmp_path / "rtl"
-    shutil.copytree(RTL, faulty)
-    filter_source = faulty / "loop_filter.sv"
-    text = filter_source.read_text()
-    good = "assign error = code - $signed({3'b000, setpoint});"
-    assert good in text
-    filter_source.write_text(text.replace(good, "assign error = $signed({3'b000, setpoint}) - code;"))
+MUTATIONS = ROOT / "tests" / "cases" / "logic"
+
+
+def missed_mutations():
+    lines = (MUTATIONS / "missed.txt").read_text().splitlines()
+    return {line.split(" | ")[0] for line in lines if line and not line.startswith("#")}
+
+
+def run_patched(tmp_path, patch):
+    """Bench and reset test on a copy of the logic with a deliberate-bug patch applied."""
+    root = tmp_path / "copy"
+    shutil.copytree(RTL, root / "rtl")
+    shutil.copytree(ROOT / "tests" / "logic", root / "tests" / "logic")
+    text = patch.read_text()
+    assert text.lower().startswith("deliberate test bug"), patch
+    result = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-d", str(root), "-i", str(patch)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
     work = tmp_path / "work"
     work.mkdir()
-    failures, _, log = run_logic.run(faulty, DECODE, work)
-    assert failed_checks(log) - known_misses()
-    assert failures > len(known_misses())
+    filter_source = root / "tests" / "logic" / run_logic.FILTER_STANDIN.name
+    return run_logic.run(root / "rtl", DECODE, work, filter_source)
+
+
+@pytest.mark.parametrize("patch", sorted(MUTATIONS.glob("*.patch")), ids=lambda path: path.stem)
+def test_mutation_is_caught(tmp_path, patch):
+    failures, _, log = run_patched(tmp_path, patch)
+    caught = bool(failed_checks(log) - known_misses()) and failures > len(known_misses())
+    assert caught == (patch.stem not in missed_mutations()), log
+
+
+def test_missed_mutations_are_patches():
+    assert missed_mutations() <= {path.stem for path in MUTATIONS.glob("*.patch")}
 
 
 def test_missing_decoder_fails(tmp_path):
@@ -59,60 +77,58 @@ def test_missing_decoder_fails(tmp_path):
 
 
 def test_synthesis_has_no_latch(tmp_path):
-    sources = " ".join(str(RTL / name) for name in run_logic.CORE_SOURCES + ["farlock_logic.sv"])
+    sources = " ".join(str(run_logic.FILTER_STANDIN) if name == "loop_filter.sv" else str(RTL / name)
+                       for name in run_logic.CORE_SOURCES + ["farlock_logic.sv"])
     script = (f"read_slang -I {RTL} {sources} {DECODE} --top farlock_logic; synth -top farlock_logic; "
               "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def reference_fine(codes, iir, type2, setpoint=25, alpha0=2.0, alpha=10 / 8, rho=13 / 1024):
-    """Floating-point filter, one fine code per cycle.
-
-    The proportional and integral paths each filter their own scaled error through the one-pole stages,
-    as the RTL does, and the datapath takes type-II one cycle after its control input.
-    """
-    shifts = [(iir >> (2 * k)) & 3 for k in range(4)]
-    direct = 2.0 ** -sum(shifts)
-    proportional = [0.0] * 4
-    integral_states = [0.0] * 4
-    integral = 0.0
-    fine = []
-
-    def cascade(states, x):
-        for k, shift in enumerate(shifts):
-            if shift:
-                states[k] += (x - states[k]) * 2.0 ** -shift
-                x = states[k]
-        return x
-
-    for n, code in enumerate(codes):
-        e = code - setpoint
-        mode = "I" if not type2 or n == 0 else ("shift" if n == 1 else "II")
-        x_prop = cascade(proportional, (alpha0 if mode == "I" else alpha) * e)
-        x_int = cascade(integral_states, rho * e)
-        if mode != "I":
-            integral += x_int + ((alpha0 - alpha) * direct * e if mode == "shift" else 0.0)
-        y = integral + x_prop
-        fine.append(min(255, max(0, 128 - math.floor(y + 0.5))))
-    return fine
+def slowest_root(gain_k, alpha, latency):
+    """Largest root of the type-I loop with the integrator frozen, for 1.5 or 2.5 cycles of latency."""
+    half = int(latency - 0.5)
+    # (z - 1) z^half+1 + (K alpha / 2)(z + 1) = 0
+    polynomial = np.zeros(half + 3)
+    polynomial[0], polynomial[1] = 1.0, -1.0
+    polynomial[-2] += gain_k * alpha / 2
+    polynomial[-1] += gain_k * alpha / 2
+    roots = np.roots(polynomial)
+    return roots[np.argmax(np.abs(roots))]
 
 
-@pytest.mark.parametrize("iir", [0x00, 0x01, 0x02, 0x09, 0x24, 0x44, 0x55])
-@pytest.mark.parametrize("type2", [0, 1])
-def test_filter_matches_reference(tmp_path, iir, type2):
-    binary = tmp_path / "tb_filter.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(RTL / "loop_filter.sv"),
-                    str(ROOT / "tests" / "logic" / "tb_filter.sv")], check=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+iir={iir}", f"+type2={type2}", "+seed=7"],
-                            capture_output=True, text=True, check=True)
-    rows = [tuple(map(int, line.split())) for line in result.stdout.splitlines()
-            if re.fullmatch(r"-?\d+ -?\d+", line)]
-    assert len(rows) == 300
-    codes = [code for code, _ in rows]
-    got = [min(255, max(0, fine)) for _, fine in rows]
-    expected = reference_fine(codes, iir, type2)
-    assert max(abs(a - b) for a, b in zip(got, expected)) <= 1
-    # The IIR must be doing something: the unfiltered answer differs
-    if iir:
-        assert got != reference_fine(codes, 0, type2)
+def step_response(gain_k, alpha, latency, cycles=2000, step=8.0):
+    """Phase error after a setpoint step; the DCO runs half a cycle on each of two codes."""
+    delay = int(latency - 0.5)
+    error = np.zeros(cycles + 1)
+    error[0] = -step
+    for n in range(cycles):
+        older = error[n - delay - 1] if n - delay - 1 >= 0 else 0.0
+        newer = error[n - delay] if n - delay >= 0 else 0.0
+        error[n + 1] = error[n] - gain_k * alpha * (newer + older) / 2
+    return error[:cycles]
+
+
+@pytest.mark.parametrize("gain_k", [0.02, 0.05, 0.12])
+def test_gain_formula_from_the_loop(gain_k):
+    # The decay of the simulated loop is the slowest root of z^4 - z^3 + (K alpha / 2)(z + 1)
+    error = step_response(gain_k, 1.0, 2.5)
+    tail = error[200:260]
+    decay = np.exp(np.polyfit(np.arange(tail.size), np.log(np.abs(tail)), 1)[0])
+    r = slowest_root(gain_k, 1.0, 2.5)
+    assert abs(r.imag) < 1e-12 and abs(decay - r.real) < 1e-6
+    r = r.real
+    assert 2 * r**3 * (1 - r) / (1 + r) == pytest.approx(gain_k, rel=1e-9)
+    # The 1.5-cycle formula on the same decay reads K / r, 2 % high at K = 0.02 and 32 % at 0.12
+    assert 2 * r**2 * (1 - r) / (1 + r) == pytest.approx(gain_k / r, rel=1e-9)
+    assert 2 * r**2 * (1 - r) / (1 + r) > 1.02 * gain_k
+
+
+@pytest.mark.parametrize("latency", [1.5, 2.5])
+@pytest.mark.parametrize("gain_k", [0.02, 0.05, 0.12])
+def test_error_area_gives_gain_at_any_latency(gain_k, latency):
+    # The calibration's estimate: the phase moves by the step, so the error area of a step of 8 is -8 / K
+    area = step_response(gain_k, 1.0, latency).sum()
+    assert -8.0 / area == pytest.approx(gain_k, rel=1e-6)
+    # and halving or doubling K shows
+    assert -8.0 / step_response(2 * gain_k, 1.0, latency).sum() == pytest.approx(2 * gain_k, rel=1e-6)

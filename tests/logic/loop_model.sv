@@ -42,19 +42,10 @@ module loop_model #(
         return T_REF_NS * 1.0e-9 * fine_khz * 1.0e3 / (target_mhz() * 1.0e6 * step_ps * 1.0e-12);
     endfunction
 
-    // Bands with a uniform step, band c0 at target + offset; boundary steps can be changed afterwards
+    // Bands with a uniform step and band c0 at target + offset; the testbench can change single bands
     task automatic set_bands(input int c0, input real offset_mhz, input real step_mhz);
         for (int c = 0; c < 64; c++)
             band_mhz[c] = target_mhz() + offset_mhz - step_mhz * (c - c0);
-    endtask
-
-    // Change the step of the boundary between c and c + 1, moving every band above c
-    task automatic set_boundary(input int c, input real step_mhz);
-        real change;
-        change = step_mhz - (band_mhz[c] - band_mhz[c + 1]);
-        for (int k = c + 1; k < 64; k++)
-            band_mhz[k] = band_mhz[k] - change;
-        update_rate();
     endtask
 
     task automatic advance();

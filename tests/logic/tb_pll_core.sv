@@ -242,8 +242,8 @@ module tb_pll_core;
 
     // Cold start: band search, acquire, gain and step calibration, tracking
     task automatic cold_start(input real fine_khz, input real step_ps, input real band_offset_mhz,
-                              input real phase_ps, input real residue_mhz, input int limit,
-                              output int reached, output real search_residue_mhz);
+                              input real phase_ps, input real residue_mhz, input real widen_lower_mhz,
+                              input int limit, output int reached, output real search_residue_mhz);
         int waited;
         model.fine_khz = fine_khz;
         model.step_ps  = step_ps;
@@ -257,7 +257,8 @@ module tb_pll_core;
         // Band residue, then the DCO moved to the wanted residue and DIV to the wanted phase
         search_residue_mhz = model.frequency_mhz(coarse, 8'd128) - model.target_mhz();
         for (int c = 0; c < 64; c++)
-            model.band_mhz[c] = model.band_mhz[c] - search_residue_mhz + residue_mhz;
+            model.band_mhz[c] = model.band_mhz[c] - search_residue_mhz + residue_mhz
+                              + ((c < coarse) ? widen_lower_mhz : 0.0);
         model.set_time_error(phase_ps);
         reached = 0;
         while (dut.state != S_TRACK && dut.state != S_FAIL && reached < limit) begin
@@ -542,7 +543,7 @@ module tb_pll_core;
             offset = -12.0 + 24.0 * ((run * 7) % 16) / 15.0;
             phase = -4000.0 + 500.0 * run;
             residue_wanted = -12.0 + 24.0 * ((run * 5 + 3) % 16) / 15.0;
-            cold_start(fine_khz, step_ps, offset, phase, residue_wanted, 12000, reached, search_residue);
+            cold_start(fine_khz, step_ps, offset, phase, residue_wanted, 0.0, 12000, reached, search_residue);
             k_model = model.gain_k();
             read_reg(A_K_ESTIMATE, value);
             read_reg(A_CAL_ALPHA, alpha_read);
@@ -576,13 +577,14 @@ module tb_pll_core;
         begin
             real true_step_lsb, measured_lsb;
             int coarse_before, worst_after;
-            model.set_bands(32, 0.0, 12.0);
-            model.set_boundary(31, 12.0 + 8.0);
-            model.set_boundary(30, 12.0 + 8.0);
-            true_step_lsb = (model.band_mhz[31] - model.band_mhz[32]) / 0.2;
-            cold_start(200.0, 8.0, 0.0, 1000.0, 0.0, 12000, reached, residue);
+            // The boundary below the band found is 8 MHz (40 LSB) larger than nominal
+            cold_start(200.0, 8.0, 0.0, 1000.0, 0.0, 8.0, 12000, reached, residue);
             wait_state(S_TRACK, 4000, waited);
             cycles(300);
+            read_reg(A_CAL_ALPHA, value);
+            read_reg(A_CAL_RHO, status);
+            $display("      K 0.050: CAL_ALPHA 0x%02h, CAL_RHO 0x%02h", value, status);
+            check(value == 8'h3a && status == 8'had, "calibration at K = 0.05 gives alpha 10/8 and rho 13/1024");
             coarse_before = coarse;
             true_step_lsb = (model.band_mhz[coarse_before - 1] - model.band_mhz[coarse_before]) / 0.2;
             measured_lsb = dut.step_down / 2.0;
@@ -620,7 +622,7 @@ module tb_pll_core;
             int cycles_to_lock;
             model.set_bands(32, 0.0, 12.0);
             model.temp_c = -40.0;
-            cold_start(200.0, 8.0, 0.0, 0.0, 0.0, 12000, reached, residue);
+            cold_start(200.0, 8.0, 0.0, 0.0, 0.0, 0.0, 12000, reached, residue);
             model.set_temperature(-40.0);
             wait_state(S_TRACK, 4000, waited);
             cycles(300);
@@ -662,7 +664,7 @@ module tb_pll_core;
         begin
             model.set_bands(32, 0.0, 12.0);
             model.temp_c = 27.0;
-            cold_start(200.0, 26.7, 0.0, 1000.0, 3.0, 12000, reached, residue);
+            cold_start(200.0, 26.7, 0.0, 1000.0, 3.0, 0.0, 12000, reached, residue);
             cycles(100);
             read_reg(A_STATUS, value);
             read_reg(A_K_ESTIMATE, status);

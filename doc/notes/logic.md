@@ -1,16 +1,21 @@
 # Loop logic
 
-The loop logic turns one TDC conversion per reference cycle into new DCO codes. It is synthesisable
-SystemVerilog in `rtl/`, one module a file, and every flip-flop is clocked on the falling edge of REF
-(125 MHz). Resets are asserted asynchronously and released on the second REF falling edge.
+The loop logic turns one TDC conversion per reference cycle into new DCO codes, and it brings the loop
+up from a cold start. It is synthesisable SystemVerilog in `rtl/`, one module a file, and every
+flip-flop is clocked on the falling edge of REF (125 MHz), except the DIV counter, which runs on DIV.
+Resets are asserted asynchronously and released on the second REF falling edge.
 
 | module | role |
 |---|---|
 | farlock_logic | top: captures the TDC word on REF falling, decodes it with tdc_decode and feeds pll_core |
-| pll_core | reset synchroniser and the blocks below, driven by a decoded TDC code |
-| loop_filter | phase error, four IIR stages, PI filter with gear shift, fine code before clamping |
-| dco_code | coarse and fine code registers with preset load and clamp |
+| pll_core | reset synchroniser, code pipeline register and the blocks below |
+| loop_filter | phase error, four IIR stages, PI filter with hitless gain changes, fine code before clamping |
+| dco_code | coarse and fine code registers: presets, band search, filter, coarse moves, hold |
 | sequencer | start-up and mode state machine |
+| freq_count | DIV counted over 1024 REF cycles through a Gray counter |
+| band_search | successive approximation of the coarse code |
+| gain_cal | closed-loop gain calibration and the scaling of alpha and rho |
+| drift_track | coarse-step calibration in lock and the fine-to-coarse handover |
 | lock_detect | lock and loss-of-lock detection |
 | regs | register file on an 8-bit bus |
 
@@ -20,15 +25,19 @@ The TDC converts after REF rises. On the next REF falling edge (4 ns later) farl
 word with EARLY and DONE, and tdc_decode turns it into a signed code: EARLY gives -64, a conversion
 that did not finish gives +64, and the linear range is 0 to 63. A finished word that decodes to nothing
 (tdc_decode's valid low) carries no phase, and farlock_logic gives the core the previous code again (+64
-before the first conversion); the TDC note says when that happens. The filter then has one full cycle, and the
-new coarse and fine codes are registered on the following REF falling edge. A code therefore answers the
-REF rising edge 12 ns (1.5 cycles) before it appears, which is the latency the model and the noise budget
-use. pll_core takes the decoded code directly, so the behavioural loop can drive it from its own TDC model.
+before the first conversion); the TDC note says when that happens. pll_core registers the decoded code
+on the following falling edge, so that decode and filter each get a whole cycle at the slow corner. Every
+user of the code (filter, lock detector, calibration) sees this registered code. The filter then works
+on it for one cycle, and the new coarse and fine codes are registered on the next falling edge. A code
+therefore changes 20 ns (2.5 cycles) after the REF rising edge it answers, which is the latency the
+calibration, the model and the noise budget use. pll_core takes the decoded code directly, so the
+behavioural loop can drive it from its own TDC model.
 
 | pll_core port | dir | width | meaning |
 |---|---|---|---|
-| ref_clk | in | 1 | REF; all logic runs on its falling edge |
+| ref_clk | in | 1 | REF; all logic but the DIV counter runs on its falling edge |
 | rst_n | in | 1 | asynchronous reset, active low |
+| div | in | 1 | DIV (125 MHz), counted for the band search |
 | tdc_code | in | 8, signed | code of the REF rising edge before the last REF falling edge |
 | reg_addr, reg_wdata, reg_we | in | 8, 8, 1 | register bus, written on REF falling |
 | reg_rdata | out | 8 | read data, combinational from reg_addr |
@@ -39,64 +48,39 @@ use. pll_core takes the decoded code directly, so the behavioural loop can drive
 | tdc_rstb | out | 1 | low holds the TDC in reset while the logic is in reset |
 
 farlock_logic has the same ports except that `tdc_code` is replaced by `tdc_raw` (`TDC_RAW_W bits),
-`tdc_early` and `tdc_done`.
+`tdc_early` and `tdc_done`. The transistor loop bench has no DIV in its deck, so its harness ties `div`
+low, and the sequencer then waits in SETTLE until the harness sets use_presets.
 
 ## Filter
 
 The phase error is e = code - setpoint in TDC steps. A late DIV edge gives a large code and means a slow
 DCO, so the filter output y must raise the frequency when e is positive. Since a bank bit at 1 lowers the
-frequency, the fine code is 128 - y, rounded to the nearest LSB and clamped to 0..255.
+frequency, the fine code is 128 - y, rounded to the nearest LSB and clamped to 0..255. Ahead of the PI
+section sit four one-pole IIR stages, x[n] = x[n-1] + 2^-a (e[n] - x[n-1]), with a 2-bit field each in
+the IIR register (0 bypasses a stage). The PI section gives y = gain_p x + I, and the integrator I
+accumulates gain_i x when pll_core asks it to integrate.
 
-Ahead of the PI section sit four one-pole IIR stages, x[n] = x[n-1] + 2^-a (e[n] - x[n-1]). Each stage
-has a 2-bit field in the IIR register: 0 bypasses it and 1 to 3 set a. All stages are bypassed at reset.
-The PI section works on the IIR output x:
+pll_core presents gain_p, gain_i, integrate and the IIR setting one cycle before the update they act on,
+computed from the sequencer's next state. A change of gain_p while the loop runs is hitless, because
+the integrator takes the difference of the whole proportional output, IIR history included. The same
+mechanism carries the loop from acquire (alpha0) to calibration (gain 1) and to tracking (alpha)
+without a step. The integrator is clamped to the fine range and holds while the fine code sits on the
+rail it is pushed towards. Gains are a 4-bit mantissa m and a 4-bit shift s, value m 2^-s, in one
+register {s, m}.
 
-- type-I (acquire): y = alpha0 x + I, and the integrator I is held;
-- type-II (tracking): I += rho x, then y = alpha x + I.
-
-On the first type-II cycle the integrator also takes (alpha0 - alpha) x, so y continues from the type-I
-value plus the small rho x step. For example with alpha0 = 2, alpha = 1.25 and e = +8 at the shift, y
-stays at I + 16.1 instead of dropping to I + 10.1. The gains are stored as a 4-bit mantissa m and a 4-bit
-shift s, value m 2^-s, in one register {s, m}. The datapath keeps 12 fractional bits. When the
-sequencer loads the presets, the integrator is set to 128 - preset fine, so the loop starts from the preset
-code with y equal to the integrator. The integrator is clamped to +-256 LSB to stop wind-up.
-
-| gain | design value | register | represented value |
+| mode | gain_p | gain_i | integrator |
 |---|---|---|---|
-| alpha0 | 2 | 0x02 | 2 |
-| alpha | 1.2 | 0x3a | 10/8 = 1.25 |
-| rho | 0.0125 | 0xad | 13/1024 = 0.0127 |
+| acquire after band search | alpha0 (2) | 1/32 | runs |
+| acquire after presets, hold or loss | alpha0 | - | held |
+| gain calibration | 1 | - | held, with a +-16 LSB dither (see below) |
+| coarse-step calibration | alpha0 | 1/32 | runs |
+| tracking | alpha, rho from the calibration, or ALPHA and RHO after presets | | runs |
 
-With a 4-bit mantissa, alpha = 1.2 cannot be represented, and 1.25 is the nearest value. At K = 0.05 the
-z-domain loop with 1.5 cycles of latency gives 1.54 MHz and 0.92 dB of peaking with these values, against
-1.49 MHz and 0.97 dB for 1.2 and 0.0125.
-
-### Look-ahead form
-
-Written as a cascade, the four IIR stages and the PI section put a chain of about ten adders between the
-captured code and the fine register, which synthesised to a 22 ns path at the slow corner. The filter is
-therefore written in look-ahead form. Every stage output splits into a part from past errors and a part
-from the new error: x_k[n] = R_k[n] + 2^-(a_1 + ... + a_k) e[n]. The registers hold R_k, which follows
-from the previous R_j by shifts and adds, plus the new error times a coefficient. The coefficients and the
-stage-to-stage shift amounts depend only on the settings, so they sit in registers of their own and are
-refreshed every cycle. The proportional and integral paths each run a copy of the cascade, already
-scaled by their gain (alpha0 or alpha, and rho), so the fine code is just
-
-    fine = floor(128 + 1/2 - (I + R4_prop + R4_int + k_out e))
-
-and the only products on the path from the code are of e with a registered coefficient. The mode
-decode is kept off the path too: the coefficients for the next update are registered from the
-sequencer's type2 output, which therefore rises in the last acquire cycle so that the first type-II
-update falls on the first TRACK edge. The truncations differ slightly from a textbook cascade, by at most
-1 LSB of the fine code in the tests. Two side effects are worth knowing. The proportional copy carries alpha0-scaled history into tracking, which decays within
-a few cycles when an IIR stage is on. A write to the IIR register while the loop runs gives a step, so the
-IIR should be set before the start or during hold.
-
-### Legal IIR settings
+## Legal IIR settings
 
 Writes to the IIR register are refused unless the setting is in the list held by the parameter
 `IIR_LEGAL` of `regs`. The list was computed from the loop's z-domain model (one-pole stages, PI at the
-default gains, 1.5 cycles of latency) by keeping every setting whose closed-loop peaking stays within
+default gains) with the 1.5 cycles of latency the logic had before the code pipeline register by keeping every setting whose closed-loop peaking stays within
 1.3 dB for K from 0.85 to 1.15 times 0.05, which leaves 0.2 dB to the specification's 1.5 dB. The order of
 stages does not matter, and the accepted combinations are:
 
@@ -119,87 +103,197 @@ the same settings, and if its list differs the parameter is where it changes.
 | code | state | what happens |
 |---|---|---|
 | 0 | IDLE | CTRL.enable is low; codes follow the presets |
-| 1 | SETTLE | bias settling for 8 cycles; codes and integrator follow the presets |
-| 2 | BAND | reserved for the band search |
-| 3 | ACQUIRE | type-I for 64 cycles |
-| 4 | GAIN_CAL | reserved for the gain calibration |
-| 5 | TRACK | type-II tracking |
-| 6 | STEP_CAL | reserved for the coarse-step calibration |
+| 1 | SETTLE | bias settling for at least 8 cycles; codes and integrator follow the presets |
+| 2 | BAND | band search, fine at 128 |
+| 3 | ACQUIRE | type-I acquire (see the filter table for the two kinds) |
+| 4 | GAIN_CAL | closed-loop gain calibration |
+| 5 | TRACK | type-II tracking with drift tracking |
+| 6 | STEP_CAL | coarse-step calibration in lock |
 | 7 | HOLD | codes, integrator and IIR frozen |
+| 8 | FAIL | gain calibration failed; DCO at safe codes, loop open |
 
-Band search, gain calibration and coarse-step calibration are not built, and the reserved codes are never
-entered. Presets are the only start-up path, so the sequencer waits in SETTLE while CTRL.use_presets is
-clear. In TRACK a loss of lock sends the loop back to ACQUIRE with the integrator kept. Setting CTRL.hold
-in ACQUIRE or TRACK enters HOLD, and clearing it resumes in ACQUIRE, so the loop goes through type-I
-again. CTRL.restart returns to SETTLE and reloads the presets. Clearing CTRL.enable returns to IDLE.
+With CTRL.use_presets set, SETTLE loads the preset codes, gains and coarse steps and goes straight to
+ACQUIRE, which runs exactly 64 type-I updates with the integrator held before TRACK. This is the plain,
+fast start that the transistor loop bench uses, and it skips the band search and both calibrations.
+
+Without use_presets, SETTLE waits until DIV has toggled, because a silent divider would read as the
+slowest band, and then starts the band search. After the search ACQUIRE runs with the integrator at
+1/32, and it ends when the error summed over a window of 64 cycles is within +-16 (a mean within a
+quarter step) with no saturated code in the window. The integrator is then frozen and GAIN_CAL
+measures the loop gain. A failed calibration goes to FAIL, a good one scales the gains and goes on to
+STEP_CAL, which measures the coarse steps on both sides of the band, and then to TRACK.
+
+In TRACK or STEP_CAL a loss of lock returns to ACQUIRE with the integrator held. Setting CTRL.hold in
+ACQUIRE, STEP_CAL or TRACK enters HOLD, and clearing it resumes in ACQUIRE. A loop that spends 2048
+cycles (16.4 us) in ACQUIRE and TRACK without lock restarts from the band search, whichever way it
+came in (presets, hold, loss). CTRL.restart returns to SETTLE, which is also the only way out of FAIL,
+and clearing CTRL.enable returns to IDLE.
+
+### Band search
+
+freq_count runs a 12-bit Gray counter on DIV, samples it on REF falling through two flip-flops, turns
+it back into binary and takes the difference over 1024 REF cycles. One count is 3.906 MHz of DCO
+frequency and 1024 counts is the target. band_search sets the coarse bits MSB first with fine at 128,
+lets the bank settle for 8 cycles, counts, and keeps the bit when the count is above 1024, since the
+bit then still leaves the DCO fast. A search takes 6 x 1032 cycles (50 us) and leaves the DCO within
+one band step above the target, plus one count either way.
+
+### Gain calibration
+
+gain_cal works in closed loop with the integrator frozen and the proportional gain at 1. It waits 32
+cycles and then steps the setpoint by 8 codes and back, eight steps of 256 cycles each (up by 8 when
+the setpoint is below 32, else down). For every step it adds up the error, with the sign that makes the
+error after the step positive. Whatever the latency, the phase must move by the step, and each cycle it
+moves by K y, so the error area of one step is 8 / (K alpha) with alpha = 1. This needs no fit of the
+decay. The eight steps give an area A = 64 / K, so K x 2048 = 131072 / A, which a small divider
+computes for the K_ESTIMATE register.
+
+The per-cycle decay r of the same loop is the slowest root of z^4 - z^3 + (K alpha / 2)(z + 1), and
+K = 2 r^3 (1 - r) / (alpha (1 + r)) for 2.5 cycles of latency. `tests/test_logic.py` simulates the
+loop, confirms that its decay equals that root and that the formula returns K, and shows that the area
+gives K at 1.5 and 2.5 cycles alike. The area is used because it is exact with any latency and needs no
+logarithm, and because the decay of a handful of integer codes is poorly resolved.
+
+The model loop has no noise, and at gain 1 its phase stopped as soon as it entered the code of the new
+setpoint, one code short of the step, which read K 11 % high at K = 0.025. During the calibration the
+integrator therefore carries a square wave of +-16 LSB, 16 cycles a period, which keeps the phase
+moving over a few codes. It sums to zero over every window and adds nothing to the area.
+
+The tracking gains scale with 1 / K, so they are plain products of A:
+
+    alpha = 1.2 x 0.05 / K = 0.0009375 A,    rho = 0.0125 x 0.05 / K = A / 102400
+
+Each is rounded to {shift, 4-bit mantissa} from the four bits at and below its leading one. For
+example, at K = 0.05 every step leaves an area of 160, A = 1280, K_ESTIMATE = 131072 / 1280 = 102
+(0.0498), alpha = 1.2 is stored as 10/8 (0x3a) and rho = 0.0125 as 13/1024 (0xad). At K = 0.025
+alpha = 2.4 falls between 9/4 and 10/4, so the 4-bit mantissa leaves K alpha within about 5 % of 0.06.
+
+The calibration fails (STATUS.cal_fail, state FAIL) on any code at +-64 during the windows, and on an
+area outside 534 to 3200, which is K outside 0.12 to 0.02. The DCO is then left at safe codes, the coarse
+code the band search found and fine 128, which is within one band step and one count of the target,
+and the loop stays open until a restart.
+
+### Coarse steps and drift tracking
+
+The step of a coarse boundary is the change of the integrator when coarse moves by one. In STEP_CAL
+drift_track averages the integrator over 256 cycles, moves coarse up by one while it adds the present
+estimate of that step to the integrator, waits 256 cycles for the loop to settle, and averages again.
+The difference of the averages is the step, resolved to 1/16 LSB, and the register shows it to 0.5 LSB.
+It then moves back by the measured step and does the same for the boundary below. A move that would take
+the integrator beyond 96 LSB from mid fine is skipped and that boundary keeps its estimate. During the
+moves the loop runs on acquire gains (alpha0 2 and 1/32), so a step that is 40 LSB off its estimate
+leaves a type-I error of about 20 codes rather than a slip.
+
+In TRACK and in lock, a fine code below 64 (a quarter of its span) moves coarse down by one and takes
+the lower boundary's step off the integrator, and a fine code above 192 moves coarse up and adds the
+upper step, so fine jumps back by the step. The integrator is adjusted on one edge and coarse follows on
+the next, the edge on which the fine code takes the adjusted value. The boundary just crossed becomes
+the other neighbour of the new band, and the step of the new far boundary keeps the old value as its
+estimate. After each move drift_track waits 64 cycles, averages the integrator over 128, and corrects
+the crossed boundary's step by the residue against the value it expected.
 
 ## Lock detector
 
 Lock is asserted after 64 consecutive cycles with |e| <= 2 and stays asserted until a loss. A loss is 8
 consecutive codes at -64 or +64, or one slip, which is a jump between -64 and +64 from one cycle to the
-next. The detector runs only in ACQUIRE and TRACK. A loss while locked sets the sticky loss bit in STATUS.
+next. The detector runs in ACQUIRE, STEP_CAL and TRACK. A loss while locked sets the sticky loss bit in
+STATUS.
 
 ## Registers
 
 The bus is written on REF falling when reg_we is high. Read data is combinational from reg_addr, and
-unmapped addresses read 0.
+unmapped addresses read 0. Gains are {shift, mantissa}, value m 2^-s. Coarse steps are in fine LSB with
+one fractional bit (120 reads as 60.0 LSB, 12 MHz at 200 kHz a LSB).
 
 | addr | name | bits | reset | access and notes |
 |---|---|---|---|---|
 | 0x00 | CTRL | 0 enable, 1 div2_sel, 2 hold, 3 restart, 4 use_presets | 0x11 | read/write; restart clears itself and reads 0 |
-| 0x01 | STATUS | 0 lock, 1 sticky loss, 2 cal_fail (0), 7:4 state | 0x00 | read; writing 1 to bit 1 clears the sticky loss |
+| 0x01 | STATUS | 0 lock, 1 sticky loss, 2 cal_fail, 7:4 state | 0x00 | read; writing 1 to bit 1 clears the sticky loss |
 | 0x02 | PRESET_COARSE | 5:0 | 32 | read/write |
 | 0x03 | PRESET_FINE | 7:0 | 128 | read/write |
 | 0x04 | ALPHA0 | 7:4 shift, 3:0 mantissa | 0x02 | read/write; mantissa 0 refused |
-| 0x05 | ALPHA | 7:4 shift, 3:0 mantissa | 0x3a | read/write; mantissa 0 refused |
-| 0x06 | RHO | 7:4 shift, 3:0 mantissa | 0xad | read/write |
+| 0x05 | ALPHA | 7:4 shift, 3:0 mantissa | 0x3a | read/write; tracking gain after presets; mantissa 0 refused |
+| 0x06 | RHO | 7:4 shift, 3:0 mantissa | 0xad | read/write; tracking gain after presets |
 | 0x07 | IIR | 2 bits a stage, stage 1 in 1:0 | 0x00 | read/write; settings outside the legal list refused |
 | 0x08 | SETPOINT | 5:0, TDC steps | 25 | read/write; values outside 4..59 refused |
 | 0x09 | SECL | 4:0 | parameter SECL_DEFAULT | read/write |
 | 0x0a | SECH | 4:0 | parameter SECH_DEFAULT | read/write |
 | 0x0b | COARSE | 5:0 | - | read; code driven to the DCO |
 | 0x0c | FINE | 7:0 | - | read; code driven to the DCO |
+| 0x0d | PRESET_STEP_UP | 7:0, LSB/2 | 120 | read/write; step of the boundary above the preset band |
+| 0x0e | PRESET_STEP_DOWN | 7:0, LSB/2 | 120 | read/write; step of the boundary below |
+| 0x0f | STEP_UP | 7:0, LSB/2 | 120 | read; step in use for the boundary above the present band |
+| 0x10 | STEP_DOWN | 7:0, LSB/2 | 120 | read; step in use for the boundary below |
+| 0x11 | CAL_ALPHA | 7:4 shift, 3:0 mantissa | 0x3a | read; alpha from the last gain calibration |
+| 0x12 | CAL_RHO | 7:4 shift, 3:0 mantissa | 0xad | read; rho from the last gain calibration |
+| 0x13 | K_ESTIMATE | 7:0, K x 2048 | 0 | read; 255 for K above 0.1245 |
 
 The setpoint of 25 steps is about 200 ps at 8 ps a step. SECL_DEFAULT and SECH_DEFAULT are parameters
-of farlock_logic and pll_core (8 and 9 until the TDC design sets them). Because enable and use_presets
-are set at reset, the loop starts from the preset registers 10 cycles after reset is released. A harness
-that writes its own presets later should write them and then CTRL = 0x19 (enable, use_presets and
-restart).
+of farlock_logic and pll_core. Because enable and use_presets are set at reset, the loop starts from the
+preset registers 10 cycles after reset is released. A harness that writes its own presets later should
+write them and then CTRL = 0x19 (enable, use_presets and restart). A cold start is CTRL = 0x09.
 
 ## Testbench
 
 `tests/logic/tb_pll_core.sv` closes the loop around `tests/logic/loop_model.sv`, a behavioural DCO,
-divider and TDC. The model integrates the DIV-to-REF interval exactly between code changes, with a phase
-change of -K y per cycle (K in TDC steps per fine LSB), 8 ps steps and the TDC code registered on REF
-falling as farlock_logic does. `tests/logic/tb_reset.sv` holds farlock_logic in reset with unknown TDC
-inputs and counts unknown output bits during and after reset. `tests/logic/run_logic.py` builds and runs
-both in Icarus (`iverilog -g2012`) and prints `failures` and `reset_x`. It takes the decoder from
-`rtl/tdc_decode.sv` and fails when that file is missing. `tests/test_logic.py` runs them, checks that a
-copy with the sign of the phase error reversed fails the bench, compares the filter with a
-floating-point reference for several IIR settings, and synthesises farlock_logic in Yosys with a check
-for latches.
+divider and TDC. The DCO frequency comes from a table of 64 bands (12 MHz a step unless a case changes a
+band), the fine gain in kHz a LSB, and a drift of -40 ppm/K with a temperature that the testbench sets.
+The model integrates the DIV-to-REF interval exactly between code changes, wraps it to the nearest DIV
+edge, quantises it with the TDC step D (8 ps unless set), and presents the code on REF falling as
+farlock_logic does. K = T_ref K_f / (f0 D), so K x0.5 and x2 are set as 160 kHz with 12.8 ps and 250
+kHz with 5 ps. DIV is a clock at the DCO frequency divided by 32 for the counter, and REF can be
+stopped. The filter is `tests/logic/loop_filter_standin.sv`, a plain cascade with the ports of
+`rtl/loop_filter.sv`, until that file has them.
 
-Each settling case starts from the presets with the DCO 3 LSB fast and +60 ps of phase error (7.5
-codes) at the first acquire cycle, and runs 192 cycles. The bench and the reset test together take about
-0.4 s of CPU time (1.6 s through signoff sim). The specification also asks the logic bench for a case in which calibration cannot
-succeed, and that case has to wait for the gain calibration.
+`tests/logic/tb_reset.sv` holds farlock_logic in reset with unknown TDC inputs and a running DIV, and
+counts unknown output bits during and after reset. `tests/logic/run_logic.py` builds and runs both in
+Icarus (`iverilog -g2012`) and prints `failures` and `reset_x`. It fails when the decoder or any logic
+source is missing. Checks that fail today are listed in `tests/logic/known_misses.txt` (none at
+present). The bench and the reset test together take about 33 s of CPU time (36 s through signoff sim).
 
-| check | requirement |
-|---|---|
-| register defaults, read-back, refused writes (IIR 0xff, setpoint 0, alpha mantissa 0) | exact |
-| presets and restart | coarse, fine and the FINE register take the written presets |
-| settling at K = 0.05, 0.025 and 0.10, and at K = 0.05 with IIR 0x09 | exactly 64 type-I updates, lock within 192 cycles, \|e\| <= 2 over the last 32 |
-| gear shift, in each settling run and open loop with e = +8 | fine within 1 LSB of the type-I value |
-| hold | state HOLD, coarse, fine and integrator frozen while the phase moves 40 ps; release into ACQUIRE and lock again |
-| loss of lock | 8 codes at +64 drop lock, return to ACQUIRE and set the sticky bit, which a write clears |
-| latency (open loop) | fine changes 12 ns after the REF rising edge whose code changed |
-| code convention (open loop) | e = +8 for 8 cycles in type-I gives fine 112 and moves the phase 6.4 +- 1 codes earlier at K = 0.05 |
-| IIR step response (open loop, stages at 2^-1 and 2^-2) | within 1 LSB of two one-pole stages |
-| reset test | no unknown output bit, tdc_rstb low in reset and high after |
+| check | requirement | result |
+|---|---|---|
+| register defaults, read-back, refused writes (IIR 0xff, setpoint 0, alpha mantissa 0) | exact | pass |
+| presets and restart | coarse, fine and FINE take the written presets | pass |
+| settling from presets at K = 0.05, 0.025 and 0.10, and at 0.05 with IIR 0x09 | exactly 64 type-I updates, lock within 192 cycles, \|e\| <= 2 over the last 32, gear step within 1 LSB | pass (lock at cycles 74, 82, 71 and 98) |
+| hold | coarse, fine and integrator frozen while the phase moves 40 ps; release into ACQUIRE and lock | pass |
+| loss of lock | 8 codes at +64 drop lock, return to ACQUIRE, set the sticky bit | pass |
+| slip | one jump from -64 to +64 drops lock | pass |
+| DIV 1 ns early | reads -64, then lock at the setpoint (interval within 23 to 28 steps) | pass (205.5 ps after 300 cycles) |
+| latency (open loop) | codes change 20 ns after the REF rising edge they answer | pass (20.000 ns) |
+| code convention (open loop) | e = +8 for 8 cycles in type-I gives fine 112 and moves the phase 6.4 +- 1 codes earlier at K = 0.05 | pass (-6.395) |
+| gear shift, IIR 0x00 and 0x09 (open loop, e = +8) | fine within 1 LSB of 112 for eight cycles after the shift | pass |
+| IIR step response (open loop, stages at 2^-1 and 2^-2) | within 1 LSB of two one-pole stages | pass |
+| stuck code | code at +64 for 1000 cycles rails fine; fine leaves the rail within 4 cycles of an error of -10 | pass (3 cycles) |
+| presets with gains and steps | tracking on ALPHA and RHO, steps from the presets, no BAND, GAIN_CAL or STEP_CAL, lock | pass |
+| 16 cold starts: DIV phases -4 to +3.5 ns, K x0.5 and x2, band offset and residue -12 to +12 MHz | band search within one step and one count, no cal_fail, K within 10 %, K alpha within 20 % of 0.06, lock within +-2 LSB | pass (K -0.4 to +1.6 %) |
+| calibration at K = 0.05 | CAL_ALPHA 0x3a, CAL_RHO 0xad | pass |
+| coarse step 40 LSB off nominal (100 LSB) | measured within 1 LSB; handover in a warm-up keeps \|e\| <= 2 for 64 cycles | pass (100.0 LSB, 1 LSB) |
+| hold at -40 C, warm to 125 C, release | relock through the acquire timeout and band search, \|e\| <= 2 | pass (12584 cycles) |
+| REF stopped 20 us while the temperature rises 30 K | lock again, \|e\| <= 2 | pass (689 cycles) |
+| calibration that cannot succeed (K = 0.015) | cal_fail, state FAIL, coarse at the band found, fine 128 | pass |
+| reset test | no unknown output bit, tdc_rstb low in reset and high after | pass (reset_x = 0) |
+
+`tests/test_logic.py` runs the bench and requires exactly the listed misses, checks that a missing
+decoder fails the run, synthesises farlock_logic in Yosys with a check for latches, and checks the
+calibration arithmetic against a simulated loop as described above. It also applies each deliberate-bug
+patch in `tests/cases/logic/` to a copy of the logic and requires the bench to catch it, unless the patch
+is listed in `tests/cases/logic/missed.txt` with its reason, in which case it requires the miss.
+
+| patch | slip | caught by |
+|---|---|---|
+| filter_sign | phase error as setpoint - code | 35 checks (also the sign-off fault of logic_bench) |
+| no_gear_transfer | no integrator transfer when the gain changes | both open-loop gear shifts and the IIR 0x09 settling run |
+| no_slip | no slip detection | the slip check |
+| clamp_4096 | integrator clamp at +-4096 LSB | missed: with the hold on the rail, integration alone never passes the fine range, so the clamp is not reached |
+
+The patches that touch the filter are written against the stand-in filter for now.
 
 ## Synthesis and timing
 
 farlock_logic synthesises in Yosys (`read_slang`, then `synth -top farlock_logic`) without latches. The
+estimate below was made on the look-ahead filter with 1.5 cycles of latency, before the code pipeline
+register and the calibration blocks were added, and has not been repeated since. The
 Yosys `read_verilog -sv` front end reads every file of this block but not `tdc_decode.sv`, which uses
 `return` in functions. Timing at the slow corner is the open issue of this block. The estimate below maps
 the logic with Yosys and ABC to the kit's slow library (1.08 V, 125 C), then places it with OpenROAD
@@ -241,3 +335,11 @@ earlier, or a different latency, which the model and the noise budget would have
 - Icarus rejects variable indices into multi-dimensional packed arrays inside procedural loops, and the
   Yosys front end rejects `return` in a function. Generate loops and assignment to the function name are
   used instead.
+- The first gain calibration fitted nothing and read K from the error area alone, and it read K 11 %
+  high at K = 0.025 in every cold start. The noiseless loop stopped one code short of each step. The
+  dither on the integrator during the calibration fixed it (K within 1.6 % at K x0.5 and x2).
+- With a displaced coarse code and fine on its rail, a coarse-step measurement lost lock and left the
+  loop in the wrong band. Moves that would take the integrator beyond 96 LSB are now skipped.
+- Drift tracking first moved coarse whenever fine crossed a quarter of its span, also while the loop
+  was slipping after a release from hold, and it pulled the loop back without the band search. It now
+  moves coarse only in lock, and a loop that cannot lock reaches the band search through the timeout.
