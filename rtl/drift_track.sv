@@ -3,7 +3,7 @@
 // Coarse steps and drift tracking. The step of each boundary next to the coarse code is measured in lock by
 // moving coarse by one, letting the loop settle and comparing the integrator's averages. In tracking, fine
 // beyond a quarter or three quarters of its span moves coarse by one and shifts the integrator by that
-// boundary's step, so fine moves back by the step. After every move the residue of the integrator refines
+// boundary's step on the same edge, so fine moves back by the step as coarse moves. After every move the residue of the integrator refines
 // the step of the boundary just crossed.
 module drift_track #(
     parameter int SETTLE_CYCLES = 256,
@@ -42,17 +42,16 @@ module drift_track #(
     // Integrator average
     logic signed [23:0] sum;
     logic        [8:0]  cycle;
-    logic               averaging, rail_seen;
-    logic signed [13:0] average, level, base;
+    logic               rail_seen;
+    logic signed [13:0] average, base;
 
     // Sequence steps of the calibration
     typedef enum logic [3:0] {
-        IDLE, CAL_BASE, CAL_UP, CAL_BACK_FROM_UP, CAL_DOWN, CAL_BACK_FROM_DOWN, CAL_END, REFINE
+        IDLE, CAL_BASE, CAL_UP, CAL_BACK_FROM_UP, CAL_DOWN, CAL_BACK_FROM_DOWN, REFINE
     } phase_t;
     phase_t phase;
     logic   settling, refine_up;
     logic signed [13:0] expected, used;
-    logic   move_up_next, move_down_next;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -61,29 +60,22 @@ module drift_track #(
             phase          <= IDLE;
             sum            <= '0;
             cycle          <= '0;
-            averaging      <= 1'b0;
             settling       <= 1'b0;
             rail_seen      <= 1'b0;
-            level          <= '0;
             base           <= '0;
             expected       <= '0;
             used           <= '0;
             refine_up      <= 1'b0;
             adjust         <= 1'b0;
             adjust_lsb     <= '0;
-            move_up_next   <= 1'b0;
-            move_down_next <= 1'b0;
             move_up        <= 1'b0;
             move_down      <= 1'b0;
             cal_done       <= 1'b0;
         end else begin
             adjust         <= 1'b0;
             cal_done       <= 1'b0;
-            move_up_next   <= 1'b0;
-            move_down_next <= 1'b0;
-            // Coarse follows one cycle after the integrator, when fine takes the adjusted value
-            move_up        <= move_up_next;
-            move_down      <= move_down_next;
+            move_up        <= 1'b0;
+            move_down      <= 1'b0;
 
             if (load_steps) begin
                 up    <= 14'(preset_step_up) <<< 3;
@@ -98,7 +90,6 @@ module drift_track #(
                 cycle     <= '0;
                 sum       <= '0;
                 settling  <= 1'b1;
-                averaging <= 1'b0;
                 rail_seen <= 1'b0;
             end else if (phase != IDLE) begin
                 // Settle, then average the integrator
@@ -116,7 +107,6 @@ module drift_track #(
                     if (cycle == 9'((1 << ((phase == REFINE) ? REFINE_LOG2 : AVERAGE_LOG2)) - 1)) begin
                         cycle    <= '0;
                         settling <= 1'b1;
-                        level    <= average;
                         rail_seen <= 1'b0;
                         case (phase)
                             // A boundary whose move would take fine near its rail is left at its estimate
@@ -125,7 +115,7 @@ module drift_track #(
                                 if (average + up <= REACH) begin
                                     adjust       <= 1'b1;
                                     adjust_lsb   <= up;
-                                    move_up_next <= 1'b1;
+                                    move_up <= 1'b1;
                                     phase        <= CAL_UP;
                                 end else
                                     phase <= CAL_BACK_FROM_UP;
@@ -135,7 +125,7 @@ module drift_track #(
                                     up <= average - base;
                                 adjust         <= 1'b1;
                                 adjust_lsb     <= -((!rail_seen && !railed) ? average - base : up);
-                                move_down_next <= 1'b1;
+                                move_down <= 1'b1;
                                 phase          <= CAL_BACK_FROM_UP;
                             end
                             CAL_BACK_FROM_UP: begin
@@ -143,7 +133,7 @@ module drift_track #(
                                 if (average - down >= -REACH) begin
                                     adjust         <= 1'b1;
                                     adjust_lsb     <= -down;
-                                    move_down_next <= 1'b1;
+                                    move_down <= 1'b1;
                                     phase          <= CAL_DOWN;
                                 end else begin
                                     phase    <= IDLE;
@@ -156,7 +146,7 @@ module drift_track #(
                                     down <= base - average;
                                 adjust         <= 1'b1;
                                 adjust_lsb     <= (!rail_seen && !railed) ? base - average : down;
-                                move_up_next   <= 1'b1;
+                                move_up   <= 1'b1;
                                 phase          <= CAL_BACK_FROM_DOWN;
                             end
                             CAL_BACK_FROM_DOWN: begin
@@ -179,12 +169,12 @@ module drift_track #(
                         endcase
                     end
                 end
-            end else if (tracking && !move_up && !move_down && !move_up_next && !move_down_next) begin
+            end else if (tracking && !move_up && !move_down) begin
                 // Drift handover: fine below a quarter needs more frequency, coarse down
                 if (fine < 8'd64) begin
                     adjust         <= 1'b1;
                     adjust_lsb     <= -down;
-                    move_down_next <= 1'b1;
+                    move_down <= 1'b1;
                     expected       <= integrator_lsb - down;
                     used           <= down;
                     up             <= down;
@@ -196,7 +186,7 @@ module drift_track #(
                 end else if (fine > 8'd192) begin
                     adjust         <= 1'b1;
                     adjust_lsb     <= up;
-                    move_up_next   <= 1'b1;
+                    move_up   <= 1'b1;
                     expected       <= integrator_lsb + up;
                     used           <= up;
                     down           <= up;

@@ -72,7 +72,10 @@ module loop_filter (
     end
 
     // PI section
-    logic signed [W-1:0] integrator, integrator_next, proportional, y, transfer, increment;
+    logic signed [W-1:0] integrator, integrator_next, proportional, y, transfer, increment, adjustment;
+
+    // An adjust reaches the fine code on the edge it is presented
+    assign adjustment = adjust ? (W'(adjust_lsb) <<< (FRAC - 4)) : '0;
     logic                rail_low, rail_high;
 
     always_comb begin
@@ -82,7 +85,7 @@ module loop_filter (
         // Hold while fine sits on the rail the increment pushes towards
         if ((rail_low && increment > 0) || (rail_high && increment < 0))
             increment = '0;
-        integrator_next = integrator + transfer + increment;
+        integrator_next = integrator + transfer + increment + adjustment;
         if (integrator_next > INT_LIMIT)
             integrator_next = INT_LIMIT;
         else if (integrator_next < -INT_LIMIT)
@@ -110,14 +113,14 @@ module loop_filter (
             for (int k = 1; k <= 4; k++)
                 stage[k] <= '0;
         end else if (run) begin
-            integrator  <= integrator_next + (adjust ? (W'(adjust_lsb) <<< (FRAC - 4)) : '0);
+            integrator  <= integrator_next;
             gain_p_last <= gain_p_now;
             rail_low    <= fine_wanted <= 0;
             rail_high   <= fine_wanted >= 255;
             for (int k = 1; k <= 4; k++)
                 stage[k] <= stage_next[k];
         end else if (adjust) begin
-            integrator  <= integrator + (W'(adjust_lsb) <<< (FRAC - 4));
+            integrator  <= integrator + adjustment;
         end
     end
 
