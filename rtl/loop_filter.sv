@@ -1,178 +1,250 @@
 `timescale 1ns/1ps
 
-// Digital loop filter: four optional one-pole IIR stages (lambda = 2^-a) feeding a PI section, with a gear
-// shift from type-I (gain alpha0, integrator held) to type-II (alpha, rho). The new phase error has to reach
-// the DCO code within one REF cycle, so the filter is written in look-ahead form: each register holds only the
-// part of its next value that comes from past errors, and the new error enters every sum once, times a
-// coefficient registered from the settings. The proportional and integral paths keep their own IIR copies,
-// already scaled by their gains, so no gain multiplier sits behind the IIR on the critical path.
+// Loop filter: four one-pole IIR stages (lambda = 2^-a) on the phase error, then y = gain_p x + I with
+// I += gain_i x. The IIR registers hold only the part of each stage output that comes from past errors, so
+// the new error enters the fine code through one product with a registered coefficient. The output uses
+// the gain of the previous update and the integrator takes (old - new gain) x, which makes a change of
+// gain_p hitless with the IIR history included. The integrator saturates at the fine range and holds
+// while fine is railed.
 module loop_filter (
     input  logic               clk,
     input  logic               rst_n,
     input  logic signed [7:0]  code,
     input  logic        [5:0]  setpoint,
-    input  logic        [7:0]  alpha0,
-    input  logic        [7:0]  alpha,
-    input  logic        [7:0]  rho,
+    input  logic        [7:0]  gain_p,
+    input  logic        [7:0]  gain_i,
     input  logic        [7:0]  iir,
+    input  logic               integrate,
     input  logic               load,
     input  logic        [7:0]  load_fine,
     input  logic               run,
-    input  logic               type2,
+    input  logic               adjust,
+    input  logic signed [13:0] adjust_lsb,
     output logic signed [8:0]  error,
-    output logic signed [15:0] fine_wanted
+    output logic signed [15:0] fine_wanted,
+    output logic signed [13:0] integrator_lsb,
+    output logic               railed
 );
 
     localparam int FRAC = 12;
-    localparam int W = 26;
-    localparam int KW = 20;
-    localparam logic signed [W-1:0] INT_LIMIT = W'(256) <<< FRAC;
-    localparam logic signed [W-1:0] FINE_OFFSET = (W'(128) <<< FRAC) + (W'(1) <<< (FRAC - 1)) - W'(1);
+    localparam int GUARD = 8;
+    localparam int SUM_FRAC = FRAC + GUARD;
+    localparam int W = 22;
+    localparam int WI = W + GUARD;
+    localparam int WS = 34;
+    localparam int KW = 26;
 
-    // Phase error
+    localparam logic signed [W-1:0]  INT_MAX = W'(128) <<< FRAC;
+    localparam logic signed [W-1:0]  INT_MIN = -(W'(127) <<< FRAC);
+    localparam logic signed [WS-1:0] FINE_OFFSET = (WS'(256) <<< (SUM_FRAC - 1)) + (WS'(1) <<< (SUM_FRAC - 1));
+    localparam logic signed [WS-1:0] ZERO = '0;
+    localparam logic signed [WS-1:0] SUM_MAX = WS'(INT_MAX) <<< GUARD;
+    localparam logic signed [WS-1:0] SUM_MIN = WS'(INT_MIN) <<< GUARD;
+
     assign error = code - $signed({3'b000, setpoint});
 
-    // Stage settings, cumulative shifts and the sum of (1 - lambda) over active stages in eighths
-    logic [4:1][1:0] a;
-    logic [4:0][3:0] a_sum;
-    logic [4:0][4:0] weight;
+    // Settings for the coming update
+    logic [4:1][1:0] stage_new;
+    logic [4:0][3:0] depth;
+    logic [4:0][4:0] eighths;
 
     always_comb begin
-        a_sum[0]  = '0;
-        weight[0] = '0;
+        depth[0]   = '0;
+        eighths[0] = '0;
         for (int k = 1; k <= 4; k++) begin
-            a[k]      = iir[2*k-2 +: 2];
-            a_sum[k]  = a_sum[k-1] + 4'(a[k]);
-            weight[k] = weight[k-1] + ((a[k] == 2'd0) ? 5'd0 : 5'd8 - (5'd8 >> a[k]));
+            stage_new[k] = iir[2*k-2 +: 2];
+            depth[k]     = depth[k-1] + 4'(stage_new[k]);
+            eighths[k]   = eighths[k-1] + (5'd8 - (5'd8 >> stage_new[k]));
         end
     end
 
-    // Coefficient of the new error: mantissa x 2^-(shift + stage shifts) x eighths / 8
-    function automatic logic [KW-1:0] coefficient(input logic [7:0] gain, input logic [4:0] eighths,
-                                                  input logic [3:0] stage_shift);
-        logic [8:0]       product;
-        logic [KW+FRAC:0] wide;
-        product = 9'(gain[3:0]) * 9'(eighths);
-        wide = (KW+FRAC+1)'(product) << FRAC;
-        coefficient = KW'(wide >> (6'(stage_shift) + 6'(gain[7:4]) + 6'd3));
+    function automatic logic signed [KW-1:0] scaled_gain(input logic [7:0] gain, input logic [3:0] extra);
+        logic [KW+SUM_FRAC-1:0] wide;
+        wide = (KW+SUM_FRAC)'(gain[3:0]) << SUM_FRAC;
+        scaled_gain = KW'(wide >> (6'(gain[7:4]) + 6'(extra)));
     endfunction
 
-    // Mode as seen by the datapath, one cycle behind the sequencer
-    logic type2_coming, type2_now, type2_last, gear_shift;
-    assign type2_coming = run && type2;
-    assign gear_shift   = type2_now && !type2_last;
+    // The gain of the last update follows the current one at every update and at load
+    logic [7:0] gain_p_now, gain_p_last, gain_i_now;
+    logic [7:0] gain_p_last_next;
+    logic       integrate_now, railed_now;
 
-    // Coefficients for the coming cycle, registered so that neither the settings nor the mode decode sit on
-    // a timing path. The datapath therefore changes mode one cycle after the sequencer does.
-    logic [1:0][4:1][KW-1:0] k_stage;
-    logic [KW-1:0]           k_out_raw, k_int_raw;
+    assign gain_p_last_next = (load || run) ? gain_p_now : gain_p_last;
+
+    // IIR mixing shifts and error weights
+    logic [4:1][4:1][3:0] shift_near, shift_far, shift_near_next, shift_far_next;
+    logic [4:1][22:0]     k_stage, k_stage_next;
+
+    genvar k, j, i;
+    generate
+        for (k = 1; k <= 4; k++) begin : g_setting
+            assign k_stage_next[k] = 23'(eighths[k]) << (SUM_FRAC - 3 - 32'(depth[k]));
+            for (j = 1; j <= 4; j++) begin : g_shift
+                assign shift_near_next[k][j] = depth[k] - depth[j];
+                assign shift_far_next[k][j]  = depth[k] - depth[j-1];
+            end
+        end
+    endgenerate
+
+    // Registered coefficients: direct path of the error, IIR mixing shifts and error weights, gain shifts
+    logic signed [KW-1:0] k_output_held, k_output_free, k_integral_held, k_integral_free;
+    logic [3:0]           mantissa_last, mantissa_now, mantissa_integral;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            k_stage   <= '0;
-            k_out_raw <= '0;
-            k_int_raw <= '0;
+            gain_p_now      <= '0;
+            gain_p_last     <= '0;
+            gain_i_now      <= '0;
+            integrate_now   <= 1'b0;
+            k_output_held   <= '0;
+            k_output_free   <= '0;
+            k_integral_held <= '0;
+            k_integral_free <= '0;
+            shift_near      <= '0;
+            shift_far       <= '0;
+            k_stage         <= '0;
         end else begin
-            for (int k = 1; k <= 4; k++) begin
-                k_stage[0][k] <= coefficient(type2_coming ? alpha : alpha0, weight[k], a_sum[k]);
-                k_stage[1][k] <= coefficient(rho, weight[k], a_sum[k]);
-            end
-            if (!type2_coming) begin
-                k_out_raw <= coefficient(alpha0, 5'd8, a_sum[4]);
-                k_int_raw <= '0;
-            end else if (!type2_now) begin
-                k_out_raw <= coefficient(alpha0, 5'd8, a_sum[4]) + coefficient(rho, 5'd8, a_sum[4]);
-                k_int_raw <= coefficient(rho, 5'd8, a_sum[4]) + coefficient(alpha0, 5'd8, a_sum[4])
-                           - coefficient(alpha, 5'd8, a_sum[4]);
-            end else begin
-                k_out_raw <= coefficient(alpha, 5'd8, a_sum[4]) + coefficient(rho, 5'd8, a_sum[4]);
-                k_int_raw <= coefficient(rho, 5'd8, a_sum[4]);
+            gain_p_now    <= gain_p;
+            gain_p_last   <= gain_p_last_next;
+            gain_i_now    <= gain_i;
+            integrate_now <= integrate;
+
+            k_output_held   <= scaled_gain(gain_p_last_next, depth[4]);
+            k_output_free   <= scaled_gain(gain_p_last_next, depth[4]) + scaled_gain(gain_i, depth[4]);
+            k_integral_held <= scaled_gain(gain_p_last_next, depth[4]) - scaled_gain(gain_p, depth[4]);
+            k_integral_free <= scaled_gain(gain_p_last_next, depth[4]) - scaled_gain(gain_p, depth[4])
+                             + scaled_gain(gain_i, depth[4]);
+
+            k_stage    <= k_stage_next;
+            shift_near <= shift_near_next;
+            shift_far  <= shift_far_next;
+        end
+    end
+
+    // Partial products of the last stage: rows 0..3 of the gain mantissa, each a shift of P4
+    logic [3:0][4:0] shift_last, shift_now, shift_integral;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            shift_last     <= '0;
+            shift_now      <= '0;
+            shift_integral <= '0;
+        end else begin
+            for (int i = 0; i < 4; i++) begin
+                shift_last[i]     <= 5'(gain_p_last_next[7:4]) + 5'(3 - i);
+                shift_now[i]      <= 5'(gain_p[7:4]) + 5'(3 - i);
+                shift_integral[i] <= 5'(gain_i[7:4]) + 5'(3 - i);
             end
         end
     end
 
-    logic signed [KW-1:0] k_out, k_int;
-    assign k_out = k_out_raw;
-    assign k_int = k_int_raw;
+    assign mantissa_last     = gain_p_last[3:0];
+    assign mantissa_now      = gain_p_now[3:0];
+    assign mantissa_integral = gain_i_now[3:0];
 
-    // Stage-to-stage shifts, registered like the coefficients
-    logic [4:1][4:1][3:0] shift_near, shift_far;
+    // IIR look-ahead parts, 12 fractional bits
+    logic [4:1][W-1:0] past;
+    logic [4:1][W-1:0] past_next;
 
-    genvar path, k, j;
     generate
-        for (k = 1; k <= 4; k++) begin : g_shift_row
-            for (j = 1; j <= 4; j++) begin : g_shift
-                always_ff @(negedge clk or negedge rst_n) begin
-                    if (!rst_n) begin
-                        shift_near[k][j] <= '0;
-                        shift_far[k][j]  <= '0;
-                    end else begin
-                        shift_near[k][j] <= a_sum[k] - a_sum[j];
-                        shift_far[k][j]  <= a_sum[k] - a_sum[j-1];
-                    end
-                end
+        for (k = 1; k <= 4; k++) begin : g_stage
+            logic signed [WI-1:0] term [0:k];
+            logic signed [WI-1:0] direct;
+
+            logic signed [WI-1:0] error_wide, weight;
+            assign error_wide = WI'(error);
+            assign weight     = WI'({1'b0, k_stage[k]});
+            assign direct     = error_wide * weight;
+            assign term[0] = direct;
+            for (j = 1; j <= k; j++) begin : g_term
+                logic signed [W-1:0]  state;
+                logic signed [WI-1:0] source;
+                assign state   = past[j];
+                assign source  = WI'(state) <<< GUARD;
+                assign term[j] = term[j-1] + (source >>> shift_near[k][j]) - (source >>> shift_far[k][j]);
             end
+            assign past_next[k] = W'(term[k] >>> GUARD);
         end
     endgenerate
 
-    // IIR copies for the proportional (0) and integral (1) paths, each stage holding its past-error part
-    logic [1:0][4:1][W-1:0] past, past_next;
+    // Gain products of P4
+    logic signed [WS-1:0] last_stage;
+    logic signed [WS-1:0] row_last [0:3];
+    logic signed [WS-1:0] row_now [0:3];
+    logic signed [WS-1:0] row_integral [0:3];
+    logic                 integrating;
+
+    logic signed [W-1:0]  past_last;
+    assign past_last   = past[4];
+    assign last_stage  = WS'(past_last) <<< (GUARD + 3);
+    assign integrating = integrate_now && !railed_now;
 
     generate
-        for (path = 0; path < 2; path++) begin : g_path
-            for (k = 1; k <= 4; k++) begin : g_stage
-                logic signed [KW-1:0] k_new;
-                logic signed [W-1:0]  partial [0:k];
-
-                assign k_new = k_stage[path][k];
-
-                assign partial[0] = W'(error) * W'(k_new);
-                for (j = 1; j <= k; j++) begin : g_term
-                    logic signed [W-1:0] source;
-                    assign source = past[path][j];
-                    assign partial[j] = partial[j-1]
-                                      + (source >>> shift_near[k][j])
-                                      - (source >>> shift_far[k][j]);
-                end
-                assign past_next[path][k] = partial[k];
-            end
+        for (i = 0; i < 4; i++) begin : g_row
+            assign row_last[i]     = mantissa_last[i] ? last_stage >>> shift_last[i] : ZERO;
+            assign row_now[i]      = mantissa_now[i] ? last_stage >>> shift_now[i] : ZERO;
+            assign row_integral[i] = (mantissa_integral[i] && integrating) ? last_stage >>> shift_integral[i] : ZERO;
         end
     endgenerate
 
-    // Integrator and output
-    logic signed [W-1:0] integrator, integrator_sum, integral_past, output_sum;
+    // Output and integrator sums, 20 fractional bits
+    logic signed [KW-1:0] k_output, k_integral;
+    logic signed [WS-1:0] integral, adjustment, output_sum, integral_sum, adjusted_sum, update_sum;
+    logic signed [W-1:0]  integrator, integrator_next;
 
-    assign integral_past  = type2_now ? $signed(past[1][4]) : '0;
-    assign integrator_sum = integrator + integral_past + W'(error) * W'(k_int);
-    assign output_sum     = FINE_OFFSET - integrator - integral_past - $signed(past[0][4]) - W'(error) * W'(k_out);
-    assign fine_wanted    = 16'(output_sum >>> FRAC);
+    logic signed [WS-1:0] error_sum;
+    assign error_sum  = WS'(error);
+    assign k_output   = integrating ? k_output_free : k_output_held;
+    assign k_integral = integrating ? k_integral_free : k_integral_held;
+    assign integral   = WS'(integrator) <<< GUARD;
+    assign adjustment = adjust ? WS'(adjust_lsb) <<< (SUM_FRAC - 4) : ZERO;
 
+    assign output_sum = FINE_OFFSET - integral - adjustment
+                      - row_last[0] - row_last[1] - row_last[2] - row_last[3]
+                      - row_integral[0] - row_integral[1] - row_integral[2] - row_integral[3]
+                      - error_sum * WS'(k_output);
+
+    assign integral_sum = integral + adjustment
+                        + row_last[0] + row_last[1] + row_last[2] + row_last[3]
+                        - row_now[0] - row_now[1] - row_now[2] - row_now[3]
+                        + row_integral[0] + row_integral[1] + row_integral[2] + row_integral[3]
+                        + error_sum * WS'(k_integral);
+
+    assign fine_wanted    = 16'(output_sum >>> SUM_FRAC);
+    assign railed         = (fine_wanted <= 0) || (fine_wanted >= 255);
+    assign integrator_lsb = 14'(integrator >>> (FRAC - 4));
+
+    // An adjust while the filter is frozen moves the integrator alone
+    assign adjusted_sum = integral + adjustment;
+    assign update_sum   = run ? integral_sum : adjusted_sum;
+
+    // Saturate at the fine range
+    always_comb begin
+        if (update_sum > SUM_MAX)
+            integrator_next = INT_MAX;
+        else if (update_sum < SUM_MIN)
+            integrator_next = INT_MIN;
+        else
+            integrator_next = W'(update_sum >>> GUARD);
+    end
+
+    // State
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrator <= '0;
             past       <= '0;
+            railed_now <= 1'b0;
         end else if (load) begin
             integrator <= (W'(128) - W'(load_fine)) <<< FRAC;
             past       <= '0;
-        end else if (run) begin
-            // Anti-windup
-            if (integrator_sum > INT_LIMIT)
-                integrator <= INT_LIMIT;
-            else if (integrator_sum < -INT_LIMIT)
-                integrator <= -INT_LIMIT;
-            else
-                integrator <= integrator_sum;
-            past       <= past_next;
-        end
-    end
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            type2_now  <= 1'b0;
-            type2_last <= 1'b0;
+            railed_now <= 1'b0;
         end else begin
-            type2_now  <= type2_coming;
-            type2_last <= type2_now;
+            if (run || adjust)
+                integrator <= integrator_next;
+            if (run) begin
+                past       <= past_next;
+                railed_now <= railed;
+            end
         end
     end
 
