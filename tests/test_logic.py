@@ -53,8 +53,7 @@ def run_patched(tmp_path, patch):
     assert result.returncode == 0, result.stdout + result.stderr
     work = tmp_path / "work"
     work.mkdir()
-    filter_source = root / "tests" / "logic" / run_logic.FILTER_STANDIN.name
-    return run_logic.run(root / "rtl", DECODE, work, filter_source)
+    return run_logic.run(root / "rtl", DECODE, work)
 
 
 @pytest.mark.parametrize("patch", sorted(MUTATIONS.glob("*.patch")), ids=lambda path: path.stem)
@@ -77,8 +76,7 @@ def test_missing_decoder_fails(tmp_path):
 
 
 def test_synthesis_has_no_latch(tmp_path):
-    sources = " ".join(str(run_logic.FILTER_STANDIN) if name == "loop_filter.sv" else str(RTL / name)
-                       for name in run_logic.CORE_SOURCES + ["farlock_logic.sv"])
+    sources = " ".join(str(RTL / name) for name in run_logic.CORE_SOURCES + ["farlock_logic.sv"])
     script = (f"read_slang -I {RTL} {sources} {DECODE} --top farlock_logic; synth -top farlock_logic; "
               "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path)

@@ -15,9 +15,6 @@ HERE = Path(__file__).resolve().parent
 CORE_SOURCES = ["loop_filter.sv", "dco_code.sv", "lock_detect.sv", "sequencer.sv", "regs.sv", "freq_count.sv",
                 "band_search.sv", "gain_cal.sv", "drift_track.sv", "pll_core.sv"]
 
-# Stand-in for rtl/loop_filter.sv with the filter's new ports, used until that file has them
-FILTER_STANDIN = HERE / "loop_filter_standin.sv"
-
 
 def compile_and_run(name, sources, include_dir, work):
     binary = work / f"{name}.vvp"
@@ -38,11 +35,11 @@ def figure(text, name):
     return int(found[0])
 
 
-def run(rtl_dir, decode, work, filter_source=FILTER_STANDIN):
+def run(rtl_dir, decode, work):
     rtl_dir = Path(rtl_dir)
     if not Path(decode).is_file():
         raise RuntimeError(f"TDC decoder not found: {decode}")
-    core = [Path(filter_source) if source == "loop_filter.sv" else rtl_dir / source for source in CORE_SOURCES]
+    core = [rtl_dir / source for source in CORE_SOURCES]
     missing = [str(path) for path in core if not path.is_file()]
     if missing:
         raise RuntimeError(f"logic sources not found: {', '.join(missing)}")

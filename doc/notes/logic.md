@@ -242,8 +242,7 @@ The model integrates the DIV-to-REF interval exactly between code changes, wraps
 edge, quantises it with the TDC step D (8 ps unless set), and presents the code on REF falling as
 farlock_logic does. K = T_ref K_f / (f0 D), so K x0.5 and x2 are set as 160 kHz with 12.8 ps and 250
 kHz with 5 ps. DIV is a clock at the DCO frequency divided by 32 for the counter, and REF can be
-stopped. The filter is `tests/logic/loop_filter_standin.sv`, a plain cascade with the ports of
-`rtl/loop_filter.sv`, until that file has them.
+stopped.
 
 `tests/logic/tb_reset.sv` holds farlock_logic in reset with unknown TDC inputs and a running DIV, and
 counts unknown output bits during and after reset. `tests/logic/run_logic.py` builds and runs both in
@@ -282,12 +281,10 @@ is listed in `tests/cases/logic/missed.txt` with its reason, in which case it re
 
 | patch | slip | caught by |
 |---|---|---|
-| filter_sign | phase error as setpoint - code | 35 checks (also the sign-off fault of logic_bench) |
-| no_gear_transfer | no integrator transfer when the gain changes | both open-loop gear shifts and the IIR 0x09 settling run |
+| filter_sign | phase error as setpoint - code | 34 checks (also the sign-off fault of logic_bench) |
+| no_gear_transfer | no integrator transfer when the gain changes | both open-loop gear shifts |
 | no_slip | no slip detection | the slip check |
-| clamp_4096 | integrator clamp at +-4096 LSB | missed: with the hold on the rail, integration alone never passes the fine range, so the clamp is not reached |
-
-The patches that touch the filter are written against the stand-in filter for now.
+| clamp_4096 | integrator clamp at +-4096 LSB | missed: the integrator holds while fine is railed, so integration alone never passes the fine range and the clamp is not reached |
 
 ## Synthesis and timing
 
