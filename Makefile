@@ -25,7 +25,7 @@ $(BUILD)/model/dco.osdi: model/dco.va
 # elaboration check of the logic; the benches compile their own copies
 rtl: $(BUILD)/rtl/farlock_logic.vvp
 
-$(BUILD)/rtl/farlock_logic.vvp: $(RTL) rtl/tdc_raw.svh
+$(BUILD)/rtl/farlock_logic.vvp: $(RTL) rtl/tdc_raw.svh rtl/farlock_map.svh
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Irtl -o $@ -s farlock_logic $(RTL)
 

@@ -30,10 +30,7 @@ module pll_core #(
     localparam logic [7:0] RHO_ACQUIRE  = 8'h51;   // 1/32
     localparam logic [5:0] CAL_STEP     = 6'd8;
 
-    localparam logic [3:0] S_ACQUIRE  = 4'd3;
-    localparam logic [3:0] S_GAIN_CAL = 4'd4;
-    localparam logic [3:0] S_TRACK    = 4'd5;
-    localparam logic [3:0] S_STEP_CAL = 4'd6;
+    `include "farlock_map.svh"
 
     // Reset synchroniser, asserted at once and released on the second REF falling edge
     logic [1:0] reset_pipe;

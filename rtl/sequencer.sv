@@ -42,16 +42,7 @@ module sequencer #(
     output logic              load_steps
 );
 
-    // State codes, as read in STATUS
-    localparam logic [3:0] S_IDLE     = 4'd0;
-    localparam logic [3:0] S_SETTLE   = 4'd1;
-    localparam logic [3:0] S_BAND     = 4'd2;
-    localparam logic [3:0] S_ACQUIRE  = 4'd3;
-    localparam logic [3:0] S_GAIN_CAL = 4'd4;
-    localparam logic [3:0] S_TRACK    = 4'd5;
-    localparam logic [3:0] S_STEP_CAL = 4'd6;
-    localparam logic [3:0] S_HOLD     = 4'd7;
-    localparam logic [3:0] S_FAIL     = 4'd8;
+    `include "farlock_map.svh"
 
     localparam logic signed [15:0] LIMIT = 16'(MEAN_LIMIT);
 
@@ -154,15 +145,8 @@ module sequencer #(
             end
         endcase
 
-        if (restart) begin
-            state_next  = S_SETTLE;
-            count_clear = 1'b1;
-            band_start  = 1'b0;
-            gain_start  = 1'b0;
-            steps_start = 1'b0;
-        end
-        if (!enable) begin
-            state_next  = S_IDLE;
+        if (restart || !enable) begin
+            state_next  = enable ? S_SETTLE : S_IDLE;
             count_clear = 1'b1;
             band_start  = 1'b0;
             gain_start  = 1'b0;

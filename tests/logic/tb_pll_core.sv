@@ -5,36 +5,7 @@ module tb_pll_core;
 
     localparam int SETPOINT = 25;
 
-    // State codes
-    localparam logic [3:0] S_IDLE     = 4'd0;
-    localparam logic [3:0] S_SETTLE   = 4'd1;
-    localparam logic [3:0] S_BAND     = 4'd2;
-    localparam logic [3:0] S_ACQUIRE  = 4'd3;
-    localparam logic [3:0] S_GAIN_CAL = 4'd4;
-    localparam logic [3:0] S_TRACK    = 4'd5;
-    localparam logic [3:0] S_STEP_CAL = 4'd6;
-    localparam logic [3:0] S_HOLD     = 4'd7;
-    localparam logic [3:0] S_FAIL     = 4'd8;
-
-    // Register addresses
-    localparam logic [7:0] A_CTRL        = 8'h00;
-    localparam logic [7:0] A_STATUS      = 8'h01;
-    localparam logic [7:0] A_COARSE_P    = 8'h02;
-    localparam logic [7:0] A_FINE_P      = 8'h03;
-    localparam logic [7:0] A_ALPHA0      = 8'h04;
-    localparam logic [7:0] A_ALPHA       = 8'h05;
-    localparam logic [7:0] A_RHO         = 8'h06;
-    localparam logic [7:0] A_IIR         = 8'h07;
-    localparam logic [7:0] A_SETPOINT    = 8'h08;
-    localparam logic [7:0] A_COARSE      = 8'h0b;
-    localparam logic [7:0] A_FINE        = 8'h0c;
-    localparam logic [7:0] A_STEP_UP_P   = 8'h0d;
-    localparam logic [7:0] A_STEP_DOWN_P = 8'h0e;
-    localparam logic [7:0] A_STEP_UP     = 8'h0f;
-    localparam logic [7:0] A_STEP_DOWN   = 8'h10;
-    localparam logic [7:0] A_CAL_ALPHA   = 8'h11;
-    localparam logic [7:0] A_CAL_RHO     = 8'h12;
-    localparam logic [7:0] A_K_ESTIMATE  = 8'h13;
+    `include "farlock_map.svh"
 
     logic              ref_clk = 1'b0;
     logic              ref_running = 1'b1;
@@ -124,12 +95,16 @@ module tb_pll_core;
         end
     endtask
 
-    // Worst |e| over a number of cycles
+    // Worst |e| over a number of cycles, warming by the given step a cycle
+    real warming = 0.0;
+
     task automatic worst_error(input int count, output int worst);
         int error_now;
         worst = 0;
         repeat (count) begin
             @(posedge ref_clk);
+            if (warming != 0.0)
+                model.set_temperature(model.temp_c + warming);
             #1;
             error_now = tdc_code - SETPOINT;
             if (error_now < 0)
@@ -599,18 +574,9 @@ module tb_pll_core;
                 model.set_temperature(model.temp_c + 1.65e-3 * 8.0);
                 waited++;
             end
-            worst_after = 0;
-            repeat (64) begin
-                int error_now;
-                @(posedge ref_clk);
-                model.set_temperature(model.temp_c + 1.65e-3 * 8.0);
-                #1;
-                error_now = tdc_code - SETPOINT;
-                if (error_now < 0)
-                    error_now = -error_now;
-                if (error_now > worst_after)
-                    worst_after = error_now;
-            end
+            warming = 1.65e-3 * 8.0;
+            worst_error(64, worst_after);
+            warming = 0.0;
             $display("      handover after %0d cycles of warming (%.1f C): coarse %0d -> %0d, worst error %0d LSB over 64 cycles",
                      waited, model.temp_c, coarse_before, coarse, worst_after);
             check(coarse == coarse_before - 1 && worst_after <= 2,

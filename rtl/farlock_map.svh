@@ -1,0 +1,31 @@
+// Sequencer state codes, as read in STATUS[7:4], and register addresses
+localparam logic [3:0] S_IDLE     = 4'd0;
+localparam logic [3:0] S_SETTLE   = 4'd1;
+localparam logic [3:0] S_BAND     = 4'd2;
+localparam logic [3:0] S_ACQUIRE  = 4'd3;
+localparam logic [3:0] S_GAIN_CAL = 4'd4;
+localparam logic [3:0] S_TRACK    = 4'd5;
+localparam logic [3:0] S_STEP_CAL = 4'd6;
+localparam logic [3:0] S_HOLD     = 4'd7;
+localparam logic [3:0] S_FAIL     = 4'd8;
+
+localparam logic [7:0] A_CTRL        = 8'h00;
+localparam logic [7:0] A_STATUS      = 8'h01;
+localparam logic [7:0] A_COARSE_P    = 8'h02;
+localparam logic [7:0] A_FINE_P      = 8'h03;
+localparam logic [7:0] A_ALPHA0      = 8'h04;
+localparam logic [7:0] A_ALPHA       = 8'h05;
+localparam logic [7:0] A_RHO         = 8'h06;
+localparam logic [7:0] A_IIR         = 8'h07;
+localparam logic [7:0] A_SETPOINT    = 8'h08;
+localparam logic [7:0] A_SECL        = 8'h09;
+localparam logic [7:0] A_SECH        = 8'h0a;
+localparam logic [7:0] A_COARSE      = 8'h0b;
+localparam logic [7:0] A_FINE        = 8'h0c;
+localparam logic [7:0] A_STEP_UP_P   = 8'h0d;
+localparam logic [7:0] A_STEP_DOWN_P = 8'h0e;
+localparam logic [7:0] A_STEP_UP     = 8'h0f;
+localparam logic [7:0] A_STEP_DOWN   = 8'h10;
+localparam logic [7:0] A_CAL_ALPHA   = 8'h11;
+localparam logic [7:0] A_CAL_RHO     = 8'h12;
+localparam logic [7:0] A_K_ESTIMATE  = 8'h13;
