@@ -90,12 +90,7 @@ module sequencer #(
                     count_clear = 1'b1;
                 end
             S_ACQUIRE:
-                if (hold)
-                    state_next = S_HOLD;
-                else if (timed_out) begin
-                    state_next = S_BAND;
-                    band_start = 1'b1;
-                end else if (cold) begin
+                if (cold) begin
                     // Mean error zero over a whole window with no saturated code
                     if (count == 7'(MEAN_WINDOW - 1) && !saturated_in_window && !saturated
                         && error_sum + 16'(error) <= LIMIT && error_sum + 16'(error) >= -LIMIT) begin
@@ -116,23 +111,9 @@ module sequencer #(
                     end
                 end
             S_STEP_CAL:
-                if (hold)
-                    state_next = S_HOLD;
-                else if (loss) begin
-                    state_next  = S_ACQUIRE;
-                    count_clear = 1'b1;
-                end else if (steps_done)
+                if (steps_done)
                     state_next = S_TRACK;
-            S_TRACK:
-                if (hold)
-                    state_next = S_HOLD;
-                else if (timed_out) begin
-                    state_next = S_BAND;
-                    band_start = 1'b1;
-                end else if (loss) begin
-                    state_next  = S_ACQUIRE;
-                    count_clear = 1'b1;
-                end
+            S_TRACK: ;
             S_HOLD:
                 if (!hold) begin
                     state_next  = S_ACQUIRE;
@@ -144,6 +125,21 @@ module sequencer #(
                 count_clear = 1'b1;
             end
         endcase
+
+        // Ways out of the running states, ahead of their own transitions
+        if (state == S_ACQUIRE || state == S_STEP_CAL || state == S_TRACK) begin
+            if (hold) begin
+                state_next = S_HOLD;
+                gain_start = 1'b0;
+            end else if (timed_out) begin
+                state_next = S_BAND;
+                band_start = 1'b1;
+                gain_start = 1'b0;
+            end else if (loss && state != S_ACQUIRE) begin
+                state_next  = S_ACQUIRE;
+                count_clear = 1'b1;
+            end
+        end
 
         if (restart || !enable) begin
             state_next  = enable ? S_SETTLE : S_IDLE;
