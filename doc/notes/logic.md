@@ -80,9 +80,10 @@ register {s, m}.
 
 Writes to the IIR register are refused unless the setting is in the list held by the parameter
 `IIR_LEGAL` of `regs`. The list was computed from the loop's z-domain model (one-pole stages, PI at the
-default gains) with the 1.5 cycles of latency the logic had before the code pipeline register by keeping every setting whose closed-loop peaking stays within
-1.3 dB for K from 0.85 to 1.15 times 0.05, which leaves 0.2 dB to the specification's 1.5 dB. The order of
-stages does not matter, and the accepted combinations are:
+default gains) with the 1.5 cycles of latency the logic had before the code pipeline register. It keeps
+every setting whose closed-loop peaking stays within 1.3 dB for K from 0.85 to 1.15 times 0.05, which
+leaves 0.2 dB to the specification's 1.5 dB. The order of stages does not matter, and the accepted
+combinations are:
 
 | stages on | peaking at K x0.85 / x1 / x1.15 (dB) |
 |---|---|
@@ -186,8 +187,8 @@ leaves a type-I error of about 20 codes rather than a slip.
 
 In TRACK and in lock, a fine code below 64 (a quarter of its span) moves coarse down by one and takes
 the lower boundary's step off the integrator, and a fine code above 192 moves coarse up and adds the
-upper step, so fine jumps back by the step. The integrator is adjusted on one edge and coarse follows on
-the next, the edge on which the fine code takes the adjusted value. The boundary just crossed becomes
+upper step, so fine jumps back by the step. The integrator adjust and the coarse move act on the same edge,
+because the filter puts an adjust into the fine code on the edge it is presented. The boundary just crossed becomes
 the other neighbour of the new band, and the step of the new far boundary keeps the old value as its
 estimate. After each move drift_track waits 64 cycles, averages the integrator over 128, and corrects
 the crossed boundary's step by the residue against the value it expected.
@@ -289,10 +290,10 @@ is listed in `tests/cases/logic/missed.txt` with its reason, in which case it re
 ## Synthesis and timing
 
 farlock_logic synthesises in Yosys (`read_slang`, then `synth -top farlock_logic`) without latches. The
-estimate below was made on the look-ahead filter with 1.5 cycles of latency, before the code pipeline
-register and the calibration blocks were added, and has not been repeated since. The
 Yosys `read_verilog -sv` front end reads every file of this block but not `tdc_decode.sv`, which uses
-`return` in functions. Timing at the slow corner is the open issue of this block. The estimate below maps
+`return` in functions. Timing at the slow corner is the open issue of this block. The estimate below was
+made on the earlier look-ahead filter with 1.5 cycles of latency, before the code pipeline register and
+the calibration blocks were added, and it has not been repeated since. It maps
 the logic with Yosys and ABC to the kit's slow library (1.08 V, 125 C), then places it with OpenROAD
 (global placement only, not timing-driven), buffers it and repairs setup, with ideal clocks and a stand-in
 decoder that costs no time. It is an estimate from the synthesised netlist, not a signed-off flow result.
@@ -300,7 +301,7 @@ decoder that costs no time. It is an estimate from the synthesised netlist, not 
 | filter version | worst register-to-register path | cell area |
 |---|---|---|
 | cascade (first version) | 22.0 ns | 55 000 um2 |
-| look-ahead (current RTL) | 11.3 ns | 244 000 um2 |
+| look-ahead | 11.3 ns | 244 000 um2 |
 | look-ahead, Kogge-Stone adders and the flow's speed script for ABC | 12.3 ns | 363 000 um2 |
 | look-ahead with the IIR stages tied off (PI only), default mapping | 10.1 ns | 51 000 um2 |
 | the same PI only, Kogge-Stone adders and the speed script | 9.3 ns | 71 000 um2 |
@@ -313,7 +314,8 @@ flow would shorten. Even the PI section alone (error, products with the register
 sum, rounding and clamp) needs about 9.3 ns in this estimate, and a third of that is buffering on
 high-fanout nets such as the error bits. Closing the slow corner at 1.5 cycles of latency is
 therefore likely to need a change of architecture: fewer IIR options, a decode that delivers the error
-earlier, or a different latency, which the model and the noise budget would have to follow.
+earlier, or a different latency. The code pipeline register is that change of latency, and it gives the
+decoder and the filter a cycle each.
 
 ## Design notes
 
