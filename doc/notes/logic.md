@@ -187,11 +187,11 @@ leaves a type-I error of about 20 codes rather than a slip.
 
 In TRACK and in lock, a fine code below 64 (a quarter of its span) moves coarse down by one and takes
 the lower boundary's step off the integrator, and a fine code above 192 moves coarse up and adds the
-upper step, so fine jumps back by the step. The integrator adjust and the coarse move act on the same edge,
-because the filter puts an adjust into the fine code on the edge it is presented. The boundary just crossed becomes
-the other neighbour of the new band, and the step of the new far boundary keeps the old value as its
-estimate. After each move drift_track waits 64 cycles, averages the integrator over 128, and corrects
-the crossed boundary's step by the residue against the value it expected.
+upper step, so fine jumps back by the step. The integrator adjust and the coarse move act on the same
+edge, because the filter puts an adjust into the fine code on the edge it is presented. The boundary
+just crossed becomes the other neighbour of the new band, and the step of the new far boundary keeps the
+old value as its estimate. After each move drift_track waits 64 cycles, averages the integrator over
+128, and corrects the crossed boundary's step by the residue against the value it expected.
 
 ## Lock detector
 
@@ -324,8 +324,8 @@ decoder and the filter a cycle each.
   filter was rewritten in look-ahead form with registered coefficients, which halved the path but did
   not close it (see above).
 - The mode decode (type-I, gear shift, type-II) first selected the coefficients in the same cycle and
-  sat on the worst path. The coefficients for the next update are now registered from the sequencer's
-  type2 output, which rises in the last acquire cycle.
+  sat on the worst path. pll_core now presents the settings of the next update one cycle ahead, from
+  the sequencer's next state, and the filter registers them.
 - The look-ahead filter's shift amounts were first computed from the IIR register in the same cycle,
   which put the settings on the critical path. They are now registered with the coefficients.
 - The reset test first counted 33 unknown outputs, because rst_n started at 0 with no edge, so the
