@@ -249,7 +249,7 @@ stopped.
 counts unknown output bits during and after reset. `tests/logic/run_logic.py` builds and runs both in
 Icarus (`iverilog -g2012`) and prints `failures` and `reset_x`. It fails when the decoder or any logic
 source is missing. Checks that fail today are listed in `tests/logic/known_misses.txt` (none at
-present). The bench and the reset test together take about 33 s of CPU time (36 s through signoff sim).
+present). The bench and the reset test together take about 49 s of CPU time (53 s through signoff sim).
 
 | check | requirement | result |
 |---|---|---|
