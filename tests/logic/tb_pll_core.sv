@@ -503,6 +503,22 @@ module tb_pll_core;
         check(!visited[S_BAND] && !visited[S_GAIN_CAL] && !visited[S_STEP_CAL] && lock === 1'b1 && dut.state == S_TRACK,
               "presets skip band search and both calibrations and lock");
 
+        // Presets ten bands off: acquire cannot lock, and the timeout starts the band search
+        begin
+            int cycles_to_lock;
+            set_dco(0.05, 22, 0.0);
+            start_loop((SETPOINT + 0.5) * 8.0);
+            cycles(3);
+            visited = '0;
+            write_reg(A_CTRL, 8'h19);
+            wait_stable_lock(40000, cycles_to_lock);
+            worst_error(64, worst);
+            $display("      presets ten bands off: lock %0d cycles after the start, coarse %0d, worst error %0d",
+                     cycles_to_lock, coarse, worst);
+            check(visited[S_BAND] && visited[S_GAIN_CAL] && (coarse == 6'd21 || coarse == 6'd22) && lock === 1'b1 && worst <= 2,
+                  "presets ten bands off: the acquire timeout starts the band search and the loop locks");
+        end
+
         // Cold starts from 16 DIV phases over 8 ns, K x0.5 and x2, band residue -12 to +12 MHz
         cold_fail = 0;
         cold_k_bad = 0;

@@ -266,6 +266,7 @@ present). The bench and the reset test together take about 49 s of CPU time (53 
 | IIR step response (open loop, stages at 2^-1 and 2^-2) | within 1 LSB of two one-pole stages | pass |
 | stuck code | code at +64 for 1000 cycles rails fine; fine leaves the rail within 4 cycles of an error of -10 | pass (3 cycles) |
 | presets with gains and steps | tracking on ALPHA and RHO, steps from the presets, no BAND, GAIN_CAL or STEP_CAL, lock | pass |
+| presets ten bands off (coarse 32, target in band 22) | the acquire timeout starts the band search and the calibrations, lock at coarse 21 or 22 within +-2 LSB | pass (12592 cycles) |
 | 16 cold starts: DIV phases -4 to +3.5 ns, K x0.5 and x2, band offset and residue -12 to +12 MHz | band search within one step and one count, no cal_fail, K within 10 %, K alpha within 20 % of 0.06, lock within +-2 LSB | pass (K -0.4 to +1.6 %) |
 | calibration at K = 0.05 | CAL_ALPHA 0x3a, CAL_RHO 0xad | pass |
 | coarse step 40 LSB off nominal (100 LSB) | measured within 1 LSB; handover in a warm-up keeps \|e\| <= 2 for 64 cycles | pass (100.0 LSB, 1 LSB) |
