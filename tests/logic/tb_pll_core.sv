@@ -599,6 +599,33 @@ module tb_pll_core;
                   "coarse handover across a step 40 LSB off nominal keeps the phase error within 2 LSB");
         end
 
+        // Step refined after a move: preset 104 LSB for a boundary of 100 LSB, crossed in a warm-up
+        begin
+            real refined_lsb;
+            set_dco(0.05, 31, -11.0);
+            for (int c = 0; c < 31; c++)
+                model.band_mhz[c] = model.band_mhz[c] + 8.0;
+            start_loop((SETPOINT + 0.5) * 8.0);
+            cycles(3);
+            write_reg(A_CTRL, 8'h10);
+            write_reg(A_COARSE_P, 8'd31);
+            write_reg(A_STEP_DOWN_P, 8'd208);
+            write_reg(A_CTRL, 8'h11);
+            wait_stable_lock(4000, waited);
+            waited = 0;
+            while (coarse == 6'd31 && waited < 20000) begin
+                @(posedge ref_clk);
+                model.set_temperature(model.temp_c + 1.65e-3 * 8.0);
+                waited++;
+            end
+            cycles(400);
+            refined_lsb = dut.step_up / 2.0;
+            $display("      refinement: moved after %0d cycles of warming, step 104.0 LSB used, refined to %.1f LSB (boundary 100.0 LSB)",
+                     waited, refined_lsb);
+            check(coarse == 6'd30 && refined_lsb >= 99.0 && refined_lsb <= 101.0,
+                  "a step 4 LSB off is refined from the integrator's residue after the move to within 1 LSB");
+        end
+
         // Hold, warm from -40 to 125 C, release: relock through the acquire timeout and band search
         begin
             int cycles_to_lock;

@@ -189,9 +189,11 @@ In TRACK and in lock, a fine code below 64 (a quarter of its span) moves coarse 
 the lower boundary's step off the integrator, and a fine code above 192 moves coarse up and adds the
 upper step, so fine jumps back by the step. The integrator adjust and the coarse move act on the same
 edge, because the filter puts an adjust into the fine code on the edge it is presented. The boundary
-just crossed becomes the other neighbour of the new band, and the step of the new far boundary keeps the
-old value as its estimate. After each move drift_track waits 64 cycles, averages the integrator over
-128, and corrects the crossed boundary's step by the residue against the value it expected.
+just crossed becomes the other neighbour of the new band, and the new far boundary takes the step just
+crossed as its estimate, which suits a bank whose steps change little from one boundary to the next. A
+single odd boundary beyond the two that were calibrated is crossed with that error. After each move
+drift_track waits 64 cycles, averages the integrator over 128, and corrects the crossed boundary's step
+by the residue against the value it expected.
 
 ## Lock detector
 
@@ -270,6 +272,7 @@ present). The bench and the reset test together take about 49 s of CPU time (53 
 | 16 cold starts: DIV phases -4 to +3.5 ns, K x0.5 and x2, band offset and residue -12 to +12 MHz | band search within one step and one count, no cal_fail, K within 10 %, K alpha within 20 % of 0.06, lock within +-2 LSB | pass (K -0.4 to +1.6 %) |
 | calibration at K = 0.05 | CAL_ALPHA 0x3a, CAL_RHO 0xad | pass |
 | coarse step 40 LSB off nominal (100 LSB) | measured within 1 LSB; handover in a warm-up keeps \|e\| <= 2 for 64 cycles | pass (100.0 LSB, 1 LSB) |
+| step refinement (preset step 104 LSB for a 100 LSB boundary, crossed in a warm-up) | step of the crossed boundary within 1 LSB of 100 after the move | pass (100.0 LSB) |
 | hold at -40 C, warm to 125 C, release | relock through the acquire timeout and band search, \|e\| <= 2 | pass (12584 cycles) |
 | REF stopped 20 us while the temperature rises 30 K | lock again, \|e\| <= 2 | pass (689 cycles) |
 | calibration that cannot succeed (K = 0.015) | cal_fail, state FAIL, coarse at the band found, fine 128 | pass |
