@@ -5,8 +5,9 @@ CONFIG := signoff/farlocksynth.toml
 CORNER ?= tt
 BUILD := build
 
-RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv \
-       rtl/lock_detect.sv rtl/regs.sv rtl/pll_core.sv rtl/farlock_logic.sv
+RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv rtl/freq_count.sv \
+       rtl/band_search.sv rtl/gain_cal.sv rtl/drift_track.sv rtl/lock_detect.sv rtl/regs.sv \
+       rtl/pll_core.sv rtl/farlock_logic.sv
 
 .PHONY: all build osdi rtl test signoff pending clean \
         bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep \
@@ -25,7 +26,7 @@ $(BUILD)/model/dco.osdi: model/dco.va
 # elaboration check of the logic; the benches compile their own copies
 rtl: $(BUILD)/rtl/farlock_logic.vvp
 
-$(BUILD)/rtl/farlock_logic.vvp: $(RTL) rtl/tdc_raw.svh
+$(BUILD)/rtl/farlock_logic.vvp: $(RTL) rtl/tdc_raw.svh rtl/farlock_map.svh
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Irtl -o $@ -s farlock_logic $(RTL)
 

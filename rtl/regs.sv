@@ -20,6 +20,11 @@ module regs #(
     input  logic [3:0] state,
     input  logic [5:0] coarse,
     input  logic [7:0] fine,
+    input  logic [7:0] step_up,
+    input  logic [7:0] step_down,
+    input  logic [7:0] cal_alpha,
+    input  logic [7:0] cal_rho,
+    input  logic [7:0] k_estimate,
 
     output logic       enable,
     output logic       div2_sel,
@@ -34,23 +39,15 @@ module regs #(
     output logic [7:0] iir,
     output logic [5:0] setpoint,
     output logic [4:0] secl,
-    output logic [4:0] sech
+    output logic [4:0] sech,
+    output logic [7:0] preset_step_up,
+    output logic [7:0] preset_step_down
 );
 
-    // Address map
-    localparam logic [7:0] A_CTRL     = 8'h00;
-    localparam logic [7:0] A_STATUS   = 8'h01;
-    localparam logic [7:0] A_COARSE_P = 8'h02;
-    localparam logic [7:0] A_FINE_P   = 8'h03;
-    localparam logic [7:0] A_ALPHA0   = 8'h04;
-    localparam logic [7:0] A_ALPHA    = 8'h05;
-    localparam logic [7:0] A_RHO      = 8'h06;
-    localparam logic [7:0] A_IIR      = 8'h07;
-    localparam logic [7:0] A_SETPOINT = 8'h08;
-    localparam logic [7:0] A_SECL     = 8'h09;
-    localparam logic [7:0] A_SECH     = 8'h0a;
-    localparam logic [7:0] A_COARSE   = 8'h0b;
-    localparam logic [7:0] A_FINE     = 8'h0c;
+    `include "farlock_map.svh"
+
+    // Coarse steps in fine LSB with one fractional bit: 60 LSB, 12 MHz at 200 kHz a LSB
+    localparam logic [7:0] STEP_DEFAULT = 8'd120;
 
     // Gains are {shift, mantissa}: alpha0 = 2, alpha = 10/8, rho = 13/1024
     localparam logic [7:0] ALPHA0_DEFAULT = 8'h02;
@@ -82,6 +79,8 @@ module regs #(
             setpoint      <= 6'd25;
             secl          <= SECL_DEFAULT;
             sech          <= SECH_DEFAULT;
+            preset_step_up   <= STEP_DEFAULT;
+            preset_step_down <= STEP_DEFAULT;
         end else begin
             restart <= 1'b0;
             if (loss && lock)
@@ -106,6 +105,8 @@ module regs #(
                     A_SETPOINT: if (setpoint_ok) setpoint <= wdata[5:0];
                     A_SECL:     secl <= wdata[4:0];
                     A_SECH:     sech <= wdata[4:0];
+                    A_STEP_UP_P:   preset_step_up   <= wdata;
+                    A_STEP_DOWN_P: preset_step_down <= wdata;
                     default: ;
                 endcase
             end
@@ -128,6 +129,13 @@ module regs #(
             A_SECH:     rdata = {3'b000, sech};
             A_COARSE:   rdata = {2'b00, coarse};
             A_FINE:     rdata = fine;
+            A_STEP_UP_P:   rdata = preset_step_up;
+            A_STEP_DOWN_P: rdata = preset_step_down;
+            A_STEP_UP:     rdata = step_up;
+            A_STEP_DOWN:   rdata = step_down;
+            A_CAL_ALPHA:   rdata = cal_alpha;
+            A_CAL_RHO:     rdata = cal_rho;
+            A_K_ESTIMATE:  rdata = k_estimate;
             default:    rdata = 8'h00;
         endcase
     end

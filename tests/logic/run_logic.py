@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 
-CORE_SOURCES = ["loop_filter.sv", "dco_code.sv", "lock_detect.sv", "sequencer.sv", "regs.sv", "pll_core.sv"]
+CORE_SOURCES = ["loop_filter.sv", "dco_code.sv", "lock_detect.sv", "sequencer.sv", "regs.sv", "freq_count.sv",
+                "band_search.sv", "gain_cal.sv", "drift_track.sv", "pll_core.sv"]
 
 
 def compile_and_run(name, sources, include_dir, work):
@@ -39,6 +40,9 @@ def run(rtl_dir, decode, work):
     if not Path(decode).is_file():
         raise RuntimeError(f"TDC decoder not found: {decode}")
     core = [rtl_dir / source for source in CORE_SOURCES]
+    missing = [str(path) for path in core if not path.is_file()]
+    if missing:
+        raise RuntimeError(f"logic sources not found: {', '.join(missing)}")
 
     bench_rc, bench_out = compile_and_run(
         "tb_pll_core", core + [HERE / "loop_model.sv", HERE / "tb_pll_core.sv"], rtl_dir, work)
