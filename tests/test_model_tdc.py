@@ -46,7 +46,7 @@ endmodule
 
 def run_model(tmp_path, step):
     if shutil.which("iverilog") is None:
-        pytest.skip("Icarus is not installed")
+        pytest.fail("Icarus is not installed")
     bench = tmp_path / "bench.sv"
     bench.write_text(BENCH.replace("@STEP@", f"{step:.1f}"))
     vvp = tmp_path / "bench.vvp"

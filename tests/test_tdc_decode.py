@@ -1,6 +1,5 @@
 import os
 import random
-import shutil
 import subprocess
 import sys
 
@@ -163,7 +162,6 @@ endmodule
     return [tuple(int(field) for field in line.split()) for line in result.stdout.splitlines()]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_rtl_matches_python():
     generator = random.Random(7)
     words = [(raw_word(d, m, lag, generator), 0, 1) for d in range(0, 11) for m in (0, 4, 7, 11, 16) for lag in (1, 3)]
@@ -278,7 +276,6 @@ endmodule
     return [int(line) for line in result.stdout.split()]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_logic_top_keeps_the_previous_code_for_an_invalid_word():
     state_2 = sum(level << k for k, level in enumerate(STATE[2]))
     undecodable = state_2 | sum(1 << (FLAG_BASE + k) for k in range(36))
