@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 
 // Loop filter: four one-pole IIR stages (lambda = 2^-a) on the phase error, then y = gain_p x + I with
-// I += gain_i x. The IIR registers hold only the part of each stage output that comes from past errors, so
-// the new error enters the fine code through one product with a registered coefficient. The output uses
-// the gain of the previous update and the integrator takes (old - new gain) x, which makes a change of
-// gain_p hitless with the IIR history included. The integrator saturates at the fine range and holds
-// while fine is railed.
+// I += gain_i x. The IIR registers hold only the part of each stage output that comes from past errors, and
+// every sum is a carry-save tree with one carry-propagate adder, so the fine code is a registered part plus
+// the code and setpoint rows of one registered coefficient. The output uses the gain of the previous update
+// and the integrator takes (old - new gain) x, which makes a change of gain_p hitless with the IIR history
+// included. The integrator is kept within the fine range and holds while fine is railed.
 module loop_filter (
     input  logic               clk,
     input  logic               rst_n,
@@ -26,22 +26,69 @@ module loop_filter (
     output logic               railed
 );
 
+    // State in fine LSB with 12 fractional bits. The IIR and integrator sums carry 16, the output sum 8,
+    // and the coefficients 16 or 20 so that their rows can be truncated.
     localparam int FRAC = 12;
-    localparam int GUARD = 8;
-    localparam int SUM_FRAC = FRAC + GUARD;
+    localparam int SUM_FRAC = 16;
+    localparam int OUT_FRAC = 8;
+    localparam int COEF_FRAC = 20;
     localparam int W = 22;
-    localparam int WI = W + GUARD;
-    localparam int WS = 34;
-    localparam int KW = 26;
+    localparam int WR = 26;
+    localparam int WS = 32;
+    localparam int N = 30;
 
-    localparam logic signed [W-1:0]  INT_MAX = W'(128) <<< FRAC;
-    localparam logic signed [W-1:0]  INT_MIN = -(W'(127) <<< FRAC);
-    localparam logic signed [WS-1:0] FINE_OFFSET = (WS'(256) <<< (SUM_FRAC - 1)) + (WS'(1) <<< (SUM_FRAC - 1));
+    localparam logic signed [WR-1:0] INT_MAX = WR'(128) <<< FRAC;
+    localparam logic signed [WR-1:0] INT_MIN = -(WR'(127) <<< FRAC);
     localparam logic signed [WS-1:0] ZERO = '0;
-    localparam logic signed [WS-1:0] SUM_MAX = WS'(INT_MAX) <<< GUARD;
-    localparam logic signed [WS-1:0] SUM_MIN = WS'(INT_MIN) <<< GUARD;
 
     assign error = code - $signed({3'b000, setpoint});
+
+    // Sum of up to N operands: 3:2 compressor levels, then one adder
+    function automatic logic [WS-1:0] tree_sum(input logic [N*WS-1:0] operands, input int count);
+        logic [N*WS-1:0] level, next;
+        logic [WS-1:0]   a, b, c;
+        int              have, made;
+        level = operands;
+        have  = count;
+        for (int step = 0; step < 9; step++) begin
+            if (have > 2) begin
+                next = '0;
+                made = 0;
+                for (int group = 0; group < N / 3; group++) begin
+                    if (3 * group + 2 < have) begin
+                        a = level[(3 * group) * WS +: WS];
+                        b = level[(3 * group + 1) * WS +: WS];
+                        c = level[(3 * group + 2) * WS +: WS];
+                        next[made * WS +: WS]       = a ^ b ^ c;
+                        next[(made + 1) * WS +: WS] = ((a & b) | (a & c) | (b & c)) << 1;
+                        made = made + 2;
+                    end
+                end
+                for (int rest = 0; rest < N; rest++) begin
+                    if (rest >= 3 * (have / 3) && rest < have) begin
+                        next[made * WS +: WS] = level[rest * WS +: WS];
+                        made = made + 1;
+                    end
+                end
+                level = next;
+                have  = made;
+            end
+        end
+        tree_sum = level[0 +: WS] + level[WS +: WS];
+    endfunction
+
+    // Row of a coefficient for one bit of the code or the setpoint
+    function automatic logic signed [WS-1:0] row(input logic selected, input logic signed [WS-1:0] coefficient,
+                                                input int weight, input int drop);
+        row = selected ? (coefficient <<< weight) >>> drop : ZERO;
+    endfunction
+
+    function automatic logic signed [WS-1:0] scaled_gain(input logic [7:0] gain, input logic [3:0] extra,
+                                                        input int frac);
+        logic [WS+COEF_FRAC-1:0] wide;
+        wide = (WS+COEF_FRAC)'(gain[3:0]) << frac;
+        scaled_gain = WS'(wide >> (6'(gain[7:4]) + 6'(extra)));
+    endfunction
 
     // Settings for the coming update
     logic [4:1][1:0] stage_new;
@@ -58,27 +105,20 @@ module loop_filter (
         end
     end
 
-    function automatic logic signed [KW-1:0] scaled_gain(input logic [7:0] gain, input logic [3:0] extra);
-        logic [KW+SUM_FRAC-1:0] wide;
-        wide = (KW+SUM_FRAC)'(gain[3:0]) << SUM_FRAC;
-        scaled_gain = KW'(wide >> (6'(gain[7:4]) + 6'(extra)));
-    endfunction
-
     // The gain of the last update follows the current one at every update and at load
-    logic [7:0] gain_p_now, gain_p_last, gain_i_now;
-    logic [7:0] gain_p_last_next;
+    logic [7:0] gain_p_now, gain_p_last, gain_i_now, gain_p_last_next;
     logic       integrate_now, railed_now;
 
     assign gain_p_last_next = (load || run) ? gain_p_now : gain_p_last;
 
     // IIR mixing shifts and error weights
-    logic [4:1][4:1][3:0] shift_near, shift_far, shift_near_next, shift_far_next;
-    logic [4:1][22:0]     k_stage, k_stage_next;
+    logic [4:1][4:1][3:0]  shift_near, shift_far, shift_near_next, shift_far_next;
+    logic [4:1][WS-1:0]    weight, weight_negative, weight_next;
 
-    genvar k, j, i;
+    genvar k, j, i, b;
     generate
         for (k = 1; k <= 4; k++) begin : g_setting
-            assign k_stage_next[k] = 23'(eighths[k]) << (SUM_FRAC - 3 - 32'(depth[k]));
+            assign weight_next[k] = WS'(eighths[k]) << (COEF_FRAC - 3 - 32'(depth[k]));
             for (j = 1; j <= 4; j++) begin : g_shift
                 assign shift_near_next[k][j] = depth[k] - depth[j];
                 assign shift_far_next[k][j]  = depth[k] - depth[j-1];
@@ -86,50 +126,82 @@ module loop_filter (
         end
     endgenerate
 
-    // Registered coefficients: direct path of the error, IIR mixing shifts and error weights, gain shifts
-    logic signed [KW-1:0] k_output_held, k_output_free, k_integral_held, k_integral_free;
-    logic [3:0]           mantissa_last, mantissa_now, mantissa_integral;
+    // Registered coefficients of the error in 2^-20 for the output and the integrator, with the integral term
+    // and without it, and their negatives
+    logic signed [WS-1:0] gain_last_scaled, gain_now_scaled, gain_integral_scaled;
+    logic signed [WS-1:0] out_held, out_free, int_held, int_free;
+    logic signed [WS-1:0] out_held_negative, out_free_negative, int_held_negative, int_free_negative;
+    logic [3:0][4:0]      shift_last, shift_now, shift_integral;
+
+    logic signed [WS-1:0] out_held_next, out_free_next, int_held_next, int_free_next;
+    logic signed [WS-1:0] out_held_negative_next, out_free_negative_next;
+    logic signed [WS-1:0] int_held_negative_next, int_free_negative_next;
+
+    // The stage depth is applied after the sums to keep the IIR setting off the long part of this path
+    logic [3:0] depth_total;
+
+    assign depth_total          = (4'(stage_new[1]) + 4'(stage_new[2])) + (4'(stage_new[3]) + 4'(stage_new[4]));
+    assign gain_last_scaled     = scaled_gain(gain_p_last_next, 4'd0, COEF_FRAC);
+    assign gain_now_scaled      = scaled_gain(gain_p, 4'd0, COEF_FRAC);
+    assign gain_integral_scaled = scaled_gain(gain_i, 4'd0, COEF_FRAC);
+
+    // Each coefficient is one small tree, with -a written as ~a + 1
+    function automatic logic signed [WS-1:0] sum_of(input logic signed [WS-1:0] first, second, third,
+                                                   input int constant, input logic [3:0] depth);
+        sum_of = $signed(tree_sum({WS'(constant), third, second, first}, 4)) >>> depth;
+    endfunction
+
+    assign out_held_next          = sum_of(gain_last_scaled, ZERO, ZERO, 0, depth_total);
+    assign out_free_next          = sum_of(gain_last_scaled, gain_integral_scaled, ZERO, 0, depth_total);
+    assign out_held_negative_next = sum_of(~gain_last_scaled, ZERO, ZERO, 1, depth_total);
+    assign out_free_negative_next = sum_of(~gain_last_scaled, ~gain_integral_scaled, ZERO, 2, depth_total);
+    assign int_held_next          = sum_of(gain_last_scaled, ~gain_now_scaled, ZERO, 1, depth_total);
+    assign int_free_next          = sum_of(gain_last_scaled, ~gain_now_scaled, gain_integral_scaled, 1, depth_total);
+    assign int_held_negative_next = sum_of(gain_now_scaled, ~gain_last_scaled, ZERO, 1, depth_total);
+    assign int_free_negative_next = sum_of(gain_now_scaled, ~gain_last_scaled, ~gain_integral_scaled, 2, depth_total);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gain_p_now      <= '0;
-            gain_p_last     <= '0;
-            gain_i_now      <= '0;
-            integrate_now   <= 1'b0;
-            k_output_held   <= '0;
-            k_output_free   <= '0;
-            k_integral_held <= '0;
-            k_integral_free <= '0;
-            shift_near      <= '0;
-            shift_far       <= '0;
-            k_stage         <= '0;
+            gain_p_now        <= '0;
+            gain_p_last       <= '0;
+            gain_i_now        <= '0;
+            integrate_now     <= 1'b0;
+            out_held          <= '0;
+            out_free          <= '0;
+            int_held          <= '0;
+            int_free          <= '0;
+            out_held_negative <= '0;
+            out_free_negative <= '0;
+            int_held_negative <= '0;
+            int_free_negative <= '0;
+            shift_near        <= '0;
+            shift_far         <= '0;
+            weight            <= '0;
+            weight_negative   <= '0;
+            shift_last        <= '0;
+            shift_now         <= '0;
+            shift_integral    <= '0;
         end else begin
             gain_p_now    <= gain_p;
             gain_p_last   <= gain_p_last_next;
             gain_i_now    <= gain_i;
             integrate_now <= integrate;
 
-            k_output_held   <= scaled_gain(gain_p_last_next, depth[4]);
-            k_output_free   <= scaled_gain(gain_p_last_next, depth[4]) + scaled_gain(gain_i, depth[4]);
-            k_integral_held <= scaled_gain(gain_p_last_next, depth[4]) - scaled_gain(gain_p, depth[4]);
-            k_integral_free <= scaled_gain(gain_p_last_next, depth[4]) - scaled_gain(gain_p, depth[4])
-                             + scaled_gain(gain_i, depth[4]);
+            out_held          <= out_held_next;
+            out_free          <= out_free_next;
+            out_held_negative <= out_held_negative_next;
+            out_free_negative <= out_free_negative_next;
+            int_held          <= int_held_next;
+            int_free          <= int_free_next;
+            int_held_negative <= int_held_negative_next;
+            int_free_negative <= int_free_negative_next;
 
-            k_stage    <= k_stage_next;
             shift_near <= shift_near_next;
             shift_far  <= shift_far_next;
-        end
-    end
+            weight     <= weight_next;
+            for (int k = 1; k <= 4; k++)
+                weight_negative[k] <= -weight_next[k];
 
-    // Partial products of the last stage: rows 0..3 of the gain mantissa, each a shift of P4
-    logic [3:0][4:0] shift_last, shift_now, shift_integral;
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            shift_last     <= '0;
-            shift_now      <= '0;
-            shift_integral <= '0;
-        end else begin
             for (int i = 0; i < 4; i++) begin
                 shift_last[i]     <= 5'(gain_p_last_next[7:4]) + 5'(3 - i);
                 shift_now[i]      <= 5'(gain_p[7:4]) + 5'(3 - i);
@@ -138,95 +210,125 @@ module loop_filter (
         end
     end
 
-    assign mantissa_last     = gain_p_last[3:0];
-    assign mantissa_now      = gain_p_now[3:0];
-    assign mantissa_integral = gain_i_now[3:0];
+    // Integrator, kept one increment beyond the range at most and saturated where it is read
+    logic signed [WR-1:0] integrator;
+    logic signed [W-1:0]  integral;
+    logic                 integrating;
+
+    assign integral = (integrator > INT_MAX) ? W'(INT_MAX)
+                    : (integrator < INT_MIN) ? W'(INT_MIN)
+                    : W'(integrator);
+    assign integrating    = integrate_now && !railed_now;
+    assign integrator_lsb = 14'(integral >>> (FRAC - 4));
 
     // IIR look-ahead parts, 12 fractional bits
-    logic [4:1][W-1:0] past;
-    logic [4:1][W-1:0] past_next;
+    logic [4:1][W-1:0] past, past_next;
+    logic signed [WS-1:0] negative_coefficient;
 
     generate
         for (k = 1; k <= 4; k++) begin : g_stage
-            logic signed [WI-1:0] term [0:k];
-            logic signed [WI-1:0] direct;
+            logic [N*WS-1:0]      operands;
+            logic signed [WS-1:0] sum;
 
-            logic signed [WI-1:0] error_wide, weight;
-            assign error_wide = WI'(error);
-            assign weight     = WI'({1'b0, k_stage[k]});
-            assign direct     = error_wide * weight;
-            assign term[0] = direct;
             for (j = 1; j <= k; j++) begin : g_term
                 logic signed [W-1:0]  state;
-                logic signed [WI-1:0] source;
-                assign state   = past[j];
-                assign source  = WI'(state) <<< GUARD;
-                assign term[j] = term[j-1] + (source >>> shift_near[k][j]) - (source >>> shift_far[k][j]);
+                logic signed [WS-1:0] source;
+                assign state  = past[j];
+                assign source = WS'(state) <<< (SUM_FRAC - FRAC);
+                assign operands[(2*j-2)*WS +: WS] = source >>> shift_near[k][j];
+                assign operands[(2*j-1)*WS +: WS] = ~(source >>> shift_far[k][j]);
             end
-            assign past_next[k] = W'(term[k] >>> GUARD);
+            for (b = 0; b < 7; b++) begin : g_code
+                assign operands[(2*k+b)*WS +: WS] = row(code[b], weight[k], b, COEF_FRAC - SUM_FRAC);
+            end
+            assign operands[(2*k+7)*WS +: WS] = row(code[7], weight_negative[k], 7, COEF_FRAC - SUM_FRAC);
+            for (b = 0; b < 6; b++) begin : g_setpoint
+                assign operands[(2*k+8+b)*WS +: WS] = row(setpoint[b], weight_negative[k], b, COEF_FRAC - SUM_FRAC);
+            end
+            assign operands[(2*k+14)*WS +: WS] = WS'(k);
+            assign operands[N*WS-1:(2*k+15)*WS] = '0;
+
+            assign sum          = tree_sum(operands, 2*k + 15);
+            assign past_next[k] = W'(sum >>> (SUM_FRAC - FRAC));
         end
     endgenerate
 
-    // Gain products of P4
-    logic signed [WS-1:0] last_stage;
-    logic signed [WS-1:0] row_last [0:3];
-    logic signed [WS-1:0] row_now [0:3];
-    logic signed [WS-1:0] row_integral [0:3];
-    logic                 integrating;
+    // Rows of the gains times P4, 16 fractional bits
+    logic signed [W-1:0]  last_stage;
+    logic signed [WS-1:0] last_wide;
+    logic [3:0][WS-1:0]   row_last, row_now, row_integral;
 
-    logic signed [W-1:0]  past_last;
-    assign past_last   = past[4];
-    assign last_stage  = WS'(past_last) <<< (GUARD + 3);
-    assign integrating = integrate_now && !railed_now;
+    assign last_stage = past[4];
+    assign last_wide  = WS'(last_stage) <<< (SUM_FRAC - FRAC + 3);
 
     generate
         for (i = 0; i < 4; i++) begin : g_row
-            assign row_last[i]     = mantissa_last[i] ? last_stage >>> shift_last[i] : ZERO;
-            assign row_now[i]      = mantissa_now[i] ? last_stage >>> shift_now[i] : ZERO;
-            assign row_integral[i] = (mantissa_integral[i] && integrating) ? last_stage >>> shift_integral[i] : ZERO;
+            assign row_last[i]     = gain_p_last[i] ? last_wide >>> shift_last[i] : ZERO;
+            assign row_now[i]      = gain_p_now[i] ? last_wide >>> shift_now[i] : ZERO;
+            assign row_integral[i] = (gain_i_now[i] && integrating) ? last_wide >>> shift_integral[i] : ZERO;
         end
     endgenerate
 
-    // Output and integrator sums, 20 fractional bits
-    logic signed [KW-1:0] k_output, k_integral;
-    logic signed [WS-1:0] integral, adjustment, output_sum, integral_sum, adjusted_sum, update_sum;
-    logic signed [W-1:0]  integrator, integrator_next;
+    // Output: fine = floor(128 + 1/2 - I - adjust - (gain_last + gain_i) x), 8 fractional bits
+    logic signed [WS-1:0] out_coefficient, out_coefficient_negative, adjustment;
+    logic [N*WS-1:0]      out_operands;
+    logic signed [WS-1:0] out_sum;
 
-    logic signed [WS-1:0] error_sum;
-    assign error_sum  = WS'(error);
-    assign k_output   = integrating ? k_output_free : k_output_held;
-    assign k_integral = integrating ? k_integral_free : k_integral_held;
-    assign integral   = WS'(integrator) <<< GUARD;
-    assign adjustment = adjust ? WS'(adjust_lsb) <<< (SUM_FRAC - 4) : ZERO;
+    assign out_coefficient          = integrating ? out_free : out_held;
+    assign out_coefficient_negative = integrating ? out_free_negative : out_held_negative;
+    assign adjustment               = adjust ? WS'(adjust_lsb) <<< (SUM_FRAC - 4) : ZERO;
 
-    assign output_sum = FINE_OFFSET - integral - adjustment
-                      - row_last[0] - row_last[1] - row_last[2] - row_last[3]
-                      - row_integral[0] - row_integral[1] - row_integral[2] - row_integral[3]
-                      - error_sum * WS'(k_output);
+    assign out_operands[0*WS +: WS] = ~(WS'(integral) >>> (FRAC - OUT_FRAC));
+    assign out_operands[1*WS +: WS] = ~(adjustment >>> (SUM_FRAC - OUT_FRAC));
+    generate
+        for (i = 0; i < 4; i++) begin : g_out_rows
+            assign out_operands[(2+i)*WS +: WS] = ~($signed(row_last[i]) >>> (SUM_FRAC - OUT_FRAC));
+            assign out_operands[(6+i)*WS +: WS] = ~($signed(row_integral[i]) >>> (SUM_FRAC - OUT_FRAC));
+        end
+        for (b = 0; b < 7; b++) begin : g_out_code
+            assign out_operands[(10+b)*WS +: WS] = row(code[b], out_coefficient_negative, b, COEF_FRAC - OUT_FRAC);
+        end
+        for (b = 0; b < 6; b++) begin : g_out_setpoint
+            assign out_operands[(18+b)*WS +: WS] = row(setpoint[b], out_coefficient, b, COEF_FRAC - OUT_FRAC);
+        end
+    endgenerate
+    assign out_operands[17*WS +: WS] = row(code[7], out_coefficient, 7, COEF_FRAC - OUT_FRAC);
+    assign out_operands[24*WS +: WS] = (WS'(257) <<< (OUT_FRAC - 1)) + WS'(10);
+    assign out_operands[N*WS-1:25*WS] = '0;
 
-    assign integral_sum = integral + adjustment
-                        + row_last[0] + row_last[1] + row_last[2] + row_last[3]
-                        - row_now[0] - row_now[1] - row_now[2] - row_now[3]
-                        + row_integral[0] + row_integral[1] + row_integral[2] + row_integral[3]
-                        + error_sum * WS'(k_integral);
+    assign out_sum     = tree_sum(out_operands, 25);
+    assign fine_wanted = 16'(out_sum >>> OUT_FRAC);
+    assign railed      = (fine_wanted <= 0) || (fine_wanted >= 255);
 
-    assign fine_wanted    = 16'(output_sum >>> SUM_FRAC);
-    assign railed         = (fine_wanted <= 0) || (fine_wanted >= 255);
-    assign integrator_lsb = 14'(integrator >>> (FRAC - 4));
+    // Integrator update: I + adjust + (gain_i + gain_last - gain_now) x, 16 fractional bits
+    logic signed [WS-1:0] int_coefficient, int_coefficient_negative;
+    logic [N*WS-1:0]      int_operands;
+    logic signed [WS-1:0] int_sum;
 
-    // An adjust while the filter is frozen moves the integrator alone
-    assign adjusted_sum = integral + adjustment;
-    assign update_sum   = run ? integral_sum : adjusted_sum;
+    assign int_coefficient          = integrating ? int_free : int_held;
+    assign int_coefficient_negative = integrating ? int_free_negative : int_held_negative;
 
-    // Saturate at the fine range
-    always_comb begin
-        if (update_sum > SUM_MAX)
-            integrator_next = INT_MAX;
-        else if (update_sum < SUM_MIN)
-            integrator_next = INT_MIN;
-        else
-            integrator_next = W'(update_sum >>> GUARD);
-    end
+    assign int_operands[0*WS +: WS] = WS'(integral) <<< (SUM_FRAC - FRAC);
+    assign int_operands[1*WS +: WS] = adjustment;
+    generate
+        for (i = 0; i < 4; i++) begin : g_int_rows
+            assign int_operands[(2+i)*WS +: WS]  = row_last[i];
+            assign int_operands[(6+i)*WS +: WS]  = row_integral[i];
+            assign int_operands[(10+i)*WS +: WS] = ~row_now[i];
+        end
+        for (b = 0; b < 7; b++) begin : g_int_code
+            assign int_operands[(14+b)*WS +: WS] = row(code[b], int_coefficient, b, COEF_FRAC - SUM_FRAC);
+        end
+        for (b = 0; b < 6; b++) begin : g_int_setpoint
+            assign int_operands[(22+b)*WS +: WS] = row(setpoint[b], int_coefficient_negative, b,
+                                                       COEF_FRAC - SUM_FRAC);
+        end
+    endgenerate
+    assign int_operands[21*WS +: WS] = row(code[7], int_coefficient_negative, 7, COEF_FRAC - SUM_FRAC);
+    assign int_operands[28*WS +: WS] = WS'(4);
+    assign int_operands[N*WS-1:29*WS] = '0;
+
+    assign int_sum = tree_sum(int_operands, 29);
 
     // State
     always_ff @(negedge clk or negedge rst_n) begin
@@ -235,16 +337,16 @@ module loop_filter (
             past       <= '0;
             railed_now <= 1'b0;
         end else if (load) begin
-            integrator <= (W'(128) - W'(load_fine)) <<< FRAC;
+            integrator <= (WR'(128) - WR'(load_fine)) <<< FRAC;
             past       <= '0;
             railed_now <= 1'b0;
-        end else begin
-            if (run || adjust)
-                integrator <= integrator_next;
-            if (run) begin
-                past       <= past_next;
-                railed_now <= railed;
-            end
+        end else if (run) begin
+            integrator <= WR'(int_sum >>> (SUM_FRAC - FRAC));
+            past       <= past_next;
+            railed_now <= railed;
+        end else if (adjust) begin
+            // an adjust while the filter is frozen moves the integrator alone
+            integrator <= WR'(integral) + (WR'(adjust_lsb) <<< (FRAC - 4));
         end
     end
 

@@ -182,17 +182,20 @@ def test_adjust_moves_the_integrator_by_its_step(tmp_path, run, step):
 
 
 def test_settings_act_one_cycle_after_they_are_presented(tmp_path):
+    # IIR from cleared states with the filter frozen: its direct path halves one cycle after the write
+    rows = start() + [cycle(SETPOINT + 8, run=0) for _ in range(2)]
+    iir_at = len(rows)
+    rows += [cycle(SETPOINT + 8, iir=0x01, run=0) for _ in range(2)]
     # standing e = +8, IIR off and type-I: fine 112 and a constant integrator
-    rows = start() + [cycle(SETPOINT + 8) for _ in range(6)]
+    rows += [cycle(SETPOINT + 8) for _ in range(6)]
     gain_at = len(rows)
     rows += [cycle(SETPOINT + 8, gain_p=ALPHA) for _ in range(3)]
     integral_at = len(rows)
     rows += [cycle(SETPOINT + 8, gain_p=ALPHA, gain_i=0x14, integrate=1) for _ in range(3)]
-    rows += [cycle(SETPOINT + 8, gain_p=ALPHA, run=0) for _ in range(2)]
-    iir_at = len(rows)
-    rows += [cycle(SETPOINT + 8, gain_p=ALPHA, iir=0x01, run=0) for _ in range(2)]
     out = simulate(rows, tmp_path)
 
+    assert out[iir_at]["fine"] == 112
+    assert out[iir_at + 1]["fine"] == 120
     # the new gain_p reaches the integrator at the update after the one it is presented for
     integrator = [row["integrator"] for row in out]
     assert integrator[gain_at + 1] == integrator[gain_at]
@@ -203,9 +206,6 @@ def test_settings_act_one_cycle_after_they_are_presented(tmp_path):
     assert integrator[integral_at + 2] - integrator[integral_at + 1] == pytest.approx(2 * 8)
     assert out[integral_at]["fine"] == out[integral_at - 1]["fine"]
     assert out[integral_at + 1]["fine"] == out[integral_at]["fine"] - 16
-    # the IIR setting changes the direct path of the error one cycle late (run low, state frozen)
-    assert out[iir_at]["fine"] == out[iir_at - 1]["fine"]
-    assert out[iir_at + 1]["fine"] == out[iir_at]["fine"] + 5
 
 
 def planted(tmp_path, old, new):
