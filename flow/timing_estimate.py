@@ -80,7 +80,6 @@ def synthesise(design, work):
         f"dfflibmap -liberty {slow}",
         f"abc -script {abc_script} -liberty {slow} -constr {constraints} " + dont_use,
         "opt_clean -purge",
-        "rename -wire t:*dff* t:*DFF*",
         "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
         "splitnets -ports",
         "opt_clean -purge",
@@ -137,6 +136,16 @@ def analyse(design, netlist, corner, work):
     return checks
 
 
+def register_names(netlist):
+    """Flip-flop instance to the net on its Q pin, which carries the register's name."""
+    names = {}
+    for match in re.finditer(r"^\s*sg13g2_\w+ (\S+) \((.*?)\);", netlist.read_text(), re.MULTILINE | re.DOTALL):
+        pin = re.search(r"\.Q\(\\?(\S+?) ?\)", match.group(2))
+        if pin:
+            names[match.group(1)] = pin.group(1)
+    return names
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("designs", nargs="*", default=list(DESIGNS), choices=list(DESIGNS))
@@ -164,8 +173,9 @@ def main():
             print(f"{design:<14} FAILED: {problem}")
             failed = True
             continue
+        names = register_names(netlist)
         for check, (slack, start, end) in rows:
-            print(f"{design:<14} {check:<11} {slack:>9.3f}  {start} -> {end}")
+            print(f"{design:<14} {check:<11} {slack:>9.3f}  {names.get(start, start)} -> {names.get(end, end)}")
             failed |= slack < 0
         print(f"{design:<14} {'cell area':<11} {area:>9.0f}  um2")
     return 1 if failed else 0

@@ -95,13 +95,25 @@ module tdc_decode #(
     assign laps = (column <= 3'd2) ? {1'b0, raw[40]} + {1'b0, raw[42]} : {1'b0, raw[41]} + {1'b0, raw[43]};
 
     logic [4:0] first_win;
-    assign first_win = {2'b0, column} + 5'd6 * {3'b0, laps};
+    assign first_win = {2'b0, column} + {1'b0, laps, 2'b0} + {2'b0, laps, 1'b0};
 
-    int value;
+    // Code of the first win on each diagonal, K d - offset less the odd correction, as a table of the
+    // diagonals the stop can act on (captured 0..11, one either side)
+    localparam int DIAGONALS = 13;
+    localparam int BW = 10;
+
+    function automatic logic [DIAGONALS*BW-1:0] base_table();
+        for (int d = 0; d < DIAGONALS; d++)
+            base_table[d*BW +: BW] = BW'(STEPS_PER_EVENT * d - CODE_OFFSET - ((d % 2 == 1) ? ODD_CORRECTION : 0));
+    endfunction
+
+    localparam logic [DIAGONALS*BW-1:0] BASE = base_table();
+
+    logic signed [BW-1:0] base, value;
+    assign base  = BASE[diagonal*BW +: BW];
+    assign value = base + BW'(first_win);
+
     always_comb begin
-        value = STEPS_PER_EVENT * int'(diagonal) + int'(first_win) - CODE_OFFSET;
-        if (diagonal[0]) value = value - ODD_CORRECTION;
-
         valid = 1'b1;
         if (early) code = -8'sd64;
         else if (!done) code = 8'sd64;
