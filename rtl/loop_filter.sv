@@ -43,6 +43,18 @@ module loop_filter (
 
     assign error = code - $signed({3'b000, setpoint});
 
+    // Booth digits of the code and the setpoint, three bits each
+    logic [3:0][2:0] code_digit, setpoint_digit;
+
+    assign code_digit[0]     = {code[1:0], 1'b0};
+    assign code_digit[1]     = code[3:1];
+    assign code_digit[2]     = code[5:3];
+    assign code_digit[3]     = code[7:5];
+    assign setpoint_digit[0] = {setpoint[1:0], 1'b0};
+    assign setpoint_digit[1] = setpoint[3:1];
+    assign setpoint_digit[2] = setpoint[5:3];
+    assign setpoint_digit[3] = {2'b00, setpoint[5]};
+
     // Sum of up to N operands: 3:2 compressor levels, then one adder
     function automatic logic [WS-1:0] tree_sum(input logic [N*WS-1:0] operands, input int count);
         logic [N*WS-1:0] level, next;
@@ -77,10 +89,17 @@ module loop_filter (
         tree_sum = level[0 +: WS] + level[WS +: WS];
     endfunction
 
-    // Row of a coefficient for one bit of the code or the setpoint
-    function automatic logic signed [WS-1:0] row(input logic selected, input logic signed [WS-1:0] coefficient,
-                                                input int weight, input int drop);
-        row = selected ? (coefficient <<< weight) >>> drop : ZERO;
+    // Radix-4 Booth row for the digit -2 bits[2] + bits[1] + bits[0], taking the registered negative of the
+    // coefficient for a negative digit
+    function automatic logic signed [WS-1:0] booth_row(input logic [2:0] bits,
+                                                      input logic signed [WS-1:0] positive, negative,
+                                                      input int weight, input int drop);
+        logic                 one, two;
+        logic signed [WS-1:0] coefficient;
+        one         = bits[1] ^ bits[0];
+        two         = (bits[2] & ~bits[1] & ~bits[0]) | (~bits[2] & bits[1] & bits[0]);
+        coefficient = bits[2] ? negative : positive;
+        booth_row   = (one ? coefficient <<< weight : two ? coefficient <<< (weight + 1) : ZERO) >>> drop;
     endfunction
 
     function automatic logic signed [WS-1:0] scaled_gain(input logic [7:0] gain, input logic [3:0] extra,
@@ -238,17 +257,15 @@ module loop_filter (
                 assign operands[(2*j-2)*WS +: WS] = source >>> shift_near[k][j];
                 assign operands[(2*j-1)*WS +: WS] = ~(source >>> shift_far[k][j]);
             end
-            for (b = 0; b < 7; b++) begin : g_code
-                assign operands[(2*k+b)*WS +: WS] = row(code[b], weight[k], b, COEF_FRAC - SUM_FRAC);
+            for (b = 0; b < 4; b++) begin : g_digit
+                assign operands[(2*k+b)*WS +: WS]   = booth_row(code_digit[b], weight[k], weight_negative[k], 2*b, COEF_FRAC - SUM_FRAC);
+                assign operands[(2*k+4+b)*WS +: WS] = booth_row(setpoint_digit[b], weight_negative[k], weight[k], 2*b,
+                                                                COEF_FRAC - SUM_FRAC);
             end
-            assign operands[(2*k+7)*WS +: WS] = row(code[7], weight_negative[k], 7, COEF_FRAC - SUM_FRAC);
-            for (b = 0; b < 6; b++) begin : g_setpoint
-                assign operands[(2*k+8+b)*WS +: WS] = row(setpoint[b], weight_negative[k], b, COEF_FRAC - SUM_FRAC);
-            end
-            assign operands[(2*k+14)*WS +: WS] = WS'(k);
-            assign operands[N*WS-1:(2*k+15)*WS] = '0;
+            assign operands[(2*k+8)*WS +: WS] = WS'(k);
+            assign operands[N*WS-1:(2*k+9)*WS] = '0;
 
-            assign sum          = tree_sum(operands, 2*k + 15);
+            assign sum          = tree_sum(operands, 2*k + 9);
             assign past_next[k] = W'(sum >>> (SUM_FRAC - FRAC));
         end
     endgenerate
@@ -285,18 +302,17 @@ module loop_filter (
             assign out_operands[(2+i)*WS +: WS] = ~($signed(row_last[i]) >>> (SUM_FRAC - OUT_FRAC));
             assign out_operands[(6+i)*WS +: WS] = ~($signed(row_integral[i]) >>> (SUM_FRAC - OUT_FRAC));
         end
-        for (b = 0; b < 7; b++) begin : g_out_code
-            assign out_operands[(10+b)*WS +: WS] = row(code[b], out_coefficient_negative, b, COEF_FRAC - OUT_FRAC);
-        end
-        for (b = 0; b < 6; b++) begin : g_out_setpoint
-            assign out_operands[(18+b)*WS +: WS] = row(setpoint[b], out_coefficient, b, COEF_FRAC - OUT_FRAC);
+        for (b = 0; b < 4; b++) begin : g_out_digit
+            assign out_operands[(10+b)*WS +: WS] = booth_row(code_digit[b], out_coefficient_negative, out_coefficient, 2*b,
+                                                             COEF_FRAC - OUT_FRAC);
+            assign out_operands[(14+b)*WS +: WS] = booth_row(setpoint_digit[b], out_coefficient, out_coefficient_negative, 2*b,
+                                                             COEF_FRAC - OUT_FRAC);
         end
     endgenerate
-    assign out_operands[17*WS +: WS] = row(code[7], out_coefficient, 7, COEF_FRAC - OUT_FRAC);
-    assign out_operands[24*WS +: WS] = (WS'(257) <<< (OUT_FRAC - 1)) + WS'(10);
-    assign out_operands[N*WS-1:25*WS] = '0;
+    assign out_operands[18*WS +: WS] = (WS'(257) <<< (OUT_FRAC - 1)) + WS'(10);
+    assign out_operands[N*WS-1:19*WS] = '0;
 
-    assign out_sum     = tree_sum(out_operands, 25);
+    assign out_sum     = tree_sum(out_operands, 19);
     assign fine_wanted = 16'(out_sum >>> OUT_FRAC);
     assign railed      = (fine_wanted <= 0) || (fine_wanted >= 255);
 
@@ -316,19 +332,17 @@ module loop_filter (
             assign int_operands[(6+i)*WS +: WS]  = row_integral[i];
             assign int_operands[(10+i)*WS +: WS] = ~row_now[i];
         end
-        for (b = 0; b < 7; b++) begin : g_int_code
-            assign int_operands[(14+b)*WS +: WS] = row(code[b], int_coefficient, b, COEF_FRAC - SUM_FRAC);
-        end
-        for (b = 0; b < 6; b++) begin : g_int_setpoint
-            assign int_operands[(22+b)*WS +: WS] = row(setpoint[b], int_coefficient_negative, b,
-                                                       COEF_FRAC - SUM_FRAC);
+        for (b = 0; b < 4; b++) begin : g_int_digit
+            assign int_operands[(14+b)*WS +: WS] = booth_row(code_digit[b], int_coefficient, int_coefficient_negative, 2*b,
+                                                             COEF_FRAC - SUM_FRAC);
+            assign int_operands[(18+b)*WS +: WS] = booth_row(setpoint_digit[b], int_coefficient_negative, int_coefficient, 2*b,
+                                                             COEF_FRAC - SUM_FRAC);
         end
     endgenerate
-    assign int_operands[21*WS +: WS] = row(code[7], int_coefficient_negative, 7, COEF_FRAC - SUM_FRAC);
-    assign int_operands[28*WS +: WS] = WS'(4);
-    assign int_operands[N*WS-1:29*WS] = '0;
+    assign int_operands[22*WS +: WS] = WS'(4);
+    assign int_operands[N*WS-1:23*WS] = '0;
 
-    assign int_sum = tree_sum(int_operands, 29);
+    assign int_sum = tree_sum(int_operands, 23);
 
     // State
     always_ff @(negedge clk or negedge rst_n) begin
