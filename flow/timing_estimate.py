@@ -148,9 +148,12 @@ def register_names(netlist):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("designs", nargs="*", default=list(DESIGNS), choices=list(DESIGNS))
+    parser.add_argument("designs", nargs="*", help=f"any of {', '.join(DESIGNS)}; default: all")
     parser.add_argument("--work", default=str(ROOT / "build" / "timing"))
     args = parser.parse_args()
+    unknown = set(args.designs) - set(DESIGNS)
+    if unknown:
+        parser.error(f"unknown design: {', '.join(sorted(unknown))}")
 
     for tool in ("yosys", "sta"):
         if shutil.which(tool) is None:
@@ -163,7 +166,7 @@ def main():
     print(f"Synthesis estimate, no placement or wires: {PERIOD_NS} ns on REF falling, ideal clocks, "
           f"{DERATE:.0%} derate")
     print(f"{'design':<14} {'check':<11} {'slack ns':>9}  worst path")
-    for design in args.designs:
+    for design in args.designs or list(DESIGNS):
         try:
             netlist, area = synthesise(design, work)
             slow = analyse(design, netlist, "slow", work)

@@ -117,24 +117,20 @@ def icarus():
         pytest.fail("Icarus (iverilog, vvp) is not installed")
 
 
-@pytest.mark.parametrize("iir", [0x00, 0x01, 0x02, 0x09, 0x24, 0x44, 0x55])
-@pytest.mark.parametrize("tracking", [0, 1])
-def test_filter_matches_reference(tmp_path, iir, tracking):
+def check_reference(work, iir, tracking, source=FILTER):
     codes = random_codes(300, seed=7 + iir)
-    rows = acquire_then_track(codes, iir, shift_at=40 if tracking else len(codes))
-    got = [clamp(row["fine"]) for row in simulate(rows, tmp_path)]
-    expected = [clamp(row["fine"]) for row in reference(rows)]
+    shift_at = 40 if tracking else len(codes)
+    got = [clamp(row["fine"]) for row in simulate(acquire_then_track(codes, iir, shift_at), work, source)]
+    expected = [clamp(row["fine"]) for row in reference(acquire_then_track(codes, iir, shift_at))]
     assert max(abs(a - b) for a, b in zip(got, expected)) <= 1
     # the IIR must be doing something: the unfiltered answer differs
     if iir:
-        assert got != [clamp(row["fine"]) for row in reference(acquire_then_track(codes, 0, 40 if tracking else 300))]
+        assert got != [clamp(row["fine"]) for row in reference(acquire_then_track(codes, 0, shift_at))]
 
 
-@pytest.mark.parametrize("iir", [0x00, 0x09])
-def test_gear_shift_is_hitless(tmp_path, iir):
+def check_gear_shift(work, iir, source=FILTER):
     # type-I at a standing e = +8 until the IIR has settled, then type-II
-    rows = acquire_then_track([SETPOINT + 8] * 80, iir, shift_at=64)
-    out = simulate(rows, tmp_path)
+    out = simulate(acquire_then_track([SETPOINT + 8] * 80, iir, shift_at=64), work, source)
     shift = len(start()) + 64
     before = out[shift]["fine"]
     assert before == 112
@@ -142,46 +138,45 @@ def test_gear_shift_is_hitless(tmp_path, iir):
         assert abs(row["fine"] - before) <= 1
 
 
-def test_rail_holds_the_integrator_and_is_left_at_once(tmp_path):
+def check_rail(work, source=FILTER):
     # a stuck +64 code rails fine at 0, then the error turns
     rows = start() + [cycle(64, gain_p=ALPHA, integrate=1) for _ in range(400)]
     rows += [cycle(SETPOINT - 10, gain_p=ALPHA, integrate=1) for _ in range(4)]
-    out = simulate(rows, tmp_path)
+    out = simulate(rows, work, source)
     turn = len(rows) - 4
     railed = [n for n in range(len(start()), turn) if out[n]["railed"]]
     assert railed and railed == list(range(railed[0], turn))
+    # fine leaves the rail on the first update after the turn
+    assert out[turn]["fine"] > 0 and not out[turn]["railed"], "fine stays on the rail after the turn"
     # held from the update after the first railed one, and inside the fine range
-    held = {out[n]["integrator"] for n in range(railed[0] + 2, turn + 1)}
+    held = {out[n]["integrator"] for n in range(railed[0] + 1, turn + 1)}
     assert len(held) == 1
     assert -127 <= held.pop() <= 128
-    assert out[turn]["fine"] > 0 and not out[turn]["railed"]
 
 
-def test_integrator_is_clamped_to_the_fine_range(tmp_path):
-    # a large integral gain with the rail hold ineffective for one update per step
+def check_clamp(work, source=FILTER):
+    # a large integral gain, so that the update before the rail hold takes the integrator to its limit
     rows = start() + [cycle(64, gain_p=0x01, gain_i=0x0F, integrate=1) for _ in range(40)]
     rows += [cycle(-64, gain_p=0x01, gain_i=0x0F, integrate=1) for _ in range(40)]
-    out = simulate(rows, tmp_path)
+    out = simulate(rows, work, source)
     assert all(-127 <= row["integrator"] <= 128 for row in out)
     assert max(row["integrator"] for row in out) == 128
     assert min(row["integrator"] for row in out) == -127
 
 
-@pytest.mark.parametrize("run", [0, 1])
-@pytest.mark.parametrize("step", [37, -200, 1])
-def test_adjust_moves_the_integrator_by_its_step(tmp_path, run, step):
+def check_adjust(work, run, step, source=FILTER):
     rows = start(load_fine=100) + [cycle(SETPOINT + 5) for _ in range(6)]
     rows += [cycle(SETPOINT + 5, run=run, adjust=1, adjust_lsb=step)]
     rows += [cycle(SETPOINT + 5, run=run) for _ in range(2)]
-    out = simulate(rows, tmp_path)
+    out = simulate(rows, work, source)
     at = len(rows) - 3
     assert out[at + 1]["integrator"] - out[at]["integrator"] == step / 16
     # the fine code moves with it at the same edge
     assert abs((out[at - 1]["fine"] - out[at]["fine"]) - step / 16) <= 1
-    assert abs((out[at + 1]["fine"] - out[at]["fine"])) <= 1
+    assert abs(out[at + 1]["fine"] - out[at]["fine"]) <= 1
 
 
-def test_settings_act_one_cycle_after_they_are_presented(tmp_path):
+def check_lead(work, source=FILTER):
     # IIR from cleared states with the filter frozen: its direct path halves one cycle after the write
     rows = start() + [cycle(SETPOINT + 8, run=0) for _ in range(2)]
     iir_at = len(rows)
@@ -192,7 +187,7 @@ def test_settings_act_one_cycle_after_they_are_presented(tmp_path):
     rows += [cycle(SETPOINT + 8, gain_p=ALPHA) for _ in range(3)]
     integral_at = len(rows)
     rows += [cycle(SETPOINT + 8, gain_p=ALPHA, gain_i=0x14, integrate=1) for _ in range(3)]
-    out = simulate(rows, tmp_path)
+    out = simulate(rows, work, source)
 
     assert out[iir_at]["fine"] == 112
     assert out[iir_at + 1]["fine"] == 120
@@ -208,12 +203,81 @@ def test_settings_act_one_cycle_after_they_are_presented(tmp_path):
     assert out[integral_at + 1]["fine"] == out[integral_at]["fine"] - 16
 
 
+@pytest.mark.parametrize("iir", [0x00, 0x01, 0x02, 0x09, 0x24, 0x44, 0x55])
+@pytest.mark.parametrize("tracking", [0, 1])
+def test_filter_matches_reference(tmp_path, iir, tracking):
+    check_reference(tmp_path, iir, tracking)
+
+
+@pytest.mark.parametrize("iir", [0x00, 0x09])
+def test_gear_shift_is_hitless(tmp_path, iir):
+    check_gear_shift(tmp_path, iir)
+
+
+def test_rail_holds_the_integrator_and_is_left_at_once(tmp_path):
+    check_rail(tmp_path)
+
+
+def test_integrator_is_clamped_to_the_fine_range(tmp_path):
+    check_clamp(tmp_path)
+
+
+@pytest.mark.parametrize("run", [0, 1])
+@pytest.mark.parametrize("step", [37, -200, 1])
+def test_adjust_moves_the_integrator_by_its_step(tmp_path, run, step):
+    check_adjust(tmp_path, run, step)
+
+
+def test_settings_act_one_cycle_after_they_are_presented(tmp_path):
+    check_lead(tmp_path)
+
+
 def planted(tmp_path, old, new):
     """Copy of the filter with a deliberate bug."""
     text = FILTER.read_text()
-    assert old in text
+    assert text.count(old) == 1
     copy = tmp_path / "loop_filter.sv"
-    copy.write_text("// Deliberate test bug: a planted slip that the test must catch.\n" + text.replace(old, new))
+    copy.write_text("// Deliberate test bug: a planted slip that a test of this file must catch.\n"
+                    + text.replace(old, new))
     work = tmp_path / "work"
     work.mkdir()
     return copy, work
+
+
+def test_slip_in_the_iir_mixing_breaks_the_reference_match(tmp_path):
+    copy, work = planted(tmp_path, "assign shift_far_next[k][j]  = depth[k] - depth[j-1];",
+                         "assign shift_far_next[k][j]  = depth[k] - depth[j-1] + 4'd1;")
+    with pytest.raises(AssertionError):
+        check_reference(work, 0x09, 1, copy)
+
+
+def test_output_on_the_new_gain_breaks_the_hitless_shift(tmp_path):
+    # the output takes the incoming gain at once, so the integrator never sees a difference to take
+    copy, work = planted(tmp_path, "assign gain_p_last_next = (load || run) ? gain_p_now : gain_p_last;",
+                         "assign gain_p_last_next = gain_p;")
+    with pytest.raises(AssertionError):
+        check_gear_shift(work, 0x09, copy)
+
+
+def test_wide_clamp_without_hold_keeps_fine_on_the_rail(tmp_path):
+    # the integrator clamped at +-256 LSB and integrating while railed
+    copy, work = planted(tmp_path, "assign integrating    = integrate_now && !railed_now;",
+                         "assign integrating    = integrate_now;")
+    text = copy.read_text().replace("WR'(128) <<< FRAC;", "WR'(256) <<< FRAC;").replace(
+        "-(WR'(127) <<< FRAC);", "-(WR'(256) <<< FRAC);")
+    copy.write_text(text)
+    with pytest.raises(AssertionError, match="stays on the rail"):
+        check_rail(work, copy)
+
+
+def test_adjust_in_the_wrong_unit_is_caught(tmp_path):
+    copy, work = planted(tmp_path, "WS'(adjust_lsb) <<< (SUM_FRAC - 4)", "WS'(adjust_lsb) <<< (SUM_FRAC - 3)")
+    with pytest.raises(AssertionError):
+        check_adjust(work, 1, 37, copy)
+
+
+def test_unregistered_integrate_breaks_the_lead(tmp_path):
+    copy, work = planted(tmp_path, "assign integrating    = integrate_now && !railed_now;",
+                         "assign integrating    = integrate && !railed_now;")
+    with pytest.raises(AssertionError):
+        check_lead(work, copy)
