@@ -126,7 +126,7 @@ module loop_filter (
 
     // The gain of the last update follows the current one at every update and at load
     logic [7:0] gain_p_now, gain_p_last, gain_i_now, gain_p_last_next;
-    logic       integrate_now, railed_now;
+    logic       integrate_now, held_now;
 
     assign gain_p_last_next = (load || run) ? gain_p_now : gain_p_last;
 
@@ -237,7 +237,7 @@ module loop_filter (
     assign integral = (integrator > INT_MAX) ? W'(INT_MAX)
                     : (integrator < INT_MIN) ? W'(INT_MIN)
                     : W'(integrator);
-    assign integrating    = integrate_now && !railed_now;
+    assign integrating    = integrate_now && !held_now;
     assign integrator_lsb = 14'(integral >>> (FRAC - 4));
 
     // IIR look-ahead parts, 12 fractional bits
@@ -344,20 +344,36 @@ module loop_filter (
 
     assign int_sum = tree_sum(int_operands, 23);
 
+    // The integrator holds at the next update while fine sits on the rail that this update's x pushes it
+    // to: a positive x raises y, which drives fine to 0.
+    logic [3:0]           depth_now;
+    logic signed [W:0]    stage_out;
+    logic                 pushed;
+
+    assign stage_out = (W+1)'(last_stage) + (((W+1)'(error) <<< FRAC) >>> depth_now);
+    assign pushed    = (fine_wanted <= 0 && stage_out > 0) || (fine_wanted >= 255 && stage_out < 0);
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            depth_now <= '0;
+        else
+            depth_now <= depth_total;
+    end
+
     // State
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integrator <= '0;
             past       <= '0;
-            railed_now <= 1'b0;
+            held_now   <= 1'b0;
         end else if (load) begin
             integrator <= (WR'(128) - WR'(load_fine)) <<< FRAC;
             past       <= '0;
-            railed_now <= 1'b0;
+            held_now   <= 1'b0;
         end else if (run) begin
             integrator <= WR'(int_sum >>> (SUM_FRAC - FRAC));
             past       <= past_next;
-            railed_now <= railed;
+            held_now   <= pushed;
         end else if (adjust) begin
             // an adjust while the filter is frozen moves the integrator alone
             integrator <= WR'(integral) + (WR'(adjust_lsb) <<< (FRAC - 4));

@@ -57,7 +57,7 @@ def reference(rows):
     states = [0.0] * 4
     integral = 0.0
     last_gain = 0.0
-    railed_before = False
+    held = False
     settings = dict(gain_p=0, gain_i=0, iir=0, integrate=0)
     out = []
     for row in rows:
@@ -70,7 +70,7 @@ def reference(rows):
             new_states.append(stage_input)
         x = stage_input
         proportional = gain(settings["gain_p"])
-        integral_gain = gain(settings["gain_i"]) if settings["integrate"] and not railed_before else 0.0
+        integral_gain = gain(settings["gain_i"]) if settings["integrate"] and not held else 0.0
         adjustment = row["adjust_lsb"] / 16 if row["adjust"] else 0.0
         y = integral + (last_gain + integral_gain) * x + adjustment
         fine = math.floor(128.5 - y)
@@ -80,13 +80,14 @@ def reference(rows):
         if row["load"]:
             integral = 128.0 - row["load_fine"]
             states = [0.0] * 4
-            railed_before = False
+            held = False
             last_gain = proportional
         elif row["run"]:
             integral = min(128.0, max(-127.0, integral + (integral_gain + last_gain - proportional) * x
                                       + adjustment))
             states = new_states
-            railed_before = railed
+            # hold while fine sits on the rail that x pushes it to
+            held = (fine <= 0 and x > 0) or (fine >= 255 and x < 0)
             last_gain = proportional
         elif row["adjust"]:
             integral = min(128.0, max(-127.0, integral + adjustment))
@@ -154,6 +155,18 @@ def check_rail(work, source=FILTER):
     assert -127 <= held.pop() <= 128
 
 
+def check_rail_direction(work, source=FILTER):
+    # fine at 0 with the integrator at its limit and a small negative error: the integrator keeps moving
+    # away from the rail
+    rows = start(gain_p=0x44, load_fine=0) + [cycle(SETPOINT - 1, gain_p=0x44, gain_i=0x01, integrate=1)
+                                              for _ in range(5)]
+    out = simulate(rows, work, source)
+    first = len(start())
+    assert out[first]["railed"] and out[first]["fine"] == 0
+    # integrate acts from the second update, the one after the railed update
+    assert [row["integrator"] for row in out[first + 1:first + 4]] == [128, 127, 126]
+
+
 def check_clamp(work, source=FILTER):
     # a large integral gain, so that the update before the rail hold takes the integrator to its limit
     rows = start() + [cycle(64, gain_p=0x01, gain_i=0x0F, integrate=1) for _ in range(40)]
@@ -218,6 +231,10 @@ def test_rail_holds_the_integrator_and_is_left_at_once(tmp_path):
     check_rail(tmp_path)
 
 
+def test_integrator_holds_only_against_the_rail(tmp_path):
+    check_rail_direction(tmp_path)
+
+
 def test_integrator_is_clamped_to_the_fine_range(tmp_path):
     check_clamp(tmp_path)
 
@@ -261,7 +278,7 @@ def test_output_on_the_new_gain_breaks_the_hitless_shift(tmp_path):
 
 def test_wide_clamp_without_hold_keeps_fine_on_the_rail(tmp_path):
     # the integrator clamped at +-256 LSB and integrating while railed
-    copy, work = planted(tmp_path, "assign integrating    = integrate_now && !railed_now;",
+    copy, work = planted(tmp_path, "assign integrating    = integrate_now && !held_now;",
                          "assign integrating    = integrate_now;")
     text = copy.read_text().replace("WR'(128) <<< FRAC;", "WR'(256) <<< FRAC;").replace(
         "-(WR'(127) <<< FRAC);", "-(WR'(256) <<< FRAC);")
@@ -277,7 +294,7 @@ def test_adjust_in_the_wrong_unit_is_caught(tmp_path):
 
 
 def test_unregistered_integrate_breaks_the_lead(tmp_path):
-    copy, work = planted(tmp_path, "assign integrating    = integrate_now && !railed_now;",
-                         "assign integrating    = integrate && !railed_now;")
+    copy, work = planted(tmp_path, "assign integrating    = integrate_now && !held_now;",
+                         "assign integrating    = integrate && !held_now;")
     with pytest.raises(AssertionError):
         check_lead(work, copy)
