@@ -43,6 +43,11 @@ loop-corners: build
 tdc-sweep: build
 	TDC_FINE_STEP_PS=2.5 signoff sim $(CONFIG) tdc --corner $(CORNER) --samples 0
 
+# synthesis timing estimate of the logic at the slow and fast corners, no placement or wires
+.PHONY: timing-estimate
+timing-estimate:
+	$(PYTHON) flow/timing_estimate.py
+
 signoff: build
 	signoff run $(CONFIG)
 

@@ -100,7 +100,8 @@ def synthesise(design, work):
 
 def analyse(design, netlist, corner, work):
     # Both edges of the period are the REF falling edge once the flops are mapped with inverted clocks.
-    # Only register-to-register paths are timed: the ports have no delays set.
+    # Only register-to-register paths of REF are reported: the ports have no delays set, and the reset net,
+    # one flip-flop driving every asynchronous reset without a buffer tree yet, is left to the flow.
     script = "\n".join([
         f"read_liberty {liberty(corner)}",
         f"read_verilog {netlist}",
@@ -110,9 +111,9 @@ def analyse(design, netlist, corner, work):
         f"set_timing_derate -early {1 - DERATE:.2f}",
         f"set_timing_derate -late {1 + DERATE:.2f}",
         "puts \"== setup\"",
-        "report_checks -path_delay max -digits 3",
+        "report_checks -path_delay max -path_group ref -digits 3",
         "puts \"== hold\"",
-        "report_checks -path_delay min -digits 3",
+        "report_checks -path_delay min -path_group ref -digits 3",
     ])
     path = work / f"{design}_{corner}.tcl"
     path.write_text(script + "\n")
