@@ -289,7 +289,7 @@ is listed in `tests/cases/logic/missed.txt` with its reason, in which case it re
 | filter_sign | phase error as setpoint - code, in the error output and in the code and setpoint rows of every sum | 36 checks (also the sign-off fault of logic_bench) |
 | no_gear_transfer | a new proportional gain acts at once and the integrator takes nothing | both open-loop gear shifts and the IIR 0x09 settling run |
 | no_slip | no slip detection | the slip check |
-| clamp_4096 | integrator clamp at +-4096 LSB | missed: the integrator holds while fine is railed, so integration alone never passes the fine range and the clamp is not reached |
+| clamp_4096 | integrator clamp at +-4096 LSB | missed: the integrator holds while fine sits on the rail it is pushed towards, so integration alone never passes the fine range and the clamp is not reached |
 
 ## Synthesis and timing
 
