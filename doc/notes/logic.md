@@ -251,7 +251,9 @@ stopped.
 counts unknown output bits during and after reset. `tests/logic/run_logic.py` builds and runs both in
 Icarus (`iverilog -g2012`) and prints `failures` and `reset_x`. It fails when the decoder or any logic
 source is missing. Checks that fail today are listed in `tests/logic/known_misses.txt` (none at
-present). The bench and the reset test together take about 49 s of CPU time (53 s through signoff sim).
+present). Through signoff sim the bench and the reset test take 214 s of CPU time with the Booth-row
+filter, against 53 s with the filter before it, so most of the time now goes into simulating the filter's
+operand trees.
 
 | check | requirement | result |
 |---|---|---|
