@@ -55,6 +55,11 @@ crossings: build
 	    --out $(BUILD)/crossings/$$bench-$$corner || exit 1; \
 	done; done
 
+# synthesis timing estimate of the logic at the slow and fast corners, no placement or wires
+.PHONY: timing-estimate
+timing-estimate:
+	$(PYTHON) flow/timing_estimate.py
+
 signoff: build
 	signoff run $(CONFIG)
 

@@ -251,7 +251,9 @@ stopped.
 counts unknown output bits during and after reset. `tests/logic/run_logic.py` builds and runs both in
 Icarus (`iverilog -g2012`) and prints `failures` and `reset_x`. It fails when the decoder or any logic
 source is missing. Checks that fail today are listed in `tests/logic/known_misses.txt` (none at
-present). The bench and the reset test together take about 49 s of CPU time (53 s through signoff sim).
+present). Through signoff sim the bench and the reset test take 214 s of CPU time with the Booth-row
+filter, against 53 s with the filter before it, so most of the time now goes into simulating the filter's
+operand trees.
 
 | check | requirement | result |
 |---|---|---|
@@ -286,10 +288,10 @@ is listed in `tests/cases/logic/missed.txt` with its reason, in which case it re
 
 | patch | slip | caught by |
 |---|---|---|
-| filter_sign | phase error as setpoint - code | 34 checks (also the sign-off fault of logic_bench) |
-| no_gear_transfer | no integrator transfer when the gain changes | both open-loop gear shifts |
+| filter_sign | phase error as setpoint - code, in the error output and in the code and setpoint rows of every sum | 36 checks (also the sign-off fault of logic_bench) |
+| no_gear_transfer | a new proportional gain acts at once and the integrator takes nothing | both open-loop gear shifts and the IIR 0x09 settling run |
 | no_slip | no slip detection | the slip check |
-| clamp_4096 | integrator clamp at +-4096 LSB | missed: the integrator holds while fine is railed, so integration alone never passes the fine range and the clamp is not reached |
+| clamp_4096 | integrator clamp at +-4096 LSB | missed: the integrator holds while fine sits on the rail it is pushed towards, so integration alone never passes the fine range and the clamp is not reached |
 
 ## Synthesis and timing
 
