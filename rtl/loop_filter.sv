@@ -102,6 +102,16 @@ module loop_filter (
         booth_row   = (one ? coefficient <<< weight : two ? coefficient <<< (weight + 1) : ZERO) >>> drop;
     endfunction
 
+    // The error as four code rows and four setpoint rows of one coefficient, code - setpoint
+    function automatic logic [8*WS-1:0] error_rows(input logic [11:0] code_digits, setpoint_digits,
+                                                   input logic signed [WS-1:0] positive, negative,
+                                                   input int drop);
+        for (int d = 0; d < 4; d++) begin
+            error_rows[d*WS +: WS]     = booth_row(code_digits[3*d +: 3], positive, negative, 2*d, drop);
+            error_rows[(4+d)*WS +: WS] = booth_row(setpoint_digits[3*d +: 3], negative, positive, 2*d, drop);
+        end
+    endfunction
+
     function automatic logic signed [WS-1:0] scaled_gain(input logic [7:0] gain, input logic [3:0] extra,
                                                         input int frac);
         logic [WS+COEF_FRAC-1:0] wide;
@@ -134,7 +144,7 @@ module loop_filter (
     logic [4:1][4:1][3:0]  shift_near, shift_far, shift_near_next, shift_far_next;
     logic [4:1][WS-1:0]    weight, weight_negative, weight_next;
 
-    genvar k, j, i, b;
+    genvar k, j, i;
     generate
         for (k = 1; k <= 4; k++) begin : g_setting
             assign weight_next[k] = WS'(eighths[k]) << (COEF_FRAC - 3 - 32'(depth[k]));
@@ -257,11 +267,8 @@ module loop_filter (
                 assign operands[(2*j-2)*WS +: WS] = source >>> shift_near[k][j];
                 assign operands[(2*j-1)*WS +: WS] = ~(source >>> shift_far[k][j]);
             end
-            for (b = 0; b < 4; b++) begin : g_digit
-                assign operands[(2*k+b)*WS +: WS]   = booth_row(code_digit[b], weight[k], weight_negative[k], 2*b, COEF_FRAC - SUM_FRAC);
-                assign operands[(2*k+4+b)*WS +: WS] = booth_row(setpoint_digit[b], weight_negative[k], weight[k], 2*b,
-                                                                COEF_FRAC - SUM_FRAC);
-            end
+            assign operands[2*k*WS +: 8*WS] = error_rows(code_digit, setpoint_digit, weight[k], weight_negative[k],
+                                                         COEF_FRAC - SUM_FRAC);
             assign operands[(2*k+8)*WS +: WS] = WS'(k);
             assign operands[N*WS-1:(2*k+9)*WS] = '0;
 
@@ -302,13 +309,9 @@ module loop_filter (
             assign out_operands[(2+i)*WS +: WS] = ~($signed(row_last[i]) >>> (SUM_FRAC - OUT_FRAC));
             assign out_operands[(6+i)*WS +: WS] = ~($signed(row_integral[i]) >>> (SUM_FRAC - OUT_FRAC));
         end
-        for (b = 0; b < 4; b++) begin : g_out_digit
-            assign out_operands[(10+b)*WS +: WS] = booth_row(code_digit[b], out_coefficient_negative, out_coefficient, 2*b,
-                                                             COEF_FRAC - OUT_FRAC);
-            assign out_operands[(14+b)*WS +: WS] = booth_row(setpoint_digit[b], out_coefficient, out_coefficient_negative, 2*b,
-                                                             COEF_FRAC - OUT_FRAC);
-        end
     endgenerate
+    assign out_operands[10*WS +: 8*WS] = error_rows(code_digit, setpoint_digit, out_coefficient_negative,
+                                                    out_coefficient, COEF_FRAC - OUT_FRAC);
     assign out_operands[18*WS +: WS] = (WS'(257) <<< (OUT_FRAC - 1)) + WS'(10);
     assign out_operands[N*WS-1:19*WS] = '0;
 
@@ -332,13 +335,9 @@ module loop_filter (
             assign int_operands[(6+i)*WS +: WS]  = row_integral[i];
             assign int_operands[(10+i)*WS +: WS] = ~row_now[i];
         end
-        for (b = 0; b < 4; b++) begin : g_int_digit
-            assign int_operands[(14+b)*WS +: WS] = booth_row(code_digit[b], int_coefficient, int_coefficient_negative, 2*b,
-                                                             COEF_FRAC - SUM_FRAC);
-            assign int_operands[(18+b)*WS +: WS] = booth_row(setpoint_digit[b], int_coefficient_negative, int_coefficient, 2*b,
-                                                             COEF_FRAC - SUM_FRAC);
-        end
     endgenerate
+    assign int_operands[14*WS +: 8*WS] = error_rows(code_digit, setpoint_digit, int_coefficient,
+                                                    int_coefficient_negative, COEF_FRAC - SUM_FRAC);
     assign int_operands[22*WS +: WS] = WS'(4);
     assign int_operands[N*WS-1:23*WS] = '0;
 

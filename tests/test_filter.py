@@ -249,52 +249,48 @@ def test_settings_act_one_cycle_after_they_are_presented(tmp_path):
     check_lead(tmp_path)
 
 
-def planted(tmp_path, old, new):
-    """Copy of the filter with a deliberate bug."""
+def planted(tmp_path, *changes):
+    """Copy of the filter with a deliberate bug: each (old, new) pair replaces one exact line part."""
     text = FILTER.read_text()
-    assert text.count(old) == 1
+    for old, new in changes:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
     copy = tmp_path / "loop_filter.sv"
-    copy.write_text("// Deliberate test bug: a planted slip that a test of this file must catch.\n"
-                    + text.replace(old, new))
+    copy.write_text("// Deliberate test bug: a planted slip that a test of this file must catch.\n" + text)
     work = tmp_path / "work"
     work.mkdir()
     return copy, work
 
 
-def test_slip_in_the_iir_mixing_breaks_the_reference_match(tmp_path):
-    copy, work = planted(tmp_path, "assign shift_far_next[k][j]  = depth[k] - depth[j-1];",
-                         "assign shift_far_next[k][j]  = depth[k] - depth[j-1] + 4'd1;")
-    with pytest.raises(AssertionError):
-        check_reference(work, 0x09, 1, copy)
-
-
-def test_output_on_the_new_gain_breaks_the_hitless_shift(tmp_path):
+SLIPS = {
+    "iir mixing off by one": (
+        [("assign shift_far_next[k][j]  = depth[k] - depth[j-1];",
+          "assign shift_far_next[k][j]  = depth[k] - depth[j-1] + 4'd1;")],
+        lambda work, copy: check_reference(work, 0x09, 1, copy), None),
     # the output takes the incoming gain at once, so the integrator never sees a difference to take
-    copy, work = planted(tmp_path, "assign gain_p_last_next = (load || run) ? gain_p_now : gain_p_last;",
-                         "assign gain_p_last_next = gain_p;")
-    with pytest.raises(AssertionError):
-        check_gear_shift(work, 0x09, copy)
+    "output on the new gain": (
+        [("assign gain_p_last_next = (load || run) ? gain_p_now : gain_p_last;",
+          "assign gain_p_last_next = gain_p;")],
+        lambda work, copy: check_gear_shift(work, 0x09, copy), None),
+    # the earlier filter: clamp at +-256 LSB and integrating while railed
+    "wide clamp without hold": (
+        [("assign integrating    = integrate_now && !held_now;", "assign integrating    = integrate_now;"),
+         ("WR'(128) <<< FRAC;", "WR'(256) <<< FRAC;"),
+         ("-(WR'(127) <<< FRAC);", "-(WR'(256) <<< FRAC);")],
+        lambda work, copy: check_rail(work, copy), "stays on the rail"),
+    "adjust in the wrong unit": (
+        [("WS'(adjust_lsb) <<< (SUM_FRAC - 4)", "WS'(adjust_lsb) <<< (SUM_FRAC - 3)")],
+        lambda work, copy: check_adjust(work, 1, 37, copy), None),
+    "integrate not registered": (
+        [("assign integrating    = integrate_now && !held_now;",
+          "assign integrating    = integrate && !held_now;")],
+        lambda work, copy: check_lead(work, copy), None),
+}
 
 
-def test_wide_clamp_without_hold_keeps_fine_on_the_rail(tmp_path):
-    # the integrator clamped at +-256 LSB and integrating while railed
-    copy, work = planted(tmp_path, "assign integrating    = integrate_now && !held_now;",
-                         "assign integrating    = integrate_now;")
-    text = copy.read_text().replace("WR'(128) <<< FRAC;", "WR'(256) <<< FRAC;").replace(
-        "-(WR'(127) <<< FRAC);", "-(WR'(256) <<< FRAC);")
-    copy.write_text(text)
-    with pytest.raises(AssertionError, match="stays on the rail"):
-        check_rail(work, copy)
-
-
-def test_adjust_in_the_wrong_unit_is_caught(tmp_path):
-    copy, work = planted(tmp_path, "WS'(adjust_lsb) <<< (SUM_FRAC - 4)", "WS'(adjust_lsb) <<< (SUM_FRAC - 3)")
-    with pytest.raises(AssertionError):
-        check_adjust(work, 1, 37, copy)
-
-
-def test_unregistered_integrate_breaks_the_lead(tmp_path):
-    copy, work = planted(tmp_path, "assign integrating    = integrate_now && !held_now;",
-                         "assign integrating    = integrate && !held_now;")
-    with pytest.raises(AssertionError):
-        check_lead(work, copy)
+@pytest.mark.parametrize("slip", list(SLIPS))
+def test_planted_slip_is_caught(tmp_path, slip):
+    changes, check, message = SLIPS[slip]
+    copy, work = planted(tmp_path, *changes)
+    with pytest.raises(AssertionError, match=message):
+        check(work, copy)

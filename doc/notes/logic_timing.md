@@ -1,0 +1,121 @@
+# Loop logic timing
+
+The loop logic has 2.5 REF cycles of latency. farlock_logic captures the TDC word on a REF falling edge,
+tdc_decode decodes it during the next cycle and pll_core registers the code on the following falling edge.
+loop_filter then has one whole cycle, and dco_code registers the clamped fine code on the falling edge
+after that. Two register-to-register paths therefore have to fit in 8 ns at the slow corner: capture
+register to code register through the decoder, and code register to fine register through the filter.
+This note describes how both are built for that and what the synthesis estimate gives.
+
+## Decoder
+
+The decoder works on 3-bit and 6-bit quantities only. The L state gives the captured diagonal (4 bits),
+the six flags along it and its neighbours come from 6:1 multiplexers, and the start of the run of H
+wins is a 3-bit column. The first win is column + 6 laps, formed with shifts. The code of the first win
+on each diagonal (K d - offset, less the odd correction) is a table of 13 entries computed from the
+parameters at elaboration, so the only arithmetic on the path is one 10-bit addition before the clamp
+to 0..63. The function is unchanged, and `benches/tdc_decode.py` still mirrors it exactly.
+
+## Filter datapath
+
+The IIR registers hold the part of each stage output that comes from past errors, P_k, so that the
+stage output of the current update is x_k = P_k + 2^-(a_1 + ... + a_k) e. Every sum in the filter is a
+tree of 3:2 compressors that ends in a single carry-propagate adder, and the error enters each sum
+as radix-4 Booth rows of the code and of the setpoint times a registered coefficient. A negative digit
+selects the registered negative of the coefficient, so no subtraction and no negation sits on the
+path from the code register. The `error` output is still code - setpoint.
+
+| sum | operands | fractional bits | result |
+|---|---|---|---|
+| fine | I, adjust, 8 rows of gain_last and gain_i times P4, 4 code and 4 setpoint rows, a constant | 8 | fine_wanted = floor(128 + 1/2 - y) |
+| integrator | I, adjust, 12 rows of gain_i, gain_last and gain_p times P4, 8 error rows, a constant | 16 | next integrator |
+| IIR stage k | 2k shifted P_j, 8 error rows, a constant | 16 | next P_k |
+
+Here gain_last is the proportional gain of the previous update. The fine code is computed with it,
+and the integrator takes (gain_last - gain_p) x at every update, which is zero unless the gain has just
+changed. A change of gain_p is therefore hitless with the IIR history included. For example, with IIR
+0x09 and a standing e = +8, fine stays at 112 when the gain goes from alpha0 = 2 to 1.25, where the
+previous filter drifted to 116 within five cycles.
+
+The integrator is saturated at the fine range (-127 to +128 LSB, fine 255 to 0) where it is read, by
+the fine sum, the next update and `integrator_lsb`. The stored value can lie one increment beyond the
+range, which keeps the compare off the update path. The integrator holds at the next update while fine
+sits on the rail that the current x pushes it to (a positive x raises y and drives fine to 0). When the
+error turns, fine leaves the rail on the next update.
+
+gain_p, gain_i, iir and integrate are registered as coefficients one cycle ahead of the update they act
+on. The gains are shifted by their own shift fields, summed, and shifted by the total stage depth last,
+so the IIR setting does not lengthen the sum. This path starts at the settings inputs, so the filter
+needs them straight from flip-flops (see the results below). Two cases behave differently from a plain
+cascade. An IIR write while the loop runs gives a step, because the stored P_k were mixed with the old
+setting, so the IIR should be set before the start or in hold. An adjust while run is low moves the
+integrator alone.
+
+| loop_filter port | dir | width | meaning |
+|---|---|---|---|
+| code | in | 8, signed | registered decoded code |
+| setpoint | in | 6 | phase setpoint in TDC steps |
+| gain_p, gain_i | in | 8 | {shift, mantissa}, value m 2^-s, act one update after they are presented |
+| iir | in | 8 | 2 bits a stage, stage 1 in 1:0, acts one update after it is presented |
+| integrate | in | 1 | the integrator accumulates gain_i x, one update after it is presented |
+| load, load_fine | in | 1, 8 | integrator := 128 - load_fine and IIR cleared at this edge |
+| run | in | 1 | the filter state follows the update at this edge, frozen when low |
+| adjust, adjust_lsb | in | 1, 14 signed | integrator += adjust_lsb (4 fractional bits) at this edge |
+| error | out | 9, signed | code - setpoint |
+| fine_wanted | out | 16, signed | fine code before the 0..255 clamp of dco_code |
+| integrator_lsb | out | 14, signed | saturated integrator, 4 fractional bits |
+| railed | out | 1 | fine_wanted at or beyond 0 or 255 |
+
+`tests/test_filter.py` drives the filter from a stimulus file through `tests/logic/tb_filter.sv` in
+Icarus and compares it with a floating-point model.
+
+| check | requirement |
+|---|---|
+| IIR 0x00, 0x01, 0x02, 0x09, 0x24, 0x44, 0x55 on 300 random codes, type-I and type-II | fine within 1 LSB of the model |
+| gain shift at a standing e = +8, IIR 0x00 and 0x09 | fine within 1 LSB of 112 for 8 updates |
+| code stuck at +64, then e = -10 | fine leaves the rail on the first update, integrator held on the rail and within range |
+| rail and a small error away from it | integrator keeps moving |
+| integral gain 15 | integrator reaches exactly +128 and -127 |
+| adjust by 37, -200 and 1 (1/16 LSB), run high and low | integrator moves by exactly adjust_lsb, fine with it |
+| settings lead | IIR, gain_p, gain_i and integrate act on the update after the one they are presented for |
+
+Each of five planted slips (IIR mixing off by one, output on the new gain, the earlier +-256 clamp
+without hold, adjust in the wrong unit, integrate not registered) makes its check fail.
+
+## Timing estimate
+
+`make timing-estimate` runs `flow/timing_estimate.py`. It synthesises farlock_logic and two harnesses
+with Yosys (`read_slang`, `synth -flatten -noabc` with Kogge-Stone adders), maps them with ABC to the
+slow library of the PDK (1.08 V, 125 C) with a buf_4 drive and 6 fF loads, and times the netlist with
+OpenSTA against the slow and the fast (1.32 V, -40 C) library. The clock is 8 ns on REF falling with
+ideal clocks and a 5 % derate (early 0.95, late 1.05). Setup is checked at the slow corner and hold at
+both, on register-to-register paths of REF. The harness `flow/decode_path.sv` holds the capture
+register, tdc_decode and the code register, and `flow/filter_path.sv` holds the code register,
+loop_filter and a fine register with the clamp of dco_code, with every filter input from a register.
+The script fails when a tool, a source or a Liberty file is missing, when a slack line cannot be read,
+or when a slack is negative.
+
+Two settings of the mapping matter. ABC gets a 6 ns target, because it sees flip-flop outputs as strong
+inputs and knows no clock-to-Q, setup or derate, and at 8 ns it trades the prefix adders back for area.
+Its script skips Yosys's default restructuring (dc2 and fraiging), which turns Kogge-Stone adders back
+into carry chains: a lone 32-bit adder came out at 4.7 ns with it and 1.8 ns without.
+
+This is an estimate from the synthesised netlist. There is no placement, no wire load, no clock tree
+and no buffer tree on the reset net, whose recovery is left to the stock flow.
+
+| design | setup slow (ns) | hold slow (ns) | hold fast (ns) | worst setup path | cell area (um2) |
+|---|---|---|---|---|---|
+| decode_path | +0.73 | +0.38 | +0.16 | raw_captured[1] to code[0] | 8 000 |
+| filter_path | +0.49 | +0.28 | +0.12 | gain_p_last[4] to int_free[10] | 302 000 |
+
+Within the filter the worst endpoints are the coefficient registers (+0.49 ns), the integrator hold
+flag (+0.53 ns), the fine register (+0.58 ns), the IIR registers (+0.59 ns) and the integrator (+0.63 ns).
+These figures come from `python3 flow/timing_estimate.py decode_path filter_path` on the RTL of
+commit 1dfd7b8, with Yosys 0.69, its ABC and OpenSTA 3.1.0. ABC's choices vary by a few tenths of a
+nanosecond from one RTL change to the next.
+
+farlock_logic was run on the same RTL merged with the pll_core that presents the new filter
+interface. Its worst data path is -2.73 ns at the slow corner, from the setpoint register through the
+sequencer's next-state logic and the gain selection in pll_core (6.2 ns) into the filter's coefficient
+registers. The filter's own share of that path is about 4.3 ns, so its settings inputs have to come
+from flip-flops, as in the harness.
