@@ -5,7 +5,7 @@
 // every sum is a carry-save tree with one carry-propagate adder, so the fine code is a registered part plus
 // the code and setpoint rows of one registered coefficient. The output uses the gain of the previous update
 // and the integrator takes (old - new gain) x, which makes a change of gain_p hitless with the IIR history
-// included. The integrator is kept within the fine range and holds while fine is railed.
+// included. The integrator is kept within the fine range and holds while fine sits on the rail it is pushed to.
 module loop_filter (
     input  logic               clk,
     input  logic               rst_n,
@@ -27,7 +27,7 @@ module loop_filter (
 );
 
     // State in fine LSB with 12 fractional bits. The IIR and integrator sums carry 16, the output sum 8,
-    // and the coefficients 16 or 20 so that their rows can be truncated.
+    // and the coefficients 20 so that their rows can be truncated.
     localparam int FRAC = 12;
     localparam int SUM_FRAC = 16;
     localparam int OUT_FRAC = 8;
@@ -112,11 +112,8 @@ module loop_filter (
         end
     endfunction
 
-    function automatic logic signed [WS-1:0] scaled_gain(input logic [7:0] gain, input logic [3:0] extra,
-                                                        input int frac);
-        logic [WS+COEF_FRAC-1:0] wide;
-        wide = (WS+COEF_FRAC)'(gain[3:0]) << frac;
-        scaled_gain = WS'(wide >> (6'(gain[7:4]) + 6'(extra)));
+    function automatic logic signed [WS-1:0] scaled_gain(input logic [7:0] gain);
+        scaled_gain = WS'((WS'(gain[3:0]) << COEF_FRAC) >> gain[7:4]);
     endfunction
 
     // Settings for the coming update
@@ -170,9 +167,9 @@ module loop_filter (
     logic [3:0] depth_total;
 
     assign depth_total          = (4'(stage_new[1]) + 4'(stage_new[2])) + (4'(stage_new[3]) + 4'(stage_new[4]));
-    assign gain_last_scaled     = scaled_gain(gain_p_last_next, 4'd0, COEF_FRAC);
-    assign gain_now_scaled      = scaled_gain(gain_p, 4'd0, COEF_FRAC);
-    assign gain_integral_scaled = scaled_gain(gain_i, 4'd0, COEF_FRAC);
+    assign gain_last_scaled     = scaled_gain(gain_p_last_next);
+    assign gain_now_scaled      = scaled_gain(gain_p);
+    assign gain_integral_scaled = scaled_gain(gain_i);
 
     // Each coefficient is one small tree, with -a written as ~a + 1
     function automatic logic signed [WS-1:0] sum_of(input logic signed [WS-1:0] first, second, third,
@@ -252,7 +249,6 @@ module loop_filter (
 
     // IIR look-ahead parts, 12 fractional bits
     logic [4:1][W-1:0] past, past_next;
-    logic signed [WS-1:0] negative_coefficient;
 
     generate
         for (k = 1; k <= 4; k++) begin : g_stage
@@ -312,6 +308,7 @@ module loop_filter (
     endgenerate
     assign out_operands[10*WS +: 8*WS] = error_rows(code_digit, setpoint_digit, out_coefficient_negative,
                                                     out_coefficient, COEF_FRAC - OUT_FRAC);
+    // 128 + 1/2, and one LSB for each of the ten inverted operands
     assign out_operands[18*WS +: WS] = (WS'(257) <<< (OUT_FRAC - 1)) + WS'(10);
     assign out_operands[N*WS-1:19*WS] = '0;
 
