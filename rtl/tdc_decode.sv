@@ -97,9 +97,9 @@ module tdc_decode #(
     logic [4:0] first_win;
     assign first_win = {2'b0, column} + {1'b0, laps, 2'b0} + {2'b0, laps, 1'b0};
 
-    // Code of the first win on each diagonal, K d - offset less the odd correction, as a table of the
-    // diagonals the stop can act on (captured 0..11, one either side)
-    localparam int DIAGONALS = 13;
+    // Code of the first win on each diagonal, K d - offset less the odd correction, as a table indexed by
+    // the 4-bit diagonal (0 to 12 occur)
+    localparam int DIAGONALS = 16;
     localparam int BW = 10;
 
     function automatic logic [DIAGONALS*BW-1:0] base_table();

@@ -12,7 +12,7 @@ This note describes how both are built for that and what the synthesis estimate 
 The decoder works on 3-bit and 6-bit quantities only. The L state gives the captured diagonal (4 bits),
 the six flags along it and its neighbours come from 6:1 multiplexers, and the start of the run of H
 wins is a 3-bit column. The first win is column + 6 laps, formed with shifts. The code of the first win
-on each diagonal (K d - offset, less the odd correction) is a table of 13 entries computed from the
+on each diagonal (K d - offset, less the odd correction) is a table of 16 entries computed from the
 parameters at elaboration, so the only arithmetic on the path is one 10-bit addition before the clamp
 to 0..63. The function is unchanged, and `benches/tdc_decode.py` still mirrors it exactly.
 
