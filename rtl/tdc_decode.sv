@@ -97,20 +97,19 @@ module tdc_decode #(
     logic [4:0] first_win;
     assign first_win = {2'b0, column} + {1'b0, laps, 2'b0} + {2'b0, laps, 1'b0};
 
-    // Code of the first win on each diagonal, K d - offset less the odd correction, as a table indexed by
-    // the 4-bit diagonal (0 to 12 occur)
-    localparam int DIAGONALS = 16;
+    // Code of the first win on each diagonal, K d - offset less the odd correction, as a table of the 4-bit
+    // diagonal (0 to 12 occur)
     localparam int BW = 10;
 
-    function automatic logic [DIAGONALS*BW-1:0] base_table();
-        for (int d = 0; d < DIAGONALS; d++)
-            base_table[d*BW +: BW] = BW'(STEPS_PER_EVENT * d - CODE_OFFSET - ((d % 2 == 1) ? ODD_CORRECTION : 0));
-    endfunction
-
-    localparam logic [DIAGONALS*BW-1:0] BASE = base_table();
-
     logic signed [BW-1:0] base, value;
-    assign base  = BASE[diagonal*BW +: BW];
+
+    always_comb begin
+        base = '0;
+        for (int d = 0; d < 16; d++)
+            if (diagonal == 4'(d))
+                base = BW'(STEPS_PER_EVENT * d - CODE_OFFSET - ((d % 2 == 1) ? ODD_CORRECTION : 0));
+    end
+
     assign value = base + BW'(first_win);
 
     always_comb begin
