@@ -105,17 +105,26 @@ and no buffer tree on the reset net, whose recovery is left to the stock flow.
 
 | design | setup slow (ns) | hold slow (ns) | hold fast (ns) | worst setup path | cell area (um2) |
 |---|---|---|---|---|---|
-| decode_path | +0.73 | +0.38 | +0.16 | raw_captured[1] to code[0] | 8 000 |
-| filter_path | +0.49 | +0.28 | +0.12 | gain_p_last[4] to int_free[10] | 302 000 |
+| decode_path | +0.88 | +0.41 | +0.17 | raw_captured[0] to code[4] | 8 200 |
+| filter_path | +0.23 | +0.28 | +0.12 | integrate_now to held_now | 301 000 |
 
-Within the filter the worst endpoints are the coefficient registers (+0.49 ns), the integrator hold
-flag (+0.53 ns), the fine register (+0.58 ns), the IIR registers (+0.59 ns) and the integrator (+0.63 ns).
-These figures come from `python3 flow/timing_estimate.py decode_path filter_path` on the RTL of
-commit 1dfd7b8, with Yosys 0.69, its ABC and OpenSTA 3.1.0. ABC's choices vary by a few tenths of a
-nanosecond from one RTL change to the next.
+Within the filter the worst endpoints are the integrator hold flag (+0.23 ns), the fine register
+(+0.31 ns), the integrator (+0.39 ns), the IIR registers (+0.48 ns) and the coefficient registers
+(+0.51 ns). The hold flag and the fine register both wait for fine_wanted, then a compare. The margin
+is small and wires will take some of it, so the stock flow's result decides. These figures come from
+`python3 flow/timing_estimate.py decode_path filter_path` on the RTL of commit d01fecf, with Yosys 0.69,
+its ABC and OpenSTA 3.1.0. ABC's choices move the filter's figures by a few tenths of a nanosecond from
+one RTL change to the next (+0.23 to +0.49 ns over the last four versions).
 
-farlock_logic was run on the same RTL merged with the pll_core that presents the new filter
-interface. Its worst data path is -2.73 ns at the slow corner, from the setpoint register through the
-sequencer's next-state logic and the gain selection in pll_core (6.2 ns) into the filter's coefficient
-registers. The filter's own share of that path is about 4.3 ns, so its settings inputs have to come
-from flip-flops, as in the harness.
+farlock_logic was run on the filter of commit 5394a4b together with the pll_core that drives the new
+filter interface (commit af2aeaa). Its worst REF data path is -2.65 ns at the slow corner, and more
+than 400 flip-flops fail. The failing paths run through combinational logic of pll_core on either side of the
+filter: into the coefficient registers from the sequencer's next state through the gain and IIR
+selection (-2.65 ns), into the IIR and integrator registers from the setpoint stepped by CAL_STEP
+(-2.57 ns), and from fine_wanted and railed into the drift tracking and calibration registers
+(-2.44 ns). The filter itself closes, as the harness shows, when two rules hold:
+
+- gain_p, gain_i, iir, integrate, setpoint, adjust and adjust_lsb come straight from flip-flops, because
+  the coefficient and Booth-row logic leaves them less than 0.5 ns;
+- fine_wanted and railed, which settle about 6.4 ns after REF falling, go only into dco_code's clamp
+  or a flip-flop. integrator_lsb settles early and can feed logic.
