@@ -5,7 +5,6 @@ tdc_decode decodes it during the next cycle and pll_core registers the code on t
 loop_filter then has one whole cycle, and dco_code registers the clamped fine code on the falling edge
 after that. Two register-to-register paths therefore have to fit in 8 ns at the slow corner: capture
 register to code register through the decoder, and code register to fine register through the filter.
-This note describes how both are built for that and what the synthesis estimate gives.
 
 ## Decoder
 
@@ -28,8 +27,8 @@ path from the code register. The `error` output is still code - setpoint.
 | sum | operands | fractional bits | result |
 |---|---|---|---|
 | fine | I, adjust, 8 rows of gain_last and gain_i times P4, 4 code and 4 setpoint rows, a constant | 8 | fine_wanted = floor(128 + 1/2 - y) |
-| integrator | I, adjust, 12 rows of gain_i, gain_last and gain_p times P4, 8 error rows, a constant | 16 | next integrator |
-| IIR stage k | 2k shifted P_j, 8 error rows, a constant | 16 | next P_k |
+| integrator | I, adjust, 12 rows of gain_i, gain_last and gain_p times P4, 4 code and 4 setpoint rows, a constant | 16 | next integrator |
+| IIR stage k | 2k shifted P_j, 4 code and 4 setpoint rows, a constant | 16 | next P_k |
 
 Here gain_last is the proportional gain of the previous update. The fine code is computed with it,
 and the integrator takes (gain_last - gain_p) x at every update, which is zero unless the gain has just
