@@ -5,7 +5,7 @@
 // every sum is a carry-save tree with one carry-propagate adder, so the fine code is a registered part plus
 // the code and setpoint rows of one registered coefficient. The output uses the gain of the previous update
 // and the integrator takes (old - new gain) x, which makes a change of gain_p hitless with the IIR history
-// included. The integrator is kept within the fine range and holds while fine is railed.
+// included. The integrator is kept within the fine range and holds while fine sits on the rail it is pushed to.
 module loop_filter (
     input  logic               clk,
     input  logic               rst_n,
@@ -27,7 +27,7 @@ module loop_filter (
 );
 
     // State in fine LSB with 12 fractional bits. The IIR and integrator sums carry 16, the output sum 8,
-    // and the coefficients 16 or 20 so that their rows can be truncated.
+    // and the coefficients 20 so that their rows can be truncated.
     localparam int FRAC = 12;
     localparam int SUM_FRAC = 16;
     localparam int OUT_FRAC = 8;
@@ -102,11 +102,18 @@ module loop_filter (
         booth_row   = (one ? coefficient <<< weight : two ? coefficient <<< (weight + 1) : ZERO) >>> drop;
     endfunction
 
-    function automatic logic signed [WS-1:0] scaled_gain(input logic [7:0] gain, input logic [3:0] extra,
-                                                        input int frac);
-        logic [WS+COEF_FRAC-1:0] wide;
-        wide = (WS+COEF_FRAC)'(gain[3:0]) << frac;
-        scaled_gain = WS'(wide >> (6'(gain[7:4]) + 6'(extra)));
+    // The error as four code rows and four setpoint rows of one coefficient, code - setpoint
+    function automatic logic [8*WS-1:0] error_rows(input logic [11:0] code_digits, setpoint_digits,
+                                                   input logic signed [WS-1:0] positive, negative,
+                                                   input int drop);
+        for (int d = 0; d < 4; d++) begin
+            error_rows[d*WS +: WS]     = booth_row(code_digits[3*d +: 3], positive, negative, 2*d, drop);
+            error_rows[(4+d)*WS +: WS] = booth_row(setpoint_digits[3*d +: 3], negative, positive, 2*d, drop);
+        end
+    endfunction
+
+    function automatic logic signed [WS-1:0] scaled_gain(input logic [7:0] gain);
+        scaled_gain = WS'((WS'(gain[3:0]) << COEF_FRAC) >> gain[7:4]);
     endfunction
 
     // Settings for the coming update
@@ -134,7 +141,7 @@ module loop_filter (
     logic [4:1][4:1][3:0]  shift_near, shift_far, shift_near_next, shift_far_next;
     logic [4:1][WS-1:0]    weight, weight_negative, weight_next;
 
-    genvar k, j, i, b;
+    genvar k, j, i;
     generate
         for (k = 1; k <= 4; k++) begin : g_setting
             assign weight_next[k] = WS'(eighths[k]) << (COEF_FRAC - 3 - 32'(depth[k]));
@@ -160,9 +167,9 @@ module loop_filter (
     logic [3:0] depth_total;
 
     assign depth_total          = (4'(stage_new[1]) + 4'(stage_new[2])) + (4'(stage_new[3]) + 4'(stage_new[4]));
-    assign gain_last_scaled     = scaled_gain(gain_p_last_next, 4'd0, COEF_FRAC);
-    assign gain_now_scaled      = scaled_gain(gain_p, 4'd0, COEF_FRAC);
-    assign gain_integral_scaled = scaled_gain(gain_i, 4'd0, COEF_FRAC);
+    assign gain_last_scaled     = scaled_gain(gain_p_last_next);
+    assign gain_now_scaled      = scaled_gain(gain_p);
+    assign gain_integral_scaled = scaled_gain(gain_i);
 
     // Each coefficient is one small tree, with -a written as ~a + 1
     function automatic logic signed [WS-1:0] sum_of(input logic signed [WS-1:0] first, second, third,
@@ -242,7 +249,6 @@ module loop_filter (
 
     // IIR look-ahead parts, 12 fractional bits
     logic [4:1][W-1:0] past, past_next;
-    logic signed [WS-1:0] negative_coefficient;
 
     generate
         for (k = 1; k <= 4; k++) begin : g_stage
@@ -257,11 +263,8 @@ module loop_filter (
                 assign operands[(2*j-2)*WS +: WS] = source >>> shift_near[k][j];
                 assign operands[(2*j-1)*WS +: WS] = ~(source >>> shift_far[k][j]);
             end
-            for (b = 0; b < 4; b++) begin : g_digit
-                assign operands[(2*k+b)*WS +: WS]   = booth_row(code_digit[b], weight[k], weight_negative[k], 2*b, COEF_FRAC - SUM_FRAC);
-                assign operands[(2*k+4+b)*WS +: WS] = booth_row(setpoint_digit[b], weight_negative[k], weight[k], 2*b,
-                                                                COEF_FRAC - SUM_FRAC);
-            end
+            assign operands[2*k*WS +: 8*WS] = error_rows(code_digit, setpoint_digit, weight[k], weight_negative[k],
+                                                         COEF_FRAC - SUM_FRAC);
             assign operands[(2*k+8)*WS +: WS] = WS'(k);
             assign operands[N*WS-1:(2*k+9)*WS] = '0;
 
@@ -302,13 +305,10 @@ module loop_filter (
             assign out_operands[(2+i)*WS +: WS] = ~($signed(row_last[i]) >>> (SUM_FRAC - OUT_FRAC));
             assign out_operands[(6+i)*WS +: WS] = ~($signed(row_integral[i]) >>> (SUM_FRAC - OUT_FRAC));
         end
-        for (b = 0; b < 4; b++) begin : g_out_digit
-            assign out_operands[(10+b)*WS +: WS] = booth_row(code_digit[b], out_coefficient_negative, out_coefficient, 2*b,
-                                                             COEF_FRAC - OUT_FRAC);
-            assign out_operands[(14+b)*WS +: WS] = booth_row(setpoint_digit[b], out_coefficient, out_coefficient_negative, 2*b,
-                                                             COEF_FRAC - OUT_FRAC);
-        end
     endgenerate
+    assign out_operands[10*WS +: 8*WS] = error_rows(code_digit, setpoint_digit, out_coefficient_negative,
+                                                    out_coefficient, COEF_FRAC - OUT_FRAC);
+    // 128 + 1/2, and one LSB for each of the ten inverted operands
     assign out_operands[18*WS +: WS] = (WS'(257) <<< (OUT_FRAC - 1)) + WS'(10);
     assign out_operands[N*WS-1:19*WS] = '0;
 
@@ -332,13 +332,9 @@ module loop_filter (
             assign int_operands[(6+i)*WS +: WS]  = row_integral[i];
             assign int_operands[(10+i)*WS +: WS] = ~row_now[i];
         end
-        for (b = 0; b < 4; b++) begin : g_int_digit
-            assign int_operands[(14+b)*WS +: WS] = booth_row(code_digit[b], int_coefficient, int_coefficient_negative, 2*b,
-                                                             COEF_FRAC - SUM_FRAC);
-            assign int_operands[(18+b)*WS +: WS] = booth_row(setpoint_digit[b], int_coefficient_negative, int_coefficient, 2*b,
-                                                             COEF_FRAC - SUM_FRAC);
-        end
     endgenerate
+    assign int_operands[14*WS +: 8*WS] = error_rows(code_digit, setpoint_digit, int_coefficient,
+                                                    int_coefficient_negative, COEF_FRAC - SUM_FRAC);
     assign int_operands[22*WS +: WS] = WS'(4);
     assign int_operands[N*WS-1:23*WS] = '0;
 
