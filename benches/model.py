@@ -115,8 +115,9 @@ def pwl_bit(schedule, k, vdd, edge=50e-12):
 # ---------------------------------------------------------------------------------------------
 # DCO fit
 
-def tank_deck(corner, title, coarse, fine, stop):
-    """Transistor tank with its product loads; coarse and fine are (time, code) schedules."""
+def tank_deck(corner, title, coarse, fine, stop, temp=None):
+    """Transistor tank with its product loads; coarse and fine are (time, code) schedules. temp
+    replaces the corner's temperature."""
     dco_sp, divider_sp, outpath_sp = LEVELS / "dco.sp", LEVELS / "divider.sp", LEVELS / "outpath.sp"
     vdd = corner.vdd
     nets = {"TP": "tp", "TN": "tn", "PTAT": "ptat", "EN": "en", "VDD": "vdd", "VSS": "0",
@@ -127,7 +128,8 @@ def tank_deck(corner, title, coarse, fine, stop):
     sources = [f"vc{k} c{k} 0 {pwl_bit(coarse, k, vdd)}" for k in range(6)]
     sources += [f"vf{k} f{k} 0 {pwl_bit(fine, k, vdd)}" for k in range(8)]
 
-    return f"""{head(corner, title, [dco_sp, divider_sp, outpath_sp])}
+    temp_line = "" if temp is None else f"\n.temp {temp}"
+    return f"""{head(corner, title, [dco_sp, divider_sp, outpath_sp])}{temp_line}
 
 vdd vdd 0 {vdd}
 ven en_l 0 {vdd}
@@ -163,15 +165,19 @@ def tank_edges(work, vdd, stop):
             waves.crossings(trace["time"], trace["div"], vdd / 2))
 
 
+def band_end(corner, work, code, temp=None):
+    """Frequency at one coarse code with fine 128, from its own operating point; (f, cpu seconds)."""
+    deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}", [(0.0, code)], [(0.0, 128)],
+                     SCAN_STOP, temp)
+    cpu = simulate(work, deck, "tank")
+    edges, _ = tank_edges(work, corner.vdd, SCAN_STOP)
+    return waves.window_frequency(edges, SCAN_STOP - SCAN_WINDOW, SCAN_STOP), cpu
+
+
 def dco_scan(corner, work):
-    """Frequency at the two ends of the coarse bank, fine 128, each from its own operating point; the
-    two runs go side by side."""
+    """Frequency at the two ends of the coarse bank, fine 128; the two runs go side by side."""
     def end(code):
-        deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}", [(0.0, code)], [(0.0, 128)],
-                         SCAN_STOP)
-        cpu = simulate(work / f"coarse{code}", deck, "tank")
-        edges, _ = tank_edges(work / f"coarse{code}", corner.vdd, SCAN_STOP)
-        return waves.window_frequency(edges, SCAN_STOP - SCAN_WINDOW, SCAN_STOP), cpu
+        return band_end(corner, work / f"coarse{code}", code)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         (f_top, cpu_top), (f_bottom, cpu_bottom) = pool.map(end, (0, fit.BANDS - 1))
@@ -635,10 +641,10 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
         print("usage: model.py model|loop", file=sys.stderr)
         return 2
-    if sys.argv[1] == "model":
-        print("model mode (jitter, bandwidth, peaking, lock time, ramp, spur) is not built yet", file=sys.stderr)
-        return 1
     corner = Corner()
+    if sys.argv[1] == "model":
+        from benches import model_bench
+        return model_bench.main(corner)
     # The loop bench takes about 50 minutes of wall time at tt and longer at the other corners, which
     # would take CI past an hour, so CI runs the loop at tt and `make loop-corners` runs the rest.
     corners = os.environ.get("LOOP_CORNERS", "tt").split(",")

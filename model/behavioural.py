@@ -1,8 +1,9 @@
-"""Behavioural closed loop: dco.va with the loop logic and the behavioural TDC in d_cosim."""
+"""Behavioural closed loop: dco.va with pll_core and the behavioural TDC in d_cosim."""
 
 import argparse
+import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -10,11 +11,18 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import decks, fit, waves
+from model import decks, fit, measure, waves
 
 REF_PERIOD = 8e-9
 REF_DELAY = 2e-9
 REF_EDGE = 20e-12
+REF_CROSS = REF_DELAY + REF_EDGE / 2
+HARNESS = decks.ROOT / "model" / "model_harness.sv"
+TDC_MODEL = decks.ROOT / "model" / "tdc_model.sv"
+
+# The code bits move only as the phase error does, so the step is set by the DIV edges that the
+# frequency counter must see, not by the TDC.
+MAX_STEP = 0.5e-9
 
 
 @dataclass
@@ -23,63 +31,88 @@ class LoopSetup:
     temp: float = 27.0
     l_tank: float = 1.2e-9
     kf: float = 200e3
-    f_preset: float = 4.0e9
+    f_kf: float = 4.0e9
+    table: list = None
     coarse: int = 32
     fine: int = 128
     step_ps: float = 8.0
     offset_ps: float = 0.0
     setpoint: int = 25
+    alpha0: int = decks.ALPHA0
+    alpha: int = decks.ALPHA
+    rho: int = decks.RHO
+    cold: bool = False
     start_error_ps: float = 60.0
-    cycles: int = 192
-    settle_cycles: int = 40
+    stop: float = 6e-6
+    temp_points: list = field(default_factory=list)
 
     @property
     def t_set(self):
         """Interval of the setpoint on the TDC line (the middle of the setpoint's code)."""
         return (self.offset_ps + (self.setpoint + 0.5) * self.step_ps) * 1e-12
 
+    def band_table(self):
+        if self.table is not None:
+            return self.table
+        nominal = fit.band_table(self.f_kf, self.coarse, self.fine, self.kf, self.l_tank)
+        return [(c, c, c) for c in nominal]
 
-def write_deck(setup, work, vvp):
-    ref_cross = REF_DELAY + REF_EDGE / 2
-    table = fit.band_table(setup.f_preset, setup.coarse, setup.fine, setup.kf, setup.l_tank)
+
+def div_port():
+    """True once pll_core has the DIV input of its frequency counter."""
+    text = (decks.RTL / "pll_core.sv").read_text()
+    return re.search(r"input\s+logic\s+div\b", text) is not None
+
+
+def temp_source(setup):
+    if not setup.temp_points:
+        return f"vtemp temp 0 {setup.temp}"
+    points = " ".join(f"{at:.6g} {value:.6g}" for at, value in setup.temp_points)
+    return f"vtemp temp 0 pwl(0 {setup.temp_points[0][1]:.6g} {points})"
+
+
+def write_deck(setup, work, vvp, title):
     params = {
         "l_tank": setup.l_tank,
         "kf": setup.kf,
-        "f_kf": setup.f_preset,
-        "div_delay": ref_cross + setup.t_set + setup.start_error_ps * 1e-12,
+        "f_kf": setup.f_kf,
+        "div_delay": REF_CROSS + setup.t_set + setup.start_error_ps * 1e-12,
+        "ref_edge": REF_CROSS,
+        "tdc_step": setup.step_ps * 1e-12,
+        "tdc_offset": setup.offset_ps * 1e-12,
     }
-    t_stop = (setup.settle_cycles + setup.cycles + 2) * REF_PERIOD
     coarse = [f"c{k}" for k in range(6)]
     fine = [f"f{k}" for k in range(8)]
+    code = [f"q{k}" for k in range(8)]
     outputs = coarse[::-1] + fine[::-1] + ["lock", "start"]
-    digital = " ".join(f"d_{node}" for node in outputs)
-    analog = " ".join(outputs)
+    digital_out = " ".join(f"d_{node}" for node in outputs)
+    analog_in = ["ref", "div"] + code[::-1]
+    digital_in = " ".join(f"d_{node}" for node in analog_in)
     high = REF_PERIOD / 2 - REF_EDGE
 
-    deck = f"""behavioural loop, dco.va with the loop logic and the behavioural TDC
+    deck = f"""{title}
 
 * supply, temperature and reference
 vdd vdd 0 {setup.vdd}
-vtemp temp 0 {setup.temp}
+{temp_source(setup)}
 vref ref 0 pulse(0 {setup.vdd} {REF_DELAY} {REF_EDGE} {REF_EDGE} {high} {REF_PERIOD})
 
-* oscillator and divider
-{decks.dco_model("dco_fit", params, [(c, c) for c in table])}
-{decks.dco_instance("dco", "dco_fit", coarse, fine, "temp", "start", "div", "freq", "vdd", "0")}
+* oscillator, divider and the TDC's view of the phase
+{decks.dco_model("dco_fit", params, setup.band_table())}
+{decks.dco_instance("dco", "dco_fit", coarse, fine, "temp", "start", "div", "freq", "vdd", "0", "interval", code)}
 
 * logic
 {decks.bridges(setup.vdd)}
 {decks.cosim_model("logic", vvp)}
-ain [ref div] [d_ref d_div] to_logic
-alogic [d_ref d_div] [{digital}] logic
-aout [{digital}] [{analog}] to_analog
+ain [{' '.join(analog_in)}] [{digital_in}] to_logic
+alogic [{digital_in}] [{digital_out}] logic
+aout [{digital_out}] [{' '.join(outputs)}] to_analog
 
 .options method=trap
 .control
 set filetype=binary
-* The behavioural TDC sees edges through adc_bridge, so the step is held at 1 ps everywhere.
-tran 1p {t_stop} 0 1p
-write loop.raw v(ref) v(div) v(start) v(lock) v(freq)
+tran 0.1n {setup.stop:.6g} 0 {MAX_STEP:.6g}
+write loop.raw v(ref) v(interval) v(start) v(temp) v(freq)
 quit 0
 .endc
 .end
@@ -89,45 +122,51 @@ quit 0
     return path
 
 
-def settle(setup, work):
-    """Run the settling transient and return (phase error in steps per cycle, cpu seconds)."""
+def compile_harness(setup, work):
+    parameters = {
+        "COLD": int(setup.cold),
+        "PRESET_COARSE": setup.coarse,
+        "PRESET_FINE": setup.fine,
+        "ALPHA0": setup.alpha0,
+        "ALPHA": setup.alpha,
+        "RHO": setup.rho,
+        "SETPOINT": setup.setpoint,
+    }
+    sources = [HARNESS, TDC_MODEL] + [decks.RTL / name for name in decks.CORE_SOURCES]
+    if setup.cold and not div_port():
+        raise waves.MeasureError("a cold start needs band search, and pll_core has no DIV input yet")
+    defines = ["MODEL_DIV_PORT"] if div_port() else []
+    return decks.compile_logic(work, "model_loop", "model_harness", sources, parameters, defines)
+
+
+def run(setup, work, title="behavioural loop: dco.va, pll_core and the behavioural TDC"):
+    """Run one loop transient; returns (trace, cycle log rows, cpu seconds)."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     osdi = decks.compile_dco(work)
-    sources = [decks.ROOT / "benches" / "loop_model_harness.sv", decks.ROOT / "benches" / "register_setup.sv",
-               decks.ROOT / "model" / "tdc_model.sv"] + [decks.RTL / name for name in decks.CORE_SOURCES]
-    parameters = {
-        "STEP_PS": setup.step_ps,
-        "OFFSET_PS": setup.offset_ps,
-        "PRESET_COARSE": setup.coarse,
-        "PRESET_FINE": setup.fine,
-        "SETPOINT": setup.setpoint,
-    }
-    vvp = decks.compile_logic(work, "loop_model", "loop_model_harness", sources, parameters)
-    deck = write_deck(setup, work, vvp)
+    vvp = compile_harness(setup, work)
+    deck = write_deck(setup, work, vvp, title)
     decks.spiceinit(work, [osdi])
-
     cpu = decks.run(["ngspice", "-b", deck.name], work, work / "loop.log")
-
-    trace = waves.load_raw(work / "loop.raw", ["ref", "div", "start"])
-    return measure(trace, setup), cpu
-
-
-def measure(trace, setup):
-    level = setup.vdd / 2
-    start = waves.crossings(trace["time"], trace["start"], level)
-    if start.size != 1:
-        raise waves.MeasureError(f"START rose {start.size} times")
-    ref = waves.crossings(trace["time"], trace["ref"], level)
-    ref = ref[ref > start[0]][: setup.cycles]
-    if ref.size < setup.cycles:
-        raise waves.MeasureError(f"only {ref.size} REF cycles after start")
-    div = waves.crossings(trace["time"], trace["div"], level)
-    intervals = waves.pair_intervals(ref, div, REF_PERIOD)
-    return waves.phase_error_steps(intervals, setup.t_set, setup.step_ps * 1e-12)
+    log = (work / "loop.log").read_text(errors="replace").lower()
+    for bad in ["error", "timestep too small", "aborted", "transient solution failed"]:
+        if bad in log:
+            raise RuntimeError(f"{work.name}: ngspice reported '{bad}', see {work / 'loop.log'}")
+    trace = waves.load_raw(work / "loop.raw", ["ref", "interval", "start", "temp", "freq"])
+    if trace["time"][-1] < setup.stop * 0.999:
+        raise waves.MeasureError(f"{work.name} ends at {trace['time'][-1]:.4g} s, before {setup.stop:.4g} s")
+    cycles = measure.read_cycle_log(work / "cycles.txt")
+    return trace, cycles, cpu
 
 
-def plot(errors, path, title):
+def phase_errors(trace, setup):
+    """(REF edge times, phase error in TDC steps at each) from the model's interval node."""
+    ref = waves.crossings(trace["time"], trace["ref"], setup.vdd / 2)
+    intervals = measure.sample(trace["time"], trace["interval"] * 1e-9, ref)
+    return ref, measure.phase_error_steps(intervals, setup.t_set, setup.step_ps * 1e-12)
+
+
+def plot(errors, path, title, shift_at=64):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -135,7 +174,7 @@ def plot(errors, path, title):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(np.arange(errors.size), errors, ".-", markersize=3, linewidth=0.8)
     axes.axhspan(-2, 2, color="0.9")
-    axes.axvline(64, color="0.5", linestyle="--", linewidth=0.8)
+    axes.axvline(shift_at, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xlabel("reference cycle after start")
     axes.set_ylabel("phase error (TDC steps)")
     axes.set_title(title, fontsize=9)
@@ -150,10 +189,13 @@ def main():
     parser.add_argument("--plot", help="PNG of the lock transient")
     args = parser.parse_args()
 
-    setup = LoopSetup()
-    errors, cpu = settle(setup, Path(args.work))
+    setup = LoopSetup(stop=1.8e-6)
+    trace, _, cpu = run(setup, args.work)
+    ref, errors = phase_errors(trace, setup)
+    start = waves.crossings(trace["time"], trace["start"], setup.vdd / 2)
+    errors = errors[ref > start[0]]
     print(f"lock_err_steps = {waves.worst_abs(errors, 32):.3f}")
-    print(f"cpu_settle_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
     if args.plot:
         plot(errors, args.plot, "behavioural loop at tt: +60 ps start, type-I for 64 cycles, then type-II")
 

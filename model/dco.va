@@ -3,11 +3,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START, DIV, FREQ, VDD, VSS);
+module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START, DIV, FREQ, INTERVAL,
+               Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7, VDD, VSS);
   input C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START;
-  output DIV, FREQ;
+  output DIV, FREQ, INTERVAL, Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7;
   inout VDD, VSS;
-  electrical C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START, DIV, FREQ, VDD, VSS;
+  electrical C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START, DIV, FREQ, INTERVAL;
+  electrical Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7, VDD, VSS;
   electrical terr;
 
   // tank and loop constants
@@ -20,138 +22,215 @@ module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, STA
   parameter real div_delay = 0.0;
   parameter real div_edge = 10e-12 from (0:inf);
   parameter real bit_width = 0.02 from (0:inf);
+  parameter real t_cold = -40.0;
+  parameter real t_mid = 27.0;
+  parameter real t_hot = 125.0;
 
-  // band table at -40 C and 125 C, capacitance with every fine bit off
+  // TDC seen from the REF edge: first REF rising crossing, fitted step and offset, range in codes,
+  // EARLY window, and the width of a code transition in codes
+  parameter real ref_edge = 0.0;
+  parameter real tdc_step = 8e-12 from (0:inf);
+  parameter real tdc_offset = 0.0;
+  parameter real tdc_codes = 64.0 from (0:inf);
+  parameter real early_window = 1e-9 from (0:inf);
+  parameter real code_width = 0.002 from (0:inf);
+
+  // band table at -40, 27 and 125 C, capacitance with every fine bit off
   parameter real cb00_cold = 1.04960e-12;
+  parameter real cb00_mid = 1.04960e-12;
   parameter real cb00_hot = 1.04960e-12;
   parameter real cb01_cold = 1.05750e-12;
+  parameter real cb01_mid = 1.05750e-12;
   parameter real cb01_hot = 1.05750e-12;
   parameter real cb02_cold = 1.06540e-12;
+  parameter real cb02_mid = 1.06540e-12;
   parameter real cb02_hot = 1.06540e-12;
   parameter real cb03_cold = 1.07330e-12;
+  parameter real cb03_mid = 1.07330e-12;
   parameter real cb03_hot = 1.07330e-12;
   parameter real cb04_cold = 1.08120e-12;
+  parameter real cb04_mid = 1.08120e-12;
   parameter real cb04_hot = 1.08120e-12;
   parameter real cb05_cold = 1.08910e-12;
+  parameter real cb05_mid = 1.08910e-12;
   parameter real cb05_hot = 1.08910e-12;
   parameter real cb06_cold = 1.09700e-12;
+  parameter real cb06_mid = 1.09700e-12;
   parameter real cb06_hot = 1.09700e-12;
   parameter real cb07_cold = 1.10490e-12;
+  parameter real cb07_mid = 1.10490e-12;
   parameter real cb07_hot = 1.10490e-12;
   parameter real cb08_cold = 1.11280e-12;
+  parameter real cb08_mid = 1.11280e-12;
   parameter real cb08_hot = 1.11280e-12;
   parameter real cb09_cold = 1.12070e-12;
+  parameter real cb09_mid = 1.12070e-12;
   parameter real cb09_hot = 1.12070e-12;
   parameter real cb10_cold = 1.12860e-12;
+  parameter real cb10_mid = 1.12860e-12;
   parameter real cb10_hot = 1.12860e-12;
   parameter real cb11_cold = 1.13650e-12;
+  parameter real cb11_mid = 1.13650e-12;
   parameter real cb11_hot = 1.13650e-12;
   parameter real cb12_cold = 1.14440e-12;
+  parameter real cb12_mid = 1.14440e-12;
   parameter real cb12_hot = 1.14440e-12;
   parameter real cb13_cold = 1.15230e-12;
+  parameter real cb13_mid = 1.15230e-12;
   parameter real cb13_hot = 1.15230e-12;
   parameter real cb14_cold = 1.16020e-12;
+  parameter real cb14_mid = 1.16020e-12;
   parameter real cb14_hot = 1.16020e-12;
   parameter real cb15_cold = 1.16810e-12;
+  parameter real cb15_mid = 1.16810e-12;
   parameter real cb15_hot = 1.16810e-12;
   parameter real cb16_cold = 1.17600e-12;
+  parameter real cb16_mid = 1.17600e-12;
   parameter real cb16_hot = 1.17600e-12;
   parameter real cb17_cold = 1.18390e-12;
+  parameter real cb17_mid = 1.18390e-12;
   parameter real cb17_hot = 1.18390e-12;
   parameter real cb18_cold = 1.19180e-12;
+  parameter real cb18_mid = 1.19180e-12;
   parameter real cb18_hot = 1.19180e-12;
   parameter real cb19_cold = 1.19970e-12;
+  parameter real cb19_mid = 1.19970e-12;
   parameter real cb19_hot = 1.19970e-12;
   parameter real cb20_cold = 1.20760e-12;
+  parameter real cb20_mid = 1.20760e-12;
   parameter real cb20_hot = 1.20760e-12;
   parameter real cb21_cold = 1.21550e-12;
+  parameter real cb21_mid = 1.21550e-12;
   parameter real cb21_hot = 1.21550e-12;
   parameter real cb22_cold = 1.22340e-12;
+  parameter real cb22_mid = 1.22340e-12;
   parameter real cb22_hot = 1.22340e-12;
   parameter real cb23_cold = 1.23130e-12;
+  parameter real cb23_mid = 1.23130e-12;
   parameter real cb23_hot = 1.23130e-12;
   parameter real cb24_cold = 1.23920e-12;
+  parameter real cb24_mid = 1.23920e-12;
   parameter real cb24_hot = 1.23920e-12;
   parameter real cb25_cold = 1.24710e-12;
+  parameter real cb25_mid = 1.24710e-12;
   parameter real cb25_hot = 1.24710e-12;
   parameter real cb26_cold = 1.25500e-12;
+  parameter real cb26_mid = 1.25500e-12;
   parameter real cb26_hot = 1.25500e-12;
   parameter real cb27_cold = 1.26290e-12;
+  parameter real cb27_mid = 1.26290e-12;
   parameter real cb27_hot = 1.26290e-12;
   parameter real cb28_cold = 1.27080e-12;
+  parameter real cb28_mid = 1.27080e-12;
   parameter real cb28_hot = 1.27080e-12;
   parameter real cb29_cold = 1.27870e-12;
+  parameter real cb29_mid = 1.27870e-12;
   parameter real cb29_hot = 1.27870e-12;
   parameter real cb30_cold = 1.28660e-12;
+  parameter real cb30_mid = 1.28660e-12;
   parameter real cb30_hot = 1.28660e-12;
   parameter real cb31_cold = 1.29450e-12;
+  parameter real cb31_mid = 1.29450e-12;
   parameter real cb31_hot = 1.29450e-12;
   parameter real cb32_cold = 1.30240e-12;
+  parameter real cb32_mid = 1.30240e-12;
   parameter real cb32_hot = 1.30240e-12;
   parameter real cb33_cold = 1.31030e-12;
+  parameter real cb33_mid = 1.31030e-12;
   parameter real cb33_hot = 1.31030e-12;
   parameter real cb34_cold = 1.31820e-12;
+  parameter real cb34_mid = 1.31820e-12;
   parameter real cb34_hot = 1.31820e-12;
   parameter real cb35_cold = 1.32610e-12;
+  parameter real cb35_mid = 1.32610e-12;
   parameter real cb35_hot = 1.32610e-12;
   parameter real cb36_cold = 1.33400e-12;
+  parameter real cb36_mid = 1.33400e-12;
   parameter real cb36_hot = 1.33400e-12;
   parameter real cb37_cold = 1.34190e-12;
+  parameter real cb37_mid = 1.34190e-12;
   parameter real cb37_hot = 1.34190e-12;
   parameter real cb38_cold = 1.34980e-12;
+  parameter real cb38_mid = 1.34980e-12;
   parameter real cb38_hot = 1.34980e-12;
   parameter real cb39_cold = 1.35770e-12;
+  parameter real cb39_mid = 1.35770e-12;
   parameter real cb39_hot = 1.35770e-12;
   parameter real cb40_cold = 1.36560e-12;
+  parameter real cb40_mid = 1.36560e-12;
   parameter real cb40_hot = 1.36560e-12;
   parameter real cb41_cold = 1.37350e-12;
+  parameter real cb41_mid = 1.37350e-12;
   parameter real cb41_hot = 1.37350e-12;
   parameter real cb42_cold = 1.38140e-12;
+  parameter real cb42_mid = 1.38140e-12;
   parameter real cb42_hot = 1.38140e-12;
   parameter real cb43_cold = 1.38930e-12;
+  parameter real cb43_mid = 1.38930e-12;
   parameter real cb43_hot = 1.38930e-12;
   parameter real cb44_cold = 1.39720e-12;
+  parameter real cb44_mid = 1.39720e-12;
   parameter real cb44_hot = 1.39720e-12;
   parameter real cb45_cold = 1.40510e-12;
+  parameter real cb45_mid = 1.40510e-12;
   parameter real cb45_hot = 1.40510e-12;
   parameter real cb46_cold = 1.41300e-12;
+  parameter real cb46_mid = 1.41300e-12;
   parameter real cb46_hot = 1.41300e-12;
   parameter real cb47_cold = 1.42090e-12;
+  parameter real cb47_mid = 1.42090e-12;
   parameter real cb47_hot = 1.42090e-12;
   parameter real cb48_cold = 1.42880e-12;
+  parameter real cb48_mid = 1.42880e-12;
   parameter real cb48_hot = 1.42880e-12;
   parameter real cb49_cold = 1.43670e-12;
+  parameter real cb49_mid = 1.43670e-12;
   parameter real cb49_hot = 1.43670e-12;
   parameter real cb50_cold = 1.44460e-12;
+  parameter real cb50_mid = 1.44460e-12;
   parameter real cb50_hot = 1.44460e-12;
   parameter real cb51_cold = 1.45250e-12;
+  parameter real cb51_mid = 1.45250e-12;
   parameter real cb51_hot = 1.45250e-12;
   parameter real cb52_cold = 1.46040e-12;
+  parameter real cb52_mid = 1.46040e-12;
   parameter real cb52_hot = 1.46040e-12;
   parameter real cb53_cold = 1.46830e-12;
+  parameter real cb53_mid = 1.46830e-12;
   parameter real cb53_hot = 1.46830e-12;
   parameter real cb54_cold = 1.47620e-12;
+  parameter real cb54_mid = 1.47620e-12;
   parameter real cb54_hot = 1.47620e-12;
   parameter real cb55_cold = 1.48410e-12;
+  parameter real cb55_mid = 1.48410e-12;
   parameter real cb55_hot = 1.48410e-12;
   parameter real cb56_cold = 1.49200e-12;
+  parameter real cb56_mid = 1.49200e-12;
   parameter real cb56_hot = 1.49200e-12;
   parameter real cb57_cold = 1.49990e-12;
+  parameter real cb57_mid = 1.49990e-12;
   parameter real cb57_hot = 1.49990e-12;
   parameter real cb58_cold = 1.50780e-12;
+  parameter real cb58_mid = 1.50780e-12;
   parameter real cb58_hot = 1.50780e-12;
   parameter real cb59_cold = 1.51570e-12;
+  parameter real cb59_mid = 1.51570e-12;
   parameter real cb59_hot = 1.51570e-12;
   parameter real cb60_cold = 1.52360e-12;
+  parameter real cb60_mid = 1.52360e-12;
   parameter real cb60_hot = 1.52360e-12;
   parameter real cb61_cold = 1.53150e-12;
+  parameter real cb61_mid = 1.53150e-12;
   parameter real cb61_hot = 1.53150e-12;
   parameter real cb62_cold = 1.53940e-12;
+  parameter real cb62_mid = 1.53940e-12;
   parameter real cb62_hot = 1.53940e-12;
   parameter real cb63_cold = 1.54730e-12;
+  parameter real cb63_mid = 1.54730e-12;
   parameter real cb63_hot = 1.54730e-12;
 
-  real vdd, vth, band_cap, cold, hot, share, fine, c_mid, c_f, c_total, freq, phase, gain;
+  real interval, lag, steps, early, late, inside, positive, bit_gain, period;
+  real vdd, vth, band_cap, cold, mid, hot, share, fine, c_mid, c_f, c_total, freq, phase, gain;
   integer band;
 
   analog begin
@@ -168,74 +247,79 @@ module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, STA
     if (V(C5, VSS) > vth) band = band + 32;
 
     case (band)
-      0: begin cold = cb00_cold; hot = cb00_hot; end
-      1: begin cold = cb01_cold; hot = cb01_hot; end
-      2: begin cold = cb02_cold; hot = cb02_hot; end
-      3: begin cold = cb03_cold; hot = cb03_hot; end
-      4: begin cold = cb04_cold; hot = cb04_hot; end
-      5: begin cold = cb05_cold; hot = cb05_hot; end
-      6: begin cold = cb06_cold; hot = cb06_hot; end
-      7: begin cold = cb07_cold; hot = cb07_hot; end
-      8: begin cold = cb08_cold; hot = cb08_hot; end
-      9: begin cold = cb09_cold; hot = cb09_hot; end
-      10: begin cold = cb10_cold; hot = cb10_hot; end
-      11: begin cold = cb11_cold; hot = cb11_hot; end
-      12: begin cold = cb12_cold; hot = cb12_hot; end
-      13: begin cold = cb13_cold; hot = cb13_hot; end
-      14: begin cold = cb14_cold; hot = cb14_hot; end
-      15: begin cold = cb15_cold; hot = cb15_hot; end
-      16: begin cold = cb16_cold; hot = cb16_hot; end
-      17: begin cold = cb17_cold; hot = cb17_hot; end
-      18: begin cold = cb18_cold; hot = cb18_hot; end
-      19: begin cold = cb19_cold; hot = cb19_hot; end
-      20: begin cold = cb20_cold; hot = cb20_hot; end
-      21: begin cold = cb21_cold; hot = cb21_hot; end
-      22: begin cold = cb22_cold; hot = cb22_hot; end
-      23: begin cold = cb23_cold; hot = cb23_hot; end
-      24: begin cold = cb24_cold; hot = cb24_hot; end
-      25: begin cold = cb25_cold; hot = cb25_hot; end
-      26: begin cold = cb26_cold; hot = cb26_hot; end
-      27: begin cold = cb27_cold; hot = cb27_hot; end
-      28: begin cold = cb28_cold; hot = cb28_hot; end
-      29: begin cold = cb29_cold; hot = cb29_hot; end
-      30: begin cold = cb30_cold; hot = cb30_hot; end
-      31: begin cold = cb31_cold; hot = cb31_hot; end
-      32: begin cold = cb32_cold; hot = cb32_hot; end
-      33: begin cold = cb33_cold; hot = cb33_hot; end
-      34: begin cold = cb34_cold; hot = cb34_hot; end
-      35: begin cold = cb35_cold; hot = cb35_hot; end
-      36: begin cold = cb36_cold; hot = cb36_hot; end
-      37: begin cold = cb37_cold; hot = cb37_hot; end
-      38: begin cold = cb38_cold; hot = cb38_hot; end
-      39: begin cold = cb39_cold; hot = cb39_hot; end
-      40: begin cold = cb40_cold; hot = cb40_hot; end
-      41: begin cold = cb41_cold; hot = cb41_hot; end
-      42: begin cold = cb42_cold; hot = cb42_hot; end
-      43: begin cold = cb43_cold; hot = cb43_hot; end
-      44: begin cold = cb44_cold; hot = cb44_hot; end
-      45: begin cold = cb45_cold; hot = cb45_hot; end
-      46: begin cold = cb46_cold; hot = cb46_hot; end
-      47: begin cold = cb47_cold; hot = cb47_hot; end
-      48: begin cold = cb48_cold; hot = cb48_hot; end
-      49: begin cold = cb49_cold; hot = cb49_hot; end
-      50: begin cold = cb50_cold; hot = cb50_hot; end
-      51: begin cold = cb51_cold; hot = cb51_hot; end
-      52: begin cold = cb52_cold; hot = cb52_hot; end
-      53: begin cold = cb53_cold; hot = cb53_hot; end
-      54: begin cold = cb54_cold; hot = cb54_hot; end
-      55: begin cold = cb55_cold; hot = cb55_hot; end
-      56: begin cold = cb56_cold; hot = cb56_hot; end
-      57: begin cold = cb57_cold; hot = cb57_hot; end
-      58: begin cold = cb58_cold; hot = cb58_hot; end
-      59: begin cold = cb59_cold; hot = cb59_hot; end
-      60: begin cold = cb60_cold; hot = cb60_hot; end
-      61: begin cold = cb61_cold; hot = cb61_hot; end
-      62: begin cold = cb62_cold; hot = cb62_hot; end
-      63: begin cold = cb63_cold; hot = cb63_hot; end
-      default: begin cold = cb00_cold; hot = cb00_hot; end
+      0: begin cold = cb00_cold; mid = cb00_mid; hot = cb00_hot; end
+      1: begin cold = cb01_cold; mid = cb01_mid; hot = cb01_hot; end
+      2: begin cold = cb02_cold; mid = cb02_mid; hot = cb02_hot; end
+      3: begin cold = cb03_cold; mid = cb03_mid; hot = cb03_hot; end
+      4: begin cold = cb04_cold; mid = cb04_mid; hot = cb04_hot; end
+      5: begin cold = cb05_cold; mid = cb05_mid; hot = cb05_hot; end
+      6: begin cold = cb06_cold; mid = cb06_mid; hot = cb06_hot; end
+      7: begin cold = cb07_cold; mid = cb07_mid; hot = cb07_hot; end
+      8: begin cold = cb08_cold; mid = cb08_mid; hot = cb08_hot; end
+      9: begin cold = cb09_cold; mid = cb09_mid; hot = cb09_hot; end
+      10: begin cold = cb10_cold; mid = cb10_mid; hot = cb10_hot; end
+      11: begin cold = cb11_cold; mid = cb11_mid; hot = cb11_hot; end
+      12: begin cold = cb12_cold; mid = cb12_mid; hot = cb12_hot; end
+      13: begin cold = cb13_cold; mid = cb13_mid; hot = cb13_hot; end
+      14: begin cold = cb14_cold; mid = cb14_mid; hot = cb14_hot; end
+      15: begin cold = cb15_cold; mid = cb15_mid; hot = cb15_hot; end
+      16: begin cold = cb16_cold; mid = cb16_mid; hot = cb16_hot; end
+      17: begin cold = cb17_cold; mid = cb17_mid; hot = cb17_hot; end
+      18: begin cold = cb18_cold; mid = cb18_mid; hot = cb18_hot; end
+      19: begin cold = cb19_cold; mid = cb19_mid; hot = cb19_hot; end
+      20: begin cold = cb20_cold; mid = cb20_mid; hot = cb20_hot; end
+      21: begin cold = cb21_cold; mid = cb21_mid; hot = cb21_hot; end
+      22: begin cold = cb22_cold; mid = cb22_mid; hot = cb22_hot; end
+      23: begin cold = cb23_cold; mid = cb23_mid; hot = cb23_hot; end
+      24: begin cold = cb24_cold; mid = cb24_mid; hot = cb24_hot; end
+      25: begin cold = cb25_cold; mid = cb25_mid; hot = cb25_hot; end
+      26: begin cold = cb26_cold; mid = cb26_mid; hot = cb26_hot; end
+      27: begin cold = cb27_cold; mid = cb27_mid; hot = cb27_hot; end
+      28: begin cold = cb28_cold; mid = cb28_mid; hot = cb28_hot; end
+      29: begin cold = cb29_cold; mid = cb29_mid; hot = cb29_hot; end
+      30: begin cold = cb30_cold; mid = cb30_mid; hot = cb30_hot; end
+      31: begin cold = cb31_cold; mid = cb31_mid; hot = cb31_hot; end
+      32: begin cold = cb32_cold; mid = cb32_mid; hot = cb32_hot; end
+      33: begin cold = cb33_cold; mid = cb33_mid; hot = cb33_hot; end
+      34: begin cold = cb34_cold; mid = cb34_mid; hot = cb34_hot; end
+      35: begin cold = cb35_cold; mid = cb35_mid; hot = cb35_hot; end
+      36: begin cold = cb36_cold; mid = cb36_mid; hot = cb36_hot; end
+      37: begin cold = cb37_cold; mid = cb37_mid; hot = cb37_hot; end
+      38: begin cold = cb38_cold; mid = cb38_mid; hot = cb38_hot; end
+      39: begin cold = cb39_cold; mid = cb39_mid; hot = cb39_hot; end
+      40: begin cold = cb40_cold; mid = cb40_mid; hot = cb40_hot; end
+      41: begin cold = cb41_cold; mid = cb41_mid; hot = cb41_hot; end
+      42: begin cold = cb42_cold; mid = cb42_mid; hot = cb42_hot; end
+      43: begin cold = cb43_cold; mid = cb43_mid; hot = cb43_hot; end
+      44: begin cold = cb44_cold; mid = cb44_mid; hot = cb44_hot; end
+      45: begin cold = cb45_cold; mid = cb45_mid; hot = cb45_hot; end
+      46: begin cold = cb46_cold; mid = cb46_mid; hot = cb46_hot; end
+      47: begin cold = cb47_cold; mid = cb47_mid; hot = cb47_hot; end
+      48: begin cold = cb48_cold; mid = cb48_mid; hot = cb48_hot; end
+      49: begin cold = cb49_cold; mid = cb49_mid; hot = cb49_hot; end
+      50: begin cold = cb50_cold; mid = cb50_mid; hot = cb50_hot; end
+      51: begin cold = cb51_cold; mid = cb51_mid; hot = cb51_hot; end
+      52: begin cold = cb52_cold; mid = cb52_mid; hot = cb52_hot; end
+      53: begin cold = cb53_cold; mid = cb53_mid; hot = cb53_hot; end
+      54: begin cold = cb54_cold; mid = cb54_mid; hot = cb54_hot; end
+      55: begin cold = cb55_cold; mid = cb55_mid; hot = cb55_hot; end
+      56: begin cold = cb56_cold; mid = cb56_mid; hot = cb56_hot; end
+      57: begin cold = cb57_cold; mid = cb57_mid; hot = cb57_hot; end
+      58: begin cold = cb58_cold; mid = cb58_mid; hot = cb58_hot; end
+      59: begin cold = cb59_cold; mid = cb59_mid; hot = cb59_hot; end
+      60: begin cold = cb60_cold; mid = cb60_mid; hot = cb60_hot; end
+      61: begin cold = cb61_cold; mid = cb61_mid; hot = cb61_hot; end
+      62: begin cold = cb62_cold; mid = cb62_mid; hot = cb62_hot; end
+      63: begin cold = cb63_cold; mid = cb63_mid; hot = cb63_hot; end
+      default: begin cold = cb00_cold; mid = cb00_mid; hot = cb00_hot; end
     endcase
-    share = (V(TEMP) + 40.0) / 165.0;
-    band_cap = cold + (hot - cold) * share;
+    if (V(TEMP) < t_mid) begin
+      share = (V(TEMP) - t_cold) / (t_mid - t_cold);
+      band_cap = cold + (mid - cold) * share;
+    end else begin
+      share = (V(TEMP) - t_mid) / (t_hot - t_mid);
+      band_cap = mid + (hot - mid) * share;
+    end
 
     // fine bank, smooth bits
     fine = 0.0;
@@ -266,5 +350,33 @@ module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, STA
     phase = 2.0 * `M_PI * f_ref * ($abstime - div_delay + 1e-9 * V(terr));
     gain = 2.2 / (2.0 * `M_PI * f_ref * div_edge);
     V(DIV, VSS) <+ 0.5 * vdd * (1.0 + tanh(gain * sin(phase)));
+
+    // REF-to-DIV interval that a REF edge sees now. REF edges sit at ref_edge + n / f_ref, so the
+    // interval only moves with the phase error and stays smooth between edges. It wraps at half a
+    // period, which only a cycle slip reaches.
+    period = 1.0 / f_ref;
+    lag = div_delay - ref_edge - 1e-9 * V(terr);
+    interval = lag - period * floor(lag / period + 0.5);
+    V(INTERVAL, VSS) <+ interval * 1e9;
+
+    // TDC code of that interval as 8-bit two's complement: 0..63 on the fitted line, EARLY -64 for
+    // DIV up to early_window before REF, +64 past the range or earlier than the window. Each bit is
+    // a smooth square wave of the code so that no bit steps in time.
+    steps = (interval - tdc_offset) / tdc_step;
+    early = 0.5 * (1.0 + tanh((interval + early_window) / (code_width * tdc_step)))
+          * 0.5 * (1.0 - tanh(interval / (code_width * tdc_step)));
+    inside = 0.5 * (1.0 + tanh(interval / (code_width * tdc_step)))
+           * 0.5 * (1.0 + tanh((tdc_codes - steps) / code_width));
+    late = 1.0 - early - inside;
+    positive = 0.5 * (1.0 + tanh(steps / code_width));
+    bit_gain = 1.0 / (`M_PI * code_width);
+    V(Q0, VSS) <+ vdd * inside * positive * 0.5 * (1.0 - tanh(bit_gain * sin(`M_PI * steps)));
+    V(Q1, VSS) <+ vdd * inside * positive * 0.5 * (1.0 - tanh(2.0 * bit_gain * sin(`M_PI * steps / 2.0)));
+    V(Q2, VSS) <+ vdd * inside * positive * 0.5 * (1.0 - tanh(4.0 * bit_gain * sin(`M_PI * steps / 4.0)));
+    V(Q3, VSS) <+ vdd * inside * positive * 0.5 * (1.0 - tanh(8.0 * bit_gain * sin(`M_PI * steps / 8.0)));
+    V(Q4, VSS) <+ vdd * inside * positive * 0.5 * (1.0 - tanh(16.0 * bit_gain * sin(`M_PI * steps / 16.0)));
+    V(Q5, VSS) <+ vdd * inside * positive * 0.5 * (1.0 - tanh(32.0 * bit_gain * sin(`M_PI * steps / 32.0)));
+    V(Q6, VSS) <+ vdd * (early + late);
+    V(Q7, VSS) <+ vdd * early;
   end
 endmodule

@@ -35,11 +35,12 @@ def compile_dco(build):
     return osdi
 
 
-def compile_logic(build, name, top, sources, parameters):
+def compile_logic(build, name, top, sources, parameters, defines=()):
     """Icarus build of a harness, its parameters set at compile time."""
     build.mkdir(parents=True, exist_ok=True)
     vvp = build / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-o", str(vvp), "-s", top, "-I", str(RTL)]
+    command += [f"-D{define}" for define in defines]
     for key, value in parameters.items():
         command.append(f"-P{top}.{key}={value}")
     command += [str(source) for source in sources]
@@ -48,18 +49,25 @@ def compile_logic(build, name, top, sources, parameters):
 
 
 def dco_model(name, params, table):
-    """A .model card for dco_div with its band table; the table holds capacitances for both ends."""
+    """A .model card for dco_div with its band table. Each entry holds the capacitances at -40 and 125 C,
+    or at -40, 27 and 125 C; with two, 27 C takes their mean."""
     cards = [f".model {name} dco_div"]
     for key, value in params.items():
         cards.append(f"+ {key}={value:.9g}")
-    for band, (cold, hot) in enumerate(table):
-        cards.append(f"+ cb{band:02d}_cold={cold:.9g} cb{band:02d}_hot={hot:.9g}")
+    for band, entry in enumerate(table):
+        if len(entry) == 2:
+            entry = (entry[0], 0.5 * (entry[0] + entry[1]), entry[1])
+        cold, mid, hot = entry
+        cards.append(f"+ cb{band:02d}_cold={cold:.9g} cb{band:02d}_mid={mid:.9g} cb{band:02d}_hot={hot:.9g}")
     return "\n".join(cards)
 
 
-def dco_instance(name, model, coarse, fine, temp, start, div, freq, vdd, vss):
-    """coarse and fine are node lists, LSB first."""
-    nodes = list(coarse) + list(fine) + [temp, start, div, freq, vdd, vss]
+def dco_instance(name, model, coarse, fine, temp, start, div, freq, vdd, vss, interval=None, code=None):
+    """coarse, fine and code are node lists, LSB first; interval and code get nodes of their own when
+    not given."""
+    interval = interval or f"{name}_interval"
+    code = code or [f"{name}_q{k}" for k in range(8)]
+    nodes = list(coarse) + list(fine) + [temp, start, div, freq, interval] + list(code) + [vdd, vss]
     return f"N{name} {' '.join(nodes)} {model}"
 
 

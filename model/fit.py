@@ -87,3 +87,45 @@ def fit_tdc(intervals, codes, top=63):
         raise MeasureError(f"TDC codes do not grow with the interval (slope {slope:.4g})")
     step = 1.0 / slope
     return step, -intercept * step
+
+
+def tdc_residuals(intervals, codes, step, t0, top=63):
+    """Codes off both clamps less the fitted line, in steps."""
+    intervals = np.asarray(intervals, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    linear = (codes > 0) & (codes < top)
+    return codes[linear] - (intervals[linear] - t0) / step
+
+
+def check_tdc_line(intervals, codes, step, t0, bound=2.0):
+    """Largest distance of a code from the fitted line; a staircase fails it."""
+    residual = tdc_residuals(intervals, codes, step, t0)
+    worst = float(np.max(np.abs(residual - np.mean(residual))))
+    if worst > bound:
+        raise MeasureError(f"TDC codes stray {worst:.2f} steps from the fitted line, more than {bound}")
+    return worst
+
+
+def loop_gain(kf, step, ref_period=8e-9, f0=4.0e9):
+    """K = T_ref K_f / (f0 D): TDC steps of phase per REF cycle for one fine LSB."""
+    if not (kf > 0 and step > 0):
+        raise MeasureError(f"K needs a positive K_f and step, got {kf} Hz and {step} s")
+    return ref_period * kf / (f0 * step)
+
+
+def band_tables(ends, anchor_temp, anchor_freq, coarse, fine, kf, l_tank, end_fine=128):
+    """Band capacitances (fine bits off) at -40, 27 and 125 C. ends maps each temperature to the
+    frequencies at coarse 0 and 63 with fine at end_fine; bands in between are linear in 1/f^2, as the
+    bank's capacitance is in its code. The band measured at (coarse, fine) at the anchor temperature
+    corrects the interpolation by the same capacitance at every temperature."""
+    temps = (-40.0, 27.0, 125.0)
+    missing = [temp for temp in temps if temp not in ends]
+    if missing or anchor_temp not in ends:
+        raise MeasureError(f"band ends missing at {missing or [anchor_temp]} C")
+    unit = fine_unit(kf, anchor_freq, l_tank)
+    scale = 1.0 / ((2 * math.pi) ** 2 * l_tank)
+    bands = {temp: band_inverse_squares(*ends[temp]) for temp in temps}
+    correction = (tank_capacitance(anchor_freq, l_tank) - unit * fine) \
+        - (scale * bands[anchor_temp][coarse] - unit * end_fine)
+    return [tuple(scale * bands[temp][band] - unit * end_fine + correction for temp in temps)
+            for band in range(BANDS)]

@@ -1,0 +1,313 @@
+"""Model bench: transistor fits at this corner, then the behavioural loop's rows."""
+
+import os
+import resource
+import sys
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from benches import model as loop
+from model import behavioural, decks, fit, measure, waves
+from model.waves import MeasureError
+
+F_TARGET = loop.F_TARGET
+L_TANK = loop.L_TANK
+REF_PERIOD = loop.REF_PERIOD
+SETPOINT = loop.SETPOINT
+
+# Transistor fits, at most three ngspice runs at a time
+PARALLEL = 3
+TEMPS = (-40.0, 27.0, 125.0)
+KF_GUESS = 250e3
+SLOPE_CODES = 16
+SLOPE_STOP = 26e-9
+SLOPE_WINDOWS = ((4e-9, 10e-9), (11.5e-9, 18e-9), (19.5e-9, 26e-9))
+TDC_POINTS = 12
+TDC_PARTS = 3
+TDC_SWEEP = (-20e-12, 460e-12)
+TDC_LINE_BOUND = 2.0
+
+# Model runs
+RESIDUAL_FINE = 8
+START_ERROR_PS = 60.0
+LOCK_STOP = 6e-6
+COLD_STOP = 64e-6
+RAMP_START = 64e-6
+RAMP_TIME = 50e-6
+RAMP_TAIL = 2e-6
+STATE_TRACK = 5
+
+# The RTL registers a new code 1.5 REF cycles after the edge it answers.
+LATENCY = 1.5
+
+
+class Ledger:
+    """CPU seconds of each part, from the runs' own rusage."""
+
+    def __init__(self):
+        self.parts = {}
+
+    def add(self, name, cpu):
+        self.parts[name] = self.parts.get(name, 0.0) + cpu
+
+    def total(self):
+        return sum(self.parts.values())
+
+
+# ---------------------------------------------------------------------------------------------
+# Transistor fits
+
+def slope_fit(corner, work, coarse, fine):
+    """f at the estimated lock code of the preset band, then 16 codes either side, from the operating
+    point with the codes already in (so the coarse bank starts settled)."""
+    schedule = [(0.0, fine), (SLOPE_WINDOWS[0][1], fine - SLOPE_CODES), (SLOPE_WINDOWS[1][1], fine + SLOPE_CODES)]
+    deck = loop.tank_deck(corner, "model fit: transistor tank at the preset band, fine codes about the lock code",
+                          [(0.0, coarse)], schedule, SLOPE_STOP)
+    cpu = loop.simulate(work, deck, "tank")
+    edges, _ = loop.tank_edges(work, corner.vdd, SLOPE_STOP)
+    f_mid, f_low_code, f_high_code = (waves.window_frequency(edges, *window) for window in SLOPE_WINDOWS)
+    kf = fit.fit_kf(f_low_code, f_high_code, fine - SLOPE_CODES, fine + SLOPE_CODES)
+    return {"f_mid": f_mid, "kf": kf, "fine_fit": fine, "cpu": cpu}
+
+
+def transistor_fits(corner, work, ledger, pool):
+    sweep = np.array_split(np.linspace(*TDC_SWEEP, TDC_POINTS), TDC_PARTS)
+    home = corner.temp
+    ends = {home: [pool.submit(loop.band_end, corner, work / "band_ends" / f"{home:g}C_coarse{code}", code)
+                   for code in (0, fit.BANDS - 1)]}
+    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals)
+                for k, intervals in enumerate(sweep)]
+    for temp in TEMPS:
+        if temp != home:
+            ends[temp] = [pool.submit(loop.band_end, corner, work / "band_ends" / f"{temp:g}C_coarse{code}",
+                                      code, temp) for code in (0, fit.BANDS - 1)]
+
+    # preset band and the lock code estimate from the bank's ends at this corner's temperature
+    (f_top, cpu_top), (f_bottom, cpu_bottom) = (job.result() for job in ends[home])
+    ledger.add("band_ends", cpu_top + cpu_bottom)
+    coarse = fit.pick_band_linear(f_top, f_bottom, F_TARGET)
+    f_band = fit.band_inverse_squares(f_top, f_bottom)[coarse] ** -0.5
+    guess = min(255 - SLOPE_CODES, max(SLOPE_CODES, 128 + round((f_band - F_TARGET) / KF_GUESS)))
+    slope = slope_fit(corner, work / "slope_fit", coarse, guess)
+    ledger.add("slope_fit", slope["cpu"])
+
+    frequencies = {home: (f_top, f_bottom)}
+    for temp in TEMPS:
+        if temp != home:
+            (top, cpu_a), (bottom, cpu_b) = (job.result() for job in ends[temp])
+            ledger.add("band_ends", cpu_a + cpu_b)
+            frequencies[temp] = (top, bottom)
+
+    parts = [job.result() for job in tdc_jobs]
+    tdc = loop.tdc_fit(parts)
+    ledger.add("tdc_fit", tdc["cpu"])
+    tdc["line_error"] = fit.check_tdc_line(tdc["intervals"], tdc["codes"], tdc["step"], tdc["t0"], TDC_LINE_BOUND)
+
+    kf = slope["kf"]
+    fine = fit.fine_for(F_TARGET, slope["f_mid"], guess, kf)
+    table = fit.band_tables(frequencies, home, slope["f_mid"], coarse, guess, kf, L_TANK)
+    return {"coarse": coarse, "fine": fine, "kf": kf, "f_mid": slope["f_mid"], "fine_fit": guess,
+            "ends": frequencies, "table": table, "tdc": tdc,
+            "k": fit.loop_gain(kf, tdc["step"], REF_PERIOD, F_TARGET)}
+
+
+def print_fits(fits):
+    print("run band_ends: transistor DCO, coil, divider, output path, bias at coarse 0 and 63, fine 128")
+    for temp in sorted(fits["ends"]):
+        top, bottom = fits["ends"][temp]
+        label = f"{temp:g}".replace("-", "m")
+        print(f"f_coarse0_{label}c_ghz = {top * 1e-9:.4f}")
+        print(f"f_coarse63_{label}c_ghz = {bottom * 1e-9:.4f}")
+    print("run slope_fit: the same blocks at the preset band, fine at the lock estimate and 16 codes either side")
+    print(f"preset_coarse = {fits['coarse']}")
+    print(f"f_fit_code_ghz = {fits['f_mid'] * 1e-9:.5f}")
+    print(f"kf_khz = {fits['kf'] * 1e-3:.2f}")
+    print(f"preset_fine = {fits['fine']}")
+    print("run tdc_fit: transistor TDC with kit-cell drivers, decoded by rtl/tdc_decode.sv")
+    tdc = fits["tdc"]
+    print(f"tdc_step_ps = {tdc['step'] * 1e12:.3f}")
+    print(f"tdc_t0_ps = {tdc['t0'] * 1e12:.2f}")
+    print(f"tdc_line_error_steps = {tdc['line_error']:.2f}")
+    print(f"loop_gain_k = {fits['k']:.4f}")
+    sys.stdout.flush()
+
+
+# ---------------------------------------------------------------------------------------------
+# Model runs
+
+def setup_for(corner, fits, **changes):
+    tdc = fits["tdc"]
+    step = tdc["step"] * 1e12
+    setup = behavioural.LoopSetup(
+        vdd=corner.vdd, temp=corner.temp, l_tank=L_TANK, kf=fits["kf"], f_kf=fits["f_mid"],
+        table=fits["table"], coarse=fits["coarse"], fine=fits["fine"],
+        step_ps=step, offset_ps=tdc["t0"] * 1e12 - step / 2, setpoint=SETPOINT)
+    for key, value in changes.items():
+        setattr(setup, key, value)
+    return setup
+
+
+def lock_run(corner, fits, work):
+    """From preset codes with a residual frequency error and +60 ps of phase error."""
+    setup = setup_for(corner, fits, fine=fits["fine"] + RESIDUAL_FINE, start_error_ps=START_ERROR_PS,
+                      stop=LOCK_STOP)
+    trace, cycles, cpu = behavioural.run(setup, work, "model lock run: dco.va fitted here, pll_core from presets")
+    ref, errors = behavioural.phase_errors(trace, setup)
+    start = waves.crossings(trace["time"], trace["start"], setup.vdd / 2)
+    if start.size != 1:
+        raise MeasureError(f"START rose {start.size} times")
+    np.savetxt(work / "phase_error_steps.txt", np.column_stack([ref, errors]), fmt="%.6e")
+    lock = measure.lock_time(ref, errors, start[0])
+    first = errors[ref >= start[0]][0]
+    return {"lock_us": lock * 1e6, "start_steps": first, "cpu": cpu}
+
+
+def cold_run(corner, fits, work):
+    setup = setup_for(corner, fits, cold=True, stop=COLD_STOP)
+    trace, cycles, cpu = behavioural.run(setup, work, "model cold start: dco.va fitted here, pll_core from reset")
+    return {"cycles": cycles, "cpu": cpu} | calibration(cycles)
+
+
+def calibration(cycles):
+    """Gains the logic holds in its last logged cycle, which must be in tracking."""
+    if cycles["state"][-1] != STATE_TRACK:
+        raise MeasureError(f"the cold start ends in state {int(cycles['state'][-1])}, not tracking")
+    return {"alpha": int(cycles["alpha"][-1]), "rho": int(cycles["rho"][-1])}
+
+
+def ramp_run(corner, fits, work):
+    ramp_end = RAMP_START + RAMP_TIME
+    points = [(RAMP_START, -40.0), (ramp_end, 125.0)]
+    setup = setup_for(corner, fits, cold=True, temp=-40.0, temp_points=points, stop=ramp_end + RAMP_TAIL)
+    trace, cycles, cpu = behavioural.run(setup, work, "model ramp: cold start at -40 C, then -40 to 125 C in 50 us")
+    at_ramp = np.nonzero(cycles["time_ns"] * 1e-9 <= RAMP_START)[0]
+    if at_ramp.size == 0 or cycles["state"][at_ramp[-1]] != STATE_TRACK or not cycles["lock"][at_ramp[-1]]:
+        raise MeasureError("the loop is not locked in tracking when the ramp starts")
+    ref = waves.crossings(trace["time"], trace["ref"], setup.vdd / 2)
+    ref = ref[(ref >= RAMP_START) & (ref <= ramp_end + RAMP_TAIL)]
+    intervals = measure.sample(trace["time"], trace["interval"] * 1e-9, ref)
+    np.savetxt(work / "interval_ps.txt", np.column_stack([ref, intervals * 1e12]), fmt="%.6e")
+    return {"slips": measure.count_slips(intervals, REF_PERIOD),
+            "err_ps": measure.worst_error(intervals, setup.t_set) * 1e12, "cpu": cpu}
+
+
+# ---------------------------------------------------------------------------------------------
+# Noise budget and loop response
+
+def gain_value(register):
+    """{shift[7:4], mantissa[3:0]} = m 2^-s."""
+    return (register & 0xF) * 2.0 ** -(register >> 4)
+
+
+def noise_budget():
+    try:
+        from model import noise_budget as budget
+    except ImportError as error:
+        raise MeasureError(f"the noise budget is not in the tree: {error}") from error
+    return budget
+
+
+def loop_figures(k, gains):
+    budget = noise_budget()
+    return budget.loop_response(k, LATENCY, gains["alpha"], gains["rho"], gains.get("iir", 0))
+
+
+def jitter(corner, work, fits, gains):
+    budget = noise_budget()
+    work.mkdir(parents=True, exist_ok=True)
+    sources = budget.device_noise(corner.header, corner.netlist, corner.vdd, corner.temp, work)
+    return budget.budget(sources, fits["k"], fits["tdc"]["step"], fits["kf"], LATENCY, gains["alpha"],
+                         gains["rho"], gains.get("iir", 0))
+
+
+# ---------------------------------------------------------------------------------------------
+
+def guarded(label, job, failures):
+    try:
+        return job()
+    except Exception:
+        print(f"{label} failed:", file=sys.stderr)
+        traceback.print_exc()
+        failures.append(label)
+        return None
+
+
+def run(corner):
+    work = corner.dir
+    ledger = Ledger()
+    failures = []
+    children_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        fits = transistor_fits(corner, work, ledger, pool)
+        print_fits(fits)
+
+        lock_job = pool.submit(lock_run, corner, fits, work / "lock")
+        cold_job = pool.submit(cold_run, corner, fits, work / "cold")
+        ramp_job = pool.submit(ramp_run, corner, fits, work / "ramp")
+        lock = guarded("lock", lock_job.result, failures)
+        cold = guarded("cold start", cold_job.result, failures)
+        ramp = guarded("ramp", ramp_job.result, failures)
+
+    for name, result in (("lock", lock), ("cold", cold), ("ramp", ramp)):
+        if result:
+            ledger.add(name, result["cpu"])
+
+    if lock:
+        print("run lock: dco.va fitted here, pll_core from the preset codes, +60 ps and 8 fine LSB off")
+        print(f"lock_us = {lock['lock_us']:.3f}")
+        print(f"lock_start_err_steps = {lock['start_steps']:.2f}")
+    gains = None
+    if cold:
+        gains = {"alpha": cold["alpha"], "rho": cold["rho"]}
+        print("run cold: dco.va fitted here, pll_core from reset (band search, acquire, gain calibration)")
+        print(f"alpha_reg = {cold['alpha']}")
+        print(f"rho_reg = {cold['rho']}")
+        response = guarded("loop response", lambda: loop_figures(fits["k"], gains), failures)
+        if response:
+            print("loop response of the calibrated gains at the fitted K (z-domain, noise budget)")
+            print(f"bw_mhz = {response[0]:.3f}")
+            print(f"peaking_db = {response[1]:.3f}")
+    if ramp:
+        print("run ramp: cold start at -40 C, then -40 to 125 C in 50 us")
+        print(f"ramp_slips = {ramp['slips']}")
+        print(f"ramp_err_ps = {ramp['err_ps']:.2f}")
+
+    if gains:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        noise = guarded("jitter", lambda: jitter(corner, work / "noise", fits, gains), failures)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        ledger.add("noise", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+        if noise:
+            print("noise budget: device noise at this corner, TDC and DCO quantisation, reference (estimate)")
+            print(f"jitter_ps = {noise['jitter_ps']:.3f}")
+            for source, value in noise.get("by_source", {}).items():
+                print(f"jitter_{source}_ps = {value:.3f}")
+    else:
+        failures.append("jitter (no calibrated gains)")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = (children.ru_utime + children.ru_stime) - (children_before.ru_utime + children_before.ru_stime)
+    other = spent - ledger.total()
+    for name, cpu in ledger.parts.items():
+        print(f"cpu_{name}_s = {cpu:.1f}")
+    print(f"cpu_other_s = {other:.1f}")
+    print(f"cpu_total_s = {spent:.1f}")
+    if failures:
+        print(f"model bench: {', '.join(failures)} did not give figures", file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(corner):
+    started = time.time()
+    try:
+        status = run(corner)
+    except Exception:
+        traceback.print_exc()
+        status = 1
+    print(f"wall_s = {time.time() - started:.0f}", file=sys.stderr)
+    return status

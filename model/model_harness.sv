@@ -1,0 +1,91 @@
+`timescale 1ns/1fs
+
+// pll_core with the behavioural TDC, set up through its registers: from presets, or a cold start.
+// Every REF falling edge logs the sequencer state, codes and gains for the model bench.
+module model_harness #(
+    parameter integer COLD          = 0,
+    parameter integer PRESET_COARSE = 32,
+    parameter integer PRESET_FINE   = 128,
+    parameter integer ALPHA0        = 8'h02,
+    parameter integer ALPHA         = 8'h3a,
+    parameter integer RHO           = 8'had,
+    parameter integer SETPOINT      = 25
+) (
+    input  logic       ref_clk,
+    input  logic       div_clk,
+    input  logic [7:0] code_bits,
+    output logic [5:0] coarse,
+    output logic [7:0] fine,
+    output logic       lock,
+    output logic       start
+);
+
+    localparam logic [7:0] A_CTRL = 8'h00, A_STATUS = 8'h01;
+
+    logic              rst_n;
+    logic signed [7:0] tdc_code;
+    logic        [7:0] reg_addr, reg_wdata, reg_rdata;
+    logic              reg_we;
+    logic              div2_sel, tdc_rstb;
+    logic        [4:0] secl, sech;
+
+    tdc_model u_tdc (.ref_clk(ref_clk), .code_bits(code_bits), .tdc_code(tdc_code));
+
+    pll_core u_core (
+        .ref_clk(ref_clk), .rst_n(rst_n), .tdc_code(tdc_code),
+`ifdef MODEL_DIV_PORT
+        .div(div_clk),
+`endif
+        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
+        .coarse(coarse), .fine(fine), .lock(lock), .div2_sel(div2_sel),
+        .secl(secl), .sech(sech), .tdc_rstb(tdc_rstb)
+    );
+
+    task automatic write(input logic [7:0] addr, input logic [7:0] data);
+        @(negedge ref_clk);
+        #1;
+        reg_addr  = addr;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+    endtask
+
+    // Presets go in with the loop disabled, so that it starts from them. A cold start only enables.
+    initial begin
+        rst_n     = 1'b0;
+        reg_addr  = A_STATUS;
+        reg_wdata = 8'h00;
+        reg_we    = 1'b0;
+        #1 rst_n  = 1'b1;
+        repeat (3) @(negedge ref_clk);
+        if (COLD) begin
+            write(A_CTRL, 8'h01);
+        end else begin
+            write(A_CTRL, 8'h10);
+            write(8'h02, 8'(PRESET_COARSE));
+            write(8'h03, 8'(PRESET_FINE));
+            write(8'h04, 8'(ALPHA0));
+            write(8'h05, 8'(ALPHA));
+            write(8'h06, 8'(RHO));
+            write(8'h08, 8'(SETPOINT));
+            write(A_CTRL, 8'h11);
+        end
+        @(negedge ref_clk);
+        #1;
+        reg_we   = 1'b0;
+        reg_addr = A_STATUS;
+    end
+
+    // A cold start runs the DCO from time zero; from presets the DIV phase is held until acquire
+    assign start = COLD ? 1'b1 : (rst_n && !reg_we && reg_addr == A_STATUS && reg_rdata[7:4] >= 4'd3);
+
+    // Cycle log: time (ns), state, coarse, fine, code, lock, alpha, rho
+    integer cycle_log;
+    initial cycle_log = $fopen("cycles.txt", "w");
+
+    always @(negedge ref_clk) begin
+        #2;
+        $fdisplay(cycle_log, "%.3f %0d %0d %0d %0d %0d %0d %0d", $realtime, u_core.state, coarse, fine,
+                  tdc_code, lock, u_core.alpha, u_core.rho);
+    end
+
+endmodule
