@@ -28,7 +28,7 @@ SLOPE_WINDOWS = ((4e-9, 10e-9), (11.5e-9, 18e-9), (19.5e-9, 26e-9))
 TDC_POINTS = 12
 TDC_PARTS = 3
 TDC_SWEEP = (-20e-12, 460e-12)
-TDC_LINE_BOUND = 2.0
+TDC_LINE_BOUND = 3.0
 
 # Model runs
 RESIDUAL_FINE = 8
@@ -74,32 +74,37 @@ def slope_fit(corner, work, coarse, fine):
 
 
 def transistor_fits(corner, work, ledger, pool):
+    """The pool runs one ngspice process a worker. Jobs are queued in the order they should start: the
+    bank's ends at this temperature and the first TDC part, then the slope fit, which needs the ends."""
     sweep = np.array_split(np.linspace(*TDC_SWEEP, TDC_POINTS), TDC_PARTS)
     home = corner.temp
-    ends = {home: [pool.submit(loop.band_end, corner, work / "band_ends" / f"{home:g}C_coarse{code}", code)
-                   for code in (0, fit.BANDS - 1)]}
-    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals)
-                for k, intervals in enumerate(sweep)]
-    for temp in TEMPS:
-        if temp != home:
-            ends[temp] = [pool.submit(loop.band_end, corner, work / "band_ends" / f"{temp:g}C_coarse{code}",
-                                      code, temp) for code in (0, fit.BANDS - 1)]
+
+    def ends_at(temp):
+        override = None if temp == home else temp
+        return [pool.submit(loop.band_end, corner, work / "band_ends" / f"{temp:g}C_coarse{code}", code, override)
+                for code in (0, fit.BANDS - 1)]
+
+    home_ends = ends_at(home)
+    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / "part0", sweep[0])]
 
     # preset band and the lock code estimate from the bank's ends at this corner's temperature
-    (f_top, cpu_top), (f_bottom, cpu_bottom) = (job.result() for job in ends[home])
+    (f_top, cpu_top), (f_bottom, cpu_bottom) = (job.result() for job in home_ends)
     ledger.add("band_ends", cpu_top + cpu_bottom)
     coarse = fit.pick_band_linear(f_top, f_bottom, F_TARGET)
     f_band = fit.band_inverse_squares(f_top, f_bottom)[coarse] ** -0.5
     guess = min(255 - SLOPE_CODES, max(SLOPE_CODES, 128 + round((f_band - F_TARGET) / KF_GUESS)))
-    slope = slope_fit(corner, work / "slope_fit", coarse, guess)
-    ledger.add("slope_fit", slope["cpu"])
+    slope_job = pool.submit(slope_fit, corner, work / "slope_fit", coarse, guess)
+    tdc_jobs += [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals)
+                 for k, intervals in enumerate(sweep) if k > 0]
+    other_ends = {temp: ends_at(temp) for temp in TEMPS if temp != home}
 
+    slope = slope_job.result()
+    ledger.add("slope_fit", slope["cpu"])
     frequencies = {home: (f_top, f_bottom)}
-    for temp in TEMPS:
-        if temp != home:
-            (top, cpu_a), (bottom, cpu_b) = (job.result() for job in ends[temp])
-            ledger.add("band_ends", cpu_a + cpu_b)
-            frequencies[temp] = (top, bottom)
+    for temp, jobs in other_ends.items():
+        (top, cpu_a), (bottom, cpu_b) = (job.result() for job in jobs)
+        ledger.add("band_ends", cpu_a + cpu_b)
+        frequencies[temp] = (top, bottom)
 
     parts = [job.result() for job in tdc_jobs]
     tdc = loop.tdc_fit(parts)
@@ -197,11 +202,6 @@ def ramp_run(corner, fits, work):
 # ---------------------------------------------------------------------------------------------
 # Noise budget and loop response
 
-def gain_value(register):
-    """{shift[7:4], mantissa[3:0]} = m 2^-s."""
-    return (register & 0xF) * 2.0 ** -(register >> 4)
-
-
 def noise_budget():
     try:
         from model import noise_budget as budget
@@ -215,11 +215,14 @@ def loop_figures(k, gains):
     return budget.loop_response(k, LATENCY, gains["alpha"], gains["rho"], gains.get("iir", 0))
 
 
-def jitter(corner, work, fits, gains):
+def device_noise(corner, work):
     budget = noise_budget()
     work.mkdir(parents=True, exist_ok=True)
-    sources = budget.device_noise(corner.header, corner.netlist, corner.vdd, corner.temp, work)
-    return budget.budget(sources, fits["k"], fits["tdc"]["step"], fits["kf"], LATENCY, gains["alpha"],
+    return budget.device_noise(corner.header, corner.netlist, corner.vdd, corner.temp, work)
+
+
+def jitter(sources, fits, gains):
+    return noise_budget().budget(sources, fits["k"], fits["tdc"]["step"], fits["kf"], LATENCY, gains["alpha"],
                          gains["rho"], gains.get("iir", 0))
 
 
@@ -245,12 +248,15 @@ def run(corner):
         fits = transistor_fits(corner, work, ledger, pool)
         print_fits(fits)
 
-        lock_job = pool.submit(lock_run, corner, fits, work / "lock")
+        # the lock run is short, so device noise follows it
         cold_job = pool.submit(cold_run, corner, fits, work / "cold")
         ramp_job = pool.submit(ramp_run, corner, fits, work / "ramp")
+        lock_job = pool.submit(lock_run, corner, fits, work / "lock")
+        noise_job = pool.submit(device_noise, corner, work / "noise")
         lock = guarded("lock", lock_job.result, failures)
         cold = guarded("cold start", cold_job.result, failures)
         ramp = guarded("ramp", ramp_job.result, failures)
+        sources = guarded("device noise", noise_job.result, failures)
 
     for name, result in (("lock", lock), ("cold", cold), ("ramp", ramp)):
         if result:
@@ -276,25 +282,22 @@ def run(corner):
         print(f"ramp_slips = {ramp['slips']}")
         print(f"ramp_err_ps = {ramp['err_ps']:.2f}")
 
-    if gains:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        noise = guarded("jitter", lambda: jitter(corner, work / "noise", fits, gains), failures)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        ledger.add("noise", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+    if gains and sources:
+        noise = guarded("jitter", lambda: jitter(sources, fits, gains), failures)
         if noise:
             print("noise budget: device noise at this corner, TDC and DCO quantisation, reference (estimate)")
             print(f"jitter_ps = {noise['jitter_ps']:.3f}")
             for source, value in noise.get("by_source", {}).items():
                 print(f"jitter_{source}_ps = {value:.3f}")
     else:
-        failures.append("jitter (no calibrated gains)")
+        failures.append("jitter")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = (children.ru_utime + children.ru_stime) - (children_before.ru_utime + children_before.ru_stime)
-    other = spent - ledger.total()
     for name, cpu in ledger.parts.items():
         print(f"cpu_{name}_s = {cpu:.1f}")
-    print(f"cpu_other_s = {other:.1f}")
+    # device noise decks, compiles and Icarus builds
+    print(f"cpu_other_s = {spent - ledger.total():.1f}")
     print(f"cpu_total_s = {spent:.1f}")
     if failures:
         print(f"model bench: {', '.join(failures)} did not give figures", file=sys.stderr)

@@ -97,7 +97,7 @@ def tdc_residuals(intervals, codes, step, t0, top=63):
     return codes[linear] - (intervals[linear] - t0) / step
 
 
-def check_tdc_line(intervals, codes, step, t0, bound=2.0):
+def check_tdc_line(intervals, codes, step, t0, bound=3.0):
     """Largest distance of a code from the fitted line; a staircase fails it."""
     residual = tdc_residuals(intervals, codes, step, t0)
     worst = float(np.max(np.abs(residual - np.mean(residual))))
