@@ -9,7 +9,8 @@ RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv \
        rtl/lock_detect.sv rtl/regs.sv rtl/pll_core.sv rtl/farlock_logic.sv
 
 .PHONY: all build osdi rtl test signoff pending clean \
-        bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep
+        bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep \
+        model-ramp-1p3
 
 all: build
 
@@ -38,6 +39,10 @@ bench-%:
 # the loop bench at ss and ff, outside CI for its CPU time
 loop-corners: build
 	LOOP_CORNERS=ss,ff signoff sim $(CONFIG) loop --corner ss,ff
+
+# the model bench with the tracking gains forced to a 1.3 MHz bandwidth for the ramp, outside CI
+model-ramp-1p3: build
+	MODEL_RAMP_BW_MHZ=1.3 signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_ramp_1p3_$(CORNER)
 
 # the quarter-LSB TDC sweep, outside CI (step about 12 ps at tt)
 tdc-sweep: build

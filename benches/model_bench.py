@@ -23,10 +23,11 @@ PARALLEL = 3
 TEMPS = (-40.0, 27.0, 125.0)
 KF_GUESS = 250e3
 SLOPE_CODES = 16
-SLOPE_STOP = 26e-9
-SLOPE_WINDOWS = ((4e-9, 10e-9), (11.5e-9, 18e-9), (19.5e-9, 26e-9))
+SLOPE_WINDOWS = ((3e-9, 6e-9), (7.5e-9, 11e-9), (12.5e-9, 16e-9))
+SLOPE_STOP = SLOPE_WINDOWS[-1][1]
+END_WINDOW = (2e-9, 5e-9)
 TDC_POINTS = 12
-TDC_PARTS = 3
+TDC_PARTS = 1
 TDC_SWEEP = (-20e-12, 460e-12)
 TDC_LINE_BOUND = 3.0
 
@@ -81,8 +82,8 @@ def transistor_fits(corner, work, ledger, pool):
 
     def ends_at(temp):
         override = None if temp == home else temp
-        return [pool.submit(loop.band_end, corner, work / "band_ends" / f"{temp:g}C_coarse{code}", code, override)
-                for code in (0, fit.BANDS - 1)]
+        return [pool.submit(loop.band_end, corner, work / "band_ends" / f"{temp:g}C_coarse{code}", code, override,
+                            END_WINDOW) for code in (0, fit.BANDS - 1)]
 
     home_ends = ends_at(home)
     tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / "part0", sweep[0])]

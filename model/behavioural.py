@@ -141,7 +141,7 @@ def compile_harness(setup, work):
 
 def run(setup, work, title="behavioural loop: dco.va, pll_core and the behavioural TDC"):
     """Run one loop transient; returns (trace, cycle log rows, cpu seconds)."""
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     osdi = decks.compile_dco(work)
     vvp = compile_harness(setup, work)
