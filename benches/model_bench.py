@@ -245,11 +245,13 @@ def run(corner):
     failures = []
     children_before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    decks.limit_ngspice(PARALLEL)
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         fits = transistor_fits(corner, work, ledger, pool)
-        print_fits(fits)
+    print_fits(fits)
 
-        # the lock run is short, so device noise follows it
+    # Device noise runs two decks of its own; the cap on ngspice processes holds them to three in all.
+    with ThreadPoolExecutor(max_workers=4) as pool:
         cold_job = pool.submit(cold_run, corner, fits, work / "cold")
         ramp_job = pool.submit(ramp_run, corner, fits, work / "ramp")
         lock_job = pool.submit(lock_run, corner, fits, work / "lock")
@@ -258,6 +260,8 @@ def run(corner):
         cold = guarded("cold start", cold_job.result, failures)
         ramp = guarded("ramp", ramp_job.result, failures)
         sources = guarded("device noise", noise_job.result, failures)
+    if sources:
+        ledger.add("noise", sum(sources.get("cpu_s", {}).values()))
 
     for name, result in (("lock", lock), ("cold", cold), ("ramp", ramp)):
         if result:
@@ -297,7 +301,7 @@ def run(corner):
     spent = (children.ru_utime + children.ru_stime) - (children_before.ru_utime + children_before.ru_stime)
     for name, cpu in ledger.parts.items():
         print(f"cpu_{name}_s = {cpu:.1f}")
-    # device noise decks, compiles and Icarus builds
+    # compiles and Icarus builds
     print(f"cpu_other_s = {spent - ledger.total():.1f}")
     print(f"cpu_total_s = {spent:.1f}")
     if failures:

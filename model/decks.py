@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,13 +17,29 @@ ALPHA = 0x3A
 RHO = 0xAD
 
 
+# ngspice processes allowed at once across every thread of a bench; None sets no cap
+_ngspice_slots = None
+
+
+def limit_ngspice(count):
+    global _ngspice_slots
+    _ngspice_slots = threading.BoundedSemaphore(count)
+
+
 def run(command, cwd, log):
     """Run a tool, keep its output in log, and fail on a non-zero exit. Returns the tool's CPU seconds,
     taken from its own rusage so that runs in parallel threads are counted apart."""
-    with open(log, "w") as handle:
-        process = subprocess.Popen(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    slots = _ngspice_slots if command[0] == "ngspice" else None
+    if slots:
+        slots.acquire()
+    try:
+        with open(log, "w") as handle:
+            process = subprocess.Popen(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    finally:
+        if slots:
+            slots.release()
     if process.returncode != 0:
         raise RuntimeError(f"{command[0]} failed (exit {process.returncode}), see {log}")
     return usage.ru_utime + usage.ru_stime
