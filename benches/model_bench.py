@@ -35,14 +35,17 @@ TDC_LINE_BOUND = 3.0
 RESIDUAL_FINE = 8
 START_ERROR_PS = 60.0
 LOCK_STOP = 6e-6
-COLD_STOP = 64e-6
-RAMP_START = 64e-6
+COLD_STOP = 96e-6
+RAMP_START = 96e-6
 RAMP_TIME = 50e-6
 RAMP_TAIL = 2e-6
 STATE_TRACK = 5
+K_ESTIMATE_SCALE = 2048
+DESIGN_ALPHA = 1.2
+DESIGN_RHO = 0.0125
 
-# The RTL registers a new code 1.5 REF cycles after the edge it answers.
-LATENCY = 1.5
+# The RTL registers a new code 2.5 REF cycles after the edge it answers.
+LATENCY = 2.5
 
 
 class Ledger:
@@ -115,7 +118,7 @@ def transistor_fits(corner, work, ledger, pool):
     kf = slope["kf"]
     fine = fit.fine_for(F_TARGET, slope["f_mid"], guess, kf)
     table = fit.band_tables(frequencies, home, slope["f_mid"], coarse, guess, kf, L_TANK)
-    return {"coarse": coarse, "fine": fine, "kf": kf, "f_mid": slope["f_mid"], "fine_fit": guess,
+    return {"home": home, "coarse": coarse, "fine": fine, "kf": kf, "f_mid": slope["f_mid"], "fine_fit": guess,
             "ends": frequencies, "table": table, "tdc": tdc,
             "k": fit.loop_gain(kf, tdc["step"], REF_PERIOD, F_TARGET)}
 
@@ -156,10 +159,23 @@ def setup_for(corner, fits, **changes):
     return setup
 
 
-def lock_run(corner, fits, work):
-    """From preset codes with a residual frequency error and +60 ps of phase error."""
+def coarse_steps(fits):
+    """Preset coarse steps up and down from the preset band, in fine LSB with one fractional bit, from the
+    model's own band table at this corner's temperature."""
+    unit = fit.fine_unit(fits["kf"], fits["f_mid"], L_TANK)
+    column = TEMPS.index(fits["home"])
+    bands = [entry[column] for entry in fits["table"]]
+    band = fits["coarse"]
+    up = (bands[min(band + 1, fit.BANDS - 1)] - bands[band]) / unit
+    down = (bands[band] - bands[max(band - 1, 0)]) / unit
+    return [min(255, max(1, round(2 * step))) for step in (up, down)]
+
+
+def lock_run(corner, fits, work, gains):
+    """From preset codes, gains and coarse steps, with a residual frequency error and +60 ps of phase error."""
+    step_up, step_down = coarse_steps(fits)
     setup = setup_for(corner, fits, fine=fits["fine"] + RESIDUAL_FINE, start_error_ps=START_ERROR_PS,
-                      stop=LOCK_STOP)
+                      stop=LOCK_STOP, alpha=gains["alpha"], rho=gains["rho"], step_up=step_up, step_down=step_down)
     trace, cycles, cpu = behavioural.run(setup, work, "model lock run: dco.va fitted here, pll_core from presets")
     ref, errors = behavioural.phase_errors(trace, setup)
     start = waves.crossings(trace["time"], trace["start"], setup.vdd / 2)
@@ -168,7 +184,7 @@ def lock_run(corner, fits, work):
     np.savetxt(work / "phase_error_steps.txt", np.column_stack([ref, errors]), fmt="%.6e")
     lock = measure.lock_time(ref, errors, start[0])
     first = errors[ref >= start[0]][0]
-    return {"lock_us": lock * 1e6, "start_steps": first, "cpu": cpu}
+    return {"lock_us": lock * 1e6, "start_steps": first, "steps": (step_up, step_down), "cpu": cpu}
 
 
 def cold_run(corner, fits, work):
@@ -178,16 +194,22 @@ def cold_run(corner, fits, work):
 
 
 def calibration(cycles):
-    """Gains the logic holds in its last logged cycle, which must be in tracking."""
-    if cycles["state"][-1] != STATE_TRACK:
-        raise MeasureError(f"the cold start ends in state {int(cycles['state'][-1])}, not tracking")
-    return {"alpha": int(cycles["alpha"][-1]), "rho": int(cycles["rho"][-1])}
+    """Gains and K estimate the logic holds in its last logged cycle, which must be locked in tracking."""
+    if cycles["state"][-1] != STATE_TRACK or not cycles["lock"][-1]:
+        raise MeasureError(f"the cold start ends in state {int(cycles['state'][-1])}, lock {int(cycles['lock'][-1])}")
+    return {"alpha": int(cycles["alpha"][-1]), "rho": int(cycles["rho"][-1]),
+            "k_estimate": cycles["k_estimate"][-1] / K_ESTIMATE_SCALE,
+            "tracking_us": measure.first_in_state(cycles, STATE_TRACK) * 1e6,
+            "band": int(cycles["coarse"][-1])}
 
 
-def ramp_run(corner, fits, work):
+def ramp_run(corner, fits, work, forced=None):
+    """Cold start at -40 C, then the ramp. forced holds tracking gains that replace the calibrated ones."""
     ramp_end = RAMP_START + RAMP_TIME
     points = [(RAMP_START, -40.0), (ramp_end, 125.0)]
     setup = setup_for(corner, fits, cold=True, temp=-40.0, temp_points=points, stop=ramp_end + RAMP_TAIL)
+    if forced:
+        setup.force_alpha, setup.force_rho = forced
     trace, cycles, cpu = behavioural.run(setup, work, "model ramp: cold start at -40 C, then -40 to 125 C in 50 us")
     at_ramp = np.nonzero(cycles["time_ns"] * 1e-9 <= RAMP_START)[0]
     if at_ramp.size == 0 or cycles["state"][at_ramp[-1]] != STATE_TRACK or not cycles["lock"][at_ramp[-1]]:
@@ -196,8 +218,37 @@ def ramp_run(corner, fits, work):
     ref = ref[(ref >= RAMP_START) & (ref <= ramp_end + RAMP_TAIL)]
     intervals = measure.sample(trace["time"], trace["interval"] * 1e-9, ref)
     np.savetxt(work / "interval_ps.txt", np.column_stack([ref, intervals * 1e12]), fmt="%.6e")
+    during = cycles["time_ns"] * 1e-9 >= RAMP_START
     return {"slips": measure.count_slips(intervals, REF_PERIOD),
-            "err_ps": measure.worst_error(intervals, setup.t_set) * 1e12, "cpu": cpu}
+            "err_ps": measure.worst_error(intervals, setup.t_set) * 1e12,
+            "coarse_moves": int(np.count_nonzero(np.diff(cycles["coarse"][during]))),
+            "fine_range": (int(cycles["fine"][during].min()), int(cycles["fine"][during].max())), "cpu": cpu}
+
+
+def encode_gain(value):
+    """{shift[7:4], mantissa[3:0]} nearest value, with the largest shift that keeps the mantissa in 4 bits."""
+    best = None
+    for shift in range(16):
+        mantissa = round(value * 2 ** shift)
+        if 1 <= mantissa <= 15:
+            best = (shift << 4) | mantissa
+    if best is None:
+        raise MeasureError(f"gain {value} cannot be encoded")
+    return best
+
+
+def gains_for_bandwidth(k, target_mhz):
+    """Tracking gains at the design ratio rho / alpha that put the bandwidth nearest the target at K."""
+    budget = noise_budget()
+    best = None
+    for alpha in np.arange(0.2, 3.0, 0.025):
+        pair = (encode_gain(alpha), encode_gain(alpha * DESIGN_RHO / DESIGN_ALPHA))
+        bandwidth, peaking = budget.loop_response(k, LATENCY, *pair, 0)
+        if np.isfinite(bandwidth) and peaking <= 1.5 and (best is None or abs(bandwidth - target_mhz) < best[0]):
+            best = (abs(bandwidth - target_mhz), pair, bandwidth, peaking)
+    if best is None:
+        raise MeasureError(f"no gain pair gives {target_mhz} MHz at K = {k:.4f}")
+    return best[1], best[2], best[3]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -251,41 +302,60 @@ def run(corner):
     print_fits(fits)
 
     # Device noise runs two decks of its own; the cap on ngspice processes holds them to three in all.
+    # The lock run starts from the calibrated gains, so it follows the cold start.
+    forced = None
+    target = os.environ.get("MODEL_RAMP_BW_MHZ")
+    if target:
+        forced = guarded("forced gains", lambda: gains_for_bandwidth(fits["k"], float(target)), failures)
     with ThreadPoolExecutor(max_workers=4) as pool:
         cold_job = pool.submit(cold_run, corner, fits, work / "cold")
-        ramp_job = pool.submit(ramp_run, corner, fits, work / "ramp")
-        lock_job = pool.submit(lock_run, corner, fits, work / "lock")
+        ramp_job = pool.submit(ramp_run, corner, fits, work / "ramp", forced[0] if forced else None)
         noise_job = pool.submit(device_noise, corner, work / "noise")
-        lock = guarded("lock", lock_job.result, failures)
         cold = guarded("cold start", cold_job.result, failures)
+        gains = {"alpha": cold["alpha"], "rho": cold["rho"]} if cold else None
+        lock_job = pool.submit(lock_run, corner, fits, work / "lock", gains) if gains else None
+        lock = guarded("lock", lock_job.result, failures) if lock_job else None
         ramp = guarded("ramp", ramp_job.result, failures)
         sources = guarded("device noise", noise_job.result, failures)
     if sources:
         ledger.add("noise", sum(sources.get("cpu_s", {}).values()))
-
     for name, result in (("lock", lock), ("cold", cold), ("ramp", ramp)):
         if result:
             ledger.add(name, result["cpu"])
 
-    if lock:
-        print("run lock: dco.va fitted here, pll_core from the preset codes, +60 ps and 8 fine LSB off")
-        print(f"lock_us = {lock['lock_us']:.3f}")
-        print(f"lock_start_err_steps = {lock['start_steps']:.2f}")
-    gains = None
+    print(f"logic: rtl/ with the filter from {behavioural.filter_source().relative_to(decks.ROOT)}")
     if cold:
-        gains = {"alpha": cold["alpha"], "rho": cold["rho"]}
-        print("run cold: dco.va fitted here, pll_core from reset (band search, acquire, gain calibration)")
+        print("run cold: dco.va fitted here, pll_core from reset (band search, acquire, gain and step calibration)")
+        print(f"cold_band = {cold['band']}")
+        print(f"cold_tracking_us = {cold['tracking_us']:.2f}")
         print(f"alpha_reg = {cold['alpha']}")
         print(f"rho_reg = {cold['rho']}")
+        print(f"k_estimate = {cold['k_estimate']:.4f}")
+        print(f"k_estimate_error_pct = {100 * (cold['k_estimate'] / fits['k'] - 1):.1f}")
         response = guarded("loop response", lambda: loop_figures(fits["k"], gains), failures)
         if response:
             print("loop response of the calibrated gains at the fitted K (z-domain, noise budget)")
             print(f"bw_mhz = {response[0]:.3f}")
             print(f"peaking_db = {response[1]:.3f}")
+    if lock:
+        print("run lock: dco.va fitted here, pll_core from presets (codes, calibrated gains, coarse steps), "
+              "+60 ps and 8 fine LSB off")
+        print(f"lock_us = {lock['lock_us']:.3f}")
+        print(f"lock_start_err_steps = {lock['start_steps']:.2f}")
+        print(f"lock_steps_preset = {lock['steps'][0]} {lock['steps'][1]}")
     if ramp:
-        print("run ramp: cold start at -40 C, then -40 to 125 C in 50 us")
-        print(f"ramp_slips = {ramp['slips']}")
-        print(f"ramp_err_ps = {ramp['err_ps']:.2f}")
+        name = "ramp_forced" if forced else "ramp"
+        print("run ramp: cold start at -40 C, then -40 to 125 C in 50 us"
+              + (f", tracking gains forced to {forced[1]:.2f} MHz" if forced else ""))
+        if forced:
+            print(f"ramp_forced_bw_mhz = {forced[1]:.3f}")
+            print(f"ramp_forced_alpha_reg = {forced[0][0]}")
+            print(f"ramp_forced_rho_reg = {forced[0][1]}")
+        print(f"{name}_slips = {ramp['slips']}")
+        print(f"{name}_err_ps = {ramp['err_ps']:.2f}")
+        print(f"{name}_coarse_moves = {ramp['coarse_moves']}")
+        print(f"{name}_fine_min = {ramp['fine_range'][0]}")
+        print(f"{name}_fine_max = {ramp['fine_range'][1]}")
 
     if gains and sources:
         noise = guarded("jitter", lambda: jitter(sources, fits, gains), failures)

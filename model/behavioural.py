@@ -19,6 +19,7 @@ REF_EDGE = 20e-12
 REF_CROSS = REF_DELAY + REF_EDGE / 2
 HARNESS = decks.ROOT / "model" / "model_harness.sv"
 TDC_MODEL = decks.ROOT / "model" / "tdc_model.sv"
+FILTER_STANDIN = decks.ROOT / "tests" / "logic" / "loop_filter_standin.sv"
 
 # The code bits move only as the phase error does, so the step is set by the DIV edges that the
 # frequency counter must see, not by the TDC.
@@ -41,6 +42,10 @@ class LoopSetup:
     alpha0: int = decks.ALPHA0
     alpha: int = decks.ALPHA
     rho: int = decks.RHO
+    step_up: int = 120
+    step_down: int = 120
+    force_alpha: int = 0
+    force_rho: int = 0
     cold: bool = False
     start_error_ps: float = 60.0
     stop: float = 6e-6
@@ -58,10 +63,12 @@ class LoopSetup:
         return [(c, c, c) for c in nominal]
 
 
-def div_port():
-    """True once pll_core has the DIV input of its frequency counter."""
-    text = (decks.RTL / "pll_core.sv").read_text()
-    return re.search(r"input\s+logic\s+div\b", text) is not None
+def filter_source():
+    """rtl/loop_filter.sv once it has the gain ports pll_core drives, else the logic testbench's stand-in."""
+    rtl = decks.RTL / "loop_filter.sv"
+    if re.search(r"input\s+logic\s+\[7:0\]\s+gain_p\b", rtl.read_text()):
+        return rtl
+    return FILTER_STANDIN
 
 
 def temp_source(setup):
@@ -131,12 +138,14 @@ def compile_harness(setup, work):
         "ALPHA": setup.alpha,
         "RHO": setup.rho,
         "SETPOINT": setup.setpoint,
+        "STEP_UP": setup.step_up,
+        "STEP_DOWN": setup.step_down,
+        "FORCE_ALPHA": setup.force_alpha,
+        "FORCE_RHO": setup.force_rho,
     }
-    sources = [HARNESS, TDC_MODEL] + [decks.RTL / name for name in decks.CORE_SOURCES]
-    if setup.cold and not div_port():
-        raise waves.MeasureError("a cold start needs band search, and pll_core has no DIV input yet")
-    defines = ["MODEL_DIV_PORT"] if div_port() else []
-    return decks.compile_logic(work, "model_loop", "model_harness", sources, parameters, defines)
+    sources = [HARNESS, TDC_MODEL] + [decks.RTL / name for name in decks.CORE_SOURCES if name != "loop_filter.sv"]
+    sources.append(filter_source())
+    return decks.compile_logic(work, "model_loop", "model_harness", sources, parameters)
 
 
 def run(setup, work, title="behavioural loop: dco.va, pll_core and the behavioural TDC"):

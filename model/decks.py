@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 DCO_VA = ROOT / "model" / "dco.va"
 
-CORE_SOURCES = ["pll_core.sv", "regs.sv", "sequencer.sv", "loop_filter.sv", "lock_detect.sv", "dco_code.sv"]
+CORE_SOURCES = ["pll_core.sv", "regs.sv", "sequencer.sv", "freq_count.sv", "band_search.sv", "gain_cal.sv",
+                "drift_track.sv", "loop_filter.sv", "lock_detect.sv", "dco_code.sv"]
 
 # Register encodings of the design gains, {shift, mantissa}
 ALPHA0 = 0x02

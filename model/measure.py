@@ -4,7 +4,7 @@ import numpy as np
 
 from model.waves import MeasureError, phase_error_steps
 
-CYCLE_FIELDS = ("time_ns", "state", "coarse", "fine", "code", "lock", "alpha", "rho")
+CYCLE_FIELDS = ("time_ns", "state", "coarse", "fine", "code", "lock", "alpha", "rho", "k_estimate")
 
 
 def sample(time, value, at):

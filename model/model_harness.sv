@@ -1,7 +1,7 @@
 `timescale 1ns/1fs
 
 // pll_core with the behavioural TDC, set up through its registers: from presets, or a cold start.
-// Every REF falling edge logs the sequencer state, codes and gains for the model bench.
+// Every REF falling edge logs the sequencer state, codes, tracking gains and K estimate.
 module model_harness #(
     parameter integer COLD          = 0,
     parameter integer PRESET_COARSE = 32,
@@ -9,7 +9,11 @@ module model_harness #(
     parameter integer ALPHA0        = 8'h02,
     parameter integer ALPHA         = 8'h3a,
     parameter integer RHO           = 8'had,
-    parameter integer SETPOINT      = 25
+    parameter integer SETPOINT      = 25,
+    parameter integer STEP_UP       = 120,
+    parameter integer STEP_DOWN     = 120,
+    parameter integer FORCE_ALPHA   = 0,
+    parameter integer FORCE_RHO     = 0
 ) (
     input  logic       ref_clk,
     input  logic       div_clk,
@@ -33,9 +37,7 @@ module model_harness #(
 
     pll_core u_core (
         .ref_clk(ref_clk), .rst_n(rst_n), .tdc_code(tdc_code),
-`ifdef MODEL_DIV_PORT
         .div(div_clk),
-`endif
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .coarse(coarse), .fine(fine), .lock(lock), .div2_sel(div2_sel),
         .secl(secl), .sech(sech), .tdc_rstb(tdc_rstb)
@@ -67,6 +69,8 @@ module model_harness #(
             write(8'h05, 8'(ALPHA));
             write(8'h06, 8'(RHO));
             write(8'h08, 8'(SETPOINT));
+            write(8'h0d, 8'(STEP_UP));
+            write(8'h0e, 8'(STEP_DOWN));
             write(A_CTRL, 8'h11);
         end
         @(negedge ref_clk);
@@ -78,14 +82,23 @@ module model_harness #(
     // A cold start runs the DCO from time zero; from presets the DIV phase is held until acquire
     assign start = COLD ? 1'b1 : (rst_n && !reg_we && reg_addr == A_STATUS && reg_rdata[7:4] >= 4'd3);
 
-    // Cycle log: time (ns), state, coarse, fine, code, lock, alpha, rho
+    // Gains forced from the first tracking cycle on, for a run at a set bandwidth
+    initial begin
+        if (FORCE_ALPHA != 0) begin
+            wait (u_core.state == 4'd5);
+            force u_core.track_alpha = 8'(FORCE_ALPHA);
+            force u_core.track_rho = 8'(FORCE_RHO);
+        end
+    end
+
+    // Cycle log: time (ns), state, coarse, fine, code, lock, tracking alpha and rho, K estimate
     integer cycle_log;
     initial cycle_log = $fopen("cycles.txt", "w");
 
     always @(negedge ref_clk) begin
         #2;
-        $fdisplay(cycle_log, "%.3f %0d %0d %0d %0d %0d %0d %0d", $realtime, u_core.state, coarse, fine,
-                  tdc_code, lock, u_core.alpha, u_core.rho);
+        $fdisplay(cycle_log, "%.3f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, u_core.state, coarse, fine,
+                  tdc_code, lock, u_core.track_alpha, u_core.track_rho, u_core.k_estimate);
     end
 
 endmodule

@@ -89,14 +89,15 @@ def test_worst_error_either_order_and_sign():
 
 def test_cycle_log(tmp_path):
     log = tmp_path / "cycles.txt"
-    log.write_text("6.000 1 24 117 64 0 2 173\n14.000 3 24 117 27 0 58 173\n")
+    log.write_text("6.000 1 24 117 64 0 2 173 0\n14.000 3 24 117 27 0 58 173 93\n")
     cycles = measure.read_cycle_log(log)
     assert list(cycles["state"]) == [1, 3]
     assert cycles["alpha"][1] == 58
+    assert cycles["k_estimate"][1] == 93
     assert measure.first_in_state(cycles, 3) == pytest.approx(14e-9)
     with pytest.raises(MeasureError):
         measure.first_in_state(cycles, 5)
-    log.write_text("6.000 1 24 117 64 0 2\n")
+    log.write_text("6.000 1 24 117 64 0 2 173\n")
     with pytest.raises(MeasureError):
         measure.read_cycle_log(log)
     log.write_text("")
