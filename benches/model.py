@@ -170,10 +170,10 @@ def tank_edges(work, vdd, stop):
             waves.crossings(trace["time"], trace["div"], vdd / 2))
 
 
-def band_end(corner, work, code, temp=None, window=(SCAN_STOP - SCAN_WINDOW, SCAN_STOP)):
-    """Frequency at one coarse code with fine 128, from its own operating point; (f, cpu seconds)."""
-    deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}", [(0.0, code)], [(0.0, 128)],
-                     window[1], temp)
+def band_end(corner, work, code, temp=None, window=(SCAN_STOP - SCAN_WINDOW, SCAN_STOP), fine=128):
+    """Frequency at one coarse code, fine 128 unless given, from its own operating point; (f, cpu seconds)."""
+    deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}, fine {fine}", [(0.0, code)],
+                     [(0.0, fine)], window[1], temp)
     cpu = simulate(work, deck, "tank")
     edges, _ = tank_edges(work, corner.vdd, window[1])
     return waves.window_frequency(edges, *window), cpu

@@ -23,8 +23,6 @@ PARALLEL = 3
 TEMPS = (-40.0, 27.0, 125.0)
 KF_GUESS = 250e3
 SLOPE_CODES = 16
-SLOPE_WINDOWS = ((3e-9, 6e-9), (7.5e-9, 11e-9), (12.5e-9, 16e-9))
-SLOPE_STOP = SLOPE_WINDOWS[-1][1]
 END_WINDOW = (2e-9, 5e-9)
 TDC_POINTS = 12
 TDC_PARTS = 1
@@ -35,8 +33,8 @@ TDC_LINE_BOUND = 3.0
 RESIDUAL_FINE = 8
 START_ERROR_PS = 60.0
 LOCK_STOP = 6e-6
-COLD_STOP = 96e-6
-RAMP_START = 96e-6
+COLD_STOP = 100e-6
+RAMP_START = 100e-6
 RAMP_TIME = 50e-6
 RAMP_TAIL = 2e-6
 STATE_TRACK = 5
@@ -64,51 +62,50 @@ class Ledger:
 # ---------------------------------------------------------------------------------------------
 # Transistor fits
 
-def slope_fit(corner, work, coarse, fine):
-    """f at the estimated lock code of the preset band, then 16 codes either side, from the operating
-    point with the codes already in (so the coarse bank starts settled)."""
-    schedule = [(0.0, fine), (SLOPE_WINDOWS[0][1], fine - SLOPE_CODES), (SLOPE_WINDOWS[1][1], fine + SLOPE_CODES)]
-    deck = loop.tank_deck(corner, "model fit: transistor tank at the preset band, fine codes about the lock code",
-                          [(0.0, coarse)], schedule, SLOPE_STOP)
-    cpu = loop.simulate(work, deck, "tank")
-    edges, _ = loop.tank_edges(work, corner.vdd, SLOPE_STOP)
-    f_mid, f_low_code, f_high_code = (waves.window_frequency(edges, *window) for window in SLOPE_WINDOWS)
+def slope_points(corner, work, coarse, fine, pool):
+    """f at the estimated lock code of the preset band and 16 codes either side, each from its own
+    operating point. A 32-code step in one transient swings the frequency 13 MHz for a nanosecond and
+    settles over about 3 ns, longer than the windows allow."""
+    codes = (fine, fine - SLOPE_CODES, fine + SLOPE_CODES)
+    return [pool.submit(loop.band_end, corner, work / f"fine{code}", coarse, None, END_WINDOW, code) for code in codes]
+
+
+def slope_fit(jobs, fine):
+    (f_mid, cpu_mid), (f_low_code, cpu_low), (f_high_code, cpu_high) = (job.result() for job in jobs)
     kf = fit.fit_kf(f_low_code, f_high_code, fine - SLOPE_CODES, fine + SLOPE_CODES)
-    return {"f_mid": f_mid, "kf": kf, "fine_fit": fine, "cpu": cpu}
+    return {"f_mid": f_mid, "kf": kf, "fine_fit": fine, "kf_residual": f_mid - 0.5 * (f_low_code + f_high_code),
+            "cpu": cpu_mid + cpu_low + cpu_high}
 
 
 def transistor_fits(corner, work, ledger, pool):
     """The pool runs one ngspice process a worker. Jobs are queued in the order they should start: the
-    bank's ends at this temperature and the first TDC part, then the slope fit, which needs the ends."""
+    bank's ends at this temperature and the TDC fit, then the runs at the preset band, which need the ends."""
     sweep = np.array_split(np.linspace(*TDC_SWEEP, TDC_POINTS), TDC_PARTS)
     home = corner.temp
+    if home not in TEMPS:
+        raise MeasureError(f"the corner's temperature {home} C is not one of the table's {TEMPS}")
 
-    def ends_at(temp):
-        override = None if temp == home else temp
-        return [pool.submit(loop.band_end, corner, work / "band_ends" / f"{temp:g}C_coarse{code}", code, override,
-                            END_WINDOW) for code in (0, fit.BANDS - 1)]
+    ends = [pool.submit(loop.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW)
+            for code in (0, fit.BANDS - 1)]
+    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals)
+                for k, intervals in enumerate(sweep)]
 
-    home_ends = ends_at(home)
-    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / "part0", sweep[0])]
-
-    # preset band and the lock code estimate from the bank's ends at this corner's temperature
-    (f_top, cpu_top), (f_bottom, cpu_bottom) = (job.result() for job in home_ends)
+    # preset band and the lock code estimate from the bank's ends
+    (f_top, cpu_top), (f_bottom, cpu_bottom) = (job.result() for job in ends)
     ledger.add("band_ends", cpu_top + cpu_bottom)
     coarse = fit.pick_band_linear(f_top, f_bottom, F_TARGET)
     f_band = fit.band_inverse_squares(f_top, f_bottom)[coarse] ** -0.5
     guess = min(255 - SLOPE_CODES, max(SLOPE_CODES, 128 + round((f_band - F_TARGET) / KF_GUESS)))
-    slope_job = pool.submit(slope_fit, corner, work / "slope_fit", coarse, guess)
-    tdc_jobs += [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals)
-                 for k, intervals in enumerate(sweep) if k > 0]
-    other_ends = {temp: ends_at(temp) for temp in TEMPS if temp != home}
+    slope_jobs = slope_points(corner, work / "slope_fit", coarse, guess, pool)
+    other = {temp: pool.submit(loop.band_end, corner, work / "preset_band" / f"{temp:g}C", coarse, temp,
+                               END_WINDOW, guess) for temp in TEMPS if temp != home}
 
-    slope = slope_job.result()
+    slope = slope_fit(slope_jobs, guess)
     ledger.add("slope_fit", slope["cpu"])
-    frequencies = {home: (f_top, f_bottom)}
-    for temp, jobs in other_ends.items():
-        (top, cpu_a), (bottom, cpu_b) = (job.result() for job in jobs)
-        ledger.add("band_ends", cpu_a + cpu_b)
-        frequencies[temp] = (top, bottom)
+    anchors = {home: slope["f_mid"]}
+    for temp, job in other.items():
+        anchors[temp], cpu = job.result()
+        ledger.add("preset_band", cpu)
 
     parts = [job.result() for job in tdc_jobs]
     tdc = loop.tdc_fit(parts)
@@ -117,24 +114,36 @@ def transistor_fits(corner, work, ledger, pool):
 
     kf = slope["kf"]
     fine = fit.fine_for(F_TARGET, slope["f_mid"], guess, kf)
-    table = fit.band_tables(frequencies, home, slope["f_mid"], coarse, guess, kf, L_TANK)
+    table = fit.band_tables(f_top, f_bottom, home, anchors, coarse, guess, kf, L_TANK)
     return {"home": home, "coarse": coarse, "fine": fine, "kf": kf, "f_mid": slope["f_mid"], "fine_fit": guess,
-            "ends": frequencies, "table": table, "tdc": tdc,
+            "kf_residual": slope["kf_residual"], "band_residual": f_band_at_fit(f_top, f_bottom, coarse, guess, kf)
+            - slope["f_mid"],
+            "ends": (f_top, f_bottom), "anchors": anchors, "table": table, "tdc": tdc,
             "k": fit.loop_gain(kf, tdc["step"], REF_PERIOD, F_TARGET)}
+
+
+def f_band_at_fit(f_top, f_bottom, coarse, fine, kf):
+    """The preset band's frequency at the fit code as the bank's ends alone predict it."""
+    return fit.band_inverse_squares(f_top, f_bottom)[coarse] ** -0.5 - (fine - 128) * kf
 
 
 def print_fits(fits):
     print("run band_ends: transistor DCO, coil, divider, output path, bias at coarse 0 and 63, fine 128")
-    for temp in sorted(fits["ends"]):
-        top, bottom = fits["ends"][temp]
-        label = f"{temp:g}".replace("-", "m")
-        print(f"f_coarse0_{label}c_ghz = {top * 1e-9:.4f}")
-        print(f"f_coarse63_{label}c_ghz = {bottom * 1e-9:.4f}")
-    print("run slope_fit: the same blocks at the preset band, fine at the lock estimate and 16 codes either side")
+    print(f"f_coarse0_ghz = {fits['ends'][0] * 1e-9:.4f}")
+    print(f"f_coarse63_ghz = {fits['ends'][1] * 1e-9:.4f}")
+    print("run slope_fit: the same blocks at the preset band, fine at the lock estimate and 16 codes either side, "
+          "three transients")
     print(f"preset_coarse = {fits['coarse']}")
-    print(f"f_fit_code_ghz = {fits['f_mid'] * 1e-9:.5f}")
+    print(f"fit_fine = {fits['fine_fit']}")
+    print(f"f_fit_ghz = {fits['f_mid'] * 1e-9:.5f}")
     print(f"kf_khz = {fits['kf'] * 1e-3:.2f}")
+    print(f"kf_curvature_khz = {fits['kf_residual'] * 1e-3:.1f}")
+    print(f"band_interpolation_error_mhz = {fits['band_residual'] * 1e-6:.2f}")
     print(f"preset_fine = {fits['fine']}")
+    print("run preset_band: the same blocks at the preset band and fit code at the other two temperatures")
+    for temp in sorted(fits["anchors"]):
+        label = f"{temp:g}".replace("-", "m")
+        print(f"f_fit_{label}c_ghz = {fits['anchors'][temp] * 1e-9:.5f}")
     print("run tdc_fit: transistor TDC with kit-cell drivers, decoded by rtl/tdc_decode.sv")
     tdc = fits["tdc"]
     print(f"tdc_step_ps = {tdc['step'] * 1e12:.3f}")

@@ -113,19 +113,21 @@ def loop_gain(kf, step, ref_period=8e-9, f0=4.0e9):
     return ref_period * kf / (f0 * step)
 
 
-def band_tables(ends, anchor_temp, anchor_freq, coarse, fine, kf, l_tank, end_fine=128):
-    """Band capacitances (fine bits off) at -40, 27 and 125 C. ends maps each temperature to the
-    frequencies at coarse 0 and 63 with fine at end_fine; bands in between are linear in 1/f^2, as the
-    bank's capacitance is in its code. The band measured at (coarse, fine) at the anchor temperature
-    corrects the interpolation by the same capacitance at every temperature."""
+def band_tables(f_top, f_bottom, home, anchors, coarse, fine, kf, l_tank, end_fine=128):
+    """Band capacitances (fine bits off) at -40, 27 and 125 C. f_top and f_bottom are the bank's ends at
+    the home temperature with fine at end_fine; bands in between are linear in 1/f^2, as the bank's
+    capacitance is in its code. anchors maps each temperature to the frequency measured at (coarse,
+    fine): at home it corrects the interpolation, and at the other temperatures it shifts every band by
+    the same capacitance."""
     temps = (-40.0, 27.0, 125.0)
-    missing = [temp for temp in temps if temp not in ends]
-    if missing or anchor_temp not in ends:
-        raise MeasureError(f"band ends missing at {missing or [anchor_temp]} C")
-    unit = fine_unit(kf, anchor_freq, l_tank)
+    missing = [temp for temp in temps if temp not in anchors]
+    if missing or home not in temps:
+        raise MeasureError(f"band anchors missing at {missing or [home]} C")
+    unit = fine_unit(kf, anchors[home], l_tank)
     scale = 1.0 / ((2 * math.pi) ** 2 * l_tank)
-    bands = {temp: band_inverse_squares(*ends[temp]) for temp in temps}
-    correction = (tank_capacitance(anchor_freq, l_tank) - unit * fine) \
-        - (scale * bands[anchor_temp][coarse] - unit * end_fine)
-    return [tuple(scale * bands[temp][band] - unit * end_fine + correction for temp in temps)
-            for band in range(BANDS)]
+    interpolated = [scale * value - unit * end_fine for value in band_inverse_squares(f_top, f_bottom)]
+    columns = {}
+    for temp in temps:
+        shift = tank_capacitance(anchors[temp], l_tank) - unit * fine - interpolated[coarse]
+        columns[temp] = [value + shift for value in interpolated]
+    return [tuple(columns[temp][band] for temp in temps) for band in range(BANDS)]

@@ -138,19 +138,21 @@ def test_tdc_line_fails_a_staircase():
             fit.check_tdc_line(intervals, codes, step, t0)
 
 
-def test_band_tables_hold_the_anchor_and_the_ends():
+def test_band_tables_hold_the_anchors_and_the_ends():
     l_tank, kf, step, anchor = 1.2e-9, 250e3, 8e-15, 3.95e9
     unit = fit.fine_unit(kf, anchor, l_tank)
-    mid_base = fit.tank_capacitance(anchor, l_tank) - 21 * step - 110 * unit - 1e-15
-    base = {-40.0: mid_base - 0.01e-12, 27.0: mid_base, 125.0: mid_base + 0.02e-12}
-    ends = {temp: (fit.tank_frequency(c + 128 * unit, l_tank), fit.tank_frequency(c + 63 * step + 128 * unit, l_tank))
-            for temp, c in base.items()}
-    table = fit.band_tables(ends, 27.0, anchor, 21, 110, kf, l_tank)
+    base = fit.tank_capacitance(anchor, l_tank) - 21 * step - 110 * unit - 1e-15
+    f_top = fit.tank_frequency(base + 128 * unit, l_tank)
+    f_bottom = fit.tank_frequency(base + 63 * step + 128 * unit, l_tank)
+    anchors = {27.0: anchor, -40.0: fit.tank_frequency(fit.tank_capacitance(anchor, l_tank) - 0.01e-12, l_tank),
+               125.0: fit.tank_frequency(fit.tank_capacitance(anchor, l_tank) + 0.02e-12, l_tank)}
+    table = fit.band_tables(f_top, f_bottom, 27.0, anchors, 21, 110, kf, l_tank)
     cold, mid, hot = table[21]
     assert fit.tank_frequency(mid + 110 * unit, l_tank) == pytest.approx(anchor, rel=1e-12)
-    assert mid - base[27.0] - 21 * step == pytest.approx(1e-15, rel=1e-6)
+    assert mid - base - 21 * step == pytest.approx(1e-15, rel=1e-6)
     assert hot - mid == pytest.approx(0.02e-12, rel=1e-6)
     assert cold - mid == pytest.approx(-0.01e-12, rel=1e-6)
     assert table[22][1] - table[21][1] == pytest.approx(step, rel=1e-6)
+    assert table[40][2] - table[40][1] == pytest.approx(0.02e-12, rel=1e-6)
     with pytest.raises(MeasureError):
-        fit.band_tables({27.0: ends[27.0]}, 27.0, anchor, 21, 110, kf, l_tank)
+        fit.band_tables(f_top, f_bottom, 27.0, {27.0: anchor}, 21, 110, kf, l_tank)
