@@ -272,13 +272,13 @@ def ref_source(delay, vdd, step_from=None, stop=None):
     return f"{source}\nXREFBUF ref ref_src vdd 0 sg13g2_buf_2"
 
 
-def tdc_fit_part(corner, work, intervals):
-    """Conversions of the transistor TDC at these REF-to-DIV intervals, in one transient of its own."""
+def tdc_fit_part(corner, work, intervals, first=3):
+    """Conversions of the transistor TDC at these REF-to-DIV intervals, in one transient of its own, the
+    first at REF cycle `first` (cycle 0 is before the TDC's reset is released)."""
     tdc_sp = LEVELS / "tdc.sp"
     width = raw_width()
     vdd = corner.vdd
     ref_delay = 2e-9
-    first = 3
     points = [(0.0, 0.0)]
     for n, interval in enumerate(intervals):
         rise = ref_delay + (first + n) * REF_PERIOD + interval

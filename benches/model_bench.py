@@ -23,10 +23,11 @@ PARALLEL = 3
 TEMPS = (-40.0, 27.0, 125.0)
 KF_GUESS = 250e3
 SLOPE_CODES = 16
-END_WINDOW = (2e-9, 5e-9)
+END_WINDOW = (1.5e-9, 4e-9)
 TDC_POINTS = 12
 TDC_PARTS = 1
 TDC_SWEEP = (-20e-12, 460e-12)
+TDC_FIRST = 2
 TDC_LINE_BOUND = 3.0
 
 # Model runs
@@ -87,7 +88,7 @@ def transistor_fits(corner, work, ledger, pool):
 
     ends = [pool.submit(loop.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW)
             for code in (0, fit.BANDS - 1)]
-    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals)
+    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST)
                 for k, intervals in enumerate(sweep)]
 
     # preset band and the lock code estimate from the bank's ends

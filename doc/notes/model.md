@@ -1,67 +1,148 @@
 # Behavioural model and loop bench
 
-The loop model is the same logic as the chip (rtl/, run by Icarus inside ngspice through d_cosim)
-closed around a behavioural DCO and divider written in Verilog-A. Two TDCs can sit in the loop: a
-behavioural one in SystemVerilog (model/tdc_model.sv) for the model runs, or the transistor TDC with
-farlock_logic for the loop bench. Everything is fitted at the corner it runs at, from short transistor
-runs made in the same command.
+The model loop is the chip's own logic (rtl/, run by Icarus inside ngspice through d_cosim) closed
+around a behavioural DCO and divider written in Verilog-A. The same Verilog-A module also gives the
+TDC's view of the phase, so the model needs no edge timing at all. Every parameter is fitted at the
+corner the bench runs at, from short transistor runs made in the same command. The loop bench uses
+the same DCO module with the transistor TDC.
 
-## DCO and divider (model/dco.va)
+## DCO, divider and TDC view (model/dco.va)
 
 We model the LC DCO and the /32 divider as one module, `dco_div`, compiled with OpenVAF
 (`openvaf model/dco.va -o build/model/dco.osdi`). The frequency follows the tank:
 
 f = 1 / (2 pi sqrt(L (C_band[c](T) + C_f fine + c_tc (T - 27))))
 
+The module integrates the time error against N f_ref on an internal node in nanoseconds,
+d(terr)/dt = f / (N f_ref) - 1, and DIV is tanh(g sin(2 pi f_ref (t - div_delay + terr))). The absolute
+phase is never integrated, since it would lose precision over a 150 us run.
+
+REF rises at ref_edge + n / f_ref, so the interval from a REF edge to the next DIV edge is
+
+x = div_delay - ref_edge - terr, wrapped into half a period either side,
+
+which moves only with the phase error and is smooth between edges. The module puts x on INTERVAL and
+quantises it the way the transistor TDC does: floor((x - offset) / D) for 0 <= x up to 64 steps, EARLY
+(-64) for DIV up to 1 ns before REF, +64 beyond the range or earlier than that. The code leaves on
+Q0..Q7 as 8-bit two's complement. Each bit is a smooth square wave of the code (a tanh of a sine, like
+DIV), so a bit changes over a few femtoseconds of x and never steps in time. For example, with D = 8 ps
+and an offset of 10 ps, x = 110 ps gives code 12 and x = 530 ps gives +64.
+
 | port | function |
 |---|---|
 | C0..C5, F0..F7 | code bits as voltages, threshold VDD/2, a bit at 1 adds capacitance |
 | TEMP | temperature in degrees C as a voltage, so a ramp is a plain source |
 | START | the phase error is integrated only while START is high |
-| DIV | divided clock, tanh edges |
+| DIV | divided clock, tanh edges, for the logic's frequency counter |
 | FREQ | monitor, DCO frequency in GHz |
+| INTERVAL | REF-to-DIV interval x in ns, the model's phase state |
+| Q0..Q7 | TDC code of x, two's complement, smooth bits |
 | VDD, VSS | supply, sets the DIV swing and the bit threshold |
 
 | parameter | meaning |
 |---|---|
 | l_tank | tank inductance (1.2 nH) |
 | kf, f_kf | fine gain in Hz/LSB at f_kf, which sets the fine unit C_f |
-| cbNN_cold, cbNN_hot | band capacitance with every fine bit off, at -40 C and 125 C, linear in between |
+| cbNN_cold, cbNN_mid, cbNN_hot | band capacitance with every fine bit off at -40, 27 and 125 C, linear in between |
 | c_tc | extra linear temperature term, 0 unless a fit needs it |
 | div_delay | time of the first DIV rising edge, the initial phase |
 | div_edge | 10-90 % time of the DIV edges |
+| ref_edge | first REF rising crossing, which must match the REF source |
+| tdc_step, tdc_offset | fitted TDC step D and offset |
+| tdc_codes, early_window | range in steps (64) and the EARLY window (1 ns) |
 
-OpenVAF takes no array parameters, so the band table is 128 scalar parameters. The coarse index is
+OpenVAF takes no array parameters, so the band table is 192 scalar parameters. The coarse index is
 decoded with hard thresholds, while the fine bits are smooth so that a code change does not stall the
-time step. The module never integrates the absolute phase. It integrates the time error against
-N f_ref on an internal node in nanoseconds, d(terr)/dt = f / (N f_ref) - 1, and DIV is
-tanh(g sin(2 pi f_ref (t - div_delay + terr))). Over 80 us this keeps femtosecond resolution.
+time step.
 
-## Behavioural TDC (model/tdc_model.sv)
+## Behavioural TDC and harness
 
-The TDC model time-stamps REF and DIV rising edges with `$realtime` and presents its code on REF
-falling, as farlock_logic does with the transistor TDC. The REF-to-DIV interval t gives
-floor((t - offset) / D), clamped at 0 from below. A DIV up to 1 ns before REF reads -64, and no DIV
-within 64 steps reads +64. Because adc_bridge reports an edge at the first analog time point after the
-crossing, the behavioural loop runs with a 1 ps maximum step.
+model/tdc_model.sv takes the code bits at REF rising and presents the code from REF falling, as
+farlock_logic captures the transistor TDC's word. The adc_bridges on Q0..Q7 see a bit change only when
+the phase error crosses a code boundary, and x moves by a few femtoseconds between time points there,
+so the step is set by the DIV edges that the frequency counter must see (0.5 ns at most) and not by
+the TDC. A 150 us run takes about a minute of CPU.
 
-## Behavioural lock at tt
+model/model_harness.sv holds pll_core and the TDC model and writes the registers after reset. A cold
+start only enables the loop, so the sequencer runs band search, acquire, gain calibration and the
+coarse-step calibration on its own. A preset start writes the codes, gains and coarse steps with the
+loop disabled, then enables it with use_presets, and START (which releases the DCO's phase) rises
+when the sequencer reaches acquire. The harness logs the state, codes, tracking gains and K estimate
+on every REF falling edge. For a run at a set bandwidth it forces the tracking gains from the first
+tracking cycle on.
 
-`python3 model/behavioural.py <run folder> --plot doc/lock_transient.png` runs the behavioural loop at
-tt with the design values (K_f = 200 kHz, D = 8 ps, so K = 0.05). The logic is rtl/pll_core.sv with its
-register defaults (alpha0 = 2, alpha = 1.2, rho = 0.0125, setpoint 25), set up through
-benches/loop_model_harness.sv. The DIV phase is held 60 ps (7.5 steps) past the setpoint until the
-sequencer leaves its settle state, and then the loop runs 64 cycles in type-I and 128 in type-II.
+rtl/loop_filter.sv does not have the gain_p, gain_i and integrate ports that the merged pll_core
+drives yet, so until it does the model compiles the logic testbench's filter stand-in in its place
+and the bench prints which filter it used.
 
-![Behavioural lock transient at tt](../lock_transient.png)
+## Model bench (benches/model.py model)
 
-| figure | value | run |
+The bench runs once a corner under signoff. Its transistor runs come first, at most three ngspice
+processes at a time:
+
+| run | circuit | gives |
 |---|---|---|
-| worst phase error over the last 32 of 192 cycles | 0.39 steps | behavioural loop, tt |
-| CPU time | 70 s | behavioural loop, tt |
+| band_ends | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128, each from its own operating point, 5 ns | preset band, bank interpolation |
+| slope_fit | the same at the preset band, fine at the lock estimate and 16 codes either side, three transients | f at the fit code, local K_f, preset fine |
+| preset_band | the same at the preset band and fit code, at the two temperatures other than the corner's | band table at -40, 27 and 125 C |
+| tdc_fit | transistor TDC with its kit-cell drivers, 12 conversions from -20 to 460 ps in one transient, decoded by rtl/tdc_decode.sv | D, offset, line error |
 
-The error falls below 2 steps after 10 cycles and rests inside the setpoint's code, where the type-II
-integrator has nothing left to do.
+K_f is the slope over the 32 codes about the lock code, which the bank's ends predict to within a few
+codes. Each fine code gets its own operating point because a 32-code step in one transient swings the
+frequency by 13 MHz for a nanosecond and settles over about 3 ns. The bands between the bank's ends
+are interpolated linearly in 1/f^2 (the bank's capacitance is linear in its code) and shifted so that
+the preset band meets its measured frequency. At the other two temperatures every band is shifted by
+the capacitance that moves the preset band there. Only the preset band is therefore measured at every
+temperature, and the one or two bands that a ramp or a band search error reaches are interpolated.
+
+The TDC line is the least-squares fit of code = (x - t0) / D over the codes off both clamps, and the
+model's offset is t0 - D/2. The fit fails when a code strays more than 3 steps from the line, which a
+staircase of 6-step groups does (3.8 steps) and the transistor TDC does not (2.4 steps at worst).
+
+Then the model runs go side by side with the device-noise decks of the noise budget:
+
+| run | start | figures |
+|---|---|---|
+| cold | reset at the corner's temperature, DCO free from time zero | gains and K estimate the logic chose, bw_mhz and peaking_db |
+| lock | presets (codes, the cold run's gains, coarse steps from the model's table), fine 8 LSB off the fitted lock code, DIV 60 ps past the setpoint | lock_us |
+| ramp | reset at -40 C, then TEMP from -40 to 125 C over 50 us starting at 100 us | ramp_slips, ramp_err_ps |
+
+The phase error is always the INTERVAL node sampled at the REF crossings, in steps from the middle of
+the setpoint's code (t_set = offset + (setpoint + 0.5) D), and never a TDC code.
+
+- lock_us is the time from START to the first REF edge after which the error stays within two steps.
+  The run lasts 6 us, and the last 64 cycles must all be within two steps or the run fails.
+- ramp_slips counts REF edges where the interval jumps by more than half a period, and ramp_err_ps is
+  the largest |x - t_set| from the start of the ramp to 2 us after its end. The ramp run fails unless
+  the logic is locked in tracking when the ramp starts.
+- bw_mhz and peaking_db are not measured in the transient. They are the -3 dB bandwidth and the
+  peaking of the closed-loop phase transfer of the RTL's fixed-point loop (loop_response of
+  model/noise_budget.py, 2.5 cycles of latency) with the tracking gains the cold start ended with and
+  the fitted K = T_ref K_f / (f0 D).
+- jitter_ps is budget() of model/noise_budget.py with this corner's device noise, the fitted K_f, D
+  and K, and the calibrated gains. It is an estimate from device noise and quantisation, not a
+  measurement of a noisy transient.
+
+A failed simulation, a run that ends early, a missing crossing or a garbled log fails the bench, and
+signoff then takes no figure from it.
+
+`make model-ramp-1p3 CORNER=tt` runs the bench with the tracking gains forced to the pair nearest a
+1.3 MHz bandwidth at the fitted K (design ratio of rho to alpha), and prints the ramp figures as
+ramp_forced_*.
+
+## Results at tt
+
+Model bench at tt, signoff sim (fits from schematic transistor runs, loop rows from the model):
+
+RESULTS_TT
+
+## Behavioural lock at design values
+
+`python3 model/behavioural.py <run folder> --plot doc/lock_transient.png` runs the model loop at tt
+with design values (K_f = 200 kHz, D = 8 ps, a nominal band table) from presets, with DIV 60 ps past
+the setpoint. It is the quickest check of the model itself and fits nothing.
+
+BEHAVIOURAL
 
 ## Loop bench (benches/model.py loop)
 
@@ -91,7 +172,10 @@ the transistor run, REF is placed from the DIV edges of dco_fit, shifted by the 
 offset, so that DIV arrives 4 steps after the setpoint. The first fine-code change then answers that
 error, and correction_ratio is the frequency change measured on the transistor tank over K_f alpha0 e.
 
-## Status at tt
+Note that the loop bench still takes K_f as the secant over fine 64 to 192 (281.6 kHz at tt), while
+the model bench takes the local slope at the lock code (253 kHz in its tt run).
+
+### Loop bench status at tt
 
 The loop bench on the second TDC, sign-off run of .ci/run at tt (schematic; the DCO and divider of the
 settling run are dco.va fitted here):
@@ -103,6 +187,9 @@ settling run are dco.va fitted here):
 | tdc_fit, 16 conversions from -20 to 460 ps in three transients | D = 12.15 ps, line offset -0.4 ps, K = 0.046 | 745 s |
 | settle, 80 cycles from +60 ps | lock_err_steps 0.794 (last 32 cycles), two words in 80 not valid | 2196 s |
 | transistor, 10 cycles | div_ratio 32.0, correction_ratio 1.68, power 23.5 mW | 2488 s |
+
+These were run on the logic before band search and the code pipeline register. The loop bench has not
+been run on the merged logic.
 
 With the TDC fit in one transient (the change before) the fit gave 12.16 ps and 3.0 ps and the settling
 run 0.774 steps; the three transients convert the same intervals, each after its own warm-up.
@@ -118,8 +205,11 @@ from K_f).
 | problem | cause | fix |
 |---|---|---|
 | Icarus `$display` lost | d_cosim does not pass the simulator's standard output | log with `$fopen` and `$fdisplay` |
-| no array parameter in OpenVAF | the compiler rejects `parameter real x[0:63]` | 128 scalar band parameters and a `case` |
+| no array parameter in OpenVAF | the compiler rejects `parameter real x[0:63]` | 192 scalar band parameters and a `case` |
 | mixed decks run slowly | ngspice sets trtol to 1 when XSPICE devices are present | `set xtrtol=7` in the run folder's start-up file, as the logic samples the TDC word long after it settles |
 | `benches/model.py` hid the `model` package | the script's folder comes first on the module path | the script puts the project root in its place |
 | band from a coarse scan in one transient came out wrong | a coarse bit switched on settles over tens of nanoseconds, as its plates discharge through 110 kohm | the scan takes each end of the bank from its own operating point |
 | DIV in the transistor run landed 620 ps early | the logic's outputs reach the bridges only after their delay, so every code bit is low in the operating point, and the tank starts at the top band and settles down through the first 40 ns | dco_fit starts its codes the same way and takes f in the window where the loop starts, and the harness drives the presets from time zero |
+| model at 62 s of CPU a simulated microsecond | the TDC model time-stamped bridged DIV edges, which held the step at 1 ps | dco.va gives the interval and the code from its phase state, and the step is 0.5 ns |
+| K_f 6 % low from one transient | after a 32-code step the tank settled for about 3 ns, past the 1.5 ns the windows allowed | each fine code from its own operating point |
+| the transistor TDC failed a 2-step line bound | its codes stray up to 2.4 steps from the line at tt (missing codes) | a 3-step bound, which still fails 6-step staircases |
