@@ -42,16 +42,7 @@ module sequencer #(
     output logic              load_steps
 );
 
-    // State codes, as read in STATUS
-    localparam logic [3:0] S_IDLE     = 4'd0;
-    localparam logic [3:0] S_SETTLE   = 4'd1;
-    localparam logic [3:0] S_BAND     = 4'd2;
-    localparam logic [3:0] S_ACQUIRE  = 4'd3;
-    localparam logic [3:0] S_GAIN_CAL = 4'd4;
-    localparam logic [3:0] S_TRACK    = 4'd5;
-    localparam logic [3:0] S_STEP_CAL = 4'd6;
-    localparam logic [3:0] S_HOLD     = 4'd7;
-    localparam logic [3:0] S_FAIL     = 4'd8;
+    `include "farlock_map.svh"
 
     localparam logic signed [15:0] LIMIT = 16'(MEAN_LIMIT);
 
@@ -99,12 +90,7 @@ module sequencer #(
                     count_clear = 1'b1;
                 end
             S_ACQUIRE:
-                if (hold)
-                    state_next = S_HOLD;
-                else if (timed_out) begin
-                    state_next = S_BAND;
-                    band_start = 1'b1;
-                end else if (cold) begin
+                if (cold) begin
                     // Mean error zero over a whole window with no saturated code
                     if (count == 7'(MEAN_WINDOW - 1) && !saturated_in_window && !saturated
                         && error_sum + 16'(error) <= LIMIT && error_sum + 16'(error) >= -LIMIT) begin
@@ -125,23 +111,9 @@ module sequencer #(
                     end
                 end
             S_STEP_CAL:
-                if (hold)
-                    state_next = S_HOLD;
-                else if (loss) begin
-                    state_next  = S_ACQUIRE;
-                    count_clear = 1'b1;
-                end else if (steps_done)
+                if (steps_done)
                     state_next = S_TRACK;
-            S_TRACK:
-                if (hold)
-                    state_next = S_HOLD;
-                else if (timed_out) begin
-                    state_next = S_BAND;
-                    band_start = 1'b1;
-                end else if (loss) begin
-                    state_next  = S_ACQUIRE;
-                    count_clear = 1'b1;
-                end
+            S_TRACK: ;
             S_HOLD:
                 if (!hold) begin
                     state_next  = S_ACQUIRE;
@@ -154,15 +126,23 @@ module sequencer #(
             end
         endcase
 
-        if (restart) begin
-            state_next  = S_SETTLE;
-            count_clear = 1'b1;
-            band_start  = 1'b0;
-            gain_start  = 1'b0;
-            steps_start = 1'b0;
+        // Ways out of the running states, ahead of their own transitions
+        if (state == S_ACQUIRE || state == S_STEP_CAL || state == S_TRACK) begin
+            if (hold) begin
+                state_next = S_HOLD;
+                gain_start = 1'b0;
+            end else if (timed_out) begin
+                state_next = S_BAND;
+                band_start = 1'b1;
+                gain_start = 1'b0;
+            end else if (loss && state != S_ACQUIRE) begin
+                state_next  = S_ACQUIRE;
+                count_clear = 1'b1;
+            end
         end
-        if (!enable) begin
-            state_next  = S_IDLE;
+
+        if (restart || !enable) begin
+            state_next  = enable ? S_SETTLE : S_IDLE;
             count_clear = 1'b1;
             band_start  = 1'b0;
             gain_start  = 1'b0;

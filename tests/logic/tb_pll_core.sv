@@ -5,36 +5,7 @@ module tb_pll_core;
 
     localparam int SETPOINT = 25;
 
-    // State codes
-    localparam logic [3:0] S_IDLE     = 4'd0;
-    localparam logic [3:0] S_SETTLE   = 4'd1;
-    localparam logic [3:0] S_BAND     = 4'd2;
-    localparam logic [3:0] S_ACQUIRE  = 4'd3;
-    localparam logic [3:0] S_GAIN_CAL = 4'd4;
-    localparam logic [3:0] S_TRACK    = 4'd5;
-    localparam logic [3:0] S_STEP_CAL = 4'd6;
-    localparam logic [3:0] S_HOLD     = 4'd7;
-    localparam logic [3:0] S_FAIL     = 4'd8;
-
-    // Register addresses
-    localparam logic [7:0] A_CTRL        = 8'h00;
-    localparam logic [7:0] A_STATUS      = 8'h01;
-    localparam logic [7:0] A_COARSE_P    = 8'h02;
-    localparam logic [7:0] A_FINE_P      = 8'h03;
-    localparam logic [7:0] A_ALPHA0      = 8'h04;
-    localparam logic [7:0] A_ALPHA       = 8'h05;
-    localparam logic [7:0] A_RHO         = 8'h06;
-    localparam logic [7:0] A_IIR         = 8'h07;
-    localparam logic [7:0] A_SETPOINT    = 8'h08;
-    localparam logic [7:0] A_COARSE      = 8'h0b;
-    localparam logic [7:0] A_FINE        = 8'h0c;
-    localparam logic [7:0] A_STEP_UP_P   = 8'h0d;
-    localparam logic [7:0] A_STEP_DOWN_P = 8'h0e;
-    localparam logic [7:0] A_STEP_UP     = 8'h0f;
-    localparam logic [7:0] A_STEP_DOWN   = 8'h10;
-    localparam logic [7:0] A_CAL_ALPHA   = 8'h11;
-    localparam logic [7:0] A_CAL_RHO     = 8'h12;
-    localparam logic [7:0] A_K_ESTIMATE  = 8'h13;
+    `include "farlock_map.svh"
 
     logic              ref_clk = 1'b0;
     logic              ref_running = 1'b1;
@@ -124,12 +95,16 @@ module tb_pll_core;
         end
     endtask
 
-    // Worst |e| over a number of cycles
+    // Worst |e| over a number of cycles, warming by the given step a cycle
+    real warming = 0.0;
+
     task automatic worst_error(input int count, output int worst);
         int error_now;
         worst = 0;
         repeat (count) begin
             @(posedge ref_clk);
+            if (warming != 0.0)
+                model.set_temperature(model.temp_c + warming);
             #1;
             error_now = tdc_code - SETPOINT;
             if (error_now < 0)
@@ -242,8 +217,8 @@ module tb_pll_core;
 
     // Cold start: band search, acquire, gain and step calibration, tracking
     task automatic cold_start(input real fine_khz, input real step_ps, input real band_offset_mhz,
-                              input real phase_ps, input real residue_mhz, input int limit,
-                              output int reached, output real search_residue_mhz);
+                              input real phase_ps, input real residue_mhz, input real widen_lower_mhz,
+                              input int limit, output int reached, output real search_residue_mhz);
         int waited;
         model.fine_khz = fine_khz;
         model.step_ps  = step_ps;
@@ -257,7 +232,8 @@ module tb_pll_core;
         // Band residue, then the DCO moved to the wanted residue and DIV to the wanted phase
         search_residue_mhz = model.frequency_mhz(coarse, 8'd128) - model.target_mhz();
         for (int c = 0; c < 64; c++)
-            model.band_mhz[c] = model.band_mhz[c] - search_residue_mhz + residue_mhz;
+            model.band_mhz[c] = model.band_mhz[c] - search_residue_mhz + residue_mhz
+                              + ((c < coarse) ? widen_lower_mhz : 0.0);
         model.set_time_error(phase_ps);
         reached = 0;
         while (dut.state != S_TRACK && dut.state != S_FAIL && reached < limit) begin
@@ -527,6 +503,22 @@ module tb_pll_core;
         check(!visited[S_BAND] && !visited[S_GAIN_CAL] && !visited[S_STEP_CAL] && lock === 1'b1 && dut.state == S_TRACK,
               "presets skip band search and both calibrations and lock");
 
+        // Presets ten bands off: acquire cannot lock, and the timeout starts the band search
+        begin
+            int cycles_to_lock;
+            set_dco(0.05, 22, 0.0);
+            start_loop((SETPOINT + 0.5) * 8.0);
+            cycles(3);
+            visited = '0;
+            write_reg(A_CTRL, 8'h19);
+            wait_stable_lock(40000, cycles_to_lock);
+            worst_error(64, worst);
+            $display("      presets ten bands off: lock %0d cycles after the start, coarse %0d, worst error %0d",
+                     cycles_to_lock, coarse, worst);
+            check(visited[S_BAND] && visited[S_GAIN_CAL] && (coarse == 6'd21 || coarse == 6'd22) && lock === 1'b1 && worst <= 2,
+                  "presets ten bands off: the acquire timeout starts the band search and the loop locks");
+        end
+
         // Cold starts from 16 DIV phases over 8 ns, K x0.5 and x2, band residue -12 to +12 MHz
         cold_fail = 0;
         cold_k_bad = 0;
@@ -542,7 +534,7 @@ module tb_pll_core;
             offset = -12.0 + 24.0 * ((run * 7) % 16) / 15.0;
             phase = -4000.0 + 500.0 * run;
             residue_wanted = -12.0 + 24.0 * ((run * 5 + 3) % 16) / 15.0;
-            cold_start(fine_khz, step_ps, offset, phase, residue_wanted, 12000, reached, search_residue);
+            cold_start(fine_khz, step_ps, offset, phase, residue_wanted, 0.0, 12000, reached, search_residue);
             k_model = model.gain_k();
             read_reg(A_K_ESTIMATE, value);
             read_reg(A_CAL_ALPHA, alpha_read);
@@ -576,13 +568,14 @@ module tb_pll_core;
         begin
             real true_step_lsb, measured_lsb;
             int coarse_before, worst_after;
-            model.set_bands(32, 0.0, 12.0);
-            model.set_boundary(31, 12.0 + 8.0);
-            model.set_boundary(30, 12.0 + 8.0);
-            true_step_lsb = (model.band_mhz[31] - model.band_mhz[32]) / 0.2;
-            cold_start(200.0, 8.0, 0.0, 1000.0, 0.0, 12000, reached, residue);
+            // The boundary below the band found is 8 MHz (40 LSB) larger than nominal
+            cold_start(200.0, 8.0, 0.0, 1000.0, 0.0, 8.0, 12000, reached, residue);
             wait_state(S_TRACK, 4000, waited);
             cycles(300);
+            read_reg(A_CAL_ALPHA, value);
+            read_reg(A_CAL_RHO, status);
+            $display("      K 0.050: CAL_ALPHA 0x%02h, CAL_RHO 0x%02h", value, status);
+            check(value == 8'h3a && status == 8'had, "calibration at K = 0.05 gives alpha 10/8 and rho 13/1024");
             coarse_before = coarse;
             true_step_lsb = (model.band_mhz[coarse_before - 1] - model.band_mhz[coarse_before]) / 0.2;
             measured_lsb = dut.step_down / 2.0;
@@ -597,18 +590,9 @@ module tb_pll_core;
                 model.set_temperature(model.temp_c + 1.65e-3 * 8.0);
                 waited++;
             end
-            worst_after = 0;
-            repeat (64) begin
-                int error_now;
-                @(posedge ref_clk);
-                model.set_temperature(model.temp_c + 1.65e-3 * 8.0);
-                #1;
-                error_now = tdc_code - SETPOINT;
-                if (error_now < 0)
-                    error_now = -error_now;
-                if (error_now > worst_after)
-                    worst_after = error_now;
-            end
+            warming = 1.65e-3 * 8.0;
+            worst_error(64, worst_after);
+            warming = 0.0;
             $display("      handover after %0d cycles of warming (%.1f C): coarse %0d -> %0d, worst error %0d LSB over 64 cycles",
                      waited, model.temp_c, coarse_before, coarse, worst_after);
             check(coarse == coarse_before - 1 && worst_after <= 2,
@@ -620,7 +604,7 @@ module tb_pll_core;
             int cycles_to_lock;
             model.set_bands(32, 0.0, 12.0);
             model.temp_c = -40.0;
-            cold_start(200.0, 8.0, 0.0, 0.0, 0.0, 12000, reached, residue);
+            cold_start(200.0, 8.0, 0.0, 0.0, 0.0, 0.0, 12000, reached, residue);
             model.set_temperature(-40.0);
             wait_state(S_TRACK, 4000, waited);
             cycles(300);
@@ -662,7 +646,7 @@ module tb_pll_core;
         begin
             model.set_bands(32, 0.0, 12.0);
             model.temp_c = 27.0;
-            cold_start(200.0, 26.7, 0.0, 1000.0, 3.0, 12000, reached, residue);
+            cold_start(200.0, 26.7, 0.0, 1000.0, 3.0, 0.0, 12000, reached, residue);
             cycles(100);
             read_reg(A_STATUS, value);
             read_reg(A_K_ESTIMATE, status);
