@@ -333,7 +333,6 @@ def run(corner):
         if result:
             ledger.add(name, result["cpu"])
 
-    print(f"logic: rtl/ with the filter from {behavioural.filter_source().relative_to(decks.ROOT)}")
     if cold:
         print("run cold: dco.va fitted here, pll_core from reset (band search, acquire, gain and step calibration)")
         print(f"cold_band = {cold['band']}")

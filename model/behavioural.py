@@ -1,7 +1,6 @@
 """Behavioural closed loop: dco.va with pll_core and the behavioural TDC in d_cosim."""
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,7 +18,6 @@ REF_EDGE = 20e-12
 REF_CROSS = REF_DELAY + REF_EDGE / 2
 HARNESS = decks.ROOT / "model" / "model_harness.sv"
 TDC_MODEL = decks.ROOT / "model" / "tdc_model.sv"
-FILTER_STANDIN = decks.ROOT / "tests" / "logic" / "loop_filter_standin.sv"
 
 # The code bits move only as the phase error does, so the step is set by the DIV edges that the
 # frequency counter must see, not by the TDC.
@@ -61,14 +59,6 @@ class LoopSetup:
             return self.table
         nominal = fit.band_table(self.f_kf, self.coarse, self.fine, self.kf, self.l_tank)
         return [(c, c, c) for c in nominal]
-
-
-def filter_source():
-    """rtl/loop_filter.sv once it has the gain ports pll_core drives, else the logic testbench's stand-in."""
-    rtl = decks.RTL / "loop_filter.sv"
-    if re.search(r"input\s+logic\s+\[7:0\]\s+gain_p\b", rtl.read_text()):
-        return rtl
-    return FILTER_STANDIN
 
 
 def temp_source(setup):
@@ -143,8 +133,7 @@ def compile_harness(setup, work):
         "FORCE_ALPHA": setup.force_alpha,
         "FORCE_RHO": setup.force_rho,
     }
-    sources = [HARNESS, TDC_MODEL] + [decks.RTL / name for name in decks.CORE_SOURCES if name != "loop_filter.sv"]
-    sources.append(filter_source())
+    sources = [HARNESS, TDC_MODEL] + [decks.RTL / name for name in decks.CORE_SOURCES]
     return decks.compile_logic(work, "model_loop", "model_harness", sources, parameters)
 
 

@@ -24,7 +24,7 @@ module model_harness #(
     output logic       start
 );
 
-    localparam logic [7:0] A_CTRL = 8'h00, A_STATUS = 8'h01;
+    `include "farlock_map.svh"
 
     logic              rst_n;
     logic signed [7:0] tdc_code;
@@ -63,14 +63,14 @@ module model_harness #(
             write(A_CTRL, 8'h01);
         end else begin
             write(A_CTRL, 8'h10);
-            write(8'h02, 8'(PRESET_COARSE));
-            write(8'h03, 8'(PRESET_FINE));
-            write(8'h04, 8'(ALPHA0));
-            write(8'h05, 8'(ALPHA));
-            write(8'h06, 8'(RHO));
-            write(8'h08, 8'(SETPOINT));
-            write(8'h0d, 8'(STEP_UP));
-            write(8'h0e, 8'(STEP_DOWN));
+            write(A_COARSE_P, 8'(PRESET_COARSE));
+            write(A_FINE_P, 8'(PRESET_FINE));
+            write(A_ALPHA0, 8'(ALPHA0));
+            write(A_ALPHA, 8'(ALPHA));
+            write(A_RHO, 8'(RHO));
+            write(A_SETPOINT, 8'(SETPOINT));
+            write(A_STEP_UP_P, 8'(STEP_UP));
+            write(A_STEP_DOWN_P, 8'(STEP_DOWN));
             write(A_CTRL, 8'h11);
         end
         @(negedge ref_clk);
@@ -80,12 +80,12 @@ module model_harness #(
     end
 
     // A cold start runs the DCO from time zero; from presets the DIV phase is held until acquire
-    assign start = COLD ? 1'b1 : (rst_n && !reg_we && reg_addr == A_STATUS && reg_rdata[7:4] >= 4'd3);
+    assign start = COLD ? 1'b1 : (rst_n && !reg_we && reg_addr == A_STATUS && reg_rdata[7:4] >= S_ACQUIRE);
 
     // Gains forced from the first tracking cycle on, for a run at a set bandwidth
     initial begin
         if (FORCE_ALPHA != 0) begin
-            wait (u_core.state == 4'd5);
+            wait (u_core.state == S_TRACK);
             force u_core.track_alpha = 8'(FORCE_ALPHA);
             force u_core.track_rho = 8'(FORCE_RHO);
         end

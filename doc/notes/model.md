@@ -71,9 +71,6 @@ when the sequencer reaches acquire. The harness logs the state, codes, tracking 
 on every REF falling edge. For a run at a set bandwidth it forces the tracking gains from the first
 tracking cycle on.
 
-rtl/loop_filter.sv does not have the gain_p, gain_i and integrate ports that the merged pll_core
-drives yet, so until it does the model compiles the logic testbench's filter stand-in in its place
-and the bench prints which filter it used.
 
 ## Model bench (benches/model.py model)
 
