@@ -156,3 +156,12 @@ def test_band_tables_hold_the_anchors_and_the_ends():
     assert table[40][2] - table[40][1] == pytest.approx(0.02e-12, rel=1e-6)
     with pytest.raises(MeasureError):
         fit.band_tables(f_top, f_bottom, 27.0, {27.0: anchor}, 21, 110, kf, l_tank)
+
+
+def test_gain_encoding():
+    from benches import model_bench
+    assert model_bench.encode_gain(1.2) == 0x3A
+    assert model_bench.encode_gain(0.0125) == 0xAD
+    assert model_bench.encode_gain(2.0) == 0x28
+    with pytest.raises(MeasureError):
+        model_bench.encode_gain(0.0)
