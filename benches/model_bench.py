@@ -351,7 +351,8 @@ def run(corner):
               "+60 ps and 8 fine LSB off")
         print(f"lock_us = {lock['lock_us']:.3f}")
         print(f"lock_start_err_steps = {lock['start_steps']:.2f}")
-        print(f"lock_steps_preset = {lock['steps'][0]} {lock['steps'][1]}")
+        print(f"preset_step_up = {lock['steps'][0]}")
+        print(f"preset_step_down = {lock['steps'][1]}")
     if ramp:
         name = "ramp_forced" if forced else "ramp"
         print("run ramp: cold start at -40 C, then -40 to 125 C in 50 us"

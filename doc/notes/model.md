@@ -79,10 +79,10 @@ processes at a time:
 
 | run | circuit | gives |
 |---|---|---|
-| band_ends | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128, each from its own operating point, 5 ns | preset band, bank interpolation |
+| band_ends | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128, each from its own operating point, 4 ns with f from the last 2.5 ns | preset band, bank interpolation |
 | slope_fit | the same at the preset band, fine at the lock estimate and 16 codes either side, three transients | f at the fit code, local K_f, preset fine |
 | preset_band | the same at the preset band and fit code, at the two temperatures other than the corner's | band table at -40, 27 and 125 C |
-| tdc_fit | transistor TDC with its kit-cell drivers, 12 conversions from -20 to 460 ps in one transient, decoded by rtl/tdc_decode.sv | D, offset, line error |
+| tdc_fit | transistor TDC with its kit-cell drivers, 12 conversions from -20 to 460 ps in one transient after two warm-up cycles, decoded by rtl/tdc_decode.sv | D, offset, line error |
 
 K_f is the slope over the 32 codes about the lock code, which the bank's ends predict to within a few
 codes. Each fine code gets its own operating point because a 32-code step in one transient swings the
@@ -131,7 +131,41 @@ ramp_forced_*.
 
 Model bench at tt, signoff sim (fits from schematic transistor runs, loop rows from the model):
 
-RESULTS_TT
+Model bench at tt, signoff sim after the logic's band search, calibrations and pipeline register
+were merged (fits from schematic transistor runs, loop rows from the model):
+
+| run | result | CPU |
+|---|---|---|
+| band_ends | 4.2701 GHz at coarse 0, 3.6462 GHz at coarse 63, preset band 24 | 51 s |
+| slope_fit | 3.99993 GHz at fine 115, K_f = 286.9 kHz/LSB (middle code 5.7 kHz off the secant), preset fine 115; the bank's ends alone put the band 0.43 MHz high | 77 s |
+| preset_band | 3.99282 GHz at -40 C, 3.99006 GHz at 125 C (3.99993 GHz at 27 C) | 64 s |
+| tdc_fit, 12 conversions | D = 12.027 ps, t0 = 5.69 ps, worst code 1.00 step off the line, K = 0.0477 | 400 s |
+| device noise (noise budget decks) | DCO and bias sources, edge jitter | 197 s |
+| cold | band 23, tracking at 89.0 us, alpha 0x3A (1.25), rho 0xAD (13/1024), K estimate 0.0483 (1.3 % above the fitted K) | 45 s |
+| lock | 1.156 us from presets, starting 5.18 steps out, preset coarse steps 36 LSB both ways | 3 s |
+| ramp | no slip, 8.66 ps at worst, fine 151 to 188, no coarse move | 67 s |
+| all | | 909 s |
+
+| figure | value | limit |
+|---|---|---|
+| bw_mhz (loop response, calibrated gains, fitted K) | 1.718 MHz | 0.6 to 2.0 MHz |
+| peaking_db (loop response, calibrated gains, fitted K) | 1.036 dB | 1.5 dB |
+| lock_us (model lock run) | 1.156 us | 4 us |
+| ramp_slips (model ramp run) | 0 | 0 |
+| ramp_err_ps (model ramp run) | 8.66 ps | 20 ps |
+| jitter_ps (noise budget, estimate) | 0.936 ps | 1.5 ps (stretch 1.2 ps) |
+
+The jitter estimate splits into TDC quantisation 0.704 ps, fine quantisation 0.525 ps, bias 0.288 ps,
+DCO devices 0.091 ps, reference floor (assumed) 0.091 ps and divider and TDC edges 0.066 ps.
+
+The whole bench took 909 s of CPU and 631 s of wall time on a shared machine, just over the 15 CPU
+minutes aimed at. The TDC fit is almost half of it at about 27 s a reference cycle.
+
+With the tracking gains forced to 0x4F and 0xAA (1.271 MHz, the nearest pair to 1.3 MHz at the
+design ratio of rho to alpha), `make model-ramp-1p3 CORNER=tt` gave no slip and 19.01 ps at worst
+(ramp_forced_err_ps, same fits, 946 s of CPU). The error follows the DCO's drift, which at tt rises
+from -40 to 27 C and falls above, so the loop lags by up to 18.8 ps one way in the first half of the
+ramp and 14.3 ps the other way in the second.
 
 ## Behavioural lock at design values
 
@@ -139,7 +173,8 @@ RESULTS_TT
 with design values (K_f = 200 kHz, D = 8 ps, a nominal band table) from presets, with DIV 60 ps past
 the setpoint. It is the quickest check of the model itself and fits nothing.
 
-BEHAVIOURAL
+On the merged logic (2.5 cycles of latency, presets with the register gains) the error falls inside
+two steps after 9 cycles and rests at 0.19 steps over the last 32 of 200 cycles, for 0.9 s of CPU.
 
 ## Loop bench (benches/model.py loop)
 
@@ -170,7 +205,8 @@ offset, so that DIV arrives 4 steps after the setpoint. The first fine-code chan
 error, and correction_ratio is the frequency change measured on the transistor tank over K_f alpha0 e.
 
 Note that the loop bench still takes K_f as the secant over fine 64 to 192 (281.6 kHz at tt), while
-the model bench takes the local slope at the lock code (253 kHz in its tt run).
+the model bench takes the local slope at the lock code (286.9 kHz in its tt run). The dco bench's
+242 kHz at tt comes from the bank currents at band 28, a third method.
 
 ### Loop bench status at tt
 
@@ -208,5 +244,5 @@ from K_f).
 | band from a coarse scan in one transient came out wrong | a coarse bit switched on settles over tens of nanoseconds, as its plates discharge through 110 kohm | the scan takes each end of the bank from its own operating point |
 | DIV in the transistor run landed 620 ps early | the logic's outputs reach the bridges only after their delay, so every code bit is low in the operating point, and the tank starts at the top band and settles down through the first 40 ns | dco_fit starts its codes the same way and takes f in the window where the loop starts, and the harness drives the presets from time zero |
 | model at 62 s of CPU a simulated microsecond | the TDC model time-stamped bridged DIV edges, which held the step at 1 ps | dco.va gives the interval and the code from its phase state, and the step is 0.5 ns |
-| K_f 6 % low from one transient | after a 32-code step the tank settled for about 3 ns, past the 1.5 ns the windows allowed | each fine code from its own operating point |
+| K_f 12 % low from one transient (253 against 287 kHz at tt) | after a 32-code step the tank settled for about 3 ns, past the 1.5 ns the windows allowed | each fine code from its own operating point |
 | the transistor TDC failed a 2-step line bound | its codes stray up to 2.4 steps from the line at tt (missing codes) | a 3-step bound, which still fails 6-step staircases |
