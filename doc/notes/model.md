@@ -71,7 +71,6 @@ when the sequencer reaches acquire. The harness logs the state, codes, tracking 
 on every REF falling edge. For a run at a set bandwidth it forces the tracking gains from the first
 tracking cycle on.
 
-
 ## Model bench (benches/model.py model)
 
 The bench runs once a corner under signoff. Its transistor runs come first, at most three ngspice
@@ -94,7 +93,8 @@ temperature, and the one or two bands that a ramp or a band search error reaches
 
 The TDC line is the least-squares fit of code = (x - t0) / D over the codes off both clamps, and the
 model's offset is t0 - D/2. The fit fails when a code strays more than 3 steps from the line, which a
-staircase of 6-step groups does (3.8 steps) and the transistor TDC does not (2.4 steps at worst).
+staircase of 6-step groups does (3.8 steps) and the transistor TDC does not (2.4 steps at worst in
+a tt run of three transients, 1.0 step in the single transient of the results below).
 
 Then the model runs go side by side with the device-noise decks of the noise budget:
 
@@ -129,8 +129,6 @@ ramp_forced_*.
 
 ## Results at tt
 
-Model bench at tt, signoff sim (fits from schematic transistor runs, loop rows from the model):
-
 Model bench at tt, signoff sim after the logic's band search, calibrations and pipeline register
 were merged (fits from schematic transistor runs, loop rows from the model):
 
@@ -162,8 +160,9 @@ The whole bench took 909 s of CPU and 631 s of wall time on a shared machine, ju
 minutes aimed at. The TDC fit is almost half of it at about 27 s a reference cycle.
 
 With the tracking gains forced to 0x4F and 0xAA (1.271 MHz, the nearest pair to 1.3 MHz at the
-design ratio of rho to alpha), `make model-ramp-1p3 CORNER=tt` gave no slip and 19.01 ps at worst
-(ramp_forced_err_ps, same fits, 946 s of CPU). The error follows the DCO's drift, which at tt rises
+design ratio of rho to alpha), the bench at tt with MODEL_RAMP_BW_MHZ=1.3 (the run that
+`make model-ramp-1p3` makes, started through signoff sim) gave no slip and 19.01 ps at worst
+(ramp_forced_err_ps, same fits and logic, 946 s of CPU). The error follows the DCO's drift, which at tt rises
 from -40 to 27 C and falls above, so the loop lags by up to 18.8 ps one way in the first half of the
 ramp and 14.3 ps the other way in the second.
 
