@@ -120,9 +120,9 @@ def pwl_bit(schedule, k, vdd, edge=50e-12):
 # ---------------------------------------------------------------------------------------------
 # DCO fit
 
-def tank_deck(corner, title, coarse, fine, stop, temp=None):
+def tank_deck(corner, title, coarse, fine, stop, temp=None, options=""):
     """Transistor tank with its product loads; coarse and fine are (time, code) schedules. temp
-    replaces the corner's temperature."""
+    replaces the corner's temperature, and options go on the .options line."""
     dco_sp, divider_sp, outpath_sp = LEVELS / "dco.sp", LEVELS / "divider.sp", LEVELS / "outpath.sp"
     vdd = corner.vdd
     nets = {"TP": "tp", "TN": "tn", "PTAT": "ptat", "EN": "en", "VDD": "vdd", "VSS": "0",
@@ -153,7 +153,7 @@ cloadp outp 0 0.25p
 cloadn outn 0 0.25p
 .ic v(tp)=0.7 v(tn)=0.5
 
-.options method=trap
+.options method=trap {options}
 .save v(tp) v(tn) v(div)
 .control
 tran 5p {stop:.6g} 0 5p
@@ -170,10 +170,10 @@ def tank_edges(work, vdd, stop):
             waves.crossings(trace["time"], trace["div"], vdd / 2))
 
 
-def band_end(corner, work, code, temp=None, window=(SCAN_STOP - SCAN_WINDOW, SCAN_STOP), fine=128):
+def band_end(corner, work, code, temp=None, window=(SCAN_STOP - SCAN_WINDOW, SCAN_STOP), fine=128, options=""):
     """Frequency at one coarse code, fine 128 unless given, from its own operating point; (f, cpu seconds)."""
     deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}, fine {fine}", [(0.0, code)],
-                     [(0.0, fine)], window[1], temp)
+                     [(0.0, fine)], window[1], temp, options)
     cpu = simulate(work, deck, "tank")
     edges, _ = tank_edges(work, corner.vdd, window[1])
     return waves.window_frequency(edges, *window), cpu
