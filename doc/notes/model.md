@@ -244,4 +244,5 @@ from K_f).
 | DIV in the transistor run landed 620 ps early | the logic's outputs reach the bridges only after their delay, so every code bit is low in the operating point, and the tank starts at the top band and settles down through the first 40 ns | dco_fit starts its codes the same way and takes f in the window where the loop starts, and the harness drives the presets from time zero |
 | model at 62 s of CPU a simulated microsecond | the TDC model time-stamped bridged DIV edges, which held the step at 1 ps | dco.va gives the interval and the code from its phase state, and the step is 0.5 ns |
 | K_f 12 % low from one transient (253 against 287 kHz at tt) | after a 32-code step the tank settled for about 3 ns, past the 1.5 ns the windows allowed | each fine code from its own operating point |
+| tank runs at ss and -40 C failed their operating point | the divider chain's operating point does not converge there (it does without the divider, and at ss and 125 C) | `.options rshunt=1e12` on the model bench's tank runs, 1 Tohm from every node to ground |
 | the transistor TDC failed a 2-step line bound | its codes stray up to 2.4 steps from the line at tt (missing codes) | a 3-step bound, which still fails 6-step staircases |
