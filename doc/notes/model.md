@@ -127,37 +127,52 @@ signoff then takes no figure from it.
 1.3 MHz bandwidth at the fitted K (design ratio of rho to alpha), and prints the ramp figures as
 ramp_forced_*.
 
-## Results at tt
+## Results
 
-Model bench at tt, signoff sim after the logic's band search, calibrations and pipeline register
-were merged (fits from schematic transistor runs, loop rows from the model):
+Model bench under signoff sim on the merged logic (band search, calibrations, code pipeline register),
+fits from schematic transistor runs and loop rows from the model. The tt run was made before the
+1 Tohm shunt went onto the tank runs (see the design notes); the ss run has it.
 
-| run | result | CPU |
+| run | tt | ss |
 |---|---|---|
-| band_ends | 4.2701 GHz at coarse 0, 3.6462 GHz at coarse 63, preset band 24 | 51 s |
-| slope_fit | 3.99993 GHz at fine 115, K_f = 286.9 kHz/LSB (middle code 5.7 kHz off the secant), preset fine 115; the bank's ends alone put the band 0.43 MHz high | 77 s |
-| preset_band | 3.99282 GHz at -40 C, 3.99006 GHz at 125 C (3.99993 GHz at 27 C) | 64 s |
-| tdc_fit, 12 conversions | D = 12.027 ps, t0 = 5.69 ps, worst code 1.00 step off the line, K = 0.0477 | 400 s |
-| device noise (noise budget decks) | DCO and bias sources, edge jitter | 197 s |
-| cold | band 23, tracking at 89.0 us, alpha 0x3A (1.25), rho 0xAD (13/1024), K estimate 0.0483 (1.3 % above the fitted K) | 45 s |
-| lock | 1.156 us from presets, starting 5.18 steps out, preset coarse steps 36 LSB both ways | 3 s |
-| ramp | no slip, 8.66 ps at worst, fine 151 to 188, no coarse move | 67 s |
-| all | | 909 s |
+| band_ends | 4.2701 GHz at coarse 0, 3.6462 GHz at coarse 63, preset band 24 | 4.2533 and 3.5773 GHz, preset band 20 |
+| slope_fit | 3.99993 GHz at fine 115, K_f = 286.9 kHz/LSB, middle code 5.7 kHz off the secant, preset fine 115 | 4.00103 GHz at fine 123, K_f = 238.8 kHz/LSB, 11.4 kHz off, preset fine 127 |
+| band interpolation, bank's ends against the preset band | 0.43 MHz high | 1.01 MHz low |
+| preset_band at -40, 27, 125 C | 3.99282, 3.99993, 3.99006 GHz | 4.01522, 4.01744, 4.00103 GHz |
+| tdc_fit, 12 conversions | D = 12.027 ps, t0 = 5.69 ps, worst code 1.00 step off the line | D = 16.217 ps, t0 = 14.39 ps, 1.18 steps off |
+| K = T_ref K_f / (f0 D) | 0.0477 | 0.0295 |
+| cold | band 23, tracking at 89.0 us, alpha 0x3A (1.25), rho 0xAD (13/1024) | band 19, tracking at 81.8 us, alpha 0x28 (2.0), rho 0x9A (10/512) |
+| K estimate of the logic | 0.0483 (1.3 % above the fit) | 0.0308 (4.4 % above) |
+| lock | 5.18 steps at the start, preset coarse steps 36 LSB | 3.81 steps at the start, preset coarse steps 48.5 LSB |
+| ramp | fine 151 to 188, no coarse move | fine 77 to 193, one coarse move |
 
-| figure | value | limit |
+| figure | tt | ss | limit |
+|---|---|---|---|
+| bw_mhz (loop response, calibrated gains, fitted K) | 1.718 MHz | 1.686 MHz | 0.6 to 2.0 MHz |
+| peaking_db (loop response, calibrated gains, fitted K) | 1.036 dB | 1.011 dB | 1.5 dB |
+| lock_us (model lock run) | 1.156 us | 1.164 us | 4 us |
+| ramp_slips (model ramp run) | 0 | 0 | 0 |
+| ramp_err_ps (model ramp run) | 8.66 ps | 11.15 ps | 20 ps |
+| jitter_ps (noise budget, estimate) | 0.936 ps | 1.139 ps | 1.5 ps (stretch 1.2 ps at tt) |
+
+| CPU (s) | tt | ss |
 |---|---|---|
-| bw_mhz (loop response, calibrated gains, fitted K) | 1.718 MHz | 0.6 to 2.0 MHz |
-| peaking_db (loop response, calibrated gains, fitted K) | 1.036 dB | 1.5 dB |
-| lock_us (model lock run) | 1.156 us | 4 us |
-| ramp_slips (model ramp run) | 0 | 0 |
-| ramp_err_ps (model ramp run) | 8.66 ps | 20 ps |
-| jitter_ps (noise budget, estimate) | 0.936 ps | 1.5 ps (stretch 1.2 ps) |
+| band_ends | 51 | 68 |
+| slope_fit | 77 | 106 |
+| preset_band | 64 | 48 |
+| tdc_fit | 400 | 384 |
+| device noise (noise budget decks) | 197 | 195 |
+| cold, lock, ramp | 45, 3, 67 | 43, 3, 65 |
+| compiles | 6 | 5 |
+| all | 909 | 917 |
+| wall | 631 | 581 |
 
-The jitter estimate splits into TDC quantisation 0.704 ps, fine quantisation 0.525 ps, bias 0.288 ps,
-DCO devices 0.091 ps, reference floor (assumed) 0.091 ps and divider and TDC edges 0.066 ps.
+The jitter estimate splits into TDC quantisation (0.704 ps at tt, 0.941 ps at ss), fine
+quantisation (0.525, 0.439 ps), bias (0.288, 0.436 ps), DCO devices (0.091, 0.101 ps), the assumed
+reference floor (0.091, 0.090 ps) and divider and TDC edges (0.066, 0.106 ps).
 
-The whole bench took 909 s of CPU and 631 s of wall time on a shared machine, just over the 15 CPU
-minutes aimed at. The TDC fit is almost half of it at about 27 s a reference cycle.
+Both runs took just over the 15 CPU minutes aimed at, on a shared machine. The TDC fit is almost half
+of it at about 26 s a reference cycle.
 
 With the tracking gains forced to 0x4F and 0xAA (1.271 MHz, the nearest pair to 1.3 MHz at the
 design ratio of rho to alpha), the bench at tt with MODEL_RAMP_BW_MHZ=1.3 (the run that
