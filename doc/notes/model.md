@@ -174,12 +174,12 @@ reference floor (0.091, 0.090 ps) and divider and TDC edges (0.066, 0.106 ps).
 Both runs took just over the 15 CPU minutes aimed at, on a shared machine. The TDC fit is almost half
 of it at about 26 s a reference cycle.
 
-With the tracking gains forced to 0x4F and 0xAA (1.271 MHz, the nearest pair to 1.3 MHz at the
-design ratio of rho to alpha), the bench at tt with MODEL_RAMP_BW_MHZ=1.3 (the run that
-`make model-ramp-1p3` makes, started through signoff sim) gave no slip and 19.01 ps at worst
-(ramp_forced_err_ps, same fits and logic, 946 s of CPU). The error follows the DCO's drift, which at tt rises
-from -40 to 27 C and falls above, so the loop lags by up to 18.8 ps one way in the first half of the
-ramp and 14.3 ps the other way in the second.
+With the tracking gains forced to 0x4F and 0xAA (1.271 MHz, the nearest pair to 1.3 MHz at the design
+ratio of rho to alpha), the bench at tt with MODEL_RAMP_BW_MHZ=1.3 (the run that `make model-ramp-1p3`
+makes, started through signoff sim) gave no slip and 19.01 ps at worst (ramp_forced_err_ps, same fits
+and logic, 946 s of CPU). The error follows the DCO's drift, which at tt rises from -40 to 27 C and
+falls above, so the loop lags by up to 18.8 ps one way in the first half of the ramp and 14.3 ps the
+other way in the second.
 
 ## Behavioural lock at design values
 
