@@ -272,9 +272,10 @@ def ref_source(delay, vdd, step_from=None, stop=None):
     return f"{source}\nXREFBUF ref ref_src vdd 0 sg13g2_buf_2"
 
 
-def tdc_fit_part(corner, work, intervals, first=3):
+def tdc_fit_part(corner, work, intervals, first=3, uic=False):
     """Conversions of the transistor TDC at these REF-to-DIV intervals, in one transient of its own, the
-    first at REF cycle `first` (cycle 0 is before the TDC's reset is released)."""
+    first at REF cycle `first` (cycle 0 is before the TDC's reset is released). With uic the run starts
+    from zero with no operating point."""
     tdc_sp = LEVELS / "tdc.sp"
     width = raw_width()
     vdd = corner.vdd
@@ -313,7 +314,7 @@ aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog
 .options method=trap klu
 .save v(ref_src) v(ref) v(div_src) v(div)
 .control
-tran 10p {stop:.6g} 0 25p
+tran 10p {stop:.6g} 0 25p{" uic" if uic else ""}
 write tdc_fit.raw v(ref_src) v(ref) v(div_src) v(div)
 quit 0
 .endc

@@ -31,6 +31,8 @@ TDC_POINTS = 12
 TDC_PARTS = 1
 TDC_SWEEP = (-20e-12, 460e-12)
 TDC_FIRST = 2
+# The TDC's operating point does not converge at ff and -40 C, so its run starts from zero (uic) and
+# settles in the reset cycle and the warm-up cycle before the first conversion.
 TDC_LINE_BOUND = 3.0
 
 # Model runs
@@ -92,7 +94,7 @@ def transistor_fits(corner, work, ledger, pool):
 
     ends = [pool.submit(loop.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW, 128,
                         TANK_OPTIONS) for code in (0, fit.BANDS - 1)]
-    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST)
+    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST, True)
                 for k, intervals in enumerate(sweep)]
 
     # preset band and the lock code estimate from the bank's ends
