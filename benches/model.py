@@ -129,8 +129,9 @@ def pwl_bit(schedule, k, vdd, edge=50e-12):
 # ---------------------------------------------------------------------------------------------
 # DCO fit
 
-def tank_deck(corner, title, coarse, fine, stop):
-    """Transistor tank with its product loads; coarse and fine are (time, code) schedules."""
+def tank_deck(corner, title, coarse, fine, stop, temp=None, options=""):
+    """Transistor tank with its product loads; coarse and fine are (time, code) schedules. temp
+    replaces the corner's temperature, and options go on the .options line."""
     dco_sp, divider_sp, outpath_sp = LEVELS / "dco.sp", LEVELS / "divider.sp", LEVELS / "outpath.sp"
     vdd = corner.vdd
     nets = {"TP": "tp", "TN": "tn", "PTAT": "ptat", "EN": "en", "VDD": "vdd", "VSS": "0",
@@ -141,7 +142,8 @@ def tank_deck(corner, title, coarse, fine, stop):
     sources = [f"vc{k} c{k} 0 {pwl_bit(coarse, k, vdd)}" for k in range(6)]
     sources += [f"vf{k} f{k} 0 {pwl_bit(fine, k, vdd)}" for k in range(8)]
 
-    return f"""{head(corner, title, [dco_sp, divider_sp, outpath_sp])}
+    temp_line = "" if temp is None else f"\n.temp {temp}"
+    return f"""{head(corner, title, [dco_sp, divider_sp, outpath_sp])}{temp_line}
 
 vdd vdd 0 {vdd}
 ven en_l 0 {vdd}
@@ -160,7 +162,7 @@ cloadp outp 0 0.25p
 cloadn outn 0 0.25p
 .ic v(tp)=0.7 v(tn)=0.5
 
-.options method=trap
+.options method=trap {options}
 .save v(tp) v(tn) v(div)
 .control
 tran 5p {stop:.6g} 0 5p
@@ -177,15 +179,19 @@ def tank_edges(work, vdd, stop):
             waves.crossings(trace["time"], trace["div"], vdd / 2))
 
 
+def band_end(corner, work, code, temp=None, window=(SCAN_STOP - SCAN_WINDOW, SCAN_STOP), fine=128, options=""):
+    """Frequency at one coarse code, fine 128 unless given, from its own operating point; (f, cpu seconds)."""
+    deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}, fine {fine}", [(0.0, code)],
+                     [(0.0, fine)], window[1], temp, options)
+    cpu = simulate(work, deck, "tank")
+    edges, _ = tank_edges(work, corner.vdd, window[1])
+    return waves.window_frequency(edges, *window), cpu
+
+
 def dco_scan(corner, work):
-    """Frequency at the two ends of the coarse bank, fine 128, each from its own operating point; the
-    two runs go side by side."""
+    """Frequency at the two ends of the coarse bank, fine 128; the two runs go side by side."""
     def end(code):
-        deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}", [(0.0, code)], [(0.0, 128)],
-                         SCAN_STOP)
-        cpu = simulate(work / f"coarse{code}", deck, "tank")
-        edges, _ = tank_edges(work / f"coarse{code}", corner.vdd, SCAN_STOP)
-        return waves.window_frequency(edges, SCAN_STOP - SCAN_WINDOW, SCAN_STOP), cpu
+        return band_end(corner, work / f"coarse{code}", code)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         (f_top, cpu_top), (f_bottom, cpu_bottom) = pool.map(end, (0, fit.BANDS - 1))
@@ -275,13 +281,13 @@ def ref_source(delay, vdd, step_from=None, stop=None):
     return f"{source}\nXREFBUF ref ref_src vdd 0 sg13g2_buf_2"
 
 
-def tdc_fit_part(corner, work, intervals):
-    """Conversions of the transistor TDC at these REF-to-DIV intervals, in one transient of its own."""
+def tdc_fit_part(corner, work, intervals, first=3):
+    """Conversions of the transistor TDC at these REF-to-DIV intervals, in one transient of its own, the
+    first at REF cycle `first` (cycle 0 is before the TDC's reset is released)."""
     tdc_sp = LEVELS / "tdc.sp"
     width = raw_width()
     vdd = corner.vdd
     ref_delay = 2e-9
-    first = 3
     points = [(0.0, 0.0)]
     for n, interval in enumerate(intervals):
         rise = ref_delay + (first + n) * REF_PERIOD + interval
@@ -689,10 +695,10 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
         print("usage: model.py model|loop", file=sys.stderr)
         return 2
-    if sys.argv[1] == "model":
-        print("model mode (jitter, bandwidth, peaking, lock time, ramp, spur) is not built yet", file=sys.stderr)
-        return 1
     corner = Corner()
+    if sys.argv[1] == "model":
+        from benches import model_bench
+        return model_bench.main(corner)
     # The loop bench takes about 50 minutes of wall time at tt and longer at the other corners, which
     # would take CI past an hour, so CI runs the loop at tt and `make loop-corners` runs the rest.
     corners = os.environ.get("LOOP_CORNERS", "tt").split(",")

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,13 +18,29 @@ ALPHA = 0x3A
 RHO = 0xAD
 
 
+# ngspice processes allowed at once across every thread of a bench; None sets no cap
+_ngspice_slots = None
+
+
+def limit_ngspice(count):
+    global _ngspice_slots
+    _ngspice_slots = threading.BoundedSemaphore(count)
+
+
 def run(command, cwd, log):
     """Run a tool, keep its output in log, and fail on a non-zero exit. Returns the tool's CPU seconds,
     taken from its own rusage so that runs in parallel threads are counted apart."""
-    with open(log, "w") as handle:
-        process = subprocess.Popen(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    slots = _ngspice_slots if command[0] == "ngspice" else None
+    if slots:
+        slots.acquire()
+    try:
+        with open(log, "w") as handle:
+            process = subprocess.Popen(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    finally:
+        if slots:
+            slots.release()
     if process.returncode != 0:
         raise RuntimeError(f"{command[0]} failed (exit {process.returncode}), see {log}")
     return usage.ru_utime + usage.ru_stime
@@ -36,11 +53,12 @@ def compile_dco(build):
     return osdi
 
 
-def compile_logic(build, name, top, sources, parameters):
+def compile_logic(build, name, top, sources, parameters, defines=()):
     """Icarus build of a harness, its parameters set at compile time."""
     build.mkdir(parents=True, exist_ok=True)
     vvp = build / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-o", str(vvp), "-s", top, "-I", str(RTL)]
+    command += [f"-D{define}" for define in defines]
     for key, value in parameters.items():
         command.append(f"-P{top}.{key}={value}")
     command += [str(source) for source in sources]
@@ -49,18 +67,25 @@ def compile_logic(build, name, top, sources, parameters):
 
 
 def dco_model(name, params, table):
-    """A .model card for dco_div with its band table; the table holds capacitances for both ends."""
+    """A .model card for dco_div with its band table. Each entry holds the capacitances at -40 and 125 C,
+    or at -40, 27 and 125 C; with two, 27 C takes their mean."""
     cards = [f".model {name} dco_div"]
     for key, value in params.items():
         cards.append(f"+ {key}={value:.9g}")
-    for band, (cold, hot) in enumerate(table):
-        cards.append(f"+ cb{band:02d}_cold={cold:.9g} cb{band:02d}_hot={hot:.9g}")
+    for band, entry in enumerate(table):
+        if len(entry) == 2:
+            entry = (entry[0], 0.5 * (entry[0] + entry[1]), entry[1])
+        cold, mid, hot = entry
+        cards.append(f"+ cb{band:02d}_cold={cold:.9g} cb{band:02d}_mid={mid:.9g} cb{band:02d}_hot={hot:.9g}")
     return "\n".join(cards)
 
 
-def dco_instance(name, model, coarse, fine, temp, start, div, freq, vdd, vss):
-    """coarse and fine are node lists, LSB first."""
-    nodes = list(coarse) + list(fine) + [temp, start, div, freq, vdd, vss]
+def dco_instance(name, model, coarse, fine, temp, start, div, freq, vdd, vss, interval=None, code=None):
+    """coarse, fine and code are node lists, LSB first; interval and code get nodes of their own when
+    not given."""
+    interval = interval or f"{name}_interval"
+    code = code or [f"{name}_q{k}" for k in range(8)]
+    nodes = list(coarse) + list(fine) + [temp, start, div, freq, interval] + list(code) + [vdd, vss]
     return f"N{name} {' '.join(nodes)} {model}"
 
 

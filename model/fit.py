@@ -87,3 +87,47 @@ def fit_tdc(intervals, codes, top=63):
         raise MeasureError(f"TDC codes do not grow with the interval (slope {slope:.4g})")
     step = 1.0 / slope
     return step, -intercept * step
+
+
+def tdc_residuals(intervals, codes, step, t0, top=63):
+    """Codes off both clamps less the fitted line, in steps."""
+    intervals = np.asarray(intervals, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    linear = (codes > 0) & (codes < top)
+    return codes[linear] - (intervals[linear] - t0) / step
+
+
+def check_tdc_line(intervals, codes, step, t0, bound=3.0):
+    """Largest distance of a code from the fitted line; a staircase fails it."""
+    residual = tdc_residuals(intervals, codes, step, t0)
+    worst = float(np.max(np.abs(residual - np.mean(residual))))
+    if worst > bound:
+        raise MeasureError(f"TDC codes stray {worst:.2f} steps from the fitted line, more than {bound}")
+    return worst
+
+
+def loop_gain(kf, step, ref_period=8e-9, f0=4.0e9):
+    """K = T_ref K_f / (f0 D): TDC steps of phase per REF cycle for one fine LSB."""
+    if not (kf > 0 and step > 0):
+        raise MeasureError(f"K needs a positive K_f and step, got {kf} Hz and {step} s")
+    return ref_period * kf / (f0 * step)
+
+
+def band_tables(f_top, f_bottom, home, anchors, coarse, fine, kf, l_tank, end_fine=128):
+    """Band capacitances (fine bits off) at -40, 27 and 125 C. f_top and f_bottom are the bank's ends at
+    the home temperature with fine at end_fine; bands in between are linear in 1/f^2, as the bank's
+    capacitance is in its code. anchors maps each temperature to the frequency measured at (coarse,
+    fine): at home it corrects the interpolation, and at the other temperatures it shifts every band by
+    the same capacitance."""
+    temps = (-40.0, 27.0, 125.0)
+    missing = [temp for temp in temps if temp not in anchors]
+    if missing or home not in temps:
+        raise MeasureError(f"band anchors missing at {missing or [home]} C")
+    unit = fine_unit(kf, anchors[home], l_tank)
+    scale = 1.0 / ((2 * math.pi) ** 2 * l_tank)
+    interpolated = [scale * value - unit * end_fine for value in band_inverse_squares(f_top, f_bottom)]
+    columns = {}
+    for temp in temps:
+        shift = tank_capacitance(anchors[temp], l_tank) - unit * fine - interpolated[coarse]
+        columns[temp] = [value + shift for value in interpolated]
+    return [tuple(columns[temp][band] for temp in temps) for band in range(BANDS)]
