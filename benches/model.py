@@ -13,7 +13,7 @@ sys.path[0] = str(ROOT)
 
 import numpy as np  # noqa: E402
 
-from model import decks, fit, waves  # noqa: E402
+from model import behavioural, decks, fit, waves  # noqa: E402
 from model.waves import MeasureError  # noqa: E402
 
 CIRCUITS = ROOT / "circuits"
@@ -41,6 +41,8 @@ TRANSISTOR_CYCLES = 10
 PHASE_STEP = 150e-12
 STEP_CYCLE = 1
 STEP_TOLERANCE = 20e-12
+MODEL_STEP_CYCLES = 16
+MODEL_STEP_STOP = 3e-6
 
 # Fast set-up clock of loop_harness.sv, which is done with it 22.5 ns after time zero
 LOGIC_DELAY = 10e-12
@@ -489,6 +491,49 @@ def cycle_errors(trace, vdd, t_set, step, cycles):
 
 
 # ---------------------------------------------------------------------------------------------
+# The model's answer to the same phase step
+
+def model_step_runs(corner, work, scan, dco, tdc):
+    """The transistor runs' start in the model (dco.va fitted here, pll_core, the TDC code from the
+    model's phase state), without and with REF moved PHASE_STEP earlier from STEP_CYCLE on. Returns
+    the REF-to-DIV intervals of MODEL_STEP_CYCLES cycles from START for each, and the CPU."""
+    table = fit.linear_table(scan["f_top"], scan["f_bottom"], dco["f_mid"], dco["coarse"], 128, dco["kf"], L_TANK)
+    step_ps = tdc["step"] * 1e12
+    setup = behavioural.LoopSetup(
+        vdd=corner.vdd, temp=corner.temp, l_tank=L_TANK, kf=dco["kf"], f_kf=dco["f_mid"],
+        table=[(c, c) for c in table], coarse=dco["coarse"], fine=dco["fine"], step_ps=step_ps,
+        offset_ps=tdc["t0"] * 1e12 - step_ps / 2, setpoint=SETPOINT,
+        start_error_ps=START_STEPS_TRANSISTOR * step_ps, stop=MODEL_STEP_STOP)
+
+    def intervals(name):
+        trace, _, cpu = behavioural.run(setup, work / name, f"model {name}: dco.va fitted here, pll_core from presets")
+        start = waves.crossings(trace["time"], trace["start"], corner.vdd / 2)
+        if start.size != 1:
+            raise MeasureError(f"START rose {start.size} times in the model {name} run")
+        ref, errors = behavioural.phase_errors(trace, setup)
+        errors = errors[ref > start[0] - REF_PERIOD][:MODEL_STEP_CYCLES]
+        if errors.size < MODEL_STEP_CYCLES:
+            raise MeasureError(f"only {errors.size} REF cycles after START in the model {name} run")
+        return errors * tdc["step"], start[0], cpu
+
+    plain, start, cpu_plain = intervals("plain")
+    at = start + STEP_CYCLE * REF_PERIOD
+    setup.shift_points = [(at, 0.0), (at + REF_EDGE, PHASE_STEP * 1e9)]
+    stepped, _, cpu_stepped = intervals("step")
+    return {"plain": plain, "stepped": stepped, "cpu": cpu_plain + cpu_stepped}
+
+
+def agreement(run, stepped, model, step):
+    """Step responses of transistors and model over the same cycles after the step lands, and their
+    difference in percent of the transistors'."""
+    plain, moved = run["errors"] * step, stepped["errors"] * step
+    after = plain.size - 1 - waves.step_landing(plain, moved, PHASE_STEP, STEP_TOLERANCE)
+    transistors = waves.step_response(plain, moved, PHASE_STEP, STEP_TOLERANCE, after)
+    behaviour = waves.step_response(model["plain"], model["stepped"], PHASE_STEP, STEP_TOLERANCE, after)
+    return transistors, behaviour, waves.agreement_pct(behaviour, transistors), after
+
+
+# ---------------------------------------------------------------------------------------------
 # Ten cycles with every block as transistors
 
 def transistor_run(corner, work, dco, tdc, t_set, stepped=False):
@@ -656,9 +701,14 @@ def loop(corner):
         settle_job = pool.submit(settle, corner, work / "settle", scan, dco, tdc, t_set)
         transistor_job = pool.submit(transistor_run, corner, work / "transistor", dco, tdc, t_set)
         stepped_job = pool.submit(transistor_run, corner, work / "transistor_step", dco, tdc, t_set, True)
+        # A failed step run costs only the agreement figure, which then fails its own row
+        try:
+            model = model_step_runs(corner, work / "model_step", scan, dco, tdc)
+        except (MeasureError, RuntimeError) as error:
+            print(f"model step runs failed: {error}", file=sys.stderr)
+            model = None
         result = settle_job.result()
         run = transistor_job.result()
-        # A failed step run costs only the agreement figure, which then fails its own row
         try:
             stepped = stepped_job.result()
         except (MeasureError, RuntimeError) as error:
@@ -682,12 +732,20 @@ def loop(corner):
         print(f"run transistor_step: the same with REF {PHASE_STEP * 1e12:.0f} ps early from cycle {STEP_CYCLE}")
         print(f"cpu_transistor_step_s = {stepped['cpu']:.1f}")
         total += stepped["cpu"]
+    if model is not None:
+        print("run model_step: the transistor runs' start and step in the model (dco.va, pll_core, TDC code "
+              "from the phase state)")
+        print(f"cpu_model_step_s = {model['cpu']:.1f}")
+        total += model["cpu"]
+    if stepped is not None and model is not None:
         try:
-            response = waves.step_response(run["errors"] * tdc["step"], stepped["errors"] * tdc["step"],
-                                           PHASE_STEP, STEP_TOLERANCE)
-            print(f"transistor_step_back_ps = {response * 1e12:.2f}")
+            transistors, behaviour, agree, after = agreement(run, stepped, model, tdc["step"])
+            print(f"step_back_transistor_ps = {transistors * 1e12:.2f}")
+            print(f"step_back_model_ps = {behaviour * 1e12:.2f}")
+            print(f"step_cycles = {after}")
+            print(f"agree_pct = {agree:.1f}")
         except MeasureError as error:
-            print(f"transistor_step: {error}", file=sys.stderr)
+            print(f"agreement: {error}", file=sys.stderr)
     print(f"cpu_total_s = {total:.1f}")
 
 

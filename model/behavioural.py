@@ -48,6 +48,7 @@ class LoopSetup:
     start_error_ps: float = 60.0
     stop: float = 6e-6
     temp_points: list = field(default_factory=list)
+    shift_points: list = field(default_factory=list)
 
     @property
     def t_set(self):
@@ -66,6 +67,14 @@ def temp_source(setup):
         return f"vtemp temp 0 {setup.temp}"
     points = " ".join(f"{at:.6g} {value:.6g}" for at, value in setup.temp_points)
     return f"vtemp temp 0 pwl(0 {setup.temp_points[0][1]:.6g} {points})"
+
+
+def shift_source(setup):
+    """REF phase in ns (earlier is positive), as (time, ns) points."""
+    if not setup.shift_points:
+        return "vshift shift 0 0"
+    points = " ".join(f"{at:.6g} {value:.6g}" for at, value in setup.shift_points)
+    return f"vshift shift 0 pwl(0 0 {points})"
 
 
 def write_deck(setup, work, vvp, title):
@@ -93,10 +102,11 @@ def write_deck(setup, work, vvp, title):
 vdd vdd 0 {setup.vdd}
 {temp_source(setup)}
 vref ref 0 pulse(0 {setup.vdd} {REF_DELAY} {REF_EDGE} {REF_EDGE} {high} {REF_PERIOD})
+{shift_source(setup)}
 
 * oscillator, divider and the TDC's view of the phase
 {decks.dco_model("dco_fit", params, setup.band_table())}
-{decks.dco_instance("dco", "dco_fit", coarse, fine, "temp", "start", "div", "freq", "vdd", "0", "interval", code)}
+{decks.dco_instance("dco", "dco_fit", coarse, fine, "temp", "start", "div", "freq", "vdd", "0", "interval", code, "shift")}
 
 * logic
 {decks.bridges(setup.vdd)}

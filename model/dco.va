@@ -3,12 +3,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START, DIV, FREQ, INTERVAL,
-               Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7, VDD, VSS);
-  input C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START;
+module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START, SHIFT, DIV, FREQ,
+               INTERVAL, Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7, VDD, VSS);
+  input C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START, SHIFT;
   output DIV, FREQ, INTERVAL, Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7;
   inout VDD, VSS;
-  electrical C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START, DIV, FREQ, INTERVAL;
+  electrical C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, START, SHIFT, DIV, FREQ;
+  electrical INTERVAL;
   electrical Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7, VDD, VSS;
   electrical terr;
 
@@ -351,11 +352,11 @@ module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, STA
     gain = 2.2 / (2.0 * `M_PI * f_ref * div_edge);
     V(DIV, VSS) <+ 0.5 * vdd * (1.0 + tanh(gain * sin(phase)));
 
-    // REF-to-DIV interval that a REF edge sees now. REF edges sit at ref_edge + n / f_ref, so the
-    // interval only moves with the phase error and stays smooth between edges. It wraps at half a
-    // period, which only a cycle slip reaches.
+    // REF-to-DIV interval that a REF edge sees now. REF edges sit at ref_edge + n / f_ref, moved
+    // earlier by V(SHIFT) in ns, so the interval only moves with the phase error and stays smooth
+    // between edges. It wraps at half a period, which only a cycle slip reaches.
     period = 1.0 / f_ref;
-    lag = div_delay - ref_edge - 1e-9 * V(terr);
+    lag = div_delay - ref_edge - 1e-9 * V(terr) + 1e-9 * V(SHIFT, VSS);
     interval = lag - period * floor(lag / period + 0.5);
     V(INTERVAL, VSS) <+ interval * 1e9;
 

@@ -80,12 +80,13 @@ def dco_model(name, params, table):
     return "\n".join(cards)
 
 
-def dco_instance(name, model, coarse, fine, temp, start, div, freq, vdd, vss, interval=None, code=None):
+def dco_instance(name, model, coarse, fine, temp, start, div, freq, vdd, vss, interval=None, code=None,
+                 shift="0"):
     """coarse, fine and code are node lists, LSB first; interval and code get nodes of their own when
-    not given."""
+    not given. shift moves REF earlier by its voltage in ns."""
     interval = interval or f"{name}_interval"
     code = code or [f"{name}_q{k}" for k in range(8)]
-    nodes = list(coarse) + list(fine) + [temp, start, div, freq, interval] + list(code) + [vdd, vss]
+    nodes = list(coarse) + list(fine) + [temp, start, shift, div, freq, interval] + list(code) + [vdd, vss]
     return f"N{name} {' '.join(nodes)} {model}"
 
 

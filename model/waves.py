@@ -167,12 +167,11 @@ def correction_ratio(freq_before, freq_after, kf, delta_y):
     return (freq_after - freq_before) / expected
 
 
-def step_response(plain, stepped, step, tolerance):
-    """Part of a phase step the loop takes back by the last cycle.
+def step_landing(plain, stepped, step, tolerance):
+    """Index of the cycle where a phase step first shows in the stepped run.
 
     plain and stepped are the REF-to-DIV intervals of two runs from the same state, the second with
-    REF moved earlier by `step` from one cycle on. Their difference is the step's own response, so the
-    state both runs share cancels.
+    REF moved earlier by `step` from one cycle on; their difference is the step's own response.
     """
     plain = np.asarray(plain, dtype=float)
     stepped = np.asarray(stepped, dtype=float)
@@ -184,12 +183,21 @@ def step_response(plain, stepped, step, tolerance):
     landed = np.nonzero(np.abs(difference) > abs(step) / 2)[0]
     if landed.size == 0:
         raise MeasureError("the phase step does not show in the stepped run")
-    first = landed[0]
+    first = int(landed[0])
     if abs(difference[first] - step) > tolerance:
         raise MeasureError(f"the step landed as {difference[first]:.4g} s, not {step:.4g} s")
-    if first > difference.size - 3:
-        raise MeasureError("the step landed too late to see the loop answer it")
-    return float(difference[first] - difference[-1])
+    return first
+
+
+def step_response(plain, stepped, step, tolerance, after=None):
+    """Part of a phase step the loop takes back, `after` cycles after it lands (by the last cycle when
+    not given)."""
+    first = step_landing(plain, stepped, step, tolerance)
+    difference = np.asarray(stepped, dtype=float) - np.asarray(plain, dtype=float)
+    last = difference.size - 1 if after is None else first + after
+    if last - first < 2 or last >= difference.size:
+        raise MeasureError(f"the step lands at cycle {first}, too late to see {after} cycles of the answer")
+    return float(difference[first] - difference[last])
 
 
 def agreement_pct(model, transistor):

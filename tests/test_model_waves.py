@@ -240,3 +240,11 @@ def test_agreement_pct_both_orders_and_zero():
     assert waves.agreement_pct(-50e-12, 50e-12) == pytest.approx(200.0)
     with pytest.raises(waves.MeasureError):
         waves.agreement_pct(50e-12, 0.0)
+
+
+def test_step_response_over_a_given_number_of_cycles():
+    plain, stepped = stepped_runs()
+    assert waves.step_landing(plain, stepped, 150e-12, 20e-12) == 2
+    assert waves.step_response(plain, stepped, 150e-12, 20e-12, after=3) == pytest.approx(30e-12)
+    with pytest.raises(waves.MeasureError):
+        waves.step_response(plain, stepped, 150e-12, 20e-12, after=6)
