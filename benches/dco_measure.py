@@ -154,3 +154,115 @@ def figures_from_bands(top, bottom):
         "f_low_hz": bottom.min(),
         "f_high_hz": top.max(),
     }
+
+
+def stress_max(t, voltage, devices, t_start=0.0):
+    """Largest voltage between any two terminals of any device, over the run after t_start.
+
+    voltage(node) gives a node's waveform; devices are (name, drain, gate, source, bulk). Returns the
+    voltage and the device that sees it."""
+    t = np.asarray(t, dtype=float)
+    keep = t >= t_start
+    if not devices:
+        raise MeasureError("no devices to check")
+    if keep.sum() < 2:
+        raise MeasureError("no samples after the start time")
+    worst, worst_device = -1.0, None
+    for name, *terminals in devices:
+        if len(terminals) != 4:
+            raise MeasureError(f"{name}: expected drain, gate, source and bulk")
+        levels = []
+        for node in terminals:
+            wave = np.asarray(voltage(node), dtype=float)
+            if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+                raise MeasureError(f"{name}: node {node} is missing or garbled")
+            levels.append(wave[keep])
+        largest = max(np.abs(levels[a] - levels[b]).max() for a in range(4) for b in range(a + 1, 4))
+        if largest > worst:
+            worst, worst_device = largest, name
+    return worst, worst_device
+
+
+def start_margin(f, y_total, y_core):
+    """Start-up margin at the loaded tank's resonance: the core's negative conductance over the loss of
+    everything else. y_total is the differential admittance of the whole tank with the core, y_core that
+    of the core alone at the same bias."""
+    f = np.asarray(f, dtype=float)
+    y_total = np.asarray(y_total, dtype=complex)
+    y_core = np.asarray(y_core, dtype=complex)
+    if f.ndim != 1 or f.size < 3 or y_total.shape != f.shape or y_core.shape != f.shape:
+        raise MeasureError("admittance sweeps are empty or differ in length")
+    if not (np.all(np.isfinite(y_total)) and np.all(np.isfinite(y_core))):
+        raise MeasureError("admittance sweep holds NaN or infinity")
+    susceptance = y_total.imag
+    idx = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if idx.size != 1:
+        raise MeasureError(f"{idx.size} resonances in the sweep, expected one")
+    k = idx[0]
+    share = -susceptance[k] / (susceptance[k + 1] - susceptance[k])
+    f0 = f[k] + share * (f[k + 1] - f[k])
+    g_total = np.interp(f0, f, y_total.real)
+    g_core = np.interp(f0, f, y_core.real)
+    loss = g_total - g_core
+    if loss <= 0:
+        raise MeasureError("the tank without its core shows no loss")
+    return -g_core / loss, f0
+
+
+def local_slope(codes, freqs, centre, half_width):
+    """Least-squares slope df/dcode over the codes within half_width of centre."""
+    codes = np.asarray(codes, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if codes.shape != freqs.shape or not np.all(np.isfinite(freqs)):
+        raise MeasureError("codes and frequencies differ in length or hold NaN")
+    near = np.abs(codes - centre) <= half_width
+    if near.sum() < 3 or centre < codes[near].min() or centre > codes[near].max():
+        raise MeasureError(f"too few codes around {centre} for a local slope")
+    return np.polyfit(codes[near], freqs[near], 1)[0]
+
+
+def code_dnl(codes, freqs):
+    """DNL of each code step in LSB, from frequencies at consecutive codes; the step is taken as the
+    frequency fall, so a bank that adds capacitance reads positive steps."""
+    codes = np.asarray(codes)
+    freqs = np.asarray(freqs, dtype=float)
+    if codes.size < 3 or codes.shape != freqs.shape or not np.all(np.isfinite(freqs)):
+        raise MeasureError("need three or more codes, each with a frequency")
+    if np.any(np.diff(codes) != 1):
+        raise MeasureError("codes must be consecutive and rising")
+    steps = freqs[:-1] - freqs[1:]
+    mean = (freqs[0] - freqs[-1]) / (codes.size - 1)
+    if mean <= 0:
+        raise MeasureError("the code does not lower the frequency")
+    return steps / mean - 1
+
+
+def largest_local_slope(temps, freqs):
+    """Frequency slope in ppm/K between neighbouring temperatures; the one of largest magnitude, signed."""
+    temps = np.asarray(temps, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if temps.size < 2 or temps.shape != freqs.shape or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise MeasureError("need two or more temperatures, each with a frequency")
+    order = np.argsort(temps)
+    temps, freqs = temps[order], freqs[order]
+    if np.any(np.diff(temps) <= 0):
+        raise MeasureError("a temperature appears twice")
+    slopes = np.diff(freqs) / np.diff(temps) / ((freqs[:-1] + freqs[1:]) / 2) * 1e6
+    return slopes[np.argmax(np.abs(slopes))]
+
+
+def settle_time(edges, f_final, t_change, tolerance, cycles=8):
+    """Time from t_change until the frequency over every run of `cycles` periods stays within
+    tolerance of f_final."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= t_change]
+    if edges.size < 2 * cycles + 1:
+        raise MeasureError("too few cycles after the code change")
+    starts = edges[:-cycles]
+    f = cycles / (edges[cycles:] - starts)
+    outside = np.nonzero(np.abs(f - f_final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= f.size - cycles:
+        raise MeasureError("the frequency has not settled by the end of the run")
+    return edges[outside[-1] + cycles] - t_change
