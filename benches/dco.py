@@ -483,14 +483,14 @@ def main():
         kf = -local_slope(codes, f_codes, LOCK_FINE, KF_HALF_WIDTH)
         dnl = code_dnl(codes, f_codes)
 
-        # drift between neighbouring temperatures
+        # drift between neighbouring temperatures, each run as the lock run
         others = [temp for temp in DRIFT_TEMPS if temp != env["temp"]]
         if env["temp"] in DRIFT_TEMPS[::2]:
             others = [DRIFT_TEMPS[1]]
         drift_f = {env["temp"]: lock["f"]}
         for temp in others:
-            other = transient(env, devices, f"lock_{temp:g}C", [(0.0, band)], [(0.0, LOCK_FINE)],
-                              header=header_at(env, temp))
+            other = transient(env, devices, f"lock_{temp:g}C", [(0.0, opposite), (SWITCH_AT, band)],
+                              [(0.0, LOCK_FINE)], LOCK_STOP, LOCK_WINDOW, header_at(env, temp))
             drift_f[temp] = other["f"]
         drift = largest_local_slope(list(drift_f), list(drift_f.values()))
 

@@ -38,8 +38,15 @@ values, tt):
 The core is a cross-coupled NMOS pair under a cross-coupled PMOS pair. There is no tail current
 source. With a mirrored tail the core did not start at ss in the low band, because 1.14 V does not hold a
 saturated tail plus both gate-source drops. The NMOS tail is now a plain switch on EN, and the pair widths
-set the current. The NMOS pair uses twice the minimum length against flicker upconversion. The PMOS
-pair is at minimum length, since its headroom is what sets the current at ss.
+set the current.
+
+The pair widths are set by the start-up margin, which is lowest at ss and 125 C in the lowest band
+(coarse 63, fine 255), where the coil's Q is 7.2 and every coarse switch is on. We define the margin as
+the core's negative conductance over every other loss of the loaded tank, both read at the tank's
+resonance from .op and .ac (see Testbench). At 96 um a side it was 1.60 with every load on the tank. At
+140 um it is about 2.2. The NMOS length went from 0.26 um to 0.2 um at the same time, because the pair's
+capacitance is what costs tuning range: 0.26 um reached only 2.05 for the capacitance that gives 2.24 at
+0.2 um. The PMOS pair stays at minimum length, since its headroom sets the current at ss.
 
 Because nothing regulates the current, power follows the corner and the temperature (see Results).
 
@@ -48,16 +55,29 @@ Because nothing regulates the current, power follows the corner and the temperat
 Each coarse cell is a pair of MIM capacitors, one from each tank node, joined by an NMOS switch. The unit
 is 16 fF a side with a 6 um switch, about 6 fF differential when in. C0 to C2 are 1, 2 and 4 units. C3 to
 C5 drive 1, 2 and 4 segments of eight units. Every cell is built of the same unit capacitor, so the
-segments and the binary bits share one perimeter-to-area ratio. The plates of a cell are biased at the inverted
-bit through 110 kohm. An off switch then has its gate 1.2 V below its channel and stays off over the
-whole swing, and an on switch is held at ground with full gate drive.
+segments and the binary bits share one perimeter-to-area ratio.
+
+An off cell's plates follow the tank almost fully, so their DC level sets the stress on the switch. They
+sit at 0.6 VDD on a resistive divider of their own, fed from an inverter of the bit, and swing between
+about 0.15 V and 1.35 V at ff and -40 C. The switch's gate is at ground, so it stays off over the whole
+cycle and its largest terminal voltage stays below the 1.65 V that the kit's process specification
+(SG13G2 Process Specification, sections 2.1 and 2.2) gives its 1.2 V transistors. The divider's parallel
+resistance is scaled to the plate's capacitance (16.5 kohm for a segment, 130 kohm for a unit), so
+every cell recharges with a time constant near 2.5 ns when its bit turns off. Together the dividers load
+the tank by about 3 % of its loss at ss and 125 C, and draw about 0.3 mA with every bit at 0.
+
+When a bit turns on, two minimum NMOS pull the plates to ground, and the switch gets its full gate drive
+within a cycle. An on cell's plates sit at the differential virtual ground, so neither the pull-downs nor
+the dividers load the tank then.
 
 ## Fine bank
 
 A fine bit is a set of inversion-mode NMOS varactors (rfmode=1), gates on the tank. The TP and TN halves of
-a bit share one source-drain node driven by a minimum inverter. A bit at 1 pulls that node low and the
+a bit share one source-drain node driven by an inverter. A bit at 1 pulls that node low and the
 channels invert under the tank's 0.6 V common mode, which adds capacitance. Since the differential currents
-cancel on the shared node, the inverter only carries the second-harmonic common mode.
+cancel on the shared node, the inverter only carries the second-harmonic common mode. The inverters of
+F5 to F7 are 2, 4 and 8 times the minimum. With minimum inverters the 128-unit node still moved the bank
+by tens of LSB a nanosecond after the 127 to 128 step.
 
 ## Temperature varactor
 
@@ -75,68 +95,104 @@ The 5 um2 size was set from the drift measured at ss and ff with 1 and 3 um2.
 ## Testbench
 
 The dco bench (benches/dco.py) runs at every corner at -40 and 125 C. The DCO runs on the coil with
-bias_beta supplying PTAT and the divider bias. Two cml_div2 load the tank (the feedback divider and the
-output-mode divider), each with 15 fF on its outputs for the next stage's coupling cap and clock gate.
+bias_beta supplying PTAT and the divider bias, and the tank carries every load it has on the chip: the
+divider level (two cml_div2, cml2cmos and the TSPC chain, with a kit inverter on DIV for the TDC input)
+and the output path (cml_div2, out_mux and cml_buf into 0.25 pF a side, 4.0 GHz mode). The first cut
+loaded the tank with two bare cml_div2, and the output path alone then pulled the tank down about
+48 MHz.
 
 | run | what it is | figures |
 |---|---|---|
-| transient at coarse/fine 0/0 | 14 ns, trap at 4 ps, measured after 6 ns | f_high_ghz |
+| transient at coarse/fine 0/0 | 7.5 ns, trap at 4 ps, measured after 3 ns | f_high_ghz |
 | transient at 63/255 | as above | f_low_ghz |
-| transient at the preset 28/128 | as above | f_center_ghz, swing_v, power_mw, ptat_v |
-| all three transients | as above | div2_ok, tail_vds_min_v, swing_min_v, power_max_mw |
-| banks alone, driven at the preset's swing and frequency | one copy of a bank a bit, 8 cycles | coarse_lsb_ff, fine_lsb_ff |
-| the 0/0 and 63/255 frequencies with the bank steps | f = 1 / (2 pi sqrt(L C)) | l_fit_nh, c_fixed_ff, kf_khz, band_step_min_mhz, band_step_max_mhz, fine_span_min_mhz, overlap_min_pct |
+| banks alone, driven at the end transients' mean swing and frequency | one copy of a bank a bit, 5 cycles | coarse_lsb_ff, fine_lsb_ff |
+| the two end frequencies with the bank steps | f = 1 / (2 pi sqrt(L C)) | l_fit_nh, c_fixed_ff, band_step_min_mhz, band_step_max_mhz, fine_span_min_mhz, overlap_min_pct |
+| transient at the lock band, fine 128 | 13 ns, starts at the opposite coarse code and switches at 2.5 ns, measured after 9 ns | lock_band, f_center_ghz, swing_v, power_mw, ptat_v, coarse_settle_ns, fit_error_mhz |
+| the three transients above | | div2_ok, tail_vds_min_v, swing_min_v, power_max_mw, stress_*_v |
+| one fine bank driven at the lock run's swing, code stepped 122 to 134 in one transient | 1 ns settle and 3 cycles a code | kf_khz, fine_dnl_lsb, fine_dnl_min_lsb |
+| lock transient again at 27 C (at -40 and 125 C when the point is at 27 C) | as the lock run | f_center_*c_ghz, drift_ppm_k |
+| .op and .ac of the loaded tank at 63/255, and of a copy of the core at the same bias | 3 to 5 GHz, 5 MHz steps | startup_margin, startup_f_ghz |
 
 Frequencies come from interpolated zero crossings of v(TP) - v(TN), and swing is half the peak-to-peak of
 each whole cycle, averaged. The swing must agree within 3 % between the first and last third of the
 window, so an oscillator that has not settled fails the run. The bank steps are taken from the
 fundamental of the current each copy draws, so the varactors are seen at their real swing. Overlap is
-(f(c+1, fine 0) - f(c, fine 255)) / (f(c, fine 0) - f(c, fine 255)), the minimum over c. K_f is the mean
-slope over fine codes 112 to 144 at the preset band. div2_ok is 1 when both dividers toggle within 0.1 %
-of half the DCO frequency with at least 0.1 V of swing in every transient. fit_error_mhz is the
-fitted model against the preset transient, a check on the method, which came out within 1.2 MHz
-at every corner.
+(f(c+1, fine 0) - f(c, fine 255)) / (f(c, fine 0) - f(c, fine 255)), the minimum over c. The lock band is
+the coarse code whose fine-128 frequency is nearest 4.0 GHz in that table, so the lock code is fine 128
+at every corner. fit_error_mhz is the table's frequency at the lock code against the lock transient, a
+check on the method.
 
-One run point takes about 2 minutes of CPU.
+K_f is the local slope at the lock code: a least-squares line through the frequencies of fine codes 122
+to 134, each from the swept bank's capacitance and the fitted tank. The DNL of each step is its frequency
+step over the mean step of the sweep, minus 1. fine_dnl_lsb is the largest magnitude and fine_dnl_min_lsb
+the most negative. A mismatch sample (the dco_fine_monotonic row, 8 samples) runs this sweep alone, at a
+fixed drive of 1.1 V differential peak and 4.0 GHz, and prints the DNL figures and the mean step.
+
+coarse_settle_ns is the time from the coarse change until the frequency over every eight cycles stays
+within 1 MHz (a tenth of a band step) of the lock figure. Because the lock run starts from the opposite
+coarse code, every coarse bit flips, half of them on and half off.
+
+drift_ppm_k is the frequency slope between the point's temperature and 27 C, relative to their mean
+frequency. The points at -40 and 125 C together give both local slopes, and the larger magnitude of the
+two is the drift. An end-point average over -40 to 125 C would hide the curvature.
+
+The start-up margin comes from two differential admittances over 3 to 5 GHz: Y_total of the whole loaded
+tank with EN high (a 1 A AC current between TP and TN), and Y_core of a copy of dco_core driven
+differentially at the tank's operating-point common mode. At the frequency where Im(Y_total) crosses
+zero, the margin is -Re(Y_core) / (Re(Y_total) - Re(Y_core)). The core's own output conductance is part
+of Re(Y_core), so it counts against the core.
+
+stress_max_v is the largest voltage between any two terminals (gate, drain, source, bulk) of any
+transistor in dco_core, dco_coarse, dco_fine and dco_tc, over the three transients after 2 ns. The
+device list is read from the simulated netlist. The first 2 ns hold the kick that starts the bench's
+oscillator, which the chip's start-up does not have.
 
 ## Results
 
-Schematic, signoff dco bench, preset 28/128.
+Schematic, dco bench run one point at a time with `signoff sim ... dco --corner C --at temp=T --samples
+0`, with every load on the tank. The figures of the first cut (two bare cml_div2 on the tank) are not
+repeated here, since the load moved every band.
 
-| corner | temp | f_low GHz | f_high GHz | f_center GHz | overlap % | K_f kHz | band step MHz | swing V | power mW | div2_ok | divider tail V_DS V |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 3.653 | 4.366 | 3.998 | 80.3 | 244 | 7.4 to 16.0 | 1.28 (1.25) | 4.63 (5.05) | 1 | 0.198 |
-| tt | 27 | 3.656 | 4.377 | 4.005 | 80.3 | 242 | 7.5 to 16.2 | 1.22 (1.19) | 5.25 (5.73) | 1 | 0.216 |
-| tt | 125 | 3.641 | 4.373 | 3.995 | 80.6 | 253 | 7.5 to 16.5 | 1.13 (1.07) | 6.13 (6.65) | 1 | 0.241 |
-| ss | -40 | 3.611 | 4.362 | 3.972 | 74.8 | 188 | 7.8 to 17.2 | 1.16 (1.13) | 3.27 (3.63) | 1 | 0.173 |
-| ss | 125 | 3.592 | 4.352 | 3.957 | 74.9 | 194 | 7.9 to 17.5 | 0.98 (0.89) | 4.43 (4.73) | 1 | 0.201 |
-| ff | -40 | 3.684 | 4.348 | 4.007 | 84.2 | 288 | 6.8 to 14.6 | 1.38 (1.36) | 6.56 (7.03) | 1 | 0.220 |
-| ff | 125 | 3.692 | 4.389 | 4.031 | 84.5 | 303 | 7.1 to 15.4 | 1.25 (1.21) | 8.25 (8.90) | 1 | 0.277 |
+| figure | ff, -40 C |
+|---|---|
+| f_high_ghz / f_low_ghz | 4.253 / 3.632 |
+| lock band, f_center_ghz | 21, 3.999 |
+| overlap_min_pct, band steps (MHz) | 80.3, 4.9 to 17.5 |
+| kf_khz (local, fine 122 to 134) | 329 |
+| fine_dnl_lsb / fine_dnl_min_lsb (no mismatch) | 0.175 / -0.175 |
+| swing_v (min), power_mw (max) | 1.413 (1.399), 8.57 (8.81) |
+| div2_ok, tail_vds_min_v | 1, 0.217 |
+| coarse_settle_ns (to 1 MHz, every bit flipped) | 6.5 |
+| startup_margin (63/255) | 11.3 at 3.823 GHz |
+| stress_max_v: core, coarse, fine, tc | 1.424: 1.424, 1.417, 1.377, 1.352 |
+| drift_ppm_k (-40 to 27 C) | +136 |
 
-Swing and power are at the preset, with the smallest swing and the largest power of the three
-transients in parentheses. The 27 C row was run with --at temp=27.
+The worst terminal voltages at ff and -40 C are now the core's cross-coupled NMOS (gate to drain, the
+differential swing) and an off segment switch. Every one is below the 1.65 V rating, and also below the
+1.6 V at which the kit's model cards set their safe-operating-area check.
 
-Drift at the preset code, from the two temperatures:
+At ss and 125 C, lowest band, the start-up margin read from the same .op and .ac decks run alone was
+1.60 with the first cut's core and 2.24 with the present pairs (before the fixed MIM was reduced).
 
-| corner | f_center at -40 C (GHz) | f_center at 125 C (GHz) | drift (ppm/K) |
-|---|---|---|---|
-| tt | 3.9980 | 3.9949 | -5 |
-| ss | 3.9724 | 3.9572 | -23 |
-| ff | 4.0072 | 4.0305 | +35 |
-
-The drift is not linear. At tt the centre sits 7 MHz higher at 27 C than at -40 C, and 10 MHz higher
-than at 125 C.
+One point took about 5.5 CPU minutes with the machine fully loaded (ff, -40 C): the two end transients
+100 s, the driven banks 67 s, the lock run with its coarse change 81 s, the fine sweep 56 s, the drift
+run about 80 s and the margin 10 s. The loads on the tank add about a fifth to every transient.
 
 ## Open points
 
-- The drift spread between ss and ff is near 60 ppm/K, so one varactor slope leaves both within the
-  40 ppm/K aim with little margin. Once the DCO is drawn, dco_tc must be resized from the extracted drift.
-- Band steps fall outside the 10 to 15 MHz target at both ends of the range. A constant capacitance step
-  moves the frequency as f^3, which alone gives a ratio of 1.6 over 3.6 to 4.4 GHz. Overlap stays
-  above 74 % everywhere, so band search is unaffected.
-- K_f is slightly above 250 kHz at tt and 125 C and reaches 303 kHz at ff. The LSB is already the
-  smallest device, so a lower K_f needs a smaller coil, which costs swing at ss.
-- Power is not regulated. It is within 6 mW at tt up to room temperature, but not at tt and 125 C or at ff.
+- Drift misses the 40 ppm/K aim badly at ff: +136 ppm/K from -40 to 27 C. The first cut read +69 there
+  with the lighter core and without the output path. Both the larger core and the loads add capacitance
+  that falls as the temperature rises, and dco_tc (5 um2 a side) was sized for the first cut. dco_tc
+  has to be resized from the local slopes at ss and ff, and if one slope cannot hold both corners the
+  loop needs the slow second accumulator of the plan.
+- K_f at the lock code is 329 kHz at ff and -40 C, above the 150 to 250 kHz budget. The smaller fixed MIM
+  that brought the top band back above 4.1 GHz also raised the gain an LSB gives. The LSB is already the
+  smallest device.
+- Power is not regulated and rose with the wider pairs: 8.6 mW at ff and -40 C against a 6 mW budget.
+- Band steps run from about 5 to 17.5 MHz, outside 10 to 15 MHz, because a constant capacitance step
+  moves the frequency as f^3. Overlap stays near 80 %, so band search is unaffected.
+- A coarse change still leaves a tail of a few MHz that decays with the plates' 2.5 ns time constant,
+  from the junction capacitance of the off switches following the plate voltage.
 - No supply network (1 nH and 0.5 ohm) is in this testbench yet, so supply pushing is not measured.
 
 ## Design failures
@@ -147,3 +203,8 @@ than at 125 C.
 | no start-up at ss in the low band | the mirrored NMOS tail and both pairs did not fit in 1.14 V | tail made an enable switch, PMOS pair at minimum length, pairs widened |
 | tail current well below the mirror ratio at tt | the mirror gate sat 30 mV lower while oscillating, probably pulled by the tail node's second harmonic through Cgd (not pursued) | went away with the mirror |
 | drift +71 ppm/K at ff | channels on PTAT, where the PTAT rise cancels the threshold fall, and the core and banks already drift upward | gates on PTAT and channels on the tank, 5 um2 a side |
+| off coarse switches at 1.81 to 1.83 V gate to plate (ff, -40 C, 0/0) | the off plates sat at VDD through 110 kohm and followed the tank's swing | plates at 0.6 VDD on their own dividers |
+| start-up margin 1.60 at ss, 125 C, 63/255 with every load | pairs of 96 um, sized before the output path loaded the tank | pairs of 140 um, NMOS length 0.2 um |
+| a coarse change settled over more than 10 ns and 70 MHz | with plates biased at mid-supply through 110 kohm, a bit turning off left its plates near -0.2 V (charge from the switch's gate), so the switch turned on in every negative half cycle until the plates recharged with a 14 ns time constant | divider resistance scaled to each plate (2.5 ns), pull-downs for a bit turning on |
+| top band fell to 3.95 GHz at ff and -40 C | the larger core and the output path's load | fixed MIM from 483 to 283 fF |
+| 127 to 128 step read -62 LSB in the direct sweep | the minimum inverter on the 128-unit source-drain node had not settled 0.5 ns after the step | wider inverters on F5 to F7 |
