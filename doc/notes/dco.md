@@ -172,7 +172,10 @@ differential swing) and an off segment switch. Every one is below the 1.65 V rat
 1.6 V at which the kit's model cards set their safe-operating-area check.
 
 At ss and 125 C, lowest band, the start-up margin read from the same .op and .ac decks run alone was
-1.60 with the first cut's core and 2.24 with the present pairs (before the fixed MIM was reduced).
+1.60 with the first cut's core, 2.24 with the present pairs, and 2.51 (at 3.72 GHz) once the fixed MIM
+was reduced, which raises the lowest band and with it the coil's parallel resistance. The 0/0 transient
+of the ss, 125 C point gave f_high 4.486 GHz with 1.143 V of swing. The rest of that point and the other
+points (ss at -40 C, ff at 125 C, tt at both) were not run.
 
 One point took about 5.5 CPU minutes with the machine fully loaded (ff, -40 C): the two end transients
 100 s, the driven banks 67 s, the lock run with its coarse change 81 s, the fine sweep 56 s, the drift
@@ -180,6 +183,10 @@ run about 80 s and the margin 10 s. The loads on the tank add about a fifth to e
 
 ## Open points
 
+- At tt and -40 C the loaded bench finds no operating point: ngspice's gmin and source stepping both
+  fail and every node reads NaN, starting in bias_beta. It happened for the 0/0 run and for a lock-band
+  run, so the bench exits with an error at that point and its rows are not measured there. The first cut,
+  with two cml_div2 as the only load, did converge at tt and -40 C. The fix is not found yet.
 - Drift misses the 40 ppm/K aim badly at ff: +136 ppm/K from -40 to 27 C. The first cut read +69 there
   with the lighter core and without the output path. Both the larger core and the loads add capacitance
   that falls as the temperature rises, and dco_tc (5 um2 a side) was sized for the first cut. dco_tc
