@@ -159,7 +159,11 @@ def tank(env, coarse, fine, header, rising_enable=True):
 .include {LEVELS / 'dco.sp'}
 .include {LEVELS / 'divider.sp'}
 .include {LEVELS / 'outpath.sp'}
-.option method=trap
+.option method=trap rshunt=1e9
+
+* The TSPC chain's dynamic nodes have no DC path but subthreshold leakage, which at -40 C leaves the
+* operating point's matrix near singular, and every node ended in NaN at tt. 1 Gohm from every node
+* to ground gives them one and draws about a nanoampere.
 
 * supplies, the DCO on its own source for its power
 VDCO vdd_dco 0 {vdd}
