@@ -59,6 +59,13 @@ def test_tank_carries_every_load():
         assert part in deck
 
 
+def test_tank_gives_every_node_a_dc_path():
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.2}
+    deck = dco.tank(env, [(0.0, 63)], [(0.0, 255)], "h.spice", rising_enable=False)
+    options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
+    assert any("rshunt=1e9" in line for line in options)
+
+
 def test_tank_devices_follow_both_levels():
     devices = dict((name, nodes) for name, *nodes in dco.tank_devices(LEAVES, LEVEL))
     assert devices["core/xcore.xmn1"] == ["tp", "tn", "xdco.xcore.tail", "0"]

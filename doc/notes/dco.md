@@ -183,10 +183,6 @@ run about 80 s and the margin 10 s. The loads on the tank add about a fifth to e
 
 ## Open points
 
-- At tt and -40 C the loaded bench finds no operating point: ngspice's gmin and source stepping both
-  fail and every node reads NaN, starting in bias_beta. It happened for the 0/0 run and for a lock-band
-  run, so the bench exits with an error at that point and its rows are not measured there. The first cut,
-  with two cml_div2 as the only load, did converge at tt and -40 C. The fix is not found yet.
 - Drift misses the 40 ppm/K aim badly at ff: +136 ppm/K from -40 to 27 C. The first cut read +69 there
   with the lighter core and without the output path. Both the larger core and the loads add capacitance
   that falls as the temperature rises, and dco_tc (5 um2 a side) was sized for the first cut. dco_tc
@@ -215,3 +211,4 @@ run about 80 s and the margin 10 s. The loads on the tank add about a fifth to e
 | a coarse change settled over more than 10 ns and 70 MHz | with plates biased at mid-supply through 110 kohm, a bit turning off left its plates near -0.2 V (charge from the switch's gate), so the switch turned on in every negative half cycle until the plates recharged with a 14 ns time constant | divider resistance scaled to each plate (2.5 ns), pull-downs for a bit turning on |
 | top band fell to 3.95 GHz at ff and -40 C | the larger core and the output path's load | fixed MIM from 483 to 283 fF |
 | 127 to 128 step read -62 LSB in the direct sweep | the minimum inverter on the 128-unit source-drain node had not settled 0.5 ns after the step | wider inverters on F5 to F7 |
+| no operating point at tt and -40 C with every load, NaN on every node | the TSPC chain's dynamic nodes have no DC path but subthreshold leakage, so at cold the matrix is near singular; whether Newton got through depended on details as small as 1 kohm on a bit input | `.option rshunt=1e9` in the dco bench's tank decks (about 1 nA a node) |
