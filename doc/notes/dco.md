@@ -29,7 +29,7 @@ values, tt):
 | part | capacitance |
 |---|---|
 | core, coil winding, tank wiring, dividers, bank parasitics (fitted) | about 600 fF |
-| fixed MIM in dco_coarse | 483 fF |
+| fixed MIM in dco_coarse | 283 fF |
 | coarse bank, all in | 63 x 6.1 fF |
 | fine bank, all in | 255 x 0.19 fF |
 
@@ -90,7 +90,21 @@ bias_beta and its channel on the tank node. The channel inverts near the bottom 
 A rising PTAT and a falling threshold voltage both widen the inverted part of the cycle, so the two
 temperature effects add. The first cut had the gates on the tank and the channels on PTAT, where the
 PTAT rise and the threshold fall cancel. There the varactor did almost nothing and even made ff worse.
-The 5 um2 size was set from the drift measured at ss and ff with 1 and 3 um2.
+The varactor is 20 um2 a side. Its effect is weak, because the channel only inverts in the bottom of the
+swing. We measured it with short transients of the loaded tank (5 ns, frequency from 2.5 ns on) at fine
+128, coarse 21 at ff and coarse 30 at ss, at -40, 27 and 125 C, before the final runs:
+
+| dco_tc a side | ff, -40 to 27 C | ff, 27 to 125 C | ss, -40 to 27 C | ss, 27 to 125 C |
+|---|---|---|---|---|
+| 5 um2 | +134.0 | +79.7 | +19.0 | -28.6 |
+| 20 um2 | +114.2 | +54.9 | +10.4 | -44.9 |
+
+(local slopes in ppm/K). Every 15 um2 takes about 20 ppm/K off ff below 27 C, but also about 16 ppm/K
+off ss above 27 C, where the tank already falls. The spread between those two slopes, about 160 ppm/K,
+does not depend on the varactor, so no size holds both corners within 40 ppm/K. 20 um2 lowers the
+steepest slope of the design (ff below 27 C) and leaves ss above 27 C at about -45 ppm/K. A larger
+varactor would balance the two near 75 ppm/K, but it costs about 2.3 MHz of top band an um2 at ff and
+-40 C, and the top band has about 100 MHz left.
 
 ## Testbench
 
@@ -113,6 +127,9 @@ loaded the tank with two bare cml_div2, and the output path alone then pulled th
 | lock transient again at 27 C (at -40 and 125 C when the point is at 27 C) | as the lock run | f_center_*c_ghz, drift_ppm_k |
 | .op and .ac of the loaded tank at 63/255, and of a copy of the core at the same bias | 3 to 5 GHz, 5 MHz steps | startup_margin, startup_f_ghz |
 
+Every tank deck gives each node 1 Gohm to ground (`.option rshunt=1e9`). The TSPC chain's dynamic
+nodes have no other DC path, and without it the operating point at -40 C could end in NaN.
+
 Frequencies come from interpolated zero crossings of v(TP) - v(TN), and swing is half the peak-to-peak of
 each whole cycle, averaged. The swing must agree within 3 % between the first and last third of the
 window, so an oscillator that has not settled fails the run. The bank steps are taken from the
@@ -126,7 +143,9 @@ K_f is the local slope at the lock code: a least-squares line through the freque
 to 134, each from the swept bank's capacitance and the fitted tank. The DNL of each step is its frequency
 step over the mean step of the sweep, minus 1. fine_dnl_lsb is the largest magnitude and fine_dnl_min_lsb
 the most negative. A mismatch sample (the dco_fine_monotonic row, 8 samples) runs this sweep alone, at a
-fixed drive of 1.1 V differential peak and 4.0 GHz, and prints the DNL figures and the mean step.
+fixed drive of 1.1 V differential peak and 4.0 GHz, and prints the DNL figures and the mean step. The
+row samples at tt only, since the units' mismatch rather than the corner sets the DNL, and every
+corner's nominal run prints the DNL without mismatch. Each sample costs about a CPU minute.
 
 coarse_settle_ns is the time from the coarse change until the frequency over every eight cycles stays
 within 1 MHz (a tenth of a band step) of the lock figure. Because the lock run starts from the opposite
@@ -183,15 +202,18 @@ run about 80 s and the margin 10 s. The loads on the tank add about a fifth to e
 
 ## Open points
 
-- Drift misses the 40 ppm/K aim badly at ff: +136 ppm/K from -40 to 27 C. The first cut read +69 there
-  with the lighter core and without the output path. Both the larger core and the loads add capacitance
-  that falls as the temperature rises, and dco_tc (5 um2 a side) was sized for the first cut. dco_tc
-  has to be resized from the local slopes at ss and ff, and if one slope cannot hold both corners the
-  loop needs the slow second accumulator of the plan.
-- K_f at the lock code is 329 kHz at ff and -40 C, above the 150 to 250 kHz budget. The smaller fixed MIM
-  that brought the top band back above 4.1 GHz also raised the gain an LSB gives. The LSB is already the
-  smallest device.
-- Power is not regulated and rose with the wider pairs: 8.6 mW at ff and -40 C against a 6 mW budget.
+- Drift misses the 40 ppm/K aim at ff below 27 C, and ss above 27 C falls the other way (see
+  Temperature varactor). A PTAT-biased varactor shifts every corner alike, so holding 40 ppm/K at
+  every corner needs a corner-dependent term or the slow second accumulator of the plan.
+- K_f at the lock code is above the 150 to 250 kHz budget (see Results). The LSB is already the
+  smallest device the kit allows, so the gain an LSB gives can only come down through a larger tank
+  capacitance (a smaller coil, which costs power and start-up margin) or a series capacitor in front of
+  the fine bank. The series capacitor needs a DC path to the varactor gates. Through a resistor large
+  enough not to load the tank, every MSB step would shift the gates' DC level by up to about 0.1 V,
+  and that recovers over tens of nanoseconds, longer than a reference period. Neither was done.
+- Power is not regulated and rose with the wider pairs, above the 6 mW budget at ff (see Results). The
+  pair widths are set by the start-up margin at ss and 125 C, so the power cannot come down without a
+  current control that also leaves ss its headroom.
 - Band steps run from about 5 to 17.5 MHz, outside 10 to 15 MHz, because a constant capacitance step
   moves the frequency as f^3. Overlap stays near 80 %, so band search is unaffected.
 - A coarse change still leaves a tail of a few MHz that decays with the plates' 2.5 ns time constant,
