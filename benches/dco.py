@@ -130,22 +130,22 @@ def tank_devices(netlist_text, level_text, pins=DCO_PINS, instance="xdco"):
 
 # ---- decks ----
 
-def bit_sources(prefix, node, bits, schedule, vdd, edge=50e-12):
-    """Code bits through 1 kohm, each a PWL of the (time, code) schedule."""
+def bit_sources(prefix, node, bits, schedule, vdd, edge=50e-12, resistor=True):
+    """Code bits, each a PWL of the (time, code) schedule, through 1 kohm unless resistor is False."""
     lines = []
     for k in range(bits):
         level = (schedule[0][1] >> k) & 1
+        source = f"{node}{k}_src" if resistor else f"{node}{k}"
+        series = f"\nR{prefix}{k} {node}{k}_src {node}{k} 1k" if resistor else ""
         if len(schedule) == 1:
-            lines.append(f"V{prefix}{k} {node}{k}_src 0 {vdd * level:g}\n"
-                         f"R{prefix}{k} {node}{k}_src {node}{k} 1k")
+            lines.append(f"V{prefix}{k} {source} 0 {vdd * level:g}{series}")
             continue
         points = [f"0 {vdd * level:g}"]
         for at, code in schedule[1:]:
             new = (code >> k) & 1
             points += [f"{at:g} {vdd * level:g}", f"{at + edge:g} {vdd * new:g}"]
             level = new
-        lines.append(f"V{prefix}{k} {node}{k}_src 0 pwl({' '.join(points)})\n"
-                     f"R{prefix}{k} {node}{k}_src {node}{k} 1k")
+        lines.append(f"V{prefix}{k} {source} 0 pwl({' '.join(points)}){series}")
     return "\n".join(lines)
 
 
@@ -298,7 +298,9 @@ VP tp 0 dc {common} sin({common} {amplitude / 2} {f} 0 0 0)
 VN tn 0 dc {common} sin({common} {amplitude / 2} {f} 0 0 180)
 VSP tp fp 0
 VSN tn fn 0
-{bit_sources('F', 'f', FINE_BITS, schedule, env['vdd'])}
+* The bits drive the bank's inverters directly. Behind 1 kohm, a mismatch sample at tt and -40 C
+* stopped on a time step too small at a code edge.
+{bit_sources('F', 'f', FINE_BITS, schedule, env['vdd'], resistor=False)}
 XF fp fn f0 f1 f2 f3 f4 f5 f6 f7 vdd 0 dco_fine
 
 .control

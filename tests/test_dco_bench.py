@@ -38,6 +38,11 @@ def test_scheduled_bits_change_at_the_given_time():
     assert lines[2] == "VC1 c1_src 0 pwl(0 0 2e-09 0 2.05e-09 1)"
 
 
+def test_bits_without_resistor_drive_the_inputs():
+    text = dco.bit_sources("F", "f", 2, [(0.0, 2)], 1.2, resistor=False)
+    assert text.splitlines() == ["VF0 f0 0 0", "VF1 f1 0 1.2"]
+
+
 def test_bank_deck_turns_on_one_bit_a_copy():
     env = {"header": "h.spice", "netlist": "n.spice"}
     deck = dco.bank_deck(env, 1.2, 0.6, 4e9, "banks.data")
