@@ -214,6 +214,13 @@ run about 80 s and the margin 10 s. The loads on the tank add about a fifth to e
 - Power is not regulated and rose with the wider pairs, above the 6 mW budget at ff (see Results). The
   pair widths are set by the start-up margin at ss and 125 C, so the power cannot come down without a
   current control that also leaves ss its headroom.
+- The fine bank is not monotonic under mismatch. At tt, 3 of 8 samples at -40 C and 3 of 8 at 125 C
+  gave fine_dnl_min_lsb between -1.7 and -5.0 LSB, so the dco_fine_monotonic row fails. The binary
+  bank switches 127 minimum units out and 128 in at the lock code, and the mismatch of that many
+  0.15 x 0.13 um devices is a few LSB. The mean step of the samples also spreads from 0.13 to 0.24 fF.
+  The fix is a segmented bank, for example the upper three bits as seven equal cells of 32 units on a
+  thermometer code decoded inside the DCO level, so a code step near 128 moves one cell at most. That
+  keeps the ports but needs a decoder of kit cells and new drivers, and was not done.
 - Band steps run from about 5 to 17.5 MHz, outside 10 to 15 MHz, because a constant capacitance step
   moves the frequency as f^3. Overlap stays near 80 %, so band search is unaffected.
 - A coarse change still leaves a tail of a few MHz that decays with the plates' 2.5 ns time constant,
@@ -234,3 +241,5 @@ run about 80 s and the margin 10 s. The loads on the tank add about a fifth to e
 | top band fell to 3.95 GHz at ff and -40 C | the larger core and the output path's load | fixed MIM from 483 to 283 fF |
 | 127 to 128 step read -62 LSB in the direct sweep | the minimum inverter on the 128-unit source-drain node had not settled 0.5 ns after the step | wider inverters on F5 to F7 |
 | no operating point at tt and -40 C with every load, NaN on every node | the TSPC chain's dynamic nodes have no DC path but subthreshold leakage, so at cold the matrix is near singular; whether Newton got through depended on details as small as 1 kohm on a bit input | `.option rshunt=1e9` in the dco bench's tank decks (about 1 nA a node) |
+| fine_dnl_min_lsb down to -5.0 LSB in 3 of 8 mismatch samples at tt | binary bank of minimum units, whose mismatch at the 127 to 128 carry is a few LSB | open, a segmented bank is needed (see Open points) |
+| a mismatch sample's fine sweep stopped on a time step too small (tt, -40 C) | bit sources behind 1 kohm into the bank's inverters, a stiff node at every code edge | the sweep drives the bits directly |
