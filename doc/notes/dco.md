@@ -168,37 +168,51 @@ oscillator, which the chip's start-up does not have.
 
 ## Results
 
-Schematic, dco bench run one point at a time with `signoff sim ... dco --corner C --at temp=T --samples
-0`, with every load on the tank. The figures of the first cut (two bare cml_div2 on the tank) are not
-repeated here, since the load moved every band.
+Schematic, every load on the tank, run a corner at a time with `signoff sim signoff/farlocksynth.toml
+dco --corner C`, which runs -40 and 125 C and the corner's own temperature. The tt run had the mismatch
+samples of the dco_fine_monotonic row. The ss and ff runs had `--samples 0`, so the sampled row was not
+run there. The tt nominal runs still drove the fine sweep's bits through 1 kohm (see Design failures),
+ss and ff drove them directly.
 
-| figure | ff, -40 C |
-|---|---|
-| f_high_ghz / f_low_ghz | 4.253 / 3.632 |
-| lock band, f_center_ghz | 21, 3.999 |
-| overlap_min_pct, band steps (MHz) | 80.3, 4.9 to 17.5 |
-| kf_khz (local, fine 122 to 134) | 329 |
-| fine_dnl_lsb / fine_dnl_min_lsb (no mismatch) | 0.175 / -0.175 |
-| swing_v (min), power_mw (max) | 1.413 (1.399), 8.57 (8.81) |
-| div2_ok, tail_vds_min_v | 1, 0.217 |
-| coarse_settle_ns (to 1 MHz, every bit flipped) | 6.5 |
-| startup_margin (63/255) | 11.3 at 3.823 GHz |
-| stress_max_v: core, coarse, fine, tc | 1.424: 1.424, 1.417, 1.377, 1.352 |
-| drift_ppm_k (-40 to 27 C) | +136 |
+| figure | tt, -40 C | tt, 27 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|---|---|
+| f_high_ghz | 4.346 | 4.362 | 4.361 | 4.441 | 4.430 | 4.206 | 4.274 |
+| f_low_ghz | 3.648 | 3.655 | 3.644 | 3.663 | 3.644 | 3.602 | 3.632 |
+| overlap_min_pct | 75.7 | 75.6 | 75.9 | 69.6 | 69.6 | 80.3 | 80.8 |
+| fine_span_min_mhz | 54.5 | 54.9 | 56.1 | 47.0 | 47.3 | 60.0 | 63.9 |
+| band steps (MHz) | 5.6 to 20.1 | 5.7 to 20.4 | 5.7 to 20.7 | 6.3 to 22.8 | 6.4 to 23.1 | 4.8 to 16.9 | 5.1 to 17.9 |
+| lock band, f_center_ghz | 27, 3.998 | 28, 3.995 | 27, 4.002 | 31, 4.004 | 30, 3.997 | 16, 4.000 | 22, 3.999 |
+| kf_khz | 292 | 288 | 293 | 243 | 247 | 323 | 329 |
+| fine_dnl_min_lsb (no mismatch) | -0.12 | -0.31 | -0.38 | -0.22 | -0.31 | -0.30 | -0.25 |
+| swing_v (min) | 1.31 (1.29) | 1.27 (1.25) | 1.21 (1.17) | 1.20 (1.18) | 1.09 (1.04) | 1.41 (1.39) | 1.32 (1.29) |
+| power_mw (max) | 6.0 (6.2) | 6.8 (7.1) | 8.0 (8.4) | 4.1 (4.3) | 5.8 (6.0) | 8.7 (8.9) | 11.1 (11.4) |
+| div2_ok, tail_vds_min_v | 1, 0.190 | 1, 0.207 | 1, 0.229 | 1, 0.164 | 1, 0.187 | 1, 0.216 | 1, 0.270 |
+| coarse_settle_ns | 7.2 | 6.5 | 5.2 | 7.4 | 6.4 | 6.3 | 3.8 |
+| startup_margin | 6.57 | 5.25 | 3.92 | 3.17 | 2.44 | 10.97 | 5.63 |
+| stress_max_v | 1.322 | 1.291 | 1.265 | 1.269 | 1.207 | 1.417 | 1.336 |
+| drift_ppm_k | 40.0 | 39.7 | -17.1 | 10.6 | -46.4 | 115.4 | 50.6 |
 
-The worst terminal voltages at ff and -40 C are now the core's cross-coupled NMOS (gate to drain, the
-differential swing) and an off segment switch. Every one is below the 1.65 V rating, and also below the
-1.6 V at which the kit's model cards set their safe-operating-area check.
+drift_ppm_k is the local slope between the point's temperature and 27 C, and at tt, 27 C the larger of
+the two. Power is the lock run's, and the maximum over the three transients in parentheses. The lock
+band moves with the corner, and fine 128 stays within 5 MHz of 4.0 GHz at every point.
 
-At ss and 125 C, lowest band, the start-up margin read from the same .op and .ac decks run alone was
-1.60 with the first cut's core, 2.24 with the present pairs, and 2.51 (at 3.72 GHz) once the fixed MIM
-was reduced, which raises the lowest band and with it the coil's parallel resistance. The 0/0 transient
-of the ss, 125 C point gave f_high 4.486 GHz with 1.143 V of swing. The rest of that point and the other
-points (ss at -40 C, ff at 125 C, tt at both) were not run.
+Every locked row holds at every point: f_low at most 3.663 GHz, f_high at least 4.206 GHz (ff, -40 C),
+overlap at least 69.6 % (ss). The dividers toggle at every point, with at least 0.164 V of tail V_DS.
+The largest terminal voltage is 1.417 V (ff, -40 C), below the 1.65 V that the SG13G2 Process
+Specification (sections 2.1 and 2.2) gives V_GS of the 1.2 V NMOS and PMOS at 125 C. The lowest start-up
+margin is 2.44 at ss and 125 C.
 
-One point took about 5.5 CPU minutes with the machine fully loaded (ff, -40 C): the two end transients
-100 s, the driven banks 67 s, the lock run with its coarse change 81 s, the fine sweep 56 s, the drift
-run about 80 s and the margin 10 s. The loads on the tank add about a fifth to every transient.
+K_f at the lock code is 243 to 247 kHz at ss but 288 to 293 at tt and 323 to 329 at ff, above the
+budget. Power is 4.1 to 11.1 mW against the 6 mW budget, highest at ff and 125 C.
+
+Under mismatch (tt, 8 samples a temperature, fixed drive) the fine bank fails the dco_fine_monotonic
+row, see Open points. One sample at -40 C gave no value, as its sweep stopped on a time step too small.
+
+A point costs about 5 CPU minutes (ff, sampled every 2 s): the end transients 33 to 42 s each, the
+driven banks 57 to 65 s, the lock run 70 s, the fine sweep 27 to 31 s, the drift run at 27 C 62 to 70 s
+and the margin 3 to 9 s. A mismatch sample runs the fine sweep alone, about 20 to 60 s. That is above the
+4 minutes a point we aim for, and nothing was cut this round. The drift run is the largest part that a
+point could leave to the corner's other points.
 
 ## Open points
 
