@@ -104,7 +104,8 @@ off ss above 27 C, where the tank already falls. The spread between those two sl
 does not depend on the varactor, so no size holds both corners within 40 ppm/K. 20 um2 lowers the
 steepest slope of the design (ff below 27 C) and leaves ss above 27 C at about -45 ppm/K. A larger
 varactor would balance the two near 75 ppm/K, but it costs about 2.3 MHz of top band an um2 at ff and
--40 C, and the top band has about 100 MHz left.
+-40 C, and the top band has about 100 MHz left. The final runs (see Results) read +115 and +51 ppm/K at
+ff, +40 and -17 at tt, and +11 and -46 at ss.
 
 ## Testbench
 
@@ -211,8 +212,7 @@ row, see Open points. One sample at -40 C gave no value, as its sweep stopped on
 A point costs about 5 CPU minutes (ff, sampled every 2 s): the end transients 33 to 42 s each, the
 driven banks 57 to 65 s, the lock run 70 s, the fine sweep 27 to 31 s, the drift run at 27 C 62 to 70 s
 and the margin 3 to 9 s. A mismatch sample runs the fine sweep alone, about 20 to 60 s. That is above the
-4 minutes a point we aim for, and nothing was cut this round. The drift run is the largest part that a
-point could leave to the corner's other points.
+4 minutes a point we aim for, and nothing was cut this round.
 
 ## Open points
 
