@@ -235,8 +235,9 @@ and the margin 3 to 9 s. A mismatch sample runs the fine sweep alone, about 20 t
   The fix is a segmented bank, for example the upper three bits as seven equal cells of 32 units on a
   thermometer code decoded inside the DCO level, so a code step near 128 moves one cell at most. That
   keeps the ports but needs a decoder of kit cells and new drivers, and was not done.
-- Band steps run from about 5 to 17.5 MHz, outside 10 to 15 MHz, because a constant capacitance step
-  moves the frequency as f^3. Overlap stays near 80 %, so band search is unaffected.
+- Band steps run from 4.8 to 23.1 MHz over the corners, outside 10 to 15 MHz, because a constant
+  capacitance step moves the frequency as f^3. Overlap stays at 69.6 % or more, so band search is
+  unaffected.
 - A coarse change still leaves a tail of a few MHz that decays with the plates' 2.5 ns time constant,
   from the junction capacitance of the off switches following the plate voltage.
 - No supply network (1 nH and 0.5 ohm) is in this testbench yet, so supply pushing is not measured.
