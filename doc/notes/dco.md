@@ -207,7 +207,11 @@ K_f at the lock code is 243 to 247 kHz at ss but 288 to 293 at tt and 323 to 329
 budget. Power is 4.1 to 11.1 mW against the 6 mW budget, highest at ff and 125 C.
 
 Under mismatch (tt, 8 samples a temperature, fixed drive) the fine bank fails the dco_fine_monotonic
-row, see Open points. One sample at -40 C gave no value, as its sweep stopped on a time step too small.
+row, see Open points. In the tt run one sample at -40 C gave no value, as its sweep stopped on a time
+step too small. We then ran tt at -40 C again with the bits driven directly (`signoff sim ... dco
+--corner tt --at temp=-40`). That sample gave -0.85 LSB, but samples 2, 7 and 8 stopped instead, each
+on the LSB's source-drain node at a code edge. The same decks with `.option method=gear` ran through
+(samples 2 and 7, run by hand). The bench still uses trap, since every figure above was taken with it.
 
 A point costs about 5 CPU minutes (ff, sampled every 2 s): the end transients 33 to 42 s each, the
 driven banks 57 to 65 s, the lock run 70 s, the fine sweep 27 to 31 s, the drift run at 27 C 62 to 70 s
@@ -228,8 +232,8 @@ and the margin 3 to 9 s. A mismatch sample runs the fine sweep alone, about 20 t
 - Power is not regulated and rose with the wider pairs, above the 6 mW budget at ff (see Results). The
   pair widths are set by the start-up margin at ss and 125 C, so the power cannot come down without a
   current control that also leaves ss its headroom.
-- The fine bank is not monotonic under mismatch. At tt, 3 of 8 samples at -40 C and 3 of 8 at 125 C
-  gave fine_dnl_min_lsb between -1.7 and -5.0 LSB, so the dco_fine_monotonic row fails. The binary
+- The fine bank is not monotonic under mismatch. At tt, 3 of the 7 samples that ran at -40 C and 3 of 8
+  at 125 C gave fine_dnl_min_lsb between -1.7 and -5.0 LSB, so the dco_fine_monotonic row fails. The binary
   bank switches 127 minimum units out and 128 in at the lock code, and the mismatch of that many
   0.15 x 0.13 um devices is a few LSB. The mean step of the samples also spreads from 0.13 to 0.24 fF.
   The fix is a segmented bank, for example the upper three bits as seven equal cells of 32 units on a
@@ -257,4 +261,4 @@ and the margin 3 to 9 s. A mismatch sample runs the fine sweep alone, about 20 t
 | 127 to 128 step read -62 LSB in the direct sweep | the minimum inverter on the 128-unit source-drain node had not settled 0.5 ns after the step | wider inverters on F5 to F7 |
 | no operating point at tt and -40 C with every load, NaN on every node | the TSPC chain's dynamic nodes have no DC path but subthreshold leakage, so at cold the matrix is near singular; whether Newton got through depended on details as small as 1 kohm on a bit input | `.option rshunt=1e9` in the dco bench's tank decks (about 1 nA a node) |
 | fine_dnl_min_lsb down to -5.0 LSB in 3 of 8 mismatch samples at tt | binary bank of minimum units, whose mismatch at the 127 to 128 carry is a few LSB | open, a segmented bank is needed (see Open points) |
-| a mismatch sample's fine sweep stopped on a time step too small (tt, -40 C) | bit sources behind 1 kohm into the bank's inverters, a stiff node at every code edge | the sweep drives the bits directly |
+| a mismatch sample's fine sweep stopped on a time step too small (tt, -40 C) | trap on the LSB's source-drain node at a code edge, with the RF (NQS) varactor model | driving the bits directly moved the failure to other samples; gear ran them through by hand, the bench is not changed yet |
