@@ -298,8 +298,9 @@ VP tp 0 dc {common} sin({common} {amplitude / 2} {f} 0 0 0)
 VN tn 0 dc {common} sin({common} {amplitude / 2} {f} 0 0 180)
 VSP tp fp 0
 VSN tn fn 0
-* The bits drive the bank's inverters directly. Behind 1 kohm, a mismatch sample at tt and -40 C
-* stopped on a time step too small at a code edge.
+* The bits drive the bank's own inverters directly. Behind 1 kohm, one mismatch sample at tt and
+* -40 C stopped on a time step too small at a code edge, but others still stop on the LSB's
+* source-drain node.
 {bit_sources('F', 'f', FINE_BITS, schedule, env['vdd'], resistor=False)}
 XF fp fn f0 f1 f2 f3 f4 f5 f6 f7 vdd 0 dco_fine
 

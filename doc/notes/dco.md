@@ -209,7 +209,8 @@ budget. Power is 4.1 to 11.1 mW against the 6 mW budget, highest at ff and 125 C
 Under mismatch (tt, 8 samples a temperature, fixed drive) the fine bank fails the dco_fine_monotonic
 row, see Open points. In the tt run one sample at -40 C gave no value, as its sweep stopped on a time
 step too small. We then ran tt at -40 C again with the bits driven directly (`signoff sim ... dco
---corner tt --at temp=-40`). That sample gave -0.85 LSB, but samples 2, 7 and 8 stopped instead, each
+--corner tt --at temp=-40`). The nominal sweep there read K_f 283 kHz and fine_dnl_min_lsb -0.18 (292 and -0.12
+through 1 kohm). The failed sample gave -0.85 LSB, but samples 2, 7 and 8 stopped instead, each
 on the LSB's source-drain node at a code edge. The same decks with `.option method=gear` ran through
 (samples 2 and 7, run by hand). The bench still uses trap, since every figure above was taken with it.
 
