@@ -61,6 +61,10 @@ FIT_SETTLE = 1.5e-9
 
 SUPPLY_RAMP = 1e-9
 
+# The TSPC stages' dynamic nodes have no DC path but leakage, and at -40 C the tank decks find no
+# operating point without a shunt of 1 Tohm on every node.
+TANK_OPTIONS = "rshunt=1e12"
+
 # The logic samples the TDC word long after it settles, so mixed decks keep the analog trtol.
 XTRTOL = 7
 
@@ -131,9 +135,11 @@ def pwl_bit(schedule, k, vdd, edge=50e-12):
 # ---------------------------------------------------------------------------------------------
 # DCO fit
 
-def tank_deck(corner, title, coarse, fine, stop, temp=None, options=""):
+def tank_deck(corner, title, coarse, fine, stop, temp=None, options=None):
     """Transistor tank with its product loads; coarse and fine are (time, code) schedules. temp
-    replaces the corner's temperature, and options go on the .options line."""
+    replaces the corner's temperature, and options go on the .options line (TANK_OPTIONS when not
+    given)."""
+    options = TANK_OPTIONS if options is None else options
     dco_sp, divider_sp, outpath_sp = LEVELS / "dco.sp", LEVELS / "divider.sp", LEVELS / "outpath.sp"
     vdd = corner.vdd
     nets = {"TP": "tp", "TN": "tn", "PTAT": "ptat", "EN": "en", "VDD": "vdd", "VSS": "0",
@@ -181,7 +187,7 @@ def tank_edges(work, vdd, stop):
             waves.crossings(trace["time"], trace["div"], vdd / 2))
 
 
-def band_end(corner, work, code, temp=None, window=(SCAN_STOP - SCAN_WINDOW, SCAN_STOP), fine=128, options=""):
+def band_end(corner, work, code, temp=None, window=(SCAN_STOP - SCAN_WINDOW, SCAN_STOP), fine=128, options=None):
     """Frequency at one coarse code, fine 128 unless given, from its own operating point; (f, cpu seconds)."""
     deck = tank_deck(corner, f"dco scan: transistor tank at coarse {code}, fine {fine}", [(0.0, code)],
                      [(0.0, fine)], window[1], temp, options)
@@ -590,7 +596,7 @@ cloadn outn 0 0.25p
 alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] loop_logic
 aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog
 
-.options method=trap klu
+.options method=trap klu {TANK_OPTIONS}
 .save v(ref) v(div) v(tp) v(tn) v(start) v(fault) i(vdd) {' '.join(f'v(f{k}_l)' for k in range(8))}
 .control
 tran 5p {stop:.6g} 0 5p
