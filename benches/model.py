@@ -642,10 +642,19 @@ def measure_transistor(trace, vdd, dco, tdc, t_set):
     f_before = waves.window_frequency(dco_edges, fine_rise[change - 1] + settle, fine_rise[change])
     f_after = waves.window_frequency(dco_edges, fine_rise[change] + settle, fine_rise[change] + REF_PERIOD)
 
-    # the model's answer to the phase error that caused the change, LATENCY cycles earlier
-    # The type-I filter answers from the preset, so the first change is alpha0 times the error.
-    cause = change - round(LATENCY - 0.5)
-    delta_y = ALPHA0 * errors[cause]
+    # The model's answer to the phase error that caused the change, at the REF edge LATENCY cycles
+    # before the falling edge that registered it. That edge can come before START, so it is found
+    # among all REF edges. The type-I filter answers from the preset, so the first change is alpha0
+    # times the error.
+    every_ref = waves.crossings(time_axis, trace["ref"], level)
+    cause_at = ref[change] - round(LATENCY - 0.5) * REF_PERIOD
+    cause = every_ref[np.argmin(np.abs(every_ref - cause_at))]
+    if abs(cause - cause_at) > REF_PERIOD / 4:
+        raise MeasureError(f"no REF edge near {cause_at:.4e} s for the first code change")
+    every_div = waves.crossings(time_axis, trace["div"], level)
+    cause_error = waves.phase_error_steps(waves.pair_intervals([cause], every_div, REF_PERIOD), t_set,
+                                          tdc["step"])[0]
+    delta_y = ALPHA0 * cause_error
     correction = waves.correction_ratio(f_before, f_after, dco["kf"], delta_y)
 
     # supply power over the measured cycles
@@ -653,7 +662,8 @@ def measure_transistor(trace, vdd, dco, tdc, t_set):
     t, i = time_axis[inside], trace["i(vdd)"][inside]
     current = -float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))) / (t[-1] - t[0])
     return {"errors": errors, "div_ratio": div_ratio, "correction_ratio": correction,
-            "power_mw": current * vdd * 1e3, "codes": codes, "f_before": f_before, "f_after": f_after}
+            "power_mw": current * vdd * 1e3, "codes": codes, "f_before": f_before, "f_after": f_after,
+            "cause_error": cause_error}
 
 
 # ---------------------------------------------------------------------------------------------
