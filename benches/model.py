@@ -65,6 +65,10 @@ SUPPLY_RAMP = 1e-9
 # operating point without a shunt of 1 Tohm on every node.
 TANK_OPTIONS = "rshunt=1e12"
 
+# Trap at 5 ps stops on a time step too small in the tank's first nanoseconds at ff and -40 C, and
+# 4 ps is the dco bench's step. The transistor run keeps 5 ps for its CPU time at tt.
+TANK_STEP = 4e-12
+
 # The logic samples the TDC word long after it settles, so mixed decks keep the analog trtol.
 XTRTOL = 7
 
@@ -173,7 +177,7 @@ cloadn outn 0 0.25p
 .options method=trap {options}
 .save v(tp) v(tn) v(div)
 .control
-tran 5p {stop:.6g} 0 5p
+tran {TANK_STEP:.3g} {stop:.6g} 0 {TANK_STEP:.3g}
 write tank.raw v(tp) v(tn) v(div)
 quit 0
 .endc

@@ -22,25 +22,31 @@ form.
        phase out of the TDC range and K was read from saturated codes.
      - Band search, then type-I acquire, then calibration in closed loop, then scaling and
        type-II. Saturated codes set cal_fail.
-     - Still to come. Band search and calibration are not built, and the cold-start cases stand
-       in signoff/pending.
+     - Logic bench: sixteen cold starts from DIV phases over 8 ns with +-12 MHz of band residue and
+       K at x0.5 and x2 end with no cal_fail, the K estimate within -0.4 to +1.6 % of the model's
+       and lock within 2 LSB. Model bench: the bandwidth and peaking rows are taken after a cold
+       start with band search and calibration at every corner (K estimate within 0.4 to 4.4 % of the
+       fitted K at tt, ss and ff).
    * - R2
      - blocker
      - The coil alone drifts about 0.7 % over temperature, and a 1.05 MHz loop lagged the 50 us
        ramp by 27 to 35 ps against the 20 ps row.
-     - Bandwidth 1.5 MHz (alpha 1.2, rho 0.0125), a PTAT-biased varactor holding the DCO drift
-       within 40 ppm/K, a slow second accumulator if that is not enough.
-     - Partly. The filter defaults are alpha 1.2 and rho 0.0125 (logic bench). The drift figure
-       of the dco bench and the model ramp are still to come.
+     - Bandwidth about 1.6 MHz after calibration (alpha 1.125, rho 0.0127 at K = 0.05 with 2.5
+       cycles of latency), a PTAT-biased varactor holding the DCO drift within 40 ppm/K, a slow
+       second accumulator if that is not enough.
+     - The dco bench prints drift as the largest local slope (+115 ppm/K at ff below 27 C, -46 ppm/K
+       at ss above it, so 40 ppm/K is missed). The model bench ramps -40 to 125 C in 50 us after
+       band search at every corner; `make model-ramp-1p3` repeats it at 1.3 MHz (19.0 ps at tt,
+       recorded in the model note). The slow second accumulator is not built and the ramp error
+       misses at ff (signoff/pending).
    * - R3
      - blocker
      - The banks lower the frequency while the loop assumed they raise it, so calibration read a
        negative K.
      - One convention: a bank bit at 1 adds capacitance, fine = 128 - y.
      - Logic bench known answer: with the loop open, +16 LSB of y for 8 cycles moves the phase
-       earlier by 6.4 +- 1 codes at K = 0.05 (measured -6.400). tests/test_logic.py plants the
-       filter-sign slip on a copy and the bench catches it. The signoff fault entry waits until
-       logic_bench passes.
+       earlier by 6.4 +- 1 codes at K = 0.05 (measured -6.395). The filter-sign slip is the signoff
+       fault filter_sign (fails logic_bench) and a test in tests/test_logic.py.
    * - R4
      - blocker
      - A flip-flop sampling DIV on REF and a separate TDC window disagree near zero, so the loop
@@ -57,22 +63,30 @@ form.
      - Drift tracking subtracted a coarse step that nothing measured.
      - Measure each boundary's step in lock and refine it after every move. The model's bank is a
        per-band table at both temperature ends.
-     - Still to come (drift tracking is not built).
+     - Logic bench: a coarse step 40 LSB off nominal is measured (100.0 LSB) and the handover error
+       stays within 1 LSB, and the step is refined after a move. The model's bank is a table at -40,
+       27 and 125 C fitted at the corner.
    * - R6
      - major
      - Model agreement read from TDC codes is too coarse for the 20 % row.
      - A +150 ps step from the same state in both, differenced, from interpolated REF and DIV
        crossings.
-     - Still to come (model_agree stands in signoff/pending).
+     - The loop bench runs the transistor start twice, with and without REF 150 ps early, and the
+       same in the model (dco.va fitted at the corner, pll_core, the TDC code from the model's phase
+       state), and prints agree_pct from interpolated REF and DIV crossings. The measurement's tests
+       in tests/test_model_waves.py cover a known step, a shared drift, both signs, a missing or
+       late step and unequal lengths. At tt the runs of the loop bench gave 77.3 ps on transistors
+       against 73.6 ps in the model (4.8 %). At ss and ff the loop bench is not run in CI
+       (signoff/pending).
    * - R7
      - major
      - CI time: the TDC sweep ran three times a corner and a long transistor settling run did not
        fit.
      - Full sweeps only in the tdc bench, short fits elsewhere, a 192-cycle settling run with a
        behavioural DCO and dividers, ten cycles on every transistor block.
-     - CPU time of every bench at tt, and the wall time of the whole of CI on a clean clone, are
-       recorded in doc/cpu_times.rst. The loop bench runs in CI at tt with an 80-cycle settling
-       run. At ss and ff it is a make target (make loop-corners) outside CI, for its CPU time.
+     - CPU time of every bench is recorded in doc/cpu_times.rst, and the wall time of CI on a clean
+       clone at the end of each issue. The loop bench runs in CI at tt; at ss and ff it is a make
+       target (make loop-corners) outside CI, for its CPU time.
    * - R8
      - major
      - The tank sits at VDD/2, so a DC-coupled CML divider's tail falls into triode.
@@ -83,34 +97,42 @@ form.
    * - R9
      - major
      - Half a cycle of latency cannot be built.
-     - 1.5 cycles everywhere: RTL, model and noise budget.
-     - Logic bench: codes answering the REF edge at t0 change at t0 + 12 ns.
+     - A fixed latency everywhere: RTL, model and noise budget (1.5 cycles planned, 2.5 built).
+     - Logic bench: codes answering the REF edge at t0 change at t0 + 20 ns, 2.5 cycles, since a
+       pipeline register after the decoder was needed for timing (L2). The calibration, the model
+       and the noise budget use 2.5 cycles.
    * - R10
      - major
      - The IIR stages were left out of the peaking budget.
      - IIR bypassed at reset, the legal settings listed, other writes refused.
-     - Partly. The logic bench checks the IIR reset value, a refused write and a two-stage step
-       response. The sweep of every legal setting in the noise budget is still to come.
+     - IIR bypassed at reset; noise_budget.py sweeps every setting at K x0.5, x0.85, x1, x1.15 and
+       x2, and regs refuse every setting outside the legal list (logic bench checks a refused
+       write).
    * - S1
      - major
      - After band search the DCO can sit up to about 12 MHz off. Type-I acquire with alpha0 = 2
        then needs a code below zero, which the TDC cannot give, so calibration sees saturated
        codes.
      - Acquire with the integrator running, freeze it, and calibrate around that value.
-     - Not built yet (no band search or calibration). Kept in signoff/pending.
+     - Built: after band search acquire runs type-I with the integrator at 1/32 until the summed
+       error of 64 cycles is within a quarter step. Logic bench cold starts with +-12 MHz of
+       residue.
    * - S2
      - major
      - Coarse-step calibration after a preset lock takes 4.1 us and knocks the loop out of lock.
      - Store loop gains and coarse steps with the presets, and skip both calibrations when they
        are used.
-     - Not built yet. The preset path today skips every calibration. Kept in signoff/pending.
+     - Built: presets carry codes, gains and coarse steps and skip both calibrations (logic bench;
+       model bench lock run, 1.2 us at tt).
    * - S3
      - major
      - After hold or a loss of lock during a temperature change, type-I acquire cannot pull the
        DCO back and nothing moves the coarse code.
      - A timeout in acquire that restarts band search, and a hold-and-warm case in the logic
        bench.
-     - Not built yet. Kept in signoff/pending.
+     - Built: 2048 cycles in acquire and tracking without lock restart the band search, also after
+       presets, hold and loss. Logic bench: hold, warm from -40 to 125 C and release; presets ten
+       bands off; REF stopped during a temperature change.
    * - S4
      - major
      - K = (1 - r) / alpha0 ignores the 1.5-cycle latency, so it reads K 20 % high at tt and
@@ -118,7 +140,10 @@ form.
        numpy, confirm it: at K = 0.05 the slow pole is 0.878 and the estimate 0.061, and at
        K = 0.08 the estimate is 0.124, above the 0.12 cal_fail bound.
      - Calibrate at alpha = 1 and use K = 2 r^2 (1 - r) / (alpha (1 + r)).
-     - Not built yet. Kept in signoff/pending.
+     - Built with the error area instead of the decay: the phase must move by the step at any
+       latency, so the eight steps give an area of 64 / K. tests/test_logic.py confirms the decay
+       formula for 2.5 cycles, K = 2 r^3 (1 - r) / (alpha (1 + r)), with numpy, and that the area
+       gives K at 1.5 and 2.5 cycles alike.
 
 Review of the first landing
 ===========================
@@ -204,67 +229,85 @@ A (analog blocks).
      - With fixed gains K runs from 0.022 (ss) to 0.090 (ff), so peaking misses at ss and
        bandwidth at ff.
      - Closed-loop gain calibration scales alpha and rho to K = 0.05.
-     - Still to come (gain calibration is not built). Kept in signoff/pending.
+     - Built: gain_cal scales alpha and rho to K = 0.05. Logic bench cold starts at K x0.5 and x2;
+       model bench bandwidth and peaking after calibration at tt, ss and ff (1.67 to 1.72 MHz, 1.01
+       to 1.08 dB).
    * - L2
      - blocker
      - The first decoder took 12.1 ns and the filter 7.1 ns against the 8 ns period at the slow
        corner.
      - A narrow decoder, a retimed filter, a pipeline register after the decoder where needed.
-     - Partly. The decoder is now narrow (a 3-bit phase, a 6-column run, a 4-bit diagonal). The
-       synthesis estimate and the flow's slack rows are still to come.
+     - Partly. The decoder is a table and one 10-bit addition, the filter sums are carry-save trees
+       with Booth rows, and a pipeline register follows the decoder (2.5 cycles). make timing-
+       estimate (Yosys, ABC and OpenSTA at the slow and fast Liberty with a 5 % derate, no wires)
+       gives the figures in doc/notes/logic_timing.md. The flow's slack rows are still to come.
    * - L3
      - major
      - The legal IIR list was computed from peaking over a narrow K spread only.
      - The legal list meets both the bandwidth and the peaking limits over the K spread left after
        calibration.
-     - Still to come (noise_budget.py). Kept in signoff/pending.
+     - noise_budget.py lists the settings that meet 0.6 to 2.0 MHz and 1.5 dB over K x0.85 to x1.15
+       at 2.5 cycles. At the design gains (alpha 1.125, rho 0.0127) only bypass is legal, and regs
+       hold that list. doc/notes/noise.md has the table.
    * - L4
      - major
      - The gear shift is not hitless with the IIR on.
      - The integrator takes the difference of the full proportional output.
-     - Still to come. Kept in signoff/pending.
+     - Logic bench and tests/test_filter.py: fine stays within 1 LSB of 112 for eight cycles after
+       the shift with IIR 0x00 and 0x09.
    * - L5
      - major
      - The integrator winds up past the fine range and takes 40 us to leave the rail.
      - Clamp at the fine range, hold while fine is railed, acquire timeout.
-     - Still to come. Kept in signoff/pending.
+     - Logic bench: a stuck code leaves the rail in 3 cycles after the error turns;
+       tests/test_filter.py checks the clamp at +128 and -127 and the hold on the rail; the acquire
+       timeout restarts band search (S3).
    * - L6
      - major
      - Three mutations pass the logic bench.
      - Checks that see each.
-     - Still to come. Kept in signoff/pending.
+     - tests/cases/logic holds the three mutations as deliberate-bug patches, applied to a copy by
+       tests/test_logic.py. No gear transfer and no slip detection are caught. The clamp of 4096 is
+       not, because the integrator holds on the rail and never reaches the clamp; it is listed in
+       tests/cases/logic/missed.txt and signoff/pending.
    * - M1
      - blocker
      - The behavioural loop used hard-coded K_f and D, a nominal band table and no frequency error.
      - Every parameter fitted at the corner in the same command, with a residual frequency error.
-     - Partly. The loop bench fits the DCO and the TDC at its corner in the same command. The
-       model bench and the staircase check of the TDC fit are still to come.
+     - Built: the model bench fits the band table at -40, 27 and 125 C, the local K_f and the TDC
+       line at its corner in the same command, and the TDC fit fails on a staircase
+       (tests/test_model_fit.py). Model runs start with a residual frequency error.
    * - M2
      - blocker
      - The model needed about 62 s of CPU a simulated microsecond.
      - The DCO model gives the REF-to-DIV interval from its own phase state.
-     - Still to come (model bench). Kept in signoff/pending.
+     - Built: dco.va gives the REF-to-DIV interval and the TDC code from its own phase state, so a
+       150 us model run takes about a minute of CPU (doc/cpu_times.rst).
    * - M3
      - major
      - Two K_f figures disagreed by 16 %.
      - One definition, the local slope at the lock code.
-     - Still to come. Kept in signoff/pending.
+     - Partly. The dco and model benches take the local slope at the lock code. The loop bench's
+       dco_fit still takes the secant over fine 64 to 192 (signoff/pending).
    * - A1
      - major
      - The dco bench loaded the tank with two bare dividers only.
      - Every DCO bench and loop deck loads the tank with the real divider and output path.
-     - Partly. The loop bench's DCO fits load the tank with the divider chain, the output path and
-       the bias. The dco bench still has the two dividers only. Kept in signoff/pending.
+     - Built: the dco bench loads the tank with the divider chain, the output path and a kit
+       inverter on DIV, as the loop and model decks do.
    * - A2
      - major
      - At ff -40 C the off coarse switches see up to 1.83 V.
      - Bias the off-state plates.
-     - Still to come. Kept in signoff/pending.
+     - Built: off-state plates at 0.6 VDD from dividers with pull-downs. The dco bench prints the
+       largest terminal voltage of the core, banks and varactor (1.42 V at ff -40 C) and the row
+       dco_stress holds it to the kit's 1.65 V at every point.
    * - A3
      - major
      - Start-up margin 1.65 at ss 125 C in the lowest band.
      - Core sized for a margin of at least 2.
-     - Still to come. Kept in signoff/pending.
+     - Built: core pairs widened. The dco bench prints the margin in the lowest band with every load
+       (2.44 at ss 125 C) and the row dco_startup_margin holds it at 2 or more at every point.
    * - A4
      - major
      - Supply pushing of -230 to -420 MHz/V with no decoupling and no pin model.
@@ -274,9 +317,11 @@ A (analog blocks).
      - minor
      - End-point drift averages hide curvature.
      - Report the largest local slope over three temperatures.
-     - Still to come. Kept in signoff/pending.
+     - The dco bench prints the largest local slope over -40, 27 and 125 C. It misses the plan's 40
+       ppm/K (signoff/pending).
    * - A6
      - minor
      - The loop sits at the MSB transition of the fine bank.
      - A code sweep across mid code with mismatch.
-     - Still to come. Kept in signoff/pending.
+     - The dco bench sweeps fine 120 to 136 with 8 mismatch samples at tt (row dco_fine_monotonic).
+       It fails at -5.0 LSB; a segmented bank is the fix, not built (signoff/pending).
