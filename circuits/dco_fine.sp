@@ -23,8 +23,6 @@ XVP7 sd7 TP sd7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=128 rfmode=1 ad=0.051p a
 XVN7 sd7 TN sd7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=128 rfmode=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * source-drain drivers
-* The upper bits get wider inverters. With minimum ones the 128-unit node still moved the bank by about
-* 50 LSB a nanosecond after a code change, which a direct code sweep cannot wait for.
 XMDN0 sd0 F0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static node, minimum inverter
 XMDP0 sd0 F0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static node, minimum inverter
 XMDN1 sd1 F1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static node, minimum inverter
@@ -35,10 +33,10 @@ XMDN3 sd3 F3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XMDP3 sd3 F3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static node, minimum inverter
 XMDN4 sd4 F4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static node, minimum inverter
 XMDP4 sd4 F4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static node, minimum inverter
-XMDN5 sd5 F5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 2 x minimum for 32 units
-XMDP5 sd5 F5 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ as XMDN5
-XMDN6 sd6 F6 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 4 x minimum for 64 units
-XMDP6 sd6 F6 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ as XMDN6
-XMDN7 sd7 F7 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 8 x minimum, 128 units settle within a nanosecond
-XMDP7 sd7 F7 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ as XMDN7
+XMDN5 sd5 F5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static node, minimum inverter
+XMDP5 sd5 F5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static node, minimum inverter
+XMDN6 sd6 F6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static node, minimum inverter
+XMDP6 sd6 F6 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static node, minimum inverter
+XMDN7 sd7 F7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static node, minimum inverter
+XMDP7 sd7 F7 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ static node, minimum inverter
 .ends dco_fine

@@ -6,8 +6,8 @@
 * side's swing. A rising PTAT and a falling threshold both widen that part of the cycle, which adds
 * capacitance and takes out the corners' positive drift. With the channel on PTAT instead, the two
 * effects cancelled and the varactor did almost nothing.
-XVP TP bias TP VSS sg13_lv_nmos w=40u l=0.5u ng=40 rfmode=1 ad=7.6p as=7.9p pd=55.2u ps=57.8u  $ 20 um2, trades ff's rise below 27 C against ss's fall above it, see the DCO note
-XVN TN bias TN VSS sg13_lv_nmos w=40u l=0.5u ng=40 rfmode=1 ad=7.6p as=7.9p pd=55.2u ps=57.8u  $ matches XVP
+XVP TP bias TP VSS sg13_lv_nmos w=10u l=0.5u ng=10 rfmode=1 ad=1.9p as=2.2p pd=13.8u ps=16.4u  $ 5 um2, sized from the measured drift at ss and ff
+XVN TN bias TN VSS sg13_lv_nmos w=10u l=0.5u ng=10 rfmode=1 ad=1.9p as=2.2p pd=13.8u ps=16.4u  $ matches XVP
 
 * bias filter
 * Keeps the tank's second-harmonic common-mode current off the shared PTAT line.
