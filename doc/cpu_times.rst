@@ -2,8 +2,9 @@ CPU time of the benches
 =======================
 
 Every figure here is the CPU time of one run on this machine (one ngspice thread a run), as reported
-by the run that is named. They are schematic runs. The sign-off run starts its benches in parallel on
-8 cores, so its wall time is set by the longest chain, not by the sum.
+by the run that is named. They are schematic runs, made on a machine shared with other simulations,
+so they vary by about 10 % from run to run. The sign-off run starts its benches in parallel on 8
+cores, so its wall time is set by the longest chain, not by the sum.
 
 .. list-table::
    :header-rows: 1
@@ -14,21 +15,26 @@ by the run that is named. They are schematic runs. The sign-off run starts its b
      - CPU
      - Run
    * - dco
-     - three DCO transients and one bank run, at one temperature
-     - 124 s
-     - signoff sim, dco bench, tt, two temperatures in 247 s (first landing, unchanged since)
+     - two end transients, the driven banks, the lock run with its coarse change, the fine sweep,
+       the drift run at 27 C and the start-up margin, at one temperature
+     - 300 to 320 s
+     - signoff sim, dco bench, ff at -40 C (the loaded tank and the new figures)
+   * - dco, mismatch sample
+     - the fine sweep over codes 120 to 136 (tt only, 8 samples at each temperature end)
+     - 20 to 60 s
+     - signoff sim, dco bench, tt
    * - tdc
      - 27 conversions (25 ps steps over -50..450 ps, four points out to -1 and +1 ns, one warm-up)
      - 558 s tt, 602 s ss, 547 s ff
      - signoff sim, tdc bench, about 21 s a conversion
    * - tdc, mismatch sample
-     - 11 conversions, 50 ps steps over 0..450 ps (now 6: 100 ps steps over 50..450 ps)
-     - 263 to 271 s (308 to 333 s in CI)
-     - signoff sim, tdc bench, ss, two samples (the 11-conversion sweep)
+     - 6 conversions, 100 ps steps over 50..450 ps
+     - 190 to 203 s
+     - sign-off run of .ci/run, ss
    * - divider
      - 4.0 GHz into the /32 chain, then 3.5 and 4.6 GHz
      - 119 s
-     - signoff sim, divider bench, tt (first landing, unchanged since)
+     - signoff sim, divider bench, tt
    * - bias
      - 10 ns and 100 us supply ramps and a power-down release
      - 5 s
@@ -38,65 +44,61 @@ by the run that is named. They are schematic runs. The sign-off run starts its b
      - 10 s
      - signoff sim, output bench, tt
    * - logic
-     - Icarus testbench and reset test
-     - 2 s
-     - signoff sim, logic bench
-   * - behavioural loop
-     - 128 cycles, Verilog-A DCO and divider, behavioural TDC, logic in d_cosim
-     - 103 s
-     - model/behavioural.py, tt
+     - Icarus testbench (79 checks, sixteen cold starts among them) and reset test
+     - 214 s
+     - signoff sim, logic bench (the Booth-row filter costs about four times the earlier one's 53 s)
+   * - model, a corner
+     - band ends, local fine slope, preset band at the other two temperatures, TDC fit (12
+       conversions), device-noise decks, then the cold start (150 us), the lock run and the ramp
+       run in the model
+     - 806 to 917 s
+     - signoff sim, model bench, tt, ss and ff; the TDC fit is about 400 s and the noise decks
+       about 200 s of it
    * - loop, DCO scan and fit
      - transistor DCO with divider, output path and bias, five transients
-     - 205 s
-     - loop bench run alone (signoff sim), dco_scan and dco_fit stages, tt
+     - 370 s
+     - loop bench run alone (signoff sim), dco_scan and dco_fit, tt
    * - loop, TDC fit
-     - 16 conversions of the transistor TDC through the kit-cell drivers (now in three transients of
-       five or six conversions that run side by side, with their CPU added)
-     - 372 s
-     - loop bench run alone, tdc_fit stage, tt
+     - 16 conversions of the transistor TDC through the kit-cell drivers, three transients side
+       by side
+     - 685 to 723 s
+     - loop bench run alone, tdc_fit, tt
    * - loop, settling run
      - 80 cycles: Verilog-A DCO and divider, transistor TDC, bias, drivers and logic
-     - 2270 s
-     - loop bench run alone, settle stage, tt, about 28 s a cycle
+     - 2450 s
+     - loop bench run alone, settle, tt, about 30 s a cycle
    * - loop, ten transistor cycles
-     - every block as transistors with the logic, 4.0 GHz mode
-     - 2551 s
-     - loop bench run alone, transistor stage, tt
+     - every block as transistors with the logic, 4.0 GHz mode, twice (with and without the 150 ps
+       phase step), side by side
+     - 2749 and 2796 s
+     - loop bench run alone, transistor and transistor_step, tt
+   * - loop, model step runs
+     - the same start twice in the model, with and without the step
+     - 8 s
+     - loop bench's model_step runs, tt
+   * - test suite
+     - make test (measurement tests, the filter, the logic bench and its mutations, synthesis)
+     - 1526 s
+     - make test on the merged logic, the four logic bench runs of the mutations about 250 to
+       400 s each
+   * - timing estimate
+     - make timing-estimate: Yosys and ABC, then OpenSTA at two corners, three designs
+     - 360 s
+     - make timing-estimate
 
-Almost all of the loop bench's time goes into the TDC, which has 1324 devices and needs about 23 s
-of CPU a reference cycle while its rings run, against the 9 s aimed at in the plan. The settling run
-is therefore 80 cycles (64 in type-I, 16 in type-II, the last 32 judged) rather than the 192 of the
-first plan. The ten transistor cycles, with the logic's set-up before them, take 2551 s, about 180 s
-a reference cycle, so a settling run of 80 cycles with every block as transistors would take about 4
-CPU hours at tt and does not fit in 30 minutes. The loop bench run alone at tt took 5397 s of CPU
-and 2930 s of wall time, its two loop runs going side by side (its run on the decoder with the
-neighbouring diagonal and the valid flag; the CPU times vary by about 10 % between runs on a shared
-machine).
+Almost all of the loop bench's time goes into the TDC, which has 1324 devices and needs about 23 to
+30 s of CPU a reference cycle while it converts, against the 9 s aimed at in the plan. The settling
+run is therefore 80 cycles (64 in type-I, 16 in type-II, the last 32 judged) rather than the 192 of
+the first plan, and a settling run with every block as transistors (about 180 s a cycle) does not fit.
+The loop bench run alone at tt took 9089 s of CPU and 3747 s of wall time, with its three long runs
+side by side. The model bench takes about 15 CPU minutes a corner, of which the TDC fit is half.
 
-The loop bench at ss and ff would take more than its 83 CPU minutes at tt each, and about 50 minutes
-of wall time each even on free cores, which would take CI past an hour. CI therefore runs it at tt
-only, and ``make loop-corners`` runs the other two. That target has not been run on this TDC.
+The loop bench at ss and ff would each take about as long as at tt, and three corners side by side
+would need about 460 CPU minutes, more than 8 cores give in an hour. CI therefore runs it at tt only,
+and ``make loop-corners`` runs the other two. At ss, on the logic before the calibrations were added,
+it took 6513 s of CPU and 3483 s of wall time on a loaded machine.
 
-The whole of CI (.ci/run on a clean clone with an empty HOME: install, build, the project's tests and
-the sign-off run) took 3679 s of wall time on 8 cores for the first landing of this TDC, and 3946 s
-for the change that reads a word on the neighbouring diagonal (both over the hour it must stay under;
-the same loop bench, its run CPU times vary by about 10 % on this machine). In the second run the
-project's tests took 135 s before signoff started; signoff queues its runs by the order of the
-locked rows, so the loop bench at tt started 9 minutes in, behind the dco runs at two temperatures
-and the eight tdc mismatch samples (310 to 333 s each); its TDC fit took 481 s of CPU and the DCO
-scan and fit 297 s, side by side; then its ten transistor cycles took 2705 s of CPU, longer than the
-settling run (2345 s), and ended the run.
-
-To bring CI under the hour without touching what is judged, .ci/run now runs the project's tests
-beside the sign-off (a failing test still fails CI), a mismatch sample of the tdc bench converts six
-intervals instead of eleven (it serves only tdc_monotonic, which needs the quarter-LSB sweep and is
-pending), and the loop bench runs its TDC fit as three transients side by side and its two DCO scan
-runs side by side. With them, .ci/run on a clean clone took 3404 s of wall time (sign-off run of the
-commit that made these changes): the loop bench at tt started 7.6 minutes in (the tdc mismatch samples
-took 190 to 203 s of CPU each), its DCO scan and fit ended 6.5 minutes later under the full load of the
-other runs (TDC fit 745 s of CPU over its three transients), and its ten transistor cycles (2488 s of
-CPU) ended the run after the settling run (2196 s). The project's tests took 182 s beside it. The
-next commit, which changed only documents, took 3052 s the same way with the same figures (settling
-run 2009 s and transistor cycles 2245 s of CPU). The
-margin under the hour is about 10 minutes; the loop bench's two long runs set it, and the lean TDC
-of T8 and a quicker DCO start are what would shorten them.
+The whole of CI is timed at the end of every change of this size; the last recorded runs took 3946 s
+(over the hour) and then 3404 s and 3052 s after the loop bench's fits went side by side and the
+project's tests beside the sign-off. Its margin under the hour is set by the loop bench's long runs,
+and the lean TDC of T8 is what would shorten them.

@@ -31,14 +31,13 @@ form.
      - blocker
      - The coil alone drifts about 0.7 % over temperature, and a 1.05 MHz loop lagged the 50 us
        ramp by 27 to 35 ps against the 20 ps row.
-     - Bandwidth about 1.6 MHz after calibration (alpha 1.125, rho 0.0127 at K = 0.05 with 2.5
-       cycles of latency), a PTAT-biased varactor holding the DCO drift within 40 ppm/K, a slow
-       second accumulator if that is not enough.
-     - The dco bench prints drift as the largest local slope (+115 ppm/K at ff below 27 C, -46 ppm/K
-       at ss above it, so 40 ppm/K is missed). The model bench ramps -40 to 125 C in 50 us after
-       band search at every corner; `make model-ramp-1p3` repeats it at 1.3 MHz (19.0 ps at tt,
-       recorded in the model note). The slow second accumulator is not built and the ramp error
-       misses at ff (signoff/pending).
+     - Bandwidth 1.5 MHz planned (alpha 1.2, rho 0.0125; 1.7 MHz after calibration with the 2.5
+       cycles built), a PTAT-biased varactor holding the DCO drift within 40 ppm/K, a slow second
+       accumulator if that is not enough.
+     - The model bench ramps -40 to 125 C in 50 us after band search at every corner, with the
+       band table fitted at -40, 27 and 125 C; `make model-ramp-1p3` repeats it at 1.3 MHz (19.0 ps
+       at tt, recorded in the model note). The DCO drifts about 71 ppm/K at ff below 27 C, the slow
+       second accumulator is not built, and the ramp error misses at ff (signoff/pending).
    * - R3
      - blocker
      - The banks lower the frequency while the loop assumed they raise it, so calibration read a
@@ -246,9 +245,10 @@ A (analog blocks).
      - The legal IIR list was computed from peaking over a narrow K spread only.
      - The legal list meets both the bandwidth and the peaking limits over the K spread left after
        calibration.
-     - noise_budget.py lists the settings that meet 0.6 to 2.0 MHz and 1.5 dB over K x0.85 to x1.15
-       at 2.5 cycles. At the design gains (alpha 1.125, rho 0.0127) only bypass is legal, and regs
-       hold that list. doc/notes/noise.md has the table.
+     - Partly. noise_budget.py lists the settings that meet 0.6 to 2.0 MHz and 1.5 dB over K x0.85
+       to x1.15 at 2.5 cycles (doc/notes/noise.md). At the design gains (alpha 1.25, rho 0.0127) no
+       setting, not even bypass, stays under 2.0 MHz at K x1.15 (2.14 MHz), and alpha 1.125 leaves
+       bypass alone legal. regs still hold the list computed at 1.5 cycles (signoff/pending).
    * - L4
      - major
      - The gear shift is not hitless with the IIR on.
@@ -287,27 +287,29 @@ A (analog blocks).
      - major
      - Two K_f figures disagreed by 16 %.
      - One definition, the local slope at the lock code.
-     - Partly. The dco and model benches take the local slope at the lock code. The loop bench's
-       dco_fit still takes the secant over fine 64 to 192 (signoff/pending).
+     - Partly. The model bench takes the local slope at the lock code; the dco bench and the loop
+       bench's dco_fit still take their own slopes (signoff/pending).
    * - A1
      - major
      - The dco bench loaded the tank with two bare dividers only.
      - Every DCO bench and loop deck loads the tank with the real divider and output path.
-     - Built: the dco bench loads the tank with the divider chain, the output path and a kit
-       inverter on DIV, as the loop and model decks do.
+     - Partly. The loop and model benches' DCO fits load the tank with the divider chain, the output
+       path and the bias. A dco bench with the same load was built with the A2 and A3 repairs and
+       taken back out with them (see A2).
    * - A2
      - major
      - At ff -40 C the off coarse switches see up to 1.83 V.
      - Bias the off-state plates.
-     - Built: off-state plates at 0.6 VDD from dividers with pull-downs. The dco bench prints the
-       largest terminal voltage of the core, banks and varactor (1.42 V at ff -40 C) and the row
-       dco_stress holds it to the kit's 1.65 V at every point.
+     - Still to come. Plates biased at 0.6 VDD with pull-downs held the stress to 1.42 V at ff -40 C
+       and settled a coarse change in 6.5 ns, but that DCO, with its varactor resized for drift,
+       raised the model's jitter at ss to 2.05 ps and its ramp error at tt to 19.3 ps (model bench,
+       signoff sim), so it was not taken. Kept in signoff/pending.
    * - A3
      - major
      - Start-up margin 1.65 at ss 125 C in the lowest band.
      - Core sized for a margin of at least 2.
-     - Built: core pairs widened. The dco bench prints the margin in the lowest band with every load
-       (2.44 at ss 125 C) and the row dco_startup_margin holds it at 2 or more at every point.
+     - Still to come. Wider core pairs gave a margin of 2.44 at ss 125 C in the same DCO (see A2).
+       Kept in signoff/pending.
    * - A4
      - major
      - Supply pushing of -230 to -420 MHz/V with no decoupling and no pin model.
@@ -317,11 +319,12 @@ A (analog blocks).
      - minor
      - End-point drift averages hide curvature.
      - Report the largest local slope over three temperatures.
-     - The dco bench prints the largest local slope over -40, 27 and 125 C. It misses the plan's 40
-       ppm/K (signoff/pending).
+     - Still to come. The same DCO's bench printed the largest local slope: +115 ppm/K at ff below
+       27 C and -46 ppm/K at ss above it. Kept in signoff/pending.
    * - A6
      - minor
      - The loop sits at the MSB transition of the fine bank.
      - A code sweep across mid code with mismatch.
-     - The dco bench sweeps fine 120 to 136 with 8 mismatch samples at tt (row dco_fine_monotonic).
-       It fails at -5.0 LSB; a segmented bank is the fix, not built (signoff/pending).
+     - Still to come. The same DCO's bench swept fine 120 to 136 with 8 mismatch samples at tt and
+       read down to -5.0 LSB at the 127 to 128 carry; a segmented bank is the fix. Kept in
+       signoff/pending.
