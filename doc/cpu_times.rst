@@ -15,14 +15,9 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - CPU
      - Run
    * - dco
-     - two end transients, the driven banks, the lock run with its coarse change, the fine sweep,
-       the drift run at 27 C and the start-up margin, at one temperature
-     - 300 to 320 s
-     - signoff sim, dco bench, ff at -40 C (the loaded tank and the new figures)
-   * - dco, mismatch sample
-     - the fine sweep over codes 120 to 136 (tt only, 8 samples at each temperature end)
-     - 20 to 60 s
-     - signoff sim, dco bench, tt
+     - three DCO transients and one bank run, at one temperature
+     - 124 s
+     - signoff sim, dco bench, tt, two temperatures in 247 s
    * - tdc
      - 27 conversions (25 ps steps over -50..450 ps, four points out to -1 and +1 ns, one warm-up)
      - 558 s tt, 602 s ss, 547 s ff
