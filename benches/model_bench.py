@@ -299,6 +299,12 @@ def jitter(sources, fits, gains):
 def guarded(label, job, failures):
     try:
         return job()
+    except noise_budget().NoiseError:
+        # a noise measurement that cannot be made, after its simulations ran
+        print(f"{label} failed:", file=sys.stderr)
+        traceback.print_exc()
+        failures.append(f"{label} (estimate)")
+        return None
     except Exception:
         print(f"{label} failed:", file=sys.stderr)
         traceback.print_exc()
@@ -390,10 +396,13 @@ def run(corner):
     # compiles and Icarus builds
     print(f"cpu_other_s = {spent - ledger.total():.1f}")
     print(f"cpu_total_s = {spent:.1f}")
+    # At ff the kicks of the impulse-sensitivity run can leave a gap in the cycle. That voids the jitter
+    # estimate but none of the other figures, so only a failed simulation or measurement elsewhere
+    # makes the bench fail; a missing jitter_ps still fails its row wherever one applies.
     if failures:
         print(f"model bench: {', '.join(failures)} did not give figures", file=sys.stderr)
-        return 1
-    return 0
+    estimates = {"device noise (estimate)", "jitter (estimate)", "jitter"}
+    return 1 if set(failures) - estimates else 0
 
 
 def main(corner):

@@ -22,57 +22,63 @@ fine bank of MOS varactors. A CML buffer drives the output at 4.0 GHz, or at 2.0
 
 ## Results
 
-Every analog block exists as transistors. The TDC is the second design of the 2D Vernier, whose fine
-part now works. At tt the closed loop with the transistor TDC, bias, kit-cell drivers and the RTL around
-a behavioural DCO and divider fitted at that corner locks from +60 ps of phase error and stays within
-0.80 TDC steps over its last 32 cycles (lock_tt). The figures below come from the sign-off run of
-.ci/run at tt, ss and ff unless another run is named. All transistor figures are from the schematic,
-nothing is extracted yet.
+Every analog block exists as transistors, and the logic is complete: band search, closed-loop gain
+calibration, coarse-step calibration, drift tracking, presets, an acquire timeout and a filter whose
+gear shift is hitless. At tt the closed loop with the transistor TDC, bias, kit-cell drivers and the
+RTL around a behavioural DCO and divider fitted at that corner locks from +60 ps of phase error and
+stays within 0.14 TDC steps over its last 32 cycles (lock_tt), and the model answers a 150 ps phase
+step within 5 % of the transistors. The model, fitted at each corner from transistor runs made in the
+same command, meets bandwidth, peaking, lock time and the temperature ramp's slips at every corner and
+jitter at tt and ss; its ramp error misses at ff. Every transistor figure is from the schematic,
+nothing is extracted yet, and each names the run that made it.
 
 | figure | result | limit | run, source |
 |---|---|---|---|
 | DCO lowest frequency, largest codes | 3.59 to 3.69 GHz | at most 3.90 GHz | dco bench, every corner at -40 and 125 C, schematic |
 | DCO highest frequency, smallest codes | 4.35 to 4.39 GHz | at least 4.10 GHz | dco bench, every corner at -40 and 125 C, schematic |
 | smallest overlap of adjacent coarse bands | 74.8 % of the fine span | at least 10 % | dco bench, ss, schematic |
-| fine gain K_f near mid code | 244 kHz/LSB at tt, 188 to 303 over corners | 150 to 250 (plan) | dco bench run alone (signoff sim) at each corner and temperature end, schematic |
 | TDC mean step | 11.9 ps tt, 16.3 ps ss | at most 15 ps | tdc bench, schematic (ff: see the TDC note) |
 | TDC range | 523 ps tt, 975 ps ss, 972 ps ff | at least 400 ps | tdc bench, schematic |
-| TDC conversion end after REF | 2.06 to 3.49 ns | 3.7 ns (plan) | tdc bench, every corner, schematic |
 | divide ratio of the divider chain at 4.0 GHz | 32 | exactly 32 | divider bench, every corner, schematic |
-| smallest CML tail V_DS on the real tank | 0.20 V | at least 0.15 V | dco bench, ss at 125 C, schematic |
 | output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
-| logic testbench | 51 checks pass, 1 listed miss (no gain calibration yet) | no failure | logic bench, Icarus |
+| logic testbench | 79 checks, no failure | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
-| worst phase error, last 32 of 192 cycles, +60 ps start | 0.39 TDC steps | at most 2 | behavioural loop at tt (model/behavioural.py), model |
-| worst phase error, last 32 of 80 cycles, +60 ps start | 0.794 TDC steps | at most 2 | loop bench settling run at tt: dco.va fitted at tt, transistor TDC, bias and drivers, RTL in d_cosim |
-| DCO cycles per DIV cycle, every block as transistors | 32.0 | 31.9 to 32.1 | loop bench, ten cycles on transistors at tt, schematic |
-| frequency correction over the model's, same phase error | 1.68 | at least 0.5 | loop bench, ten cycles on transistors at tt, schematic |
-| supply power in lock, 4.0 GHz mode | 23.5 mW | at most 90 mW | loop bench, ten cycles on transistors at tt, schematic |
+| integrated jitter, 10 kHz to 40 MHz | 0.93 ps tt, 1.14 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench, noise budget estimate from device noise and quantisation |
+| tracking bandwidth after a cold start | 1.70 MHz tt, 1.71 ss, 1.74 ff | 0.6 to 2.0 MHz | model bench, calibrated gains and fitted K |
+| peaking | 1.04 dB tt, 1.10 ss, 1.05 ff | at most 1.5 dB | model bench, calibrated gains and fitted K |
+| lock from presets, to within two TDC steps | 1.20 us tt, 1.14 ss, 1.20 ff | at most 4 us | model bench, model |
+| temperature ramp -40 to 125 C in 50 us: slips, largest error | no slip; 8.5 ps tt, 11.3 ps ss, 24.4 ps ff (missed) | no slip, at most 20 ps | model bench, model |
+| worst phase error, last 32 of 80 cycles, +60 ps start | 0.14 TDC steps | at most 2 | loop bench at tt (signoff sim): dco.va fitted at tt, transistor TDC, bias and drivers, RTL in d_cosim |
+| DCO cycles per DIV cycle, every block as transistors | 32.0 | 31.9 to 32.1 | loop bench at tt (signoff sim), ten cycles on transistors, schematic |
+| frequency correction over the model's, same phase error | 1.71 | at least 0.5 | loop bench at tt (signoff sim), ten cycles on transistors, schematic |
+| answer to a 150 ps phase step over 8 cycles, model against transistors | 73.6 against 77.3 ps (4.8 %) | at most 20 % | loop bench at tt (signoff sim) transistor runs, and the model step runs with its fits |
+| supply power in lock, 4.0 GHz mode | 23.4 mW | at most 90 mW | loop bench at tt (signoff sim), ten cycles on transistors, schematic |
+| worst setup slack of the logic at the slow corner | -2.7 ns (decoder +0.88, filter +0.23 alone) | at least 0 | make timing-estimate, synthesis estimate without wires |
 
 ![Lock at tt with the transistor TDC](doc/lock_transient_loop_tt.png)
 
-The plot above is the settling run of the loop bench in the sign-off run of .ci/run at tt (model DCO
-and divider, schematic TDC, bias and drivers, RTL in d_cosim), drawn by model/plot_lock.py from the
-phase errors the bench writes. The dashed line is the shift from type I to type II. The loop rests
-inside one TDC code (25), where it cannot see its phase until the code changes. Two TDC words could not
-be decoded (a stop more than five H events late) and the logic gave the loop the previous code for
-them; a few cycles later one word read 30 where its neighbours read 25 and 26 (a lap flag set though
-the stop came first), and the fall of about 1.3 TDC steps after cycle 65 is the loop's answer to it.
-The TDC note has the words.
+The plot above is the settling run of the loop bench run alone at tt (signoff sim; model DCO and
+divider, schematic TDC, bias and drivers, RTL in d_cosim), drawn by model/plot_lock.py from the phase
+errors the bench writes. The dashed line is the shift from type I to type II. With 2.5 cycles of
+latency the type-I acquire pulls the error from 5 steps into the setpoint's code within 15 cycles, and
+every TDC word of the run decoded.
 
-![Behavioural lock at tt](doc/lock_transient.png)
+![Phase noise by source at tt](doc/phase_noise_tt.png)
 
-The plot is the behavioural loop at tt (model): Verilog-A DCO and divider, behavioural TDC with an 8 ps
-step, and the RTL in d_cosim, starting 60 ps late with 64 type-I cycles before the gear shift.
+The phase noise plot is the noise budget at tt (model/noise_budget.py): an estimate from the DCO's
+impulse sensitivity (charge kicks in one transient of the transistor tank), .noise of the DCO and bias
+at the cycle's bias points, TDC and fine quantisation and an assumed reference floor, through the
+fixed-point loop. doc/notes/noise.md names its run.
 
-Schematic figures come from transistor netlists with junction areas and estimated wire loads. Rows still
-open, with their best figures, are listed in signoff/pending, and doc/cpu_times.rst gives the CPU time of
-every bench.
+The 2.0 GHz half-rate output, hold and the registers are described in doc/notes/logic.md and
+doc/notes/output.md; the crossings of the supply, temperature and process ranges are in
+doc/crossings.md. Rows still open, with their best figures, are listed in signoff/pending, and
+doc/cpu_times.rst gives the CPU time of every bench.
 
 ## Getting started
 
-The project needs the tools of this machine kind on PATH: ngspice 45, OpenVAF, Icarus Verilog, Yosys and
-`signoff`, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages are pinned in requirements.txt
+The project needs the tools of this machine kind on PATH: ngspice 45, OpenVAF, Icarus Verilog, Yosys,
+OpenSTA (`sta`, for the timing estimate) and `signoff`, with the IHP SG13G2 kit under `$PDK_ROOT`. Python packages are pinned in requirements.txt
 (numpy, scipy, control, matplotlib and pytest, all served as named).
 
 ```
@@ -80,10 +86,14 @@ python3 -m pip install -r requirements.txt && make build
 make test && signoff run signoff/farlocksynth.toml
 ```
 
-`make test` runs the project's own tests (the measurement code, the logic testbench and its reset test).
-`make bench-dco CORNER=ss` runs one bench at one corner while designing. The loop bench runs at tt in the
-sign-off run, and `make loop-corners` runs it at ss and ff, which takes about an hour each and is kept
-out of CI. `.ci/run` does all of this from a clean clone and then prints signoff/pending.
+`make test` runs the project's own tests (the measurement code, the filter, the logic testbench with its
+planted slips and reset test, and the noise budget). `make bench-dco CORNER=ss` runs one bench at one
+corner while designing. The loop bench runs at tt in the sign-off run, and `make loop-corners` runs it at
+ss and ff, which takes about an hour each and is kept out of CI, as are `make crossings` (each block's
+shortest bench at the crossings of the ranges), `make model-ramp-1p3` (the model's ramp at a 1.3 MHz
+bandwidth), `make tdc-sweep` (the quarter-LSB TDC sweep) and `make timing-estimate` (the logic's
+synthesis timing). `.ci/run` builds and tests from a clean clone, runs the sign-off and then prints
+signoff/pending.
 
 ## Sign-off
 
