@@ -25,8 +25,7 @@ form.
      - Logic bench: sixteen cold starts from DIV phases over 8 ns with +-12 MHz of band residue and
        K at x0.5 and x2 end with no cal_fail, the K estimate within -0.4 to +1.6 % of the model's
        and lock within 2 LSB. Model bench: the bandwidth and peaking rows are taken after a cold
-       start with band search and calibration at every corner (K estimate within 0.4 to 4.4 % of the
-       fitted K at tt, ss and ff).
+       start with band search and calibration at every corner (K estimate within 0.3 to 1.3 % of the fitted K at tt, ss and ff, signoff sim of the model bench).
    * - R2
      - blocker
      - The coil alone drifts about 0.7 % over temperature, and a 1.05 MHz loop lagged the 50 us
@@ -229,8 +228,7 @@ A (analog blocks).
        bandwidth at ff.
      - Closed-loop gain calibration scales alpha and rho to K = 0.05.
      - Built: gain_cal scales alpha and rho to K = 0.05. Logic bench cold starts at K x0.5 and x2;
-       model bench bandwidth and peaking after calibration at tt, ss and ff (1.67 to 1.72 MHz, 1.01
-       to 1.08 dB).
+       model bench bandwidth and peaking after calibration at tt, ss and ff (1.70 to 1.74 MHz, 1.04 to 1.10 dB, signoff sim of the model bench).
    * - L2
      - blocker
      - The first decoder took 12.1 ns and the filter 7.1 ns against the 8 ns period at the slow

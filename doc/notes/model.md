@@ -194,7 +194,7 @@ two steps after 9 cycles and rests at 0.19 steps over the last 32 of 200 cycles,
 
 The bench runs once a corner under signoff and prints each figure under the run that made it. The DCO
 scan (two transients) and fit, and the TDC fit (three transients), run side by side; then the settling
-run and the transistor run go side by side:
+run, the two transistor runs and the two model step runs go side by side:
 
 | run | circuit | gives |
 |---|---|---|
@@ -203,6 +203,8 @@ run and the transistor run go side by side:
 | tdc_fit | transistor TDC with its kit-cell drivers, 16 conversions from -20 to 460 ps in three transients, decoded by rtl/tdc_decode.sv | D and the line offset |
 | settle | dco.va fitted above, transistor TDC, bias, kit-cell drivers, farlock_logic | lock_err_steps |
 | transistor | every block as transistors with farlock_logic, 4.0 GHz output mode | div_ratio, correction_ratio, power_mw |
+| transistor_step | the same, with REF 150 ps early from the second cycle after acquire starts | the transistors' answer to the step |
+| model_step | the transistor runs' start in the model (dco.va fitted above, pll_core, the TDC code from the model's phase state), without and with the same step | the model's answer, agree_pct |
 
 The phase error is always taken from interpolated REF and DIV crossings at the TDC pins, as
 (t_div - t_ref - t_set) / D, with t_set the setpoint's interval on the fitted TDC line. A REF edge
@@ -211,35 +213,51 @@ without exactly one DIV edge within half a period fails the run.
 The logic is set up by benches/loop_harness.sv on a fast internal clock, so the registers cost a few
 nanoseconds instead of twenty REF cycles of transistor time. The harness hands the logic to REF while the
 sequencer waits in its settle state, then sets use_presets, so the loop starts in type-I acquire one REF
-cycle later. The harness also holds the DCO codes at the presets from time zero.
+cycle later. The harness also holds the DCO codes at the presets from time zero. The TDC fit and the
+settling run start from a supply ramp without an operating point, which KLU could not find for the TDC
+at ff and -40 C, and the tank decks carry a 1 Tohm node shunt and a 4 ps step for the same corner.
 
 In the settling run, dco.va holds DIV 60 ps past the setpoint until the sequencer reaches acquire. In
 the transistor run, REF is placed from the DIV edges of dco_fit, shifted by the preset's frequency
-offset, so that DIV arrives 4 steps after the setpoint. The first fine-code change then answers that
-error, and correction_ratio is the frequency change measured on the transistor tank over K_f alpha0 e.
+offset, so that DIV arrives 4 steps after the setpoint. The first fine-code change answers the REF edge
+2.5 cycles before the falling edge that registered it, which can come before START, and
+correction_ratio is the frequency change measured on the transistor tank over K_f alpha0 e for the
+error e at that edge.
 
-Note that the loop bench still takes K_f as the secant over fine 64 to 192 (281.6 kHz at tt), while
-the model bench takes the local slope at the lock code (286.9 kHz in its tt run). The dco bench's
-242 kHz at tt comes from the bank currents at band 28, a third method.
+For the agreement (R6) the transistor run is repeated with REF moved 150 ps earlier from the second
+cycle after acquire starts, and the model makes the same two runs from the same start (dco.va takes
+the shift as a voltage). Each side's answer is the stepped run's interval minus the plain run's, from
+the cycle the step lands on to the last transistor cycle (waves.step_response), so whatever both runs
+share cancels. agree_pct is the difference of the two answers over the transistors' answer.
+
+Note that the loop bench still takes K_f as the secant over fine 64 to 192, while the model bench
+takes the local slope at the lock code and the dco bench the bank currents at one band.
 
 ### Loop bench status at tt
 
-The loop bench on the second TDC, sign-off run of .ci/run at tt (schematic; the DCO and divider of the
-settling run are dco.va fitted here):
+The loop bench run alone at tt (signoff sim), on the merged logic with its 2.5 cycles of latency
+(schematic; the DCO and divider of the settling run are dco.va fitted here):
 
 | run | result | CPU |
 |---|---|---|
-| dco_scan | 4.270 GHz at coarse 0, 3.646 GHz at coarse 63, preset band 24 | 74 s |
-| dco_fit | 3.9969 GHz at coarse 24, fine 128, K_f = 281.6 kHz/LSB, preset fine 117 | 219 s |
-| tdc_fit, 16 conversions from -20 to 460 ps in three transients | D = 12.15 ps, line offset -0.4 ps, K = 0.046 | 745 s |
-| settle, 80 cycles from +60 ps | lock_err_steps 0.794 (last 32 cycles), two words in 80 not valid | 2196 s |
-| transistor, 10 cycles | div_ratio 32.0, correction_ratio 1.68, power 23.5 mW | 2488 s |
+| dco_scan | 4.270 GHz at coarse 0, 3.646 GHz at coarse 63, preset band 24 | 94 s |
+| dco_fit | 3.9969 GHz at coarse 24, fine 128, K_f = 281.6 kHz/LSB, preset fine 117 | 278 s |
+| tdc_fit, 16 conversions in three transients | D = 12.15 ps, line offset 3.1 ps, K = 0.046 | 723 s |
+| settle, 80 cycles from +5.1 steps | lock_err_steps 0.140 (last 32 cycles), every word valid | 2450 s |
+| transistor, 10 cycles | div_ratio 32.0, correction_ratio 1.71, power 23.4 mW | 2749 s |
+| transistor_step | the step taken back by 77.3 ps over 8 cycles | 2796 s |
 
-These were run on the logic before band search and the code pipeline register. The loop bench has not
-been run on the merged logic.
+The bench printed correction_ratio 24.7 in that run, because it paired the first code change with an
+error 1.5 cycles back, as before the pipeline register; the ratio above is the same run's waveforms
+measured with the corrected pairing. The model step runs were added after it and were run with its fits:
+the model takes back 73.6 ps over the same 8 cycles, 4.8 % less than the transistors.
 
-With the TDC fit in one transient (the change before) the fit gave 12.16 ps and 3.0 ps and the settling
-run 0.774 steps; the three transients convert the same intervals, each after its own warm-up.
+In the transistor run the TDC reads about 3 codes (36 ps) later than its fit from the tdc_fit deck
+predicts: the first words read 33 where the crossings give 29.7. The loop answers the code it reads, so
+its first correction is 16 LSB where the model expects 9.4, and correction_ratio is 1.7 rather than 1.
+The DCO answers the code as the fit predicts (4.52 MHz for 16 LSB against 4.51 MHz from K_f). The
+difference between the two decks is in the DIV edge (the last TSPC stage in the transistor run, a kit
+buffer in tdc_fit) and the supply, and it is not mended; the agreement runs difference it away.
 
 On the first TDC the bench gave no figures: its transfer had only the codes 0, 6, 22 and 63 between
 -10 and 510 ps, so tdc_fit failed as it must, and a transistor run with a stand-in TDC line read a
