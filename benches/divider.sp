@@ -31,9 +31,7 @@ CWTN tn 0 20f
 XDUT tp tn div nbias vcm vdd_div 0 divider
 XLOAD load_q div vdd_aux vdd_aux vdd_aux 0 sg13g2_dfrbpq_1
 
-* The TSPC stages' dynamic nodes have no DC path but leakage: at -40 C the operating point needs a
-* 1 Tohm shunt on every node.
-.option method=trap rshunt=1e12
+.option method=trap
 
 .control
 set wr_singlescale

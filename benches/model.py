@@ -65,8 +65,8 @@ SUPPLY_RAMP = 1e-9
 # operating point without a shunt of 1 Tohm on every node.
 TANK_OPTIONS = "rshunt=1e12"
 
-# Trap at 5 ps stops on a time step too small in the tank's first nanoseconds at ff and -40 C, and
-# 4 ps is the dco bench's step. The transistor run keeps 5 ps for its CPU time at tt.
+# Trap at 5 ps stopped on a time step too small in the tank's first nanoseconds at ff and -40 C with a
+# wider core, and 4 ps is the dco bench's step. The transistor run keeps 5 ps for its CPU time at tt.
 TANK_STEP = 4e-12
 
 # The logic samples the TDC word long after it settles, so mixed decks keep the analog trtol.

@@ -93,7 +93,12 @@ would need about 460 CPU minutes, more than 8 cores give in an hour. CI therefor
 and ``make loop-corners`` runs the other two. At ss, on the logic before the calibrations were added,
 it took 6513 s of CPU and 3483 s of wall time on a loaded machine.
 
-The whole of CI is timed at the end of every change of this size; the last recorded runs took 3946 s
-(over the hour) and then 3404 s and 3052 s after the loop bench's fits went side by side and the
-project's tests beside the sign-off. Its margin under the hour is set by the loop bench's long runs,
-and the lean TDC of T8 is what would shorten them.
+The whole of CI is timed at the end of every change of this size. The runs before this logic took
+3946 s (over the hour) and then 3404 s and 3052 s after the loop bench's fits went side by side and
+the project's tests beside the sign-off. The run of .ci/run on a clean clone with this logic, the
+model bench and the agreement runs (commit e521dbb) took 4955 s, well over the hour. The model bench
+at three corners, queued ahead of it by the order of the rows, delayed the loop bench's start to 13
+minutes, and its two ten-cycle transistor runs then took about 55 minutes each, longer than the 46
+minutes of the run alone; the node shunt those decks gained for -40 C is the one change to them. The
+project's tests took 1813 s beside the sign-off. Bringing CI back under the hour needs the lean TDC of
+T8 and shorter transistor runs, and it is listed in signoff/pending.

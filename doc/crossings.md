@@ -32,9 +32,10 @@ The DCO was not run at the crossings, because its circuits changed after these r
 ## What broke
 
 - **Divider at ss_cold and ff_wcs, first run.** Neither found an operating point. The TSPC stages'
-  dynamic nodes have no DC path but leakage, and at -40 C the matrix is close to singular. The
-  divider bench now carries a 1 Tohm shunt on every node (`rshunt`), as the tank decks do, and both
-  corners then simulate.
+  dynamic nodes have no DC path but leakage, and at -40 C the matrix is close to singular. With a
+  1 Tohm shunt on every node (`rshunt`), as the tank decks carry, both corners simulate, and these
+  are the figures in the table. The same shunt stopped the divider bench's operating point at the ff
+  sign-off corner in the sign-off run, so the divider bench itself carries no shunt.
 - **Divider at ss_cold.** With an operating point the chain counts 33 DCO cycles in a DIV cycle at
   4.0 GHz and fails at 3.5 and 4.6 GHz. Slow devices at -40 C and 1.14 V are the chain's weakest case,
   and its tails sit closest to their limit there (0.169 V). It is not mended yet and stands in

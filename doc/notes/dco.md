@@ -147,3 +147,5 @@ than at 125 C.
 | no start-up at ss in the low band | the mirrored NMOS tail and both pairs did not fit in 1.14 V | tail made an enable switch, PMOS pair at minimum length, pairs widened |
 | tail current well below the mirror ratio at tt | the mirror gate sat 30 mV lower while oscillating, probably pulled by the tail node's second harmonic through Cgd (not pursued) | went away with the mirror |
 | drift +71 ppm/K at ff | channels on PTAT, where the PTAT rise cancels the threshold fall, and the core and banks already drift upward | gates on PTAT and channels on the tank, 5 um2 a side |
+| model jitter 2.05 ps at ss and ramp error 19.3 ps at tt with a repaired DCO (model bench, signoff sim) | a branch loaded the dco bench with the output path, biased the off-state plates, widened the core for a start-up margin of 2.44 at ss 125 C and grew the dco_tc varactors from 5 to 20 um2 a side to hold drift; the larger varactor passes the PTAT line's noise into the tank four times as strongly (the bias term of the jitter went from 0.43 to 1.74 ps at ss), and the drift moved rather than fell (+115 ppm/K at ff below 27 C, -46 ppm/K at ss above it) | the branch was taken back out; the repairs wait for a varactor path that holds drift without the noise (a filtered PTAT line, or the slow second accumulator in tracking) |
+

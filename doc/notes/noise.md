@@ -216,3 +216,6 @@ give 2.93 MHz at K x1.15 and are refused in either case.
 - The DCO runs at one band and fine code. The divider and output path load the tank in the kick runs
   but are left out of the bias-point deck.
 - Supply noise and the spur bench are not part of this budget.
+- At ff the kicks, spaced for a 250 ps period, can leave a gap of more than 60 degrees in the cycle (62
+  degrees in the model bench's ff run), and the estimate is then refused. No jitter row applies at ff,
+  so the model bench gives its other figures there and prints no jitter_ps.
