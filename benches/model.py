@@ -374,6 +374,11 @@ def tdc_fit(parts):
             "intervals": measured, "codes": code, "cpu": sum(part["cpu"] for part in parts)}
 
 
+def band_table(scan, dco):
+    """dco.va's band capacitances from the scan's bank ends, anchored at the fitted preset band."""
+    return fit.linear_table(scan["f_top"], scan["f_bottom"], dco["f_mid"], dco["coarse"], 128, dco["kf"], L_TANK)
+
+
 # ---------------------------------------------------------------------------------------------
 # Settling run: behavioural DCO and dividers, everything else as built
 
@@ -401,7 +406,7 @@ def settle(corner, work, scan, dco, tdc, t_set):
     ref_pin = ref_delay + REF_EDGE / 2 + tdc["ref_buffer"]
     div_delay = ref_pin + t_set + START_ERROR - tdc["div_buffer"]
 
-    table = fit.linear_table(scan["f_top"], scan["f_bottom"], dco["f_mid"], dco["coarse"], 128, dco["kf"], L_TANK)
+    table = band_table(scan, dco)
     params = {"l_tank": L_TANK, "kf": dco["kf"], "f_kf": dco["f_mid"], "div_delay": div_delay,
               "div_edge": 16e-12}
     vvp = loop_logic(work, dco["coarse"], dco["fine"])
@@ -507,7 +512,7 @@ def model_step_runs(corner, work, scan, dco, tdc):
     """The transistor runs' start in the model (dco.va fitted here, pll_core, the TDC code from the
     model's phase state), without and with REF moved PHASE_STEP earlier from STEP_CYCLE on. Returns
     the REF-to-DIV intervals of MODEL_STEP_CYCLES cycles from START for each, and the CPU."""
-    table = fit.linear_table(scan["f_top"], scan["f_bottom"], dco["f_mid"], dco["coarse"], 128, dco["kf"], L_TANK)
+    table = band_table(scan, dco)
     step_ps = tdc["step"] * 1e12
     setup = behavioural.LoopSetup(
         vdd=corner.vdd, temp=corner.temp, l_tank=L_TANK, kf=dco["kf"], f_kf=dco["f_mid"],
@@ -628,14 +633,14 @@ def measure_transistor(trace, vdd, dco, tdc, t_set):
     time_axis = trace["time"]
     errors = cycle_errors(trace, vdd, t_set, tdc["step"], TRANSISTOR_CYCLES)
     start = waves.crossings(time_axis, trace["start"], level)[0]
-    ref = waves.crossings(time_axis, trace["ref"], level)
-    ref = ref[ref > start - REF_PERIOD][:TRANSISTOR_CYCLES]
+    every_ref = waves.crossings(time_axis, trace["ref"], level)
+    ref = every_ref[every_ref > start - REF_PERIOD][:TRANSISTOR_CYCLES]
     window = (ref[0], ref[-1])
 
     # divide ratio from edge counts
     dco_edges = waves.crossings(time_axis, trace["tp"] - trace["tn"], 0.0)
-    div = waves.crossings(time_axis, trace["div"], level)
-    div = div[(div >= window[0]) & (div <= window[1] + REF_PERIOD)]
+    every_div = waves.crossings(time_axis, trace["div"], level)
+    div = every_div[(every_div >= window[0]) & (every_div <= window[1] + REF_PERIOD)]
     div_ratio = waves.cycles_per_cycle(dco_edges, div)
 
     # first code change after START: frequency over the REF cycle before and after it
@@ -650,12 +655,10 @@ def measure_transistor(trace, vdd, dco, tdc, t_set):
     # before the falling edge that registered it. That edge can come before START, so it is found
     # among all REF edges. The type-I filter answers from the preset, so the first change is alpha0
     # times the error.
-    every_ref = waves.crossings(time_axis, trace["ref"], level)
     cause_at = ref[change] - round(LATENCY - 0.5) * REF_PERIOD
     cause = every_ref[np.argmin(np.abs(every_ref - cause_at))]
     if abs(cause - cause_at) > REF_PERIOD / 4:
         raise MeasureError(f"no REF edge near {cause_at:.4e} s for the first code change")
-    every_div = waves.crossings(time_axis, trace["div"], level)
     cause_error = waves.phase_error_steps(waves.pair_intervals([cause], every_div, REF_PERIOD), t_set,
                                           tdc["step"])[0]
     delta_y = ALPHA0 * cause_error

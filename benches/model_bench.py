@@ -24,9 +24,6 @@ TEMPS = (-40.0, 27.0, 125.0)
 KF_GUESS = 250e3
 SLOPE_CODES = 16
 END_WINDOW = (1.5e-9, 4e-9)
-# The divider's operating point at ss and -40 C does not converge without a shunt; 1 Tohm from every
-# node to ground loads nothing measurable.
-TANK_OPTIONS = "rshunt=1e12"
 TDC_POINTS = 12
 TDC_PARTS = 1
 TDC_SWEEP = (-20e-12, 460e-12)
@@ -73,7 +70,7 @@ def slope_points(corner, work, coarse, fine, pool):
     operating point. A 32-code step in one transient swings the frequency 13 MHz for a nanosecond and
     settles over about 3 ns, longer than the windows allow."""
     codes = (fine, fine - SLOPE_CODES, fine + SLOPE_CODES)
-    return [pool.submit(loop.band_end, corner, work / f"fine{code}", coarse, None, END_WINDOW, code, TANK_OPTIONS)
+    return [pool.submit(loop.band_end, corner, work / f"fine{code}", coarse, None, END_WINDOW, code)
             for code in codes]
 
 
@@ -92,8 +89,8 @@ def transistor_fits(corner, work, ledger, pool):
     if home not in TEMPS:
         raise MeasureError(f"the corner's temperature {home} C is not one of the table's {TEMPS}")
 
-    ends = [pool.submit(loop.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW, 128,
-                        TANK_OPTIONS) for code in (0, fit.BANDS - 1)]
+    ends = [pool.submit(loop.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW, 128)
+            for code in (0, fit.BANDS - 1)]
     tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST)
                 for k, intervals in enumerate(sweep)]
 
@@ -105,7 +102,7 @@ def transistor_fits(corner, work, ledger, pool):
     guess = min(255 - SLOPE_CODES, max(SLOPE_CODES, 128 + round((f_band - F_TARGET) / KF_GUESS)))
     slope_jobs = slope_points(corner, work / "slope_fit", coarse, guess, pool)
     other = {temp: pool.submit(loop.band_end, corner, work / "preset_band" / f"{temp:g}C", coarse, temp,
-                               END_WINDOW, guess, TANK_OPTIONS) for temp in TEMPS if temp != home}
+                               END_WINDOW, guess) for temp in TEMPS if temp != home}
 
     slope = slope_fit(slope_jobs, guess)
     ledger.add("slope_fit", slope["cpu"])
