@@ -17,6 +17,7 @@ F_TARGET = loop.F_TARGET
 L_TANK = loop.L_TANK
 REF_PERIOD = loop.REF_PERIOD
 SETPOINT = loop.SETPOINT
+LATENCY = loop.LATENCY
 
 # Transistor fits, at most three ngspice runs at a time
 PARALLEL = 3
@@ -45,8 +46,6 @@ K_ESTIMATE_SCALE = 2048
 DESIGN_ALPHA = 1.2
 DESIGN_RHO = 0.0125
 
-# The RTL registers a new code 2.5 REF cycles after the edge it answers.
-LATENCY = 2.5
 
 
 class Ledger:
