@@ -37,9 +37,9 @@ test: build
 bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# the loop bench at ss and ff, outside CI for its CPU time
+# the loop bench at ss and ff alone, as the sign-off run makes them
 loop-corners: build
-	LOOP_CORNERS=ss,ff signoff sim $(CONFIG) loop --corner ss,ff
+	signoff sim $(CONFIG) loop --corner ss,ff
 
 # the model bench with the tracking gains forced to a 1.3 MHz bandwidth for the ramp, outside CI
 model-ramp-1p3: build

@@ -78,6 +78,10 @@ TDC_POINTS = 16
 TDC_FIT_PARTS = 3
 TDC_SWEEP = (-20e-12, 460e-12)
 
+# DIV's delay from its clock source through the last divider stage less REF's through its buffer,
+# about 170 ps at tt. It only centres the TDC fit's sweep, which takes the intervals it measures.
+STAGE_DELAY = 170e-12
+
 
 class Corner:
     def __init__(self):
@@ -293,6 +297,45 @@ def ref_source(delay, vdd, step_from=None, stop=None):
     return f"{source}\nXREFBUF ref ref_src vdd 0 sg13g2_buf_2"
 
 
+def wire_load(net):
+    """The divider's wire load on one of its nets, as written in its level."""
+    for line in (LEVELS / "divider.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0][0].upper() == "C" and words[1].upper() == net.upper():
+            return words[3]
+    raise RuntimeError(f"no wire load on {net} in {LEVELS / 'divider.sp'}")
+
+
+def div_stage(clock, vdd):
+    """DIV at the TDC pin as the loop makes it: the divider's last TSPC stage with its wire load on
+    DIV, clocked through a kit buffer. The stage and its buffer have a supply of their own that is up
+    from time zero, so that .ic can start them where the next clock edge makes DIV rise (a TSPC
+    stage has no reset)."""
+    return f"""vdd_div vdd_div 0 {vdd}
+XCKBUF ck_div {clock} vdd_div 0 sg13g2_buf_1
+XDIVSTAGE ck_div div div_b vdd_div 0 tspc_div2
+cwire_div div 0 {wire_load("DIV")}
+.ic v(ck_div)=0 v(xckbuf.net1)={vdd} v(div)=0 v(div_b)={vdd}
+.ic v(xdivstage.d)={vdd} v(xdivstage.x)=0 v(xdivstage.y)={vdd}"""
+
+
+def stage_delays(clock_edges, div_edges):
+    """Delay from each clock edge that makes DIV rise to that DIV edge at the TDC pin. The stage
+    toggles on every clock edge, so DIV must rise after the first, third, fifth ... edge; a stage that
+    started on the other half of its cycle fails here."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    rising = clock_edges[::2]
+    if clock_edges.size != 2 * div_edges.size or div_edges.size == 0:
+        raise MeasureError(f"{clock_edges.size} clock edges for {div_edges.size} DIV edges at the last stage")
+    delays = div_edges - rising
+    gaps = np.diff(clock_edges)
+    if np.any(delays <= 0) or np.any(delays >= np.min(gaps)):
+        raise MeasureError("DIV does not rise on the first clock edge of each pair: the last stage "
+                           "started on the wrong half of its cycle")
+    return delays
+
+
 def tdc_fit_part(corner, work, intervals, first=3):
     """Conversions of the transistor TDC at these REF-to-DIV intervals, in one transient of its own, the
     first at REF cycle `first` (cycle 0 is before the TDC's reset is released)."""
@@ -300,12 +343,15 @@ def tdc_fit_part(corner, work, intervals, first=3):
     width = raw_width()
     vdd = corner.vdd
     ref_delay = 2e-9
+
+    # two clock pulses a conversion, the first of which makes DIV rise
     points = [(0.0, 0.0)]
     for n, interval in enumerate(intervals):
-        rise = ref_delay + (first + n) * REF_PERIOD + interval
-        fall = rise + REF_PERIOD / 2
-        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
-    div_pwl = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+        rise = ref_delay + (first + n) * REF_PERIOD + interval - STAGE_DELAY
+        for edge in (rise, rise + REF_PERIOD / 2):
+            points += [(edge, 0.0), (edge + REF_EDGE, vdd), (edge + REF_PERIOD / 4, vdd),
+                       (edge + REF_PERIOD / 4 + REF_EDGE, 0.0)]
+    clock_pwl = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
     stop = ref_delay + (first + len(intervals) + 1) * REF_PERIOD
 
     build = work / "logic"
@@ -315,12 +361,13 @@ def tdc_fit_part(corner, work, intervals, first=3):
     outputs = [f"secl{k}_l" for k in reversed(range(5))] + [f"sech{k}_l" for k in reversed(range(5))] + ["rstb_l"]
     digital_out = [f"d_{net}" for net in outputs]
 
-    deck = f"""{head(corner, "tdc fit: transistor TDC with kit-cell drivers, swept REF-to-DIV interval", [tdc_sp])}
+    title = "tdc fit: transistor TDC with kit-cell drivers, DIV from the last divider stage, swept REF-to-DIV interval"
+    deck = f"""{head(corner, title, [tdc_sp])}
 
 {supply(vdd)}
 {ref_source(ref_delay, vdd)}
-vdiv div_src 0 {div_pwl}
-XDIVBUF div div_src vdd 0 sg13g2_buf_1
+vclock ck_src 0 {clock_pwl}
+{div_stage("ck_src", vdd)}
 {decks.instance("TDC", tdc_sp, "tdc", tdc_nets(width))}
 {logic_loads(width)}
 {control_drivers()}
@@ -332,23 +379,24 @@ alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] fit_logic
 aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog
 
 .options method=trap klu
-.save v(ref_src) v(ref) v(div_src) v(div)
+.save v(ref_src) v(ref) v(ck_src) v(div)
 .control
 tran 10p {stop:.6g} 0 25p uic
-write tdc_fit.raw v(ref_src) v(ref) v(div_src) v(div)
+write tdc_fit.raw v(ref_src) v(ref) v(ck_src) v(div)
 quit 0
 .endc
 .end
 """
     cpu = simulate(work, deck, "tdc_fit", xtrtol=XTRTOL)
-    trace = load_run(work / "tdc_fit.raw", ["ref_src", "ref", "div_src", "div"], stop)
+    trace = load_run(work / "tdc_fit.raw", ["ref_src", "ref", "ck_src", "div"], stop)
     level = vdd / 2
     ref = waves.crossings(trace["time"], trace["ref"], level)
     ref_src = waves.crossings(trace["time"], trace["ref_src"], level)
     div = waves.crossings(trace["time"], trace["div"], level)
-    div_src = waves.crossings(trace["time"], trace["div_src"], level)
-    if ref.size != ref_src.size or div.size != div_src.size or div.size != len(intervals):
+    clock = waves.crossings(trace["time"], trace["ck_src"], level)
+    if ref.size != ref_src.size or div.size != len(intervals):
         raise MeasureError("REF or DIV edges lost between source and TDC pin")
+    div_stage_delays = stage_delays(clock, div)
 
     try:
         rows = np.loadtxt(work / "tdc_codes.txt", ndmin=2)
@@ -360,7 +408,7 @@ quit 0
         raise MeasureError("a conversion is missing from the TDC code log")
     return {"intervals": waves.pair_intervals(ref[first:first + len(intervals)], div, REF_PERIOD),
             "codes": np.array([codes[n] for n in conversions]),
-            "ref_buffer": ref - ref_src, "div_buffer": div - div_src, "cpu": cpu}
+            "ref_buffer": ref - ref_src, "div_stage": div_stage_delays, "cpu": cpu}
 
 
 def tdc_fit(parts):
@@ -370,7 +418,7 @@ def tdc_fit(parts):
     step, t0 = fit.fit_tdc(measured, code)
     return {"step": step, "t0": t0,
             "ref_buffer": float(np.median(np.concatenate([part["ref_buffer"] for part in parts]))),
-            "div_buffer": float(np.median(np.concatenate([part["div_buffer"] for part in parts]))),
+            "div_stage": float(np.median(np.concatenate([part["div_stage"] for part in parts]))),
             "intervals": measured, "codes": code, "cpu": sum(part["cpu"] for part in parts)}
 
 
@@ -404,11 +452,12 @@ def settle(corner, work, scan, dco, tdc, t_set):
     vdd = corner.vdd
     ref_delay = 2e-9
     ref_pin = ref_delay + REF_EDGE / 2 + tdc["ref_buffer"]
-    div_delay = ref_pin + t_set + START_ERROR - tdc["div_buffer"]
+    div_delay = ref_pin + t_set + START_ERROR - tdc["div_stage"]
 
+    # dco.va divides by 16 to the last stage's clock, which then makes DIV as in the chip
     table = band_table(scan, dco)
     params = {"l_tank": L_TANK, "kf": dco["kf"], "f_kf": dco["f_mid"], "div_delay": div_delay,
-              "div_edge": 16e-12}
+              "div_edge": 16e-12, "f_ref": 2 / REF_PERIOD, "ratio": 16}
     vvp = loop_logic(work, dco["coarse"], dco["fine"])
     osdi = decks.compile_dco(work / "logic")
     to_logic, digital_in = tdc_inputs_to_logic(width)
@@ -420,17 +469,18 @@ def settle(corner, work, scan, dco, tdc, t_set):
     drivers += [f"XDF{k} f{k} f{k}_l vdd 0 sg13g2_buf_1" for k in range(8)]
     stop = stop_time(ref_delay, SETTLE_CYCLES)
 
-    deck = f"""{head(corner, "settling run: dco.va with the transistor TDC, bias, drivers and farlock_logic", [tdc_sp])}
+    title = "settling run: dco.va and the last divider stage with the transistor TDC, bias, drivers and farlock_logic"
+    deck = f"""{head(corner, title, [tdc_sp])}
 
 {supply(vdd)}
 vtemp temp 0 {corner.temp}
 {ref_source(ref_delay, vdd)}
 
-* behavioural DCO and dividers, fitted at this corner
+* behavioural DCO and dividers, fitted at this corner, and the last stage as built
 {decks.dco_model("dco_fit", params, [(c, c) for c in table])}
-{decks.dco_instance("dco", "dco_fit", coarse, fine, "temp", "start", "div_model", "freq", "vdd", "0")}
+{decks.dco_instance("dco", "dco_fit", coarse, fine, "temp", "start", "ck_model", "freq", "vdd", "0")}
 {chr(10).join(drivers)}
-XDIVBUF div div_model vdd 0 sg13g2_buf_1
+{div_stage("ck_model", vdd)}
 
 * blocks as built
 {decks.instance("TDC", tdc_sp, "tdc", tdc_nets(width))}
@@ -445,17 +495,19 @@ alogic [{' '.join(digital_in)}] [{' '.join(digital_out)}] loop_logic
 aout [{' '.join(digital_out)}] [{' '.join(outputs)}] to_analog
 
 .options method=trap klu
-.save v(ref) v(div) v(start) v(fault) v(freq)
+.save v(ref) v(div) v(start) v(fault) v(freq) v(ck_model)
 .control
 tran 20p {stop:.6g} 0 20p uic
-write settle.raw v(ref) v(div) v(start) v(fault) v(freq)
+write settle.raw v(ref) v(div) v(start) v(fault) v(freq) v(ck_model)
 quit 0
 .endc
 .end
 """
     cpu = simulate(work, deck, "settle", [osdi], xtrtol=XTRTOL)
-    trace = load_run(work / "settle.raw", ["ref", "div", "start", "fault"], stop)
+    trace = load_run(work / "settle.raw", ["ref", "div", "start", "fault", "ck_model"], stop)
     check_setup(trace, vdd)
+    first_div = waves.crossings(trace["time"], trace["div"], vdd / 2)[:4]
+    stage_delays(waves.crossings(trace["time"], trace["ck_model"], vdd / 2)[:2 * first_div.size], first_div)
     errors = cycle_errors(trace, vdd, t_set, tdc["step"], SETTLE_CYCLES)
     start = waves.crossings(trace["time"], trace["start"], vdd / 2)[0]
     invalid = words_after(work, start)
@@ -472,17 +524,22 @@ def words_after(work, start):
     return waves.invalid_words(lines, start * 1e9)
 
 
-def acquire_time(ref_delay):
-    """The harness hands over on the first REF falling edge after its set-up, and acquire starts
-    WAIT_REF + 1 cycles later."""
+def handover_time(ref_delay):
+    """The harness hands the logic to REF on the first REF falling edge after its set-up."""
     first_fall = ref_delay + REF_PERIOD / 2
-    handover = first_fall + REF_PERIOD * max(0, -(-(SETUP_END - first_fall) // REF_PERIOD))
-    return handover + (WAIT_REF + 1) * REF_PERIOD
+    return first_fall + REF_PERIOD * max(0, -(-(SETUP_END - first_fall) // REF_PERIOD))
+
+
+def acquire_time(ref_delay):
+    """START rises WAIT_REF + 2 falling edges after the hand-over: the harness writes use_presets on
+    the WAIT_REF + 1st, and the sequencer enters acquire on the next."""
+    return handover_time(ref_delay) + (WAIT_REF + 2) * REF_PERIOD
 
 
 def stop_time(ref_delay, cycles):
-    """End of a loop run, once the last cycle's code change can be seen."""
-    return acquire_time(ref_delay) + cycles * REF_PERIOD + 2e-9
+    """End of a loop run of `cycles` REF edges from the one before START, once the last cycle's code
+    change can be seen."""
+    return acquire_time(ref_delay) + (cycles - 1) * REF_PERIOD + 2e-9
 
 
 def check_setup(trace, vdd):
@@ -506,19 +563,20 @@ def cycle_errors(trace, vdd, t_set, step, cycles):
 
 
 # ---------------------------------------------------------------------------------------------
-# The model's answer to the same phase step
+# The model from the transistor run's start, without and with the step
 
-def model_step_runs(corner, work, scan, dco, tdc):
-    """The transistor runs' start in the model (dco.va fitted here, pll_core, the TDC code from the
-    model's phase state), without and with REF moved PHASE_STEP earlier from STEP_CYCLE on. Returns
-    the REF-to-DIV intervals of MODEL_STEP_CYCLES cycles from START for each, and the CPU."""
+def model_step_runs(corner, work, scan, dco, tdc, start_error):
+    """The transistor run's start in the model (dco.va fitted here, pll_core, the TDC code from the
+    model's phase state), DIV start_error past the setpoint, without and with REF moved PHASE_STEP
+    earlier from STEP_CYCLE on. Returns the intervals less the setpoint's over MODEL_STEP_CYCLES
+    cycles from START for each, and the CPU."""
     table = band_table(scan, dco)
     step_ps = tdc["step"] * 1e12
     setup = behavioural.LoopSetup(
         vdd=corner.vdd, temp=corner.temp, l_tank=L_TANK, kf=dco["kf"], f_kf=dco["f_mid"],
         table=[(c, c) for c in table], coarse=dco["coarse"], fine=dco["fine"], step_ps=step_ps,
         offset_ps=tdc["t0"] * 1e12 - step_ps / 2, setpoint=SETPOINT,
-        start_error_ps=START_STEPS_TRANSISTOR * step_ps, stop=MODEL_STEP_STOP)
+        start_error_ps=start_error * 1e12, stop=MODEL_STEP_STOP)
 
     def intervals(name):
         trace, _, cpu = behavioural.run(setup, work / name, f"model {name}: dco.va fitted here, pll_core from presets")
@@ -538,20 +596,18 @@ def model_step_runs(corner, work, scan, dco, tdc):
     return {"plain": plain, "stepped": stepped, "cpu": cpu_plain + cpu_stepped}
 
 
-def agreement(run, stepped, model, step):
-    """Step responses of transistors and model over the same cycles after the step lands, and their
-    difference in percent of the transistors'."""
-    plain, moved = run["errors"] * step, stepped["errors"] * step
-    after = plain.size - 1 - waves.step_landing(plain, moved, PHASE_STEP, STEP_TOLERANCE)
-    transistors = waves.step_response(plain, moved, PHASE_STEP, STEP_TOLERANCE, after)
-    behaviour = waves.step_response(model["plain"], model["stepped"], PHASE_STEP, STEP_TOLERANCE, after)
-    return transistors, behaviour, waves.agreement_pct(behaviour, transistors), after
+def agreement(run, model, step):
+    """Answers of transistors and model to the step, each against the model's run without it, and
+    their difference in percent of the transistors'."""
+    transistors, behaviour, cycles = waves.shared_step_answers(
+        model["plain"], model["stepped"], run["errors"] * step, PHASE_STEP, STEP_TOLERANCE)
+    return transistors, behaviour, waves.agreement_pct(behaviour, transistors), cycles
 
 
 # ---------------------------------------------------------------------------------------------
-# Ten cycles with every block as transistors
+# Ten cycles with every block as transistors, started in lock, with the phase step
 
-def transistor_run(corner, work, dco, tdc, t_set, stepped=False):
+def transistor_run(corner, work, dco, tdc, t_set):
     tdc_sp, dco_sp = LEVELS / "tdc.sp", LEVELS / "dco.sp"
     divider_sp, outpath_sp = LEVELS / "divider.sp", LEVELS / "outpath.sp"
     width = raw_width()
@@ -574,10 +630,10 @@ def transistor_run(corner, work, dco, tdc, t_set, stepped=False):
     outputs = logic_outputs()
     digital_out = [f"d_{net}" for net in outputs]
     stop = stop_time(ref_delay, TRANSISTOR_CYCLES)
-    step_from = acquire_time(ref_delay) + STEP_CYCLE * REF_PERIOD if stepped else None
-    title = "ten cycles on transistors: every block as built, farlock_logic in d_cosim"
-    if stepped:
-        title += f", REF {PHASE_STEP * 1e12:.0f} ps early from cycle {STEP_CYCLE}"
+    handover = handover_time(ref_delay)
+    step_from = acquire_time(ref_delay) + STEP_CYCLE * REF_PERIOD
+    title = (f"ten cycles on transistors: every block as built, farlock_logic in d_cosim, "
+             f"REF {PHASE_STEP * 1e12:.0f} ps early from cycle {STEP_CYCLE}")
 
     deck = f"""{head(corner, title, [dco_sp, divider_sp, outpath_sp, tdc_sp])}
 
@@ -618,9 +674,7 @@ quit 0
     names = ["ref", "div", "tp", "tn", "start", "fault", "i(vdd)"] + [f"f{k}_l" for k in range(8)]
     trace = load_run(work / "transistor.raw", names, stop)
     check_setup(trace, vdd)
-    if stepped:
-        return {"errors": cycle_errors(trace, vdd, t_set, tdc["step"], TRANSISTOR_CYCLES), "cpu": cpu}
-    return measure_transistor(trace, vdd, dco, tdc, t_set) | {"cpu": cpu, "ref_delay": ref_delay}
+    return measure_transistor(trace, vdd, dco, tdc, t_set, handover, step_from) | {"cpu": cpu, "ref_delay": ref_delay}
 
 
 def fine_code(trace, at, vdd):
@@ -628,19 +682,22 @@ def fine_code(trace, at, vdd):
     return sum(int(trace[f"f{k}_l"][index] > vdd / 2) << k for k in range(8))
 
 
-def measure_transistor(trace, vdd, dco, tdc, t_set):
+def measure_transistor(trace, vdd, dco, tdc, t_set, handover, step_from):
+    """Count, sign and power from the cycles between the hand-over to REF and the step, and the phase
+    error of every cycle from START for the step's answer."""
     level = vdd / 2
     time_axis = trace["time"]
     errors = cycle_errors(trace, vdd, t_set, tdc["step"], TRANSISTOR_CYCLES)
     start = waves.crossings(time_axis, trace["start"], level)[0]
     every_ref = waves.crossings(time_axis, trace["ref"], level)
     ref = every_ref[every_ref > start - REF_PERIOD][:TRANSISTOR_CYCLES]
-    window = (ref[0], ref[-1])
+    before = waves.edges_between(every_ref, handover, step_from, 2)
+    window = (before[0], before[-1])
 
     # divide ratio from edge counts
     dco_edges = waves.crossings(time_axis, trace["tp"] - trace["tn"], 0.0)
     every_div = waves.crossings(time_axis, trace["div"], level)
-    div = every_div[(every_div >= window[0]) & (every_div <= window[1] + REF_PERIOD)]
+    div = waves.edges_between(every_div, window[0], step_from, 2)
     div_ratio = waves.cycles_per_cycle(dco_edges, div)
 
     # first code change after START: frequency over the REF cycle before and after it
@@ -653,24 +710,23 @@ def measure_transistor(trace, vdd, dco, tdc, t_set):
 
     # The model's answer to the phase error that caused the change, at the REF edge LATENCY cycles
     # before the falling edge that registered it. That edge can come before START, so it is found
-    # among all REF edges. The type-I filter answers from the preset, so the first change is alpha0
-    # times the error.
+    # among all REF edges, and it must come before the step. The type-I filter answers from the
+    # preset, so the first change is alpha0 times the error.
     cause_at = ref[change] - round(LATENCY - 0.5) * REF_PERIOD
     cause = every_ref[np.argmin(np.abs(every_ref - cause_at))]
     if abs(cause - cause_at) > REF_PERIOD / 4:
         raise MeasureError(f"no REF edge near {cause_at:.4e} s for the first code change")
+    if cause >= step_from:
+        raise MeasureError("the first code change answers the step, not the start")
     cause_error = waves.phase_error_steps(waves.pair_intervals([cause], every_div, REF_PERIOD), t_set,
                                           tdc["step"])[0]
     delta_y = ALPHA0 * cause_error
     correction = waves.correction_ratio(f_before, f_after, dco["kf"], delta_y)
 
-    # supply power over the measured cycles
-    inside = (time_axis >= window[0]) & (time_axis <= window[1])
-    t, i = time_axis[inside], trace["i(vdd)"][inside]
-    current = -float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))) / (t[-1] - t[0])
+    power = waves.supply_power(time_axis, trace["i(vdd)"], vdd, *window)
     return {"errors": errors, "div_ratio": div_ratio, "correction_ratio": correction,
-            "power_mw": current * vdd * 1e3, "codes": codes, "f_before": f_before, "f_after": f_after,
-            "cause_error": cause_error}
+            "power_mw": power * 1e3, "codes": codes, "f_before": f_before, "f_after": f_after,
+            "cause_error": cause_error, "before_cycles": before.size - 1}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -687,13 +743,8 @@ def tank_fits(corner, work):
     return scan, dco_fit(corner, work / "dco_fit", scan["coarse"])
 
 
-def loop(corner):
-    missing = missing_blocks()
-    if missing:
-        raise RuntimeError(f"blocks not in the tree yet: {', '.join(missing)}")
-    work = corner.dir
-
-    # The DCO fits and the parts of the TDC fit go side by side, then the two loop runs.
+def fits(corner, work):
+    """The DCO scan and fit, and the parts of the TDC fit, side by side."""
     sweep = np.array_split(np.linspace(*TDC_SWEEP, TDC_POINTS), TDC_FIT_PARTS)
     with ThreadPoolExecutor(max_workers=1 + TDC_FIT_PARTS) as pool:
         tank_job = pool.submit(tank_fits, corner, work)
@@ -712,64 +763,83 @@ def loop(corner):
     print(f"preset_coarse = {dco['coarse']}")
     print(f"preset_fine = {dco['fine']}")
     print(f"cpu_dco_fit_s = {dco['cpu']:.1f}")
-    print("run tdc_fit: transistor TDC with kit-cell drivers, decoded by rtl/tdc_decode.sv")
+    print("run tdc_fit: transistor TDC with kit-cell drivers, DIV from the last divider stage, decoded by "
+          "rtl/tdc_decode.sv")
     print(f"tdc_step_ps = {tdc['step'] * 1e12:.3f}")
     print(f"tdc_t0_ps = {tdc['t0'] * 1e12:.2f}")
     print(f"cpu_tdc_fit_s = {tdc['cpu']:.1f}")
     print(f"loop_gain_k = {REF_PERIOD * dco['kf'] / (F_TARGET * tdc['step']):.4f}")
     sys.stdout.flush()
+    return scan, dco, tdc
 
+
+def loop_runs(corner, work, scan, dco, tdc):
     t_set = tdc["t0"] + SETPOINT * tdc["step"]
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    failures = []
+
+    # The settling run and the transistor run go side by side. The model's runs start from the
+    # transistor run's measured error once it is done, and cost seconds.
+    with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settle, corner, work / "settle", scan, dco, tdc, t_set)
         transistor_job = pool.submit(transistor_run, corner, work / "transistor", dco, tdc, t_set)
-        stepped_job = pool.submit(transistor_run, corner, work / "transistor_step", dco, tdc, t_set, True)
-        # A failed step run costs only the agreement figure, which then fails its own row
+        run = model = None
         try:
-            model = model_step_runs(corner, work / "model_step", scan, dco, tdc)
-        except (MeasureError, RuntimeError) as error:
-            print(f"model step runs failed: {error}", file=sys.stderr)
-            model = None
-        result = settle_job.result()
-        run = transistor_job.result()
+            run = transistor_job.result()
+            model = model_step_runs(corner, work / "model_step", scan, dco, tdc, run["cause_error"] * tdc["step"])
+        except Exception as error:
+            failures.append(error)
         try:
-            stepped = stepped_job.result()
-        except (MeasureError, RuntimeError) as error:
-            print(f"transistor_step run failed: {error}", file=sys.stderr)
-            stepped = None
+            result = settle_job.result()
+        except Exception as error:
+            failures.append(error)
+            result = None
 
-    np.savetxt(work / "settle" / "phase_error_steps.txt", result["errors"], fmt="%.4f")
-    print("run settle: dco.va fitted here, transistor TDC, bias, kit-cell drivers, farlock_logic")
-    print(f"lock_err_steps = {result['lock_err_steps']:.3f}")
-    print(f"start_err_steps = {result['errors'][0]:.2f}")
-    print(f"invalid_words = {result['invalid']}")
-    print(f"cpu_settle_s = {result['cpu']:.1f}")
-    print("run transistor: every block as transistors, farlock_logic in d_cosim, 4.0 GHz output mode")
-    print(f"div_ratio = {run['div_ratio']:.4f}")
-    print(f"correction_ratio = {run['correction_ratio']:.3f}")
-    print(f"power_mw = {run['power_mw']:.2f}")
-    print(f"transistor_start_err_steps = {run['errors'][0]:.2f}")
-    print(f"cpu_transistor_s = {run['cpu']:.1f}")
-    total = scan["cpu"] + dco["cpu"] + tdc["cpu"] + result["cpu"] + run["cpu"]
-    if stepped is not None:
-        print(f"run transistor_step: the same with REF {PHASE_STEP * 1e12:.0f} ps early from cycle {STEP_CYCLE}")
-        print(f"cpu_transistor_step_s = {stepped['cpu']:.1f}")
-        total += stepped["cpu"]
+    total = scan["cpu"] + dco["cpu"] + tdc["cpu"]
+    if result is not None:
+        np.savetxt(work / "settle" / "phase_error_steps.txt", result["errors"], fmt="%.4f")
+        print("run settle: dco.va and the last divider stage, transistor TDC, bias, kit-cell drivers, farlock_logic")
+        print(f"lock_err_steps = {result['lock_err_steps']:.3f}")
+        print(f"start_err_steps = {result['errors'][0]:.2f}")
+        print(f"invalid_words = {result['invalid']}")
+        print(f"cpu_settle_s = {result['cpu']:.1f}")
+        total += result["cpu"]
+    if run is not None:
+        print(f"run transistor: every block as transistors, farlock_logic in d_cosim, 4.0 GHz output mode, "
+              f"REF {PHASE_STEP * 1e12:.0f} ps early from cycle {STEP_CYCLE}")
+        print(f"div_ratio = {run['div_ratio']:.4f}")
+        print(f"correction_ratio = {run['correction_ratio']:.3f}")
+        print(f"power_mw = {run['power_mw']:.2f}")
+        print(f"transistor_start_err_steps = {run['cause_error']:.2f}")
+        print(f"cycles_before_step = {run['before_cycles']}")
+        print(f"cpu_transistor_s = {run['cpu']:.1f}")
+        total += run["cpu"]
     if model is not None:
-        print("run model_step: the transistor runs' start and step in the model (dco.va, pll_core, TDC code "
-              "from the phase state)")
+        print("run model_step: the transistor run's start in the model (dco.va, pll_core, TDC code from the "
+              "phase state), without and with the step")
         print(f"cpu_model_step_s = {model['cpu']:.1f}")
         total += model["cpu"]
-    if stepped is not None and model is not None:
         try:
-            transistors, behaviour, agree, after = agreement(run, stepped, model, tdc["step"])
+            transistors, behaviour, agree, cycles = agreement(run, model, tdc["step"])
             print(f"step_back_transistor_ps = {transistors * 1e12:.2f}")
             print(f"step_back_model_ps = {behaviour * 1e12:.2f}")
-            print(f"step_cycles = {after}")
+            print(f"step_cycles = {cycles}")
             print(f"agree_pct = {agree:.1f}")
         except MeasureError as error:
-            print(f"agreement: {error}", file=sys.stderr)
+            failures.append(error)
     print(f"cpu_total_s = {total:.1f}")
+    sys.stdout.flush()
+    if failures:
+        for error in failures:
+            traceback.print_exception(error)
+        raise RuntimeError(f"{len(failures)} part(s) of the loop bench failed")
+
+
+def loop(corner):
+    missing = missing_blocks()
+    if missing:
+        raise RuntimeError(f"blocks not in the tree yet: {', '.join(missing)}")
+    scan, dco, tdc = fits(corner, corner.dir)
+    loop_runs(corner, corner.dir, scan, dco, tdc)
 
 
 def main():
@@ -780,13 +850,6 @@ def main():
     if sys.argv[1] == "model":
         from benches import model_bench
         return model_bench.main(corner)
-    # The loop bench takes about 50 minutes of wall time at tt and longer at the other corners, which
-    # would take CI past an hour, so CI runs the loop at tt and `make loop-corners` runs the rest.
-    corners = os.environ.get("LOOP_CORNERS", "tt").split(",")
-    if sys.argv[1] == "loop" and corner.name not in corners:
-        print(f"loop bench: the {corner.name} run is kept out of CI for its CPU time; "
-              f"make loop-corners runs it (LOOP_CORNERS={corner.name})", file=sys.stderr)
-        return 1
     started = time.time()
     try:
         loop(corner)

@@ -110,6 +110,34 @@ def window_frequency(edges, start, stop):
     return frequency(edges[(edges >= start) & (edges <= stop)])
 
 
+def edges_between(edges, start, stop, least):
+    """The edges strictly inside a time window; fewer than `least` fails."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > start) & (edges < stop)]
+    if inside.size < least:
+        raise MeasureError(f"{inside.size} edges between {start:.4e} and {stop:.4e} s, {least} needed")
+    return inside
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Mean power a supply delivers over a window, from the current into its positive terminal (so
+    negative while it delivers), as ngspice gives i(vdd)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape:
+        raise MeasureError("time and current differ in length")
+    inside = (time >= start) & (time <= stop)
+    t, i = time[inside], current[inside]
+    if t.size < 2 or not t[-1] > t[0]:
+        raise MeasureError(f"no samples between {start:.4e} and {stop:.4e} s")
+    if not np.all(np.isfinite(i)):
+        raise MeasureError("non-finite supply current")
+    delivered = -float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))) / (t[-1] - t[0])
+    if not delivered > 0:
+        raise MeasureError(f"the supply takes {-delivered:.4g} A in rather than delivering it")
+    return delivered * vdd
+
+
 def first_change(values):
     """Index of the first entry that differs from the one before it."""
     for n in range(1, len(values)):
@@ -198,6 +226,27 @@ def step_response(plain, stepped, step, tolerance, after=None):
     if last - first < 2 or last >= difference.size:
         raise MeasureError(f"the step lands at cycle {first}, too late to see {after} cycles of the answer")
     return float(difference[first] - difference[last])
+
+
+def shared_step_answers(plain, model, transistors, step, tolerance):
+    """Answers of the model and of the transistors to the same phase step, both against the model's
+    run without it: the one run without the step removes the start that both share. Each answer runs
+    from the cycle the step lands on to the last of the transistors' cycles. Returns (transistors,
+    model, cycles after the landing)."""
+    plain = np.asarray(plain, dtype=float)
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    cycles = transistors.size
+    if cycles < 4 or plain.size < cycles or model.size < cycles:
+        raise MeasureError(f"need the model's runs over the transistors' {cycles} cycles (4 or more), "
+                           f"have {plain.size} and {model.size}")
+    plain, model = plain[:cycles], model[:cycles]
+    landing = step_landing(plain, transistors, step, tolerance)
+    if step_landing(plain, model, step, tolerance) != landing:
+        raise MeasureError("the step lands on a different cycle in the model than on transistors")
+    after = cycles - 1 - landing
+    return (step_response(plain, transistors, step, tolerance, after),
+            step_response(plain, model, step, tolerance, after), after)
 
 
 def agreement_pct(model, transistor):

@@ -248,3 +248,102 @@ def test_step_response_over_a_given_number_of_cycles():
     assert waves.step_response(plain, stepped, 150e-12, 20e-12, after=3) == pytest.approx(30e-12)
     with pytest.raises(waves.MeasureError):
         waves.step_response(plain, stepped, 150e-12, 20e-12, after=6)
+
+
+def test_edges_between_keeps_the_window():
+    edges = np.array([1e-9, 9e-9, 17e-9, 25e-9])
+    assert waves.edges_between(edges, 5e-9, 20e-9, 2) == pytest.approx([9e-9, 17e-9])
+    assert waves.edges_between(edges, 0.0, 30e-9, 4).size == 4
+    with pytest.raises(MeasureError):
+        waves.edges_between(edges, 5e-9, 12e-9, 2)
+    with pytest.raises(MeasureError):
+        waves.edges_between([], 0.0, 1.0, 1)
+
+
+def test_supply_power_known_answer_and_double():
+    time = np.linspace(0.0, 16e-9, 1601)
+    current = np.full_like(time, -10e-3)
+    assert waves.supply_power(time, current, 1.2, 0.0, 16e-9) == pytest.approx(12e-3)
+    assert waves.supply_power(time, 2 * current, 1.2, 0.0, 16e-9) == pytest.approx(24e-3)
+
+
+def test_supply_power_takes_only_its_window():
+    time = np.linspace(0.0, 16e-9, 1601)
+    current = np.where(time < 8e-9, -10e-3, -30e-3)
+    assert waves.supply_power(time, current, 1.2, 0.0, 7.99e-9) == pytest.approx(12e-3)
+    assert waves.supply_power(time, current, 1.2, 8.01e-9, 16e-9) == pytest.approx(36e-3)
+
+
+@pytest.mark.parametrize("case", ["sinks", "empty", "nan", "lengths"])
+def test_supply_power_refuses_a_wrong_sign_or_garbled_input(case):
+    time = np.linspace(0.0, 16e-9, 1601)
+    current = np.full_like(time, -10e-3)
+    start, stop = 0.0, 16e-9
+    if case == "sinks":
+        current = -current
+    elif case == "empty":
+        start, stop = 20e-9, 30e-9
+    elif case == "nan":
+        current[100] = np.nan
+    else:
+        current = current[:-1]
+    with pytest.raises(MeasureError):
+        waves.supply_power(time, current, 1.2, start, stop)
+
+
+def shared_runs(model_back=(0, 0, 0, 12e-12, 35e-12, 55e-12, 60e-12, 62e-12),
+                transistor_back=(0, 0, 0, 15e-12, 40e-12, 60e-12), step=150e-12):
+    """The model without and with the step over eight cycles, and six transistor cycles with it, all
+    from the same start (48 ps decaying), the step landing on cycle 2."""
+    plain = 48e-12 * 0.7 ** np.arange(8)
+    model = plain + np.where(np.arange(8) >= 2, step, 0.0) - np.array(model_back)
+    transistors = plain[:6] + np.where(np.arange(6) >= 2, step, 0.0) - np.array(transistor_back)
+    return plain, model, transistors
+
+
+def test_shared_step_answers_known_answer():
+    plain, model, transistors = shared_runs()
+    answer_t, answer_m, cycles = waves.shared_step_answers(plain, model, transistors, 150e-12, 20e-12)
+    assert cycles == 3
+    assert answer_t == pytest.approx(60e-12)
+    assert answer_m == pytest.approx(55e-12)
+    assert waves.agreement_pct(answer_m, answer_t) == pytest.approx(100 / 12)
+
+
+def test_shared_step_answers_see_a_double_and_a_swapped_sign():
+    plain, model, transistors = shared_runs(transistor_back=(0, 0, 0, 30e-12, 70e-12, 110e-12))
+    answer_t, answer_m, _ = waves.shared_step_answers(plain, model, transistors, 150e-12, 20e-12)
+    assert answer_t == pytest.approx(110e-12)
+    assert waves.agreement_pct(answer_m, answer_t) == pytest.approx(50.0)
+    plain, model, transistors = shared_runs(transistor_back=(0, 0, 0, -15e-12, -40e-12, -55e-12))
+    answer_t, answer_m, _ = waves.shared_step_answers(plain, model, transistors, 150e-12, 20e-12)
+    assert answer_t == pytest.approx(-55e-12)
+    assert waves.agreement_pct(answer_m, answer_t) == pytest.approx(200.0)
+
+
+def test_shared_step_answers_take_the_start_out():
+    plain, model, transistors = shared_runs()
+    flat_plain = np.zeros_like(plain)
+    answer_t, answer_m, _ = waves.shared_step_answers(flat_plain, model - plain, transistors - plain[:6],
+                                                      150e-12, 20e-12)
+    assert (answer_t, answer_m) == pytest.approx((60e-12, 55e-12))
+
+
+@pytest.mark.parametrize("case", ["short", "model short", "no step", "other cycle", "nan", "wrong size"])
+def test_shared_step_answers_refuse_missing_or_garbled_runs(case):
+    plain, model, transistors = shared_runs()
+    step = 150e-12
+    if case == "short":
+        transistors = transistors[:3]
+    elif case == "model short":
+        model = model[:5]
+    elif case == "no step":
+        transistors = plain[:6].copy()
+    elif case == "other cycle":
+        transistors[2] -= step
+    elif case == "nan":
+        transistors[4] = np.nan
+    else:
+        step = 300e-12
+    with pytest.raises(MeasureError):
+        waves.shared_step_answers(plain, model, transistors, step, 20e-12)
