@@ -69,13 +69,15 @@ form.
      - Model agreement read from TDC codes is too coarse for the 20 % row.
      - A +150 ps step from the same state in both, differenced, from interpolated REF and DIV
        crossings.
-     - The loop bench runs the transistor start twice, with and without REF 150 ps early, and the
-       same in the model (dco.va fitted at the corner, pll_core, the TDC code from the model's phase
-       state), and prints agree_pct from interpolated REF and DIV crossings. The measurement's tests
-       in tests/test_model_waves.py cover a known step, a shared drift, both signs, a missing or
-       late step and unequal lengths. At tt the runs of the loop bench gave 77.3 ps on transistors
-       against 73.6 ps in the model (4.8 %). At ss and ff the loop bench is not run in CI
-       (signoff/pending).
+     - The loop bench's one transistor run a corner carries the step (REF 150 ps early from the
+       second cycle after acquire starts), and the model runs the same start with and without it
+       (dco.va fitted at the corner, pll_core, the TDC code from the model's phase state). Both
+       answers are taken against the model's run without the step, from interpolated REF and DIV
+       crossings, and printed as agree_pct. The measurement's tests in tests/test_model_waves.py
+       cover a known answer, a double, a swapped sign, the shared start, a missing or late step, a
+       step on another cycle and unequal lengths. At tt the loop bench run alone gave 53.9 ps on
+       transistors against 61.8 ps in the model (14.5 %); the repeat with the start moved is not
+       run. The bench now runs at ss and ff in the sign-off run, not made since (signoff/pending).
    * - R7
      - major
      - CI time: the TDC sweep ran three times a corner and a long transistor settling run did not
@@ -83,8 +85,8 @@ form.
      - Full sweeps only in the tdc bench, short fits elsewhere, a 192-cycle settling run with a
        behavioural DCO and dividers, ten cycles on every transistor block.
      - CPU time of every bench is recorded in doc/cpu_times.rst, and the wall time of CI on a clean
-       clone at the end of each issue. The loop bench runs in CI at tt; at ss and ff it is a make
-       target (make loop-corners) outside CI, for its CPU time.
+       clone at the end of each issue. The loop bench runs at tt, ss and ff in the sign-off run,
+       with one transistor run a corner beside its settling run.
    * - R8
      - major
      - The tank sits at VDD/2, so a DC-coupled CML divider's tail falls into triode.

@@ -24,7 +24,7 @@ def main():
         raise MeasureError(f"cannot read {args.errors}: {error}") from error
     if errors.size < 32 or not np.all(np.isfinite(errors)):
         raise MeasureError(f"{args.errors}: {errors.size} cycles or non-finite values")
-    plot(errors, args.png, "loop bench at tt: dco.va fitted at tt, transistor TDC, bias, drivers, RTL")
+    plot(errors, args.png, "loop bench at tt: dco.va fitted at tt, last divider stage, transistor TDC, bias, drivers, RTL")
 
 
 if __name__ == "__main__":

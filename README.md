@@ -26,8 +26,8 @@ Every analog block exists as transistors, and the logic is complete: band search
 calibration, coarse-step calibration, drift tracking, presets, an acquire timeout and a filter whose
 gear shift is hitless. At tt the closed loop with the transistor TDC, bias, kit-cell drivers and the
 RTL around a behavioural DCO and divider fitted at that corner locks from +60 ps of phase error and
-stays within 0.28 TDC steps over its last 32 cycles (lock_tt), and the model answers a 150 ps phase
-step within 7 % of the transistors. The model, fitted at each corner from transistor runs made in the
+stays within 0.11 TDC steps over its last 32 cycles (lock_tt), and the model answers a 150 ps phase
+step within 14.5 % of the transistors from the same start. The model, fitted at each corner from transistor runs made in the
 same command, meets bandwidth, peaking, lock time and the temperature ramp's slips at every corner and
 jitter at tt and ss; its ramp error misses at ff. Every transistor figure is from the schematic,
 nothing is extracted yet, and each names the run that made it.
@@ -48,20 +48,20 @@ nothing is extracted yet, and each names the run that made it.
 | peaking | 1.04 dB tt, 1.10 ss, 1.05 ff | at most 1.5 dB | model bench, calibrated gains and fitted K |
 | lock from presets, to within two TDC steps | 1.20 us tt, 1.14 ss, 1.20 ff | at most 4 us | model bench, model |
 | temperature ramp -40 to 125 C in 50 us: slips, largest error | no slip; 8.5 ps tt, 11.3 ps ss, 24.4 ps ff (missed) | no slip, at most 20 ps | model bench, model |
-| worst phase error, last 32 of 80 cycles, +60 ps start | 0.28 TDC steps | at most 2 | loop bench at tt in the sign-off run of .ci/run: dco.va fitted at tt, transistor TDC, bias and drivers, RTL in d_cosim |
-| DCO cycles per DIV cycle, every block as transistors | 32.0 | 31.9 to 32.1 | loop bench at tt in the sign-off run, ten cycles on transistors, schematic |
-| frequency correction over the model's, same phase error | 1.70 | at least 0.5 | loop bench at tt in the sign-off run, ten cycles on transistors, schematic |
-| answer to a 150 ps phase step, model against transistors | 72.5 against 78.0 ps (7.0 %) | at most 20 % | loop bench at tt in the sign-off run, transistor and model step runs |
-| supply power in lock, 4.0 GHz mode | 23.4 mW | at most 90 mW | loop bench at tt in the sign-off run, ten cycles on transistors, schematic |
+| worst phase error, last 32 of 80 cycles, +60 ps start | 0.11 TDC steps | at most 2 | loop bench alone at tt, settling run: dco.va fitted at tt, last divider stage, transistor TDC, bias and drivers, RTL in d_cosim |
+| DCO cycles per DIV cycle, every block as transistors | 32.0 | 31.9 to 32.1 | loop bench alone at tt, transistor run (three cycles before the step), schematic |
+| frequency correction over the model's, same phase error | 0.82 | at least 0.5 | loop bench alone at tt, transistor run, schematic |
+| answer to a 150 ps phase step, model against transistors | 61.8 against 53.9 ps over 7 cycles (14.5 %) | at most 20 % | loop bench alone at tt, transistor run against the model from its start |
+| supply power in lock, 4.0 GHz mode | 23.4 mW | at most 90 mW | loop bench alone at tt, transistor run (three cycles before the step), schematic |
 | worst setup slack of the logic at the slow corner | -2.7 ns (decoder +0.88, filter +0.23 alone) | at least 0 | make timing-estimate, synthesis estimate without wires |
 
 ![Lock at tt with the transistor TDC](doc/lock_transient_loop_tt.png)
 
-The plot above is the settling run of the loop bench run alone at tt (signoff sim; model DCO and
-divider, schematic TDC, bias and drivers, RTL in d_cosim), drawn by model/plot_lock.py from the phase
-errors the bench writes. The dashed line is the shift from type I to type II. With 2.5 cycles of
-latency the type-I acquire pulls the error from 5 steps into the setpoint's code within 15 cycles, and
-every TDC word of the run decoded.
+The plot above is the settling run of the loop bench run alone at tt (model DCO and first divider
+stages, schematic last divider stage, TDC, bias and drivers, RTL in d_cosim), drawn by
+model/plot_lock.py from the phase errors the bench writes. The dashed line is the shift from type I to
+type II. With 2.5 cycles of latency the type-I acquire pulls the error from 5.4 steps to within one
+step in 12 cycles, and every TDC word of the run decoded. doc/notes/model.md names the run.
 
 ![Phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -88,8 +88,8 @@ make test && signoff run signoff/farlocksynth.toml
 
 `make test` runs the project's own tests (the measurement code, the filter, the logic testbench with its
 planted slips and reset test, and the noise budget). `make bench-dco CORNER=ss` runs one bench at one
-corner while designing. The loop bench runs at tt in the sign-off run, and `make loop-corners` runs it at
-ss and ff, which takes about an hour each and is kept out of CI, as are `make crossings` (each block's
+corner while designing. The loop bench runs at tt, ss and ff in the sign-off run, and `make loop-corners`
+runs it at ss and ff alone. Kept out of CI are `make crossings` (each block's
 shortest bench at the crossings of the ranges), `make model-ramp-1p3` (the model's ramp at a 1.3 MHz
 bandwidth), `make tdc-sweep` (the quarter-LSB TDC sweep) and `make timing-estimate` (the logic's
 synthesis timing). `.ci/run` builds and tests from a clean clone, runs the sign-off and then prints

@@ -81,7 +81,7 @@ processes at a time:
 | band_ends | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128, each from its own operating point, 4 ns with f from the last 2.5 ns | preset band, bank interpolation |
 | slope_fit | the same at the preset band, fine at the lock estimate and 16 codes either side, three transients | f at the fit code, local K_f, preset fine |
 | preset_band | the same at the preset band and fit code, at the two temperatures other than the corner's | band table at -40, 27 and 125 C |
-| tdc_fit | transistor TDC with its kit-cell drivers, 12 conversions from -20 to 460 ps in one transient after two warm-up cycles, decoded by rtl/tdc_decode.sv | D, offset, line error |
+| tdc_fit | transistor TDC with its kit-cell drivers and DIV from the last divider stage (as in the loop bench), 12 conversions from -20 to 460 ps in one transient after two warm-up cycles, decoded by rtl/tdc_decode.sv | D, offset, line error |
 
 K_f is the slope over the 32 codes about the lock code, which the bank's ends predict to within a few
 codes. Each fine code gets its own operating point because a 32-code step in one transient swings the
@@ -131,7 +131,9 @@ ramp_forced_*.
 
 Model bench under signoff sim on the merged logic (band search, calibrations, code pipeline register),
 fits from schematic transistor runs and loop rows from the model. The tt run was made before the
-1 Tohm shunt went onto the tank runs (see the design notes); the ss run has it.
+1 Tohm shunt went onto the tank runs (see the design notes); the ss run has it. Both TDC fits below
+drove DIV from a kit buffer, before the fit took the divider's last stage (see the loop bench), which
+moves the fitted offset about 40 ps earlier at tt. The model bench has not been run since.
 
 | run | tt | ss |
 |---|---|---|
@@ -192,72 +194,137 @@ two steps after 9 cycles and rests at 0.19 steps over the last 32 of 200 cycles,
 
 ## Loop bench (benches/model.py loop)
 
-The bench runs once a corner under signoff and prints each figure under the run that made it. The DCO
-scan (two transients) and fit, and the TDC fit (three transients), run side by side; then the settling
-run, the two transistor runs and the two model step runs go side by side:
+The bench runs once a corner under signoff, at tt, ss and ff, and the sign-off run starts the three
+corners' chains side by side. It prints each figure under the run that made it. In a corner, the DCO
+scan (two transients) and fit, and the TDC fit (three transients), run side by side. Then the settling
+run and the transistor run go side by side, and the model's two step runs follow the transistor run:
 
 | run | circuit | gives |
 |---|---|---|
 | dco_scan | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128 | preset band |
 | dco_fit | the same at the preset band, fine 128, then 64 and 192 | f at the preset, K_f, preset fine for 4.000 GHz, DIV phase |
-| tdc_fit | transistor TDC with its kit-cell drivers, 16 conversions from -20 to 460 ps in three transients, decoded by rtl/tdc_decode.sv | D and the line offset |
-| settle | dco.va fitted above, transistor TDC, bias, kit-cell drivers, farlock_logic | lock_err_steps |
-| transistor | every block as transistors with farlock_logic, 4.0 GHz output mode | div_ratio, correction_ratio, power_mw |
-| transistor_step | the same, with REF 150 ps early from the second cycle after acquire starts | the transistors' answer to the step |
-| model_step | the transistor runs' start in the model (dco.va fitted above, pll_core, the TDC code from the model's phase state), without and with the same step | the model's answer, agree_pct |
+| tdc_fit | transistor TDC with its kit-cell drivers, DIV from the last divider stage with its wire load, 16 conversions from -20 to 460 ps in three transients, decoded by rtl/tdc_decode.sv | D and the line offset |
+| settle | dco.va fitted above, the last divider stage, transistor TDC, bias, kit-cell drivers, farlock_logic | lock_err_steps |
+| transistor | every block as transistors with farlock_logic, 4.0 GHz output mode, ten cycles started in lock with REF 150 ps early from the second cycle after acquire starts | div_ratio, correction_ratio and power_mw from the cycles before the step, the transistors' answer to the step |
+| model_step | the transistor run's start in the model (dco.va fitted above, pll_core, the TDC code from the model's phase state), without and with the same step | the model's answer, agree_pct |
 
 The phase error is always taken from interpolated REF and DIV crossings at the TDC pins, as
 (t_div - t_ref - t_set) / D, with t_set the setpoint's interval on the fitted TDC line. A REF edge
-without exactly one DIV edge within half a period fails the run.
+without exactly one DIV edge within half a period fails the run, and so does any failed run or
+measurement of the bench, after the figures that could be measured are printed.
 
 The logic is set up by benches/loop_harness.sv on a fast internal clock, so the registers cost a few
-nanoseconds instead of twenty REF cycles of transistor time. The harness hands the logic to REF while the
-sequencer waits in its settle state, then sets use_presets, so the loop starts in type-I acquire one REF
-cycle later. The harness also holds the DCO codes at the presets from time zero. The TDC fit and the
-settling run start from a supply ramp without an operating point, which KLU could not find for the TDC
-at ff and -40 C, and the tank decks carry a 1 Tohm node shunt and a 4 ps step for the same corner.
+nanoseconds instead of twenty REF cycles of transistor time. The harness hands the logic to REF on a
+falling edge while the sequencer waits in its settle state, writes use_presets on the second falling
+edge after that, and START rises on the third, when the sequencer enters type-I acquire. The harness
+also holds the DCO codes at the presets from time zero. The TDC fit and the settling run start from a
+supply ramp without an operating point, which KLU could not find for the TDC at ff and -40 C, and the
+tank decks carry a 1 Tohm node shunt and a 4 ps step for the same corner.
 
-In the settling run, dco.va holds DIV 60 ps past the setpoint until the sequencer reaches acquire. In
-the transistor run, REF is placed from the DIV edges of dco_fit, shifted by the preset's frequency
-offset, so that DIV arrives 4 steps after the setpoint. The first fine-code change answers the REF edge
-2.5 cycles before the falling edge that registered it, which can come before START, and
-correction_ratio is the frequency change measured on the transistor tank over K_f alpha0 e for the
-error e at that edge.
+### DIV at the TDC pin
 
-For the agreement (R6) the transistor run is repeated with REF moved 150 ps earlier from the second
-cycle after acquire starts, and the model makes the same two runs from the same start (dco.va takes
-the shift as a voltage). Each side's answer is the stepped run's interval minus the plain run's, from
-the cycle the step lands on to the last transistor cycle (waves.step_response), so whatever both runs
-share cancels. agree_pct is the difference of the two answers over the transistors' answer.
+The TDC reads a slow DIV edge later than a fast one that crosses VDD/2 at the same time. In the chip,
+DIV comes from the last TSPC stage of the divider into 40 fF of wire and rises in about 120 ps (20 to
+80 % at tt), while REF leaves a kit buffer and rises in about 26 ps. The TDC's DIV start gate (an
+and3_2) and the REF/DIV arbiter switch later on the slow edge. A fit that drives DIV from a kit buffer
+therefore predicts too early a code: in the first transistor runs the TDC read about 3 codes (36 ps)
+more than its fit, and the loop's first correction was 1.7 times the model's.
+
+So the TDC fit and the settling run make DIV the way the chip does. In the fit, a kit buffer clocks a
+tspc_div2 with two pulses a conversion, and the divider's wire load on DIV (read from its level) sits
+on the pin. In the settling run, dco.va divides by 16 instead of 32 (f_ref 250 MHz, ratio 16), so it
+gives the last stage's clock, and the same buffer, stage and load make DIV. A TSPC stage has no reset,
+so the stage and its clock buffer get a supply of their own that is up from time zero, and .ic starts
+them on the half of the cycle where the next clock edge makes DIV rise. A DIV edge after the other
+clock edge of a pair fails the run. The stage alone into its wire load (a development deck) starts on
+the right half at tt, ss and ff, with 219, 306 and 160 ps from the clock source to DIV.
+
+Six conversions at tt with the two drives, side by side (development runs with the loop bench's
+tdc_fit_part, schematic):
+
+| kit buffer, interval | code | last stage, interval | code |
+|---|---|---|---|
+| 312.3 ps | 25 | 307.7 ps | 29 |
+| 342.4 ps | 29 | 337.2 ps | 31 |
+| 372.4 ps | 31 | 367.2 ps | 34 |
+| 400.9 ps | 33 | 397.7 ps | 36 |
+
+Each interval with the stage is 3 to 5 ps shorter and still reads 2 to 4 codes more. The fitted line
+moved with it, from an offset of +3.1 ps to -37.4 ps at tt (D 12.15 and 12.09 ps).
+
+### Transistor run and agreement
+
+In the transistor run, REF is placed from the DIV edges of dco_fit, shifted by the preset's frequency
+offset, so that DIV arrives 4 steps after the setpoint, and REF moves 150 ps earlier from the second
+cycle after acquire starts. div_ratio counts DCO cycles over the DIV cycles between the hand-over and
+the step (three at tt), and power_mw is the mean supply power over the same REF cycles. The first
+fine-code change answers the REF edge 2.5 cycles before the falling edge that registered it, which
+comes before START and must come before the step. correction_ratio is the frequency change measured
+on the transistor tank over K_f alpha0 e for the error e at that edge.
+
+For the agreement (R6) the model makes two runs from the transistor run's start, DIV held at the
+error e measured at that edge, one with the same step (dco.va takes the shift as a voltage) and one
+without. Both answers are taken against the model's run without the step, from the cycle the step
+lands on to the last transistor cycle (waves.shared_step_answers), so that the start, which both
+share, cancels. agree_pct is the difference of the two answers over the transistors' answer. The step
+must land on the same cycle in both, or the bench fails.
 
 Note that the loop bench still takes K_f as the secant over fine 64 to 192, while the model bench
 takes the local slope at the lock code and the dco bench the bank currents at one band.
 
 ### Loop bench status at tt
 
-The loop bench run alone at tt (signoff sim), on the merged logic with its 2.5 cycles of latency
-(schematic; the DCO and divider of the settling run are dco.va fitted here):
+The loop bench's chain at tt on this version, run alone through its loop() with at most two ngspice
+runs at a time, from the tt header and netlist that signoff writes (schematic; the DCO and the first
+divider stages of the settling run are dco.va fitted here):
 
 | run | result | CPU |
 |---|---|---|
-| dco_scan | 4.270 GHz at coarse 0, 3.646 GHz at coarse 63, preset band 24 | 94 s |
-| dco_fit | 3.9969 GHz at coarse 24, fine 128, K_f = 281.6 kHz/LSB, preset fine 117 | 278 s |
-| tdc_fit, 16 conversions in three transients | D = 12.15 ps, line offset 3.1 ps, K = 0.046 | 723 s |
-| settle, 80 cycles from +5.1 steps | lock_err_steps 0.140 (last 32 cycles), every word valid | 2450 s |
+| dco_scan | 4.2701 GHz at coarse 0, 3.6461 GHz at coarse 63, preset band 24 | 41 s |
+| dco_fit | 3.99688 GHz at coarse 24, fine 128, K_f = 281.75 kHz/LSB, preset fine 117 | 146 s |
+| tdc_fit, 16 conversions in three transients | D = 11.66 ps, t0 = -32.95 ps, K = 0.0483 | 497 s |
+| settle, 80 cycles from +5.40 steps | lock_err_steps 0.112 (last 32 cycles), every word valid | 1692 s |
+| transistor, 10 cycles from +4.77 steps, REF 150 ps early from the cycle 2 | div_ratio 32.0 and power 23.43 mW over the three cycles before the step, correction_ratio 0.816, the step taken back by 53.9 ps over 7 cycles | 1945 s |
+| model_step, two runs | the step taken back by 61.8 ps over the same 7 cycles, agree_pct 14.5 | 2 s |
+| the chain | 2299 s of wall time | 4323 s |
+
+Against the plan's 50 CPU minutes a corner (fits 10, settling run 15, transistor run 25) the chain took
+72: 11.4 for the fits, 28.2 for the settling run and 32.4 for the transistor run. The TDC is most of
+every run. The same runs took 2450 and 2749 s in the earlier run below on a busier machine.
+
+The transistor run now reads what its fit predicts, give or take the TDC's own line error. Its first
+words read 29 at 4.77 steps past the setpoint, where the fitted line gives 29.8, and its first
+correction was 8 LSB where the model's is 10 (correction_ratio 0.82). The DCO answered the code as
+K_f predicts.
+
+agree_pct rose from the 4.8 % of the earlier pair of transistor runs to 14.5 %. The model's run
+without the step now removes the start for the transistors as well, so the start's recovery no longer
+cancels on their side. The model's quantiser read 30 at the start where the transistor TDC read 29,
+the transistors' first correction was 0.8 of the model's, and from the fifth cycle on they trail the
+model by about one step (12 ps), which is most of the 7.8 ps between the two answers. With the model
+started 0.8 steps lower (a development run to show the size of this, not a figure) the same
+measurement gives 5.3 %. The figure therefore moves by several percent with where the start falls
+against the code edges of the two TDCs.
+
+A short run of five transistor cycles and eight settling cycles before this one showed the step a cycle
+early: acquire_time() put the start of acquire one cycle after the harness writes use_presets, while
+START rises a cycle later. The earlier pair of runs had the same error, which their differencing hid.
+
+The earlier run, before this version: the loop bench run alone at tt under signoff sim, with the TDC
+fit's DIV from a kit buffer and two ten-cycle transistor runs, one of them with the step from the
+first cycle after acquire starts:
+
+| run | result | CPU |
+|---|---|---|
+| dco_scan, dco_fit | preset band 24, 3.9969 GHz at fine 128, K_f = 281.6 kHz/LSB, preset fine 117 | 94, 278 s |
+| tdc_fit, 16 conversions in three transients | D = 12.15 ps, line offset 3.1 ps | 723 s |
+| settle, 80 cycles from +5.1 steps | lock_err_steps 0.140 | 2450 s |
 | transistor, 10 cycles | div_ratio 32.0, correction_ratio 1.71, power 23.4 mW | 2749 s |
-| transistor_step | the step taken back by 77.3 ps over 8 cycles | 2796 s |
+| transistor_step | the step taken back by 77.3 ps over 8 cycles, 73.6 ps in the model (4.8 %) | 2796 s |
 
-The bench printed correction_ratio 24.7 in that run, because it paired the first code change with an
-error 1.5 cycles back, as before the pipeline register; the ratio above is the same run's waveforms
-measured with the corrected pairing. The model step runs were added after it and were run with its fits:
-the model takes back 73.6 ps over the same 8 cycles, 4.8 % less than the transistors.
-
-In the transistor run the TDC reads about 3 codes (36 ps) later than its fit from the tdc_fit deck
-predicts: the first words read 33 where the crossings give 29.7. The loop answers the code it reads, so
-its first correction is 16 LSB where the model expects 9.4, and correction_ratio is 1.7 rather than 1.
-The DCO answers the code as the fit predicts (4.52 MHz for 16 LSB against 4.51 MHz from K_f). The
-difference between the two decks is in the DIV edge (the last TSPC stage in the transistor run, a kit
-buffer in tdc_fit) and the supply, and it is not mended; the agreement runs difference it away.
+In that run the TDC read about 3 codes later than its fit predicted (33 where the crossings gave
+29.7), so the loop's first correction was 16 LSB where the model expected 9.4. The section on DIV at
+the TDC pin gives the cause.
 
 On the first TDC the bench gave no figures: its transfer had only the codes 0, 6, 22 and 63 between
 -10 and 510 ps, so tdc_fit failed as it must, and a transistor run with a stand-in TDC line read a
@@ -279,3 +346,5 @@ from K_f).
 | K_f 12 % low from one transient (253 against 287 kHz at tt) | after a 32-code step the tank settled for about 3 ns, past the 1.5 ns the windows allowed | each fine code from its own operating point |
 | tank runs at ss and -40 C failed their operating point | the divider chain's operating point does not converge there (it does without the divider, and at ss and 125 C) | `.options rshunt=1e12` on the model bench's tank runs, 1 Tohm from every node to ground |
 | the transistor TDC failed a 2-step line bound | its codes stray up to 2.4 steps from the line at tt (missing codes) | a 3-step bound, which still fails 6-step staircases |
+| the TDC read about 3 codes later in the transistor run than its fit predicted (correction_ratio 1.71) | in the loop DIV leaves the last TSPC stage into 40 fF and rises in about 120 ps, in the fit it left a kit buffer in about 26 ps, and the TDC's DIV gate and arbiter switch later on a slow edge | the TDC fit and the settling run make DIV with the divider's last stage and wire load (correction_ratio 0.82 at tt) |
+| the step came one cycle early in the transistor run | acquire_time() put acquire one falling edge after the harness writes use_presets, but START rises one edge later | acquire_time() follows the harness, checked against a short run's START |
