@@ -250,7 +250,9 @@ tdc_fit_part, schematic):
 | 400.9 ps | 33 | 397.7 ps | 36 |
 
 Each interval with the stage is 3 to 5 ps shorter and still reads 2 to 4 codes more. The fitted line
-moved with it, from an offset of +3.1 ps to -37.4 ps at tt (D 12.15 and 12.09 ps).
+moved with it: its offset was +3.1 ps in the earlier run below (D 12.15 ps), and -37.4 and -33.0 ps in
+the two fits of this version at tt (D 12.09 and 11.66 ps, the second with the sweep 55 ps earlier,
+over other codes of the TDC's uneven line).
 
 ### Transistor run and agreement
 
@@ -305,6 +307,17 @@ model by about one step (12 ps), which is most of the 7.8 ps between the two ans
 started 0.8 steps lower (a development run to show the size of this, not a figure) the same
 measurement gives 5.3 %. The figure therefore moves by several percent with where the start falls
 against the code edges of the two TDCs.
+
+At ss and ff only the fits were run on this version, through the same driver. Every TDC fit transient
+started its last stage on the right half, and the fits gave:
+
+| corner | dco_scan, dco_fit | tdc_fit | CPU of the fits |
+|---|---|---|---|
+| ss | preset band 20, 4.00136 GHz at fine 128, K_f = 221.4 kHz/LSB, preset fine 134 | D = 17.18 ps, t0 = -71.4 ps, intervals 27 to 525 ps (codes 6 to 35) | 710 s |
+| ff | preset band 23, 4.00645 GHz at fine 128, K_f = 345.7 kHz/LSB, preset fine 147 | D = 8.72 ps, t0 = -21.6 ps, intervals -83 to 409 ps | 715 s |
+
+The sweep is centred with the last stage's delay at tt, so at ss it starts above code 0, which the
+line fit does not need. The settling and transistor runs have not been run at ss and ff.
 
 A short run of five transistor cycles and eight settling cycles before this one showed the step a cycle
 early: acquire_time() put the start of acquire one cycle after the harness writes use_presets, while
