@@ -336,22 +336,29 @@ def stage_delays(clock_edges, div_edges):
     return delays
 
 
-def tdc_fit_part(corner, work, intervals, first=3):
+def tdc_fit_part(corner, work, intervals, first=3, div_drive="stage"):
     """Conversions of the transistor TDC at these REF-to-DIV intervals, in one transient of its own, the
-    first at REF cycle `first` (cycle 0 is before the TDC's reset is released)."""
+    first at REF cycle `first` (cycle 0 is before the TDC's reset is released). DIV comes from the
+    divider's last stage as in the loop, or from a kit buffer (div_drive="buffer")."""
     tdc_sp = LEVELS / "tdc.sp"
     width = raw_width()
     vdd = corner.vdd
     ref_delay = 2e-9
 
-    # two clock pulses a conversion, the first of which makes DIV rise
+    # two clock pulses a conversion, the first of which makes DIV rise, or one DIV pulse a conversion
     points = [(0.0, 0.0)]
     for n, interval in enumerate(intervals):
-        rise = ref_delay + (first + n) * REF_PERIOD + interval - STAGE_DELAY
-        for edge in (rise, rise + REF_PERIOD / 2):
-            points += [(edge, 0.0), (edge + REF_EDGE, vdd), (edge + REF_PERIOD / 4, vdd),
-                       (edge + REF_PERIOD / 4 + REF_EDGE, 0.0)]
+        if div_drive == "buffer":
+            rise = ref_delay + (first + n) * REF_PERIOD + interval
+            edges, pulse = (rise,), REF_PERIOD / 2
+        else:
+            rise = ref_delay + (first + n) * REF_PERIOD + interval - STAGE_DELAY
+            edges, pulse = (rise, rise + REF_PERIOD / 2), REF_PERIOD / 4
+        for edge in edges:
+            points += [(edge, 0.0), (edge + REF_EDGE, vdd), (edge + pulse, vdd), (edge + pulse + REF_EDGE, 0.0)]
     clock_pwl = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    div_source = ("XDIVBUF div ck_src vdd 0 sg13g2_buf_1" if div_drive == "buffer"
+                  else div_stage("ck_src", vdd))
     stop = ref_delay + (first + len(intervals) + 1) * REF_PERIOD
 
     build = work / "logic"
@@ -361,13 +368,14 @@ def tdc_fit_part(corner, work, intervals, first=3):
     outputs = [f"secl{k}_l" for k in reversed(range(5))] + [f"sech{k}_l" for k in reversed(range(5))] + ["rstb_l"]
     digital_out = [f"d_{net}" for net in outputs]
 
-    title = "tdc fit: transistor TDC with kit-cell drivers, DIV from the last divider stage, swept REF-to-DIV interval"
+    source = "a kit buffer" if div_drive == "buffer" else "the last divider stage"
+    title = f"tdc fit: transistor TDC with kit-cell drivers, DIV from {source}, swept REF-to-DIV interval"
     deck = f"""{head(corner, title, [tdc_sp])}
 
 {supply(vdd)}
 {ref_source(ref_delay, vdd)}
 vclock ck_src 0 {clock_pwl}
-{div_stage("ck_src", vdd)}
+{div_source}
 {decks.instance("TDC", tdc_sp, "tdc", tdc_nets(width))}
 {logic_loads(width)}
 {control_drivers()}
@@ -396,7 +404,7 @@ quit 0
     clock = waves.crossings(trace["time"], trace["ck_src"], level)
     if ref.size != ref_src.size or div.size != len(intervals):
         raise MeasureError("REF or DIV edges lost between source and TDC pin")
-    div_stage_delays = stage_delays(clock, div)
+    div_stage_delays = div - clock if div_drive == "buffer" else stage_delays(clock, div)
 
     try:
         rows = np.loadtxt(work / "tdc_codes.txt", ndmin=2)

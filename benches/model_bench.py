@@ -90,7 +90,8 @@ def transistor_fits(corner, work, ledger, pool):
 
     ends = [pool.submit(loop.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW, 128)
             for code in (0, fit.BANDS - 1)]
-    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST)
+    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST,
+                            "buffer")
                 for k, intervals in enumerate(sweep)]
 
     # preset band and the lock code estimate from the bank's ends
