@@ -59,18 +59,18 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - 685 to 723 s
      - loop bench run alone, tdc_fit, tt
    * - loop, settling run
-     - 80 cycles: Verilog-A DCO and divider, transistor TDC, bias, drivers and logic
-     - 2450 s
-     - loop bench run alone, settle, tt, about 30 s a cycle
-   * - loop, ten transistor cycles
-     - every block as transistors with the logic, 4.0 GHz mode, twice (with and without the 150 ps
-       phase step), side by side
-     - 2749 and 2796 s
-     - loop bench run alone, transistor and transistor_step, tt
+     - 80 cycles: Verilog-A DCO and first divider stages, the last divider stage, transistor TDC,
+       bias, drivers and logic
+     - 1692 s
+     - loop bench's chain run alone, settle, tt, about 21 s a cycle
+   * - loop, transistor run
+     - every block as transistors with the logic, 4.0 GHz mode, once, carrying the 150 ps step
+     - 1945 s
+     - loop bench's chain run alone, transistor, tt
    * - loop, model step runs
      - the same start twice in the model, with and without the step
      - 8 s
-     - loop bench's model_step runs, tt
+     - loop bench's model_step runs, tt (2 s in the chain run alone)
    * - test suite
      - make test (measurement tests, the filter, the logic bench and its mutations, synthesis)
      - 1526 s
@@ -81,17 +81,18 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - 360 s
      - make timing-estimate
 
-Almost all of the loop bench's time goes into the TDC, which has 1324 devices and needs about 23 to
+Almost all of the loop bench's time goes into the TDC, which has 1324 devices and needs about 21 to
 30 s of CPU a reference cycle while it converts, against the 9 s aimed at in the plan. The settling
 run is therefore 80 cycles (64 in type-I, 16 in type-II, the last 32 judged) rather than the 192 of
 the first plan, and a settling run with every block as transistors (about 180 s a cycle) does not fit.
-The loop bench run alone at tt took 9089 s of CPU and 3747 s of wall time, with its three long runs
-side by side. The model bench takes about 15 CPU minutes a corner, of which the TDC fit is half.
+The loop bench makes one transistor run a corner, which carries the phase step, beside its settling
+run. Its chain at tt, run alone with at most two ngspice runs at a time, took 4323 s of CPU (fits 684
+s, settling 1692 s, transistor run 1945 s) and 2299 s of wall time, against the plan's 50 CPU minutes
+a corner. Its fits alone took 710 s at ss and 715 s at ff. The model bench takes about 15 CPU minutes
+a corner, of which the TDC fit is half.
 
-The loop bench at ss and ff would each take about as long as at tt, and three corners side by side
-would need about 460 CPU minutes, more than 8 cores give in an hour. CI therefore runs it at tt only,
-and ``make loop-corners`` runs the other two. At ss, on the logic before the calibrations were added,
-it took 6513 s of CPU and 3483 s of wall time on a loaded machine.
+The loop bench runs at tt, ss and ff in the sign-off run, the three corners' chains side by side. At
+about 72 CPU minutes a corner they are most of CI's CPU time.
 
 The whole of CI is timed at the end of every change of this size. The runs before this logic took
 3946 s (over the hour) and then 3404 s and 3052 s after the loop bench's fits went side by side and

@@ -328,3 +328,143 @@ A (analog blocks).
      - Still to come. The same DCO's bench swept fine 120 to 136 with 8 mismatch samples at tt and
        read down to -5.0 LSB at the 127 to 128 carry; a segmented bank is the fix. Kept in
        signoff/pending.
+
+Review of the second landing
+============================
+
+The second landing (the second TDC, the complete logic, the model at every corner and the loop at
+tt) was reviewed with runs of its own: conversions at ss and tt with one mismatch sample, the whole
+of CI on a clean clone and the loop bench at ss and ff. U covers the TDC, V the loop, blocks and
+structure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - blocker
+     - Under mismatch at ss the code reversed by 11 LSB at a diagonal boundary and by 4 LSB at a
+       lap boundary: a half-level L state bit and flags that alternate by edge type.
+     - Races between like rising edges of pseudo-differential rings, the L state captured by
+       regenerating latches, a decoder that reads the flags as a thermometer with one bubble.
+     - Not covered yet. The third TDC is on its way but not in the product: its rings give six
+       rising events a lap spaced within about 6 ps at tt, and its L state is read by SR race
+       latches of the columns' kind, but its sweeps still show flat codes and unreadable words
+       (see the TDC note). tdc_monotonic stays pending.
+   * - U2
+     - blocker
+     - tau_L 164 ps and D 16.8 ps at ss; wire load on the ring nodes lengthens the conversion.
+     - Ring nodes drive buffered taps only; tau_L at most 110 ps and D at most 12 ps at ss.
+     - Ring decks of the third TDC at the default sections (5 and 13): tau_L 108 ps and D 10.3 ps
+       at ss, D 7.3 ps at tt and 5.8 ps at ff, rings alone with 3 fF a node and 15 fF a tap. Not
+       in the product yet; tdc_step stays pending on the second TDC.
+   * - U3
+     - major
+     - The stop raced the sampler clocks and left half-level bits at capture.
+     - Every sampler clock gated before its edge, the freeze within four H events.
+     - Not covered yet. The third TDC gates each clock through an enable latch closed one H event
+       before the edge (no half-level bit in 72 conversions of its sweeps at tt, ss and ff) but
+       freezes 1.9 to 2.9 H events after the win, which leaves up to five columns set.
+   * - U4
+     - major
+     - A late DIV corrupted the next conversion into a valid wrong code.
+     - H starts only on a DIV edge inside the conversion window.
+     - Not covered yet. The third TDC starts both rings from identical flip-flops on the REF and
+       DIV edges, cleared by the self-clear, so a DIV already high at the end of the clear starts
+       nothing. The late-DIV conversions of the plan are not run.
+   * - U5
+     - major
+     - 25 s of CPU a reference cycle at tt.
+     - A lean TDC, at most 12 s a cycle.
+     - Not covered: the third TDC in its present form takes about 15 s a cycle at tt in its own
+       sweep decks (1014 devices).
+   * - V1
+     - blocker
+     - CI took 4955 s and the loop ran at tt only, with two ten-cycle transistor runs a corner.
+     - One transistor run a corner carrying the step, the loop at tt, ss and ff side by side.
+     - Loop bench: one transistor run a corner, started in lock, gives the count, the sign and
+       power from its first cycles and the answer to the 150 ps step, against the model from the
+       same start; the bench runs at every corner in the sign-off run. The CI time is in
+       doc/cpu_times.rst.
+   * - V2
+     - blocker
+     - The divider counts 33 at ss, -40 C and 1.14 V.
+     - Size the divider for that crossing.
+     - Not covered yet (corner_crossings in signoff/pending).
+   * - V3
+     - major
+     - ramp_error 24.4 ps at ff.
+     - A slow second accumulator in tracking, or less DCO drift.
+     - Not covered yet (ramp_error pending).
+   * - V4
+     - major
+     - The DCO repairs of A1 to A6 were taken out.
+     - Put them back with a low-passed PTAT line.
+     - Not covered yet (review_A1 to review_A6 pending).
+   * - V5
+     - minor
+     - benches/model.py and benches/model_bench.py import each other.
+     - Separate files, shared deck builders in model/.
+     - Not covered yet.
+   * - V6
+     - minor
+     - Only one fault entry; a doubled fine unit is absorbed by the calibration.
+     - A slip that no calibration hides as the model-row fault.
+     - Not covered yet (fault_fine_unit pending).
+   * - V7
+     - blocker at ff
+     - The all-transistor loop run at ff stopped 0.16 ns in on a time step too small at the fine
+       bank's LSB node.
+     - Found at the node and mended in the circuit.
+     - The RF varactor's channel charge nodes are kicked by source-drain edges of 12 to 15 ps;
+       hold capacitors on F0 to F4 and the estimated wire on every source-drain node keep every
+       edge slower than 300 ps. The loop's transistor deck at ff then ran to 4 ns, and the dco
+       bench at ff and tt kept its figures (DCO note). The loop bench at ff in the sign-off run
+       covers it in CI.
+
+Review of the corrected TDC plan
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - blocker
+     - The CPU budgets did not add up (about 630 CPU minutes).
+     - A CPU budget for every bench, about 380 CPU minutes in all.
+     - doc/cpu_times.rst gives each bench's CPU and the CI's; the TDC's share is not met yet (U5).
+   * - W2
+     - major
+     - Two H events from the win to the stop are too few for the second design's stop chain.
+     - The win freezes its own diagonal's sampler clocks within four H events; H's event count
+       is captured on the same clock edges.
+     - Not covered yet. In the third TDC the lap flags count the gated clocks of two columns, so
+       they stop with the samplers; its freeze latency is 1.9 to 2.9 H events in single
+       conversions at tt, ss and ff.
+   * - W3
+     - major
+     - 64 codes cover less than 400 ps at ff.
+     - A 7-bit linear code with EARLY and LATE as flags.
+     - Not covered yet. The decoder, logic and model for the 7-bit code wait for the third TDC
+       and are not in the product.
+   * - W4
+     - major
+     - A delayed capture breaks the decode path's slack.
+     - No delayed capture; the conversion end held by a row of the project's own.
+     - Not covered yet (review_T7 pending).
+   * - W5
+     - major
+     - A fixed K below k drops a code at a diagonal boundary under mismatch.
+     - K a register set with the sections, at least the largest k plus three sigma.
+     - Not covered yet in the product (the K register waits for the third TDC).

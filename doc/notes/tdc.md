@@ -206,3 +206,79 @@ metastable L state sample, so this one was kept.
 | two +64 words in a settling run kicked the locked loop by 22 and 14 MHz (lock_tt 2.66 steps) | a stopped conversion whose word shows no run on the captured diagonal was read as late: from an L state sample one event off the stop's diagonal, or from a stop more than five events late | the decoder reads a word on the neighbouring diagonal when the captured one shows no edge, marks the rest not valid, and the logic repeats the previous code for them; lock_tt 0.794 steps (a lap flag set one event early still misreads a word now and then, see the open items) |
 | no operating point | latches and keepers | supplies ramp from zero and the run starts with uic |
 | bench slower with a PWL that forced small steps only while the rings ran | each PWL corner is a breakpoint and restarts the step small | plain 20 ps maximum step, checked against 5 ps (same codes and raw words at 100, 200, 300 and 450 ps) |
+
+## Third design, in progress
+
+The third design answers the review of the second landing (U1 to U5, W1 to W5) and is not in the
+product yet. The TDC that the benches, the loop and the logic use is still the second design
+described above. What was built and measured so far is recorded here, because it sets the next
+steps.
+
+### What it is
+
+- **Rings.** Each ring is three stages of two inverters (A and B) with cross-coupled pairs, so every
+  node has a true complement and the six events of a lap are rising edges on six different nodes.
+  Every inverter switches through the same two-device stacks, and only stage 1's series devices are
+  gated, so all six events see one delay. The sections are NMOS footers on a rail shared by the
+  pull-downs of one ring. Every event is one node rising and its complement falling, so starving
+  the pull-down alone moves all six events alike.
+- **Taps.** Each node drives a five-inverter tap. The arbiters, samplers and flags load only the
+  taps, and the early tap (after the first inverter) serves the L state, about 100 ps ahead of the
+  columns' races.
+- **L state.** Three SR latches of the columns' kind race the early taps of A1, A2 and A3 against H's
+  early tap 0, so the state is taken by the same race as the columns. A latch per bit holds the
+  result from H event 0 to event 2.
+- **Columns.** Six SR latches race H tap c against L tap c + p, picked by a six-way pass-gate
+  multiplexer from the captured state p, so a single row of latches covers every diagonal. A TSPC
+  sampler reads each latch two H events after its race.
+- **Clocks and freeze.** Each sampler clock is the H tap ANDed with an enable held in a latch that
+  closes one H event before the edge, so a freeze blocks whole pulses. The freeze fires on the tap
+  edge itself, from a leg of tap, the sampler's input node and the latched enable.
+- **Laps.** The lap flags count the gated clocks of columns 1 and 4, so they stop with the samplers,
+  and the decoder picks the count that lies at least one event clear of the freeze.
+
+The raw word has 19 bits: the L state, five L lap flags, six column bits and five H lap flags.
+
+### Measured so far (schematic, own decks outside signoff, one thread each)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tau_L, rings alone at the default sections (5, 13) | 77.6 ps | 108.4 ps | 57.8 ps |
+| D, rings alone | 7.26 ps | 10.30 ps | 5.75 ps |
+| k = tau_L / D, rings alone | 10.7 | 10.5 | 10.1 |
+| spread of the six event spacings, rings alone | 0.8 ps | 1.0 ps | 0.4 ps |
+| tau_H in the whole TDC | 83 ps | 116 ps | 60 ps |
+| freeze latency after the win's tap, single conversions | 2.2 events | 1.9 events | 2.0 events |
+| CPU a reference cycle in the sweep decks | 15 s | 16 s | 15 s |
+
+The whole TDC has 1014 devices. In 72 conversions over -500 ps to +1.2 ns at the three corners no
+bit sat between 0.3 and 0.9 VDD at capture, EARLY read -64 for DIV ahead of REF, and the codes rise
+with the interval across the first diagonals. The transfer is not yet usable, for three reasons
+listed below, so no step, range or monotonicity figure is given for it.
+
+### Design failures met on the way
+
+| failure | cause | fix |
+|---|---|---|
+| the rings ran at 250 ps a stage at ss | 8 fF of wire on every ring node, estimated for the second design's 36 latch loads | the nodes stay inside the ring and drive one tap each (3 fF), and the stages are three times wider |
+| the L state comparators decided after L had moved on | a StrongARM clocked through a slow NOR from a ring node, with a weak set-reset latch behind it | the L state is raced by SR latches of the columns' kind on the early taps |
+| the L state latch lost its state | the bit latch's pass gate loaded the race latch's output directly | an input inverter of the sampler's size in front of the pass gate |
+| three selects on at once after the clear | the bit latches cleared to 000 and 111, which three selects read as their own | the clear leaves state 5 (010), which one select reads |
+| the columns raced before the select had settled | the select follows the L state about 150 ps after H event 0, while the race of H event 2 reached the latches about 190 ps after it | races read from H event 2 on, on taps five inverters long, and the columns that would be read at H events 0 to 3 armed afterwards |
+| H event 3 late by 45 ps | the L state clock's NOR loaded one early tap more than the others | equal dummy loads on every early tap |
+| samplers missed wins | the latch resolved after its sampler's edge when read one H event after the race | read two H events after the race, latches twice wider |
+| runt sampler clocks | the freeze cut clock pulses that had already started | an enable latch per column, closed before the edge |
+| the freeze flag discharged itself | a stack node named g3 and the port G3, which SPICE reads as one node | internal nodes renamed |
+| arming too late for column 4 | the arm signal came from the flag's dynamic node at 0.3 V | a static inverter after the flag |
+
+### Open in this design
+
+- The L lap flags are frozen when H's start flip-flop fires, about 160 ps before H event 0, so an L
+  event in between is never counted and the diagonal wraps (state 5 decodes as -1). They must be
+  frozen from H event 0.
+- Over 40 to 60 ps of interval the first win reads H event 3 or 4 whatever the interval, so the
+  early races still look like H wins. Whether the select or the arming is late is not yet known.
+- The freeze leaves up to five columns set where the decoder reads at most four, so a word in five
+  to eight reads not valid.
+- The cost (15 s a cycle at tt) is above the 12 s limit, mostly from the five-inverter taps and
+  the 36 pass gates.
