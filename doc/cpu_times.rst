@@ -91,8 +91,11 @@ s, settling 1692 s, transistor run 1945 s) and 2299 s of wall time, against the 
 a corner. Its fits alone took 710 s at ss and 715 s at ff. The model bench takes about 15 CPU minutes
 a corner, of which the TDC fit is half.
 
-The loop bench runs at tt, ss and ff in the sign-off run, the three corners' chains side by side. At
-about 72 CPU minutes a corner they are most of CI's CPU time.
+The loop bench runs at tt, ss and ff in the sign-off run, the three corners' chains side by side. In
+the sign-off run of .ci/run on a clean clone of f9ebb51 each chain took about 4600 s of CPU (tt 4584
+s, ss 4597 s, ff 4626 s; the settling runs 1732 to 1899 s and the transistor runs 1880 to 2067 s) and
+2549 to 2666 s of wall time, most of CI's CPU time. In the same run the tdc bench took 565 to 639 s a
+corner and 158 to 175 s a mismatch sample, and the model bench 747 to 787 s of wall time a corner.
 
 The whole of CI is timed at the end of every change of this size. The runs before this logic took
 3946 s (over the hour) and then 3404 s and 3052 s after the loop bench's fits went side by side and
@@ -103,3 +106,8 @@ minutes, and its two ten-cycle transistor runs then took about 55 minutes each, 
 minutes of the run alone; the node shunt those decks gained for -40 C is the one change to them. The
 project's tests took 1813 s beside the sign-off. Bringing CI back under the hour needs the lean TDC of
 T8 and shorter transistor runs, and it is listed in signoff/pending.
+
+With the loop bench at three corners, one transistor run a corner, .ci/run on a clean clone of
+f9ebb51 took 3699 s of wall time and 365 CPU minutes of user time (``time`` around .ci/run), the
+project's tests 1508 s of it beside the sign-off. That is 99 s over the hour's target and close to
+the plan's budget of about 380 CPU minutes, with the TDC still the second design.

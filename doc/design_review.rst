@@ -389,8 +389,9 @@ structure.
      - One transistor run a corner carrying the step, the loop at tt, ss and ff side by side.
      - Loop bench: one transistor run a corner, started in lock, gives the count, the sign and
        power from its first cycles and the answer to the 150 ps step, against the model from the
-       same start; the bench runs at every corner in the sign-off run. The CI time is in
-       doc/cpu_times.rst.
+       same start; the bench runs at every corner in the sign-off run. In the sign-off run of
+       .ci/run (f9ebb51) lock, lock_count and lock_sign were met at tt, ss and ff and
+       model_agree at tt and ff (missed at ss, pending); that CI took 3699 s (doc/cpu_times.rst).
    * - V2
      - blocker
      - The divider counts 33 at ss, -40 C and 1.14 V.

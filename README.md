@@ -26,8 +26,9 @@ Every analog block exists as transistors, and the logic is complete: band search
 calibration, coarse-step calibration, drift tracking, presets, an acquire timeout and a filter whose
 gear shift is hitless. At tt the closed loop with the transistor TDC, bias, kit-cell drivers and the
 RTL around a behavioural DCO and divider fitted at that corner locks from +60 ps of phase error and
-stays within 0.11 TDC steps over its last 32 cycles (lock_tt), and the model answers a 150 ps phase
-step within 14.5 % of the transistors from the same start. The model, fitted at each corner from transistor runs made in the
+stays within 0.84 TDC steps over its last 32 cycles (lock_tt), and the loop locks the same way at ss
+and ff (0.67 and 0.45 steps) in the sign-off run. The model answers a 150 ps phase step within 10.9 %
+of the transistors from the same start at tt and 0.3 % at ff, but not at ss (81.7 %). The model, fitted at each corner from transistor runs made in the
 same command, meets bandwidth, peaking, lock time and the temperature ramp's slips at every corner and
 jitter at tt and ss; its ramp error misses at ff. Every transistor figure is from the schematic,
 nothing is extracted yet, and each names the run that made it.
@@ -48,11 +49,11 @@ nothing is extracted yet, and each names the run that made it.
 | peaking | 1.04 dB tt, 1.10 ss, 1.05 ff | at most 1.5 dB | model bench, calibrated gains and fitted K |
 | lock from presets, to within two TDC steps | 1.20 us tt, 1.14 ss, 1.20 ff | at most 4 us | model bench, model |
 | temperature ramp -40 to 125 C in 50 us: slips, largest error | no slip; 8.5 ps tt, 11.3 ps ss, 24.4 ps ff (missed) | no slip, at most 20 ps | model bench, model |
-| worst phase error, last 32 of 80 cycles, +60 ps start | 0.11 TDC steps | at most 2 | loop bench alone at tt, settling run: dco.va fitted at tt, last divider stage, transistor TDC, bias and drivers, RTL in d_cosim |
-| DCO cycles per DIV cycle, every block as transistors | 32.0 | 31.9 to 32.1 | loop bench alone at tt, transistor run (three cycles before the step), schematic |
-| frequency correction over the model's, same phase error | 0.82 | at least 0.5 | loop bench alone at tt, transistor run, schematic |
-| answer to a 150 ps phase step, model against transistors | 61.8 against 53.9 ps over 7 cycles (14.5 %) | at most 20 % | loop bench alone at tt, transistor run against the model from its start |
-| supply power in lock, 4.0 GHz mode | 23.4 mW | at most 90 mW | loop bench alone at tt, transistor run (three cycles before the step), schematic |
+| worst phase error, last 32 of 80 cycles, +60 ps start | 0.84 TDC steps tt, 0.67 ss, 0.45 ff | at most 2 | loop bench in the sign-off run of .ci/run (f9ebb51), settling run: dco.va fitted at the corner, last divider stage, transistor TDC, bias and drivers, RTL in d_cosim |
+| DCO cycles per DIV cycle, every block as transistors | 32.0 at tt, ss and ff | 31.9 to 32.1 | loop bench in the same sign-off run, transistor run (three cycles before the step), schematic |
+| frequency correction over the model's, same phase error | 0.79 tt, 0.75 ss, 1.23 ff | at least 0.5 | loop bench in the same sign-off run, transistor run, schematic |
+| answer to a 150 ps phase step, model against transistors | 10.9 % tt, 81.7 % ss (missed), 0.3 % ff | at most 20 % | loop bench in the same sign-off run, transistor run against the model from its start |
+| supply power in lock, 4.0 GHz mode | 23.5 mW | at most 90 mW | loop bench in the same sign-off run at tt, transistor run (three cycles before the step), schematic |
 | worst setup slack of the logic at the slow corner | -2.7 ns (decoder +0.88, filter +0.23 alone) | at least 0 | make timing-estimate, synthesis estimate without wires |
 
 ![Lock at tt with the transistor TDC](doc/lock_transient_loop_tt.png)

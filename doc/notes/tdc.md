@@ -282,3 +282,34 @@ listed below, so no step, range or monotonicity figure is given for it.
   to eight reads not valid.
 - The cost (15 s a cycle at tt) is above the 12 s limit, mostly from the five-inverter taps and
   the 36 pass gates.
+
+### Second round on the same design
+
+A second round on the same netlists (own decks, 30 ps steps from 0 to 450 ps at the default
+sections) changed three things and measured the rest:
+
+| failure | cause | fix |
+|---|---|---|
+| the L lap flags never set | they were gated by H's start flip-flop, which fires about 0.5 ns before H event 0 reaches the taps | a flag set by H's early tap 0 gates them instead |
+| flat codes from the L state | a race latch holds its result only while both inputs stay high, so a bit that was high at H event 0 and fell inside the window read 0 and the state came out one event late | the race latches went; the bit latches follow the L early taps and close on that flag, so an L event counts when it leads H event 0 by about 20 ps |
+| the freeze acted 2 to 3 H events after the win | a close first race raised the sampler's input node late, and the freeze leg was a weak stack | the input node sits next to the leg's output and the leg, enable drivers and latch gates are wider; tap to enable fell from about 200 ps to 86 to 170 ps at tt |
+
+| figure (that round) | tt | ss | ff |
+|---|---|---|---|
+| words not valid of 15 | 1 | 6 | 0 |
+| columns set after the freeze | 1 to 5 | 1 to 5 | 1 to 4 |
+| latest conversion end after REF | 2.25 ns | 3.12 ns | 1.70 ns |
+| bits between 0.3 and 0.9 VDD at capture | 0 | 2 | 0 |
+| CPU a reference cycle | 15.0 s | 14.1 s | 12.4 s |
+
+At ff the codes rose monotonically over the sweep (0 to 72). At tt and ss they did not: a
+column's first race after the start still reads an H win too often, which gives flat codes at 12 d,
+and the freeze leaves either five columns set or only one or two, which drops a lap (240 ps read
+12 at tt). Holding two more columns off until H events 10 and 11 moved the flat codes to m = 4 and
+gave more words that are not valid, so it was not kept. At tt tau_L is about 94 ps and tau_H 85 ps,
+so k is about 10 against the K of 12 used in these decodes. Every corner read EARLY at 0 ps, where
+H event 0 still trails L event 0 by about 45 ps, the offset of the two start paths.
+
+The next steps are a freeze that acts a fixed two H events after the win's clock, so that three or
+four columns always read 1, and a look at a column latch's state from the rest levels into its first
+race (HT3 to HT5 rest high).
