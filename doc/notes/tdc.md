@@ -313,3 +313,76 @@ H event 0 still trails L event 0 by about 45 ps, the offset of the two start pat
 The next steps are a freeze that acts a fixed two H events after the win's clock, so that three or
 four columns always read 1, and a look at a column latch's state from the rest levels into its first
 race (HT3 to HT5 rest high).
+
+## Third design, column form
+
+The two rounds above patched one netlist, and the design kept failing in new places. The next
+attempt was a simpler structure, built from scratch, whose decode is monotonic by construction. It
+is kept in wip/tdc_column and is not in the product.
+
+### What it is
+
+- **Rings.** Each ring is two three-inverter rings (A and B) locked in antiphase by a cross-coupled
+  pair per stage, so the six events of a lap are rising edges on six taps. Every inverter is a
+  two-device stack, only stage 1's outer devices take EN, and NMOS footer sections starve a rail
+  shared by all pull-downs. Each node drives a two-inverter tap.
+- **Arbiters.** A full 6 x 6 matrix of identical NAND latches races H tap c against L tap j. No
+  select acts on a race input.
+- **Diagonal.** The arbiters of H tap 3 tell which L taps rose before H event 3. The newest of them
+  names the last L event before that H event, and it stays high for two more L events, so a late
+  sample still finds it. Six samplers hold that row and a NOR per line makes the one-hot select.
+- **Columns.** Column c reads arbiter (c, c - 3 + j) through a six-way pass gate into a two-flop
+  shift register, one H event after each race. A stop from the H event counter closes its clock
+  after the second of its races, so the register keeps races m and m + 6. The six columns cover
+  races 5 to 16 with no freeze and no lap count.
+- **Decode.** code = K (E - 4) + (races H lost) + 7, with E the L event count at H event 3 from the
+  tap levels and three L lap flags. Each race is a monotonic function of the interval, so their
+  count is too, and with K = 12 (the number of races) the top of one diagonal never passes the
+  bottom of the next.
+
+### Measured (own decks, schematic with estimated wire, one thread each)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tau_L, tau_H, rings alone at sections 3 and 6 | 71.4, 65.1 ps | 99.9, 90.9 ps | 53.7, 48.9 ps |
+| D and k, rings alone | 6.3 ps, 11.3 | 9.0 ps, 11.1 | 4.8 ps, 11.2 |
+| tau_L and tau_H in the whole TDC | 71.9, 65.8 ps | | |
+| first form: step over the sweep | 5.86 ps | 8.35 ps | 5.14 ps |
+| first form: largest reversal in the linear codes | 1 LSB (first diagonal) | 0 | 0 |
+| first form: conversion end after REF | 2.31 to 2.75 ns | 3.21 ns at 0 ps, 3.98 ns at 775 ps | 2.42 ns at most |
+| first form: CPU a reference cycle | 24.3 s | 30.9 s | 31.4 s |
+
+The first form took the diagonal at H event 0, read each race two events later and ended at H
+event 18. The sweeps were 0 to 450 ps in 10 ps steps at tt, 0 to 1200 ps in 25 ps at ss and 0 to
+700 ps in 20 ps at ff (default sections, no mismatch, six or four decks side by side). At ss the
+codes were LATE from 800 ps, and at ff the word wrapped past the decodable L count at 700 ps. The
+TDC has 1344 devices: the arbiters take 288 and the 30 flip-flops about 420.
+
+The last form (diagonal at H event 3, races 5 to 16) converts at tt with codes that rise with the
+interval (0 to 300 ps, single conversions), but races 5 and 6 read as H wins in about half of the
+words, because the select settles about 300 ps after H event 3 at tt (about 100 ps each in the kit
+buffer, the sampler and the NOR), after the first two samples. It was not swept at ss or ff.
+
+### Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| a select on the race inputs cannot act before the first races | the L state is known only at H's first event, and the select follows it by a few gate delays | full matrix, select on the read side |
+| L state read 111 | a TSPC sampler with a three-device input stack takes a falling tap about 60 ps later than a rising one | the state comes from the matrix's own arbiters |
+| C0 rose 300 ps after H event 0 | a small flop output drove a kit buffer and ten gate inputs | flop straight from the tap, loads split |
+| columns 3 to 5 always read H wins | sampling two events after the race through a kit AND3 came after the H tap fell and reset the arbiter | a fast gate of the project's own, sampling one event after the race |
+| every diagonal read one code for its first 20 to 30 ps | H's first spacings come 14 ps short, then 6 ps long and 7 ps short, also with a solid rail, while L runs steady | the diagonal is taken at H event 3 |
+| a third clock reached columns 0 and 1 | the stop path (kit buffer, flop, inverter, AND) takes about 2.7 H events | each stop comes from the H event of the column's last sample or the one before, and the counter flags are taken four or six events apart |
+| races 5 and 6 still read as wins | the select settles about 300 ps after H event 3 at tt | open |
+
+### Why it is not adopted
+
+Its conversion ends after 3.7 ns at ss for intervals above about 500 ps (the product's TDC ends
+by 3.49 ns), a conversion costs 24 to 31 s of CPU a cycle against the plan's 12 s (the product's
+23 s), and the select is late at tt. At ss the first form ended 3.21 ns after REF at 0 ps, of which
+the 18 H events take about 1.7 ns, so the start path and the counter take about 1.5 ns. The next
+steps would be a transparent latch on the arbiters of H tap 3 (the select then follows them
+within two gate delays), start flip-flops and enables of the project's own in place of the kit's,
+and fewer flip-flops. The logic side of its 18-bit word is kept as patches
+in wip/logic_tdc_word18. It was built for the decode K d + zeros with d taken at H event 0, so its
+offset must follow the H-event-3 diagonal above.
