@@ -373,16 +373,20 @@ buffer, the sampler and the NOR), after the first two samples. It was not swept 
 | columns 3 to 5 always read H wins | sampling two events after the race through a kit AND3 came after the H tap fell and reset the arbiter | a fast gate of the project's own, sampling one event after the race |
 | every diagonal read one code for its first 20 to 30 ps | H's first spacings come 14 ps short, then 6 ps long and 7 ps short, also with a solid rail, while L runs steady | the diagonal is taken at H event 3 |
 | a third clock reached columns 0 and 1 | the stop path (kit buffer, flop, inverter, AND) takes about 2.7 H events | each stop comes from the H event of the column's last sample or the one before, and the counter flags are taken four or six events apart |
-| races 5 and 6 still read as wins | the select settles about 300 ps after H event 3 at tt | open |
+| races 5 and 6 still read as wins | the select settles about 300 ps after H event 3 at tt | a transparent latch in place of the samplers, tried: 380 ps, so still open |
 
 ### Why it is not adopted
 
 Its conversion ends after 3.7 ns at ss for intervals above about 500 ps (the product's TDC ends
 by 3.49 ns), a conversion costs 24 to 31 s of CPU a cycle against the plan's 12 s (the product's
 23 s), and the select is late at tt. At ss the first form ended 3.21 ns after REF at 0 ps, of which
-the 18 H events take about 1.7 ns, so the start path and the counter take about 1.5 ns. The next
-steps would be a transparent latch on the arbiters of H tap 3 (the select then follows them
-within two gate delays), start flip-flops and enables of the project's own in place of the kit's,
-and fewer flip-flops. The logic side of its 18-bit word is kept as patches
+the 18 H events take about 1.7 ns, so the start path and the counter take about 1.5 ns. A transparent
+latch on the arbiters of H tap 3 in place of the samplers was tried as well: it opened about
+100 ps after H event 3 and the select still settled about 380 ps after it, because each stage on
+that path (the window gate, the latch, the NOR) takes 80 to 100 ps at tt with these loads and
+edges. With a select that late the first race read must be race 9 or later, which adds four H
+events to a conversion that is already too long at ss. The structure therefore needs fewer,
+faster stages between H event 3 and the select, start flip-flops and enables of the project's own
+in place of the kit's, and fewer flip-flops before it can replace the product's TDC. The logic side of its 18-bit word is kept as patches
 in wip/logic_tdc_word18. It was built for the decode K d + zeros with d taken at H event 0, so its
 offset must follow the H-event-3 diagonal above.
