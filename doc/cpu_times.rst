@@ -110,5 +110,5 @@ T8 and shorter transistor runs, and it is listed in signoff/pending.
 With the loop bench at three corners, one transistor run a corner, .ci/run on a clean clone of
 f9ebb51 took 3699 s of wall time and 365 CPU minutes of user time (``time`` around .ci/run), the
 project's tests 1508 s of it beside the sign-off. That is 99 s over the hour's target and close to
-the plan's budget of about 380 CPU minutes, with the TDC still the second design. The next run of .ci/run, on a clean clone of 36b6ec8 (the same benches, three
-pending rows fewer), passed in 3906 s of wall time; its CPU time was not recorded.
+the plan's budget of about 380 CPU minutes, with the TDC still the second design. The CI run of the landing at 44fa486 (documents on top of 36b6ec8, which has the same benches and
+three pending rows fewer) passed in 3906 s of wall time; its CPU time was not recorded.
