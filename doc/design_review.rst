@@ -355,7 +355,9 @@ structure.
      - Not covered yet. The third TDC is on its way but not in the product: its rings give six
        rising events a lap spaced within about 6 ps at tt, and its L state is read by SR race
        latches of the columns' kind, but its sweeps still show flat codes and unreadable words
-       (see the TDC note). tdc_monotonic stays pending.
+       (see the TDC note). A column form (wip/tdc_column) decodes by counting the races H lost,
+       which is monotonic by construction, but it is not adopted either. tdc_monotonic stays
+       pending.
    * - U2
      - blocker
      - tau_L 164 ps and D 16.8 ps at ss; wire load on the ring nodes lengthens the conversion.
@@ -369,7 +371,9 @@ structure.
      - Every sampler clock gated before its edge, the freeze within four H events.
      - Not covered yet. The third TDC gates each clock through an enable latch closed one H event
        before the edge (no half-level bit in 72 conversions of its sweeps at tt, ss and ff) but
-       freezes 1.9 to 2.9 H events after the win, which leaves up to five columns set.
+       freezes 1.9 to 2.9 H events after the win, which leaves up to five columns set. The column
+       form needs no freeze (each column keeps its last two races) and left no half-level bit in
+       its sweeps, but it is not adopted.
    * - U4
      - major
      - A late DIV corrupted the next conversion into a valid wrong code.
@@ -382,7 +386,7 @@ structure.
      - 25 s of CPU a reference cycle at tt.
      - A lean TDC, at most 12 s a cycle.
      - Not covered: the third TDC in its present form takes about 15 s a cycle at tt in its own
-       sweep decks (1014 devices).
+       sweep decks (1014 devices), and the column form 24 to 31 s (1344 devices).
    * - V1
      - blocker
      - CI took 4955 s and the loop ran at tt only, with two ten-cycle transistor runs a corner.
@@ -457,8 +461,8 @@ Review of the corrected TDC plan
      - major
      - 64 codes cover less than 400 ps at ff.
      - A 7-bit linear code with EARLY and LATE as flags.
-     - Not covered yet. The decoder, logic and model for the 7-bit code wait for the third TDC
-       and are not in the product.
+     - Not covered yet. The decoder, logic and model for the 7-bit code were built for the
+       column form's word and are kept as patches in wip/logic_tdc_word18, not in the product.
    * - W4
      - major
      - A delayed capture breaks the decode path's slack.
