@@ -56,22 +56,34 @@ def crossings(time, value, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def counts_per_cycle(input_edges, output_edges):
-    """Input edges falling in each whole output cycle [edge k, edge k+1)."""
+def counts_per_cycle(input_edges, output_edges, expected=32):
+    """Input periods in each whole output cycle, as whole numbers."""
     input_edges = np.asarray(input_edges)
     output_edges = np.asarray(output_edges)
     if len(output_edges) < 2:
         raise MeasureError("fewer than two output edges")
-    if len(input_edges) == 0 or input_edges[0] > output_edges[0] or input_edges[-1] < output_edges[-1]:
+    if len(input_edges) < 2:
+        raise MeasureError("fewer than two input edges")
+    steps = np.diff(input_edges)
+    period = float(np.median(steps))
+    if np.any(np.abs(steps - period) > 0.1 * period):
+        raise MeasureError("input period is not steady")
+    if input_edges[0] > output_edges[0] + period or input_edges[-1] < output_edges[-1] - period:
         raise MeasureError("input edges do not cover the output cycles")
-    starts = np.searchsorted(input_edges, output_edges[:-1], side="left")
-    ends = np.searchsorted(input_edges, output_edges[1:], side="left")
-    return ends - starts
+
+    # We divide each cycle's length by the input period rather than count input edges between
+    # output edges. An output edge within a picosecond of an input edge, drifting while the bias
+    # settles, moves that input edge into the next cycle and reads 33 with no miscount. A cycle
+    # more than a quarter period off a whole count reads as the count farther from `expected`.
+    lengths = np.diff(output_edges) / period
+    nearest = np.rint(lengths)
+    away = np.where(lengths > expected, np.ceil(lengths), np.floor(lengths))
+    return np.where(np.abs(lengths - nearest) <= 0.25, nearest, away).astype(int)
 
 
 def division_ratio(input_edges, output_edges, minimum_cycles, expected):
     """Count of the cycle farthest from `expected`, over at least `minimum_cycles` output cycles."""
-    counts = counts_per_cycle(input_edges, output_edges)
+    counts = counts_per_cycle(input_edges, output_edges, expected)
     if len(counts) < minimum_cycles:
         raise MeasureError(f"{len(counts)} output cycles, need {minimum_cycles}")
     return int(counts[np.argmax(np.abs(counts - expected))])

@@ -31,7 +31,10 @@ CWTN tn 0 20f
 XDUT tp tn div nbias vcm vdd_div 0 divider
 XLOAD load_q div vdd_aux vdd_aux vdd_aux 0 sg13g2_dfrbpq_1
 
-.option method=trap
+* Every node has 1 Gohm to ground, because at -40 C the operating point does not converge
+* without it (the TSPC dynamic nodes hold only leakage and the converter sits mid-rail at DC).
+* A 1 Tohm shunt fails at ff and -40 C instead. 1 Gohm moves a TSPC node by about 1 mV in 2 ns.
+.option method=trap rshunt=1e9
 
 .control
 set wr_singlescale

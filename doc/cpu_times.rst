@@ -27,9 +27,9 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - 190 to 203 s
      - sign-off run of .ci/run, ss
    * - divider
-     - 4.0 GHz into the /32 chain, then 3.5 and 4.6 GHz
-     - 119 s
-     - signoff sim, divider bench, tt
+     - 4.0 GHz into the /32 chain, then 3.5 and 4.6 GHz, at one temperature
+     - 98 s
+     - signoff sim, divider bench, tt, ss and ff at -40 and 125 C, 588 s for the six runs
    * - bias
      - 10 ns and 100 us supply ramps and a power-down release
      - 5 s

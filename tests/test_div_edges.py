@@ -69,6 +69,41 @@ def test_one_odd_cycle_is_reported_in_either_order():
         assert div_edges.division_ratio(input_edges + 0.5, np.array(odd, float) + 1, 4, 32) == 31
 
 
+def test_output_edge_drifting_across_an_input_edge_still_counts_32():
+    period = 1 / F_IN
+    input_edges = np.arange(0, 200) * period
+    drift = np.array([-0.9, -0.4, -0.1, 0.1, 0.4]) * 1e-12
+    output_edges = 3 * period + np.arange(5) * 32 * period + drift
+    assert list(div_edges.counts_per_cycle(input_edges, output_edges)) == [32, 32, 32, 32]
+    assert div_edges.division_ratio(input_edges, output_edges, 4, 32) == 32
+
+
+@pytest.mark.parametrize("length, count", [(32.4, 33), (31.6, 31), (32.2, 32), (16.0, 16)])
+def test_cycle_off_a_whole_count_reads_away_from_32(length, count):
+    period = 1 / F_IN
+    input_edges = np.arange(0, 300) * period + 0.3 * period
+    output_edges = period * np.cumsum([1.0, 32.0, length, 32.0, 32.0])
+    assert div_edges.division_ratio(input_edges, output_edges, 4, 32) == count
+
+
+def test_output_edge_just_past_the_last_input_edge_counts():
+    input_edges = np.arange(0, 161) * 1.0
+    assert div_edges.division_ratio(input_edges, np.arange(0.1, 161, 32), 4, 32) == 32
+    assert div_edges.division_ratio(input_edges, np.arange(0.1, 161, 32) + 0.8, 4, 32) == 32
+
+
+def test_input_ending_early_fails():
+    input_edges = np.arange(0, 100) * 1.0
+    with pytest.raises(div_edges.MeasureError):
+        div_edges.counts_per_cycle(input_edges, np.arange(0.5, 161, 32))
+
+
+def test_unsteady_input_fails():
+    input_edges = np.cumsum(np.tile([1.0, 1.5], 100))
+    with pytest.raises(div_edges.MeasureError):
+        div_edges.counts_per_cycle(input_edges, np.array([2.0, 50.0, 98.0]))
+
+
 def test_too_few_output_cycles_fail(tmp_path):
     with pytest.raises(div_edges.MeasureError):
         div_edges.check_run(write_run(tmp_path / "run.dat", stop=30e-9), VDD, 10e-9)

@@ -40,7 +40,7 @@ nothing is extracted yet, and each names the run that made it.
 | smallest overlap of adjacent coarse bands | 74.8 % of the fine span | at least 10 % | dco bench, ss, schematic |
 | TDC mean step | 11.9 ps tt, 16.3 ps ss | at most 15 ps | tdc bench, schematic (ff: see the TDC note) |
 | TDC range | 523 ps tt, 975 ps ss, 972 ps ff | at least 400 ps | tdc bench, schematic |
-| divide ratio of the divider chain at 4.0 GHz | 32 | exactly 32 | divider bench, every corner, schematic |
+| divide ratio of the divider chain at 4.0 GHz | 32 | exactly 32 | divider bench, every corner at -40 and 125 C, schematic |
 | output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
 | logic testbench | 79 checks, no failure | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |

@@ -20,8 +20,8 @@ All figures are schematic, from `signoff sim benches/crossings.toml BENCH --corn
 |---|---|---|---|---|
 | bias: starts on 10 ns and 100 us ramps and after power-down | yes | yes | yes | yes |
 | output: swing per side at 4.0 / 2.0 GHz (at least 0.5 V) | 0.57 / 0.61 V | 0.59 / 0.61 V | 0.67 / 0.79 V | 0.55 / 0.54 V |
-| divider: DCO cycles per DIV cycle at 4.0 GHz (exactly 32) | **33** | 32 | 32 | 32 |
-| divider: divides by 32 at 3.5 and 4.6 GHz | **no** | yes | yes | yes |
+| divider: DCO cycles per DIV cycle at 4.0 GHz (exactly 32) | 32 | 32 | 32 | 32 |
+| divider: divides by 32 at 3.5 and 4.6 GHz | yes | yes | yes | yes |
 | divider: smallest CML tail V_DS (at least 0.15 V) | 0.169 V | 0.222 V | 0.197 V | 0.181 V |
 | TDC: mean step (at most 15 ps) | **16.24 ps** | 10.91 ps | **15.94 ps** | **16.25 ps** |
 | TDC: range (at least 400 ps) | 975 ps | 524 ps | 972 ps | 975 ps |
@@ -29,16 +29,23 @@ All figures are schematic, from `signoff sim benches/crossings.toml BENCH --corn
 
 The DCO was not run at the crossings, because its circuits changed after these runs.
 
+The divider rows now carry both ends of the temperature range, so the divider bench at a crossing runs at
+-40 C and at 125 C in place of the crossing's own temperature. The table gives the run at the crossing's
+temperature. The other end also met every row, and the smallest tail V_DS of the eight runs was 0.167 V
+(ss devices, 1.14 V, bcs passives, -40 C).
+
 ## What broke
 
 - **Divider at ss_cold and ff_wcs, first run.** Neither found an operating point. The TSPC stages'
-  dynamic nodes have no DC path but leakage, and at -40 C the matrix is close to singular. With a
-  1 Tohm shunt on every node (`rshunt`), as the tank decks carry, both corners simulate, and these
-  are the figures in the table. The same shunt stopped the divider bench's operating point at the ff
-  sign-off corner in the sign-off run, so the divider bench itself carries no shunt.
-- **Divider at ss_cold.** With an operating point the chain counts 33 DCO cycles in a DIV cycle at
-  4.0 GHz and fails at 3.5 and 4.6 GHz. Slow devices at -40 C and 1.14 V are the chain's weakest case,
-  and its tails sit closest to their limit there (0.169 V). It is not mended yet and stands in
-  signoff/pending under corner_crossings.
+  dynamic nodes have no DC path but leakage, and at -40 C the matrix is close to singular. A 1 Tohm
+  shunt on every node (`rshunt`) let both corners simulate but stopped the operating point at the ff
+  sign-off corner. The divider bench now carries a 1 Gohm shunt, which converges at every sign-off corner
+  at both temperature ends and at all four crossings.
+- **Divider at ss_cold, count of 33.** With the 1 Tohm shunt the bench read 33 DCO cycles in one DIV
+  cycle at 4.0 GHz, and so fmax_ok read 0. The chain divided correctly, and the count came from the
+  measurement, since a DIV edge within 0.1 ps of a tank edge drifted across it while the bias settled.
+  The measurement now divides each DIV cycle's length by the tank period (see Design failures in the
+  note Divider and bias). The figures above are from `signoff sim benches/crossings.toml divider --corner
+  ss_cold,ff_hot_low,ff_wcs,ss_bcs --samples 0` after that change.
 - **TDC step at ss_cold, ss_bcs and ff_wcs.** The step misses 15 ps wherever the sign-off corners also
   miss it (ss, and ff's line fit), so these runs add no new case. It stands under tdc_step.

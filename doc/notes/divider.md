@@ -59,8 +59,9 @@ mode), and the cap_cmim bottom plates come on top once the cell is drawn.
 
 The first two stages still divide with 0.2 V differential peak at the input at tt (3.5 and 4.6 GHz),
 and with 0.3 V at ss (4.6 GHz) and ff (3.5 GHz), so the 0.8 V the DCO delivers leaves a wide margin.
-They also divide at 3.5 and 4.6 GHz with ss at -40 C (tail V_DS 0.18 V) and ff at 125 C (0.28 V). The lowest tail V_DS is at the
-clock crossover, where both clock devices share the current at VCM.
+The lowest tail V_DS is at the clock crossover, where both clock devices share the current at VCM. It
+is smallest with slow devices at -40 C and 1.14 V, in the 2 GHz stage, whose clock is the first stage's
+near-square output (0.169 V with wcs passives, 0.167 V with bcs), and largest at ff and 125 C (0.268 V).
 
 ## CML to CMOS and TSPC
 
@@ -82,10 +83,20 @@ node is dynamic for half a clock cycle, which is at most 1 ns here.
 The divider testbench drives TP and TN from two sine sources through 100 Ohm each, centred at VDD/2 with
 0.8 V differential peak, with bias_beta supplying NBIAS and VCM and a kit flip-flop (sg13g2_dfrbpq_1)
 clocked by DIV as the TDC input. It runs the chain at 4.0, 4.6 and 3.5 GHz and writes the tank, DIV and
-the 1 GHz CMOS clock to files. benches/div_edges.py counts the tank's rising zero crossings in each DIV
-cycle after the first 10 ns and needs at least four whole DIV cycles. The reported div_ratio is the count
-of the DIV cycle farthest from 32, so a single odd cycle shows. A missing or short file, a flat DIV or a
-cycle with two falling edges stops the script with a non-zero exit.
+the 1 GHz CMOS clock to files. The divider rows carry both ends of the temperature range, so signoff runs
+the deck at -40 C and at 125 C at each corner and every row must hold in both runs.
+
+benches/div_edges.py takes the DIV cycles after the first 10 ns and needs at least four of them. It
+divides the length of each DIV cycle by the tank period (from the tank's rising zero crossings) and rounds
+to a whole count. A cycle more than a quarter of a tank period away from a whole count reads as the count
+farther from 32. The reported div_ratio is the count of the cycle farthest from 32, so a single odd cycle
+shows. A missing or short file, a flat DIV, a tank period that moves by more than 10 % or a cycle with two
+falling edges stops the script with a non-zero exit.
+
+At -40 C the chain's operating point does not converge on its own, because the TSPC dynamic nodes hold
+only leakage and the converter's self-biased inverters sit at mid-rail. The deck therefore puts 1 Gohm
+from every node to ground (`rshunt`). That moves a TSPC node by about 1 mV in 2 ns and takes 1.2 nA from
+VCM, against 20 uA in the replica.
 
 The bias testbench ramps the supply through 0.5 Ohm in 10 ns and in 100 us, and releases PD after
 200 ns with the supply up. start_ok is 1 when all three starts land within 5 mV of the full-supply
@@ -93,20 +104,40 @@ operating point on NBIAS and PTAT, that operating point carries current, and PD 
 Three cml_div2 instances and an rfmode MOS varactor load the outputs. With the start-up transistor
 removed, the 10 ns ramp and the PD release both stay at zero current and start_ok reads 0.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| div_ratio | 32 | 32 | 32 |
-| fmax_ok (4.6 and 3.5 GHz) | 1 | 1 | 1 |
-| tail_vds_min_v | 0.217 | 0.199 | 0.205 |
-| duty_pct | 50.28 | 50.07 | 50.21 |
-| power_mw (divider chain) | 3.66 | 3.35 | 4.14 |
-| bias start_ok | 1 | 1 | 1 |
-| bias power_mw | 0.092 | 0.087 | 0.102 |
+| figure | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|
+| div_ratio | 32 | 32 | 32 | 32 | 32 | 32 |
+| fmax_ok (4.6 and 3.5 GHz) | 1 | 1 | 1 | 1 | 1 | 1 |
+| tail_vds_min_v | 0.189 | 0.236 | 0.169 | 0.199 | 0.205 | 0.268 |
+| duty_pct | 50.58 | 49.98 | 50.90 | 50.07 | 50.22 | 49.95 |
+| power_mw (divider chain) | 3.25 | 4.38 | 2.52 | 3.35 | 4.14 | 5.62 |
 
-All figures are from the schematic with junction areas and estimated wire loads (0.2 fF/um), run with
-`signoff sim` on the divider and bias benches. A divider run takes about 2 CPU minutes a corner and a
-bias run a few seconds. At tt the chain's power splits into 1.74 mW and 1.69 mW for the two CML stages,
-0.16 mW for the converter and 35, 17 and 15 uW for the three TSPC stages.
+These are from `signoff sim signoff/farlocksynth.toml divider --corner tt,ss,ff`, schematic with junction
+areas and estimated wire loads (0.2 fF/um). ss at -40 C is the same corner as the ss_cold crossing (slow
+devices, 1.14 V, wcs passives). A divider run takes about 100 s of CPU, so a corner takes about 3.3 CPU
+minutes.
+
+The chain's power is highest at ff and 125 C. There a separate deck with each part on its own supply
+(4.0 GHz only, not kept as a bench) gave 2.67 mW and 2.64 mW for the two CML stages, 0.24 mW for the
+converter and 86 uW for the three TSPC stages, so each cell stays inside its budget (3 mW for a cml_div2,
+1 mW for the converter). At tt and 27 C the same split is 1.74 mW, 1.69 mW, 0.17 mW and 74 uW.
+
+The DCO bench loads the tank with two cml_div2 instances. In `signoff sim signoff/farlocksynth.toml dco
+--corner tt,ss,ff` (runs at the corner temperature and at -40 C and 125 C) every DCO row was met. Its
+divider figures:
+
+| dco bench | tt 27 C | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|---|
+| div2_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| tail_vds_min_v | 0.216 | 0.198 | 0.241 | 0.173 | 0.202 | 0.220 | 0.277 |
+
+The bias figures come from the bias bench at the corner temperature, from before this change (the
+bias cell and its bench did not change):
+
+| bias bench | tt | ss | ff |
+|---|---|---|---|
+| start_ok | 1 | 1 | 1 |
+| power_mw | 0.092 | 0.087 | 0.102 |
 
 ## Design failures
 
@@ -121,6 +152,19 @@ bias run a few seconds. At tt the chain's power splits into 1.74 mW and 1.69 mW 
   instance start without an initial condition.
 - The bias bench's first operating point read zero current. A PWL supply gives 0 V to `op`, so the
   reference point was taken with the supply off. The supply source now has a DC value of VDD for `op`.
+- At ss, -40 C and 1.14 V the divider bench read 33 DCO cycles in one DIV cycle at 4.0 GHz, and so
+  fmax_ok read 0 as well, although the 3.5 and 4.6 GHz runs counted 32. The chain itself divided
+  correctly. Every DIV cycle lasted 32.006 to 32.002 tank periods while the bias settled, but there the
+  DIV edge sat within 0.1 ps of a tank edge and drifted by about 0.4 ps a cycle, so one tank edge moved
+  from one DIV cycle into the next and the edge count read 33. div_edges.py now divides each cycle's
+  length by the tank period instead of counting tank edges between DIV edges. The cell sizes did not
+  change, and the tail V_DS there is 0.169 V.
+- A 1 Tohm node shunt let the operating point converge at ss and -40 C, but stopped it at ff and -40 C.
+  Ramping the divider's supply up from zero converges at ss and at ff at -40 C, but it leaves VCM up to 0.19 V high for
+  tens of nanoseconds, because the clock pairs' channel charge is pushed into VCM as their sources and
+  drains rise. The tails then read 0.196 V at ss and -40 C instead of the settled 0.169 V. A 1 Gohm shunt
+  converges at all six corner and temperature pairs and at the four crossings, and the chain then starts
+  from its settled bias.
 - In ngspice control blocks `>` and `<` inside `let` are redirections. Comparisons use `gt` and `lt`,
   and results that must survive a later `tran` are kept in control variables, since each run starts a
   new plot.
