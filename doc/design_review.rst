@@ -400,7 +400,12 @@ structure.
      - blocker
      - The divider counts 33 at ss, -40 C and 1.14 V.
      - Size the divider for that crossing.
-     - Not covered yet (corner_crossings in signoff/pending).
+     - The chain divided by 32 there all along: its DIV edge sat within 0.1 ps of a tank edge and
+       drifted across it while the bias settled, so the edge count read 33 for one cycle. The
+       divider bench now takes each DIV cycle's length in tank periods, and its rows run at -40
+       and 125 C at every corner: 32 everywhere, 3.5 and 4.6 GHz divided, smallest tail 0.169 V
+       at ss -40 C (0.167 V at the ss crossing with bcs passives). No circuit changed. Divider
+       note.
    * - V3
      - major
      - ramp_error 24.4 ps at ff.
