@@ -12,6 +12,7 @@ module filter_path (
     input  logic        [7:0] preset_fine_in,
     input  logic        [3:0] control_in,
     input  logic signed [13:0] adjust_lsb_in,
+    input  logic signed [17:0] ramp_in,
     output logic        [7:0] fine,
     output logic signed [13:0] integrator_lsb,
     output logic              railed
@@ -23,6 +24,7 @@ module filter_path (
     logic        [7:0]  gain_p, gain_i, iir, preset_fine;
     logic               integrate, load, run, adjust;
     logic signed [13:0] adjust_lsb;
+    logic signed [17:0] ramp;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -34,6 +36,7 @@ module filter_path (
             preset_fine   <= '0;
             {integrate, load, run, adjust} <= '0;
             adjust_lsb    <= '0;
+            ramp          <= '0;
         end else begin
             code          <= tdc_code;
             setpoint      <= setpoint_in;
@@ -43,6 +46,7 @@ module filter_path (
             preset_fine   <= preset_fine_in;
             {integrate, load, run, adjust} <= control_in;
             adjust_lsb    <= adjust_lsb_in;
+            ramp          <= ramp_in;
         end
     end
 
@@ -52,7 +56,7 @@ module filter_path (
     loop_filter u_filter (
         .clk(ref_clk), .rst_n(rst_n), .code(code), .setpoint(setpoint),
         .gain_p(gain_p), .gain_i(gain_i), .iir(iir), .integrate(integrate),
-        .load(load), .load_fine(preset_fine), .run(run), .adjust(adjust), .adjust_lsb(adjust_lsb),
+        .load(load), .load_fine(preset_fine), .run(run), .adjust(adjust), .adjust_lsb(adjust_lsb), .ramp(ramp),
         .error(error), .fine_wanted(fine_wanted), .integrator_lsb(integrator_lsb), .railed(railed)
     );
 

@@ -3,9 +3,12 @@
 // Coarse steps and drift tracking. The step of each boundary next to the coarse code is measured in lock by
 // moving coarse by one, letting the loop settle and comparing the integrator's averages. In tracking, fine
 // beyond a quarter or three quarters of its span moves coarse by one and shifts the integrator by that
-// boundary's step on the same edge, so fine moves back by the step as coarse moves. After every move the residue of the integrator refines
-// the step of the boundary just crossed.
+// boundary's step on the same edge, so fine moves back by the step as coarse moves. After every move the
+// residue of the integrator refines the step of the boundary just crossed. In tracking a slow second
+// accumulator learns the drift rate and adds it to the integrator every cycle, so a temperature ramp
+// leaves no standing phase lag.
 module drift_track #(
+    parameter int RAMP_SHIFT    = 15,
     parameter int SETTLE_CYCLES = 256,
     parameter int AVERAGE_LOG2  = 8,
     parameter int REFINE_WAIT   = 64,
@@ -22,6 +25,8 @@ module drift_track #(
     input  logic        [7:0]  fine,
     input  logic               railed,
     input  logic signed [13:0] integrator_lsb,
+    input  logic signed [8:0]  error,
+    output logic signed [17:0] ramp,
     output logic               adjust,
     output logic signed [13:0] adjust_lsb,
     output logic               move_up,
@@ -197,6 +202,31 @@ module drift_track #(
                     rail_seen      <= 1'b0;
                 end
             end
+        end
+    end
+
+    // Second accumulator in fine LSB a cycle, 16 fractional bits: ramp += 2^-RAMP_SHIFT e, RAMP_SHIFT 16 at most
+    logic signed [18:0] ramp_next;
+    logic               railed_last;
+
+    localparam logic signed [18:0] RAMP_MAX = 19'sd131071;
+    localparam logic signed [18:0] RAMP_MIN = -19'sd131071;
+
+    assign ramp_next = 19'(ramp) + (19'(error) <<< (16 - RAMP_SHIFT));
+
+    // The rate is cleared whenever the loop leaves tracking (hold, loss of lock, restart), because a rate
+    // learnt before would push the loop off at once. It freezes while fine sits on a rail, taking railed
+    // through a flip-flop since railed settles late in the cycle.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ramp        <= '0;
+            railed_last <= 1'b0;
+        end else begin
+            railed_last <= railed;
+            if (!tracking)
+                ramp <= '0;
+            else if (!railed_last)
+                ramp <= (ramp_next > RAMP_MAX) ? 18'(RAMP_MAX) : (ramp_next < RAMP_MIN) ? 18'(RAMP_MIN) : 18'(ramp_next);
         end
     end
 

@@ -20,6 +20,7 @@ module loop_filter (
     input  logic               run,
     input  logic               adjust,
     input  logic signed [13:0] adjust_lsb,
+    input  logic signed [17:0] ramp,
     output logic signed [8:0]  error,
     output logic signed [15:0] fine_wanted,
     output logic signed [13:0] integrator_lsb,
@@ -316,7 +317,7 @@ module loop_filter (
     assign fine_wanted = 16'(out_sum >>> OUT_FRAC);
     assign railed      = (fine_wanted <= 0) || (fine_wanted >= 255);
 
-    // Integrator update: I + adjust + (gain_i + gain_last - gain_now) x, 16 fractional bits
+    // Integrator update: I + adjust + ramp + (gain_i + gain_last - gain_now) x, 16 fractional bits
     logic signed [WS-1:0] int_coefficient, int_coefficient_negative;
     logic [N*WS-1:0]      int_operands;
     logic signed [WS-1:0] int_sum;
@@ -336,9 +337,10 @@ module loop_filter (
     assign int_operands[14*WS +: 8*WS] = error_rows(code_digit, setpoint_digit, int_coefficient,
                                                     int_coefficient_negative, COEF_FRAC - SUM_FRAC);
     assign int_operands[22*WS +: WS] = WS'(4);
-    assign int_operands[N*WS-1:23*WS] = '0;
+    assign int_operands[23*WS +: WS] = integrating ? WS'(ramp) : ZERO;
+    assign int_operands[N*WS-1:24*WS] = '0;
 
-    assign int_sum = tree_sum(int_operands, 23);
+    assign int_sum = tree_sum(int_operands, 24);
 
     // The integrator holds at the next update while fine sits on the rail that this update's x pushes it
     // to: a positive x raises y, which drives fine to 0.

@@ -164,6 +164,7 @@ module pll_core #(
     logic [5:0]         setpoint_used;
     logic signed [15:0] fine_wanted;
     logic signed [13:0] integrator_lsb, adjust_lsb, track_adjust_lsb;
+    logic signed [17:0] ramp;
     logic               railed, adjust, track_adjust, move_up, move_down;
 
     assign adjust     = track_adjust || dither_adjust;
@@ -176,7 +177,7 @@ module pll_core #(
         .code(code), .setpoint(setpoint_used),
         .gain_p(gain_p), .gain_i(gain_i), .iir(iir_used), .integrate(integrate),
         .load(load), .load_fine(band ? 8'd128 : preset_fine), .run(run),
-        .adjust(adjust), .adjust_lsb(adjust_lsb),
+        .adjust(adjust), .adjust_lsb(adjust_lsb), .ramp(ramp),
         .error(error), .fine_wanted(fine_wanted), .integrator_lsb(integrator_lsb), .railed(railed)
     );
 
@@ -185,7 +186,7 @@ module pll_core #(
         .clk(ref_clk), .rst_n(reset_n),
         .calibrate(steps_start), .calibrating(state == S_STEP_CAL), .tracking(state == S_TRACK && lock),
         .load_steps(load_steps), .preset_step_up(preset_step_up), .preset_step_down(preset_step_down),
-        .fine(fine), .railed(railed), .integrator_lsb(integrator_lsb),
+        .fine(fine), .railed(railed), .integrator_lsb(integrator_lsb), .error(error), .ramp(ramp),
         .adjust(track_adjust), .adjust_lsb(track_adjust_lsb), .move_up(move_up), .move_down(move_down),
         .cal_done(steps_done), .step_up(step_up), .step_down(step_down)
     );

@@ -15,7 +15,7 @@ BENCH = ROOT / "tests" / "logic" / "tb_filter.sv"
 SETPOINT = 25
 ALPHA0, ALPHA, RHO = 0x02, 0x3A, 0xAD
 FIELDS = ("code", "setpoint", "gain_p", "gain_i", "iir", "integrate", "load", "load_fine", "run", "adjust",
-          "adjust_lsb")
+          "adjust_lsb", "ramp")
 
 
 def gain(register):
@@ -24,7 +24,7 @@ def gain(register):
 
 def cycle(code, **inputs):
     row = dict(code=code, setpoint=SETPOINT, gain_p=ALPHA0, gain_i=RHO, iir=0, integrate=0, load=0,
-               load_fine=128, run=1, adjust=0, adjust_lsb=0)
+               load_fine=128, run=1, adjust=0, adjust_lsb=0, ramp=0)
     row.update(inputs)
     return row
 
@@ -72,6 +72,7 @@ def reference(rows):
         proportional = gain(settings["gain_p"])
         integral_gain = gain(settings["gain_i"]) if settings["integrate"] and not held else 0.0
         adjustment = row["adjust_lsb"] / 16 if row["adjust"] else 0.0
+        ramp = row["ramp"] / 65536 if settings["integrate"] and not held else 0.0
         y = integral + (last_gain + integral_gain) * x + adjustment
         fine = math.floor(128.5 - y)
         railed = fine <= 0 or fine >= 255
@@ -84,7 +85,7 @@ def reference(rows):
             last_gain = proportional
         elif row["run"]:
             integral = min(128.0, max(-127.0, integral + (integral_gain + last_gain - proportional) * x
-                                      + adjustment))
+                                      + adjustment + ramp))
             states = new_states
             # hold while fine sits on the rail that x pushes it to
             held = (fine <= 0 and x > 0) or (fine >= 255 and x < 0)
@@ -189,6 +190,20 @@ def check_adjust(work, run, step, source=FILTER):
     assert abs(out[at + 1]["fine"] - out[at]["fine"]) <= 1
 
 
+def check_ramp(work, ramp, source=FILTER):
+    # zero error, so only the second accumulator's rate moves the integrator, and only while integrating
+    rows = start(load_fine=100) + [cycle(SETPOINT, gain_p=ALPHA, ramp=ramp) for _ in range(4)]
+    begin = len(rows)
+    rows += [cycle(SETPOINT, gain_p=ALPHA, integrate=1, ramp=ramp) for _ in range(17)]
+    out = simulate(rows, work, source)
+    integrator = [row["integrator"] for row in out]
+    assert integrator[begin + 1] == integrator[begin - 4] == 28
+    # integrate acts one update late, then 16 updates of ramp / 2^16 LSB each
+    assert integrator[-1] - integrator[begin + 1] == pytest.approx(15 * ramp / 65536)
+    expected = reference(rows)
+    assert [row["integrator"] for row in expected] == pytest.approx(integrator, abs=1 / 16)
+
+
 def check_lead(work, source=FILTER):
     # IIR from cleared states with the filter frozen: its direct path halves one cycle after the write
     rows = start() + [cycle(SETPOINT + 8, run=0) for _ in range(2)]
@@ -245,6 +260,11 @@ def test_adjust_moves_the_integrator_by_its_step(tmp_path, run, step):
     check_adjust(tmp_path, run, step)
 
 
+@pytest.mark.parametrize("ramp", [8192, -8192])
+def test_ramp_moves_the_integrator_while_integrating(tmp_path, ramp):
+    check_ramp(tmp_path, ramp)
+
+
 def test_settings_act_one_cycle_after_they_are_presented(tmp_path):
     check_lead(tmp_path)
 
@@ -281,6 +301,12 @@ SLIPS = {
     "adjust in the wrong unit": (
         [("WS'(adjust_lsb) <<< (SUM_FRAC - 4)", "WS'(adjust_lsb) <<< (SUM_FRAC - 3)")],
         lambda work, copy: check_adjust(work, 1, 37, copy), None),
+    "ramp while the integrator is off": (
+        [("integrating ? WS'(ramp) : ZERO", "WS'(ramp)")],
+        lambda work, copy: check_ramp(work, 8192, copy), None),
+    "ramp in the wrong unit": (
+        [("integrating ? WS'(ramp) : ZERO", "integrating ? WS'(ramp) <<< 1 : ZERO")],
+        lambda work, copy: check_ramp(work, -8192, copy), None),
     "integrate not registered": (
         [("assign integrating    = integrate_now && !held_now;",
           "assign integrating    = integrate && !held_now;")],

@@ -114,6 +114,21 @@ module tb_pll_core;
         end
     endtask
 
+    // Code forced to SETPOINT + 2 in tracking: the rate's gain over 8 cycles once the code has passed the
+    // TDC word and the code register
+    task automatic push_ramp(output int gained);
+        int start_rate;
+        @(negedge ref_clk);
+        model.force_code   = 8'(SETPOINT + 2);
+        model.force_enable = 1'b1;
+        cycles(4);
+        #1 start_rate = dut.ramp;
+        cycles(8);
+        #1 gained = dut.ramp - start_rate;
+        @(posedge ref_clk);
+        model.force_enable = 1'b0;
+    endtask
+
     // Wait for lock in tracking held over 256 cycles
     task automatic wait_stable_lock(input int limit, output int waited);
         int stable;
@@ -258,7 +273,7 @@ module tb_pll_core;
 
     initial begin
         logic [7:0] value, status;
-        int waited, worst, reached;
+        int waited, worst, reached, gained;
         real before_ps, after_ps, moved_codes, residue, k_model, k_read;
         realtime t0, t_change;
         logic [5:0] coarse_held;
@@ -316,6 +331,11 @@ module tb_pll_core;
         // Settling from presets
         settle_case(0.05, 8'h00, "K 0.050");
 
+        // Second accumulator: e = +2 held in tracking adds 2 x 2^-15 LSB a cycle to the rate
+        push_ramp(gained);
+        $display("      second accumulator: +%0d in 2^-16 LSB over 8 cycles at e = +2, rate %0d", gained, dut.ramp);
+        check(gained == 32 && dut.ramp != 0, "second accumulator gains 2^-15 of the error a cycle in tracking");
+
         // Hold freezes codes and integrator, release resumes in acquire
         write_reg(A_CTRL, 8'h15);
         @(posedge ref_clk);
@@ -327,6 +347,7 @@ module tb_pll_core;
         cycles(20);
         check(dut.state == S_HOLD && coarse == coarse_held && fine == fine_held
               && dut.integrator_lsb == integrator_held, "hold freezes coarse, fine and integrator");
+        check(dut.ramp == 0, "hold clears the second accumulator");
         write_reg(A_CTRL, 8'h11);
         @(posedge ref_clk);
         check(dut.state == S_ACQUIRE, "hold release resumes in type-I acquire");
@@ -334,21 +355,35 @@ module tb_pll_core;
         check(lock === 1'b1 && dut.state == S_TRACK, "lock again after hold release");
 
         // Loss of lock: eight saturated codes
+        push_ramp(gained);
+        check(dut.ramp != 0 && dut.state == S_TRACK, "second accumulator set before the loss");
         model.force_code = 8'sd64;
         model.force_enable = 1'b1;
-        cycles(10);
+        cycles(11);
         model.force_enable = 1'b0;
         #1;
         check(lock === 1'b0 && dut.state == S_ACQUIRE, "loss after eight saturated cycles returns to acquire");
         read_reg(A_STATUS, value);
+        check(dut.ramp == 0, "loss of lock clears the second accumulator");
         check(value[1] === 1'b1, "sticky loss set");
         write_reg(A_STATUS, 8'h02);
         read_reg(A_STATUS, value);
         check(value[1] === 1'b0, "sticky loss cleared by writing 1");
 
-        // Slip: one jump from -64 to +64 while locked
         cycles(400);
         check(lock === 1'b1 && dut.state == S_TRACK, "lock again after the loss");
+
+        // Restart from the presets
+        push_ramp(gained);
+        check(dut.ramp != 0 && dut.state == S_TRACK, "second accumulator set before the restart");
+        write_reg(A_CTRL, 8'h19);
+        cycles(2);
+        #1;
+        check(dut.ramp == 0 && dut.state != S_TRACK, "restart clears the second accumulator");
+        wait_stable_lock(4000, waited);
+        check(lock === 1'b1 && dut.state == S_TRACK, "lock again after the restart");
+
+        // Slip: one jump from -64 to +64 while locked
         @(posedge ref_clk);
         model.force_enable = 1'b1;
         model.force_code = -8'sd64;
