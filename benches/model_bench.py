@@ -256,7 +256,7 @@ def gains_for_bandwidth(k, target_mhz):
     best = None
     for alpha in np.arange(0.2, 3.0, 0.025):
         pair = (encode_gain(alpha), encode_gain(alpha * DESIGN_RHO / DESIGN_ALPHA))
-        bandwidth, peaking = budget.loop_response(k, LATENCY, *pair, 0)
+        bandwidth, peaking = budget.loop_response(k, LATENCY, *pair, 0, budget.RAMP_SHIFT)
         if np.isfinite(bandwidth) and peaking <= 1.5 and (best is None or abs(bandwidth - target_mhz) < best[0]):
             best = (abs(bandwidth - target_mhz), pair, bandwidth, peaking)
     if best is None:
@@ -277,7 +277,7 @@ def noise_budget():
 
 def loop_figures(k, gains):
     budget = noise_budget()
-    return budget.loop_response(k, LATENCY, gains["alpha"], gains["rho"], gains.get("iir", 0))
+    return budget.loop_response(k, LATENCY, gains["alpha"], gains["rho"], gains.get("iir", 0), budget.RAMP_SHIFT)
 
 
 def device_noise(corner, work):
@@ -287,8 +287,9 @@ def device_noise(corner, work):
 
 
 def jitter(sources, fits, gains):
-    return noise_budget().budget(sources, fits["k"], fits["tdc"]["step"], fits["kf"], LATENCY, gains["alpha"],
-                         gains["rho"], gains.get("iir", 0))
+    budget = noise_budget()
+    return budget.budget(sources, fits["k"], fits["tdc"]["step"], fits["kf"], LATENCY, gains["alpha"], gains["rho"],
+                         gains.get("iir", 0), ramp_shift=budget.RAMP_SHIFT)
 
 
 # ---------------------------------------------------------------------------------------------

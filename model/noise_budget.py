@@ -29,6 +29,8 @@ K_SWEEP = (0.5, 1.0, 2.0)
 LATENCY = 2.5
 GAIN_P = 0x3A
 GAIN_I = 0xAD
+# drift_track's second accumulator in tracking, 2^-15 of the error a cycle
+RAMP_SHIFT = 15
 
 # Limits of the specification (bandwidth and peaking rows, jitter band)
 BW_MIN_MHZ = 0.6
@@ -71,12 +73,23 @@ def _padded(a, length):
     return np.concatenate([np.asarray(a, float), np.zeros(length - len(a))])
 
 
-def open_loop(k, latency, gain_p, gain_i, iir):
+def _poly_add(a, b):
+    length = max(len(a), len(b))
+    return _padded(a, length) + _padded(b, length)
+
+
+def open_loop(k, latency, gain_p, gain_i, iir, ramp_shift=None):
     """Open-loop gain G as (numerator, denominator) in powers of z^-1, lowest first.
 
     The fine code of update n holds from n + latency to n + latency + 1 cycles, so the phase change over
     cycle m is a weighted sum of the two codes that cover it: a half cycle is the mean of two delays.
+    ramp_shift adds drift_track's second accumulator (tracking only, with gain_i set). It takes the raw
+    error, not the IIR output, and reaches the output as 2^-ramp_shift z^-2 / (1 - z^-1)^2, since the
+    integrator adds the rate registered at the update before.
     """
+    if ramp_shift is not None and (isinstance(ramp_shift, bool) or not isinstance(ramp_shift, int)
+                                   or not 0 < ramp_shift <= 24):
+        raise NoiseError(f"ramp shift must be a whole number from 1 to 24, not {ramp_shift!r}")
     whole = int(math.floor(latency))
     part = latency - whole
     plant = np.zeros(whole + 3)
@@ -87,49 +100,55 @@ def open_loop(k, latency, gain_p, gain_i, iir):
 
     # PI section, type-II in tracking
     alpha, rho = gain_value(gain_p), gain_value(gain_i)
-    if rho:
-        numerator = _poly_mul(numerator, [alpha + rho, -alpha])
-        denominator = _poly_mul(denominator, [1.0, -1.0])
-    else:
-        numerator = numerator * alpha
+    filter_num = np.array([alpha + rho, -alpha]) if rho else np.array([alpha])
+    pi_den = np.array([1.0, -1.0]) if rho else np.array([1.0])
 
     # IIR stages
+    iir_den = np.array([1.0])
     for a in iir_shifts(iir):
         weight = 2.0 ** -a
-        numerator = _poly_mul(numerator, [weight])
-        denominator = _poly_mul(denominator, [1.0, -(1.0 - weight)])
-    return numerator, denominator
+        filter_num = _poly_mul(filter_num, [weight])
+        iir_den = _poly_mul(iir_den, [1.0, -(1.0 - weight)])
+    filter_den = _poly_mul(pi_den, iir_den)
+
+    # Second accumulator beside the IIR and PI path, over the common denominator (1 - z^-1)^2 IIR
+    if rho and ramp_shift is not None:
+        ramp_num = _poly_mul([0.0, 0.0, 2.0 ** -ramp_shift], iir_den)
+        filter_num = _poly_add(_poly_mul(filter_num, [1.0, -1.0]), ramp_num)
+        filter_den = _poly_mul(filter_den, [1.0, -1.0])
+
+    return _poly_mul(numerator, filter_num), _poly_mul(denominator, filter_den)
 
 
-def loop_system(k, latency, gain_p, gain_i, iir):
+def loop_system(k, latency, gain_p, gain_i, iir, ramp_shift=None):
     """Open loop as a control TransferFunction sampled at the reference period."""
-    numerator, denominator = open_loop(k, latency, gain_p, gain_i, iir)
+    numerator, denominator = open_loop(k, latency, gain_p, gain_i, iir, ramp_shift)
     length = max(len(numerator), len(denominator))
     return control.tf(_padded(numerator, length), _padded(denominator, length), T_REF)
 
 
-def characteristic(k, latency, gain_p, gain_i, iir):
-    numerator, denominator = open_loop(k, latency, gain_p, gain_i, iir)
+def characteristic(k, latency, gain_p, gain_i, iir, ramp_shift=None):
+    numerator, denominator = open_loop(k, latency, gain_p, gain_i, iir, ramp_shift)
     length = max(len(numerator), len(denominator))
     return _padded(denominator, length) + _padded(numerator, length)
 
 
-def closed_loop_poles(k, latency, gain_p, gain_i, iir):
-    return control.poles(control.feedback(loop_system(k, latency, gain_p, gain_i, iir), 1))
+def closed_loop_poles(k, latency, gain_p, gain_i, iir, ramp_shift=None):
+    return control.poles(control.feedback(loop_system(k, latency, gain_p, gain_i, iir, ramp_shift), 1))
 
 
-def open_loop_response(freq, k, latency, gain_p, gain_i, iir):
-    numerator, denominator = open_loop(k, latency, gain_p, gain_i, iir)
+def open_loop_response(freq, k, latency, gain_p, gain_i, iir, ramp_shift=None):
+    numerator, denominator = open_loop(k, latency, gain_p, gain_i, iir, ramp_shift)
     z_inv = np.exp(-2j * np.pi * np.asarray(freq, float) * T_REF)
     return np.polyval(numerator[::-1], z_inv) / np.polyval(denominator[::-1], z_inv)
 
 
-def transfers(freq, k, latency, gain_p, gain_i, iir):
+def transfers(freq, k, latency, gain_p, gain_i, iir, ramp_shift=None):
     """Closed-loop transfers at freq: H from the detector input (reference, TDC) to the output phase,
     E from the DCO's own phase to the output, and Q from a fine-code error to the output phase, per
     cycle's worth of that error's phase."""
     freq = np.asarray(freq, float)
-    gain = open_loop_response(freq, k, latency, gain_p, gain_i, iir)
+    gain = open_loop_response(freq, k, latency, gain_p, gain_i, iir, ramp_shift)
     whole = int(math.floor(latency))
     part = latency - whole
     z_inv = np.exp(-2j * np.pi * freq * T_REF)
@@ -137,21 +156,21 @@ def transfers(freq, k, latency, gain_p, gain_i, iir):
     return {"H": gain / (1.0 + gain), "E": 1.0 / (1.0 + gain), "Q": -integrator / (1.0 + gain)}
 
 
-def is_stable(k, latency, gain_p, gain_i, iir):
-    poles = closed_loop_poles(k, latency, gain_p, gain_i, iir)
+def is_stable(k, latency, gain_p, gain_i, iir, ramp_shift=None):
+    poles = closed_loop_poles(k, latency, gain_p, gain_i, iir, ramp_shift)
     return bool(np.all(np.abs(poles) < 1.0 - 1e-9))
 
 
-def loop_response(k, latency, gain_p, gain_i, iir):
+def loop_response(k, latency, gain_p, gain_i, iir, ramp_shift=None):
     """-3 dB bandwidth (MHz) and peaking (dB) of the closed-loop phase transfer."""
-    if not is_stable(k, latency, gain_p, gain_i, iir):
+    if not is_stable(k, latency, gain_p, gain_i, iir, ramp_shift):
         return math.inf, math.inf
 
     def magnitude(freq):
-        return abs(transfers(freq, k, latency, gain_p, gain_i, iir)["H"])
+        return abs(transfers(freq, k, latency, gain_p, gain_i, iir, ramp_shift)["H"])
 
     freq = np.geomspace(1e3, F_REF / 2, 4000)
-    response = np.abs(transfers(freq, k, latency, gain_p, gain_i, iir)["H"])
+    response = np.abs(transfers(freq, k, latency, gain_p, gain_i, iir, ramp_shift)["H"])
     peaking = 20 * math.log10(max(1.0, response.max()))
     peak = int(np.argmax(response))
     below = np.nonzero(response[peak:] < math.sqrt(0.5))[0]
@@ -251,7 +270,7 @@ def source_dbc(sources, name, freq):
     return np.interp(np.log(freq), np.log(known), values)
 
 
-def budget(sources, k, step_s, kf_hz, latency, gain_p, gain_i, iir, freq=None):
+def budget(sources, k, step_s, kf_hz, latency, gain_p, gain_i, iir, freq=None, ramp_shift=None):
     """Integrated jitter by source through the closed loop.
 
     sources holds the free-running DCO phase noise split into its device part (dco_dbc) and the bias
@@ -259,10 +278,10 @@ def budget(sources, k, step_s, kf_hz, latency, gain_p, gain_i, iir, freq=None):
     the divider and TDC once a reference cycle. step_s is the TDC step D and kf_hz the fine gain. The
     reference floor is assumed.
     """
-    if not is_stable(k, latency, gain_p, gain_i, iir):
+    if not is_stable(k, latency, gain_p, gain_i, iir, ramp_shift):
         raise NoiseError(f"the loop is unstable at K = {k:.4g}")
     freq = budget_grid() if freq is None else np.asarray(freq, float)
-    loop = transfers(freq, k, latency, gain_p, gain_i, iir)
+    loop = transfers(freq, k, latency, gain_p, gain_i, iir, ramp_shift)
     h2, e2, q2 = (np.abs(loop[name]) ** 2 for name in ("H", "E", "Q"))
 
     psd = {}

@@ -71,6 +71,38 @@ def test_latency_changes_the_loop():
                            nb.characteristic(0.05, 2.5, 0x3A, 0, 0)[:4])
 
 
+def test_second_accumulator_characteristic_by_hand():
+    # no latency: 1 - z^-1 for the DCO, (alpha + rho - alpha z^-1) / (1 - z^-1) + c z^-2 / (1 - z^-1)^2
+    k, alpha, rho, c = 0.2, 1.25, 13 / 1024, 2.0 ** -15
+    expected = [1.0, -3.0 + k * (alpha + rho), 3.0 - k * (2 * alpha + rho), -1.0 + k * (alpha + c)]
+    assert np.allclose(nb.characteristic(k, 0.0, 0x3A, 0xAD, 0, 15), expected, rtol=0, atol=1e-12)
+
+
+def test_second_accumulator_removes_the_lag_to_a_frequency_ramp():
+    # E = 1 / (1 + G) falls as f^2 at low frequency in type-II and as f^3 with the second accumulator
+    low = np.array([1e3, 2e3])
+    for shift, slope in ((None, 2.0), (15, 3.0)):
+        error = np.abs(nb.transfers(low, 0.05, 2.5, 0x3A, 0xAD, 0, shift)["E"])
+        assert math.log2(error[1] / error[0]) == pytest.approx(slope, abs=0.02)
+
+
+def test_second_accumulator_raises_peaking_in_order():
+    plain = nb.loop_response(0.05, 2.5, 0x3A, 0xAD, 0)
+    slow = nb.loop_response(0.05, 2.5, 0x3A, 0xAD, 0, 16)
+    fast = nb.loop_response(0.05, 2.5, 0x3A, 0xAD, 0, 14)
+    assert plain[1] < slow[1] < fast[1] < 1.5
+    assert 1.1 < nb.loop_response(0.05, 2.5, 0x3A, 0xAD, 0, 15)[1] < 1.25
+    # type-I has no second accumulator
+    assert nb.loop_response(0.05, 2.5, 0x3A, NO_INTEGRATOR, 0, 15) == nb.loop_response(0.05, 2.5, 0x3A,
+                                                                                          NO_INTEGRATOR, 0)
+
+
+@pytest.mark.parametrize("shift", [0, -15, 15.0, "15", True, 40])
+def test_second_accumulator_shift_out_of_range_fails(shift):
+    with pytest.raises(nb.NoiseError):
+        nb.loop_response(0.05, 2.5, 0x3A, 0xAD, 0, shift)
+
+
 def test_unstable_loop_reports_infinite_peaking():
     assert nb.loop_response(0.05 * 8, 2.5, 0x3A, 0xAD, 0xFF) == (math.inf, math.inf)
 
