@@ -333,7 +333,7 @@ module tb_pll_core;
 
         // Second accumulator: e = +2 held in tracking adds 2 x 2^-15 LSB a cycle to the rate
         push_ramp(gained);
-        $display("      second accumulator: +%0d in 2^-16 LSB over 8 cycles at e = +2, rate %0d", gained, dut.ramp);
+        $display("      second accumulator: %0d in 2^-16 LSB over 8 cycles at e = +2, rate %0d", gained, dut.ramp);
         check(gained == 32 && dut.ramp != 0, "second accumulator gains 2^-15 of the error a cycle in tracking");
 
         // Hold freezes codes and integrator, release resumes in acquire

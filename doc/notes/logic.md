@@ -15,7 +15,7 @@ Resets are asserted asynchronously and released on the second REF falling edge.
 | freq_count | DIV counted over 1024 REF cycles through a Gray counter |
 | band_search | successive approximation of the coarse code |
 | gain_cal | closed-loop gain calibration and the scaling of alpha and rho |
-| drift_track | coarse-step calibration in lock and the fine-to-coarse handover |
+| drift_track | coarse-step calibration in lock, the fine-to-coarse handover and the second accumulator of tracking |
 | lock_detect | lock and loss-of-lock detection |
 | regs | register file on an 8-bit bus |
 
@@ -74,7 +74,7 @@ register {s, m}.
 | acquire after presets, hold or loss | alpha0 | - | held |
 | gain calibration | 1 | - | held, with a +-16 LSB dither (see below) |
 | coarse-step calibration | alpha0 | 1/32 | runs |
-| tracking | alpha, rho from the calibration, or ALPHA and RHO after presets | | runs |
+| tracking | alpha, rho from the calibration, or ALPHA and RHO after presets | | runs, plus the drift rate in lock |
 
 ## Legal IIR settings
 
@@ -195,6 +195,40 @@ single odd boundary beyond the two that were calibrated is crossed with that err
 drift_track waits 64 cycles, averages the integrator over 128, and corrects the crossed boundary's step
 by the residue against the value it expected.
 
+### Second accumulator
+
+A type-II loop follows a frequency ramp with a standing phase lag of a / (K rho), where a is the ramp in
+TDC steps a cycle squared and K rho is about 6.1e-4 after the calibration. At ff the DCO drifts by 71
+ppm/K below 27 C, and in the model bench's -40 to 125 C ramp in 50 us the loop lagged by about 22 ps
+(2.5 steps) for most of the first 20 us, with a worst error of 24.4 ps against the 20 ps limit.
+
+So in TRACK and in lock, drift_track keeps a second accumulator, the drift rate R in fine LSB a cycle
+with 16 fractional bits. Every update adds 2^-15 e to it (the raw error, not the IIR output), and the
+filter adds R to the integrator at every update on which the integrator runs. The loop is then type-III
+in tracking:
+
+    y[n] = alpha x[n] + rho sum x + 2^-15 sum sum e
+
+The gain rho2 = 2^-15 (3.1e-5) is a plain shift. It is fixed rather than scaled with rho, so K rho2
+grows with K, and the corner that drifts most (ff, K about 0.08) gets the most help. R saturates at
++-2 LSB a cycle, far beyond any drift, and it freezes while fine sits on a rail. It is cleared on the
+edge after the loop leaves tracking, that is on hold, loss of lock and restart, because a rate learnt
+before would push the loop away as soon as it comes back. In the other states the integrator does not
+run on R, so the one edge of delay has no effect.
+
+The price is peaking. The loop response of model/noise_budget.py, which takes R through RAMP_SHIFT,
+gives 1.13 dB at K = 0.05 with alpha 0x3a and rho 0xad against 1.00 dB without R, and 1.30 dB against
+1.05 dB at the ff point of the model bench (K 0.081, alpha 0x4c, rho 0xa8). The IIR legal list was
+computed without R. With R and 2.5 cycles of latency, two of its settings, 0x09 (one stage at 2^-1 and
+one at 2^-2) and 0x55 (four at 2^-1), reach 1.51 dB at 0.85 times K = 0.05, so the list has to be
+computed again with R before an IIR setting is used in tracking. IIR 0x00, the reset value that every
+bench uses, stays at 1.29 dB or below over the same spread.
+
+The model bench (signoff sim, one run a corner) gave a ramp error of 18.8 ps at ff, down from 24.4 ps.
+At tt, where the DCO's drift turns over at 27 C, the rate learnt on the way up overshoots once the
+slope reverses, and the ramp error rose from 8.4 to 18.8 ps. Both are within the 20 ps limit with
+little to spare. The model note gives every row at tt, ss and ff before and after.
+
 ## Lock detector
 
 Lock is asserted after 64 consecutive cycles with |e| <= 2 and stays asserted until a loss. A loss is 8
@@ -251,17 +285,20 @@ stopped.
 counts unknown output bits during and after reset. `tests/logic/run_logic.py` builds and runs both in
 Icarus (`iverilog -g2012`) and prints `failures` and `reset_x`. It fails when the decoder or any logic
 source is missing. Checks that fail today are listed in `tests/logic/known_misses.txt` (none at
-present). Through signoff sim the bench and the reset test take 214 s of CPU time with the Booth-row
-filter, against 53 s with the filter before it, so most of the time now goes into simulating the filter's
-operand trees.
+present). With the second accumulator's checks the bench has 86 checks, and the logic bench under
+signoff sim passes all of them with reset_x = 0. Through signoff sim the bench and the reset test take
+214 s of CPU time with the Booth-row filter, against 53 s with the filter before it, so most of the time
+now goes into simulating the filter's operand trees.
 
 | check | requirement | result |
 |---|---|---|
 | register defaults, read-back, refused writes (IIR 0xff, setpoint 0, alpha mantissa 0) | exact | pass |
 | presets and restart | coarse, fine and FINE take the written presets | pass |
 | settling from presets at K = 0.05, 0.025 and 0.10, and at 0.05 with IIR 0x09 | exactly 64 type-I updates, lock within 192 cycles, \|e\| <= 2 over the last 32, gear step within 1 LSB | pass (lock at cycles 74, 82, 71 and 98) |
-| hold | coarse, fine and integrator frozen while the phase moves 40 ps; release into ACQUIRE and lock | pass |
-| loss of lock | 8 codes at +64 drop lock, return to ACQUIRE, set the sticky bit | pass |
+| second accumulator (code forced to e = +2 in tracking) | the rate gains exactly 32 (2^-16 LSB a cycle) over 8 cycles | pass |
+| hold | coarse, fine and integrator frozen while the phase moves 40 ps, the rate cleared; release into ACQUIRE and lock | pass |
+| loss of lock | 8 codes at +64 drop lock, return to ACQUIRE, set the sticky bit, clear the rate | pass |
+| restart in tracking | the rate cleared, lock again from the presets | pass |
 | slip | one jump from -64 to +64 drops lock | pass |
 | DIV 1 ns early | reads -64, then lock at the setpoint (interval within 23 to 28 steps) | pass (205.5 ps after 300 cycles) |
 | latency (open loop) | codes change 20 ns after the REF rising edge they answer | pass (20.000 ns) |
@@ -291,6 +328,9 @@ is listed in `tests/cases/logic/missed.txt` with its reason, in which case it re
 | filter_sign | phase error as setpoint - code, in the error output and in the code and setpoint rows of every sum | 36 checks (also the sign-off fault of logic_bench) |
 | no_gear_transfer | a new proportional gain acts at once and the integrator takes nothing | both open-loop gear shifts and the IIR 0x09 settling run |
 | no_slip | no slip detection | the slip check |
+| ramp_kept | the second accumulator freezes instead of clearing when the loop leaves tracking | the hold, loss and restart clears |
+| ramp_sign | the second accumulator takes -e | the rate check, both warm-up handovers and the REF stop |
+| ramp_double | the second accumulator takes 2^-14 e | the rate check |
 | clamp_4096 | integrator clamp at +-4096 LSB | missed: the integrator holds while fine sits on the rail it is pushed towards, so integration alone never passes the fine range and the clamp is not reached |
 
 ## Synthesis and timing
@@ -345,6 +385,11 @@ decoder and the filter a cycle each.
   dither on the integrator during the calibration fixed it (K within 1.6 % at K x0.5 and x2).
 - With a displaced coarse code and fine on its rail, a coarse-step measurement lost lock and left the
   loop in the wrong band. Moves that would take the integrator beyond 96 LSB are now skipped.
+- The model bench's ramp run at ff first missed its 20 ps limit with 24.4 ps. The type-II loop lags
+  a frequency ramp by a / (K rho), and at ff the DCO drifts by 71 ppm/K below 27 C, which left a lag of
+  about 22 ps (2.5 steps) from 5 to 20 us into the ramp. drift_track now keeps the second accumulator
+  described above, and the same run gave 18.8 ps. Its worst point moved to 1 us after the start of the
+  ramp, before R has built up, so more help would need a faster R and more peaking.
 - Drift tracking first moved coarse whenever fine crossed a quarter of its span, also while the loop
   was slipping after a release from hold, and it pulled the loop back without the band search. It now
   moves coarse only in lock, and a loop that cannot lock reaches the band search through the timeout.

@@ -27,7 +27,7 @@ path from the code register. The `error` output is still code - setpoint.
 | sum | operands | fractional bits | result |
 |---|---|---|---|
 | fine | I, adjust, 8 rows of gain_last and gain_i times P4, 4 code and 4 setpoint rows, a constant | 8 | fine_wanted = floor(128 + 1/2 - y) |
-| integrator | I, adjust, 12 rows of gain_i, gain_last and gain_p times P4, 4 code and 4 setpoint rows, a constant | 16 | next integrator |
+| integrator | I, adjust, the drift rate R, 12 rows of gain_i, gain_last and gain_p times P4, 4 code and 4 setpoint rows, a constant | 16 | next integrator |
 | IIR stage k | 2k shifted P_j, 4 code and 4 setpoint rows, a constant | 16 | next P_k |
 
 Here gain_last is the proportional gain of the previous update. The fine code is computed with it,
@@ -60,6 +60,7 @@ integrator alone.
 | load, load_fine | in | 1, 8 | integrator := 128 - load_fine and IIR cleared at this edge |
 | run | in | 1 | the filter state follows the update at this edge, frozen when low |
 | adjust, adjust_lsb | in | 1, 14 signed | integrator += adjust_lsb (4 fractional bits) at this edge |
+| ramp | in | 18, signed | drift rate of drift_track's second accumulator (16 fractional bits), added to the integrator at every update on which it runs |
 | error | out | 9, signed | code - setpoint |
 | fine_wanted | out | 16, signed | fine code before the 0..255 clamp of dco_code |
 | integrator_lsb | out | 14, signed | saturated integrator, 4 fractional bits |
@@ -76,10 +77,12 @@ Icarus and compares it with a floating-point model.
 | rail and a small error away from it | integrator keeps moving |
 | integral gain 15 | integrator reaches exactly +128 and -127 |
 | adjust by 37, -200 and 1 (1/16 LSB), run high and low | integrator moves by exactly adjust_lsb, fine with it |
+| drift rate of +-8192 (1/8 LSB a cycle) at e = 0 | integrator still while integrate is low, then moves by exactly 15/8 LSB over 15 updates |
 | settings lead | IIR, gain_p, gain_i and integrate act on the update after the one they are presented for |
 
-Each of five planted slips (IIR mixing off by one, output on the new gain, the earlier +-256 clamp
-without hold, adjust in the wrong unit, integrate not registered) makes its check fail.
+Each of seven planted slips (IIR mixing off by one, output on the new gain, the earlier +-256 clamp
+without hold, adjust in the wrong unit, drift rate added while the integrator is off, drift rate in the
+wrong unit, integrate not registered) makes its check fail.
 
 ## Timing estimate
 
@@ -123,7 +126,32 @@ selection (-2.65 ns), into the IIR and integrator registers from the setpoint st
 (-2.57 ns), and from fine_wanted and railed into the drift tracking and calibration registers
 (-2.44 ns). The filter itself closes, as the harness shows, when two rules hold:
 
-- gain_p, gain_i, iir, integrate, setpoint, adjust and adjust_lsb come straight from flip-flops, because
+- gain_p, gain_i, iir, integrate, setpoint, adjust, adjust_lsb and ramp come straight from flip-flops, because
   the coefficient and Booth-row logic leaves them less than 0.5 ns;
 - fine_wanted and railed, which settle about 6.4 ns after REF falling, go only into dco_code's clamp
   or a flip-flop. integrator_lsb settles early and can feed logic.
+
+### Second accumulator
+
+drift_track's second accumulator adds an 18-bit rate register, its adder and saturation, a flip-flop
+on railed, and one operand to the integrator sum (24 operands instead of 23, the same seven compressor
+levels). `make timing-estimate` on the logic before and after the change, with the same tools:
+
+| design | check | before | after |
+|---|---|---|---|
+| farlock_logic | setup slow | -2.652 ns, track_adjust_lsb | -2.908 ns, int_free_negative |
+| farlock_logic | failing endpoints at the slow corner | 456 of 1032 | 432 of 1051 |
+| farlock_logic | hold slow, hold fast | +0.277, +0.118 ns | +0.277, +0.118 ns |
+| farlock_logic | cell area | 372 656 um2 | 377 984 um2 |
+| decode_path | setup slow | +0.883 ns | +0.883 ns |
+| filter_path | setup slow | +0.227 ns, integrate_now to held_now | +0.561 ns, shift_integral to held_now |
+| filter_path | cell area | 301 424 um2 | 303 563 um2 |
+
+The new registers close with room: the rate register at +1.53 ns and the railed flip-flop at +0.40
+ns. The whole logic's worst path moved by 0.26 ns onto the integrator coefficient registers, whose
+logic (gain selection from the sequencer's next state) the change does not touch, and the filter
+harness gained 0.33 ns. ABC's choices move these figures by a few tenths of a nanosecond from one RTL
+change to the next (see above), so we read neither move as a cost or a gain of the change. The failing
+groups at the slow corner are the ones listed above, and the cell area grew
+by 5 300 um2 (1.4 %).
+

@@ -114,11 +114,11 @@ the setpoint's code (t_set = offset + (setpoint + 0.5) D), and never a TDC code.
   the logic is locked in tracking when the ramp starts.
 - bw_mhz and peaking_db are not measured in the transient. They are the -3 dB bandwidth and the
   peaking of the closed-loop phase transfer of the RTL's fixed-point loop (loop_response of
-  model/noise_budget.py, 2.5 cycles of latency) with the tracking gains the cold start ended with and
-  the fitted K = T_ref K_f / (f0 D).
+  model/noise_budget.py, 2.5 cycles of latency) with the tracking gains the cold start ended with,
+  drift_track's second accumulator (RAMP_SHIFT) and the fitted K = T_ref K_f / (f0 D).
 - jitter_ps is budget() of model/noise_budget.py with this corner's device noise, the fitted K_f, D
-  and K, and the calibrated gains. It is an estimate from device noise and quantisation, not a
-  measurement of a noisy transient.
+  and K, the calibrated gains and the second accumulator. It is an estimate from device noise and
+  quantisation, not a measurement of a noisy transient.
 
 A failed simulation, a run that ends early, a missing crossing or a garbled log fails the bench, and
 signoff then takes no figure from it.
@@ -187,6 +187,44 @@ makes, started through signoff sim) gave no slip and 19.01 ps at worst (ramp_for
 and logic, 946 s of CPU). The error follows the DCO's drift, which at tt rises from -40 to 27 C and
 falls above, so the loop lags by up to 18.8 ps one way in the first half of the ramp and 14.3 ps the
 other way in the second.
+
+### Ramp with the second accumulator
+
+drift_track's second accumulator (see the logic note, Coarse steps and drift tracking) acts in tracking
+only, so of the bench's runs it changes the ramp run and the loop response. The figures below are
+signoff sim runs of the model bench, one corner each, on the logic before the change (the merged
+logic) and after it. At tt and ff both runs were made here, and their fits, calibrated gains and K
+came out the same (K 0.0470 at tt, 0.0809 at ff). The ss run before is the one quoted above.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after | limit |
+|---|---|---|---|---|---|---|---|
+| ramp_err_ps | 8.44 ps | 18.75 ps | 11.44 ps | 10.63 ps | 24.41 ps | 18.84 ps | 20 ps |
+| ramp_slips | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bw_mhz | 1.706 MHz | 1.700 MHz | 1.693 MHz | 1.689 MHz | 1.758 MHz | 1.748 MHz | 0.6 to 2.0 MHz |
+| peaking_db | 1.117 dB | 1.249 dB | 1.104 dB | 1.183 dB | 1.046 dB | 1.298 dB | 1.5 dB |
+| lock_us | 1.092 us | 1.092 us | 1.156 us | 1.156 us | 1.236 us | 1.236 us | 4 us |
+| jitter_ps | 0.925 ps | 0.935 ps | 1.139 ps | 1.147 ps | none | none | 1.5 ps at tt and ss, 1.2 ps stretch at tt |
+
+Every row the bench measures is met at the three corners. The ff ramp error went from 24.4 to 18.8
+ps, while the tt ramp error went from 8.4 to 18.8 ps, so the margin is small at both. lock_us does not
+move, because the error enters its last two-step window before the lock detector asserts lock, and the
+accumulator acts only after that. At ff the noise budget gave no jitter in either run (the kicks of
+its device-noise deck left a 63 degree gap in the cycle), and the jitter rows are not set at ff.
+
+The two corners drift differently, which is why the change helps one and costs the other. From the
+preset band's frequency at -40, 27 and 125 C, the ff DCO rises by 18.5 MHz up to 27 C and by only 4.3
+MHz above, so the ramp is a steep slope that flattens after 20 us. The type-II loop lagged by about
+22 ps from 5 to 20 us. With the second accumulator the lag is gone after a few microseconds, and the
+worst error (-18.8 ps) comes 1 us into the ramp, before the rate has built up. At tt the DCO rises by
+6.8 MHz up to 27 C and falls by 9.3 MHz above, so the slope turns over at 20.3 us. The rate learnt on
+the way up must then swing the other way, and the worst error (+18.8 ps) comes at 21.7 us. Half a TDC
+step of quantisation (6 ps at tt) is part of both figures.
+
+A linear model of the loop without quantisation, driven by the same three-point drift (a development
+calculation, not in the tree), shows why 2^-15 was chosen. It gives the ff ramp lag as 23.1 ps without the accumulator and 20.1, 18.8, 17.1 and
+15.2 ps with 2^-17, 2^-16, 2^-15 and 2^-14, and tt as 8.3 ps without and 11.9 to 13.7 ps with any of
+them. 2^-16 would leave ff above 20 ps once the quantisation is added, and 2^-14 raises the ff peaking
+to 1.77 dB.
 
 ## Behavioural lock at design values
 
