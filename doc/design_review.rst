@@ -410,7 +410,11 @@ structure.
      - major
      - ramp_error 24.4 ps at ff.
      - A slow second accumulator in tracking, or less DCO drift.
-     - Not covered yet (ramp_error pending).
+     - drift_track's second accumulator (2^-15 of the error a cycle, tracking only, cleared on
+       hold, loss of lock and restart, each clear checked by the logic bench): the model bench's
+       ramp at tt, ss and ff gives 18.75, 10.63 and 18.84 ps (signoff sim, before 8.44, 11.44 and
+       24.41 ps). At tt the rate learnt while the drift rises overshoots where it turns, so tt
+       kept only 1.25 ps of margin. Logic and model notes.
    * - V4
      - major
      - The DCO repairs of A1 to A6 were taken out.
