@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Model bench: transistor fits at this corner, then the behavioural loop's rows."""
 
 import os
@@ -6,18 +7,20 @@ import sys
 import time
 import traceback
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-import numpy as np
+sys.path[0] = str(Path(__file__).resolve().parent.parent)
 
-from benches import model as loop
-from model import behavioural, decks, fit, measure, waves
-from model.waves import MeasureError
+import numpy as np  # noqa: E402
 
-F_TARGET = loop.F_TARGET
-L_TANK = loop.L_TANK
-REF_PERIOD = loop.REF_PERIOD
-SETPOINT = loop.SETPOINT
-LATENCY = loop.LATENCY
+from model import behavioural, blocks, decks, fit, measure, waves  # noqa: E402
+from model.waves import MeasureError  # noqa: E402
+
+F_TARGET = blocks.F_TARGET
+L_TANK = blocks.L_TANK
+REF_PERIOD = blocks.REF_PERIOD
+SETPOINT = blocks.SETPOINT
+LATENCY = blocks.LATENCY
 
 # Transistor fits, at most three ngspice runs at a time
 PARALLEL = 3
@@ -69,7 +72,7 @@ def slope_points(corner, work, coarse, fine, pool):
     operating point. A 32-code step in one transient swings the frequency 13 MHz for a nanosecond and
     settles over about 3 ns, longer than the windows allow."""
     codes = (fine, fine - SLOPE_CODES, fine + SLOPE_CODES)
-    return [pool.submit(loop.band_end, corner, work / f"fine{code}", coarse, None, END_WINDOW, code)
+    return [pool.submit(blocks.band_end, corner, work / f"fine{code}", coarse, None, END_WINDOW, code)
             for code in codes]
 
 
@@ -88,9 +91,9 @@ def transistor_fits(corner, work, ledger, pool):
     if home not in TEMPS:
         raise MeasureError(f"the corner's temperature {home} C is not one of the table's {TEMPS}")
 
-    ends = [pool.submit(loop.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW, 128)
+    ends = [pool.submit(blocks.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW, 128)
             for code in (0, fit.BANDS - 1)]
-    tdc_jobs = [pool.submit(loop.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST,
+    tdc_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST,
                             "buffer")
                 for k, intervals in enumerate(sweep)]
 
@@ -101,7 +104,7 @@ def transistor_fits(corner, work, ledger, pool):
     f_band = fit.band_inverse_squares(f_top, f_bottom)[coarse] ** -0.5
     guess = min(255 - SLOPE_CODES, max(SLOPE_CODES, 128 + round((f_band - F_TARGET) / KF_GUESS)))
     slope_jobs = slope_points(corner, work / "slope_fit", coarse, guess, pool)
-    other = {temp: pool.submit(loop.band_end, corner, work / "preset_band" / f"{temp:g}C", coarse, temp,
+    other = {temp: pool.submit(blocks.band_end, corner, work / "preset_band" / f"{temp:g}C", coarse, temp,
                                END_WINDOW, guess) for temp in TEMPS if temp != home}
 
     slope = slope_fit(slope_jobs, guess)
@@ -112,7 +115,7 @@ def transistor_fits(corner, work, ledger, pool):
         ledger.add("preset_band", cpu)
 
     parts = [job.result() for job in tdc_jobs]
-    tdc = loop.tdc_fit(parts)
+    tdc = blocks.tdc_fit(parts)
     ledger.add("tdc_fit", tdc["cpu"])
     tdc["line_error"] = fit.check_tdc_line(tdc["intervals"], tdc["codes"], tdc["step"], tdc["t0"], TDC_LINE_BOUND)
 
@@ -402,7 +405,8 @@ def run(corner):
     return 1 if set(failures) - estimates else 0
 
 
-def main(corner):
+def main():
+    corner = blocks.Corner()
     started = time.time()
     try:
         status = run(corner)
@@ -411,3 +415,7 @@ def main(corner):
         status = 1
     print(f"wall_s = {time.time() - started:.0f}", file=sys.stderr)
     return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

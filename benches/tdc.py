@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-# the project's model package, not benches/model.py, must answer to "model"
+# the project root first, so that "model" is the project's package, then this folder
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 sys.path[0:1] = [os.path.dirname(BENCHES), BENCHES]
 

@@ -415,7 +415,9 @@ structure.
      - minor
      - benches/model.py and benches/model_bench.py import each other.
      - Separate files, shared deck builders in model/.
-     - Not covered yet.
+     - benches/loop_bench.py and benches/model_bench.py are scripts of their own, the deck
+       builders and fits they and the noise budget share are in model/blocks.py, and nothing in
+       model/ imports a bench. The loop and model benches of the sign-off run cover it.
    * - V6
      - minor
      - Only one fault entry; a doubled fine unit is absorbed by the calibration.

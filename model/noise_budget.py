@@ -444,7 +444,7 @@ def device_noise(header, netlist, vdd, temp, work):
     """Free-running DCO phase noise by source and the edge jitter estimate at one corner."""
     from concurrent.futures import ThreadPoolExecutor
 
-    from benches import model as bench
+    from model import blocks
 
     corner = DeckCorner(header, netlist, vdd, temp)
     work = Path(work).resolve()
@@ -453,8 +453,8 @@ def device_noise(header, netlist, vdd, temp, work):
 
     def tank(name, charge):
         deck, stop = noise_decks.kick_deck(corner, times, charge)
-        cpu[name] = bench.simulate(work / name, deck, "tank")
-        return bench.load_run(work / name / "tank.raw", ["tp", "tn", "div"], stop)
+        cpu[name] = blocks.simulate(work / name, deck, "tank")
+        return blocks.load_run(work / name / "tank.raw", ["tp", "tn", "div"], stop)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         reference, kicked = pool.map(tank, ("tank_reference", "tank_kicked"), (0.0, noise_decks.KICK_CHARGE))
@@ -462,7 +462,7 @@ def device_noise(header, netlist, vdd, temp, work):
     theta, points = bias_points(reference, isf["crossings"], BIAS_POINTS)
 
     def run_deck(name, text):
-        cpu[name] = bench.simulate(work / name, text, name)
+        cpu[name] = blocks.simulate(work / name, text, name)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(run_deck, "bias_points", noise_decks.noise_deck(corner, points)),

@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import model as bench
-from model import decks
+from model import blocks, decks
 
-CIRCUITS = bench.CIRCUITS
-LEVELS = bench.LEVELS
+CIRCUITS = blocks.CIRCUITS
+LEVELS = blocks.LEVELS
 
 # Tank state of the budget: the DCO bench's preset
 COARSE = 28
@@ -79,7 +78,7 @@ def kick_source(times, charge):
 def kick_deck(corner, times, charge):
     stop = kick_stop(times)
     title = f"dco noise: transistor tank with {len(times)} charge kicks of {charge * 1e15:.3g} fC into TP"
-    deck = bench.tank_deck(corner, title, [(0.0, COARSE)], [(0.0, FINE)], stop)
+    deck = blocks.tank_deck(corner, title, [(0.0, COARSE)], [(0.0, FINE)], stop)
     anchor = ".options method=trap"
     if anchor not in deck:
         raise DeckError("tank deck has no '.options method=trap' line to place the kicks before")

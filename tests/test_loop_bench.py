@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import model as loop  # noqa: E402
+from benches import loop_bench as loop  # noqa: E402
+from model import blocks  # noqa: E402
 from model.waves import MeasureError  # noqa: E402
 
 
@@ -19,13 +20,13 @@ def clock_pairs(first, count, period=8e-9):
 def test_stage_delays_known_answer():
     clock = clock_pairs(10e-9, 3)
     div = clock[::2] + np.array([210e-12, 225e-12, 225e-12])
-    assert loop.stage_delays(clock, div) == pytest.approx([210e-12, 225e-12, 225e-12])
+    assert blocks.stage_delays(clock, div) == pytest.approx([210e-12, 225e-12, 225e-12])
 
 
 def test_stage_delays_fail_on_the_wrong_half_of_the_cycle():
     clock = clock_pairs(10e-9, 3)
     with pytest.raises(MeasureError):
-        loop.stage_delays(clock, clock[1::2] + 225e-12)
+        blocks.stage_delays(clock, clock[1::2] + 225e-12)
 
 
 @pytest.mark.parametrize("case", ["missing div", "missing clock", "none"])
@@ -39,13 +40,13 @@ def test_stage_delays_fail_on_a_missing_edge(case):
     else:
         clock, div = clock[:0], div[:0]
     with pytest.raises(MeasureError):
-        loop.stage_delays(clock, div)
+        blocks.stage_delays(clock, div)
 
 
 def test_wire_load_is_read_from_the_divider():
-    assert loop.wire_load("DIV") == "40f"
+    assert blocks.wire_load("DIV") == "40f"
     with pytest.raises(RuntimeError):
-        loop.wire_load("NOWIRE")
+        blocks.wire_load("NOWIRE")
 
 
 def test_acquire_time_matches_the_harness():

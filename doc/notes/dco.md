@@ -169,7 +169,7 @@ than at 125 C.
 ### The time-step failure at sd0
 
 The loop bench's all-transistor run at ff (coarse 23, fine 147) stopped 0.16 ns in on a time step too
-small at xdco.xfine.sd0. The deck that benches/model.py transistor_run writes for that start stops at
+small at xdco.xfine.sd0. The deck that the loop bench's transistor_run (benches/loop_bench.py) writes for that start stops at
 0.159 ns when run alone, and the loop bench's tank deck with the same start and solver options (trap at
 5 ps, KLU) stops at 0.109 ns on the same node. The start is not what matters. The tank deck started at fine 0,
 with the code then stepped to 128, 127, 255 and 0 at full swing, stopped at 4.62 ns, as 127 was applied.

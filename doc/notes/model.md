@@ -71,7 +71,7 @@ when the sequencer reaches acquire. The harness logs the state, codes, tracking 
 on every REF falling edge. For a run at a set bandwidth it forces the tracking gains from the first
 tracking cycle on.
 
-## Model bench (benches/model.py model)
+## Model bench (benches/model_bench.py)
 
 The bench runs once a corner under signoff. Its transistor runs come first, at most three ngspice
 processes at a time:
@@ -197,7 +197,11 @@ the setpoint. It is the quickest check of the model itself and fits nothing.
 On the merged logic (2.5 cycles of latency, presets with the register gains) the error falls inside
 two steps after 9 cycles and rests at 0.19 steps over the last 32 of 200 cycles, for 0.9 s of CPU.
 
-## Loop bench (benches/model.py loop)
+## Loop bench (benches/loop_bench.py)
+
+The deck builders and fits that the loop bench, the model bench and the noise budget share (the
+corner, simulation, tank and TDC decks, the DCO scan and fit, the TDC fit) are in model/blocks.py.
+Each bench is a script of its own, and nothing in model/ imports a bench.
 
 The bench runs once a corner under signoff, at tt, ss and ff, and the sign-off run starts the three
 corners' chains side by side. It prints each figure under the run that made it. In a corner, the DCO
