@@ -402,7 +402,12 @@ def loop_runs(corner, work, scan, dco, tdc):
         run = model = None
         try:
             run = transistor_job.result()
-            model = model_step_runs(corner, work / "model_step", scan, dco, tdc, run["cause_error"] * tdc["step"])
+            # The model starts from the transistor run's own DCO frequency before its first code
+            # change. The fit's frequency comes from a deck that is still settling and steps at
+            # 4 ps, and at ss the run sits about 1.5 MHz below it, a drift that would count
+            # against the answer to the step.
+            started = dict(dco, f_mid=run["f_before"] + (dco["fine"] - 128) * dco["kf"])
+            model = model_step_runs(corner, work / "model_step", scan, started, tdc, run["cause_error"] * tdc["step"])
         except Exception as error:
             failures.append(error)
         try:
@@ -427,6 +432,8 @@ def loop_runs(corner, work, scan, dco, tdc):
         print(f"correction_ratio = {run['correction_ratio']:.3f}")
         print(f"power_mw = {run['power_mw']:.2f}")
         print(f"transistor_start_err_steps = {run['cause_error']:.2f}")
+        print(f"f_start_ghz = {run['f_before'] * 1e-9:.5f}")
+        print(f"f_start_fit_ghz = {(dco['f_mid'] - (dco['fine'] - 128) * dco['kf']) * 1e-9:.5f}")
         print(f"cycles_before_step = {run['before_cycles']}")
         print(f"cpu_transistor_s = {run['cpu']:.1f}")
         total += run["cpu"]
