@@ -280,6 +280,20 @@ lands on to the last transistor cycle (waves.shared_step_answers), so that the s
 share, cancels. agree_pct is the difference of the two answers over the transistors' answer. The step
 must land on the same cycle in both, or the bench fails.
 
+The model starts from the transistor run's own DCO frequency: f_before, measured over the REF cycle
+before the first code change, stands in for the fit's frequency at the preset code. The bench prints
+both (f_start_ghz and f_start_fit_ghz). Without this the model's run without the step drifts away
+from the transistors', and the comparison counts that drift against the answer. In the sign-off run of
+f9ebb51 agree_pct was 81.7 % at ss for that reason. A loop bench at ss on the same version (signoff
+sim, schematic) showed the transistor DCO 1.4 to 1.6 MHz below the model at the same fine code
+(3.99834 against 3.99989 GHz at fine 134), which drifts 2.9 ps a cycle. About 1 MHz of it is the fit
+window (30 to 44 ns) falling while the DCO still settles, and about 0.5 MHz the difference between
+the fit deck's 4 ps and the transistor run's 5 ps maximum step. The answer at ss is small (35 ps in 7
+cycles at K = 0.0255), so 1 MHz costs about 38 points there. Started from f_before, the model's
+answer to the saved ss run differs by 12.8 % (analysis of that run's saved waves, not a bench
+figure). The rest is the transistor TDC reading two codes above the fitted line beyond the top of the
+ss fit sweep, and the local K_f near the lock code (240 to 250 kHz/LSB) above the 219 kHz secant.
+
 Note that the loop bench still takes K_f as the secant over fine 64 to 192, while the model bench
 takes the local slope at the lock code and the dco bench the bank currents at one band.
 
