@@ -71,7 +71,7 @@ when the sequencer reaches acquire. The harness logs the state, codes, tracking 
 on every REF falling edge. For a run at a set bandwidth it forces the tracking gains from the first
 tracking cycle on.
 
-## Model bench (benches/model.py model)
+## Model bench (benches/model_bench.py)
 
 The bench runs once a corner under signoff. Its transistor runs come first, at most three ngspice
 processes at a time:
@@ -235,7 +235,11 @@ the setpoint. It is the quickest check of the model itself and fits nothing.
 On the merged logic (2.5 cycles of latency, presets with the register gains) the error falls inside
 two steps after 9 cycles and rests at 0.19 steps over the last 32 of 200 cycles, for 0.9 s of CPU.
 
-## Loop bench (benches/model.py loop)
+## Loop bench (benches/loop_bench.py)
+
+The deck builders and fits that the loop bench, the model bench and the noise budget share (the
+corner, simulation, tank and TDC decks, the DCO scan and fit, the TDC fit) are in model/blocks.py.
+Each bench is a script of its own, and nothing in model/ imports a bench.
 
 The bench runs once a corner under signoff, at tt, ss and ff, and the sign-off run starts the three
 corners' chains side by side. It prints each figure under the run that made it. In a corner, the DCO
@@ -313,6 +317,20 @@ without. Both answers are taken against the model's run without the step, from t
 lands on to the last transistor cycle (waves.shared_step_answers), so that the start, which both
 share, cancels. agree_pct is the difference of the two answers over the transistors' answer. The step
 must land on the same cycle in both, or the bench fails.
+
+The model starts from the transistor run's own DCO frequency: f_before, measured over the REF cycle
+before the first code change, stands in for the fit's frequency at the preset code. The bench prints
+both (f_start_ghz and f_start_fit_ghz). Without this the model's run without the step drifts away
+from the transistors', and the comparison counts that drift against the answer. In the sign-off run of
+f9ebb51 agree_pct was 81.7 % at ss for that reason. A loop bench at ss on the same version (signoff
+sim, schematic) showed the transistor DCO 1.4 to 1.6 MHz below the model at the same fine code
+(3.99834 against 3.99989 GHz at fine 134), which drifts 2.9 ps a cycle. About 1 MHz of it is the fit
+window (30 to 44 ns) falling while the DCO still settles, and about 0.5 MHz the difference between
+the fit deck's 4 ps and the transistor run's 5 ps maximum step. The answer at ss is small (35 ps in 7
+cycles at K = 0.0255), so 1 MHz costs about 38 points there. Started from f_before, the model's
+answer to the saved ss run differs by 12.8 % (analysis of that run's saved waves, not a bench
+figure). The rest is the transistor TDC reading two codes above the fitted line beyond the top of the
+ss fit sweep, and the local K_f near the lock code (240 to 250 kHz/LSB) above the 219 kHz secant.
 
 Note that the loop bench still takes K_f as the secant over fine 64 to 192, while the model bench
 takes the local slope at the lock code and the dco bench the bank currents at one band.
