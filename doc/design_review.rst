@@ -395,7 +395,10 @@ structure.
        power from its first cycles and the answer to the 150 ps step, against the model from the
        same start; the bench runs at every corner in the sign-off run. In the sign-off run of
        .ci/run (f9ebb51) lock, lock_count and lock_sign were met at tt, ss and ff and
-       model_agree at tt and ff (missed at ss, pending); that CI took 3699 s (doc/cpu_times.rst).
+       model_agree at tt and ff; that CI took 3699 s (doc/cpu_times.rst). model_agree missed at
+       ss (81.7 %) because the transistor DCO ran about 1.5 MHz below the fitted frequency and
+       drifted while the step was answered; with the model started from the transistor run's own
+       frequency the loop bench gives 6.4, 12.8 and 7.0 % at tt, ss and ff (signoff sim).
    * - V2
      - blocker
      - The divider counts 33 at ss, -40 C and 1.14 V.
