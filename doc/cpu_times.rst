@@ -112,3 +112,10 @@ f9ebb51 took 3699 s of wall time and 365 CPU minutes of user time (``time`` arou
 project's tests 1508 s of it beside the sign-off. That is 99 s over the hour's target and close to
 the plan's budget of about 380 CPU minutes, with the TDC still the second design. The CI run of the landing at 44fa486 (documents on top of 36b6ec8, which has the same benches and
 three pending rows fewer) passed in 3906 s of wall time; its CPU time was not recorded.
+
+With the divider bench at both temperature ends, the drift tracker's second accumulator and the
+loop bench's model started from the transistor run's frequency, .ci/run on a clean clone of 4439970
+(read-only shared folder beside it, empty HOME) ended SIGNOFF OPEN in 3271 s of wall time and 335
+CPU minutes of user time (``/usr/bin/time -v`` around .ci/run), under the hour and within the plan's
+budget of about 380 CPU minutes. The project's tests (563 passed) took 1683 s of it beside the
+sign-off, and the loop bench's chains 2295 to 2428 s a corner.

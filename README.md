@@ -28,7 +28,7 @@ gear shift is hitless. At tt the closed loop with the transistor TDC, bias, kit-
 RTL around a behavioural DCO and divider fitted at that corner locks from +60 ps of phase error and
 stays within 0.84 TDC steps over its last 32 cycles (lock_tt), and the loop locks the same way at ss
 and ff (0.67 and 0.45 steps) in the sign-off run. The model, started from the transistor run's own DCO frequency, answers a 150 ps phase step within
-6.4 %, 12.8 % and 7.0 % of the transistors at tt, ss and ff (loop bench, signoff sim at each corner). The model, fitted at each corner from transistor runs made in the
+6.4 %, 12.8 % and 7.0 % of the transistors at tt, ss and ff (loop bench in the sign-off run of .ci/run on 4439970). The model, fitted at each corner from transistor runs made in the
 same command, meets bandwidth, peaking, lock time and the temperature ramp at every corner and
 jitter at tt and ss. Every transistor figure is from the schematic,
 nothing is extracted yet, and each names the run that made it.
@@ -44,15 +44,15 @@ nothing is extracted yet, and each names the run that made it.
 | output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
 | logic testbench | 79 checks, no failure | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
-| integrated jitter, 10 kHz to 40 MHz | 0.94 ps tt, 1.15 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench (signoff sim at each corner), noise budget estimate from device noise and quantisation |
-| tracking bandwidth after a cold start | 1.70 MHz tt, 1.69 ss, 1.75 ff | 0.6 to 2.0 MHz | model bench (signoff sim at each corner), calibrated gains and fitted K |
-| peaking | 1.25 dB tt, 1.18 ss, 1.30 ff | at most 1.5 dB | model bench (signoff sim at each corner), calibrated gains and fitted K, second accumulator included |
-| lock from presets, to within two TDC steps | 1.09 us tt, 1.16 ss, 1.24 ff | at most 4 us | model bench (signoff sim at each corner), model |
-| temperature ramp -40 to 125 C in 50 us: slips, largest error | no slip; 18.8 ps tt, 10.6 ps ss, 18.8 ps ff | no slip, at most 20 ps | model bench (signoff sim at each corner), model with the second accumulator in tracking |
-| worst phase error, last 32 of 80 cycles, +60 ps start | 0.84 TDC steps tt, 0.67 ss, 0.45 ff | at most 2 | loop bench in the sign-off run of .ci/run (f9ebb51), settling run: dco.va fitted at the corner, last divider stage, transistor TDC, bias and drivers, RTL in d_cosim |
+| integrated jitter, 10 kHz to 40 MHz | 0.94 ps tt, 1.15 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench in the sign-off run of .ci/run (4439970), noise budget estimate from device noise and quantisation |
+| tracking bandwidth after a cold start | 1.70 MHz tt, 1.69 ss, 1.75 ff | 0.6 to 2.0 MHz | model bench in the sign-off run of .ci/run (4439970), calibrated gains and fitted K |
+| peaking | 1.25 dB tt, 1.18 ss, 1.30 ff | at most 1.5 dB | model bench in the sign-off run of .ci/run (4439970), calibrated gains and fitted K, second accumulator included |
+| lock from presets, to within two TDC steps | 1.09 us tt, 1.16 ss, 1.24 ff | at most 4 us | model bench in the sign-off run of .ci/run (4439970), model |
+| temperature ramp -40 to 125 C in 50 us: slips, largest error | no slip; 18.8 ps tt, 10.6 ps ss, 18.8 ps ff | no slip, at most 20 ps | model bench in the sign-off run of .ci/run (4439970), model with the second accumulator in tracking |
+| worst phase error, last 32 of 80 cycles, +60 ps start | 0.84 TDC steps tt, 0.67 ss, 0.45 ff | at most 2 | loop bench in the sign-off run of .ci/run (4439970), settling run: dco.va fitted at the corner, last divider stage, transistor TDC, bias and drivers, RTL in d_cosim |
 | DCO cycles per DIV cycle, every block as transistors | 32.0 at tt, ss and ff | 31.9 to 32.1 | loop bench in the same sign-off run, transistor run (three cycles before the step), schematic |
 | frequency correction over the model's, same phase error | 0.79 tt, 0.75 ss, 1.23 ff | at least 0.5 | loop bench in the same sign-off run, transistor run, schematic |
-| answer to a 150 ps phase step, model against transistors | 6.4 % tt, 12.8 % ss, 7.0 % ff | at most 20 % | loop bench, signoff sim at each corner, transistor run against the model from its start and its DCO frequency |
+| answer to a 150 ps phase step, model against transistors | 6.4 % tt, 12.8 % ss, 7.0 % ff | at most 20 % | loop bench in the same sign-off run, transistor run against the model from its start and its DCO frequency |
 | supply power in lock, 4.0 GHz mode | 23.5 mW | at most 90 mW | loop bench in the same sign-off run at tt, transistor run (three cycles before the step), schematic |
 | worst setup slack of the logic at the slow corner | -2.7 ns (decoder +0.88, filter +0.23 alone) | at least 0 | make timing-estimate, synthesis estimate without wires |
 
