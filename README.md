@@ -42,7 +42,7 @@ nothing is extracted yet, and each names the run that made it.
 | TDC range | 523 ps tt, 975 ps ss, 972 ps ff | at least 400 ps | tdc bench, schematic |
 | divide ratio of the divider chain at 4.0 GHz | 32 | exactly 32 | divider bench, every corner at -40 and 125 C, schematic |
 | output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
-| logic testbench | 79 checks, no failure | no failure | logic bench, Icarus |
+| logic testbench | 86 checks, no failure | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
 | integrated jitter, 10 kHz to 40 MHz | 0.94 ps tt, 1.15 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench in the sign-off run of .ci/run (4439970), noise budget estimate from device noise and quantisation |
 | tracking bandwidth after a cold start | 1.70 MHz tt, 1.69 ss, 1.75 ff | 0.6 to 2.0 MHz | model bench in the sign-off run of .ci/run (4439970), calibrated gains and fitted K |
