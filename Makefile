@@ -10,7 +10,7 @@ RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv rtl
        rtl/pll_core.sv rtl/farlock_logic.sv
 
 .PHONY: all build osdi rtl test signoff pending clean \
-        bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep \
+        bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep tdc-monotonic tdc-wire \
         crossings model-ramp-1p3
 
 all: build
@@ -48,6 +48,19 @@ model-ramp-1p3: build
 # the quarter-LSB TDC sweep, outside CI (step about 12 ps at tt)
 tdc-sweep: build
 	TDC_FINE_STEP_PS=2.5 signoff sim $(CONFIG) tdc --corner $(CORNER) --samples 0
+
+# the quarter-LSB sweep at ss with the eight mismatch samples, in four parts side by side, outside CI
+MONOTONIC_PARTS := 0 1 2 3
+tdc-monotonic: build
+	for part in $(MONOTONIC_PARTS); do \
+	  TDC_PART=$$part/4 TDC_FINE_STEP_PS=3.5 signoff sim $(CONFIG) tdc --corner ss --samples 8 -j 2 \
+	    --out $(BUILD)/signoff/tdc_monotonic_$$part > $(BUILD)/signoff/tdc_monotonic_$$part.log 2>&1 & \
+	done; wait
+	$(PYTHON) benches/tdc_monotonic.py $(addprefix $(BUILD)/signoff/tdc_monotonic_,$(MONOTONIC_PARTS))
+
+# the TDC with 30 fF more on every ring node, as an estimate of the drawn TDC at ss, outside CI
+tdc-wire: build
+	TDC_WIRE_FF=30 signoff sim $(CONFIG) tdc --corner ss --samples 0 --out $(BUILD)/signoff/tdc_wire_ss
 
 # each block's shortest bench once at the crossings of the ranges (benches/crossings.toml), outside CI
 CROSSINGS := ss_cold ff_hot_low ff_wcs ss_bcs

@@ -14,8 +14,8 @@ BENCHES = os.path.dirname(os.path.abspath(__file__))
 sys.path[0:1] = [os.path.dirname(BENCHES), BENCHES]
 
 from model.waves import crossings, load_raw  # noqa: E402
-from tdc_decode import RAW_WIDTH, decode, linear_value  # noqa: E402
-from tdc_measure import MeasureError, max_reversal, transfer_figures  # noqa: E402
+from tdc_decode import EARLY_CODE, NO_STOP_CODE, RAW_WIDTH, decode, linear_value  # noqa: E402
+from tdc_measure import MeasureError, late_div_errors, max_reversal, transfer_figures  # noqa: E402
 
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 8.0
@@ -24,6 +24,17 @@ FINE_STEP_PS = float(os.environ.get("TDC_FINE_STEP_PS", "25"))
 FINE_FROM_PS, FINE_TO_PS = -50.0, 450.0
 SPARSE_PS = [int(x) for x in os.environ.get("TDC_SPARSE_PS", "-1000,-200,550,1000").split(",")]
 SAMPLE_FROM_PS, SAMPLE_STEP_PS = 50.0, 100.0
+
+# one slice of the fine sweep, "index/count", so that the quarter-LSB sweep runs as parallel transients
+PART = os.environ.get("TDC_PART", "")
+
+# DIV far outside the window, each followed by an ordinary interval that must read as in the sweep
+LATE_DIV_PS = [(2500.0, NO_STOP_CODE), (3500.0, NO_STOP_CODE), (-1000.0, EARLY_CODE)]
+AFTER_LATE_PS = 200.0
+
+# extra wire on each ring node until the TDC is drawn (make tdc-wire)
+WIRE_FF = float(os.environ.get("TDC_WIRE_FF", "0"))
+RING_NODES = ["L1", "L2", "L3", "L1B", "L2B", "L3B", "H1", "H2", "H3", "H1B", "H2B", "H3B"]
 
 # default section codes, 23 units a stage on L and 25 on H
 SECTION_CODE_L = int(os.environ.get("TDC_SECL", "22"))
@@ -36,14 +47,24 @@ def fail(message):
 
 
 def sweep():
-    """Fine step and intervals. A mismatch sample serves the monotonic row alone, which needs the
-    quarter-LSB sweep of make tdc-sweep, so under the default sweep it converts five intervals
-    (50 to 450 ps) that show mismatch moving the codes. That keeps the eight samples at ss to about
-    three minutes each, which matters because the sign-off run queues them before the loop bench."""
+    """Fine step, the sweep's intervals and the late-DIV cases that follow them. A mismatch sample
+    serves the monotonic row alone, which needs the quarter-LSB sweep of make tdc-monotonic, so
+    under the default sweep it converts five intervals (50 to 450 ps) that show mismatch moving the
+    codes. That keeps the eight samples at ss to about three minutes each, which matters because
+    the sign-off run queues them before the loop bench."""
     if os.environ.get("SIGNOFF_SEED") and "TDC_FINE_STEP_PS" not in os.environ:
-        return SAMPLE_STEP_PS, list(np.arange(SAMPLE_FROM_PS, FINE_TO_PS + 1e-9, SAMPLE_STEP_PS))
+        return SAMPLE_STEP_PS, list(np.arange(SAMPLE_FROM_PS, FINE_TO_PS + 1e-9, SAMPLE_STEP_PS)), []
     fine = np.arange(FINE_FROM_PS, FINE_TO_PS + 1e-9, FINE_STEP_PS)
-    return FINE_STEP_PS, sorted(set(np.round(np.concatenate([fine, SPARSE_PS]), 3)))
+    if PART:
+        try:
+            index, count = (int(x) for x in PART.split("/"))
+        except ValueError:
+            fail(f"TDC_PART must be index/count, not {PART!r}")
+        if not 0 <= index < count <= fine.size:
+            fail(f"TDC_PART {PART} outside the sweep's {fine.size} points")
+        return FINE_STEP_PS, list(np.array_split(fine, count)[index]), []
+    late = [x for delay, _ in LATE_DIV_PS for x in (delay, AFTER_LATE_PS)]
+    return FINE_STEP_PS, sorted(set(np.round(np.concatenate([fine, SPARSE_PS, [AFTER_LATE_PS]]), 3))), late
 
 
 def tie(pin, value):
@@ -116,7 +137,17 @@ def main():
         fail(f"environment incomplete: {error}")
     root = os.getcwd()
     levels = os.path.join(root, "circuits", "levels", "tdc.sp")
-    fine_step, delays = sweep()
+    if WIRE_FF:
+        with open(levels) as handle:
+            text = handle.read()
+        if text.count(".ends tdc\n") != 1:
+            fail("no single end of the tdc subcircuit to load")
+        wires = "".join(f"CXW{node} {node} VSS {WIRE_FF:g}f\n" for node in RING_NODES)
+        levels = os.path.join(workdir, "tdc_wire.sp")
+        with open(levels, "w") as handle:
+            handle.write(text.replace(".ends tdc\n", wires + ".ends tdc\n"))
+    fine_step, swept, late = sweep()
+    delays = swept + late
     stop_ns = FIRST_EDGE_NS + (len(delays) + 1) * PERIOD_NS - 0.5
 
     # the kit's start-up file loads the PSP models
@@ -174,6 +205,21 @@ def main():
             conversion.append((stops[0] - start) * 1e9)
         print(f"# interval {measured[-1]:8.2f} ps  code {code:4d}  raw {raw:011x}  early {early} done {done}")
 
+    # late-DIV cases: their own code, then the next conversion's against the sweep's
+    if late:
+        reference = codes[int(np.argmin(np.abs(np.asarray(swept) - AFTER_LATE_PS)))]
+        cases = []
+        for case, (delay, expected) in enumerate(LATE_DIV_PS):
+            n = len(swept) + 2 * case
+            cases.append((expected, codes[n], codes[n + 1]))
+            print(f"# DIV at {delay / 1000:+.1f} ns reads {codes[n]} (expected {expected}), "
+                  f"then {codes[n + 1]} at {AFTER_LATE_PS:.0f} ps (sweep {reference})")
+        try:
+            late_errors = late_div_errors(cases, reference)
+        except MeasureError as error:
+            fail(str(error))
+        del measured[len(swept):], codes[len(swept):], linear[len(swept):]
+
     window = (t >= ref_rise[0]) & (t <= ref_rise[-1] + PERIOD_NS * 1e-9)
     supply = -np.trapezoid(data["i(vddt)"][window], t[window]) / (t[window][-1] - t[window][0])
     try:
@@ -194,6 +240,8 @@ def main():
     print(f"power_mw = {supply * vdd * 1e3:.3f}")
     print(f"offset_ps = {figures['offset_ps']:.1f}")
     print(f"undecided_bits = {undecided}")
+    if late:
+        print(f"late_div_errors = {late_errors}")
     print(f"cpu_s = {cpu_s:.0f}")
 
 

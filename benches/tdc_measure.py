@@ -77,3 +77,18 @@ def transfer_figures(intervals_ps, codes, linear, fine_step_ps):
         "dnl_max_lsb": float(np.max(np.abs(dnl))),
         "offset_ps": float(-intercept / slope),
     }
+
+
+def late_div_errors(cases, reference):
+    """Conversions of the late-DIV cases that read wrong. Each case is (expected code of the late
+    conversion, code read, code read by the ordinary conversion after it); the ordinary one must
+    read the sweep's own code for the same interval."""
+    if not cases:
+        raise MeasureError("no late-DIV case")
+    errors = 0
+    for case in cases:
+        if len(case) != 3 or any(value is None for value in case):
+            raise MeasureError(f"late-DIV case incomplete: {case}")
+        expected, late, after = case
+        errors += int(late != expected) + int(after != reference)
+    return errors

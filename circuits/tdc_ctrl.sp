@@ -4,7 +4,17 @@
 * Start gates of equal delay. REF and DIV sit on the same pin of identical gates, and the
 * REF/DIV arbiter never gates a start.
 XENL ENL REF RUN CLRB VDD VSS sg13g2_and3_2
-XENH ENH DIV RUN CLRB VDD VSS sg13g2_and3_2
+XENH ENH DIV RUN CLRBH VDD VSS sg13g2_and3_2
+
+* Conversion window. A DIV edge starts H only within about three delay cells of REF (0.8 ns
+* ff, 1.0 ns tt, 1.5 ns ss). The latch is shut while DIV is high, so a late DIV that is still
+* high when the clear ends cannot start H then; it reads as no stop (+64). A DIV that did start
+* H falls before the clear begins, so the clear needs no hold.
+XW2 RW2 REFD VDD VSS sg13g2_dlygate4sd3_1
+XW3 RW3 RW2 VDD VSS sg13g2_dlygate4sd3_1
+XWOP WOPEN RW3 VDD VSS sg13g2_inv_1
+XOPEN OPEN WOPEN DIV RSTB VDD VSS sg13g2_dllrq_1
+XCLRBH CLRBH CLRB OPEN VDD VSS sg13g2_and2_2
 
 * REF/DIV arbiter, read 0.35 ns after REF
 XARB REF DIV WREF VDD VSS tdc_latch_rise

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from tdc_measure import MeasureError, linear_run, max_reversal, transfer_figures  # noqa: E402
+from tdc_measure import MeasureError, late_div_errors, linear_run, max_reversal, transfer_figures  # noqa: E402
 
 
 def ideal(step_ps=10.0, offset_ps=20.0, fine=2.5):
@@ -71,3 +71,59 @@ def test_garbled_inputs_fail():
         transfer_figures(intervals, codes, np.zeros_like(linear), 2.5)
     with pytest.raises(MeasureError):
         transfer_figures(intervals, -codes, linear, 2.5)
+
+
+def test_late_div_clean_cases():
+    assert late_div_errors([(64, 64, 17), (64, 64, 17), (-64, -64, 17)], 17) == 0
+
+
+def test_late_div_counts_a_wrapped_code_and_a_corrupted_next_conversion():
+    assert late_div_errors([(64, 41, 17), (64, 64, 23), (-64, -64, 17)], 17) == 2
+
+
+def test_late_div_sign_swap_is_an_error():
+    assert late_div_errors([(64, -64, 17), (-64, 64, 17)], 17) == 2
+
+
+def test_late_div_missing_input_fails():
+    with pytest.raises(MeasureError):
+        late_div_errors([], 17)
+    with pytest.raises(MeasureError):
+        late_div_errors([(64, None, 17)], 17)
+    with pytest.raises(MeasureError):
+        late_div_errors([(64, 64)], 17)
+
+
+def write_part(root, runs):
+    for name, lines in runs.items():
+        folder = root / "spec" / "tdc" / name
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("".join(lines) + "step_ps = 12.0\n")
+
+
+def interval(ps, code):
+    return f"# interval {ps:8.2f} ps  code {code:4d}  raw 0  early 0 done 1\n"
+
+
+def test_monotonic_join_finds_reversal_across_parts(tmp_path):
+    import tdc_monotonic
+    write_part(tmp_path / "a", {"ss": [interval(0, 1), interval(10, 2)],
+                                "ss_sample_1": [interval(0, 1), interval(10, 3)]})
+    write_part(tmp_path / "b", {"ss": [interval(20, 3), interval(30, 4)],
+                                "ss_sample_1": [interval(20, 1), interval(30, 4)]})
+    runs = tdc_monotonic.join([tdc_monotonic.read_part(tmp_path / p) for p in ("b", "a")])
+    assert max_reversal(*zip(*runs["ss"])) == 0
+    assert max_reversal(*zip(*runs["ss_sample_1"])) == 2
+
+
+def test_monotonic_join_fails_on_garbled_or_missing_input(tmp_path):
+    import tdc_monotonic
+    write_part(tmp_path / "a", {"ss": [interval(0, 1), "# interval 12.5 ps  code x\n"]})
+    with pytest.raises(MeasureError):
+        tdc_monotonic.read_part(tmp_path / "a")
+    with pytest.raises(MeasureError):
+        tdc_monotonic.read_part(tmp_path / "empty")
+    write_part(tmp_path / "b", {"ss": [interval(0, 1)]})
+    write_part(tmp_path / "c", {"ss_sample_1": [interval(0, 1)]})
+    with pytest.raises(MeasureError):
+        tdc_monotonic.join([tdc_monotonic.read_part(tmp_path / p) for p in ("b", "c")])
