@@ -52,7 +52,7 @@ tdc-sweep: build
 # the quarter-LSB sweep at ss with the eight mismatch samples, in four parts side by side, outside CI
 MONOTONIC_PARTS := 0 1 2 3
 tdc-monotonic: build
-	for part in $(MONOTONIC_PARTS); do \
+	mkdir -p $(BUILD)/signoff; for part in $(MONOTONIC_PARTS); do \
 	  TDC_PART=$$part/4 TDC_FINE_STEP_PS=3.5 signoff sim $(CONFIG) tdc --corner ss --samples 8 -j 2 \
 	    --out $(BUILD)/signoff/tdc_monotonic_$$part > $(BUILD)/signoff/tdc_monotonic_$$part.log 2>&1 & \
 	done; wait
