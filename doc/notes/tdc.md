@@ -49,6 +49,11 @@ so H gains D = 12.5 ps an event and k = tau_L / D is about 9.5.
 6. The logic captures RAW, EARLY and DONE on REF falling. From about 1.4 to 2.1 ns after REF falls
    the TDC clears itself (kit delay cells), holding every sampler clock low, and it is also held clear
    while RSTB is low. A REF/DIV latch read 0.35 ns after REF gives EARLY. It never gates a start.
+7. DIV starts H only inside a conversion window that closes three kit delay cells after REF rises
+   (about 0.8 ns at ff, 1.0 ns at tt and 1.5 ns at ss). A latch that is shut while DIV is high holds
+   whether DIV came inside the window, so a late DIV that is still high when the self-clear ends
+   cannot start H then. It reads as no stop (+64), and the next conversion starts clean. A DIV that
+   did start H has fallen before the clear begins, so the clear needs no hold.
 
 ## Raw word
 
@@ -205,6 +210,7 @@ metastable L state sample, so this one was kept.
 | the logic saw raw bits 32 to 43 as unknown | d_cosim passes at most 32 bits a port, so the upper part of the 44-bit word never reached Icarus | the harnesses take the raw word in two ports of at most 32 bits |
 | two +64 words in a settling run kicked the locked loop by 22 and 14 MHz (lock_tt 2.66 steps) | a stopped conversion whose word shows no run on the captured diagonal was read as late: from an L state sample one event off the stop's diagonal, or from a stop more than five events late | the decoder reads a word on the neighbouring diagonal when the captured one shows no edge, marks the rest not valid, and the logic repeats the previous code for them; lock_tt 0.794 steps (a lap flag set one event early still misreads a word now and then, see the open items) |
 | no operating point | latches and keepers | supplies ramp from zero and the run starts with uic |
+| a DIV 2.5 ns after REF read a valid wrong code, and one still high when the self-clear ended started H and corrupted the next conversion | H started on any DIV edge while the TDC was not cleared | the conversion window of Operation item 7 (tdc bench, late-DIV cases) |
 | bench slower with a PWL that forced small steps only while the rings ran | each PWL corner is a breakpoint and restarts the step small | plain 20 ps maximum step, checked against 5 ps (same codes and raw words at 100, 200, 300 and 450 ps) |
 
 ## Third design, in progress
