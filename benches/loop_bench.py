@@ -272,6 +272,10 @@ cloadn outn 0 0.25p
 {control_drivers()}
 .ic v(tp)=0.7 v(tn)=0.5
 
+* The TDC's window latch is bistable while DIV is high, and without a hint the operating point
+* fails; open is its state between conversions.
+.nodeset v(xtdc.xctl.open)={vdd}
+
 {decks.bridges(vdd)}
 {decks.cosim_model("loop_logic", vvp, LOGIC_DELAY)}
 {to_logic}

@@ -143,6 +143,33 @@ over its last 32 of 80 cycles was 0.794 steps, with two words in 80 not valid an
 run of .ci/run; see the open items). Run alone on the change before, with the TDC fit in one transient
 (12.16 ps), the same run gave 0.774 steps and one word not valid.
 
+### Late DIV and the conversion window
+
+The tdc bench follows its sweep with three cases that put DIV far from REF, at +2.5 ns, +3.5 ns and
+-1 ns, each followed by an ordinary 200 ps conversion. The late ones must read +64 and the early one
+-64, and each 200 ps conversion must read the sweep's own code for that interval. The project's row
+tdc_late_div counts the conversions that read otherwise. These runs were signoff sim of the tdc bench
+with 100 ps steps (TDC_FINE_STEP_PS=100), schematic, one corner at a time:
+
+| run | +2.5 ns, then 200 ps | +3.5 ns, then 200 ps | -1 ns, then 200 ps | sweep at 200 ps | late_div_errors |
+|---|---|---|---|---|---|
+| tt, before the window | +64, 14 | +64, 47 | -64, 14 | 15 | 3 |
+| tt | +64, 16 | +64, 16 | -64, 16 | 16 | 0 |
+| ss | +64, 13 | +64, 13 | -64, 13 | 13 | 0 |
+| ff | +64, 23 | +64, 23 | -64, 22 | 22 | 2 |
+
+Intervals are measured at the TDC pins. The window's latch loads DIV, so the same 200 ps source
+delay now measures 198 ps at tt against 191 ps before; the codes follow the pins. Before the window,
+the DIV at +3.5 ns was still high when the self-clear ended, so H started then and
+the next conversion read 47. With the window that cannot happen. At ff the 200 ps conversion after
+each of the two cycles in which H never ran reads 23, one code high. Its first win is one column
+later (column 3 of diagonal 2 instead of column 2), so that race is marginal at 200 ps and a cycle
+without H shifts it by a picosecond or two. Which node keeps that memory was not traced; the TSPC
+samplers, whose internal nodes are not clocked in a cycle without H, are the first suspect. The same
+one-code memory shows at tt before the window (14 after the +2.5 ns case, 15 in the sweep). The row is missed at ff and listed in
+signoff/pending. The window also takes the +1 ns point at ff out of the sweep (it reads +64), which
+removes the wrapped code that skewed the ff line fit.
+
 A second design of the same architecture, built alongside this one with a different start skew and
 L state sampler, reached D = 11.2 ps but gave two +64 words in 107 conversions from the same
 metastable L state sample, so this one was kept.
