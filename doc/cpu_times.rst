@@ -19,13 +19,23 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - 124 s
      - signoff sim, dco bench, tt, two temperatures in 247 s
    * - tdc
-     - 27 conversions (25 ps steps over -50..450 ps, four points out to -1 and +1 ns, one warm-up)
-     - 558 s tt, 602 s ss, 547 s ff
-     - signoff sim, tdc bench, about 21 s a conversion
+     - 33 conversions (25 ps steps over -50..450 ps, six points out to -1 and +1.3 ns, three
+       late-DIV cases each followed by a 200 ps conversion, one warm-up)
+     - 633 s tt, 685 s ss, 638 s ff
+     - signoff sim, tdc bench, about 18 s a conversion
    * - tdc, mismatch sample
-     - 6 conversions, 100 ps steps over 50..450 ps
-     - 190 to 203 s
+     - 3 conversions (200 ps steps over 50..450 ps) and one warm-up
+     - not yet timed (190 to 203 s with six conversions)
      - sign-off run of .ci/run, ss
+   * - tdc, monotonic sweep
+     - 143 conversions a run (3.5 ps steps over -50..450 ps), nominal and eight samples at ss, in
+       four parts side by side
+     - 28335 s (472 CPU minutes)
+     - make tdc-monotonic, outside CI
+   * - tdc, wire load
+     - the tdc bench at ss with 30 fF more on every ring node
+     - 695 s
+     - make tdc-wire, outside CI
    * - divider
      - 4.0 GHz into the /32 chain, then 3.5 and 4.6 GHz, at one temperature
      - 98 s

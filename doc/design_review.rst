@@ -213,10 +213,12 @@ A (analog blocks).
      - blocker at ss
      - At ss the setpoint conversion ended 3.75 ns after REF, with raw bits undecided at the capture.
      - Faster rings, the quick stop of T3, and every conversion ended 0.3 ns before capture.
-     - Partly. The tdc bench prints conv_ns, the DONE time after REF (2.6 ns at most in the 5 ps sweep at
-       tt). The timeout is H event 20, which does not end a conversion with a DIV later than about
-       1.6 ns before the capture. A row for it and the extracted figures are still to come. Kept in
-       signoff/pending.
+     - Partly. The project's row tdc_conversion_end holds the latest DONE at ss to 3.7 ns, 0.3 ns
+       before the capture on REF's falling edge, over a sweep that now reaches 1.3 ns: 3.59 ns on
+       the schematic (signoff sim, tdc bench, ss). The conversion window bounds the latest H start
+       at about 1.5 ns at ss. With 30 fF more on every ring node (make tdc-wire) the conversion
+       ends at 3.95 ns, and the timeout is still H event 20, so a DIV late in the window whose stop
+       fails can end after capture. Kept in signoff/pending.
    * - T8
      - major
      - 1814 transistors and 26.5 s of CPU a reference cycle made the settling run 83 minutes.
@@ -356,8 +358,10 @@ structure.
        rising events a lap spaced within about 6 ps at tt, and its L state is read by SR race
        latches of the columns' kind, but its sweeps still show flat codes and unreadable words
        (see the TDC note). A column form (wip/tdc_column) decodes by counting the races H lost,
-       which is monotonic by construction, but it is not adopted either. tdc_monotonic stays
-       pending.
+       which is monotonic by construction, but it is not adopted either. make tdc-monotonic
+       (3.5 ps steps at ss, nominal and eight samples, outside CI at 472 CPU minutes) gives 53 LSB
+       on the product's TDC: four words in 1287 decode to nothing, and among the rest the largest
+       reversal is 9 LSB. tdc_monotonic stays pending.
    * - U2
      - blocker
      - tau_L 164 ps and D 16.8 ps at ss; wire load on the ring nodes lengthens the conversion.
@@ -378,9 +382,14 @@ structure.
      - major
      - A late DIV corrupted the next conversion into a valid wrong code.
      - H starts only on a DIV edge inside the conversion window.
-     - Not covered yet. The third TDC starts both rings from identical flip-flops on the REF and
-       DIV edges, cleared by the self-clear, so a DIV already high at the end of the clear starts
-       nothing. The late-DIV conversions of the plan are not run.
+     - DIV starts H only inside a conversion window three kit delay cells long, held by a latch
+       that is shut while DIV is high (TDC note, Operation). The tdc bench converts DIV at +2.5,
+       +3.5 and -1 ns, each followed by a 200 ps conversion, and the project's row tdc_late_div
+       counts the conversions that read wrong. Before the window the +3.5 ns case made the next
+       conversion read 47 where the sweep reads 15 (tt). With it every late DIV reads +64 and the
+       early one -64 at tt, ss and ff, and the next conversion reads the sweep's code at tt and ss;
+       at ff it reads one code high after the two cycles in which H never ran, so the row is
+       missed there and listed in signoff/pending (signoff sim, tdc bench at each corner).
    * - U5
      - major
      - 25 s of CPU a reference cycle at tt.
@@ -481,7 +490,8 @@ Review of the corrected TDC plan
      - major
      - A delayed capture breaks the decode path's slack.
      - No delayed capture; the conversion end held by a row of the project's own.
-     - Not covered yet (review_T7 pending).
+     - There is no delayed capture. The row tdc_conversion_end holds the conversion end at ss
+       (see T7, met on the schematic, missed under the wire-load estimate; review_T7 pending).
    * - W5
      - major
      - A fixed K below k drops a code at a diagonal boundary under mismatch.

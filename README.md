@@ -92,8 +92,10 @@ planted slips and reset test, and the noise budget). `make bench-dco CORNER=ss` 
 corner while designing. The loop bench runs at tt, ss and ff in the sign-off run, and `make loop-corners`
 runs it at ss and ff alone. Kept out of CI are `make crossings` (each block's
 shortest bench at the crossings of the ranges), `make model-ramp-1p3` (the model's ramp at a 1.3 MHz
-bandwidth), `make tdc-sweep` (the quarter-LSB TDC sweep) and `make timing-estimate` (the logic's
-synthesis timing). `.ci/run` builds and tests from a clean clone, runs the sign-off and then prints
+bandwidth), `make tdc-sweep` (the quarter-LSB TDC sweep at one corner), `make tdc-monotonic` (the
+same at ss with the eight mismatch samples, in four parts side by side, about 470 CPU minutes),
+`make tdc-wire` (the TDC at ss with 30 fF more on every ring node) and `make timing-estimate` (the
+logic's synthesis timing). `.ci/run` builds and tests from a clean clone, runs the sign-off and then prints
 signoff/pending.
 
 ## Sign-off

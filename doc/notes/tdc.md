@@ -122,26 +122,48 @@ same raw words, with ring events within 3 ps after eight events.
 | CPU | about 23 s a reference cycle |
 
 The tdc bench of the sign-off run (signoff sim or signoff run, benches/tdc.py) converts 25 ps steps
-over -50..450 ps and four points out to -1 and +1 ns at each corner:
+over -50..450 ps, six points out to -1 and +1.3 ns and the three late-DIV cases at each corner. These
+are its signoff sim runs at each corner on the change that added the conversion window (nominal, no
+mismatch):
 
-| corner | step_ps | range_ps | dnl_max_lsb | conv_ns | power_mw | offset_ps | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 11.88 | 523 | 1.1 | 2.47 | 0.96 | 9.0 | 558 s |
-| ss | 16.25 | 975 | 2.1 | 3.49 | 0.84 | 9.6 | 602 s |
-| ff | 15.94 | 972 | 1.0 | 2.06 | 1.05 | -131 | 547 s |
+| corner | step_ps | range_ps | dnl_max_lsb | conv_ns | power_mw | offset_ps | undecided bits | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.66 | 699 | 3.3 | 2.56 | 0.96 | 0.3 | 9 | 633 s |
+| ss | 16.39 | 1000 | 2.1 | 3.59 | 0.85 | -1.2 | 8 | 685 s |
+| ss, 30 fF more a ring node | 17.28 | 225 | 1.9 | 3.95 | 1.02 | 6.8 | 16 | 695 s |
+| ff | 8.57 | 523 | 1.9 | 1.82 | 1.07 | 6.3 | 1 | 638 s |
 
-These are signoff sim runs of the tdc bench at each corner (nominal, no mismatch). The ff line fit
-takes in the +1 ns point, which reads 53 after 62 at 544 ps because the faster L ring has passed
-twelve events and the L state wraps, so its step and offset are skewed; the ff codes themselves step
-about 8.6 ps. At ss the conversion ends 3.49 ns after REF, inside the 3.7 ns limit but with little
-margin left for extraction. Two mismatch samples at ss (a short 50 ps sweep each, since cut to
-five intervals 100 ps apart to shorten CI) gave a mean step of
-15.9 ps and conversion ends from 2.97 to 3.15 ns, so mismatch does move the codes.
+Before the window the ff line fit took in the +1 ns point, which read 53 after 62 at 544 ps because
+the faster L ring had passed twelve events and the L state wrapped, and gave 15.94 ps. That point now
+lies outside the window at ff and reads +64. At ss the conversion ends 3.59 ns after REF, inside the
+3.7 ns of the row tdc_conversion_end with little margin left for extraction, and the wire-load run
+(make tdc-wire, an estimate of the drawn TDC) misses it and the step, while its range breaks at 698 ps
+(no stop before capture) and 998 ps (code 50). Undecided bits are raw bits within 0.3 VDD of
+mid-supply at the capture. Two mismatch samples at ss (a short 50 ps sweep each, since cut to three
+intervals 200 ps apart to shorten CI) gave a mean step of 15.9 ps and conversion ends from 2.97 to
+3.15 ns, so mismatch does move the codes.
 
 In the loop bench at tt, the TDC fit gave 12.15 ps a step and the settling run's worst phase error
 over its last 32 of 80 cycles was 0.794 steps, with two words in 80 not valid and one misread (sign-off
 run of .ci/run; see the open items). Run alone on the change before, with the TDC fit in one transient
 (12.16 ps), the same run gave 0.774 steps and one word not valid.
+
+### Monotonicity under mismatch
+
+make tdc-monotonic converts 3.5 ps steps over -50..450 ps at ss (about a quarter of the 16 ps step),
+nominal and the eight fixed-seed mismatch samples, in four parts run side by side, and
+benches/tdc_monotonic.py joins the parts. Its run on this design (schematic, 143 conversions a sample,
+1287 in all, 472 CPU minutes) gave:
+
+| run | largest reversal | where | words that decode to nothing |
+|---|---|---|---|
+| nominal | 3 LSB | 79 ps | 0 |
+| samples 1 to 8 | 0, 48, 1, 53, 3, 9, 44, 4 LSB | | 0, 2, 0, 1, 0, 0, 1, 0 |
+
+The three large figures each come from a single word that decodes to nothing and reads +64 (at 148 ps
+in sample 4, at 256 and 298 ps in sample 2 and at 305 ps in sample 7). Among the words that decode,
+the largest reversal is 9 LSB (sample 6, at 314 ps), and the nominal run and six of the eight
+samples reverse by 1 LSB or more. These words were not traced one by one. The sweep costs about 22 s a conversion, so it does not fit in CI with this TDC.
 
 ### Late DIV and the conversion window
 
@@ -210,8 +232,9 @@ metastable L state sample, so this one was kept.
   clear window dominate.
 - STOP closes the clocks 2.4 to 4.1 H events after the sampling event, within the five events that
   the lap flags allow but not within the two of the plan.
-- The timeout is H event 20, so a DIV later than about 1.6 ns after REF would run past the capture.
-  The sweep stops at +1 ns.
+- The timeout is H event 20, about 2.9 ns after DIV at ss. The conversion window stops H from
+  starting more than about 1.5 ns after REF at ss, but a DIV late in the window whose stop fails would
+  still end after the capture.
 - At the far end of an even diagonal the L node of the first pair turns back up to 40 ps before it is
   sampled. No conversion of the sweep read a false win there, but there is no margin.
 
