@@ -23,7 +23,7 @@ WARM_UP_PS = 200.0
 FINE_STEP_PS = float(os.environ.get("TDC_FINE_STEP_PS", "25"))
 FINE_FROM_PS, FINE_TO_PS = -50.0, 450.0
 SPARSE_PS = [int(x) for x in os.environ.get("TDC_SPARSE_PS", "-1000,-200,550,700,1000,1300").split(",")]
-SAMPLE_FROM_PS, SAMPLE_STEP_PS = 50.0, 200.0
+SAMPLE_FROM_PS, SAMPLE_STEP_PS = 50.0, 100.0
 
 # one slice of the fine sweep, "index/count", so that the quarter-LSB sweep runs as parallel transients
 PART = os.environ.get("TDC_PART", "")
@@ -49,9 +49,9 @@ def fail(message):
 def sweep():
     """Fine step, the sweep's intervals and the late-DIV cases that follow them. A mismatch sample
     serves the monotonic row alone, which needs the quarter-LSB sweep of make tdc-monotonic, so
-    under the default sweep it converts three intervals (50, 250 and 450 ps) that show mismatch
-    moving the codes. That keeps the eight samples at ss to about two minutes each, which matters
-    because the sign-off run queues them before the loop bench."""
+    under the default sweep it converts five intervals (50 to 450 ps) that show mismatch moving the
+    codes; the step and DNL need at least that many. That keeps the eight samples at ss to about
+    three minutes each, which matters because the sign-off run queues them before the loop bench."""
     if os.environ.get("SIGNOFF_SEED") and "TDC_FINE_STEP_PS" not in os.environ:
         return SAMPLE_STEP_PS, list(np.arange(SAMPLE_FROM_PS, FINE_TO_PS + 1e-9, SAMPLE_STEP_PS)), []
     fine = np.arange(FINE_FROM_PS, FINE_TO_PS + 1e-9, FINE_STEP_PS)

@@ -26,9 +26,10 @@ Every analog block exists as transistors, and the logic is complete: band search
 calibration, coarse-step calibration, drift tracking, presets, an acquire timeout and a filter whose
 gear shift is hitless. At tt the closed loop with the transistor TDC, bias, kit-cell drivers and the
 RTL around a behavioural DCO and divider fitted at that corner locks from +60 ps of phase error and
-stays within 0.84 TDC steps over its last 32 cycles (lock_tt), and the loop locks the same way at ss
-and ff (0.67 and 0.45 steps) in the sign-off run. The model, started from the transistor run's own DCO frequency, answers a 150 ps phase step within
-6.4 %, 12.8 % and 7.0 % of the transistors at tt, ss and ff (loop bench in the sign-off run of .ci/run on 4439970). The model, fitted at each corner from transistor runs made in the
+stays within 0.33 TDC steps over its last 32 cycles (lock_tt), and the loop locks the same way at ss
+and ff (0.85 and 0.69 steps) in the sign-off run. The model, started from the transistor run's own
+DCO frequency, answers a 150 ps phase step within 10.4 %, 1.5 % and 3.1 % of the transistors at tt,
+ss and ff (loop bench in the sign-off run of .ci/run on 335b32b). The model, fitted at each corner from transistor runs made in the
 same command, meets bandwidth, peaking, lock time and the temperature ramp at every corner and
 jitter at tt and ss. Every transistor figure is from the schematic,
 nothing is extracted yet, and each names the run that made it.
@@ -38,22 +39,24 @@ nothing is extracted yet, and each names the run that made it.
 | DCO lowest frequency, largest codes | 3.59 to 3.69 GHz | at most 3.90 GHz | dco bench, every corner at -40 and 125 C, schematic |
 | DCO highest frequency, smallest codes | 4.35 to 4.39 GHz | at least 4.10 GHz | dco bench, every corner at -40 and 125 C, schematic |
 | smallest overlap of adjacent coarse bands | 74.8 % of the fine span | at least 10 % | dco bench, ss, schematic |
-| TDC mean step | 11.9 ps tt, 16.3 ps ss | at most 15 ps | tdc bench, schematic (ff: see the TDC note) |
-| TDC range | 523 ps tt, 975 ps ss, 972 ps ff | at least 400 ps | tdc bench, schematic |
+| TDC mean step | 11.7 ps tt, 16.4 ps ss, 8.6 ps ff | at most 15 ps | tdc bench in the sign-off run of .ci/run (335b32b), schematic |
+| TDC range | 699 ps tt, 1000 ps ss, 523 ps ff | at least 400 ps | tdc bench in the sign-off run of .ci/run (335b32b), schematic |
+| TDC conversion end after REF | 3.59 ns ss | at most 3.7 ns | tdc bench in the same sign-off run, schematic (3.95 ns with 30 fF more a ring node, make tdc-wire) |
+| late DIV (+2.5, +3.5 and -1 ns) and the conversion after it | read right at tt and ss, one code high after a cycle without H at ff | every conversion right | tdc bench in the same sign-off run, schematic |
 | divide ratio of the divider chain at 4.0 GHz | 32 | exactly 32 | divider bench, every corner at -40 and 125 C, schematic |
 | output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
 | logic testbench | 86 checks, no failure | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
-| integrated jitter, 10 kHz to 40 MHz | 0.94 ps tt, 1.15 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench in the sign-off run of .ci/run (4439970), noise budget estimate from device noise and quantisation |
-| tracking bandwidth after a cold start | 1.70 MHz tt, 1.69 ss, 1.75 ff | 0.6 to 2.0 MHz | model bench in the sign-off run of .ci/run (4439970), calibrated gains and fitted K |
-| peaking | 1.25 dB tt, 1.18 ss, 1.30 ff | at most 1.5 dB | model bench in the sign-off run of .ci/run (4439970), calibrated gains and fitted K, second accumulator included |
-| lock from presets, to within two TDC steps | 1.09 us tt, 1.16 ss, 1.24 ff | at most 4 us | model bench in the sign-off run of .ci/run (4439970), model |
-| temperature ramp -40 to 125 C in 50 us: slips, largest error | no slip; 18.8 ps tt, 10.6 ps ss, 18.8 ps ff | no slip, at most 20 ps | model bench in the sign-off run of .ci/run (4439970), model with the second accumulator in tracking |
-| worst phase error, last 32 of 80 cycles, +60 ps start | 0.84 TDC steps tt, 0.67 ss, 0.45 ff | at most 2 | loop bench in the sign-off run of .ci/run (4439970), settling run: dco.va fitted at the corner, last divider stage, transistor TDC, bias and drivers, RTL in d_cosim |
+| integrated jitter, 10 kHz to 40 MHz | 0.92 ps tt, 1.16 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench in the sign-off run of .ci/run (335b32b), noise budget estimate from device noise and quantisation |
+| tracking bandwidth after a cold start | 1.73 MHz tt, 1.65 ss, 1.76 ff | 0.6 to 2.0 MHz | model bench in the sign-off run of .ci/run (335b32b), calibrated gains and fitted K |
+| peaking | 1.17 dB tt, 1.20 ss, 1.29 ff | at most 1.5 dB | model bench in the sign-off run of .ci/run (335b32b), calibrated gains and fitted K, second accumulator included |
+| lock from presets, to within two TDC steps | 1.18 us tt, 1.16 ss, 1.24 ff | at most 4 us | model bench in the sign-off run of .ci/run (335b32b), model |
+| temperature ramp -40 to 125 C in 50 us: slips, largest error | no slip; 18.6 ps tt, 11.2 ps ss, 18.8 ps ff | no slip, at most 20 ps | model bench in the sign-off run of .ci/run (335b32b), model with the second accumulator in tracking |
+| worst phase error, last 32 of 80 cycles, +60 ps start | 0.33 TDC steps tt, 0.85 ss, 0.69 ff | at most 2 | loop bench in the sign-off run of .ci/run (335b32b), settling run: dco.va fitted at the corner, last divider stage, transistor TDC, bias and drivers, RTL in d_cosim |
 | DCO cycles per DIV cycle, every block as transistors | 32.0 at tt, ss and ff | 31.9 to 32.1 | loop bench in the same sign-off run, transistor run (three cycles before the step), schematic |
-| frequency correction over the model's, same phase error | 0.79 tt, 0.75 ss, 1.23 ff | at least 0.5 | loop bench in the same sign-off run, transistor run, schematic |
-| answer to a 150 ps phase step, model against transistors | 6.4 % tt, 12.8 % ss, 7.0 % ff | at most 20 % | loop bench in the same sign-off run, transistor run against the model from its start and its DCO frequency |
-| supply power in lock, 4.0 GHz mode | 23.5 mW | at most 90 mW | loop bench in the same sign-off run at tt, transistor run (three cycles before the step), schematic |
+| frequency correction over the model's, same phase error | 1.17 tt, 0.70 ss, 1.15 ff | at least 0.5 | loop bench in the same sign-off run, transistor run, schematic |
+| answer to a 150 ps phase step, model against transistors | 10.4 % tt, 1.5 % ss, 3.1 % ff | at most 20 % | loop bench in the same sign-off run, transistor run against the model from its start and its DCO frequency |
+| supply power in lock, 4.0 GHz mode | 23.6 mW | at most 90 mW | loop bench in the same sign-off run at tt, transistor run (three cycles before the step), schematic |
 | worst setup slack of the logic at the slow corner | -2.7 ns (decoder +0.88, filter +0.23 alone) | at least 0 | make timing-estimate, synthesis estimate without wires |
 
 ![Lock at tt with the transistor TDC](doc/lock_transient_loop_tt.png)

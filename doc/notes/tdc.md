@@ -139,8 +139,8 @@ lies outside the window at ff and reads +64. At ss the conversion ends 3.59 ns a
 3.7 ns of the row tdc_conversion_end with little margin left for extraction, and the wire-load run
 (make tdc-wire, an estimate of the drawn TDC) misses it and the step, while its range breaks at 698 ps
 (no stop before capture) and 998 ps (code 50). Undecided bits are raw bits within 0.3 VDD of
-mid-supply at the capture. Two mismatch samples at ss (a short 50 ps sweep each, since cut to three
-intervals 200 ps apart to shorten CI) gave a mean step of 15.9 ps and conversion ends from 2.97 to
+mid-supply at the capture. Two mismatch samples at ss (a short 50 ps sweep each, since cut to five
+intervals 100 ps apart to shorten CI) gave a mean step of 15.9 ps and conversion ends from 2.97 to
 3.15 ns, so mismatch does move the codes.
 
 In the loop bench at tt, the TDC fit gave 12.15 ps a step and the settling run's worst phase error
