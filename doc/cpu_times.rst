@@ -138,3 +138,7 @@ corner, and the project's tests (569 passed) 1218 s beside the sign-off. The mac
 with other runs this time, which explains part of the drop from 3271 s. In that run the mismatch
 samples converted three intervals each, too few for the bench's DNL, so every sample run failed; they
 are back at five intervals.
+
+.ci/run on a clean clone of 8e51e32, the same benches with the samples at five intervals again, ended
+SIGNOFF OPEN in 2179 s of wall time and 222 CPU minutes of user time, the project's tests (569 passed)
+taking 1134 s beside the sign-off; every mismatch sample printed its figures.

@@ -407,7 +407,9 @@ structure.
        model_agree at tt and ff; that CI took 3699 s (doc/cpu_times.rst). model_agree missed at
        ss (81.7 %) because the transistor DCO ran about 1.5 MHz below the fitted frequency and
        drifted while the step was answered; with the model started from the transistor run's own
-       frequency the loop bench gives 6.4, 12.8 and 7.0 % at tt, ss and ff (signoff sim).
+       frequency the loop bench gives 6.4, 12.8 and 7.0 % at tt, ss and ff (signoff sim), and
+       10.4, 1.5 and 3.1 % in the sign-off run of .ci/run on 335b32b, with the TDC's conversion
+       window.
    * - V2
      - blocker
      - The divider counts 33 at ss, -40 C and 1.14 V.
