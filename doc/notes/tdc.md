@@ -261,6 +261,7 @@ metastable L state sample, so this one was kept.
 | two +64 words in a settling run kicked the locked loop by 22 and 14 MHz (lock_tt 2.66 steps) | a stopped conversion whose word shows no run on the captured diagonal was read as late: from an L state sample one event off the stop's diagonal, or from a stop more than five events late | the decoder reads a word on the neighbouring diagonal when the captured one shows no edge, marks the rest not valid, and the logic repeats the previous code for them; lock_tt 0.794 steps (a lap flag set one event early still misreads a word now and then, see the open items) |
 | no operating point | latches and keepers | supplies ramp from zero and the run starts with uic |
 | a DIV 2.5 ns after REF read a valid wrong code, and one still high when the self-clear ended started H and corrupted the next conversion | H started on any DIV edge while the TDC was not cleared | the conversion window of Operation item 7 (tdc bench, late-DIV cases) |
+| the loop bench's all-transistor run found no operating point once the window latch was in (singular matrix, gmin and source stepping failed) | the latch is bistable while DIV is high, and the solver had no hint which state to take | a .nodeset of the latch output at VDD, its state between conversions, in the loop bench's transistor deck; the loop bench at tt then met every row |
 | bench slower with a PWL that forced small steps only while the rings ran | each PWL corner is a breakpoint and restarts the step small | plain 20 ps maximum step, checked against 5 ps (same codes and raw words at 100, 200, 300 and 450 ps) |
 
 ## Third design, in progress
