@@ -5,7 +5,7 @@ CONFIG := signoff/farlocksynth.toml
 CORNER ?= tt
 BUILD := build
 
-RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv rtl/freq_count.sv \
+RTL := rtl/tdc_decode.sv rtl/tdc_constants.sv rtl/loop_filter.sv rtl/dco_code.sv rtl/sequencer.sv rtl/freq_count.sv \
        rtl/band_search.sv rtl/gain_cal.sv rtl/drift_track.sv rtl/lock_detect.sv rtl/regs.sv \
        rtl/pll_core.sv rtl/farlock_logic.sv
 
@@ -45,7 +45,7 @@ loop-corners: build
 model-ramp-1p3: build
 	MODEL_RAMP_BW_MHZ=1.3 signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_ramp_1p3_$(CORNER)
 
-# the quarter-LSB TDC sweep, outside CI (step about 12 ps at tt)
+# the quarter-LSB TDC sweep, outside CI (step about 9.3 ps at tt)
 tdc-sweep: build
 	TDC_FINE_STEP_PS=2.5 signoff sim $(CONFIG) tdc --corner $(CORNER) --samples 0
 
@@ -53,7 +53,7 @@ tdc-sweep: build
 MONOTONIC_PARTS := 0 1 2 3
 tdc-monotonic: build
 	mkdir -p $(BUILD)/signoff; for part in $(MONOTONIC_PARTS); do \
-	  TDC_PART=$$part/4 TDC_FINE_STEP_PS=3.5 signoff sim $(CONFIG) tdc --corner ss --samples 8 -j 2 \
+	  TDC_PART=$$part/4 TDC_FINE_STEP_PS=3 signoff sim $(CONFIG) tdc --corner ss --samples 8 -j 2 \
 	    --out $(BUILD)/signoff/tdc_monotonic_$$part > $(BUILD)/signoff/tdc_monotonic_$$part.log 2>&1 & \
 	done; wait
 	$(PYTHON) benches/tdc_monotonic.py $(addprefix $(BUILD)/signoff/tdc_monotonic_,$(MONOTONIC_PARTS))

@@ -13,8 +13,8 @@ module loop_harness #(
     parameter integer ALPHA         = 8'h3a,
     parameter integer RHO           = 8'had,
     parameter integer SETPOINT      = 25,
-    parameter integer SECL          = 22,
-    parameter integer SECH          = 24,
+    parameter integer SECL          = 24,
+    parameter integer SECH          = 26,
     parameter integer WAIT_REF      = 2,
     parameter real    FAST_NS       = 1.0
 ) (
@@ -73,6 +73,13 @@ module loop_harness #(
         .secl(secl), .sech(sech), .tdc_rstb(tdc_rstb)
     );
 
+    // an illegal pair of defaults leaves the decoder without constants
+    logic sections_legal;
+
+    tdc_constants u_sections (
+        .secl(5'(SECL)), .sech(5'(SECH)), .steps_per_event(), .odd_correction(), .legal(sections_legal)
+    );
+
     task automatic write(input logic [7:0] addr, input logic [7:0] data);
         @(negedge logic_clk);
         #(FAST_NS / 4);
@@ -99,7 +106,8 @@ module loop_harness #(
         end
     end
 
-    // Set-up: presets in with use_presets low, so the sequencer settles and waits with them loaded
+    // Set-up: presets in with the loop disabled, then enable with use_presets low, so the sequencer settles
+    // and waits with them loaded. regs takes the section writes only in idle.
     initial begin
         use_ref     = 1'b0;
         setup_fault = 1'b0;
@@ -109,7 +117,7 @@ module loop_harness #(
         reg_we      = 1'b0;
         #(FAST_NS / 4) rst_n = 1'b1;
         repeat (3) @(negedge logic_clk);
-        write(A_CTRL, 8'h01);
+        write(A_CTRL, 8'h00);
         write(8'h02, 8'(PRESET_COARSE));
         write(8'h03, 8'(PRESET_FINE));
         write(8'h04, 8'(ALPHA0));
@@ -118,6 +126,7 @@ module loop_harness #(
         write(8'h08, 8'(SETPOINT));
         write(8'h09, 8'(SECL));
         write(8'h0a, 8'(SECH));
+        write(A_CTRL, 8'h01);
         idle();
         repeat (10) @(negedge logic_clk);
 
@@ -127,7 +136,7 @@ module loop_harness #(
         if (fast_clk == 1'b1)
             @(negedge fast_clk);
         use_ref = 1'b1;
-        if (reg_rdata[7:4] != 4'd1 || !following)
+        if (reg_rdata[7:4] != 4'd1 || !following || !sections_legal || secl != 5'(SECL) || sech != 5'(SECH))
             setup_fault = 1'b1;
 
         // release into acquire

@@ -1,11 +1,29 @@
 """Python mirror of rtl/tdc_decode.sv, used by the tdc bench and checked against the RTL."""
 
 RAW_WIDTH = 44
-STEPS_PER_EVENT = 10
-ODD_CORRECTION = 4
 CODE_OFFSET = 0
 EARLY_CODE = -64
 NO_STOP_CODE = 64
+
+# K and odd correction by SECH - SECL, as in rtl/tdc_constants.sv
+CONSTANTS_BY_DELTA = {1: (16, 5), 2: (12, 4), 3: (11, 3), 4: (10, 3)}
+# two apart, K is one higher from this SECL up
+FASTER_SECL = 27
+LOWEST_SECL = 16
+DEFAULT_SECL = 24
+DEFAULT_SECH = 26
+
+
+def constants(secl, sech):
+    """(K, odd correction, legal) of a pair of 5-bit section codes."""
+    delta = sech - secl
+    steps, odd = CONSTANTS_BY_DELTA.get(delta, (0, 0))
+    if delta == 2 and secl >= FASTER_SECL:
+        steps += 1
+    return steps, odd, secl >= LOWEST_SECL and delta in CONSTANTS_BY_DELTA
+
+
+STEPS_PER_EVENT, ODD_CORRECTION, _ = constants(DEFAULT_SECL, DEFAULT_SECH)
 
 # last L event (mod 6) for each node state (P1, P2, P3); the two missing states never occur in a
 # running ring
@@ -68,17 +86,20 @@ def first_win(raw, diagonal):
     return column + 6 * laps
 
 
-def linear_value(raw):
-    """Unclamped code of a finished conversion, or None for a word that decodes to nothing."""
+def linear_value(raw, k=None, odd=None):
+    """Unclamped code of a finished conversion, or None for a word that decodes to nothing. K and the
+    odd correction default to those of the default sections."""
+    k = STEPS_PER_EVENT if k is None else k
+    odd = ODD_CORRECTION if odd is None else odd
     diagonal = diagonal_of(raw)
     if diagonal is None:
         return None
     win = first_win(raw, diagonal)
     if win is None:
         return None
-    value = STEPS_PER_EVENT * diagonal + win - CODE_OFFSET
+    value = k * diagonal + win - CODE_OFFSET
     if diagonal % 2:
-        value -= ODD_CORRECTION
+        value -= odd
     return value
 
 
@@ -87,10 +108,10 @@ def valid(raw, early, done):
     return bool(early or not done or linear_value(raw) is not None)
 
 
-def decode(raw, early, done):
+def decode(raw, early, done, k=None, odd=None):
     if early:
         return EARLY_CODE
-    value = linear_value(raw)
+    value = linear_value(raw, k, odd)
     if not done or value is None:
         return NO_STOP_CODE
     return max(0, min(63, value))

@@ -3,8 +3,8 @@
 
 // Decodes the transistor TDC's word on REF falling, as farlock_logic does, and logs each code
 module tdc_fit_harness #(
-    parameter integer SECL = 22,
-    parameter integer SECH = 24
+    parameter integer SECL = 24,
+    parameter integer SECH = 26
 ) (
     input  logic                  ref_clk,
     // d_cosim passes at most 32 bits a port, so the raw word comes in two
@@ -25,15 +25,30 @@ module tdc_fit_harness #(
     logic              valid;
     integer            log_file;
 
-    tdc_decode u_decode (.raw(tdc_raw), .early(tdc_early), .done(tdc_done), .code(code), .valid(valid));
+    logic [4:0]        steps_per_event;
+    logic [3:0]        odd_correction;
+    logic              legal;
 
     assign secl = 5'(SECL);
     assign sech = 5'(SECH);
+
+    tdc_constants u_constants (
+        .secl(secl), .sech(sech),
+        .steps_per_event(steps_per_event), .odd_correction(odd_correction), .legal(legal)
+    );
+
+    tdc_decode u_decode (
+        .raw(tdc_raw), .early(tdc_early), .done(tdc_done),
+        .steps_per_event(steps_per_event), .odd_correction(odd_correction),
+        .code(code), .valid(valid)
+    );
 
     initial begin
         tdc_rstb = 1'b0;
         log_file = $fopen("tdc_codes.txt", "w");
         @(negedge ref_clk);
+        if (legal !== 1'b1)
+            $fatal(1, "sections %0d/%0d are not a legal pair, so the decoder has no constants", SECL, SECH);
         tdc_rstb = 1'b1;
     end
 

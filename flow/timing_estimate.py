@@ -32,7 +32,7 @@ DONT_USE = ["sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2
 # The whole logic, then each datapath with its own launch and capture registers
 DESIGNS = {
     "farlock_logic": None,
-    "decode_path": ["tdc_decode.sv", FLOW / "decode_path.sv"],
+    "decode_path": ["tdc_decode.sv", "tdc_constants.sv", FLOW / "decode_path.sv"],
     "filter_path": ["loop_filter.sv", FLOW / "filter_path.sv"],
 }
 

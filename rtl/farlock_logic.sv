@@ -3,8 +3,8 @@
 
 // Logic top: captures the TDC word on REF falling, decodes it and runs the loop on the decoded code
 module farlock_logic #(
-    parameter logic [4:0] SECL_DEFAULT = 5'd22,
-    parameter logic [4:0] SECH_DEFAULT = 5'd24
+    parameter logic [4:0] SECL_DEFAULT = 5'd24,
+    parameter logic [4:0] SECH_DEFAULT = 5'd26
 ) (
     input  logic                   ref_clk,
     input  logic                   rst_n,
@@ -43,12 +43,16 @@ module farlock_logic #(
 
     // Decode and loop. A stopped word that decodes to nothing (in the loop bench, a stop that came more
     // than five H events after the first win) carries no phase: the loop is given the previous code
-    // again, +64 before the first conversion.
+    // again, +64 before the first conversion. K and the odd correction are those of the section
+    // registers, from tdc_constants in regs.
     logic signed [7:0] decoded, tdc_code, last_code;
     logic              decoded_valid;
+    logic [4:0]        tdc_k;
+    logic [3:0]        tdc_odd;
 
     tdc_decode u_decode (
         .raw(raw_captured), .early(early_captured), .done(done_captured),
+        .steps_per_event(tdc_k), .odd_correction(tdc_odd),
         .code(decoded), .valid(decoded_valid)
     );
 
@@ -68,7 +72,7 @@ module farlock_logic #(
         .ref_clk(ref_clk), .rst_n(rst_n), .div(div), .tdc_code(tdc_code),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .coarse(coarse), .fine(fine), .lock(lock), .div2_sel(div2_sel),
-        .secl(secl), .sech(sech), .tdc_rstb(tdc_rstb)
+        .secl(secl), .sech(sech), .tdc_k(tdc_k), .tdc_odd(tdc_odd), .tdc_rstb(tdc_rstb)
     );
 
 endmodule

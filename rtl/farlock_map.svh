@@ -29,3 +29,5 @@ localparam logic [7:0] A_STEP_DOWN   = 8'h10;
 localparam logic [7:0] A_CAL_ALPHA   = 8'h11;
 localparam logic [7:0] A_CAL_RHO     = 8'h12;
 localparam logic [7:0] A_K_ESTIMATE  = 8'h13;
+localparam logic [7:0] A_TDC_K       = 8'h14;
+localparam logic [7:0] A_TDC_ODD     = 8'h15;

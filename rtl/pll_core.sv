@@ -5,8 +5,8 @@
 // following cycle, and the new DCO codes are registered on the falling edge after that, 2.5 REF cycles after
 // the edge they answer. DIV is counted in its own domain for the band search.
 module pll_core #(
-    parameter logic [4:0] SECL_DEFAULT = 5'd22,
-    parameter logic [4:0] SECH_DEFAULT = 5'd24
+    parameter logic [4:0] SECL_DEFAULT = 5'd24,
+    parameter logic [4:0] SECH_DEFAULT = 5'd26
 ) (
     input  logic              ref_clk,
     input  logic              rst_n,
@@ -22,6 +22,8 @@ module pll_core #(
     output logic              div2_sel,
     output logic        [4:0] secl,
     output logic        [4:0] sech,
+    output logic        [4:0] tdc_k,
+    output logic        [3:0] tdc_odd,
     output logic              tdc_rstb
 );
 
@@ -79,7 +81,8 @@ module pll_core #(
         .enable(enable), .div2_sel(div2_sel), .hold(hold), .restart(restart), .use_presets(use_presets),
         .preset_coarse(preset_coarse), .preset_fine(preset_fine),
         .alpha0(alpha0), .alpha(alpha), .rho(rho), .iir(iir), .setpoint(setpoint),
-        .secl(secl), .sech(sech), .preset_step_up(preset_step_up), .preset_step_down(preset_step_down)
+        .secl(secl), .sech(sech), .tdc_k(tdc_k), .tdc_odd(tdc_odd),
+        .preset_step_up(preset_step_up), .preset_step_down(preset_step_down)
     );
 
     // DIV counter and band search

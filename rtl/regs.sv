@@ -2,8 +2,8 @@
 
 // Control and status registers, written on REF falling
 module regs #(
-    parameter logic [4:0]   SECL_DEFAULT = 5'd22,
-    parameter logic [4:0]   SECH_DEFAULT = 5'd24,
+    parameter logic [4:0]   SECL_DEFAULT = 5'd24,
+    parameter logic [4:0]   SECH_DEFAULT = 5'd26,
     // One bit per IIR setting, 1 where the loop keeps its peaking within 1.3 dB at K x0.85 to x1.15
     parameter logic [255:0] IIR_LEGAL    = 256'h1001300000001003301370000001301370377
 ) (
@@ -40,6 +40,8 @@ module regs #(
     output logic [5:0] setpoint,
     output logic [4:0] secl,
     output logic [4:0] sech,
+    output logic [4:0] tdc_k,
+    output logic [3:0] tdc_odd,
     output logic [7:0] preset_step_up,
     output logic [7:0] preset_step_down
 );
@@ -61,6 +63,27 @@ module regs #(
     assign gain_ok     = (wdata[3:0] != 4'd0);
     assign iir_ok      = IIR_LEGAL[wdata];
     assign setpoint_ok = (wdata >= 8'd4) && (wdata <= 8'd59);
+
+    // The decoder's constants follow the sections at once, so a section write is taken only in idle, and
+    // only when the pair it leaves is legal. A large move goes through legal pairs one write at a time.
+    logic [4:0] secl_asked, sech_asked;
+    logic       asked_legal, sections_ok;
+
+    assign secl_asked = (addr == A_SECL) ? wdata[4:0] : secl;
+    assign sech_asked = (addr == A_SECH) ? wdata[4:0] : sech;
+
+    tdc_constants u_asked (
+        .secl(secl_asked), .sech(sech_asked),
+        .steps_per_event(), .odd_correction(), .legal(asked_legal)
+    );
+
+    assign sections_ok = (state == S_IDLE) && !enable && (wdata[7:5] == 3'b000) && asked_legal;
+
+    // Constants in use
+    tdc_constants u_used (
+        .secl(secl), .sech(sech),
+        .steps_per_event(tdc_k), .odd_correction(tdc_odd), .legal()
+    );
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -103,8 +126,8 @@ module regs #(
                     A_RHO:      rho <= wdata;
                     A_IIR:      if (iir_ok) iir <= wdata;
                     A_SETPOINT: if (setpoint_ok) setpoint <= wdata[5:0];
-                    A_SECL:     secl <= wdata[4:0];
-                    A_SECH:     sech <= wdata[4:0];
+                    A_SECL:     if (sections_ok) secl <= wdata[4:0];
+                    A_SECH:     if (sections_ok) sech <= wdata[4:0];
                     A_STEP_UP_P:   preset_step_up   <= wdata;
                     A_STEP_DOWN_P: preset_step_down <= wdata;
                     default: ;
@@ -136,6 +159,8 @@ module regs #(
             A_CAL_ALPHA:   rdata = cal_alpha;
             A_CAL_RHO:     rdata = cal_rho;
             A_K_ESTIMATE:  rdata = k_estimate;
+            A_TDC_K:       rdata = {3'b000, tdc_k};
+            A_TDC_ODD:     rdata = {4'b0000, tdc_odd};
             default:    rdata = 8'h00;
         endcase
     end

@@ -8,8 +8,8 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import tdc_decode  # noqa: E402
-from tdc_decode import (CODE_OFFSET, FLAG_BASE, LAP_BITS, LAP5_BIT, ODD_CORRECTION, PHASE,  # noqa: E402
-                        RAW_WIDTH, STEPS_PER_EVENT, decode, valid)
+from tdc_decode import (CODE_OFFSET, DEFAULT_SECH, DEFAULT_SECL, FLAG_BASE, LAP_BITS, LAP5_BIT,  # noqa: E402
+                        ODD_CORRECTION, PHASE, RAW_WIDTH, STEPS_PER_EVENT, constants, decode, valid)
 
 STATE = {phase: state for state, phase in PHASE.items()}
 
@@ -40,8 +40,8 @@ def raw_word(diagonal, first_win, lag, noise=None):
     return raw
 
 
-def expected(diagonal, first_win):
-    value = STEPS_PER_EVENT * diagonal + first_win - CODE_OFFSET - (ODD_CORRECTION if diagonal % 2 else 0)
+def expected(diagonal, first_win, k=STEPS_PER_EVENT, odd=ODD_CORRECTION):
+    value = k * diagonal + first_win - CODE_OFFSET - (odd if diagonal % 2 else 0)
     return max(0, min(63, value))
 
 
@@ -121,8 +121,9 @@ def test_metastable_state_word_of_the_tdc_bench():
     # two words of an earlier local run of the tdc bench at ss (schematic): P3 was read high at 319.5 ps,
     # so the state says L event 1 while the flags are those of diagonal 2, as at 339.5 ps one step later
     read_late, read_right = 0x01870c10066, 0x01870c10062
-    assert decode(read_right, 0, 1) == 20
-    assert decode(read_late, 0, 1) == 20
+    assert decode(read_right, 0, 1) == 2 * STEPS_PER_EVENT
+    assert decode(read_late, 0, 1) == 2 * STEPS_PER_EVENT
+    assert decode(read_late, 0, 1, k=10, odd=4) == 20
 
 
 def test_clamps():
@@ -131,25 +132,29 @@ def test_clamps():
 
 
 def rtl_codes(words):
+    """Code and valid of rtl/tdc_decode.sv for each (raw, early, done, k, odd)."""
     build = os.path.join(ROOT, "build", "tests", "tdc_decode")
     os.makedirs(build, exist_ok=True)
     with open(os.path.join(build, "words.hex"), "w") as handle:
-        for raw, early, done in words:
-            handle.write(f"{(raw << 2) | (early << 1) | done:x}\n")
+        for raw, early, done, k, odd in words:
+            handle.write(f"{(raw << 11) | (early << 10) | (done << 9) | (k << 4) | odd:x}\n")
     bench = os.path.join(build, "bench.sv")
     with open(bench, "w") as handle:
         handle.write(f"""`include "tdc_raw.svh"
 module bench;
-  logic [`TDC_RAW_W+1:0] words [0:{len(words) - 1}];
+  logic [`TDC_RAW_W+10:0] words [0:{len(words) - 1}];
   logic [`TDC_RAW_W-1:0] raw;
   logic early, done;
+  logic [4:0] k;
+  logic [3:0] odd;
   logic signed [7:0] code;
   logic valid;
-  tdc_decode dut (.raw(raw), .early(early), .done(done), .code(code), .valid(valid));
+  tdc_decode dut (.raw(raw), .early(early), .done(done), .steps_per_event(k), .odd_correction(odd),
+                  .code(code), .valid(valid));
   initial begin
     $readmemh("{os.path.join(build, 'words.hex')}", words);
-    for (int k = 0; k < {len(words)}; k++) begin
-      {{raw, early, done}} = words[k];
+    for (int n = 0; n < {len(words)}; n++) begin
+      {{raw, early, done, k, odd}} = words[n];
       #1 $display("%0d %0d", code, valid);
     end
   end
@@ -159,16 +164,73 @@ endmodule
     subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "rtl"), "-o", binary, bench,
                     os.path.join(ROOT, "rtl", "tdc_decode.sv")], check=True)
     result = subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True)
-    return [tuple(int(field) for field in line.split()) for line in result.stdout.splitlines()]
+    codes = [tuple(int(field) for field in line.split()) for line in result.stdout.splitlines()]
+    assert len(codes) == len(words), result.stdout + result.stderr
+    return codes
+
+
+# K and odd correction of every table row, and a few beyond it
+DECODER_CONSTANTS = [(24, 10), (12, 5), (8, 3), (6, 2), (10, 4), (11, 5), (31, 15)]
 
 
 def test_rtl_matches_python():
     generator = random.Random(7)
-    words = [(raw_word(d, m, lag, generator), 0, 1) for d in range(0, 11) for m in (0, 4, 7, 11, 16) for lag in (1, 3)]
-    words += [(generator.getrandbits(RAW_WIDTH), generator.getrandbits(1), generator.getrandbits(1)) for _ in range(400)]
-    words += [(with_state_of(raw_word(d, 1, 2), d - 1), 0, 1) for d in range(1, 11)]
-    words += [(0x01870c10066, 0, 1), (0, 0, 0), (0, 0, 1), ((1 << RAW_WIDTH) - 1, 0, 1)]
-    assert rtl_codes(words) == [(decode(raw, early, done), int(valid(raw, early, done))) for raw, early, done in words]
+    words = []
+    for k, odd in DECODER_CONSTANTS:
+        words += [(raw_word(d, m, lag, generator), 0, 1, k, odd) for d in range(0, 11) for m in (0, 4, 7, 11, 16)
+                  for lag in (1, 3)]
+        words += [(with_state_of(raw_word(d, 1, 2), d - 1), 0, 1, k, odd) for d in range(1, 11)]
+    words += [(generator.getrandbits(RAW_WIDTH), generator.getrandbits(1), generator.getrandbits(1))
+              + generator.choice(DECODER_CONSTANTS) for _ in range(400)]
+    words += [(0x01870c10066, 0, 1, 12, 5), (0, 0, 0, 12, 5), (0, 0, 1, 12, 5), ((1 << RAW_WIDTH) - 1, 0, 1, 12, 5)]
+    assert rtl_codes(words) == [(decode(raw, early, done, k, odd), int(valid(raw, early, done)))
+                                for raw, early, done, k, odd in words]
+
+
+def rtl_constants():
+    """(K, odd, legal) of rtl/tdc_constants.sv for every pair of 5-bit section codes, SECL major."""
+    build = os.path.join(ROOT, "build", "tests", "tdc_constants")
+    os.makedirs(build, exist_ok=True)
+    bench = os.path.join(build, "bench.sv")
+    with open(bench, "w") as handle:
+        handle.write("""module bench;
+  logic [4:0] secl, sech, k;
+  logic [3:0] odd;
+  logic legal;
+  tdc_constants dut (.secl(secl), .sech(sech), .steps_per_event(k), .odd_correction(odd), .legal(legal));
+  initial
+    for (int pair = 0; pair < 1024; pair++) begin
+      {secl, sech} = 10'(pair);
+      #1 $display("%0d %0d %0d %0d %0d", secl, sech, k, odd, legal);
+    end
+endmodule
+""")
+    binary = os.path.join(build, "bench.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, bench, os.path.join(ROOT, "rtl", "tdc_constants.sv")],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True)
+    return [tuple(int(field) for field in line.split()) for line in result.stdout.splitlines()]
+
+
+def test_constants_rtl_matches_python():
+    rows = rtl_constants()
+    assert len(rows) == 1024
+    python = [(secl, sech) + tuple(int(value) for value in constants(secl, sech))
+              for secl in range(32) for sech in range(32)]
+    assert rows == python
+
+
+def test_constants_table():
+    assert (STEPS_PER_EVENT, ODD_CORRECTION) == constants(DEFAULT_SECL, DEFAULT_SECH)[:2]
+    assert constants(DEFAULT_SECL, DEFAULT_SECH)[2]
+    legal = {(secl, sech) for secl in range(32) for sech in range(32) if constants(secl, sech)[2]}
+    assert (16, 17) in legal and (27, 31) in legal and (30, 31) in legal
+    assert not {(15, 16), (24, 24), (24, 23), (24, 29), (0, 2)} & legal
+    assert len(legal) == 4 * 15 - 3 - 2 - 1
+    # K falls as the rings' difference grows, and the correction stays below K
+    table = [constants(16, 16 + delta)[:2] for delta in range(1, 5)]
+    assert [k for k, _ in table] == sorted((k for k, _ in table), reverse=True)
+    assert all(0 < odd < k for k, odd in table)
 
 
 def test_raw_width_matches_header():
@@ -221,19 +283,53 @@ def flag_set(raw, source_l, source_h):
 
 @pytest.mark.parametrize("latency", [40e-12, 100e-12, 160e-12])
 @pytest.mark.parametrize("complement", [10e-12, 20e-12])
-def test_ideal_tdc_codes_rise_one_step_at_a_time(latency, complement, monkeypatch):
+def test_ideal_tdc_codes_rise_one_step_at_a_time(latency, complement):
     # D = 9 ps and k = 10; the decoder takes K = 10 and the complement in whole steps
-    monkeypatch.setattr(tdc_decode, "STEPS_PER_EVENT", 10)
-    monkeypatch.setattr(tdc_decode, "ODD_CORRECTION", round(complement / 9e-12))
-    monkeypatch.setattr(tdc_decode, "CODE_OFFSET", 0)
-    codes = [decode(ideal_word(t * 1e-12, complement=complement, latency=latency), 0, 1)
+    odd = round(complement / 9e-12)
+    codes = [decode(ideal_word(t * 1e-12, complement=complement, latency=latency), 0, 1, k=10, odd=odd)
              for t in range(0, 500, 1)]
     steps = set(b - a for a, b in zip(codes, codes[1:]))
     assert steps <= {0, 1}
     assert 9 * (codes[-1] - codes[0]) == pytest.approx(500, abs=25)
 
 
-def logic_top_codes(words):
+# Ring delays measured at two section pairs (schematic, median event spacing): k = 9.44 at 22/24 tt and
+# k = 10.29 at 29/31 ss
+RINGS = {9.4: (118.0e-12, 105.5e-12), 10.3: (136.8e-12, 123.5e-12)}
+
+
+def largest_fall(codes, step):
+    """Largest drop of the code below an earlier one, and the interval where it occurs."""
+    worst, where, top = 0, None, codes[0]
+    for n, code in enumerate(codes):
+        if top - code > worst:
+            worst, where = top - code, n * step
+        top = max(top, code)
+    return worst, where
+
+
+@pytest.mark.parametrize("ring_ratio", sorted(RINGS))
+@pytest.mark.parametrize("steps_per_event", [10, 11])
+@pytest.mark.parametrize("complement", [10e-12, 20e-12])
+def test_codes_fall_only_when_k_exceeds_K(ring_ratio, steps_per_event, complement):
+    tau_l, tau_h = RINGS[ring_ratio]
+    step_ps = tau_l - tau_h
+    odd = round(complement / step_ps)
+    step = 0.5e-12
+    codes = [decode(ideal_word(n * step, tau_l=tau_l, tau_h=tau_h, complement=complement), 0, 1,
+                    k=steps_per_event, odd=odd) for n in range(1400)]
+    codes = codes[:codes.index(63)] if 63 in codes else codes
+    assert len(codes) > 800
+    fall, where = largest_fall(codes, step)
+    if steps_per_event < tau_l / step_ps:
+        # one code lost at a change of diagonal, where H needs more than K events to catch L
+        assert fall == 1
+        assert abs(where / tau_l - round(where / tau_l)) * tau_l < step_ps
+    else:
+        assert fall == 0
+
+
+def logic_top_codes(words, sections=(DEFAULT_SECL, DEFAULT_SECH)):
     """Codes that farlock_logic hands to its core, one per REF falling edge, for these captured words."""
     build = os.path.join(ROOT, "build", "tests", "logic_top_hold")
     os.makedirs(build, exist_ok=True)
@@ -251,7 +347,7 @@ module bench;
   logic [5:0] coarse;
   logic [4:0] secl, sech;
   logic lock, div2_sel, tdc_rstb;
-  farlock_logic dut (.ref_clk(ref_clk), .rst_n(rst_n), .tdc_raw(raw), .tdc_early(early), .tdc_done(done),
+  farlock_logic #(.SECL_DEFAULT(5'd{sections[0]}), .SECH_DEFAULT(5'd{sections[1]})) dut (.ref_clk(ref_clk), .rst_n(rst_n), .tdc_raw(raw), .tdc_early(early), .tdc_done(done),
     .reg_addr(8'h01), .reg_wdata(8'h00), .reg_we(1'b0), .reg_rdata(rdata), .coarse(coarse), .fine(fine),
     .lock(lock), .div2_sel(div2_sel), .secl(secl), .sech(sech), .tdc_rstb(tdc_rstb));
   // the word is captured on one falling edge and its code read before the next
@@ -280,12 +376,20 @@ def test_logic_top_keeps_the_previous_code_for_an_invalid_word():
     state_2 = sum(level << k for k, level in enumerate(STATE[2]))
     undecodable = state_2 | sum(1 << (FLAG_BASE + k) for k in range(36))
     words = [(undecodable, 0, 1),            # before any conversion: +64
-             (raw_word(2, 3, 2), 0, 1),      # 23
-             (undecodable, 0, 1),            # 23 again
+             (raw_word(2, 3, 2), 0, 1),      # 27
+             (undecodable, 0, 1),            # 27 again
              (undecodable, 0, 1),            # and again
-             (raw_word(1, 9, 2), 0, 1),      # 15
+             (raw_word(1, 9, 2), 0, 1),      # 17
              (0, 0, 0),                      # no stop: +64, a valid code
              (undecodable, 0, 1),            # +64 kept
              (raw_word(3, 2, 2), 1, 1),      # EARLY: -64
              (undecodable, 0, 1)]            # -64 kept
-    assert logic_top_codes(words) == [64, 23, 23, 23, 15, 64, 64, -64, -64]
+    assert (expected(2, 3), expected(1, 9)) == (27, 17)
+    assert logic_top_codes(words) == [64, 27, 27, 27, 17, 64, 64, -64, -64]
+
+
+def test_logic_top_decodes_with_the_constants_of_its_sections():
+    k, odd, legal = constants(22, 23)
+    assert legal and (k, odd) != (STEPS_PER_EVENT, ODD_CORRECTION)
+    words = [(raw_word(2, 3, 2), 0, 1), (raw_word(1, 9, 2), 0, 1)]
+    assert logic_top_codes(words, (22, 23)) == [expected(2, 3, k, odd), expected(1, 9, k, odd)]

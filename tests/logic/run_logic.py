@@ -12,8 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 
-CORE_SOURCES = ["loop_filter.sv", "dco_code.sv", "lock_detect.sv", "sequencer.sv", "regs.sv", "freq_count.sv",
-                "band_search.sv", "gain_cal.sv", "drift_track.sv", "pll_core.sv"]
+CORE_SOURCES = ["loop_filter.sv", "dco_code.sv", "lock_detect.sv", "sequencer.sv", "tdc_constants.sv", "regs.sv",
+                "freq_count.sv", "band_search.sv", "gain_cal.sv", "drift_track.sv", "pll_core.sv"]
 
 
 def compile_and_run(name, sources, include_dir, work):

@@ -17,7 +17,8 @@ module tb_pll_core;
     logic        [5:0] coarse;
     logic        [7:0] fine;
     logic              lock, div2_sel, tdc_rstb, div;
-    logic        [4:0] secl, sech;
+    logic        [4:0] secl, sech, tdc_k;
+    logic        [3:0] tdc_odd;
     logic signed [7:0] tdc_code;
 
     int passed = 0;
@@ -29,7 +30,7 @@ module tb_pll_core;
         .ref_clk(ref_clk), .rst_n(rst_n), .div(div), .tdc_code(tdc_code),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .coarse(coarse), .fine(fine), .lock(lock), .div2_sel(div2_sel),
-        .secl(secl), .sech(sech), .tdc_rstb(tdc_rstb)
+        .secl(secl), .sech(sech), .tdc_k(tdc_k), .tdc_odd(tdc_odd), .tdc_rstb(tdc_rstb)
     );
 
     loop_model model (
@@ -182,6 +183,34 @@ module tb_pll_core;
         integrate_presented <= dut.integrate;
         gain_p_presented    <= dut.gain_p;
     end
+
+    // Section write: the pair afterwards must read back, and TDC_K and TDC_ODD must read the table's
+    // constants of that pair, as the decoder gets them
+    logic [4:0] table_secl, table_sech, table_k;
+    logic [3:0] table_odd;
+    logic       table_legal;
+
+    tdc_constants table_constants (
+        .secl(table_secl), .sech(table_sech),
+        .steps_per_event(table_k), .odd_correction(table_odd), .legal(table_legal)
+    );
+
+    task automatic section_write(input logic [7:0] address, input logic [7:0] data, input logic [4:0] want_secl,
+                                 input logic [4:0] want_sech, input string name);
+        logic [7:0] read_secl, read_sech, read_k, read_odd;
+        write_reg(address, data);
+        read_reg(A_SECL, read_secl);
+        read_reg(A_SECH, read_sech);
+        read_reg(A_TDC_K, read_k);
+        read_reg(A_TDC_ODD, read_odd);
+        table_secl = want_secl;
+        table_sech = want_sech;
+        #0.1;
+        $display("      %s: SECL %0d, SECH %0d, TDC_K %0d, TDC_ODD %0d", name, read_secl, read_sech, read_k, read_odd);
+        check(read_secl == 8'(want_secl) && read_sech == 8'(want_sech) && secl == want_secl && sech == want_sech
+              && table_legal && read_k == 8'(table_k) && read_odd == 8'(table_odd) && table_k != 5'd0
+              && tdc_k == table_k && tdc_odd == table_odd, name);
+    endtask
 
     // Settling run from presets with +60 ps of phase error and the DCO 3 LSB fast
     task automatic settle_case(input real gain_k, input logic [7:0] iir, input string label);
@@ -397,6 +426,54 @@ module tb_pll_core;
         settle_case(0.025, 8'h00, "K 0.025");
         settle_case(0.10, 8'h00, "K 0.100");
         settle_case(0.05, 8'h09, "K 0.050 with IIR 0x09");
+
+        // TDC sections: writes refused while the loop runs and for pairs outside the legal set, taken in
+        // idle with TDC_K and TDC_ODD following
+        begin
+            int cycles_to_lock;
+            set_dco(0.05, 32, 0.0);
+            start_loop((SETPOINT + 0.5) * 8.0);
+            cycles(3);
+            section_write(A_CTRL, 8'h11, 5'd24, 5'd26, "sections: defaults 24/26 with their constants");
+            wait_stable_lock(4000, cycles_to_lock);
+            section_write(A_SECH, 8'd27, 5'd24, 5'd26, "sections: SECH write while locked refused");
+            section_write(A_SECL, 8'd23, 5'd24, 5'd26, "sections: SECL write while locked refused");
+            check(lock === 1'b1 && dut.state == S_TRACK, "sections: refused writes leave the loop locked");
+            write_reg(A_CTRL, 8'h15);
+            cycles(2);
+            check(dut.state == S_HOLD, "sections: hold entered");
+            section_write(A_SECH, 8'd25, 5'd24, 5'd26, "sections: SECH write in hold refused");
+
+            // Idle: SECL at or above SECH, a pair more than 4 apart, SECL below 16 and bits above the field
+            write_reg(A_CTRL, 8'h10);
+            wait_state(S_IDLE, 8, waited);
+            check(dut.state == S_IDLE, "sections: idle with enable low");
+            section_write(A_SECH, 8'd24, 5'd24, 5'd26, "sections: SECH equal to SECL refused in idle");
+            section_write(A_SECH, 8'd20, 5'd24, 5'd26, "sections: SECH below SECL refused in idle");
+            section_write(A_SECL, 8'd26, 5'd24, 5'd26, "sections: SECL equal to SECH refused in idle");
+            section_write(A_SECL, 8'd30, 5'd24, 5'd26, "sections: SECL above SECH refused in idle");
+            section_write(A_SECH, 8'd29, 5'd24, 5'd26, "sections: SECH five above SECL refused in idle");
+            section_write(A_SECH, 8'h39, 5'd24, 5'd26, "sections: SECH with bits above the field refused");
+
+            // Legal writes, one register at a time, down to 16/17 and through every difference
+            section_write(A_SECL, 8'd22, 5'd22, 5'd26, "sections: 22/26 accepted in idle");
+            section_write(A_SECH, 8'd23, 5'd22, 5'd23, "sections: 22/23 accepted in idle");
+            section_write(A_SECL, 8'd19, 5'd19, 5'd23, "sections: 19/23 accepted in idle");
+            section_write(A_SECH, 8'd20, 5'd19, 5'd20, "sections: 19/20 accepted in idle");
+            section_write(A_SECL, 8'd16, 5'd16, 5'd20, "sections: 16/20 accepted in idle");
+            section_write(A_SECH, 8'd17, 5'd16, 5'd17, "sections: 16/17 accepted in idle");
+            section_write(A_SECL, 8'd15, 5'd16, 5'd17, "sections: SECL below 16 refused in idle");
+            section_write(A_SECH, 8'd18, 5'd16, 5'd18, "sections: 16/18 accepted in idle");
+            section_write(A_SECH, 8'd19, 5'd16, 5'd19, "sections: 16/19 accepted in idle");
+
+            // The loop starts from the presets on the new pair and locks
+            write_reg(A_CTRL, 8'h11);
+            wait_stable_lock(4000, cycles_to_lock);
+            worst_error(64, worst);
+            $display("      sections: lock %0d cycles after the start on 16/19, worst error %0d", cycles_to_lock, worst);
+            check(lock === 1'b1 && dut.state == S_TRACK && worst <= 2 && secl == 5'd16 && sech == 5'd19,
+                  "sections: the loop starts and locks after a legal change in idle");
+        end
 
         // DIV 1 ns early reads EARLY and the loop pulls it to the setpoint, not to a false lock before REF
         set_dco(0.05, 32, 0.0);

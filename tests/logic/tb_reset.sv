@@ -42,9 +42,18 @@ module tb_reset;
         return count;
     endfunction
 
+    // Outputs, then the read-back of the sections and of the decoder's constants
+    localparam logic [31:0] READ_BACK = {8'h09, 8'h0a, 8'h14, 8'h15};
+
     task automatic sample(input string label);
         int unknown;
         unknown = count_unknown({reg_rdata, coarse, fine, lock, div2_sel, secl, sech, tdc_rstb});
+        for (int n = 0; n < 4; n++) begin
+            reg_addr = READ_BACK[8 * n +: 8];
+            #0.01 unknown += count_unknown({27'd0, reg_rdata});
+        end
+        reg_addr = 8'h01;
+        #0.01;
         if (unknown != 0)
             $display("FAIL  %0d unknown output bits %s", unknown, label);
         unknown_total += unknown;

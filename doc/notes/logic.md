@@ -18,6 +18,7 @@ Resets are asserted asynchronously and released on the second REF falling edge.
 | drift_track | coarse-step calibration in lock, the fine-to-coarse handover and the second accumulator of tracking |
 | lock_detect | lock and loss-of-lock detection |
 | regs | register file on an 8-bit bus |
+| tdc_constants | the decoder's K and odd correction for a pair of TDC sections, and whether the pair is legal |
 
 ## Timing and latency
 
@@ -45,10 +46,11 @@ behavioural loop can drive it from its own TDC model.
 | lock | out | 1 | lock indicator |
 | div2_sel | out | 1 | selects the 2.0 GHz output |
 | secl, sech | out | 5, 5 | TDC ring sections |
+| tdc_k, tdc_odd | out | 5, 4 | decoder's K and odd correction for the present sections |
 | tdc_rstb | out | 1 | low holds the TDC in reset while the logic is in reset |
 
 farlock_logic has the same ports except that `tdc_code` is replaced by `tdc_raw` (`TDC_RAW_W bits),
-`tdc_early` and `tdc_done`. The transistor loop bench has no DIV in its deck, so its harness ties `div`
+`tdc_early` and `tdc_done`, and that tdc_k and tdc_odd stay inside, where they feed tdc_decode. The transistor loop bench has no DIV in its deck, so its harness ties `div`
 low, and the sequencer then waits in SETTLE until the harness sets use_presets.
 
 ## Filter
@@ -253,8 +255,8 @@ one fractional bit (120 reads as 60.0 LSB, 12 MHz at 200 kHz a LSB).
 | 0x06 | RHO | 7:4 shift, 3:0 mantissa | 0xad | read/write; tracking gain after presets |
 | 0x07 | IIR | 2 bits a stage, stage 1 in 1:0 | 0x00 | read/write; settings outside the legal list refused |
 | 0x08 | SETPOINT | 5:0, TDC steps | 25 | read/write; values outside 4..59 refused |
-| 0x09 | SECL | 4:0 | parameter SECL_DEFAULT | read/write |
-| 0x0a | SECH | 4:0 | parameter SECH_DEFAULT | read/write |
+| 0x09 | SECL | 4:0 | parameter SECL_DEFAULT (24) | read/write; written only in idle and to a legal pair |
+| 0x0a | SECH | 4:0 | parameter SECH_DEFAULT (26) | read/write; written only in idle and to a legal pair |
 | 0x0b | COARSE | 5:0 | - | read; code driven to the DCO |
 | 0x0c | FINE | 7:0 | - | read; code driven to the DCO |
 | 0x0d | PRESET_STEP_UP | 7:0, LSB/2 | 120 | read/write; step of the boundary above the preset band |
@@ -264,11 +266,43 @@ one fractional bit (120 reads as 60.0 LSB, 12 MHz at 200 kHz a LSB).
 | 0x11 | CAL_ALPHA | 7:4 shift, 3:0 mantissa | 0x3a | read; alpha from the last gain calibration |
 | 0x12 | CAL_RHO | 7:4 shift, 3:0 mantissa | 0xad | read; rho from the last gain calibration |
 | 0x13 | K_ESTIMATE | 7:0, K x 2048 | 0 | read; 255 for K above 0.1245 |
+| 0x14 | TDC_K | 4:0 | 12 at the default sections | read; decoder's TDC steps per L event for the present sections |
+| 0x15 | TDC_ODD | 3:0 | 5 at the default sections | read; decoder's correction on odd diagonals for the present sections |
 
 The setpoint of 25 steps is about 200 ps at 8 ps a step. SECL_DEFAULT and SECH_DEFAULT are parameters
 of farlock_logic and pll_core. Because enable and use_presets are set at reset, the loop starts from the
 preset registers 10 cycles after reset is released. A harness that writes its own presets later should
 write them and then CTRL = 0x19 (enable, use_presets and restart). A cold start is CTRL = 0x09.
+
+### TDC sections
+
+SECL and SECH set the section codes of the slow ring L and the fast ring H. The ring ratio
+k = tau_L / D depends mainly on SECH - SECL, and the decoder needs a K of at least the largest k,
+or the code falls at a change of diagonal. tdc_constants therefore gives K and the odd correction
+from the difference, and the decoder takes them straight from the section registers, so a section
+write changes the code scale at once. TDC_K and TDC_ODD read back the values in use. The table is
+provisional until K and the correction are measured at each pair.
+
+| SECH - SECL | K (TDC_K) | odd correction (TDC_ODD) |
+|---|---|---|
+| 1 | 24 | 10 |
+| 2 | 12 | 5 |
+| 3 | 8 | 3 |
+| 4 | 6 | 2 |
+
+A pair is legal when SECL is at least 16 and SECH lies 1 to 4 above it. A write to SECL or SECH is
+accepted only while enable is low and the sequencer is in IDLE, and only when the pair it leaves is
+legal with no bit set above bit 4. Every other section write is refused, and the register keeps and
+reads back its old value. Writes are refused while the loop runs because a new pair moves D by up to
+about 1.3 times and the loop gain with it, and nothing would calibrate the gain again. SECL at or above
+SECH is refused because H would never catch L, so every conversion would read +64.
+
+Because each write must leave a legal pair, a large move is made in steps, with SECL written first on
+the way down and SECH first on the way up. For example, 24/26 reaches 16/19 through 22/26, 22/23,
+19/23, 19/20 and 16/20. The sequence is CTRL = 0x10 (enable low), a wait until STATUS reads IDLE, the
+section writes, and then a start. A start from the presets keeps ALPHA and RHO, which were chosen for
+the old step, so after a change of sections a cold start (CTRL = 0x09) is the safe choice, because its
+gain calibration measures the loop gain again.
 
 ## Testbench
 
@@ -285,14 +319,18 @@ stopped.
 counts unknown output bits during and after reset. `tests/logic/run_logic.py` builds and runs both in
 Icarus (`iverilog -g2012`) and prints `failures` and `reset_x`. It fails when the decoder or any logic
 source is missing. Checks that fail today are listed in `tests/logic/known_misses.txt` (none at
-present). With the second accumulator's checks the bench has 86 checks, and the logic bench under
-signoff sim passes all of them with reset_x = 0. Through signoff sim the bench and the reset test take
+present). With the section checks the bench has 109 checks, and run_logic.py passes all of them
+with reset_x = 0. The reset test also reads SECL, SECH, TDC_K and TDC_ODD back during and after reset. Through signoff sim the bench and the reset test take
 214 s of CPU time with the Booth-row filter, against 53 s with the filter before it, so most of the time
 now goes into simulating the filter's operand trees.
 
 | check | requirement | result |
 |---|---|---|
 | register defaults, read-back, refused writes (IIR 0xff, setpoint 0, alpha mantissa 0) | exact | pass |
+| section writes while locked and in hold | refused; SECL, SECH, TDC_K and TDC_ODD keep their values, the loop stays locked | pass |
+| section writes in idle: SECH equal to or below SECL, SECL equal to or above SECH, five apart, SECL 15, bits above bit 4 | refused, old values read back | pass |
+| legal section writes in idle, 24/26 down to 16/17 and on to 16/19 | accepted; TDC_K and TDC_ODD, and the decoder's inputs, follow tdc_constants | pass |
+| start on 16/19 | lock, \|e\| <= 2 over 64 cycles | pass (328 cycles) |
 | presets and restart | coarse, fine and FINE take the written presets | pass |
 | settling from presets at K = 0.05, 0.025 and 0.10, and at 0.05 with IIR 0x09 | exactly 64 type-I updates, lock within 192 cycles, \|e\| <= 2 over the last 32, gear step within 1 LSB | pass (lock at cycles 74, 82, 71 and 98) |
 | second accumulator (code forced to e = +2 in tracking) | the rate gains exactly 32 (2^-16 LSB a cycle) over 8 cycles | pass |
@@ -331,6 +369,8 @@ is listed in `tests/cases/logic/missed.txt` with its reason, in which case it re
 | ramp_kept | the second accumulator freezes instead of clearing when the loop leaves tracking | the hold, loss and restart clears |
 | ramp_sign | the second accumulator takes -e | the rate check, both warm-up handovers and the REF stop |
 | ramp_double | the second accumulator takes 2^-14 e | the rate check |
+| sections_anytime | a legal section pair is taken while the loop runs | the write-while-locked and hold checks |
+| sections_unchecked | a section write in idle is taken without the legality check | the idle refusal checks |
 | clamp_4096 | integrator clamp at +-4096 LSB | missed: the integrator holds while fine sits on the rail it is pushed towards, so integration alone never passes the fine range and the clamp is not reached |
 
 ## Synthesis and timing

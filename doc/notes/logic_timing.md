@@ -9,11 +9,21 @@ register to code register through the decoder, and code register to fine registe
 ## Decoder
 
 The decoder works on 3-bit and 6-bit quantities only. The L state gives the captured diagonal (4 bits),
-the six flags along it and its neighbours come from 6:1 multiplexers, and the start of the run of H
-wins is a 3-bit column. The first win is column + 6 laps, formed with shifts. The code of the first win
-on each diagonal (K d - offset, less the odd correction) is a table of 16 entries computed from the
-parameters at elaboration, so the only arithmetic on the path is one 10-bit addition before the clamp
-to 0..63. The function is unchanged, and `benches/tdc_decode.py` still mirrors it exactly.
+and the six flags along it and its two neighbours come from 6:1 multiplexers. K and the odd correction
+arrive from the section registers through tdc_constants and change only in idle, so the code of the
+first win on a diagonal (K d - offset, less the odd correction) is formed from K by shifts and adds
+and looked up for the captured diagonal and both neighbours well before the flags settle. Each of the
+three diagonals is then read side by side, with the start of the run of H wins as a 3-bit column and
+the first win as column + 6 laps, formed with shifts. The clamp to 0..63 compares the first win with
+bounds taken from the looked-up code (its negative and 63 less it), which also settle early, and the
+code in range is a 6-bit sum. The last step picks one of the three diagonals, because a diagonal
+without a run is all clear or all set and its first flag names the neighbour. `benches/tdc_decode.py`
+mirrors the function exactly.
+
+While K was a parameter the looked-up codes were constants, and ABC folded them into the logic of the
+diagonal. As data they cost time wherever they sit after the flags. Choosing the diagonal first and
+adding after it left +0.23 ns, reading the three side by side with a 10-bit sum and compare left
++0.75 ns, and the early bounds give +0.92 ns (table below).
 
 ## Filter datapath
 
@@ -92,7 +102,8 @@ slow library of the PDK (1.08 V, 125 C) with a buf_4 drive and 6 fF loads, and t
 OpenSTA against the slow and the fast (1.32 V, -40 C) library. The clock is 8 ns on REF falling with
 ideal clocks and a 5 % derate (early 0.95, late 1.05). Setup is checked at the slow corner and hold at
 both, on register-to-register paths of REF. The harness `flow/decode_path.sv` holds the capture
-register, tdc_decode and the code register, and `flow/filter_path.sv` holds the code register,
+register, the section registers with tdc_constants, tdc_decode and the code register, and
+`flow/filter_path.sv` holds the code register,
 loop_filter and a fine register with the clamp of dco_code, with every filter input from a register.
 The script fails when a tool, a source or a Liberty file is missing, when a slack line cannot be read,
 or when a slack is negative.
@@ -155,3 +166,25 @@ change to the next (see above), so we read neither move as a cost or a gain of t
 groups at the slow corner are the ones listed above, and the cell area grew
 by 5 300 um2 (1.4 %).
 
+### Decoder constants from the sections
+
+tdc_decode takes K and the odd correction as inputs from tdc_constants on the section registers
+instead of elaboration parameters. The figures are from `python3 flow/timing_estimate.py` on the RTL of
+1d371b9 and on the change, with the same tools, and the code register and endpoint counts from an
+OpenSTA endpoint report of the same netlists. decode_path now holds the two section registers and
+tdc_constants as well.
+
+| design | check | before | after |
+|---|---|---|---|
+| decode_path | setup slow | +0.883 ns, raw_captured[0] to code[4] | +0.917 ns, raw_captured[2] to code[5] |
+| decode_path | hold slow, hold fast | +0.412, +0.174 ns | +0.377, +0.162 ns |
+| decode_path | cell area | 8 240 um2 | 11 359 um2 |
+| farlock_logic | setup slow | -2.908 ns, int_free_negative | -2.905 ns, weight_negative |
+| farlock_logic | code register (u_core.code, last_code) | -0.393 ns | +0.328 ns |
+| farlock_logic | failing endpoints at the slow corner | 432 of 1051 | 436 of 1051 |
+| farlock_logic | cell area | 377 984 um2 | 380 720 um2 |
+| filter_path | setup slow | +0.561 ns | +0.561 ns |
+
+In the whole logic the decoder's path to the code register failed by 0.39 ns before the change, with
+the hold of the previous code and the buffering of the full netlist, and it now closes. The other
+failing endpoints are the filter's, and their count moves with ABC's choices as described above.
