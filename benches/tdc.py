@@ -14,8 +14,10 @@ BENCHES = os.path.dirname(os.path.abspath(__file__))
 sys.path[0:1] = [os.path.dirname(BENCHES), BENCHES]
 
 from model.waves import crossings, load_raw  # noqa: E402
-from tdc_decode import EARLY_CODE, NO_STOP_CODE, RAW_WIDTH, decode, linear_value  # noqa: E402
-from tdc_measure import MeasureError, late_div_errors, max_reversal, transfer_figures  # noqa: E402
+from tdc_decode import (DEFAULT_SECH, DEFAULT_SECL, EARLY_CODE, NO_STOP_CODE, RAW_WIDTH,  # noqa: E402
+                        constants, decode, diagonal_of, linear_value)
+from tdc_measure import (MeasureError, diagonal_jumps, event_spacing, late_div_errors,  # noqa: E402
+                         max_reversal, transfer_figures, vernier_figures)
 
 PERIOD_NS = 8.0
 FIRST_EDGE_NS = 8.0
@@ -23,6 +25,8 @@ WARM_UP_PS = 200.0
 FINE_STEP_PS = float(os.environ.get("TDC_FINE_STEP_PS", "25"))
 FINE_FROM_PS, FINE_TO_PS = -50.0, 450.0
 SPARSE_PS = [int(x) for x in os.environ.get("TDC_SPARSE_PS", "-1000,-200,550,700,1000,1300").split(",")]
+# The top code lies between 400 and 500 ps at ff, so the range is read there at twice the density.
+TOP_PS = [412.5, 437.5, 462.5, 487.5]
 SAMPLE_FROM_PS, SAMPLE_STEP_PS = 50.0, 100.0
 
 # one slice of the fine sweep, "index/count", so that the quarter-LSB sweep runs as parallel transients
@@ -35,10 +39,12 @@ AFTER_LATE_PS = 200.0
 # extra wire on each ring node until the TDC is drawn (make tdc-wire)
 WIRE_FF = float(os.environ.get("TDC_WIRE_FF", "0"))
 RING_NODES = ["L1", "L2", "L3", "L1B", "L2B", "L3B", "H1", "H2", "H3", "H1B", "H2B", "H3B"]
+RING_PROBES = {"l": ["xtdc.l1", "xtdc.l2", "xtdc.l3"], "h": ["xtdc.h1", "xtdc.h2", "xtdc.h3"]}
 
-# default section codes, 23 units a stage on L and 25 on H
-SECTION_CODE_L = int(os.environ.get("TDC_SECL", "22"))
-SECTION_CODE_H = int(os.environ.get("TDC_SECH", "24"))
+# section codes, and the decoder's constants that follow them
+SECTION_CODE_L = int(os.environ.get("TDC_SECL", DEFAULT_SECL))
+SECTION_CODE_H = int(os.environ.get("TDC_SECH", DEFAULT_SECH))
+STEPS_PER_EVENT, ODD_CORRECTION, SECTIONS_LEGAL = constants(SECTION_CODE_L, SECTION_CODE_H)
 
 
 def fail(message):
@@ -64,7 +70,8 @@ def sweep():
             fail(f"TDC_PART {PART} outside the sweep's {fine.size} points")
         return FINE_STEP_PS, list(np.array_split(fine, count)[index]), []
     late = [x for delay, _ in LATE_DIV_PS for x in (delay, AFTER_LATE_PS)]
-    return FINE_STEP_PS, sorted(set(np.round(np.concatenate([fine, SPARSE_PS, [AFTER_LATE_PS]]), 3))), late
+    points = np.concatenate([fine, TOP_PS, SPARSE_PS, [AFTER_LATE_PS]])
+    return FINE_STEP_PS, sorted(set(np.round(points, 3))), late
 
 
 def tie(pin, value):
@@ -85,6 +92,7 @@ def deck(header, netlist, levels, delays_ps, stop_ns):
     raw = " ".join(f"RAW{k}" for k in range(RAW_WIDTH))
     loads = "\n".join(f"CLOAD{k} RAW{k} 0 2f" for k in range(RAW_WIDTH))
     saves = " ".join(f"v(raw{k})" for k in range(RAW_WIDTH))
+    saves += " " + " ".join(f"v({node})" for nodes in RING_PROBES.values() for node in nodes)
     return f"""TDC transfer sweep, one conversion per REF cycle
 .include {header}
 .include {netlist}
@@ -146,6 +154,8 @@ def main():
         levels = os.path.join(workdir, "tdc_wire.sp")
         with open(levels, "w") as handle:
             handle.write(text.replace(".ends tdc\n", wires + ".ends tdc\n"))
+    if not SECTIONS_LEGAL:
+        fail(f"sections {SECTION_CODE_L}/{SECTION_CODE_H} are not a legal pair")
     fine_step, swept, late = sweep()
     delays = swept + late
     stop_ns = FIRST_EDGE_NS + (len(delays) + 1) * PERIOD_NS - 0.5
@@ -164,7 +174,8 @@ def main():
     cpu_s = time.process_time() - started + sum(os.times()[2:4])
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}, see tdc_sweep.log")
-    names = ["ref", "div", "early", "done", "i(vddt)"] + [f"raw{k}" for k in range(RAW_WIDTH)]
+    probes = [node for nodes in RING_PROBES.values() for node in nodes]
+    names = ["ref", "div", "early", "done", "i(vddt)"] + [f"raw{k}" for k in range(RAW_WIDTH)] + probes
     try:
         data = load_raw(os.path.join(workdir, "tdc_sweep.raw"), names)
     except MeasureError as error:
@@ -183,7 +194,8 @@ def main():
         fail(f"{len(ref_rise)} REF edges for {len(delays)} cycles")
 
     # one conversion a cycle, captured just before REF falls
-    measured, codes, linear, undecided, conversion = [], [], [], 0, []
+    measured, codes, linear, undecided, conversion, diagonals = [], [], [], 0, [], []
+    ring_events = {ring: [] for ring in RING_PROBES}
     for n, start in enumerate(ref_rise):
         near = div_rise[np.argmin(np.abs(div_rise - (start + delays[n] * 1e-12)))]
         measured.append((near - start) * 1e12)
@@ -196,13 +208,21 @@ def main():
             return int(value > vdd / 2)
         raw = sum(bit(f"raw{k}") << k for k in range(RAW_WIDTH))
         early, done = bit("early"), bit("done")
-        code = decode(raw, early, done)
+        code = decode(raw, early, done, STEPS_PER_EVENT, ODD_CORRECTION)
         codes.append(code)
-        value = linear_value(raw)
+        value = linear_value(raw, STEPS_PER_EVENT, ODD_CORRECTION)
         linear.append(bool(done and not early and value is not None and 0 <= value <= 63))
         stops = done_rise[(done_rise > start) & (done_rise < start + PERIOD_NS * 1e-9)]
+        diagonals.append(diagonal_of(raw) if linear[-1] else None)
         if len(stops) and done and not early:
             conversion.append((stops[0] - start) * 1e9)
+            for ring, nodes in RING_PROBES.items():
+                events = []
+                for node in nodes:
+                    for rising in (True, False):
+                        edges = crossings(t, data[node], vdd / 2, rising)
+                        events.extend(edges[(edges > start) & (edges < stops[0])])
+                ring_events[ring].append(events)
         print(f"# interval {measured[-1]:8.2f} ps  code {code:4d}  raw {raw:011x}  early {early} done {done}")
 
     # late-DIV cases: their own code, then the next conversion's against the sweep's
@@ -218,15 +238,20 @@ def main():
             late_errors = late_div_errors(cases, reference)
         except MeasureError as error:
             fail(str(error))
-        del measured[len(swept):], codes[len(swept):], linear[len(swept):]
+        del measured[len(swept):], codes[len(swept):], linear[len(swept):], diagonals[len(swept):]
 
     window = (t >= ref_rise[0]) & (t <= ref_rise[-1] + PERIOD_NS * 1e-9)
     supply = -np.trapezoid(data["i(vddt)"][window], t[window]) / (t[window][-1] - t[window][0])
     try:
         figures = transfer_figures(measured, codes, linear, fine_step)
         reversal = max_reversal(measured, codes)
+        tau_l, tau_h = (event_spacing(ring_events[ring]) * 1e12 for ring in ("l", "h"))
+        rings = vernier_figures(tau_l, tau_h, STEPS_PER_EVENT)
+        jumps = diagonal_jumps(measured, codes, diagonals, figures["step_ps"])
     except MeasureError as error:
         fail(str(error))
+    for middle, diagonal, extra in jumps:
+        print(f"# diagonal {diagonal} from about {middle:.1f} ps: {extra:+.2f} codes beyond the mean step")
     if not conversion:
         fail("no conversion raised DONE")
 
@@ -239,6 +264,15 @@ def main():
     print(f"conv_ns = {max(conversion):.3f}")
     print(f"power_mw = {supply * vdd * 1e3:.3f}")
     print(f"offset_ps = {figures['offset_ps']:.1f}")
+    print(f"tau_l_ps = {tau_l:.2f}")
+    print(f"tau_h_ps = {tau_h:.2f}")
+    print(f"d_ring_ps = {rings['d_ps']:.2f}")
+    print(f"k_ring = {rings['k']:.2f}")
+    print(f"decoder_k = {STEPS_PER_EVENT}")
+    print(f"k_margin = {rings['k_margin']:.2f}")
+    print(f"odd_correction = {ODD_CORRECTION}")
+    if jumps:
+        print(f"dnl_diagonal_lsb = {max(abs(extra) for _, _, extra in jumps):.2f}")
     print(f"undecided_bits = {undecided}")
     if late:
         print(f"late_div_errors = {late_errors}")

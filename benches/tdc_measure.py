@@ -79,6 +79,54 @@ def transfer_figures(intervals_ps, codes, linear, fine_step_ps):
     }
 
 
+def event_spacing(conversions, skip=3, least=12):
+    """Median spacing of a ring's events over the conversions, each given as the times of every
+    crossing of its three nodes between the ring's start and the stop. The first `skip` events of a
+    conversion are left out, because a ring's first spacings are still settling."""
+    spacings = []
+    for events in conversions:
+        events = np.sort(np.asarray(events, dtype=float))
+        if not np.all(np.isfinite(events)):
+            raise MeasureError("ring events hold a missing value")
+        spacings.extend(np.diff(events[skip:]))
+    spacings = np.asarray(spacings)
+    if spacings.size < least:
+        raise MeasureError(f"{spacings.size} ring event spacings, {least} needed")
+    if np.any(spacings <= 0):
+        raise MeasureError("two ring events at the same instant")
+    return float(np.median(spacings))
+
+
+def vernier_figures(tau_l, tau_h, steps_per_event):
+    """Resolution D, k = tau_L / D and the decoder's margin K - k from the two rings' event spacings."""
+    resolution = tau_l - tau_h
+    if not (np.isfinite(tau_l) and np.isfinite(tau_h)) or tau_h <= 0 or resolution <= 0:
+        raise MeasureError(f"the H ring ({tau_h}) must be faster than the L ring ({tau_l})")
+    k = tau_l / resolution
+    return {"d_ps": resolution, "k": k, "k_margin": steps_per_event - k}
+
+
+def diagonal_jumps(intervals_ps, codes, diagonals, step_ps):
+    """Extra codes at each change of diagonal: the code jump between the two sweep points either side
+    of the change, less the jump the interval between them is worth at the mean step. Returns
+    (interval where the change lies, diagonal after it, extra codes) for each change."""
+    intervals, codes, order = _sorted(intervals_ps, codes)
+    diagonals = np.asarray(diagonals, dtype=object)
+    if diagonals.size != intervals.size:
+        raise MeasureError("diagonals and codes of unequal length")
+    if not step_ps > 0:
+        raise MeasureError(f"step {step_ps} is not positive")
+    diagonals = diagonals[order]
+    jumps = []
+    for k in range(intervals.size - 1):
+        before, after = diagonals[k], diagonals[k + 1]
+        if before is None or after is None or before == after:
+            continue
+        extra = (codes[k + 1] - codes[k]) - (intervals[k + 1] - intervals[k]) / step_ps
+        jumps.append((float((intervals[k] + intervals[k + 1]) / 2), int(after), float(extra)))
+    return jumps
+
+
 def late_div_errors(cases, reference):
     """Conversions of the late-DIV cases that read wrong. Each case is (expected code of the late
     conversion, code read, code read by the ordinary conversion after it); the ordinary one must

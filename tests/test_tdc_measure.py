@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from tdc_measure import MeasureError, late_div_errors, linear_run, max_reversal, transfer_figures  # noqa: E402
+from tdc_measure import (MeasureError, diagonal_jumps, event_spacing, late_div_errors, linear_run,  # noqa: E402
+                         max_reversal, transfer_figures, vernier_figures)
 
 
 def ideal(step_ps=10.0, offset_ps=20.0, fine=2.5):
@@ -127,3 +128,62 @@ def test_monotonic_join_fails_on_garbled_or_missing_input(tmp_path):
     write_part(tmp_path / "c", {"ss_sample_1": [interval(0, 1)]})
     with pytest.raises(MeasureError):
         tdc_monotonic.join([tdc_monotonic.read_part(tmp_path / p) for p in ("b", "c")])
+
+
+def ring(spacing, count, start=0.0, first=0.0):
+    """Event times of a ring whose first spacing is longer by `first`."""
+    return [start] + [start + first + spacing * k for k in range(1, count)]
+
+
+def test_event_spacing_known_answer_skips_the_start():
+    conversions = [ring(100e-12, 12, first=30e-12), ring(100e-12, 10, start=8e-9, first=30e-12)]
+    assert event_spacing(conversions) == pytest.approx(100e-12)
+    assert event_spacing([ring(50e-12, 30)]) == pytest.approx(50e-12)
+    # events given out of order are sorted first
+    assert event_spacing([ring(100e-12, 12)[::-1], ring(100e-12, 12)]) == pytest.approx(100e-12)
+
+
+def test_event_spacing_fails_on_too_few_or_garbled_events():
+    with pytest.raises(MeasureError):
+        event_spacing([ring(100e-12, 8)])
+    with pytest.raises(MeasureError):
+        event_spacing([])
+    with pytest.raises(MeasureError):
+        event_spacing([ring(100e-12, 14)[:5] + [float("nan")] + ring(100e-12, 14)[5:]])
+    with pytest.raises(MeasureError):
+        event_spacing([[0.0, 1e-10, 2e-10, 3e-10, 3e-10] + ring(100e-12, 14, start=4e-10)])
+
+
+def test_vernier_figures_known_answer_and_order():
+    figures = vernier_figures(111.0, 100.0, 12)
+    assert figures["d_ps"] == pytest.approx(11.0)
+    assert figures["k"] == pytest.approx(111.0 / 11.0)
+    assert figures["k_margin"] == pytest.approx(12 - 111.0 / 11.0)
+    # the rings swapped, or equal, cannot race
+    for tau_l, tau_h in [(100.0, 111.0), (100.0, 100.0), (100.0, 0.0), (float("nan"), 90.0)]:
+        with pytest.raises(MeasureError):
+            vernier_figures(tau_l, tau_h, 12)
+
+
+def test_diagonal_jumps_known_answer():
+    # 10 ps a code, one extra code at the first change and two at the second, given out of order
+    intervals = [0, 10, 20, 30, 40, 50, 60]
+    codes = [0, 1, 2, 4, 5, 6, 9]
+    diagonals = [0, 0, 0, 1, 1, 1, 2]
+    order = [6, 2, 4, 0, 5, 1, 3]
+    jumps = diagonal_jumps([intervals[k] for k in order], [codes[k] for k in order],
+                           [diagonals[k] for k in order], 10.0)
+    assert jumps == [(25.0, 1, pytest.approx(1.0)), (55.0, 2, pytest.approx(2.0))]
+    # a step twice as large halves the interval's worth, so the extra codes grow
+    jumps = diagonal_jumps(intervals, codes, diagonals, 20.0)
+    assert [extra for _, _, extra in jumps] == [pytest.approx(1.5), pytest.approx(2.5)]
+
+
+def test_diagonal_jumps_skips_unread_words_and_fails_on_garbled_input():
+    assert diagonal_jumps([0, 10, 20], [0, 64, 3], [0, None, 1], 10.0) == []
+    with pytest.raises(MeasureError):
+        diagonal_jumps([0, 10], [0, 1], [0], 10.0)
+    with pytest.raises(MeasureError):
+        diagonal_jumps([0, 10], [0, 1], [0, 1], 0.0)
+    with pytest.raises(MeasureError):
+        diagonal_jumps([0, float("nan")], [0, 1], [0, 1], 10.0)
