@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: fits of the DCO and TDC at this corner, the settling run, ten cycles on transistors."""
 
+import math
 import sys
 import time
 import traceback
@@ -11,7 +12,7 @@ sys.path[0] = str(Path(__file__).resolve().parent.parent)
 
 import numpy as np  # noqa: E402
 
-from model import behavioural, decks, waves  # noqa: E402
+from model import behavioural, decks, fit, waves  # noqa: E402
 from model.blocks import (  # noqa: E402
     BENCHES, CIRCUITS, Corner, F_TARGET, LATENCY, LEVELS, LOGIC_DELAY, L_TANK, PHASE_STEP, REF_EDGE,
     REF_PERIOD, ROOT, SECH, SECL, SETPOINT, TANK_OPTIONS, XTRTOL, band_table, control_drivers,
@@ -33,16 +34,25 @@ STEP_TOLERANCE = 20e-12
 MODEL_STEP_CYCLES = 16
 MODEL_STEP_STOP = 3e-6
 
-# Fast set-up clock of loop_harness.sv, which is done with it 22.5 ns after time zero
+# The step is PHASE_STEP or larger, so that the transistors' answer spans ANSWER_CODES codes. It is
+# sized for ANSWER_MARGIN times that in the model, as the transistors' first correction has been 0.70
+# of the model's at ss, and held PEAK_MARGIN codes below the TDC's top code.
+ANSWER_CODES = 5
+ANSWER_MARGIN = 1.4
+TOP_CODE = 63
+PEAK_MARGIN = 4
+
+# Fast set-up clock of loop_harness.sv, which is done with it 23.5 ns after time zero
 FAST_NS = 1.0
 WAIT_REF = 1
-SETUP_END = 23e-9
+SETUP_END = 24e-9
 
 # TDC fit sweep of the REF-to-DIV interval, in parts that run side by side (each part starts with
-# three cycles of reset and warm-up)
+# three cycles of reset and warm-up). The model quantises through these conversions, so the sweep
+# reaches past the step's peak at ss (about 580 ps).
 TDC_POINTS = 16
 TDC_FIT_PARTS = 3
-TDC_SWEEP = (-20e-12, 460e-12)
+TDC_SWEEP = (-20e-12, 620e-12)
 
 # ---------------------------------------------------------------------------------------------
 # Settling run: behavioural DCO and dividers, everything else as built
@@ -182,18 +192,18 @@ def cycle_errors(trace, vdd, t_set, step, cycles):
 # ---------------------------------------------------------------------------------------------
 # The model from the transistor run's start, without and with the step
 
-def model_step_runs(corner, work, scan, dco, tdc, start_error):
+def model_step_runs(corner, work, scan, dco, tdc, start_error, phase_step):
     """The transistor run's start in the model (dco.va fitted here, pll_core, the TDC code from the
-    model's phase state), DIV start_error past the setpoint, without and with REF moved PHASE_STEP
-    earlier from STEP_CYCLE on. Returns the intervals less the setpoint's over MODEL_STEP_CYCLES
-    cycles from START for each, and the CPU."""
+    model's phase state through the fitted transfer), DIV start_error past the setpoint, without and
+    with REF moved phase_step earlier from STEP_CYCLE on. Returns the intervals less the setpoint's
+    over MODEL_STEP_CYCLES cycles from START for each, and the CPU."""
     table = band_table(scan, dco)
     step_ps = tdc["step"] * 1e12
     setup = behavioural.LoopSetup(
         vdd=corner.vdd, temp=corner.temp, l_tank=L_TANK, kf=dco["kf"], f_kf=dco["f_mid"],
         table=[(c, c) for c in table], coarse=dco["coarse"], fine=dco["fine"], step_ps=step_ps,
-        offset_ps=tdc["t0"] * 1e12 - step_ps / 2, setpoint=SETPOINT,
-        start_error_ps=start_error * 1e12, stop=MODEL_STEP_STOP)
+        offset_ps=tdc["t0"] * 1e12 - step_ps / 2, tdc_points=fit.tdc_transfer(tdc["intervals"], tdc["codes"]),
+        setpoint=SETPOINT, start_error_ps=start_error * 1e12, stop=MODEL_STEP_STOP)
 
     def intervals(name):
         trace, _, cpu = behavioural.run(setup, work / name, f"model {name}: dco.va fitted here, pll_core from presets")
@@ -208,23 +218,49 @@ def model_step_runs(corner, work, scan, dco, tdc, start_error):
 
     plain, start, cpu_plain = intervals("plain")
     at = start + STEP_CYCLE * REF_PERIOD
-    setup.shift_points = [(at, 0.0), (at + REF_EDGE, PHASE_STEP * 1e9)]
+    setup.shift_points = [(at, 0.0), (at + REF_EDGE, phase_step * 1e9)]
     stepped, _, cpu_stepped = intervals("step")
     return {"plain": plain, "stepped": stepped, "cpu": cpu_plain + cpu_stepped}
 
 
-def agreement(run, model, step):
-    """Answers of transistors and model to the step, each against the model's run without it, and
-    their difference in percent of the transistors'."""
-    transistors, behaviour, cycles = waves.shared_step_answers(
-        model["plain"], model["stepped"], run["errors"] * step, PHASE_STEP, STEP_TOLERANCE)
-    return transistors, behaviour, waves.agreement_pct(behaviour, transistors), cycles
+def size_step(k, tdc_step):
+    """REF's phase step and the model's answer to it in codes, from the type-I loop at the fitted K over
+    the cycles from the landing to the last transistor cycle. A step that would peak too near the top
+    code is cut back, and the transistors' answer then shows whether it still resolves."""
+    landing = STEP_CYCLE + 1
+    share = fit.type_one_answer(k, ALPHA0, LATENCY, TRANSISTOR_CYCLES - 1 - landing)
+    codes = max(PHASE_STEP / tdc_step, ANSWER_MARGIN * ANSWER_CODES / share)
+    codes = min(codes, TOP_CODE - PEAK_MARGIN - SETPOINT - START_STEPS_TRANSISTOR)
+    return codes * tdc_step, codes * share
+
+
+def agreement(run, model, tdc_step, phase_step):
+    """Answers of transistors and model to the step cycle by cycle, each against the model's run
+    without it, their largest difference in percent of the step, the transistors' answer in codes and
+    the codes their trajectory passes through on the fitted line."""
+    transistors, behaviour = waves.step_answers(model["plain"], model["stepped"], run["errors"] * tdc_step,
+                                                phase_step, STEP_TOLERANCE)
+    agree, worst = waves.trajectory_agreement(behaviour, transistors, phase_step)
+    codes = SETPOINT + run["errors"]
+    return {"transistors": transistors, "model": behaviour, "agree_pct": agree, "worst": worst,
+            "span_codes": float(np.ptp(np.append(transistors, 0.0)) / tdc_step),
+            "low_code": float(np.min(codes)), "high_code": float(np.max(codes))}
+
+
+def check_resolved(result):
+    """The transistors' answer spans ANSWER_CODES codes, and every cycle reads off the TDC's clamps."""
+    if result["low_code"] <= 0 or result["high_code"] >= TOP_CODE:
+        raise MeasureError(f"the transistors' trajectory reaches codes {result['low_code']:.1f} to "
+                           f"{result['high_code']:.1f}, past the TDC's clamps")
+    if result["span_codes"] < ANSWER_CODES:
+        raise MeasureError(f"the transistors' answer spans {result['span_codes']:.2f} codes, fewer than "
+                           f"{ANSWER_CODES}")
 
 
 # ---------------------------------------------------------------------------------------------
 # Ten cycles with every block as transistors, started in lock, with the phase step
 
-def transistor_run(corner, work, dco, tdc, t_set):
+def transistor_run(corner, work, dco, tdc, t_set, phase_step):
     tdc_sp, dco_sp = LEVELS / "tdc.sp", LEVELS / "dco.sp"
     divider_sp, outpath_sp = LEVELS / "divider.sp", LEVELS / "outpath.sp"
     width = raw_width()
@@ -250,13 +286,13 @@ def transistor_run(corner, work, dco, tdc, t_set):
     handover = handover_time(ref_delay)
     step_from = acquire_time(ref_delay) + STEP_CYCLE * REF_PERIOD
     title = (f"ten cycles on transistors: every block as built, farlock_logic in d_cosim, "
-             f"REF {PHASE_STEP * 1e12:.0f} ps early from cycle {STEP_CYCLE}")
+             f"REF {phase_step * 1e12:.1f} ps early from cycle {STEP_CYCLE}")
 
     deck = f"""{head(corner, title, [dco_sp, divider_sp, outpath_sp, tdc_sp])}
 
 vdd vdd 0 {vdd}
 ven en_l 0 {vdd}
-{ref_source(ref_delay, vdd, step_from, stop)}
+{ref_source(ref_delay, vdd, step_from, stop, phase_step)}
 
 {decks.instance("BIAS", CIRCUITS / "bias_beta.sp", "bias_beta", nets)}
 {decks.instance("DCO", dco_sp, "dco", nets)}
@@ -332,22 +368,25 @@ def measure_transistor(trace, vdd, dco, tdc, t_set, handover, step_from):
     # The model's answer to the phase error that caused the change, at the REF edge LATENCY cycles
     # before the falling edge that registered it. That edge can come before START, so it is found
     # among all REF edges, and it must come before the step. The type-I filter answers from the
-    # preset, so the first change is alpha0 times the error.
+    # preset, so the first change is alpha0 times the error, which the model reads through the TDC
+    # transfer measured at this corner, as its own loop runs do.
     cause_at = ref[change] - round(LATENCY - 0.5) * REF_PERIOD
     cause = every_ref[np.argmin(np.abs(every_ref - cause_at))]
     if abs(cause - cause_at) > REF_PERIOD / 4:
         raise MeasureError(f"no REF edge near {cause_at:.4e} s for the first code change")
     if cause >= step_from:
         raise MeasureError("the first code change answers the step, not the start")
-    cause_error = waves.phase_error_steps(waves.pair_intervals([cause], every_div, REF_PERIOD), t_set,
-                                          tdc["step"])[0]
-    delta_y = ALPHA0 * cause_error
+    cause_interval = waves.pair_intervals([cause], every_div, REF_PERIOD)[0]
+    cause_error = waves.phase_error_steps([cause_interval], t_set, tdc["step"])[0]
+    cause_code = math.floor(fit.transfer_position(fit.tdc_transfer(tdc["intervals"], tdc["codes"]),
+                                                  tdc["step"], cause_interval))
+    delta_y = ALPHA0 * (cause_code - SETPOINT)
     correction = waves.correction_ratio(f_before, f_after, dco["kf"], delta_y)
 
     power = waves.supply_power(time_axis, trace["i(vdd)"], vdd, *window)
     return {"errors": errors, "div_ratio": div_ratio, "correction_ratio": correction,
             "power_mw": power * 1e3, "codes": codes, "f_before": f_before, "f_after": f_after,
-            "cause_error": cause_error, "before_cycles": before.size - 1}
+            "cause_error": cause_error, "cause_code": cause_code, "before_cycles": before.size - 1}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -397,13 +436,14 @@ def fits(corner, work):
 def loop_runs(corner, work, scan, dco, tdc):
     t_set = tdc["t0"] + SETPOINT * tdc["step"]
     failures = []
+    run = model = None
+    phase_step, predicted = size_step(fit.loop_gain(dco["kf"], tdc["step"], REF_PERIOD, F_TARGET), tdc["step"])
 
     # The settling run and the transistor run go side by side. The model's runs start from the
     # transistor run's measured error once it is done, and cost seconds.
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settle, corner, work / "settle", scan, dco, tdc, t_set)
-        transistor_job = pool.submit(transistor_run, corner, work / "transistor", dco, tdc, t_set)
-        run = model = None
+        transistor_job = pool.submit(transistor_run, corner, work / "transistor", dco, tdc, t_set, phase_step)
         try:
             run = transistor_job.result()
             # The model starts from the transistor run's own DCO frequency before its first code
@@ -411,7 +451,8 @@ def loop_runs(corner, work, scan, dco, tdc):
             # 4 ps, and at ss the run sits about 1.5 MHz below it, a drift that would count
             # against the answer to the step.
             started = dict(dco, f_mid=run["f_before"] + (dco["fine"] - 128) * dco["kf"])
-            model = model_step_runs(corner, work / "model_step", scan, started, tdc, run["cause_error"] * tdc["step"])
+            model = model_step_runs(corner, work / "model_step", scan, started, tdc,
+                                    run["cause_error"] * tdc["step"], phase_step)
         except Exception as error:
             failures.append(error)
         try:
@@ -431,11 +472,12 @@ def loop_runs(corner, work, scan, dco, tdc):
         total += result["cpu"]
     if run is not None:
         print(f"run transistor: every block as transistors, farlock_logic in d_cosim, 4.0 GHz output mode, "
-              f"REF {PHASE_STEP * 1e12:.0f} ps early from cycle {STEP_CYCLE}")
+              f"REF {phase_step * 1e12:.1f} ps early from cycle {STEP_CYCLE}")
         print(f"div_ratio = {run['div_ratio']:.4f}")
         print(f"correction_ratio = {run['correction_ratio']:.3f}")
         print(f"power_mw = {run['power_mw']:.2f}")
         print(f"transistor_start_err_steps = {run['cause_error']:.2f}")
+        print(f"transistor_start_code = {run['cause_code']}")
         print(f"f_start_ghz = {run['f_before'] * 1e-9:.5f}")
         print(f"f_start_fit_ghz = {(dco['f_mid'] - (dco['fine'] - 128) * dco['kf']) * 1e-9:.5f}")
         print(f"cycles_before_step = {run['before_cycles']}")
@@ -443,15 +485,26 @@ def loop_runs(corner, work, scan, dco, tdc):
         total += run["cpu"]
     if model is not None:
         print("run model_step: the transistor run's start in the model (dco.va, pll_core, TDC code from the "
-              "phase state), without and with the step")
+              "phase state through the fitted transfer), without and with the step")
         print(f"cpu_model_step_s = {model['cpu']:.1f}")
         total += model["cpu"]
         try:
-            transistors, behaviour, agree, cycles = agreement(run, model, tdc["step"])
-            print(f"step_back_transistor_ps = {transistors * 1e12:.2f}")
-            print(f"step_back_model_ps = {behaviour * 1e12:.2f}")
-            print(f"step_cycles = {cycles}")
-            print(f"agree_pct = {agree:.1f}")
+            agree = agreement(run, model, tdc["step"], phase_step)
+            answers = np.column_stack([agree["transistors"], agree["model"]]) * 1e12
+            np.savetxt(work / "model_step" / "step_answers_ps.txt", answers, fmt="%.3f",
+                       header="taken back after the landing (ps): transistors, model; one row a cycle")
+            print(f"phase_step_ps = {phase_step * 1e12:.1f}")
+            print(f"phase_step_codes = {phase_step / tdc['step']:.2f}")
+            print(f"answer_predicted_codes = {predicted:.2f}")
+            print(f"answer_transistor_codes = {agree['transistors'][-1] / tdc['step']:.2f}")
+            print(f"answer_model_codes = {agree['model'][-1] / tdc['step']:.2f}")
+            print(f"answer_span_codes = {agree['span_codes']:.2f}")
+            print(f"trajectory_low_code = {agree['low_code']:.1f}")
+            print(f"trajectory_high_code = {agree['high_code']:.1f}")
+            print(f"step_cycles = {agree['transistors'].size}")
+            print(f"agree_worst_cycle = {agree['worst'] + 1}")
+            check_resolved(agree)
+            print(f"agree_pct = {agree['agree_pct']:.1f}")
         except MeasureError as error:
             failures.append(error)
     print(f"cpu_total_s = {total:.1f}")

@@ -164,6 +164,10 @@ def print_fits(fits):
 # Model runs
 
 def setup_for(corner, fits, **changes):
+    # The model here quantises on the fitted line, where the loop bench takes the measured transfer.
+    # This fit drives DIV from a kit buffer, which reads 2 to 4 codes below DIV from the last divider
+    # stage, so its points are not the chip's transfer, and bandwidth, peaking and jitter take the
+    # mean step alone.
     tdc = fits["tdc"]
     step = tdc["step"] * 1e12
     setup = behavioural.LoopSetup(

@@ -36,6 +36,8 @@ class LoopSetup:
     fine: int = 128
     step_ps: float = 8.0
     offset_ps: float = 0.0
+    # measured TDC transfer as (interval in s, code), empty for the line alone
+    tdc_points: list = field(default_factory=list)
     setpoint: int = 25
     alpha0: int = decks.ALPHA0
     alpha: int = decks.ALPHA
@@ -86,7 +88,11 @@ def write_deck(setup, work, vvp, title):
         "ref_edge": REF_CROSS,
         "tdc_step": setup.step_ps * 1e-12,
         "tdc_offset": setup.offset_ps * 1e-12,
+        "tdc_knots": len(setup.tdc_points),
     }
+    for k, (interval, code) in enumerate(setup.tdc_points):
+        params[f"tdc_x{k:02d}"] = interval
+        params[f"tdc_c{k:02d}"] = code
     coarse = [f"c{k}" for k in range(6)]
     fine = [f"f{k}" for k in range(8)]
     code = [f"q{k}" for k in range(8)]

@@ -22,14 +22,14 @@ L_TANK = 1.2e-9
 
 # Loop set-up
 SETPOINT = 25
-SECL = 22
-SECH = 24
+SECL = 24
+SECH = 26
 LATENCY = 2.5
 
-# the phase step that the model and the transistors answer, REF earlier by this much
+# the smallest phase step that the model and the transistors answer, REF earlier by this much
 PHASE_STEP = 150e-12
 
-# Fast set-up clock of loop_harness.sv, which is done with it 22.5 ns after time zero
+# output delay of the logic in d_cosim
 LOGIC_DELAY = 10e-12
 
 # DCO scan (both ends of the coarse bank) and fit windows (fine 128, then 64 from FINE_LOW_AT, then 192)
@@ -255,8 +255,8 @@ def tdc_inputs_to_logic(width):
     return f"atdc [{' '.join(analog)}] [{' '.join(digital)}] to_logic", digital
 
 
-def ref_source(delay, vdd, step_from=None, stop=None):
-    """REF through a kit buffer; with step_from, every edge from that time on comes PHASE_STEP early."""
+def ref_source(delay, vdd, step_from=None, stop=None, step=PHASE_STEP):
+    """REF through a kit buffer; with step_from, every edge from that time on comes `step` early."""
     if step_from is None:
         high = REF_PERIOD / 2 - REF_EDGE
         source = f"vref ref_src 0 pulse(0 {vdd} {delay:.6g} {REF_EDGE} {REF_EDGE} {high} {REF_PERIOD})"
@@ -265,7 +265,7 @@ def ref_source(delay, vdd, step_from=None, stop=None):
         for k in range(int(stop // REF_PERIOD) + 2):
             rise = delay + k * REF_PERIOD
             if rise >= step_from:
-                rise -= PHASE_STEP
+                rise -= step
             fall = rise + REF_PERIOD / 2
             points += [f"{rise:.6g} 0", f"{rise + REF_EDGE:.6g} {vdd}", f"{fall:.6g} {vdd}",
                        f"{fall + REF_EDGE:.6g} 0"]
@@ -338,7 +338,7 @@ def tdc_fit_part(corner, work, intervals, first=3, div_drive="stage"):
     stop = ref_delay + (first + len(intervals) + 1) * REF_PERIOD
 
     build = work / "logic"
-    sources = [BENCHES / "tdc_fit_harness.sv", decks.RTL / "tdc_decode.sv"]
+    sources = [BENCHES / "tdc_fit_harness.sv", decks.RTL / "tdc_decode.sv", decks.RTL / "tdc_constants.sv"]
     vvp = decks.compile_logic(build, "tdc_fit", "tdc_fit_harness", sources, {"SECL": SECL, "SECH": SECH})
     to_logic, digital_in = tdc_inputs_to_logic(width)
     outputs = [f"secl{k}_l" for k in reversed(range(5))] + [f"sech{k}_l" for k in reversed(range(5))] + ["rstb_l"]

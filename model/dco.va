@@ -36,6 +36,58 @@ module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, STA
   parameter real early_window = 1e-9 from (0:inf);
   parameter real code_width = 0.002 from (0:inf);
 
+  // Measured TDC transfer: tdc_knots points of code against REF-to-DIV interval, intervals rising.
+  // OpenVAF takes no arrays, so each point is a pair of scalars. With no points the line is used.
+  parameter integer tdc_knots = 0 from [0:24];
+  parameter real tdc_x00 = 0.0;
+  parameter real tdc_c00 = 0.0;
+  parameter real tdc_x01 = 0.0;
+  parameter real tdc_c01 = 0.0;
+  parameter real tdc_x02 = 0.0;
+  parameter real tdc_c02 = 0.0;
+  parameter real tdc_x03 = 0.0;
+  parameter real tdc_c03 = 0.0;
+  parameter real tdc_x04 = 0.0;
+  parameter real tdc_c04 = 0.0;
+  parameter real tdc_x05 = 0.0;
+  parameter real tdc_c05 = 0.0;
+  parameter real tdc_x06 = 0.0;
+  parameter real tdc_c06 = 0.0;
+  parameter real tdc_x07 = 0.0;
+  parameter real tdc_c07 = 0.0;
+  parameter real tdc_x08 = 0.0;
+  parameter real tdc_c08 = 0.0;
+  parameter real tdc_x09 = 0.0;
+  parameter real tdc_c09 = 0.0;
+  parameter real tdc_x10 = 0.0;
+  parameter real tdc_c10 = 0.0;
+  parameter real tdc_x11 = 0.0;
+  parameter real tdc_c11 = 0.0;
+  parameter real tdc_x12 = 0.0;
+  parameter real tdc_c12 = 0.0;
+  parameter real tdc_x13 = 0.0;
+  parameter real tdc_c13 = 0.0;
+  parameter real tdc_x14 = 0.0;
+  parameter real tdc_c14 = 0.0;
+  parameter real tdc_x15 = 0.0;
+  parameter real tdc_c15 = 0.0;
+  parameter real tdc_x16 = 0.0;
+  parameter real tdc_c16 = 0.0;
+  parameter real tdc_x17 = 0.0;
+  parameter real tdc_c17 = 0.0;
+  parameter real tdc_x18 = 0.0;
+  parameter real tdc_c18 = 0.0;
+  parameter real tdc_x19 = 0.0;
+  parameter real tdc_c19 = 0.0;
+  parameter real tdc_x20 = 0.0;
+  parameter real tdc_c20 = 0.0;
+  parameter real tdc_x21 = 0.0;
+  parameter real tdc_c21 = 0.0;
+  parameter real tdc_x22 = 0.0;
+  parameter real tdc_c22 = 0.0;
+  parameter real tdc_x23 = 0.0;
+  parameter real tdc_c23 = 0.0;
+
   // band table at -40, 27 and 125 C, capacitance with every fine bit off
   parameter real cb00_cold = 1.04960e-12;
   parameter real cb00_mid = 1.04960e-12;
@@ -360,10 +412,157 @@ module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, STA
     interval = lag - period * floor(lag / period + 0.5);
     V(INTERVAL, VSS) <+ interval * 1e9;
 
-    // TDC code of that interval as 8-bit two's complement: 0..63 on the fitted line, EARLY -64 for
-    // DIV up to early_window before REF, +64 past the range or earlier than the window. Each bit is
-    // a smooth square wave of the code so that no bit steps in time.
-    steps = (interval - tdc_offset) / tdc_step;
+    // TDC code of that interval as 8-bit two's complement: 0..63 on the transfer, EARLY -64 for DIV
+    // up to early_window before REF, +64 past the range or earlier than the window. Each bit is a
+    // smooth square wave of the code so that no bit steps in time.
+    // Position on the TDC transfer in codes, whose floor is the code. A measured point reading code c
+    // sits in the middle of c, the points are joined by straight lines, and the line's slope carries
+    // on past the first and last point.
+    if (tdc_knots == 0)
+      steps = (interval - tdc_offset) / tdc_step;
+    else begin
+      steps = tdc_c00 + 0.5 + (interval - tdc_x00) / tdc_step;
+      if (tdc_knots > 0 && interval > tdc_x00) begin
+        if (tdc_knots > 1)
+          steps = tdc_c00 + 0.5 + (tdc_c01 - tdc_c00) * (interval - tdc_x00) / (tdc_x01 - tdc_x00);
+        else
+          steps = tdc_c00 + 0.5 + (interval - tdc_x00) / tdc_step;
+      end
+      if (tdc_knots > 1 && interval > tdc_x01) begin
+        if (tdc_knots > 2)
+          steps = tdc_c01 + 0.5 + (tdc_c02 - tdc_c01) * (interval - tdc_x01) / (tdc_x02 - tdc_x01);
+        else
+          steps = tdc_c01 + 0.5 + (interval - tdc_x01) / tdc_step;
+      end
+      if (tdc_knots > 2 && interval > tdc_x02) begin
+        if (tdc_knots > 3)
+          steps = tdc_c02 + 0.5 + (tdc_c03 - tdc_c02) * (interval - tdc_x02) / (tdc_x03 - tdc_x02);
+        else
+          steps = tdc_c02 + 0.5 + (interval - tdc_x02) / tdc_step;
+      end
+      if (tdc_knots > 3 && interval > tdc_x03) begin
+        if (tdc_knots > 4)
+          steps = tdc_c03 + 0.5 + (tdc_c04 - tdc_c03) * (interval - tdc_x03) / (tdc_x04 - tdc_x03);
+        else
+          steps = tdc_c03 + 0.5 + (interval - tdc_x03) / tdc_step;
+      end
+      if (tdc_knots > 4 && interval > tdc_x04) begin
+        if (tdc_knots > 5)
+          steps = tdc_c04 + 0.5 + (tdc_c05 - tdc_c04) * (interval - tdc_x04) / (tdc_x05 - tdc_x04);
+        else
+          steps = tdc_c04 + 0.5 + (interval - tdc_x04) / tdc_step;
+      end
+      if (tdc_knots > 5 && interval > tdc_x05) begin
+        if (tdc_knots > 6)
+          steps = tdc_c05 + 0.5 + (tdc_c06 - tdc_c05) * (interval - tdc_x05) / (tdc_x06 - tdc_x05);
+        else
+          steps = tdc_c05 + 0.5 + (interval - tdc_x05) / tdc_step;
+      end
+      if (tdc_knots > 6 && interval > tdc_x06) begin
+        if (tdc_knots > 7)
+          steps = tdc_c06 + 0.5 + (tdc_c07 - tdc_c06) * (interval - tdc_x06) / (tdc_x07 - tdc_x06);
+        else
+          steps = tdc_c06 + 0.5 + (interval - tdc_x06) / tdc_step;
+      end
+      if (tdc_knots > 7 && interval > tdc_x07) begin
+        if (tdc_knots > 8)
+          steps = tdc_c07 + 0.5 + (tdc_c08 - tdc_c07) * (interval - tdc_x07) / (tdc_x08 - tdc_x07);
+        else
+          steps = tdc_c07 + 0.5 + (interval - tdc_x07) / tdc_step;
+      end
+      if (tdc_knots > 8 && interval > tdc_x08) begin
+        if (tdc_knots > 9)
+          steps = tdc_c08 + 0.5 + (tdc_c09 - tdc_c08) * (interval - tdc_x08) / (tdc_x09 - tdc_x08);
+        else
+          steps = tdc_c08 + 0.5 + (interval - tdc_x08) / tdc_step;
+      end
+      if (tdc_knots > 9 && interval > tdc_x09) begin
+        if (tdc_knots > 10)
+          steps = tdc_c09 + 0.5 + (tdc_c10 - tdc_c09) * (interval - tdc_x09) / (tdc_x10 - tdc_x09);
+        else
+          steps = tdc_c09 + 0.5 + (interval - tdc_x09) / tdc_step;
+      end
+      if (tdc_knots > 10 && interval > tdc_x10) begin
+        if (tdc_knots > 11)
+          steps = tdc_c10 + 0.5 + (tdc_c11 - tdc_c10) * (interval - tdc_x10) / (tdc_x11 - tdc_x10);
+        else
+          steps = tdc_c10 + 0.5 + (interval - tdc_x10) / tdc_step;
+      end
+      if (tdc_knots > 11 && interval > tdc_x11) begin
+        if (tdc_knots > 12)
+          steps = tdc_c11 + 0.5 + (tdc_c12 - tdc_c11) * (interval - tdc_x11) / (tdc_x12 - tdc_x11);
+        else
+          steps = tdc_c11 + 0.5 + (interval - tdc_x11) / tdc_step;
+      end
+      if (tdc_knots > 12 && interval > tdc_x12) begin
+        if (tdc_knots > 13)
+          steps = tdc_c12 + 0.5 + (tdc_c13 - tdc_c12) * (interval - tdc_x12) / (tdc_x13 - tdc_x12);
+        else
+          steps = tdc_c12 + 0.5 + (interval - tdc_x12) / tdc_step;
+      end
+      if (tdc_knots > 13 && interval > tdc_x13) begin
+        if (tdc_knots > 14)
+          steps = tdc_c13 + 0.5 + (tdc_c14 - tdc_c13) * (interval - tdc_x13) / (tdc_x14 - tdc_x13);
+        else
+          steps = tdc_c13 + 0.5 + (interval - tdc_x13) / tdc_step;
+      end
+      if (tdc_knots > 14 && interval > tdc_x14) begin
+        if (tdc_knots > 15)
+          steps = tdc_c14 + 0.5 + (tdc_c15 - tdc_c14) * (interval - tdc_x14) / (tdc_x15 - tdc_x14);
+        else
+          steps = tdc_c14 + 0.5 + (interval - tdc_x14) / tdc_step;
+      end
+      if (tdc_knots > 15 && interval > tdc_x15) begin
+        if (tdc_knots > 16)
+          steps = tdc_c15 + 0.5 + (tdc_c16 - tdc_c15) * (interval - tdc_x15) / (tdc_x16 - tdc_x15);
+        else
+          steps = tdc_c15 + 0.5 + (interval - tdc_x15) / tdc_step;
+      end
+      if (tdc_knots > 16 && interval > tdc_x16) begin
+        if (tdc_knots > 17)
+          steps = tdc_c16 + 0.5 + (tdc_c17 - tdc_c16) * (interval - tdc_x16) / (tdc_x17 - tdc_x16);
+        else
+          steps = tdc_c16 + 0.5 + (interval - tdc_x16) / tdc_step;
+      end
+      if (tdc_knots > 17 && interval > tdc_x17) begin
+        if (tdc_knots > 18)
+          steps = tdc_c17 + 0.5 + (tdc_c18 - tdc_c17) * (interval - tdc_x17) / (tdc_x18 - tdc_x17);
+        else
+          steps = tdc_c17 + 0.5 + (interval - tdc_x17) / tdc_step;
+      end
+      if (tdc_knots > 18 && interval > tdc_x18) begin
+        if (tdc_knots > 19)
+          steps = tdc_c18 + 0.5 + (tdc_c19 - tdc_c18) * (interval - tdc_x18) / (tdc_x19 - tdc_x18);
+        else
+          steps = tdc_c18 + 0.5 + (interval - tdc_x18) / tdc_step;
+      end
+      if (tdc_knots > 19 && interval > tdc_x19) begin
+        if (tdc_knots > 20)
+          steps = tdc_c19 + 0.5 + (tdc_c20 - tdc_c19) * (interval - tdc_x19) / (tdc_x20 - tdc_x19);
+        else
+          steps = tdc_c19 + 0.5 + (interval - tdc_x19) / tdc_step;
+      end
+      if (tdc_knots > 20 && interval > tdc_x20) begin
+        if (tdc_knots > 21)
+          steps = tdc_c20 + 0.5 + (tdc_c21 - tdc_c20) * (interval - tdc_x20) / (tdc_x21 - tdc_x20);
+        else
+          steps = tdc_c20 + 0.5 + (interval - tdc_x20) / tdc_step;
+      end
+      if (tdc_knots > 21 && interval > tdc_x21) begin
+        if (tdc_knots > 22)
+          steps = tdc_c21 + 0.5 + (tdc_c22 - tdc_c21) * (interval - tdc_x21) / (tdc_x22 - tdc_x21);
+        else
+          steps = tdc_c21 + 0.5 + (interval - tdc_x21) / tdc_step;
+      end
+      if (tdc_knots > 22 && interval > tdc_x22) begin
+        if (tdc_knots > 23)
+          steps = tdc_c22 + 0.5 + (tdc_c23 - tdc_c22) * (interval - tdc_x22) / (tdc_x23 - tdc_x22);
+        else
+          steps = tdc_c22 + 0.5 + (interval - tdc_x22) / tdc_step;
+      end
+      if (tdc_knots > 23 && interval > tdc_x23)
+        steps = tdc_c23 + 0.5 + (interval - tdc_x23) / tdc_step;
+    end
     early = 0.5 * (1.0 + tanh((interval + early_window) / (code_width * tdc_step)))
           * 0.5 * (1.0 - tanh(interval / (code_width * tdc_step)));
     inside = 0.5 * (1.0 + tanh(interval / (code_width * tdc_step)))

@@ -10,7 +10,7 @@ RTL = ROOT / "rtl"
 DCO_VA = ROOT / "model" / "dco.va"
 
 CORE_SOURCES = ["pll_core.sv", "regs.sv", "sequencer.sv", "freq_count.sv", "band_search.sv", "gain_cal.sv",
-                "drift_track.sv", "loop_filter.sv", "lock_detect.sv", "dco_code.sv"]
+                "drift_track.sv", "loop_filter.sv", "lock_detect.sv", "dco_code.sv", "tdc_constants.sv"]
 
 # Register encodings of the design gains, {shift, mantissa}
 ALPHA0 = 0x02

@@ -8,6 +8,9 @@ from model.waves import MeasureError
 
 BANDS = 64
 
+# transfer points that dco.va holds
+TDC_KNOTS = 24
+
 
 def tank_capacitance(freq, l_tank):
     return 1.0 / ((2 * math.pi * freq) ** 2 * l_tank)
@@ -89,6 +92,47 @@ def fit_tdc(intervals, codes, top=63):
     return step, -intercept * step
 
 
+def tdc_transfer(intervals, codes, top=63):
+    """The measured conversions off both clamps as (interval, code) points with the intervals rising,
+    for dco.va's TDC transfer."""
+    intervals = np.asarray(intervals, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if intervals.shape != codes.shape or intervals.ndim != 1:
+        raise MeasureError("intervals and codes must be equal 1-D arrays")
+    if not (np.all(np.isfinite(intervals)) and np.all(np.isfinite(codes))):
+        raise MeasureError("non-finite TDC conversions")
+    if np.any(codes != np.round(codes)):
+        raise MeasureError("TDC codes must be whole numbers")
+    linear = (codes > 0) & (codes < top)
+    order = np.argsort(intervals[linear], kind="stable")
+    points = intervals[linear][order], codes[linear][order]
+    if points[0].size < 2:
+        raise MeasureError(f"{points[0].size} TDC conversions off the clamps, 2 or more needed for a transfer")
+    if points[0].size > TDC_KNOTS:
+        raise MeasureError(f"{points[0].size} TDC transfer points, dco.va holds {TDC_KNOTS}")
+    if np.any(np.diff(points[0]) <= 0):
+        raise MeasureError("two TDC conversions at the same interval")
+    return [(float(x), int(c)) for x, c in zip(*points)]
+
+
+def transfer_position(points, step, interval):
+    """Position in codes that dco.va's TDC gives an interval through the transfer points, before its
+    EARLY window and clamps: each point in the middle of its code, straight lines between points and
+    the fitted step's slope beyond them. Its floor is the code."""
+    if len(points) < 2 or not step > 0 or not np.isfinite(interval):
+        raise MeasureError(f"no transfer position for {interval} s on {len(points)} points at {step} s a step")
+    xs = np.array([x for x, _ in points], dtype=float)
+    cs = np.array([c for _, c in points], dtype=float)
+    if np.any(np.diff(xs) <= 0):
+        raise MeasureError("transfer points must have rising intervals")
+    if interval <= xs[0]:
+        return cs[0] + 0.5 + (interval - xs[0]) / step
+    if interval >= xs[-1]:
+        return cs[-1] + 0.5 + (interval - xs[-1]) / step
+    k = int(np.searchsorted(xs, interval, side="left")) - 1
+    return cs[k] + 0.5 + (cs[k + 1] - cs[k]) * (interval - xs[k]) / (xs[k + 1] - xs[k])
+
+
 def tdc_residuals(intervals, codes, step, t0, top=63):
     """Codes off both clamps less the fitted line, in steps."""
     intervals = np.asarray(intervals, dtype=float)
@@ -111,6 +155,25 @@ def loop_gain(kf, step, ref_period=8e-9, f0=4.0e9):
     if not (kf > 0 and step > 0):
         raise MeasureError(f"K needs a positive K_f and step, got {kf} Hz and {step} s")
     return ref_period * kf / (f0 * step)
+
+
+def type_one_answer(k, alpha0, latency, cycles):
+    """Part of a phase step that the type-I loop takes back `cycles` REF edges after the edge it lands
+    on, with no quantisation. The code alpha0 e of each edge holds from `latency` cycles after it, and
+    a code of y fine LSB moves the phase by K y steps a cycle. Edges and code changes fall on half
+    cycles."""
+    if not (k > 0 and alpha0 > 0) or cycles < 1 or latency < 0 or round(2 * latency) != 2 * latency:
+        raise MeasureError(f"no type-I answer for K {k}, alpha0 {alpha0}, latency {latency}, {cycles} cycles")
+    delay = round(2 * latency)
+    halves = 2 * cycles
+    error = np.ones(halves + 1)
+    code = 0.0
+    for half in range(halves):
+        source = half - delay
+        if source >= 0 and source % 2 == 0:
+            code = alpha0 * error[source]
+        error[half + 1] = error[half] - k * code / 2
+    return float(1.0 - error[halves])
 
 
 def band_tables(f_top, f_bottom, home, anchors, coarse, fine, kf, l_tank, end_fine=128):

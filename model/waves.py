@@ -217,22 +217,11 @@ def step_landing(plain, stepped, step, tolerance):
     return first
 
 
-def step_response(plain, stepped, step, tolerance, after=None):
-    """Part of a phase step the loop takes back, `after` cycles after it lands (by the last cycle when
-    not given)."""
-    first = step_landing(plain, stepped, step, tolerance)
-    difference = np.asarray(stepped, dtype=float) - np.asarray(plain, dtype=float)
-    last = difference.size - 1 if after is None else first + after
-    if last - first < 2 or last >= difference.size:
-        raise MeasureError(f"the step lands at cycle {first}, too late to see {after} cycles of the answer")
-    return float(difference[first] - difference[last])
-
-
-def shared_step_answers(plain, model, transistors, step, tolerance):
-    """Answers of the model and of the transistors to the same phase step, both against the model's
-    run without it: the one run without the step removes the start that both share. Each answer runs
-    from the cycle the step lands on to the last of the transistors' cycles. Returns (transistors,
-    model, cycles after the landing)."""
+def step_answers(plain, model, transistors, step, tolerance):
+    """Answers of the model and of the transistors to the same phase step, cycle by cycle: the part of
+    the step each has taken back at every cycle after it lands. Both are taken against the model's run
+    without the step, which removes the start that both share, and run to the last of the
+    transistors' cycles. Returns (transistors, model), one entry a cycle after the landing."""
     plain = np.asarray(plain, dtype=float)
     model = np.asarray(model, dtype=float)
     transistors = np.asarray(transistors, dtype=float)
@@ -244,16 +233,29 @@ def shared_step_answers(plain, model, transistors, step, tolerance):
     landing = step_landing(plain, transistors, step, tolerance)
     if step_landing(plain, model, step, tolerance) != landing:
         raise MeasureError("the step lands on a different cycle in the model than on transistors")
-    after = cycles - 1 - landing
-    return (step_response(plain, transistors, step, tolerance, after),
-            step_response(plain, model, step, tolerance, after), after)
+    if cycles - 1 - landing < 2:
+        raise MeasureError(f"the step lands at cycle {landing}, too late to see two cycles of the answer")
+    answers = []
+    for run in (transistors, model):
+        difference = run - plain
+        answers.append(difference[landing] - difference[landing + 1:])
+    return answers[0], answers[1]
 
 
-def agreement_pct(model, transistor):
-    """Difference of the model's step response from the transistors', as a share of the latter."""
-    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor == 0:
-        raise MeasureError(f"cannot compare responses {model} and {transistor}")
-    return float(abs(model - transistor) / abs(transistor) * 100)
+def trajectory_agreement(model, transistors, step):
+    """Largest difference between two answers to a phase step over their cycles, in percent of the
+    step, and the index of the cycle where it falls."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or model.shape != transistors.shape or model.size == 0:
+        raise MeasureError(f"answers of {model.shape} and {transistors.shape} cycles cannot be compared")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise MeasureError("non-finite answers")
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError(f"cannot compare against a step of {step}")
+    difference = np.abs(model - transistors)
+    worst = int(np.argmax(difference))
+    return float(difference[worst] / abs(step) * 100), worst
 
 
 def load_raw(path, names):

@@ -197,57 +197,15 @@ def stepped_runs(step=150e-12, back=(0, 0, 10e-12, 30e-12, 45e-12, 55e-12)):
     return plain, stepped
 
 
-def test_step_response_known_answer():
-    plain, stepped = stepped_runs()
-    assert waves.step_response(plain, stepped, 150e-12, 20e-12) == pytest.approx(55e-12)
-
-
-def test_step_response_ignores_what_both_runs_share():
-    plain, stepped = stepped_runs()
-    drift = np.linspace(0, 80e-12, plain.size)
-    assert waves.step_response(plain + drift, stepped + drift, 150e-12, 20e-12) == pytest.approx(55e-12)
-
-
-def test_step_response_sign_and_size():
-    plain, stepped = stepped_runs(back=(0, 0, -10e-12, -20e-12, -30e-12, -40e-12))
-    assert waves.step_response(plain, stepped, 150e-12, 20e-12) == pytest.approx(-40e-12)
-    plain, stepped = stepped_runs(back=(0, 0, 20e-12, 60e-12, 90e-12, 110e-12))
-    assert waves.step_response(plain, stepped, 150e-12, 20e-12) == pytest.approx(110e-12)
-
-
-@pytest.mark.parametrize("case", ["no step", "wrong size", "late", "lengths", "nan"])
-def test_step_response_refuses_bad_runs(case):
-    plain, stepped = stepped_runs()
-    step = 150e-12
-    if case == "no step":
-        stepped = plain.copy()
-    elif case == "wrong size":
-        step = 75e-12 * 4
-    elif case == "late":
-        stepped = plain.copy()
-        stepped[-1] += step
-    elif case == "lengths":
-        stepped = stepped[:-1]
-    else:
-        stepped[4] = np.nan
-    with pytest.raises(waves.MeasureError):
-        waves.step_response(plain, stepped, step, 20e-12)
-
-
-def test_agreement_pct_both_orders_and_zero():
-    assert waves.agreement_pct(60e-12, 50e-12) == pytest.approx(20.0)
-    assert waves.agreement_pct(50e-12, 60e-12) == pytest.approx(100 / 6)
-    assert waves.agreement_pct(-50e-12, 50e-12) == pytest.approx(200.0)
-    with pytest.raises(waves.MeasureError):
-        waves.agreement_pct(50e-12, 0.0)
-
-
-def test_step_response_over_a_given_number_of_cycles():
+def test_step_landing_finds_the_cycle_and_its_size():
     plain, stepped = stepped_runs()
     assert waves.step_landing(plain, stepped, 150e-12, 20e-12) == 2
-    assert waves.step_response(plain, stepped, 150e-12, 20e-12, after=3) == pytest.approx(30e-12)
-    with pytest.raises(waves.MeasureError):
-        waves.step_response(plain, stepped, 150e-12, 20e-12, after=6)
+    with pytest.raises(MeasureError):
+        waves.step_landing(plain, stepped, 300e-12, 20e-12)
+    with pytest.raises(MeasureError):
+        waves.step_landing(plain, stepped, -150e-12, 20e-12)
+    with pytest.raises(MeasureError):
+        waves.step_landing(plain, plain.copy(), 150e-12, 20e-12)
 
 
 def test_edges_between_keeps_the_window():
@@ -291,7 +249,7 @@ def test_supply_power_refuses_a_wrong_sign_or_garbled_input(case):
         waves.supply_power(time, current, 1.2, start, stop)
 
 
-def shared_runs(model_back=(0, 0, 0, 12e-12, 35e-12, 55e-12, 60e-12, 62e-12),
+def shared_runs(model_back=(0, 0, 0, 12e-12, 33e-12, 57e-12, 60e-12, 62e-12),
                 transistor_back=(0, 0, 0, 15e-12, 40e-12, 60e-12), step=150e-12):
     """The model without and with the step over eight cycles, and six transistor cycles with it, all
     from the same start (48 ps decaying), the step landing on cycle 2."""
@@ -301,36 +259,46 @@ def shared_runs(model_back=(0, 0, 0, 12e-12, 35e-12, 55e-12, 60e-12, 62e-12),
     return plain, model, transistors
 
 
-def test_shared_step_answers_known_answer():
+def test_step_answers_known_answer():
     plain, model, transistors = shared_runs()
-    answer_t, answer_m, cycles = waves.shared_step_answers(plain, model, transistors, 150e-12, 20e-12)
-    assert cycles == 3
-    assert answer_t == pytest.approx(60e-12)
-    assert answer_m == pytest.approx(55e-12)
-    assert waves.agreement_pct(answer_m, answer_t) == pytest.approx(100 / 12)
+    answer_t, answer_m = waves.step_answers(plain, model, transistors, 150e-12, 20e-12)
+    assert answer_t == pytest.approx([15e-12, 40e-12, 60e-12])
+    assert answer_m == pytest.approx([12e-12, 33e-12, 57e-12])
+    assert waves.trajectory_agreement(answer_m, answer_t, 150e-12) == pytest.approx((7 / 1.5, 1))
 
 
-def test_shared_step_answers_see_a_double_and_a_swapped_sign():
-    plain, model, transistors = shared_runs(transistor_back=(0, 0, 0, 30e-12, 70e-12, 110e-12))
-    answer_t, answer_m, _ = waves.shared_step_answers(plain, model, transistors, 150e-12, 20e-12)
-    assert answer_t == pytest.approx(110e-12)
-    assert waves.agreement_pct(answer_m, answer_t) == pytest.approx(50.0)
-    plain, model, transistors = shared_runs(transistor_back=(0, 0, 0, -15e-12, -40e-12, -55e-12))
-    answer_t, answer_m, _ = waves.shared_step_answers(plain, model, transistors, 150e-12, 20e-12)
-    assert answer_t == pytest.approx(-55e-12)
-    assert waves.agreement_pct(answer_m, answer_t) == pytest.approx(200.0)
+def test_step_answers_see_a_double_and_a_swapped_sign():
+    plain, model, transistors = shared_runs(transistor_back=(0, 0, 0, 30e-12, 80e-12, 120e-12))
+    answer_t, answer_m = waves.step_answers(plain, model, transistors, 150e-12, 20e-12)
+    assert answer_t == pytest.approx([30e-12, 80e-12, 120e-12])
+    assert waves.trajectory_agreement(answer_m, answer_t, 150e-12) == pytest.approx((42.0, 2))
+    plain, model, transistors = shared_runs(transistor_back=(0, 0, 0, -15e-12, -40e-12, -60e-12))
+    answer_t, answer_m = waves.step_answers(plain, model, transistors, 150e-12, 20e-12)
+    assert answer_t == pytest.approx([-15e-12, -40e-12, -60e-12])
+    assert waves.trajectory_agreement(answer_m, answer_t, 150e-12) == pytest.approx((78.0, 2))
 
 
-def test_shared_step_answers_take_the_start_out():
+def test_step_answers_take_the_start_out():
     plain, model, transistors = shared_runs()
-    flat_plain = np.zeros_like(plain)
-    answer_t, answer_m, _ = waves.shared_step_answers(flat_plain, model - plain, transistors - plain[:6],
-                                                      150e-12, 20e-12)
-    assert (answer_t, answer_m) == pytest.approx((60e-12, 55e-12))
+    drift = np.linspace(0, 80e-12, plain.size)
+    answer_t, answer_m = waves.step_answers(plain + drift, model + drift, transistors + drift[:6],
+                                            150e-12, 20e-12)
+    assert answer_t == pytest.approx([15e-12, 40e-12, 60e-12])
+    assert answer_m == pytest.approx([12e-12, 33e-12, 57e-12])
 
 
-@pytest.mark.parametrize("case", ["short", "model short", "no step", "other cycle", "nan", "wrong size"])
-def test_shared_step_answers_refuse_missing_or_garbled_runs(case):
+def test_step_answers_count_a_start_the_model_misses():
+    # the transistors' start decays faster than the model's: it shows in every cycle's difference
+    plain, model, transistors = shared_runs()
+    transistors = transistors - np.array([0, 0, 0, 5e-12, 10e-12, 15e-12])
+    answer_t, answer_m = waves.step_answers(plain, model, transistors, 150e-12, 20e-12)
+    assert answer_t == pytest.approx([20e-12, 50e-12, 75e-12])
+    assert waves.trajectory_agreement(answer_m, answer_t, 150e-12) == pytest.approx((12.0, 2))
+
+
+@pytest.mark.parametrize("case", ["short", "model short", "no step", "other cycle", "nan", "wrong size",
+                                  "late"])
+def test_step_answers_refuse_missing_or_garbled_runs(case):
     plain, model, transistors = shared_runs()
     step = 150e-12
     if case == "short":
@@ -343,7 +311,37 @@ def test_shared_step_answers_refuse_missing_or_garbled_runs(case):
         transistors[2] -= step
     elif case == "nan":
         transistors[4] = np.nan
-    else:
+    elif case == "wrong size":
         step = 300e-12
+    else:
+        transistors = transistors[:4]
     with pytest.raises(MeasureError):
-        waves.shared_step_answers(plain, model, transistors, step, 20e-12)
+        waves.step_answers(plain, model, transistors, step, 20e-12)
+
+
+def test_trajectory_agreement_picks_the_worst_cycle_in_either_order():
+    model = np.array([10e-12, 30e-12, 50e-12])
+    transistors = np.array([13e-12, 39e-12, 51e-12])
+    assert waves.trajectory_agreement(model, transistors, 150e-12) == pytest.approx((6.0, 1))
+    assert waves.trajectory_agreement(transistors, model, 150e-12) == pytest.approx((6.0, 1))
+    assert waves.trajectory_agreement(model[::-1], transistors[::-1], 150e-12) == pytest.approx((6.0, 1))
+    assert waves.trajectory_agreement(model[:1], transistors[:1], 150e-12) == pytest.approx((2.0, 0))
+    assert waves.trajectory_agreement(model, transistors, 300e-12) == pytest.approx((3.0, 1))
+    assert waves.trajectory_agreement(model, transistors, -150e-12) == pytest.approx((6.0, 1))
+
+
+@pytest.mark.parametrize("case", ["lengths", "empty", "nan", "zero step"])
+def test_trajectory_agreement_refuses_garbled_answers(case):
+    model = np.array([10e-12, 30e-12, 50e-12])
+    transistors = np.array([13e-12, 39e-12, 51e-12])
+    step = 150e-12
+    if case == "lengths":
+        transistors = transistors[:2]
+    elif case == "empty":
+        model, transistors = model[:0], transistors[:0]
+    elif case == "nan":
+        model[1] = np.nan
+    else:
+        step = 0.0
+    with pytest.raises(MeasureError):
+        waves.trajectory_agreement(model, transistors, step)

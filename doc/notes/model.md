@@ -22,11 +22,18 @@ REF rises at ref_edge + n / f_ref, so the interval from a REF edge to the next D
 x = div_delay - ref_edge - terr, wrapped into half a period either side,
 
 which moves only with the phase error and is smooth between edges. The module puts x on INTERVAL and
-quantises it the way the transistor TDC does: floor((x - offset) / D) for 0 <= x up to 64 steps, EARLY
-(-64) for DIV up to 1 ns before REF, +64 beyond the range or earlier than that. The code leaves on
-Q0..Q7 as 8-bit two's complement. Each bit is a smooth square wave of the code (a tanh of a sine, like
-DIV), so a bit changes over a few femtoseconds of x and never steps in time. For example, with D = 8 ps
-and an offset of 10 ps, x = 110 ps gives code 12 and x = 530 ps gives +64.
+quantises it the way the transistor TDC does: floor(s(x)) for 0 <= x up to 64 steps, EARLY (-64) for
+DIV up to 1 ns before REF, +64 beyond the range or earlier than that. The code leaves on Q0..Q7 as
+8-bit two's complement. Each bit is a smooth square wave of the code (a tanh of a sine, like DIV), so
+a bit changes over a few femtoseconds of x and never steps in time.
+
+The transfer s(x) is either the fitted line, s = (x - offset) / D, or the conversions that the TDC fit
+measured at this corner. Each measured point (x_k, c_k) off both clamps puts s at c_k + 0.5, the middle
+of its code, so the model reads every fitted conversion exactly as the transistors did. Between points
+s is a straight line, and past the first and last point it carries on at the line's slope 1/D. For
+example, with D = 8 ps and an offset of 10 ps, the line gives code 12 at x = 110 ps and +64 at 530 ps.
+With the points (50 ps, 3), (100 ps, 10) and (150 ps, 12) instead, x = 80 ps reads 7 where the line
+reads 8, and x = 230 ps reads 22 where the line reads 27 (tests/test_model_tdc.py).
 
 | port | function |
 |---|---|
@@ -48,12 +55,14 @@ and an offset of 10 ps, x = 110 ps gives code 12 and x = 530 ps gives +64.
 | div_delay | time of the first DIV rising edge, the initial phase |
 | div_edge | 10-90 % time of the DIV edges |
 | ref_edge | first REF rising crossing, which must match the REF source |
-| tdc_step, tdc_offset | fitted TDC step D and offset |
+| tdc_step, tdc_offset | fitted TDC step D and offset of the line |
+| tdc_knots, tdc_xNN, tdc_cNN | measured transfer, up to 24 points of interval and code with the intervals rising; none for the line |
 | tdc_codes, early_window | range in steps (64) and the EARLY window (1 ns) |
 
-OpenVAF takes no array parameters, so the band table is 192 scalar parameters. The coarse index is
-decoded with hard thresholds, while the fine bits are smooth so that a code change does not stall the
-time step.
+OpenVAF takes no array parameters, so the band table is 192 scalar parameters and the transfer 48.
+The coarse index is decoded with hard thresholds, while the fine bits are smooth so that a code change
+does not stall the time step. The transfer picks its segment with plain if statements on the interval,
+which OpenVAF compiles as continuous-time code.
 
 ## Behavioural TDC and harness
 
@@ -92,9 +101,13 @@ the capacitance that moves the preset band there. Only the preset band is theref
 temperature, and the one or two bands that a ramp or a band search error reaches are interpolated.
 
 The TDC line is the least-squares fit of code = (x - t0) / D over the codes off both clamps, and the
-model's offset is t0 - D/2. The fit fails when a code strays more than 3 steps from the line, which a
-staircase of 6-step groups does (3.8 steps) and the transistor TDC does not (2.4 steps at worst in
-a tt run of three transients, 1.0 step in the single transient of the results below).
+model's offset is t0 - D/2. The model bench quantises on this line rather than through the measured
+points as the loop bench does. Its fit drives DIV from a kit buffer, which reads 2 to 4 codes below
+DIV from the last divider stage (see DIV at the TDC pin), so its points are not the chip's transfer,
+and bandwidth, peaking and jitter take the mean step alone. The fit fails when a code strays more than
+3 steps from the line, which a staircase of 6-step groups does (3.8 steps) and the transistor TDC does
+not (2.4 steps at worst in a tt run of three transients, 1.0 step in the single transient of the
+results below).
 
 Then the model runs go side by side with the device-noise decks of the noise budget:
 
@@ -250,10 +263,10 @@ run and the transistor run go side by side, and the model's two step runs follow
 |---|---|---|
 | dco_scan | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128 | preset band |
 | dco_fit | the same at the preset band, fine 128, then 64 and 192 | f at the preset, K_f, preset fine for 4.000 GHz, DIV phase |
-| tdc_fit | transistor TDC with its kit-cell drivers, DIV from the last divider stage with its wire load, 16 conversions from -20 to 460 ps in three transients, decoded by rtl/tdc_decode.sv | D and the line offset |
+| tdc_fit | transistor TDC with its kit-cell drivers, DIV from the last divider stage with its wire load, 16 conversions from -20 to 620 ps in three transients, decoded by rtl/tdc_decode.sv | D, the line offset and the measured transfer |
 | settle | dco.va fitted above, the last divider stage, transistor TDC, bias, kit-cell drivers, farlock_logic | lock_err_steps |
-| transistor | every block as transistors with farlock_logic, 4.0 GHz output mode, ten cycles started in lock with REF 150 ps early from the second cycle after acquire starts | div_ratio, correction_ratio and power_mw from the cycles before the step, the transistors' answer to the step |
-| model_step | the transistor run's start in the model (dco.va fitted above, pll_core, the TDC code from the model's phase state), without and with the same step | the model's answer, agree_pct |
+| transistor | every block as transistors with farlock_logic, 4.0 GHz output mode, ten cycles started in lock with REF moved earlier by the sized step from the second cycle after acquire starts | div_ratio, correction_ratio and power_mw from the cycles before the step, the transistors' answer to the step |
+| model_step | the transistor run's start in the model (dco.va fitted above, pll_core, the TDC code from the model's phase state through the measured transfer), without and with the same step | the model's answer, agree_pct |
 
 The phase error is always taken from interpolated REF and DIV crossings at the TDC pins, as
 (t_div - t_ref - t_set) / D, with t_set the setpoint's interval on the fitted TDC line. A REF edge
@@ -304,19 +317,59 @@ over other codes of the TDC's uneven line).
 ### Transistor run and agreement
 
 In the transistor run, REF is placed from the DIV edges of dco_fit, shifted by the preset's frequency
-offset, so that DIV arrives 4 steps after the setpoint, and REF moves 150 ps earlier from the second
-cycle after acquire starts. div_ratio counts DCO cycles over the DIV cycles between the hand-over and
-the step (three at tt), and power_mw is the mean supply power over the same REF cycles. The first
-fine-code change answers the REF edge 2.5 cycles before the falling edge that registered it, which
-comes before START and must come before the step. correction_ratio is the frequency change measured
-on the transistor tank over K_f alpha0 e for the error e at that edge.
+offset, so that DIV arrives 4 steps after the setpoint, and REF moves earlier by the phase step (sized
+below) from the second cycle after acquire starts. div_ratio counts DCO cycles over the DIV cycles
+between the hand-over and the step (three at tt), and power_mw is the mean supply power over the same
+REF cycles. The first fine-code change answers the REF edge 2.5 cycles before the falling edge that
+registered it, which comes before START and must come before the step. correction_ratio is the
+frequency change measured on the transistor tank over K_f alpha0 e for the error e at that edge.
 
 For the agreement (R6) the model makes two runs from the transistor run's start, DIV held at the
 error e measured at that edge, one with the same step (dco.va takes the shift as a voltage) and one
-without. Both answers are taken against the model's run without the step, from the cycle the step
-lands on to the last transistor cycle (waves.shared_step_answers), so that the start, which both
-share, cancels. agree_pct is the difference of the two answers over the transistors' answer. The step
-must land on the same cycle in both, or the bench fails.
+without. The model's TDC is the transfer measured by tdc_fit at the same corner (see DCO, divider and
+TDC view), so the model reads each interval the way the transistor TDC read it in the fit. Both
+answers are taken against the model's run without the step, which removes the start that both share.
+At every cycle after the step lands, the answer is the part of the step taken back since the landing
+(waves.step_answers). agree_pct is the largest difference between the model's answer and the
+transistors' over those cycles, in percent of the step (waves.trajectory_agreement). The step must
+land on the same cycle in both, or the bench fails.
+
+Until this version agree_pct compared one number a run, the answer at the last cycle, over the
+transistors' answer, and the model quantised on the fitted line. At ss that answer was about 35 ps,
+two TDC codes, so the figure rested on two or three code decisions, and a code that the line put one
+step off the transistor TDC moved it by several percent (see the status at tt below). The trajectory
+shows every cycle where the two part, and the step, unlike the answer, does not shrink at a slow
+corner.
+
+The step is sized so that the answer is resolved. In type-I acquire the code alpha0 e of each REF
+edge (alpha0 = 2) holds from 2.5 cycles later and moves the phase by K alpha0 e a cycle. From the
+landing (cycle 2) to the last transistor cycle (cycle 9) there are seven cycles, and
+fit.type_one_answer gives the part of the step that the loop takes back in them. The step is 150 ps,
+or larger where that would give the model an answer below 7 codes. That is the 5 codes the comparison
+needs, with a margin of 1.4 because the transistors' first correction has been 0.70 of the model's at
+ss. With the steps expected after the TDC's retune and the K_f of the loop bench's fits below, the
+bench would choose (a calculation, not a run):
+
+| corner | D | K_f | K | taken back in 7 cycles | step | model's answer |
+|---|---|---|---|---|---|---|
+| tt | 9 ps | 282 kHz/LSB | 0.063 | 0.54 | 150 ps (16.7 codes) | 9.1 codes |
+| ss | 12.5 ps | 221 kHz/LSB | 0.035 | 0.31 | 280 ps (22.4 codes) | 7.0 codes |
+| ff | 6.5 ps | 346 kHz/LSB | 0.106 | 0.90 | 150 ps (23.1 codes) | 20.8 codes |
+
+The trajectory peaks about 4 codes plus the step above the setpoint, at code 51 at ss. The step is cut
+back where that estimate would pass code 59. After the run the bench fails when a transistor cycle
+reads at or past a clamp on the fitted line, or when the transistors' answer spans fewer than 5 codes.
+The TDC fit's sweep reaches 620 ps, so that the measured transfer covers the peak at ss (about 580 ps
+with the ss offset of -71 ps below). With the present TDC at ss (D = 17.2 ps, K = 0.026) the step is
+cut back to 30 codes, the model's answer is 6.9 codes, and the transfer above code 40 is the line's,
+so at ss the answer may fall short of 5 codes until the retune lands. The bench prints the step in
+picoseconds and codes, the predicted answer, both answers at the last cycle in codes, the span of the
+transistors' answer, the lowest and highest code of the trajectory and the cycle of the largest
+difference, and writes both answers cycle by cycle to model_step/step_answers_ps.txt.
+
+correction_ratio is held between 0.5 (lock_sign) and 1.5 (lock_gain, a row of the project's own). A
+first correction 1.7 times the model's passed the lower bound alone before the TDC fit drove DIV from
+the last divider stage.
 
 The model starts from the transistor run's own DCO frequency: f_before, measured over the REF cycle
 before the first code change, stands in for the fit's frequency at the preset code. The bench prints
@@ -335,11 +388,50 @@ ss fit sweep, and the local K_f near the lock code (240 to 250 kHz/LSB) above th
 Note that the loop bench still takes K_f as the secant over fine 64 to 192, while the model bench
 takes the local slope at the lock code and the dco bench the bank currents at one band.
 
-### Loop bench status at tt
+### Agreement over the trajectory at tt
 
-The loop bench's chain at tt on this version, run alone through its loop() with at most two ngspice
-runs at a time, from the tt header and netlist that signoff writes (schematic; the DCO and the first
-divider stages of the settling run are dco.va fitted here):
+The loop bench run alone at tt by signoff sim, on 1d371b9 with the measured transfer in the model and
+the sized step (schematic, the TDC and its sections as in that version, so D is still about 12 ps):
+
+| run | result | CPU |
+|---|---|---|
+| dco_scan | 4.2696 GHz at coarse 0, 3.6458 GHz at coarse 63, preset band 24 | 27 s |
+| dco_fit | 3.99651 GHz at fine 128, K_f = 281.97 kHz/LSB, preset fine 116 | 92 s |
+| tdc_fit, 16 conversions from -20 to 620 ps | D = 11.83 ps, t0 = -39.1 ps, K = 0.0477, 15 conversions off the clamps (codes 5 to 55), at most 0.98 steps off the line | 325 s |
+| settle, 80 cycles from +4.88 steps | lock_err_steps 0.334, two words not decoded (the same raw word, at 494 and 670 ns) | 1063 s |
+| transistor, 10 cycles from +5.36 steps, REF 198.2 ps early from cycle 1 | div_ratio 32.0, power 23.61 mW, correction_ratio 1.173 | 1196 s |
+| model_step, two runs | agree_pct 2.3 | 2 s |
+| the chain | 1495 s of wall time | 2704 s |
+
+At K = 0.0477 the loop takes back 0.418 of the step in seven cycles, so 150 ps (12.7 codes) would have
+given the model 5.3 codes. The bench sized the step at 16.76 codes (198.2 ps) for the 7 codes aimed at.
+The part of the step taken back since the landing, in ps:
+
+| cycle after the landing | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| transistors | 0.07 | 0.13 | 8.93 | 29.02 | 49.14 | 68.61 | 86.37 |
+| model | 0.00 | 0.00 | 9.01 | 27.80 | 46.54 | 64.73 | 81.79 |
+
+The transistors' answer spans 7.30 codes (the model's 6.91, 7.00 predicted) and passes through codes
+30.5 to 47.4 of the fitted line. The largest difference is 4.6 ps at the seventh cycle, so agree_pct
+is 2.3 %. The old figure, the last cycle's difference over the transistors' answer, is 5.3 % on the
+same run. The two cycles before the code from the landing takes hold agree within 0.13 ps, so the
+model's start, taken from the transistors' measured error and frequency, follows theirs.
+
+The measured transfer matters at the start. The transistor run started 5.36 steps past the setpoint
+(320 ps), where the line reads code 30 and the transfer, like the transistor TDC, reads 31 (its first
+correction was 12 LSB). With the model quantising on the line instead (a development rerun of the two
+model runs from this run's saved waves, not a bench figure), the model's start recovers more slowly
+than the transistors', agree_pct is 3.2 % and the old figure 7.0 %.
+
+The chain took 45.1 CPU minutes against the plan's 50: 7.4 for the fits, 17.7 for the settling run
+and 19.9 for the transistor run, on a machine where six to eight other ngspice runs shared the cores.
+
+### Loop bench status at tt before the trajectory comparison
+
+The loop bench's chain at tt on the version before, run alone through its loop() with at most two
+ngspice runs at a time, from the tt header and netlist that signoff writes (schematic; the DCO and the
+first divider stages of the settling run are dco.va fitted here):
 
 | run | result | CPU |
 |---|---|---|
@@ -422,3 +514,4 @@ from K_f).
 | the transistor TDC failed a 2-step line bound | its codes stray up to 2.4 steps from the line at tt (missing codes) | a 3-step bound, which still fails 6-step staircases |
 | the TDC read about 3 codes later in the transistor run than its fit predicted (correction_ratio 1.71) | in the loop DIV leaves the last TSPC stage into 40 fF and rises in about 120 ps, in the fit it left a kit buffer in about 26 ps, and the TDC's DIV gate and arbiter switch later on a slow edge | the TDC fit and the settling run make DIV with the divider's last stage and wire load (correction_ratio 0.82 at tt) |
 | the step came one cycle early in the transistor run | acquire_time() put acquire one falling edge after the harness writes use_presets, but START rises one edge later | acquire_time() follows the harness, checked against a short run's START |
+| agree_pct at ss rested on two or three code decisions, and moved by several percent with where the start fell against the codes | one number a run, a 35 ps answer at ss (two codes), and a model TDC on the fitted line that read the start a code off the transistor TDC | the model quantises through the conversions measured at the corner, agree_pct is the largest difference over every cycle after the landing in percent of the step, and the step is sized from K for 7 codes of answer (2.3 % at tt, with the transistors' answer 7.3 codes) |
