@@ -499,3 +499,77 @@ Review of the corrected TDC plan
      - A fixed K below k drops a code at a diagonal boundary under mismatch.
      - K a register set with the sections, at least the largest k plus three sigma.
      - Not covered yet in the product (the K register waits for the third TDC).
+
+Review of the third landing
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - major
+     - Selecting half rate cuts the full-rate mux pair's tail, and the tank loses 4.6 to 5.8 fF,
+       moving the DCO by 24 to 30 fine LSB while lock stays high.
+     - The same tank load in both modes.
+     - Not covered yet (review_X1 pending).
+   * - X2
+     - major
+     - The slow-corner step was said to be out of reach, but raising both default section codes
+       lowers D while k stays near 10. The whole TDC at 29/31 with K = 10 reversed at diagonal
+       changes and ended conversions late at ss.
+     - Default sections 24/26 chosen from the rings measured at nine pairs and three corners, K = 12
+       (the largest k at 24/26 is 10.44), odd correction 4 from quarter-LSB sweeps at each corner.
+     - The tdc bench prints tau_L, tau_H, D, k, K - k and the code jump at each change of diagonal
+       at every corner; tdc_step, tdc_range and tdc_conversion_end in the sign-off run. The TDC
+       note gives the ring table and the quarter-LSB sweeps. tests/test_tdc_decode.py decodes ideal
+       words with k of 9.44 and 10.29 against K of 10 and 11 and finds a code fall only where K is
+       below k.
+   * - X3
+     - major
+     - SECL and SECH were writable at any time while K and the odd correction were fixed, and SECL
+       at or above SECH stops H from catching L.
+     - K and the odd correction follow the section pair (rtl/tdc_constants.sv, read back as TDC_K
+       and TDC_ODD). A section write is taken only in IDLE with enable low and only when it leaves
+       a legal pair (SECL 16 or more, SECH one to four above it); every other write is refused and
+       the old value reads back.
+     - Logic bench: writes while locked and in hold are refused with SECL, SECH, TDC_K and TDC_ODD
+       unchanged and lock kept; in idle, pairs with SECH at or below SECL, five apart, SECL 15 and
+       bits above bit 4 are refused; legal writes are taken and the constants follow; the loop
+       locks on 16/19. The planted slips sections_anytime and sections_unchecked are caught.
+       tests/test_tdc_decode.py compares the RTL table with the Python one over all 1024 pairs.
+   * - X4
+     - major
+     - Codes never appear at the change from an odd to an even diagonal (17 to 19 at tt, 18 and
+       19 at ss), and one code reads over 25 ps.
+     - Traced to the L state samplers, whose aperture differs by about 60 ps between rising and
+       falling L events, so a falling event is counted before H loses its first race. Three
+       widths of the chain's first PMOS moved the change too far and were not taken. Recorded
+       with its DNL in the TDC note; the regenerating L state latch of the third design is the
+       fix.
+     - The tdc bench prints the code jump at each change of diagonal (dnl_diagonal_lsb) at every
+       corner. The quarter-LSB sweeps at 24/26 in the TDC note measure the widest code there.
+   * - X5
+     - major
+     - model_agree compared one number a run, the first minus the last cycle of a seven-cycle
+       answer of about two codes at ss, and the model's TDC was a straight line. lock_sign had a
+       lower bound only.
+     - The model's TDC quantises through the transfer measured by the loop bench's TDC fit at
+       the same corner. agree_pct is the largest difference between the model's and the
+       transistors' answers over every cycle after the step lands, in percent of the step. The
+       step is sized at run time from the fitted loop gain so that the model answers about seven
+       codes, and the bench fails when the transistors' answer spans fewer than five. The row
+       lock_gain holds correction_ratio at most 1.5.
+     - tests/test_model_tdc.py, tests/test_model_waves.py and tests/test_loop_bench.py;
+       model_agree, lock_sign and lock_gain at tt, ss and ff in the sign-off run.
+   * - X6
+     - blocker
+     - Through the stock flow the logic was 0.441 mm2 with -4.86 ns of setup slack at the slow
+       corner and 7,026 routing violations after 14 minutes.
+     - The filter as plain arithmetic on narrow words, the clock inverted once ahead of one tree.
+     - Not covered yet (flow_route, flow_slack_slow, flow_slack_fast and review_L2 pending).

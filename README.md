@@ -45,7 +45,7 @@ nothing is extracted yet, and each names the run that made it.
 | late DIV (+2.5, +3.5 and -1 ns) and the conversion after it | read right at tt and ss, one code high after a cycle without H at ff | every conversion right | tdc bench in the same sign-off run, schematic |
 | divide ratio of the divider chain at 4.0 GHz | 32 | exactly 32 | divider bench, every corner at -40 and 125 C, schematic |
 | output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
-| logic testbench | 86 checks, no failure | no failure | logic bench, Icarus |
+| logic testbench | 109 checks, no failure | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
 | integrated jitter, 10 kHz to 40 MHz | 0.92 ps tt, 1.16 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench in the sign-off run of .ci/run (335b32b), noise budget estimate from device noise and quantisation |
 | tracking bandwidth after a cold start | 1.73 MHz tt, 1.65 ss, 1.76 ff | 0.6 to 2.0 MHz | model bench in the sign-off run of .ci/run (335b32b), calibrated gains and fitted K |
@@ -57,7 +57,7 @@ nothing is extracted yet, and each names the run that made it.
 | frequency correction over the model's, same phase error | 1.17 tt, 0.70 ss, 1.15 ff | at least 0.5 | loop bench in the same sign-off run, transistor run, schematic |
 | answer to a 150 ps phase step, model against transistors | 10.4 % tt, 1.5 % ss, 3.1 % ff | at most 20 % | loop bench in the same sign-off run, transistor run against the model from its start and its DCO frequency |
 | supply power in lock, 4.0 GHz mode | 23.6 mW | at most 90 mW | loop bench in the same sign-off run at tt, transistor run (three cycles before the step), schematic |
-| worst setup slack of the logic at the slow corner | -2.7 ns (decoder +0.88, filter +0.23 alone) | at least 0 | make timing-estimate, synthesis estimate without wires |
+| worst setup slack of the logic at the slow corner | -2.9 ns (decoder +0.92, filter +0.56 alone) | at least 0 | make timing-estimate, synthesis estimate without wires |
 
 ![Lock at tt with the transistor TDC](doc/lock_transient_loop_tt.png)
 

@@ -13,8 +13,9 @@ the events are P1 falling, P2 rising, P3 falling, P1 rising, P2 falling and P3 r
 repeats every six. Event e is node (e mod 3) + 1, falling for even e. Because both edges are raced, a
 ring gives an event every stage delay, six a lap.
 
-At the default sections (SECL = 22, SECH = 24) L makes an event every 118 ps and H every 106 ps at tt,
-so H gains D = 12.5 ps an event and k = tau_L / D is about 9.5.
+At the default sections (SECL = 24, SECH = 26) L makes an event every 111 ps and H every 100 ps at
+tt, so H gains D = 10.9 ps an event and k = tau_L / D is about 10.2. The mean code step is tau_L / K,
+9.3 ps at tt and 12.9 ps at ss with K = 12 (see "Section codes and decoder constants" below).
 
 | cell | ports | devices | contents |
 |---|---|---|---|
@@ -90,17 +91,96 @@ outputs +64 with valid low, and farlock_logic hands the loop the previous code a
 first conversion). The loop bench logs every captured word with its code and valid flag
 (tdc_words.txt) and prints invalid_words, the count after START.
 
-K = 10 is the measured k rounded up, so the code never falls at a change of diagonal. On odd
-diagonals the H complement makes H look 55 ps late, about 4.4 codes, so ODD_CORRECTION is 4.
-CODE_OFFSET is 0. tests/test_tdc_decode.py checks the Python decode on built words, against the RTL in
-Icarus, and on the words of an ideal TDC of this architecture, whose codes must rise one step at a
-time. It also builds words whose L state is one event behind or ahead of the stop's diagonal, decodes
-a word of the tdc bench that read +64 this way, and runs farlock_logic in Icarus to check that an
-invalid word repeats the previous code.
+K must be at least the largest k of the rings, or the code falls at a change of diagonal. A K above k
+only leaves codes out, so the mean step becomes tau_L / K. On odd diagonals the H complement makes H
+look late by about four codes. K and the odd correction follow the section pair:
+rtl/tdc_constants.sv tables them by SECH - SECL, the decoder takes them from the section registers,
+and TDC_K and TDC_ODD read them back (the logic note has the write rules). At the default 24/26 they
+are K = 12 and a correction of 4. CODE_OFFSET is 0. How the table was measured is given under
+Results.
+
+tests/test_tdc_decode.py checks the Python decode on built words, against the RTL in Icarus at several
+K and corrections, and on the words of an ideal TDC of this architecture, whose codes must rise one
+step at a time. With the ring delays measured at 22/24 tt (k = 9.4) and 29/31 ss (k = 10.3), ideal
+words decoded with K = 10 and 11 lose one code at the first change of diagonal (137 ps) for k = 10.3
+and K = 10, and never fall in the three other cases. The test also builds words whose L state is one
+event behind or ahead of the stop's diagonal, decodes a word of the tdc bench that read +64 this way,
+compares the Python table with tdc_constants over all 1024 pairs, and runs farlock_logic in Icarus to
+check that an invalid word repeats the previous code and that the decoder uses the constants of the
+sections.
 
 ## Results
 
-Every figure here is from the schematic with estimated wire loads, at the default sections.
+Every figure here is from the schematic with estimated wire loads.
+
+### Section codes and decoder constants
+
+The step at ss is tau_L / K, and the range at ff is 64 codes of tau_L / K at ff, where the rings run
+about 1.85 times faster. With a 6-bit code that leaves a narrow window: a step of 13.5 ps or less at ss
+and a range of 400 ps or more at ff need tau_L / K between about 12.4 and 13.5 ps at ss. We measured
+the rings at several section pairs with the tdc bench itself (signoff sim, 100 ps steps, the median
+spacing of ring events inside each conversion, which the bench now prints as tau_l_ps, tau_h_ps,
+d_ring_ps and k_ring):
+
+| SECL/SECH | tau_L tt / ss / ff (ps) | D tt / ss / ff (ps) | k tt / ss / ff |
+|---|---|---|---|
+| 16/18 | 146.0 / 203.6 / 108.0 | 16.5 / 22.8 / 12.5 | 8.85 / 8.94 / 8.67 |
+| 22/24 | 118.0 / 164.0 / 87.9 | 12.3 / 16.5 / 8.65 | 9.59 / 9.93 / 10.16 |
+| 24/26 | 111.1 / 154.6 / 83.4 | 10.9 / 14.8 / 8.35 | 10.23 / 10.44 / 9.99 |
+| 26/28 | - / 146.7 / 79.5 | - / 13.7 / 7.46 | - / 10.70 / 10.66 |
+| 28/30 | 100.9 / 140.3 / 76.1 | 9.39 / 12.9 / 6.87 | 10.75 / 10.89 / 11.08 |
+| 29/31 | 98.9 / 137.6 / 74.7 | 9.08 / 13.4 / 7.05 | 10.89 / 10.27 / 10.59 |
+| 29/30 | 98.9 / 137.6 / 74.5 | 7.31 / 10.1 / 5.38 | 13.52 / 13.59 / 13.86 |
+| 28/31 | 100.8 / 140.2 / 76.2 | 11.2 / 15.2 / 8.60 | 8.97 / 9.21 / 8.85 |
+| 27/31 | - / 143.2 / 77.8 | - / 17.6 / 10.0 | - / 8.14 / 7.78 |
+
+A dash is a run whose 100 ps sweep left too few linear points for the bench's figures. k follows
+SECH - SECL and rises a little with SECL. Mismatch adds a sigma of about 0.36 to k at k near 10, so
+K is the largest k of its row group plus about three sigma: 16 one apart, 12 two apart (13 from SECL
+27, where k reaches 11.1), 11 three apart and 10 four apart. We chose 24/26 with K = 12: tau_L / K is
+12.9 ps at ss and 6.95 ps at ff, which gives about 445 ps over 64 codes, and k is at most 10.44, 1.56
+below K. 22/24 with K = 12 would give 13.7 ps at ss, and 26/28 would leave 417 ps at ff.
+
+The odd correction came from quarter-LSB sweeps at 24/26 (signoff sim of the tdc bench in four parts
+a corner, 2.5 ps steps at tt, 3.5 ps at ss and 2 ps at ff over -50..450 ps, 201, 143 and 251
+conversions, about 46, 45 and 50 CPU minutes, decoded again with K = 12 from the printed words). At a
+change from an even to an odd diagonal the code jumps by K - k plus the error of the correction, so
+the jumps there give the true shift: 3.0 and 4.0 at the two changes of the tt sweep, 3.2 at ss and
+3.6 to 3.7 at the three of ff. A correction of 4 leaves +0.7 to +1.8 codes at those changes, so no
+code falls there. The other differences take the correction scaled by
+their D (5, 3 and 3), which is well inside K - k for each.
+
+
+### Missing codes at the change to an even diagonal
+
+The same quarter-LSB sweeps show where the missing codes come from. Diagonal d is the L event that the
+L state samplers saw before H event 0, and that view is off by polarity. A rising L event (the change
+to an odd diagonal) is seen only about 60 ps after the race would count it, so the old diagonal runs
+on past k events and the codes keep rising. A falling L event (the change to an even diagonal) is seen
+early, by about 27 ps at tt, 40 ps at ss and 19 ps at ff, while H still wins its first race. The first
+win then stays at event 0 over that stretch: one code is 2.5 to 3 steps wide and the codes before it
+never appear. At 24/26 code 24 holds from 208 to 235 ps at tt (codes 20 to 23 missing), from 288 to
+327 ps at ss (22 and 23 missing) and from 155 to 175 ps at ff (20 to 23 missing), and code 48 from 319
+to 338 ps at ff. K - k accounts for about two of those missing codes. A change to an odd diagonal
+jumps only 0.7 to 1.8 codes beyond the mean step.
+
+Just before each change to an even diagonal the same sweeps also hold one word whose first win reads a
+lap short, six codes low (at 428 ps at tt, 285 ps at ss and 317 ps at ff), so the largest reversal of
+the nominal quarter-LSB sweeps is 8, 7 and 5 LSB. Its lap flags say the stop came between H events 8
+and 11, early for a first win at event 12, which fits the stop acting on the neighbouring diagonal
+after a late L state sample (Decode above). The 25 ps sweep of the sign-off run does not land on these
+words, and tdc_monotonic stays open.
+
+The node is the L state path: each L node drives a three-inverter chain into a TSPC sampler
+(tdc_sample_en) clocked by the same chain on H1, and the TSPC sampler's aperture differs by about
+60 ps between a rising and a falling data edge. Slowing only the rising edge of the chain (the first
+PMOS at W/L 1.9, 2.7 and 5 in place of 7.7, same gate area, ss, 3.5 ps steps around the change) moved
+the change to an even diagonal 100 ps or more later for the first two, so far that the first win
+passed H event 17 and read a lap short (codes falling from 25 to 21), and about 50 ps later for the
+third, which then read two words that decode to nothing and codes 24, 26, 24 at the change. None was
+taken. A sampler with the same aperture for both edges (the regenerating L state latch of the plan) is
+the fix, and it belongs with the third design. The decoder cannot remove the effect, because the
+wide code is a real stretch of equal first wins.
 
 The 5 ps sweep was run while designing, as plain ngspice decks of the parent outside signoff (tt,
 1.2 V, 27 C, trap with a 20 ps maximum step, 101 conversions in two decks with near and far intervals
