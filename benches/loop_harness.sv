@@ -13,8 +13,8 @@ module loop_harness #(
     parameter integer ALPHA         = 8'h3a,
     parameter integer RHO           = 8'had,
     parameter integer SETPOINT      = 25,
-    parameter integer SECL          = 24,
-    parameter integer SECH          = 26,
+    parameter integer SECL          = 22,
+    parameter integer SECH          = 24,
     parameter integer WAIT_REF      = 2,
     parameter real    FAST_NS       = 1.0
 ) (

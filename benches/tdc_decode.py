@@ -6,20 +6,22 @@ EARLY_CODE = -64
 NO_STOP_CODE = 64
 
 # K and odd correction by SECH - SECL, as in rtl/tdc_constants.sv
-CONSTANTS_BY_DELTA = {1: (16, 5), 2: (12, 4), 3: (11, 3), 4: (10, 3)}
-# two apart, K is one higher from this SECL up
+CONSTANTS_BY_DELTA = {1: (17, 5), 2: (13, 3), 3: (12, 3), 4: (11, 3)}
+# two apart, K is one higher from SECL 27 and the odd correction one higher from SECL 24
 FASTER_SECL = 27
+SHORTER_STEP_SECL = 24
 LOWEST_SECL = 16
-DEFAULT_SECL = 24
-DEFAULT_SECH = 26
+DEFAULT_SECL = 22
+DEFAULT_SECH = 24
 
 
 def constants(secl, sech):
     """(K, odd correction, legal) of a pair of 5-bit section codes."""
     delta = sech - secl
     steps, odd = CONSTANTS_BY_DELTA.get(delta, (0, 0))
-    if delta == 2 and secl >= FASTER_SECL:
-        steps += 1
+    if delta == 2:
+        steps += secl >= FASTER_SECL
+        odd += secl >= SHORTER_STEP_SECL
     return steps, odd, secl >= LOWEST_SECL and delta in CONSTANTS_BY_DELTA
 
 

@@ -3,8 +3,8 @@
 
 // Decodes the transistor TDC's word on REF falling, as farlock_logic does, and logs each code
 module tdc_fit_harness #(
-    parameter integer SECL = 24,
-    parameter integer SECH = 26
+    parameter integer SECL = 22,
+    parameter integer SECH = 24
 ) (
     input  logic                  ref_clk,
     // d_cosim passes at most 32 bits a port, so the raw word comes in two

@@ -486,8 +486,10 @@ Review of the corrected TDC plan
      - major
      - 64 codes cover less than 400 ps at ff.
      - A 7-bit linear code with EARLY and LATE as flags.
-     - Not covered yet. The decoder, logic and model for the 7-bit code were built for the
-       column form's word and are kept as patches in wip/logic_tdc_word18, not in the product.
+     - tdc_range at ff in the sign-off run. The product keeps the 6-bit code: at 22/24 with K = 13
+       the 64 codes cover about 433 ps at ff, and the 25 ps sweep reads 422 ps, little margin. The
+       decoder, logic and model for the 7-bit code were built for the column form's word and are
+       kept as patches in wip/logic_tdc_word18, not in the product (tdc_code_7bit pending).
    * - W4
      - major
      - A delayed capture breaks the decode path's slack.
@@ -498,7 +500,11 @@ Review of the corrected TDC plan
      - major
      - A fixed K below k drops a code at a diagonal boundary under mismatch.
      - K a register set with the sections, at least the largest k plus three sigma.
-     - Not covered yet in the product (the K register waits for the third TDC).
+     - K follows the section pair through rtl/tdc_constants.sv (TDC_K reads it back). At the
+       default 22/24 K is 13 against a nominal k of 9.66 to 10.23 over the three corners. The tdc
+       bench prints k and K - k for the nominal run and for each mismatch sample; at 24/26 the
+       eight samples at ss gave k from 9.75 to 12.07 (sign-off run of .ci/run on 3498493), which
+       is why K is 13 and not 12.
 
 Review of the third landing
 ===========================
@@ -523,8 +529,11 @@ Review of the third landing
      - The slow-corner step was said to be out of reach, but raising both default section codes
        lowers D while k stays near 10. The whole TDC at 29/31 with K = 10 reversed at diagonal
        changes and ended conversions late at ss.
-     - Default sections 24/26 chosen from the rings measured at nine pairs and three corners, K = 12
-       (the largest k at 24/26 is 10.44), odd correction 4 from quarter-LSB sweeps at each corner.
+     - K and the odd correction follow the sections (X3). The rings were measured at nine pairs and
+       three corners and the mismatch samples at ss spread k by about 0.8 a sigma, so K is 13 two
+       apart. With K = 13 the default stays 22/24 (largest k 10.23), which gives a step of 12.7 ps
+       at ss and 422 ps of range at ff. The odd correction is 3 there, from the code jumps at the
+       changes of diagonal, and 4 from SECL 24 up, from quarter-LSB sweeps at 24/26.
      - The tdc bench prints tau_L, tau_H, D, k, K - k and the code jump at each change of diagonal
        at every corner; tdc_step, tdc_range and tdc_conversion_end in the sign-off run. The TDC
        note gives the ring table and the quarter-LSB sweeps. tests/test_tdc_decode.py decodes ideal

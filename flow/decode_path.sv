@@ -37,8 +37,8 @@ module decode_path (
             raw_captured   <= '0;
             early_captured <= 1'b0;
             done_captured  <= 1'b0;
-            secl           <= 5'd24;
-            sech           <= 5'd26;
+            secl           <= 5'd22;
+            sech           <= 5'd24;
             code           <= 8'sd64;
         end else begin
             raw_captured   <= tdc_raw;

@@ -22,8 +22,8 @@ L_TANK = 1.2e-9
 
 # Loop set-up
 SETPOINT = 25
-SECL = 24
-SECH = 26
+SECL = 22
+SECH = 24
 LATENCY = 2.5
 
 # the smallest phase step that the model and the transistors answer, REF earlier by this much

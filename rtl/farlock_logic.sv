@@ -3,8 +3,8 @@
 
 // Logic top: captures the TDC word on REF falling, decodes it and runs the loop on the decoded code
 module farlock_logic #(
-    parameter logic [4:0] SECL_DEFAULT = 5'd24,
-    parameter logic [4:0] SECH_DEFAULT = 5'd26
+    parameter logic [4:0] SECL_DEFAULT = 5'd22,
+    parameter logic [4:0] SECH_DEFAULT = 5'd24
 ) (
     input  logic                   ref_clk,
     input  logic                   rst_n,

@@ -5,8 +5,8 @@
 // following cycle, and the new DCO codes are registered on the falling edge after that, 2.5 REF cycles after
 // the edge they answer. DIV is counted in its own domain for the band search.
 module pll_core #(
-    parameter logic [4:0] SECL_DEFAULT = 5'd24,
-    parameter logic [4:0] SECH_DEFAULT = 5'd26
+    parameter logic [4:0] SECL_DEFAULT = 5'd22,
+    parameter logic [4:0] SECH_DEFAULT = 5'd24
 ) (
     input  logic              ref_clk,
     input  logic              rst_n,

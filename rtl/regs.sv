@@ -2,8 +2,8 @@
 
 // Control and status registers, written on REF falling
 module regs #(
-    parameter logic [4:0]   SECL_DEFAULT = 5'd24,
-    parameter logic [4:0]   SECH_DEFAULT = 5'd26,
+    parameter logic [4:0]   SECL_DEFAULT = 5'd22,
+    parameter logic [4:0]   SECH_DEFAULT = 5'd24,
     // One bit per IIR setting, 1 where the loop keeps its peaking within 1.3 dB at K x0.85 to x1.15
     parameter logic [255:0] IIR_LEGAL    = 256'h1001300000001003301370000001301370377
 ) (

@@ -15,15 +15,19 @@ module tdc_constants (
 
     // K and odd correction by SECH - SECL. The ring ratio k follows mainly this difference and grows a
     // little with SECL, and K must stay at or above the largest k of the pair over corners and mismatch,
-    // or codes fall at a change of diagonal. Two apart, k reaches 11.1 from SECL 27 up (28/30 at ff), so
-    // K steps to 13 there. benches/tdc_decode.py holds the same table, and tests/test_tdc_decode.py
-    // compares the two.
+    // or codes fall at a change of diagonal. Mismatch spreads k by about 7 % (one sigma), so two apart K
+    // is 13, and 14 from SECL 27, where k reaches 11.1 at ff. The odd correction is the H complement's
+    // delay in steps, which grows as the rings speed up. benches/tdc_decode.py holds the same table, and
+    // tests/test_tdc_decode.py compares the two.
     always_comb begin
         case (delta)
-            6'd1:    begin steps_per_event = 5'd16; odd_correction = 4'd5; end
-            6'd2:    begin steps_per_event = (secl >= 5'd27) ? 5'd13 : 5'd12; odd_correction = 4'd4; end
-            6'd3:    begin steps_per_event = 5'd11; odd_correction = 4'd3; end
-            6'd4:    begin steps_per_event = 5'd10; odd_correction = 4'd3; end
+            6'd1:    begin steps_per_event = 5'd17; odd_correction = 4'd5; end
+            6'd2:    begin
+                steps_per_event = (secl >= 5'd27) ? 5'd14 : 5'd13;
+                odd_correction  = (secl >= 5'd24) ? 4'd4 : 4'd3;
+            end
+            6'd3:    begin steps_per_event = 5'd12; odd_correction = 4'd3; end
+            6'd4:    begin steps_per_event = 5'd11; odd_correction = 4'd3; end
             default: begin steps_per_event = 5'd0;  odd_correction = 4'd0; end
         endcase
     end

@@ -376,16 +376,16 @@ def test_logic_top_keeps_the_previous_code_for_an_invalid_word():
     state_2 = sum(level << k for k, level in enumerate(STATE[2]))
     undecodable = state_2 | sum(1 << (FLAG_BASE + k) for k in range(36))
     words = [(undecodable, 0, 1),            # before any conversion: +64
-             (raw_word(2, 3, 2), 0, 1),      # 27
-             (undecodable, 0, 1),            # 27 again
+             (raw_word(2, 3, 2), 0, 1),      # 29
+             (undecodable, 0, 1),            # 29 again
              (undecodable, 0, 1),            # and again
-             (raw_word(1, 9, 2), 0, 1),      # 17
+             (raw_word(1, 9, 2), 0, 1),      # 19
              (0, 0, 0),                      # no stop: +64, a valid code
              (undecodable, 0, 1),            # +64 kept
              (raw_word(3, 2, 2), 1, 1),      # EARLY: -64
              (undecodable, 0, 1)]            # -64 kept
-    assert (expected(2, 3), expected(1, 9)) == (27, 17)
-    assert logic_top_codes(words) == [64, 27, 27, 27, 17, 64, 64, -64, -64]
+    assert (expected(2, 3), expected(1, 9)) == (29, 19)
+    assert logic_top_codes(words) == [64, 29, 29, 29, 19, 64, 64, -64, -64]
 
 
 def test_logic_top_decodes_with_the_constants_of_its_sections():

@@ -434,33 +434,33 @@ module tb_pll_core;
             set_dco(0.05, 32, 0.0);
             start_loop((SETPOINT + 0.5) * 8.0);
             cycles(3);
-            section_write(A_CTRL, 8'h11, 5'd24, 5'd26, "sections: defaults 24/26 with their constants");
+            section_write(A_CTRL, 8'h11, 5'd22, 5'd24, "sections: defaults 22/24 with their constants");
             wait_stable_lock(4000, cycles_to_lock);
-            section_write(A_SECH, 8'd27, 5'd24, 5'd26, "sections: SECH write while locked refused");
-            section_write(A_SECL, 8'd23, 5'd24, 5'd26, "sections: SECL write while locked refused");
+            section_write(A_SECH, 8'd25, 5'd22, 5'd24, "sections: SECH write while locked refused");
+            section_write(A_SECL, 8'd21, 5'd22, 5'd24, "sections: SECL write while locked refused");
             check(lock === 1'b1 && dut.state == S_TRACK, "sections: refused writes leave the loop locked");
             write_reg(A_CTRL, 8'h15);
             cycles(2);
             check(dut.state == S_HOLD, "sections: hold entered");
-            section_write(A_SECH, 8'd25, 5'd24, 5'd26, "sections: SECH write in hold refused");
+            section_write(A_SECH, 8'd23, 5'd22, 5'd24, "sections: SECH write in hold refused");
 
             // Idle: SECL at or above SECH, a pair more than 4 apart, SECL below 16 and bits above the field
             write_reg(A_CTRL, 8'h10);
             wait_state(S_IDLE, 8, waited);
             check(dut.state == S_IDLE, "sections: idle with enable low");
-            section_write(A_SECH, 8'd24, 5'd24, 5'd26, "sections: SECH equal to SECL refused in idle");
-            section_write(A_SECH, 8'd20, 5'd24, 5'd26, "sections: SECH below SECL refused in idle");
-            section_write(A_SECL, 8'd26, 5'd24, 5'd26, "sections: SECL equal to SECH refused in idle");
-            section_write(A_SECL, 8'd30, 5'd24, 5'd26, "sections: SECL above SECH refused in idle");
-            section_write(A_SECH, 8'd29, 5'd24, 5'd26, "sections: SECH five above SECL refused in idle");
-            section_write(A_SECH, 8'h39, 5'd24, 5'd26, "sections: SECH with bits above the field refused");
+            section_write(A_SECH, 8'd22, 5'd22, 5'd24, "sections: SECH equal to SECL refused in idle");
+            section_write(A_SECH, 8'd19, 5'd22, 5'd24, "sections: SECH below SECL refused in idle");
+            section_write(A_SECL, 8'd24, 5'd22, 5'd24, "sections: SECL equal to SECH refused in idle");
+            section_write(A_SECL, 8'd28, 5'd22, 5'd24, "sections: SECL above SECH refused in idle");
+            section_write(A_SECH, 8'd27, 5'd22, 5'd24, "sections: SECH five above SECL refused in idle");
+            section_write(A_SECH, 8'h38, 5'd22, 5'd24, "sections: SECH with bits above the field refused");
 
             // Legal writes, one register at a time, down to 16/17 and through every difference
-            section_write(A_SECL, 8'd22, 5'd22, 5'd26, "sections: 22/26 accepted in idle");
-            section_write(A_SECH, 8'd23, 5'd22, 5'd23, "sections: 22/23 accepted in idle");
-            section_write(A_SECL, 8'd19, 5'd19, 5'd23, "sections: 19/23 accepted in idle");
-            section_write(A_SECH, 8'd20, 5'd19, 5'd20, "sections: 19/20 accepted in idle");
-            section_write(A_SECL, 8'd16, 5'd16, 5'd20, "sections: 16/20 accepted in idle");
+            section_write(A_SECL, 8'd20, 5'd20, 5'd24, "sections: 20/24 accepted in idle");
+            section_write(A_SECH, 8'd21, 5'd20, 5'd21, "sections: 20/21 accepted in idle");
+            section_write(A_SECL, 8'd17, 5'd17, 5'd21, "sections: 17/21 accepted in idle");
+            section_write(A_SECH, 8'd18, 5'd17, 5'd18, "sections: 17/18 accepted in idle");
+            section_write(A_SECL, 8'd16, 5'd16, 5'd18, "sections: 16/18 accepted in idle");
             section_write(A_SECH, 8'd17, 5'd16, 5'd17, "sections: 16/17 accepted in idle");
             section_write(A_SECL, 8'd15, 5'd16, 5'd17, "sections: SECL below 16 refused in idle");
             section_write(A_SECH, 8'd18, 5'd16, 5'd18, "sections: 16/18 accepted in idle");

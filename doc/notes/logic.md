@@ -255,8 +255,8 @@ one fractional bit (120 reads as 60.0 LSB, 12 MHz at 200 kHz a LSB).
 | 0x06 | RHO | 7:4 shift, 3:0 mantissa | 0xad | read/write; tracking gain after presets |
 | 0x07 | IIR | 2 bits a stage, stage 1 in 1:0 | 0x00 | read/write; settings outside the legal list refused |
 | 0x08 | SETPOINT | 5:0, TDC steps | 25 | read/write; values outside 4..59 refused |
-| 0x09 | SECL | 4:0 | parameter SECL_DEFAULT (24) | read/write; written only in idle and to a legal pair |
-| 0x0a | SECH | 4:0 | parameter SECH_DEFAULT (26) | read/write; written only in idle and to a legal pair |
+| 0x09 | SECL | 4:0 | parameter SECL_DEFAULT (22) | read/write; written only in idle and to a legal pair |
+| 0x0a | SECH | 4:0 | parameter SECH_DEFAULT (24) | read/write; written only in idle and to a legal pair |
 | 0x0b | COARSE | 5:0 | - | read; code driven to the DCO |
 | 0x0c | FINE | 7:0 | - | read; code driven to the DCO |
 | 0x0d | PRESET_STEP_UP | 7:0, LSB/2 | 120 | read/write; step of the boundary above the preset band |
@@ -266,10 +266,10 @@ one fractional bit (120 reads as 60.0 LSB, 12 MHz at 200 kHz a LSB).
 | 0x11 | CAL_ALPHA | 7:4 shift, 3:0 mantissa | 0x3a | read; alpha from the last gain calibration |
 | 0x12 | CAL_RHO | 7:4 shift, 3:0 mantissa | 0xad | read; rho from the last gain calibration |
 | 0x13 | K_ESTIMATE | 7:0, K x 2048 | 0 | read; 255 for K above 0.1245 |
-| 0x14 | TDC_K | 4:0 | 12 at the default sections | read; decoder's TDC steps per L event for the present sections |
-| 0x15 | TDC_ODD | 3:0 | 5 at the default sections | read; decoder's correction on odd diagonals for the present sections |
+| 0x14 | TDC_K | 4:0 | 13 at the default sections | read; decoder's TDC steps per L event for the present sections |
+| 0x15 | TDC_ODD | 3:0 | 3 at the default sections | read; decoder's correction on odd diagonals for the present sections |
 
-The setpoint of 25 steps is about 200 ps at 8 ps a step. SECL_DEFAULT and SECH_DEFAULT are parameters
+The setpoint of 25 steps is about 230 ps at tt, where a step is about 9.3 ps. SECL_DEFAULT and SECH_DEFAULT are parameters
 of farlock_logic and pll_core. Because enable and use_presets are set at reset, the loop starts from the
 preset registers 10 cycles after reset is released. A harness that writes its own presets later should
 write them and then CTRL = 0x19 (enable, use_presets and restart). A cold start is CTRL = 0x09.
@@ -280,15 +280,17 @@ SECL and SECH set the section codes of the slow ring L and the fast ring H. The 
 k = tau_L / D depends mainly on SECH - SECL, and the decoder needs a K of at least the largest k,
 or the code falls at a change of diagonal. tdc_constants therefore gives K and the odd correction
 from the difference, and the decoder takes them straight from the section registers, so a section
-write changes the code scale at once. TDC_K and TDC_ODD read back the values in use. The table is
-provisional until K and the correction are measured at each pair.
+write changes the code scale at once. TDC_K and TDC_ODD read back the values in use. The values come
+from the rings measured by the tdc bench at nine pairs and three corners, with three sigma or more of
+mismatch on k added (about 7 % of k a sigma in the eight mismatch samples at ss; the TDC note has the
+measurements).
 
 | SECH - SECL | K (TDC_K) | odd correction (TDC_ODD) |
 |---|---|---|
-| 1 | 24 | 10 |
-| 2 | 12 | 5 |
-| 3 | 8 | 3 |
-| 4 | 6 | 2 |
+| 1 | 17 | 5 |
+| 2 | 13, or 14 from SECL 27 | 3, or 4 from SECL 24 |
+| 3 | 12 | 3 |
+| 4 | 11 | 3 |
 
 A pair is legal when SECL is at least 16 and SECH lies 1 to 4 above it. A write to SECL or SECH is
 accepted only while enable is low and the sequencer is in IDLE, and only when the pair it leaves is
@@ -298,8 +300,8 @@ about 1.3 times and the loop gain with it, and nothing would calibrate the gain 
 SECH is refused because H would never catch L, so every conversion would read +64.
 
 Because each write must leave a legal pair, a large move is made in steps, with SECL written first on
-the way down and SECH first on the way up. For example, 24/26 reaches 16/19 through 22/26, 22/23,
-19/23, 19/20 and 16/20. The sequence is CTRL = 0x10 (enable low), a wait until STATUS reads IDLE, the
+the way down and SECH first on the way up. For example, 22/24 reaches 16/19 through 20/24, 20/21,
+17/21, 17/18 and 16/18. The sequence is CTRL = 0x10 (enable low), a wait until STATUS reads IDLE, the
 section writes, and then a start. A start from the presets keeps ALPHA and RHO, which were chosen for
 the old step, so after a change of sections a cold start (CTRL = 0x09) is the safe choice, because its
 gain calibration measures the loop gain again.
@@ -329,7 +331,7 @@ now goes into simulating the filter's operand trees.
 | register defaults, read-back, refused writes (IIR 0xff, setpoint 0, alpha mantissa 0) | exact | pass |
 | section writes while locked and in hold | refused; SECL, SECH, TDC_K and TDC_ODD keep their values, the loop stays locked | pass |
 | section writes in idle: SECH equal to or below SECL, SECL equal to or above SECH, five apart, SECL 15, bits above bit 4 | refused, old values read back | pass |
-| legal section writes in idle, 24/26 down to 16/17 and on to 16/19 | accepted; TDC_K and TDC_ODD, and the decoder's inputs, follow tdc_constants | pass |
+| legal section writes in idle, 22/24 down to 16/17 and on to 16/19 | accepted; TDC_K and TDC_ODD, and the decoder's inputs, follow tdc_constants | pass |
 | start on 16/19 | lock, \|e\| <= 2 over 64 cycles | pass (328 cycles) |
 | presets and restart | coarse, fine and FINE take the written presets | pass |
 | settling from presets at K = 0.05, 0.025 and 0.10, and at 0.05 with IIR 0x09 | exactly 64 type-I updates, lock within 192 cycles, \|e\| <= 2 over the last 32, gear step within 1 LSB | pass (lock at cycles 74, 82, 71 and 98) |

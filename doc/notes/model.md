@@ -322,7 +322,9 @@ below) from the second cycle after acquire starts. div_ratio counts DCO cycles o
 between the hand-over and the step (three at tt), and power_mw is the mean supply power over the same
 REF cycles. The first fine-code change answers the REF edge 2.5 cycles before the falling edge that
 registered it, which comes before START and must come before the step. correction_ratio is the
-frequency change measured on the transistor tank over K_f alpha0 e for the error e at that edge.
+frequency change measured on the transistor tank over K_f alpha0 e, where e is the code that the
+fitted transfer gives the interval at that edge less the setpoint, so the model reads that edge as its
+own loop runs do. A transistor TDC that misreads the word at that edge shows as a ratio away from 1.
 
 For the agreement (R6) the model makes two runs from the transistor run's start, DIV held at the
 error e measured at that edge, one with the same step (dco.va takes the shift as a voltage) and one

@@ -13,9 +13,9 @@ the events are P1 falling, P2 rising, P3 falling, P1 rising, P2 falling and P3 r
 repeats every six. Event e is node (e mod 3) + 1, falling for even e. Because both edges are raced, a
 ring gives an event every stage delay, six a lap.
 
-At the default sections (SECL = 24, SECH = 26) L makes an event every 111 ps and H every 100 ps at
-tt, so H gains D = 10.9 ps an event and k = tau_L / D is about 10.2. The mean code step is tau_L / K,
-9.3 ps at tt and 12.9 ps at ss with K = 12 (see "Section codes and decoder constants" below).
+At the default sections (SECL = 22, SECH = 24) L makes an event every 118 ps and H every 106 ps at
+tt, so H gains D = 12.2 ps an event and k = tau_L / D is about 9.7. The mean code step is tau_L / K,
+9.3 ps at tt and 12.7 ps at ss with K = 13 (see "Section codes and decoder constants" below).
 
 | cell | ports | devices | contents |
 |---|---|---|---|
@@ -95,8 +95,8 @@ K must be at least the largest k of the rings, or the code falls at a change of 
 only leaves codes out, so the mean step becomes tau_L / K. On odd diagonals the H complement makes H
 look late by about four codes. K and the odd correction follow the section pair:
 rtl/tdc_constants.sv tables them by SECH - SECL, the decoder takes them from the section registers,
-and TDC_K and TDC_ODD read them back (the logic note has the write rules). At the default 24/26 they
-are K = 12 and a correction of 4. CODE_OFFSET is 0. How the table was measured is given under
+and TDC_K and TDC_ODD read them back (the logic note has the write rules). At the default 22/24 they
+are K = 13 and a correction of 3. CODE_OFFSET is 0. How the table was measured is given under
 Results.
 
 tests/test_tdc_decode.py checks the Python decode on built words, against the RTL in Icarus at several
@@ -135,21 +135,35 @@ d_ring_ps and k_ring):
 | 27/31 | - / 143.2 / 77.8 | - / 17.6 / 10.0 | - / 8.14 / 7.78 |
 
 A dash is a run whose 100 ps sweep left too few linear points for the bench's figures. k follows
-SECH - SECL and rises a little with SECL. Mismatch adds a sigma of about 0.36 to k at k near 10, so
-K is the largest k of its row group plus about three sigma: 16 one apart, 12 two apart (13 from SECL
-27, where k reaches 11.1), 11 three apart and 10 four apart. We chose 24/26 with K = 12: tau_L / K is
-12.9 ps at ss and 6.95 ps at ff, which gives about 445 ps over 64 codes, and k is at most 10.44, 1.56
-below K. 22/24 with K = 12 would give 13.7 ps at ss, and 26/28 would leave 417 ps at ff.
+SECH - SECL and rises a little with SECL. Mismatch spreads it more than we first assumed: the eight
+fixed-seed samples of the sign-off run at ss (24/26, the run of .ci/run on 3498493) gave k of 9.75,
+9.80, 9.86, 10.14, 10.32, 10.77, 11.24 and 12.07, about 0.8 a sigma, and the last is above the K = 12
+we had picked from the nominal rings. K is therefore the largest nominal k of its row group plus three
+sigma or more: 17 one apart, 13 two apart (14 from SECL 27, where k reaches 11.1), 12 three apart and
+11 four apart.
 
-The odd correction came from quarter-LSB sweeps at 24/26 (signoff sim of the tdc bench in four parts
-a corner, 2.5 ps steps at tt, 3.5 ps at ss and 2 ps at ff over -50..450 ps, 201, 143 and 251
-conversions, about 46, 45 and 50 CPU minutes, decoded again with K = 12 from the printed words). At a
-change from an even to an odd diagonal the code jumps by K - k plus the error of the correction, so
-the jumps there give the true shift: 3.0 and 4.0 at the two changes of the tt sweep, 3.2 at ss and
-3.6 to 3.7 at the three of ff. A correction of 4 leaves +0.7 to +1.8 codes at those changes, so no
-code falls there. The other differences take the correction scaled by
-their D (5, 3 and 3), which is well inside K - k for each.
+With K = 13 the window of the 6-bit code closes around 22/24. There tau_L / K is 12.6 ps at ss and
+6.76 ps at ff, about 433 ps over 64 codes, and k is at most 10.23, 2.8 below K. The three candidates
+were run through the whole tdc bench (signoff sim, schematic, nominal):
 
+| sections, K | step at ss | range at ff | conversion end at ss | undecided bits tt / ss / ff |
+|---|---|---|---|---|
+| 24/26, K = 12 | 13.2 ps | 408 ps | 3.15 ns | 11 / 12 / 6 |
+| 21/23, K = 13 | 13.45 ps | 435 ps | 3.85 ns | 9 / 15 / 11 |
+| 22/24, K = 13 (default) | 12.72 ps | 422 ps | 3.56 ns | 10 / 9 / 1 |
+
+24/26 with K = 13 would leave about 410 ps at ff before the offset, and 21/23 ends its conversion of
+DIV at +1.3 ns after 3.7 ns at ss. The old default, 22/24 with K = 10, gave 16.39 ps at ss and 9, 8 and
+1 undecided bits.
+
+The odd correction was measured on quarter-LSB sweeps at 24/26 (signoff sim of the tdc bench in four
+parts a corner, 2.5 ps steps at tt, 3.5 ps at ss and 2 ps at ff over -50..450 ps, 201, 143 and 251
+conversions, about 46, 45 and 50 CPU minutes, decoded again from the printed words). At a change from
+an even to an odd diagonal the code jumps by K - k plus the error of the correction, so the jumps there
+give the true shift: 3.0 and 4.0 at the two changes of the tt sweep, 3.2 at ss and 3.6 to 3.7 at the
+three of ff, which sets 4 from SECL 24 up. At 22/24 the same jumps on the 25 ps sweeps of the whole
+bench give 2.0 to 3.3 (tt), 2.9 (ss) and 2.5 to 2.8 (ff), so the correction there is 3. The other
+differences take the correction scaled by their D (5, 3 and 3), well inside K - k for each.
 
 ### Missing codes at the change to an even diagonal
 
@@ -181,6 +195,12 @@ third, which then read two words that decode to nothing and codes 24, 26, 24 at 
 taken. A sampler with the same aperture for both edges (the regenerating L state latch of the plan) is
 the fix, and it belongs with the third design. The decoder cannot remove the effect, because the
 wide code is a real stretch of equal first wins.
+
+### Earlier figures at K = 10
+
+The figures from here to the end of Results were taken at 22/24 with the decoder's former constants,
+K = 10 and a correction of 4. The rings are the same, so tau_L, tau_H, D and the conversion ends still
+hold, while codes, steps and DNL read differently now.
 
 The 5 ps sweep was run while designing, as plain ngspice decks of the parent outside signoff (tt,
 1.2 V, 27 C, trap with a 20 ps maximum step, 101 conversions in two decks with near and far intervals
@@ -301,12 +321,18 @@ metastable L state sample, so this one was kept.
   diagonal 1, whose flags are all clear. The decoder now reads these on diagonal 2 (code 20, as the
   next interval). A regenerating latch after the three state samplers would remove the disagreement
   at its source; it is not built.
-- D is 12.5 ps against the 10 ps aim. One section unit moves a stage by about 4 ps, too coarse to
-  trim D finer, and a D below about 10.5 ps would push the largest first win past the event-17 lap
-  flag once the odd-diagonal offset is added.
-- DNL reaches +1.9 LSB with six missing codes in the 5 ps sweep. The latch and sampler pairs of each
-  column have offsets of their own, and the L state boundary differs by edge (-20 ps for L falling,
-  +40 ps for L rising events).
+- D is 12.2 ps at tt and 16.6 ps at ss at the default 22/24, against the plan's 10 and 12 ps. The
+  mean code step is tau_L / K and meets the step row, but the rings resolve D, so K - k (about three
+  codes in every K) are missing codes. Raising both section codes lowers D while k stays near 10,
+  but it also shortens the range at ff, which a 6-bit code cannot afford (tdc_code_7bit).
+- DNL: at a change to an even diagonal about 2 to 4 codes are missing and the next code is 2 to 3
+  steps wide (see "Missing codes at the change to an even diagonal"). Inside a diagonal the column
+  latches and samplers have offsets of their own, so one first-win event can cover 2.5 ps and the
+  next 20 ps at tt, and a bubble in the flags (a race won with the next one lost) reads a lap high.
+- In the loop bench's transistor run at ss on 3498493 (24/26, K = 12) the word 31a7cf9e1e2 came
+  back at the second edge after START and read 34 where its neighbours read 29 to 31, the lap added
+  by the late stop described in the first item. The first correction answered it, so lock_gain
+  read 1.77 at ss.
 - The TDC has 1324 devices and takes about 23 s of CPU per reference cycle at tt, against about 900
   and 9 s in the plan. The latches with their dummy loads, the samplers and the kit delay cells of the
   clear window dominate.
