@@ -12,7 +12,7 @@ module loop_harness #(
     parameter integer ALPHA0        = 8'h02,
     parameter integer ALPHA         = 8'h3a,
     parameter integer RHO           = 8'had,
-    parameter integer SETPOINT      = 25,
+    parameter integer SETPOINT      = 30,
     parameter integer SECL          = 22,
     parameter integer SECH          = 24,
     parameter integer WAIT_REF      = 2,

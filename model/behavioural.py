@@ -38,7 +38,7 @@ class LoopSetup:
     offset_ps: float = 0.0
     # measured TDC transfer as (interval in s, code), empty for the line alone
     tdc_points: list = field(default_factory=list)
-    setpoint: int = 25
+    setpoint: int = 30
     alpha0: int = decks.ALPHA0
     alpha: int = decks.ALPHA
     rho: int = decks.RHO

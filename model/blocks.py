@@ -21,7 +21,7 @@ F_TARGET = 4.0e9
 L_TANK = 1.2e-9
 
 # Loop set-up
-SETPOINT = 25
+SETPOINT = 30
 SECL = 22
 SECH = 24
 LATENCY = 2.5

@@ -9,7 +9,7 @@ module model_harness #(
     parameter integer ALPHA0        = 8'h02,
     parameter integer ALPHA         = 8'h3a,
     parameter integer RHO           = 8'had,
-    parameter integer SETPOINT      = 25,
+    parameter integer SETPOINT      = 30,
     parameter integer STEP_UP       = 120,
     parameter integer STEP_DOWN     = 120,
     parameter integer FORCE_ALPHA   = 0,

@@ -99,7 +99,7 @@ module regs #(
             alpha         <= ALPHA_DEFAULT;
             rho           <= RHO_DEFAULT;
             iir           <= 8'h00;
-            setpoint      <= 6'd25;
+            setpoint      <= 6'd30;
             secl          <= SECL_DEFAULT;
             sech          <= SECH_DEFAULT;
             preset_step_up   <= STEP_DEFAULT;

@@ -3,7 +3,7 @@
 // Self-checking testbench of pll_core closed around the behavioural loop model
 module tb_pll_core;
 
-    localparam int SETPOINT = 25;
+    localparam int SETPOINT = 30;
 
     `include "farlock_map.svh"
 
@@ -319,7 +319,7 @@ module tb_pll_core;
         read_reg(A_RHO, value);
         check(value == 8'had, "RHO default 13/1024");
         read_reg(A_SETPOINT, value);
-        check(value == 8'd25, "SETPOINT default 25");
+        check(value == 8'd30, "SETPOINT default 30");
         check(tdc_rstb === 1'b1, "TDC released after reset");
         read_reg(A_STEP_UP_P, value);
         check(value == 8'd120, "coarse step presets default to 60 LSB");
@@ -337,7 +337,7 @@ module tb_pll_core;
         write_reg(A_IIR, 8'h00);
         write_reg(A_SETPOINT, 8'd0);
         read_reg(A_SETPOINT, value);
-        check(value == 8'd25, "setpoint at the edge of the TDC range refused");
+        check(value == 8'd30, "setpoint at the edge of the TDC range refused");
         write_reg(A_ALPHA, 8'h30);
         read_reg(A_ALPHA, value);
         check(value == 8'h3a, "zero proportional gain refused");

@@ -254,7 +254,7 @@ one fractional bit (120 reads as 60.0 LSB, 12 MHz at 200 kHz a LSB).
 | 0x05 | ALPHA | 7:4 shift, 3:0 mantissa | 0x3a | read/write; tracking gain after presets; mantissa 0 refused |
 | 0x06 | RHO | 7:4 shift, 3:0 mantissa | 0xad | read/write; tracking gain after presets |
 | 0x07 | IIR | 2 bits a stage, stage 1 in 1:0 | 0x00 | read/write; settings outside the legal list refused |
-| 0x08 | SETPOINT | 5:0, TDC steps | 25 | read/write; values outside 4..59 refused |
+| 0x08 | SETPOINT | 5:0, TDC steps | 30 | read/write; values outside 4..59 refused |
 | 0x09 | SECL | 4:0 | parameter SECL_DEFAULT (22) | read/write; written only in idle and to a legal pair |
 | 0x0a | SECH | 4:0 | parameter SECH_DEFAULT (24) | read/write; written only in idle and to a legal pair |
 | 0x0b | COARSE | 5:0 | - | read; code driven to the DCO |
@@ -269,7 +269,9 @@ one fractional bit (120 reads as 60.0 LSB, 12 MHz at 200 kHz a LSB).
 | 0x14 | TDC_K | 4:0 | 13 at the default sections | read; decoder's TDC steps per L event for the present sections |
 | 0x15 | TDC_ODD | 3:0 | 3 at the default sections | read; decoder's correction on odd diagonals for the present sections |
 
-The setpoint of 25 steps is about 230 ps at tt, where a step is about 9.3 ps. SECL_DEFAULT and SECH_DEFAULT are parameters
+The setpoint of 30 steps is about 285 ps at tt, where a step is about 9.3 ps. It sits inside the TDC's
+third diagonal (codes 26 to 38 at 22/24), clear of the wide code at the start of a diagonal (TDC note),
+and the gain calibration's step of 8 codes upwards stays inside the same diagonal. SECL_DEFAULT and SECH_DEFAULT are parameters
 of farlock_logic and pll_core. Because enable and use_presets are set at reset, the loop starts from the
 preset registers 10 cycles after reset is released. A harness that writes its own presets later should
 write them and then CTRL = 0x19 (enable, use_presets and restart). A cold start is CTRL = 0x09.

@@ -182,8 +182,8 @@ Just before each change to an even diagonal the same sweeps also hold one word w
 lap short, six codes low (at 428 ps at tt, 285 ps at ss and 317 ps at ff), so the largest reversal of
 the nominal quarter-LSB sweeps is 8, 7 and 5 LSB. Its lap flags say the stop came between H events 8
 and 11, early for a first win at event 12, which fits the stop acting on the neighbouring diagonal
-after a late L state sample (Decode above). The 25 ps sweep of the sign-off run does not land on these
-words, and tdc_monotonic stays open.
+after a late L state sample (Decode above). The 25 ps sweeps of the tdc bench at 22/24 (signoff sim
+at each corner) hold no such word, and tdc_monotonic stays open.
 
 The node is the L state path: each L node drives a three-inverter chain into a TSPC sampler
 (tdc_sample_en) clocked by the same chain on H1, and the TSPC sampler's aperture differs by about
