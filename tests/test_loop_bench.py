@@ -93,12 +93,13 @@ def test_size_step_grows_where_the_loop_is_slow():
 
 
 def test_size_step_stays_below_the_top_code():
-    # ss before the retune: K = 0.0258 at 17.18 ps would need 30.6 codes, and 30 reach code 59
+    # K = 0.0258 at 17.18 ps would need 30.6 codes, and from the setpoint of 30 and four steps of start
+    # error 25 codes reach code 59
     step, predicted = loop.size_step(0.0258, 17.18e-12)
-    assert step == pytest.approx(30 * 17.18e-12)
-    assert predicted == pytest.approx(30 * fit.type_one_answer(0.0258, 2.0, 2.5, 7))
+    assert step == pytest.approx(25 * 17.18e-12)
+    assert predicted == pytest.approx(25 * fit.type_one_answer(0.0258, 2.0, 2.5, 7))
     step, _ = loop.size_step(0.0627, 4e-12)
-    assert step == pytest.approx(120e-12)
+    assert step == pytest.approx(100e-12)
 
 
 def step_runs(transistor_back, model_back=(0, 0, 0, 20e-12, 55e-12, 90e-12, 120e-12, 140e-12, 155e-12, 165e-12),
@@ -122,8 +123,8 @@ def test_agreement_known_answer_in_codes():
     assert result["agree_pct"] == pytest.approx(7.5)
     assert result["worst"] == 6
     assert result["span_codes"] == pytest.approx(15.0)
-    assert result["high_code"] == pytest.approx(25 + 4 * 0.9 ** 2 + 20)
-    assert result["low_code"] == pytest.approx(25 + 4 * 0.9)
+    assert result["high_code"] == pytest.approx(30 + 4 * 0.9 ** 2 + 20)
+    assert result["low_code"] == pytest.approx(30 + 4 * 0.9)
     loop.check_resolved(result)
 
 
