@@ -19,14 +19,15 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - 124 s
      - signoff sim, dco bench, tt, two temperatures in 247 s
    * - tdc
-     - 33 conversions (25 ps steps over -50..450 ps, six points out to -1 and +1.3 ns, three
-       late-DIV cases each followed by a 200 ps conversion, one warm-up)
-     - 633 s tt, 685 s ss, 638 s ff
-     - signoff sim, tdc bench, about 18 s a conversion
+     - 37 conversions (25 ps steps over -50..450 ps, four more at 12.5 ps spacing from 412.5 to
+       487.5 ps, six points out to -1 and +1.3 ns, three late-DIV cases each followed by a 200 ps
+       conversion, one warm-up)
+     - 684 s tt, 731 s ss, 645 s ff
+     - sign-off run of .ci/run on 06f48f7, about 18 s a conversion
    * - tdc, mismatch sample
      - 5 conversions (100 ps steps over 50..450 ps) and one warm-up
-     - 190 to 203 s
-     - sign-off run of .ci/run, ss
+     - 117 to 132 s
+     - sign-off run of .ci/run on 06f48f7, ss
    * - tdc, monotonic sweep
      - 143 conversions a run (3.5 ps steps over -50..450 ps), nominal and eight samples at ss, in
        four parts side by side
@@ -142,3 +143,18 @@ are back at five intervals.
 .ci/run on a clean clone of 8e51e32, the same benches with the samples at five intervals again, ended
 SIGNOFF OPEN in 2179 s of wall time and 222 CPU minutes of user time, the project's tests (569 passed)
 taking 1134 s beside the sign-off; every mismatch sample printed its figures.
+
+With the TDC's section table, the model's measured TDC transfer and the sized phase step, three runs of
+.ci/run on clean clones (read-only shared folder beside it, empty HOME) were made. On 3498493 (24/26,
+K = 12) it passed SIGNOFF OPEN in 2874 s of wall time and 270 CPU minutes, with other simulations
+sharing the machine. On 682f27d (22/24, K = 13, setpoint 25) it failed in 2942 s and 304 CPU minutes:
+the settling runs wandered over the wide TDC code at the setpoint (lock 3.17 steps at tt). Code 25 is
+then a first win near H event 15 of the second diagonal, so each conversion runs about 1 ns longer
+than at the setpoint of 30, which accounts for much of the extra CPU. On 06f48f7 (setpoint 30) it
+ended SIGNOFF OPEN in 2628 s of wall time and 278 CPU minutes of user time. There the loop bench's
+chains took 3116 to 3230 s of CPU a corner (TDC fit 407 to 421 s, settling run 1119 to 1284 s,
+transistor run 1318 to 1421 s), the model bench 470 to 496 s a corner, the tdc bench 645 to 731 s a
+corner and 117 to 132 s a mismatch sample, and the project's tests (611 passed) 1569 s beside the
+sign-off. That is over the budget of about 240 CPU minutes (signoff/pending, ci_cpu_time). The loop
+bench's TDC fit now sweeps to 620 ps and its transistor run answers a larger step at ss, and the tests
+run two more planted slips through the logic bench.

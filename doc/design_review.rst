@@ -200,8 +200,9 @@ A (analog blocks).
      - The decoder assumed k = 14 against a measured 16.1, so the code fell at every change of
        diagonal.
      - K is the measured k at the default sections, rounded up.
-     - Built: K = 10 from the measured k = 9.5 at the default sections (SECL = 22, SECH = 24), in
-       rtl/tdc_decode.sv and its Python mirror.
+     - Built: K follows the sections through rtl/tdc_constants.sv and its Python mirror, 13 at the
+       default 22/24 against k of 9.66 to 10.23 at the three corners and up to 11.24 in the
+       mismatch samples at ss; the tdc bench prints k and K - k (see W5 and X2).
    * - T6
      - major
      - ENH was gated by the REF/DIV arbiter, so DIV within about 130 ps of REF started H late.
@@ -535,7 +536,8 @@ Review of the third landing
        at ss and 422 ps of range at ff. The odd correction is 3 there, from the code jumps at the
        changes of diagonal, and 4 from SECL 24 up, from quarter-LSB sweeps at 24/26.
      - The tdc bench prints tau_L, tau_H, D, k, K - k and the code jump at each change of diagonal
-       at every corner; tdc_step, tdc_range and tdc_conversion_end in the sign-off run. The TDC
+       at every corner; tdc_step, tdc_range and tdc_conversion_end in the sign-off run (run of
+       .ci/run on 06f48f7: 12.72 ps at ss, 422 ps at ff, 3.56 ns at ss). The TDC
        note gives the ring table and the quarter-LSB sweeps. tests/test_tdc_decode.py decodes ideal
        words with k of 9.44 and 10.29 against K of 10 and 11 and finds a code fall only where K is
        below k.
@@ -575,7 +577,9 @@ Review of the third landing
        codes, and the bench fails when the transistors' answer spans fewer than five. The row
        lock_gain holds correction_ratio at most 1.5.
      - tests/test_model_tdc.py, tests/test_model_waves.py and tests/test_loop_bench.py;
-       model_agree, lock_sign and lock_gain at tt, ss and ff in the sign-off run.
+       model_agree, lock_sign and lock_gain at tt, ss and ff in the sign-off run. In the run of
+       .ci/run on 06f48f7 the transistors answered 10.3, 7.4 and 22.0 codes at tt, ss and ff,
+       agree_pct was 2.5, 1.4 and 1.9 % and correction_ratio 1.03, 0.83 and 1.28.
    * - X6
      - blocker
      - Through the stock flow the logic was 0.441 mm2 with -4.86 ns of setup slack at the slow

@@ -23,45 +23,47 @@ fine bank of MOS varactors. A CML buffer drives the output at 4.0 GHz, or at 2.0
 ## Results
 
 Every analog block exists as transistors, and the logic is complete: band search, closed-loop gain
-calibration, coarse-step calibration, drift tracking, presets, an acquire timeout and a filter whose
-gear shift is hitless. At tt the closed loop with the transistor TDC, bias, kit-cell drivers and the
-RTL around a behavioural DCO and divider fitted at that corner locks from +60 ps of phase error and
-stays within 0.33 TDC steps over its last 32 cycles (lock_tt), and the loop locks the same way at ss
-and ff (0.85 and 0.69 steps) in the sign-off run. The model, started from the transistor run's own
-DCO frequency, answers a 150 ps phase step within 10.4 %, 1.5 % and 3.1 % of the transistors at tt,
-ss and ff (loop bench in the sign-off run of .ci/run on 335b32b). The model, fitted at each corner from transistor runs made in the
-same command, meets bandwidth, peaking, lock time and the temperature ramp at every corner and
-jitter at tt and ss. Every transistor figure is from the schematic,
-nothing is extracted yet, and each names the run that made it.
+calibration, coarse-step calibration, drift tracking, presets, an acquire timeout, a filter whose
+gear shift is hitless and TDC constants that follow the section registers. At tt the closed loop with
+the transistor TDC, bias, kit-cell drivers and the RTL around a behavioural DCO and divider fitted at
+that corner locks from +60 ps of phase error and stays within 0.57 TDC steps over its last 32 cycles
+(lock_tt), and the loop locks the same way at ss and ff (0.52 and 0.78 steps). The model, started from
+the transistor run's own DCO frequency and reading the TDC through the transfer measured at the same
+corner, follows the transistors' answer to a phase step within 2.5 %, 1.4 % and 1.9 % of the step at
+tt, ss and ff. The model, fitted at each corner from transistor runs made in the same command, meets
+bandwidth, peaking, lock time and the temperature ramp at every corner and jitter at tt and ss. These
+figures come from the sign-off run of .ci/run on 06f48f7 unless a row says otherwise. Every transistor
+figure is from the schematic, nothing is extracted yet, and each names the run that made it.
 
 | figure | result | limit | run, source |
 |---|---|---|---|
 | DCO lowest frequency, largest codes | 3.59 to 3.69 GHz | at most 3.90 GHz | dco bench, every corner at -40 and 125 C, schematic |
 | DCO highest frequency, smallest codes | 4.35 to 4.39 GHz | at least 4.10 GHz | dco bench, every corner at -40 and 125 C, schematic |
 | smallest overlap of adjacent coarse bands | 74.8 % of the fine span | at least 10 % | dco bench, ss, schematic |
-| TDC mean step | 11.7 ps tt, 16.4 ps ss, 8.6 ps ff | at most 15 ps | tdc bench in the sign-off run of .ci/run (335b32b), schematic |
-| TDC range | 699 ps tt, 1000 ps ss, 523 ps ff | at least 400 ps | tdc bench in the sign-off run of .ci/run (335b32b), schematic |
-| TDC conversion end after REF | 3.59 ns ss | at most 3.7 ns | tdc bench in the same sign-off run, schematic (3.95 ns with 30 fF more a ring node, make tdc-wire) |
-| late DIV (+2.5, +3.5 and -1 ns) and the conversion after it | read right at tt and ss, one code high after a cycle without H at ff | every conversion right | tdc bench in the same sign-off run, schematic |
+| TDC mean step, default sections 22/24 | 9.31 ps tt, 12.72 ps ss, 6.91 ps ff | at most 15 ps | tdc bench in the sign-off run of .ci/run (06f48f7), schematic |
+| TDC range | 549 ps tt, 700 ps ss, 422 ps ff | at least 400 ps | tdc bench in the same sign-off run, schematic |
+| TDC conversion end after REF | 3.56 ns ss | at most 3.7 ns | tdc bench in the same sign-off run, schematic (3.95 ns with 30 fF more a ring node, make tdc-wire at 22/24 before the section table) |
+| late DIV (+2.5, +3.5 and -1 ns) and the conversion after it | read right at tt and ss; at ff the conversion after each late case reads one code above the sweep's, at a code edge | every conversion right | tdc bench in the same sign-off run, schematic |
 | divide ratio of the divider chain at 4.0 GHz | 32 | exactly 32 | divider bench, every corner at -40 and 125 C, schematic |
 | output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
 | logic testbench | 109 checks, no failure | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
-| integrated jitter, 10 kHz to 40 MHz | 0.92 ps tt, 1.16 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench in the sign-off run of .ci/run (335b32b), noise budget estimate from device noise and quantisation |
-| tracking bandwidth after a cold start | 1.73 MHz tt, 1.65 ss, 1.76 ff | 0.6 to 2.0 MHz | model bench in the sign-off run of .ci/run (335b32b), calibrated gains and fitted K |
-| peaking | 1.17 dB tt, 1.20 ss, 1.29 ff | at most 1.5 dB | model bench in the sign-off run of .ci/run (335b32b), calibrated gains and fitted K, second accumulator included |
-| lock from presets, to within two TDC steps | 1.18 us tt, 1.16 ss, 1.24 ff | at most 4 us | model bench in the sign-off run of .ci/run (335b32b), model |
-| temperature ramp -40 to 125 C in 50 us: slips, largest error | no slip; 18.6 ps tt, 11.2 ps ss, 18.8 ps ff | no slip, at most 20 ps | model bench in the sign-off run of .ci/run (335b32b), model with the second accumulator in tracking |
-| worst phase error, last 32 of 80 cycles, +60 ps start | 0.33 TDC steps tt, 0.85 ss, 0.69 ff | at most 2 | loop bench in the sign-off run of .ci/run (335b32b), settling run: dco.va fitted at the corner, last divider stage, transistor TDC, bias and drivers, RTL in d_cosim |
+| integrated jitter, 10 kHz to 40 MHz | 0.81 ps tt, 0.99 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench in the sign-off run of .ci/run (06f48f7), noise budget estimate from device noise and quantisation |
+| tracking bandwidth after a cold start | 1.72 MHz tt, 1.74 ss, 1.72 ff | 0.6 to 2.0 MHz | model bench in the same sign-off run, calibrated gains and fitted K |
+| peaking | 1.25 dB tt, 1.08 ss, 1.44 ff | at most 1.5 dB | model bench in the same sign-off run, calibrated gains and fitted K, second accumulator included |
+| lock from presets, to within two TDC steps | 1.18 us tt, 1.20 ss, 1.29 ff | at most 4 us | model bench in the same sign-off run, model |
+| temperature ramp -40 to 125 C in 50 us: slips, largest error | no slip; 14.8 ps tt, 15.7 ps ss, 17.6 ps ff | no slip, at most 20 ps | model bench in the same sign-off run, model with the second accumulator in tracking |
+| worst phase error, last 32 of 80 cycles, +60 ps start | 0.57 TDC steps tt, 0.52 ss, 0.78 ff | at most 2 | loop bench in the sign-off run of .ci/run (06f48f7), settling run: dco.va fitted at the corner, last divider stage, transistor TDC, bias and drivers, RTL in d_cosim |
 | DCO cycles per DIV cycle, every block as transistors | 32.0 at tt, ss and ff | 31.9 to 32.1 | loop bench in the same sign-off run, transistor run (three cycles before the step), schematic |
-| frequency correction over the model's, same phase error | 1.17 tt, 0.70 ss, 1.15 ff | at least 0.5 | loop bench in the same sign-off run, transistor run, schematic |
-| answer to a 150 ps phase step, model against transistors | 10.4 % tt, 1.5 % ss, 3.1 % ff | at most 20 % | loop bench in the same sign-off run, transistor run against the model from its start and its DCO frequency |
-| supply power in lock, 4.0 GHz mode | 23.6 mW | at most 90 mW | loop bench in the same sign-off run at tt, transistor run (three cycles before the step), schematic |
-| worst setup slack of the logic at the slow corner | -2.9 ns (decoder +0.92, filter +0.56 alone) | at least 0 | make timing-estimate, synthesis estimate without wires |
+| frequency correction over the model's, same phase error | 1.03 tt, 0.83 ss, 1.28 ff | 0.5 to 1.5 | loop bench in the same sign-off run, transistor run, schematic |
+| answer to a phase step, model against transistors, largest cycle difference over the step | 2.5 % tt (150 ps step, 10.3 codes of answer), 1.4 % ss (285 ps, 7.4 codes), 1.9 % ff (150 ps, 22.0 codes) | at most 20 % | loop bench in the same sign-off run, transistor run against the model from its start, its DCO frequency and the measured TDC transfer |
+| supply power in lock, 4.0 GHz mode | 23.5 mW | at most 90 mW | loop bench in the same sign-off run at tt, transistor run (three cycles before the step), schematic |
+| worst setup slack of the logic at the slow corner | -2.9 ns (decoder +0.92, filter +0.56 alone) | at least 0 | make timing-estimate on the decoder with the section table, synthesis estimate without wires |
 
 ![Lock at tt with the transistor TDC](doc/lock_transient_loop_tt.png)
 
-The plot above is the settling run of the loop bench run alone at tt (model DCO and first divider
+The plot above is the settling run of the loop bench run alone at tt, made before the present section
+defaults, decoder constants and setpoint (model DCO and first divider
 stages, schematic last divider stage, TDC, bias and drivers, RTL in d_cosim), drawn by
 model/plot_lock.py from the phase errors the bench writes. The dashed line is the shift from type I to
 type II. With 2.5 cycles of latency the type-I acquire pulls the error from 5.4 steps to within one

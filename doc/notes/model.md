@@ -349,22 +349,21 @@ landing (cycle 2) to the last transistor cycle (cycle 9) there are seven cycles,
 fit.type_one_answer gives the part of the step that the loop takes back in them. The step is 150 ps,
 or larger where that would give the model an answer below 7 codes. That is the 5 codes the comparison
 needs, with a margin of 1.4 because the transistors' first correction has been 0.70 of the model's at
-ss. With the steps expected after the TDC's retune and the K_f of the loop bench's fits below, the
-bench would choose (a calculation, not a run):
+ss. In the sign-off run of .ci/run on 06f48f7 (default sections 22/24, K = 13, setpoint 30, loop
+bench, schematic) the bench chose and measured:
 
-| corner | D | K_f | K | taken back in 7 cycles | step | model's answer |
-|---|---|---|---|---|---|---|
-| tt | 9 ps | 282 kHz/LSB | 0.063 | 0.54 | 150 ps (16.7 codes) | 9.1 codes |
-| ss | 12.5 ps | 221 kHz/LSB | 0.035 | 0.31 | 280 ps (22.4 codes) | 7.0 codes |
-| ff | 6.5 ps | 346 kHz/LSB | 0.106 | 0.90 | 150 ps (23.1 codes) | 20.8 codes |
+| corner | TDC fit step | K | step | transistors' answer | model's answer | agree_pct | correction_ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 8.99 ps | 0.063 | 150 ps (16.7 codes) | 10.3 codes | 9.9 codes | 2.5 % | 1.03 |
+| ss | 12.55 ps | 0.035 | 285 ps (22.7 codes) | 7.4 codes | 7.7 codes | 1.4 % | 0.83 |
+| ff | 6.53 ps | 0.106 | 150 ps (23.0 codes) | 22.0 codes | 21.7 codes | 1.9 % | 1.28 |
 
-The trajectory peaks about 4 codes plus the step above the setpoint, at code 51 at ss. The step is cut
-back where that estimate would pass code 59. After the run the bench fails when a transistor cycle
+The trajectory peaks about 4 codes plus the step above the setpoint of 30, at code 56 at ss, about
+670 ps and past the TDC fit's last point at 620 ps, where the transfer carries on with the fitted step.
+The step is cut back where that estimate would pass code 59. After the run the bench fails when a transistor cycle
 reads at or past a clamp on the fitted line, or when the transistors' answer spans fewer than 5 codes.
-The TDC fit's sweep reaches 620 ps, so that the measured transfer covers the peak at ss (about 580 ps
-with the ss offset of -71 ps below). With the present TDC at ss (D = 17.2 ps, K = 0.026) the step is
-cut back to 30 codes, the model's answer is 6.9 codes, and the transfer above code 40 is the line's,
-so at ss the answer may fall short of 5 codes until the retune lands. The bench prints the step in
+The TDC fit's sweep reaches 620 ps, so the measured transfer covers the answer's cycles at ss but not
+the peak itself. The bench prints the step in
 picoseconds and codes, the predicted answer, both answers at the last cycle in codes, the span of the
 transistors' answer, the lowest and highest code of the trajectory and the cycle of the largest
 difference, and writes both answers cycle by cycle to model_step/step_answers_ps.txt.

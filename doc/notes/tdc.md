@@ -165,6 +165,25 @@ three of ff, which sets 4 from SECL 24 up. At 22/24 the same jumps on the 25 ps 
 bench give 2.0 to 3.3 (tt), 2.9 (ss) and 2.5 to 2.8 (ff), so the correction there is 3. The other
 differences take the correction scaled by their D (5, 3 and 3), well inside K - k for each.
 
+The sign-off run of .ci/run on 06f48f7 gave at the defaults (tdc bench, schematic, nominal):
+
+| corner | step_ps | range_ps | conv_ns | tau_L / tau_H (ps) | D (ps) | k | K - k | undecided bits | late_div_errors | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.31 | 549 | 2.56 | 117.9 / 105.7 | 12.21 | 9.66 | 3.34 | 10 | 0 | 684 s |
+| ss | 12.72 | 700 | 3.56 | 164.1 / 147.5 | 16.56 | 9.91 | 3.09 | 9 | 0 | 731 s |
+| ff | 6.91 | 422 | 1.99 | 87.9 / 79.3 | 8.59 | 10.23 | 2.77 | 1 | 2 | 645 s |
+
+Its mismatch samples at ss read k of 9.24, 10.58, 10.42, 11.24, 9.50, 10.28 and 10.04, 1.76 below K
+at most. Sample 3 read no figures: its word at 246.6 ps decoded to nothing (+64), which broke the
+bench's run of linear codes into pieces too short for the DNL.
+
+The codes of one L event now run over K = 13 codes, so the wide code at a change to an even
+diagonal (next section) falls on codes 26 and 52. With the old setpoint of 25 the locked loop sat on
+that code's lower edge, and over the wide code it sees no error: the settling runs of the loop bench
+wandered over about three steps (worst of the last 32 cycles 3.17 steps at tt, 2.16 at ss and 3.25 at
+ff, sign-off run of .ci/run on 682f27d). The setpoint is therefore 30, in the middle of the third
+diagonal (codes 26 to 38 at tt), where the gain calibration's step of 8 codes upwards also stays.
+
 ### Missing codes at the change to an even diagonal
 
 The same quarter-LSB sweeps show where the missing codes come from. Diagonal d is the L event that the
