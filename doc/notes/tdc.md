@@ -388,6 +388,10 @@ metastable L state sample, so this one was kept.
 | a DIV 2.5 ns after REF read a valid wrong code, and one still high when the self-clear ended started H and corrupted the next conversion | H started on any DIV edge while the TDC was not cleared | the conversion window of Operation item 7 (tdc bench, late-DIV cases) |
 | the loop bench's all-transistor run found no operating point once the window latch was in (singular matrix, gmin and source stepping failed) | the latch is bistable while DIV is high, and the solver had no hint which state to take | a .nodeset of the latch output at VDD, its state between conversions, in the loop bench's transistor deck; the loop bench at tt then met every row |
 | bench slower with a PWL that forced small steps only while the rings ran | each PWL corner is a breakpoint and restarts the step small | plain 20 ps maximum step, checked against 5 ps (same codes and raw words at 100, 200, 300 and 450 ps) |
+| K = 12 at 24/26 left a mismatch sample at ss with k = 12.07, above K | K was taken from the nominal rings plus the review's sigma of 0.36, while the samples spread k by about 0.8 | K = 13 two apart, and the default sections back to 22/24, where 64 codes of tau_L / 13 still cover the range at ff |
+| the loop wandered over three steps in lock (3.17 steps at tt, 3.25 at ff) | with K = 13 the setpoint 25 fell on the wide code at a change to an even diagonal, where the loop sees no error | setpoint 30, in the middle of the third diagonal (0.57, 0.52 and 0.78 steps) |
+| 21/23 ended a conversion at 3.85 ns at ss | slower rings run longer for DIV late in the window (+1.3 ns) | not taken; 22/24 ends at 3.56 ns |
+| a weaker first PMOS in the L state chains moved the change to an even diagonal 50 to 100 ps or more, with invalid words and a lap short | the TSPC sampler's aperture is very slope-sensitive | not taken; the missing codes there are recorded under Results |
 
 ## Third design, in progress
 
