@@ -202,7 +202,7 @@ def model_step_runs(corner, work, scan, dco, tdc, start_error, phase_step):
     setup = behavioural.LoopSetup(
         vdd=corner.vdd, temp=corner.temp, l_tank=L_TANK, kf=dco["kf"], f_kf=dco["f_mid"],
         table=[(c, c) for c in table], coarse=dco["coarse"], fine=dco["fine"], step_ps=step_ps,
-        offset_ps=tdc["t0"] * 1e12 - step_ps / 2, tdc_points=fit.tdc_transfer(tdc["intervals"], tdc["codes"]),
+        offset_ps=tdc["t0"] * 1e12 - step_ps / 2, tdc_points=tdc["transfer"],
         setpoint=SETPOINT, start_error_ps=start_error * 1e12, stop=MODEL_STEP_STOP)
 
     def intervals(name):
@@ -378,8 +378,7 @@ def measure_transistor(trace, vdd, dco, tdc, t_set, handover, step_from):
         raise MeasureError("the first code change answers the step, not the start")
     cause_interval = waves.pair_intervals([cause], every_div, REF_PERIOD)[0]
     cause_error = waves.phase_error_steps([cause_interval], t_set, tdc["step"])[0]
-    cause_code = math.floor(fit.transfer_position(fit.tdc_transfer(tdc["intervals"], tdc["codes"]),
-                                                  tdc["step"], cause_interval))
+    cause_code = math.floor(fit.transfer_position(tdc["transfer"], tdc["step"], cause_interval))
     delta_y = ALPHA0 * (cause_code - SETPOINT)
     correction = waves.correction_ratio(f_before, f_after, dco["kf"], delta_y)
 
@@ -412,6 +411,7 @@ def fits(corner, work):
                     for k, intervals in enumerate(sweep)]
         scan, dco = tank_job.result()
         tdc = tdc_fit([job.result() for job in tdc_jobs])
+    tdc["transfer"] = fit.tdc_transfer(tdc["intervals"], tdc["codes"])
 
     print("run dco_scan: transistor DCO, coil, divider, output path, bias at coarse 0 and 63")
     print(f"f_coarse0_ghz = {scan['f_top'] * 1e-9:.4f}")

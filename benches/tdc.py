@@ -196,6 +196,8 @@ def main():
     # one conversion a cycle, captured just before REF falls
     measured, codes, linear, undecided, conversion, diagonals = [], [], [], 0, [], []
     ring_events = {ring: [] for ring in RING_PROBES}
+    ring_edges = {ring: [crossings(t, data[node], vdd / 2, rising) for node in nodes for rising in (True, False)]
+                  for ring, nodes in RING_PROBES.items()}
     for n, start in enumerate(ref_rise):
         near = div_rise[np.argmin(np.abs(div_rise - (start + delays[n] * 1e-12)))]
         measured.append((near - start) * 1e12)
@@ -216,13 +218,9 @@ def main():
         diagonals.append(diagonal_of(raw) if linear[-1] else None)
         if len(stops) and done and not early:
             conversion.append((stops[0] - start) * 1e9)
-            for ring, nodes in RING_PROBES.items():
-                events = []
-                for node in nodes:
-                    for rising in (True, False):
-                        edges = crossings(t, data[node], vdd / 2, rising)
-                        events.extend(edges[(edges > start) & (edges < stops[0])])
-                ring_events[ring].append(events)
+            for ring, edge_lists in ring_edges.items():
+                ring_events[ring].append(np.concatenate([edges[(edges > start) & (edges < stops[0])]
+                                                         for edges in edge_lists]))
         print(f"# interval {measured[-1]:8.2f} ps  code {code:4d}  raw {raw:011x}  early {early} done {done}")
 
     # late-DIV cases: their own code, then the next conversion's against the sweep's
