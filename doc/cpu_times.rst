@@ -158,3 +158,8 @@ corner and 117 to 132 s a mismatch sample, and the project's tests (611 passed) 
 sign-off. That is over the budget of about 240 CPU minutes (signoff/pending, ci_cpu_time). The loop
 bench's TDC fit now sweeps to 620 ps and its transistor run answers a larger step at ss, and the tests
 run two more planted slips through the logic bench.
+
+After two refactors with the same figures (the tdc bench finds ring crossings once a run, the loop
+bench builds the TDC transfer once), .ci/run on a clean clone of 5caad5a ended SIGNOFF OPEN in 2478 s
+of wall time and 256 CPU minutes of user time, every figure as in the run of 06f48f7 and the project's
+tests (611 passed) 1434 s beside the sign-off. It is still over the budget of about 240 CPU minutes.
