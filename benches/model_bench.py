@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: transistor fits at this corner, then the behavioural loop's rows."""
 
+import math
 import os
 import resource
 import sys
@@ -22,8 +23,8 @@ REF_PERIOD = blocks.REF_PERIOD
 SETPOINT = blocks.SETPOINT
 LATENCY = blocks.LATENCY
 
-# Transistor fits, at most three ngspice runs at a time
-PARALLEL = 3
+# Transistor fits, at most four ngspice runs at a time
+PARALLEL = 4
 TEMPS = (-40.0, 27.0, 125.0)
 KF_GUESS = 250e3
 SLOPE_CODES = 16
@@ -36,6 +37,19 @@ TDC_FIRST = 2
 # settles in the reset cycle and the warm-up cycle before the first conversion.
 TDC_LINE_BOUND = 3.0
 
+# The measured transfer, with DIV from the last divider stage as in the loop: a sweep over the whole range,
+# then 3 ps steps over the setpoint's diagonal and the gain calibration's step (codes 26 to 38 at K = 13),
+# placed from the first sweep and widened by a margin.
+# Its conversions start a cycle later than the TDC fit's, as in the loop bench's fit with the stage.
+TRANSFER_FIRST = 3
+TRANSFER_SWEEP = (-20e-12, 620e-12)
+TRANSFER_POINTS = 16
+TRANSFER_PARTS = 2
+DENSE_STEP = 3e-12
+DENSE_PARTS = 4
+DENSE_CODES = (SETPOINT - 4, SETPOINT + 8)
+DENSE_MARGIN = 6e-12
+
 # Model runs
 RESIDUAL_FINE = 8
 START_ERROR_PS = 60.0
@@ -46,6 +60,21 @@ RAMP_TIME = 50e-6
 RAMP_TAIL = 2e-6
 STATE_TRACK = 5
 K_ESTIMATE_SCALE = 2048
+RAMP_REFERENCE_CYCLES = 1000
+
+# Bandwidth of the loop on the measured transfer: REF phase modulated by 25 ps at 16 tones from 50 kHz to
+# 6 MHz, one after another in three runs from presets with the calibrated gains, and a white REF dither of
+# half a mean code width rms so that the quantiser acts as a gain. Each tone settles for 500 cycles and is
+# measured over 1000 cycles or two of its periods.
+PM_FREQS = np.geomspace(50e3, 6e6, 16)
+PM_AMPLITUDE = 25e-12
+PM_RUNS = 3
+PM_START = 8e-6
+PM_SETTLE = 500
+PM_CYCLES = 1000
+PM_PERIODS = 2
+PM_SEED = 1
+PM_TAIL = 20e-9
 DESIGN_ALPHA = 1.2
 DESIGN_RHO = 0.0125
 
@@ -85,7 +114,8 @@ def slope_fit(jobs, fine):
 
 def transistor_fits(corner, work, ledger, pool):
     """The pool runs one ngspice process a worker. Jobs are queued in the order they should start: the
-    bank's ends at this temperature and the TDC fit, then the runs at the preset band, which need the ends."""
+    bank's ends, the transfer's first sweep and the TDC fit, then the runs at the preset band, which need
+    the ends, and the dense sweep, which needs the first sweep."""
     sweep = np.array_split(np.linspace(*TDC_SWEEP, TDC_POINTS), TDC_PARTS)
     home = corner.temp
     if home not in TEMPS:
@@ -93,6 +123,10 @@ def transistor_fits(corner, work, ledger, pool):
 
     ends = [pool.submit(blocks.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW, 128)
             for code in (0, fit.BANDS - 1)]
+    first = np.linspace(*TRANSFER_SWEEP, TRANSFER_POINTS)
+    first_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "transfer" / f"sweep{k}", intervals,
+                              TRANSFER_FIRST)
+                  for k, intervals in enumerate(np.array_split(first, TRANSFER_PARTS))]
     tdc_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST,
                             "buffer")
                 for k, intervals in enumerate(sweep)]
@@ -107,6 +141,12 @@ def transistor_fits(corner, work, ledger, pool):
     other = {temp: pool.submit(blocks.band_end, corner, work / "preset_band" / f"{temp:g}C", coarse, temp,
                                END_WINDOW, guess) for temp in TEMPS if temp != home}
 
+    first_parts = [job.result() for job in first_jobs]
+    requested = dense_intervals(first, first_parts)
+    dense_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "transfer" / f"dense{k}", intervals,
+                              TRANSFER_FIRST)
+                  for k, intervals in enumerate(np.array_split(requested, DENSE_PARTS))]
+
     slope = slope_fit(slope_jobs, guess)
     ledger.add("slope_fit", slope["cpu"])
     anchors = {home: slope["f_mid"]}
@@ -119,14 +159,62 @@ def transistor_fits(corner, work, ledger, pool):
     ledger.add("tdc_fit", tdc["cpu"])
     tdc["line_error"] = fit.check_tdc_line(tdc["intervals"], tdc["codes"], tdc["step"], tdc["t0"], TDC_LINE_BOUND)
 
+    transfer = transfer_fit(first_parts, [job.result() for job in dense_jobs])
+    ledger.add("transfer", transfer["cpu"])
+
     kf = slope["kf"]
     fine = fit.fine_for(F_TARGET, slope["f_mid"], guess, kf)
     table = fit.band_tables(f_top, f_bottom, home, anchors, coarse, guess, kf, L_TANK)
     return {"home": home, "coarse": coarse, "fine": fine, "kf": kf, "f_mid": slope["f_mid"], "fine_fit": guess,
             "kf_residual": slope["kf_residual"], "band_residual": f_band_at_fit(f_top, f_bottom, coarse, guess, kf)
             - slope["f_mid"],
-            "ends": (f_top, f_bottom), "anchors": anchors, "table": table, "tdc": tdc,
+            "ends": (f_top, f_bottom), "anchors": anchors, "table": table, "tdc": tdc, "transfer": transfer,
             "k": fit.loop_gain(kf, tdc["step"], REF_PERIOD, F_TARGET)}
+
+
+def dense_intervals(requested, parts):
+    """Intervals to ask for in the dense sweep: DENSE_STEP apart from DENSE_MARGIN below the first
+    interval that the first sweep's transfer reads as DENSE_CODES[0] to DENSE_MARGIN above the last it
+    reads as DENSE_CODES[1]. The stage and buffers move every interval by about the same amount, which
+    the first sweep measures."""
+    measured = np.concatenate([part["intervals"] for part in parts])
+    codes = np.concatenate([part["codes"] for part in parts])
+    shift = float(np.median(measured - requested))
+    step, _ = fit.fit_tdc(measured, codes)
+    points = fit.tdc_transfer(measured, codes)
+    grid = np.arange(measured.min(), measured.max(), 0.25e-12)
+    position = np.array([fit.transfer_position(points, step, x) for x in grid])
+    inside = grid[(position >= DENSE_CODES[0]) & (position < DENSE_CODES[1] + 1)]
+    if inside.size == 0:
+        raise MeasureError(f"the first sweep reads no code from {DENSE_CODES[0]} to {DENSE_CODES[1]}")
+    return np.arange(inside[0] - DENSE_MARGIN, inside[-1] + DENSE_MARGIN, DENSE_STEP) - shift
+
+
+def transfer_fit(first_parts, dense_parts):
+    """The measured transfer for dco.va from both sweeps, the mean step of the first sweep's line (the
+    slope past the points and the dither's scale), and the lock point: the middle of the setpoint's code,
+    or where the transfer steps past it when the code never appears."""
+    parts = first_parts + dense_parts
+    intervals = np.concatenate([part["intervals"] for part in parts])
+    codes = np.concatenate([part["codes"] for part in parts])
+    dense = np.concatenate([part["intervals"] for part in dense_parts])
+    first = np.concatenate([part["intervals"] for part in first_parts])
+    first_codes = np.concatenate([part["codes"] for part in first_parts])
+    step, t0 = fit.fit_tdc(first, first_codes)
+    points = fit.dense_transfer(intervals, codes, 1.5 * DENSE_STEP)
+    grid = np.arange(dense.min(), dense.max(), 0.05e-12)
+    position = np.floor([fit.transfer_position(points, step, x) for x in grid])
+    at = grid[position == SETPOINT]
+    if at.size == 0:
+        past = grid[position > SETPOINT]
+        if past.size == 0:
+            raise MeasureError(f"the dense sweep never reaches code {SETPOINT}")
+        lock = float(past[0])
+    else:
+        lock = float(at.mean())
+    return {"points": points, "step": step, "t0": t0, "lock": lock, "conversions": int(intervals.size),
+            "dense_range": (float(dense.min()), float(dense.max())), "intervals": intervals, "codes": codes,
+            "cpu": sum(part["cpu"] for part in parts)}
 
 
 def f_band_at_fit(f_top, f_bottom, coarse, fine, kf):
@@ -157,6 +245,16 @@ def print_fits(fits):
     print(f"tdc_t0_ps = {tdc['t0'] * 1e12:.2f}")
     print(f"tdc_line_error_steps = {tdc['line_error']:.2f}")
     print(f"loop_gain_k = {fits['k']:.4f}")
+    transfer = fits["transfer"]
+    print("run transfer: the same TDC with DIV from the last divider stage, a sweep over the range and 3 ps steps "
+          f"over codes {DENSE_CODES[0]} to {DENSE_CODES[1]}")
+    print(f"transfer_conversions = {transfer['conversions']}")
+    print(f"transfer_points = {len(transfer['points'])}")
+    print(f"transfer_dense_from_ps = {transfer['dense_range'][0] * 1e12:.1f}")
+    print(f"transfer_dense_to_ps = {transfer['dense_range'][1] * 1e12:.1f}")
+    print(f"transfer_step_ps = {transfer['step'] * 1e12:.3f}")
+    print(f"transfer_lock_ps = {transfer['lock'] * 1e12:.1f}")
+    print(f"loop_gain_transfer_k = {fit.loop_gain(fits['kf'], transfer['step'], REF_PERIOD, F_TARGET):.4f}")
     sys.stdout.flush()
 
 
@@ -164,10 +262,9 @@ def print_fits(fits):
 # Model runs
 
 def setup_for(corner, fits, **changes):
-    # The model here quantises on the fitted line, where the loop bench takes the measured transfer.
-    # This fit drives DIV from a kit buffer, which reads 2 to 4 codes below DIV from the last divider
-    # stage, so its points are not the chip's transfer, and bandwidth, peaking and jitter take the
-    # mean step alone.
+    # The line view quantises on the line fitted to the buffer-driven conversions and takes the mean step
+    # alone. Its DIV comes from a kit buffer, which reads 2 to 4 codes below DIV from the last divider
+    # stage. The transfer view (transfer_setup) reads the conversions measured with the stage.
     tdc = fits["tdc"]
     step = tdc["step"] * 1e12
     setup = behavioural.LoopSetup(
@@ -177,6 +274,19 @@ def setup_for(corner, fits, **changes):
     for key, value in changes.items():
         setattr(setup, key, value)
     return setup
+
+
+def transfer_setup(corner, fits, **changes):
+    transfer = fits["transfer"]
+    step = transfer["step"] * 1e12
+    setup = setup_for(corner, fits, step_ps=step, offset_ps=transfer["t0"] * 1e12 - step / 2,
+                      tdc_points=transfer["points"], lock_ps=transfer["lock"] * 1e12)
+    for key, value in changes.items():
+        setattr(setup, key, value)
+    return setup
+
+
+VIEWS = {"line": setup_for, "transfer": transfer_setup}
 
 
 def coarse_steps(fits):
@@ -191,12 +301,14 @@ def coarse_steps(fits):
     return [min(255, max(1, round(2 * step))) for step in (up, down)]
 
 
-def lock_run(corner, fits, work, gains):
+def lock_run(corner, fits, work, gains, view="line"):
     """From preset codes, gains and coarse steps, with a residual frequency error and +60 ps of phase error."""
     step_up, step_down = coarse_steps(fits)
-    setup = setup_for(corner, fits, fine=fits["fine"] + RESIDUAL_FINE, start_error_ps=START_ERROR_PS,
-                      stop=LOCK_STOP, alpha=gains["alpha"], rho=gains["rho"], step_up=step_up, step_down=step_down)
-    trace, cycles, cpu = behavioural.run(setup, work, "model lock run: dco.va fitted here, pll_core from presets")
+    setup = VIEWS[view](corner, fits, fine=fits["fine"] + RESIDUAL_FINE, start_error_ps=START_ERROR_PS,
+                        stop=LOCK_STOP, alpha=gains["alpha"], rho=gains["rho"], step_up=step_up,
+                        step_down=step_down)
+    trace, cycles, cpu = behavioural.run(setup, work, f"model lock run, {view} view: dco.va fitted here, "
+                                         "pll_core from presets")
     ref, errors = behavioural.phase_errors(trace, setup)
     start = waves.crossings(trace["time"], trace["start"], setup.vdd / 2)
     if start.size != 1:
@@ -207,9 +319,10 @@ def lock_run(corner, fits, work, gains):
     return {"lock_us": lock * 1e6, "start_steps": first, "steps": (step_up, step_down), "cpu": cpu}
 
 
-def cold_run(corner, fits, work):
-    setup = setup_for(corner, fits, cold=True, stop=COLD_STOP)
-    trace, cycles, cpu = behavioural.run(setup, work, "model cold start: dco.va fitted here, pll_core from reset")
+def cold_run(corner, fits, work, view="line"):
+    setup = VIEWS[view](corner, fits, cold=True, stop=COLD_STOP)
+    trace, cycles, cpu = behavioural.run(setup, work, f"model cold start, {view} view: dco.va fitted here, "
+                                         "pll_core from reset")
     return {"cycles": cycles, "cpu": cpu} | calibration(cycles)
 
 
@@ -223,26 +336,103 @@ def calibration(cycles):
             "band": int(cycles["coarse"][-1])}
 
 
-def ramp_run(corner, fits, work, forced=None):
-    """Cold start at -40 C, then the ramp. forced holds tracking gains that replace the calibrated ones."""
+def ramp_run(corner, fits, work, forced=None, view="line"):
+    """Cold start at -40 C, then the ramp. forced holds tracking gains that replace the calibrated ones. The
+    line view takes the error from the middle of the setpoint's code on the line, and the transfer view from
+    the mean interval over the RAMP_REFERENCE_CYCLES cycles before the ramp, where the loop settled."""
     ramp_end = RAMP_START + RAMP_TIME
     points = [(RAMP_START, -40.0), (ramp_end, 125.0)]
-    setup = setup_for(corner, fits, cold=True, temp=-40.0, temp_points=points, stop=ramp_end + RAMP_TAIL)
+    setup = VIEWS[view](corner, fits, cold=True, temp=-40.0, temp_points=points, stop=ramp_end + RAMP_TAIL)
     if forced:
         setup.force_alpha, setup.force_rho = forced
-    trace, cycles, cpu = behavioural.run(setup, work, "model ramp: cold start at -40 C, then -40 to 125 C in 50 us")
+    trace, cycles, cpu = behavioural.run(setup, work, f"model ramp, {view} view: cold start at -40 C, then -40 to "
+                                         "125 C in 50 us")
     at_ramp = np.nonzero(cycles["time_ns"] * 1e-9 <= RAMP_START)[0]
     if at_ramp.size == 0 or cycles["state"][at_ramp[-1]] != STATE_TRACK or not cycles["lock"][at_ramp[-1]]:
         raise MeasureError("the loop is not locked in tracking when the ramp starts")
-    ref = waves.crossings(trace["time"], trace["ref"], setup.vdd / 2)
-    ref = ref[(ref >= RAMP_START) & (ref <= ramp_end + RAMP_TAIL)]
+    every_ref = waves.crossings(trace["time"], trace["ref"], setup.vdd / 2)
+    ref = every_ref[(every_ref >= RAMP_START) & (every_ref <= ramp_end + RAMP_TAIL)]
     intervals = measure.sample(trace["time"], trace["interval"] * 1e-9, ref)
     np.savetxt(work / "interval_ps.txt", np.column_stack([ref, intervals * 1e12]), fmt="%.6e")
+    reference = setup.t_set
+    if view == "transfer":
+        before = every_ref[every_ref < RAMP_START][-RAMP_REFERENCE_CYCLES:]
+        if before.size < RAMP_REFERENCE_CYCLES:
+            raise MeasureError(f"only {before.size} REF cycles before the ramp")
+        reference = float(np.mean(measure.sample(trace["time"], trace["interval"] * 1e-9, before)))
     during = cycles["time_ns"] * 1e-9 >= RAMP_START
     return {"slips": measure.count_slips(intervals, REF_PERIOD),
-            "err_ps": measure.worst_error(intervals, setup.t_set) * 1e12,
+            "err_ps": measure.worst_error(intervals, reference) * 1e12, "reference_ps": reference * 1e12,
             "coarse_moves": int(np.count_nonzero(np.diff(cycles["coarse"][during]))),
             "fine_range": (int(cycles["fine"][during].min()), int(cycles["fine"][during].max())), "cpu": cpu}
+
+
+def pm_plans():
+    """The tones of each modulation run, longest first into the shortest run, each run in rising
+    frequency."""
+    plan = measure.tone_plan(PM_FREQS, REF_PERIOD, PM_SETTLE, PM_CYCLES, PM_PERIODS)
+    runs = [[] for _ in range(PM_RUNS)]
+    for tone in sorted(plan, key=lambda tone: -(tone[1] + tone[2])):
+        min(runs, key=lambda run: sum(settle + cycles for _, settle, cycles in run)).append(tone)
+    return [sorted(run) for run in runs]
+
+
+def pm_run(corner, fits, work, gains, tones, step, seed):
+    """REF phase modulated by each tone in turn after PM_START, with the dither, from presets with the
+    calibrated gains. Returns the gain of each tone from REF's phase to DIV's."""
+    step_up, step_down = coarse_steps(fits)
+    setup = transfer_setup(corner, fits, start_error_ps=0.0, alpha=gains["alpha"], rho=gains["rho"],
+                           step_up=step_up, step_down=step_down)
+    first = math.ceil((PM_START - behavioural.REF_CROSS) / REF_PERIOD)
+    total = sum(settle + cycles for _, settle, cycles in tones)
+    edges = behavioural.REF_CROSS + REF_PERIOD * (first + np.arange(total))
+    dither = np.random.default_rng(seed).normal(0.0, step / 2, total)
+    shift = dither.copy()
+    windows = []
+    at = 0
+    for freq, settle, cycles in tones:
+        span = slice(at, at + settle + cycles)
+        shift[span] += PM_AMPLITUDE * np.sin(2 * math.pi * freq * (edges[span] - edges[at]))
+        windows.append((freq, edges[at], at + settle, at + settle + cycles))
+        at += settle + cycles
+
+    # each value holds from half a cycle before its REF edge, after a 0.5 ns ramp
+    points = []
+    for edge, value in zip(edges, shift):
+        change = edge - REF_PERIOD / 2
+        points += [(change - 0.25e-9, points[-1][1] if points else 0.0), (change + 0.25e-9, value * 1e9)]
+    setup.shift_points = points
+    setup.stop = edges[-1] + PM_TAIL
+    trace, _, cpu = behavioural.run(setup, work, "model phase modulation, transfer view: dco.va fitted here, "
+                                    "pll_core from presets with the calibrated gains, REF phase modulated")
+    ref = waves.crossings(trace["time"], trace["ref"], setup.vdd / 2)
+    ref = ref[ref >= edges[0] - REF_PERIOD / 4][:total]
+    if ref.size != total or np.max(np.abs(ref - edges)) > REF_PERIOD / 4:
+        raise MeasureError("the REF edges of the modulation run are not where the plan puts them")
+    applied = measure.sample(trace["time"], trace["shift"] * 1e-9, ref)
+    if np.max(np.abs(applied - shift)) > 1e-15:
+        raise MeasureError("the REF phase in the run differs from the plan")
+    output = applied - measure.sample(trace["time"], trace["interval"] * 1e-9, ref)
+    gains_out = []
+    for freq, start, low, high in windows:
+        gains_out.append(measure.tone_gain(ref[low:high], output[low:high], freq, PM_AMPLITUDE, start))
+    return {"tones": [window[0] for window in windows], "gains": gains_out, "cpu": cpu}
+
+
+def pm_response(corner, fits, work, gains, pool):
+    """Bandwidth and peaking of the loop on the measured transfer from its measured response."""
+    step = fits["transfer"]["step"]
+    jobs = [pool.submit(pm_run, corner, fits, work / f"run{k}", gains, tones, step, PM_SEED + k)
+            for k, tones in enumerate(pm_plans())]
+    results = [job.result() for job in jobs]
+    tones = np.concatenate([result["tones"] for result in results])
+    response = np.concatenate([result["gains"] for result in results])
+    order = np.argsort(tones)
+    tones, response = tones[order], response[order]
+    np.savetxt(work / "response.txt", np.column_stack([tones, np.abs(response), np.angle(response, deg=True)]),
+               fmt="%.6e", header="tone (Hz), |H|, phase (degrees): REF phase to DIV phase")
+    bandwidth, peaking = measure.bandwidth_peaking(tones, response)
+    return {"bw_mhz": bandwidth * 1e-6, "peaking_db": peaking, "cpu": sum(result["cpu"] for result in results)}
 
 
 def encode_gain(value):
@@ -334,19 +524,32 @@ def run(corner):
     target = os.environ.get("MODEL_RAMP_BW_MHZ")
     if target:
         forced = guarded("forced gains", lambda: gains_for_bandwidth(fits["k"], float(target)), failures)
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=8) as pool:
         cold_job = pool.submit(cold_run, corner, fits, work / "cold")
+        transfer_cold_job = pool.submit(cold_run, corner, fits, work / "transfer_cold", "transfer")
         ramp_job = pool.submit(ramp_run, corner, fits, work / "ramp", forced[0] if forced else None)
+        transfer_ramp_job = pool.submit(ramp_run, corner, fits, work / "transfer_ramp", None, "transfer")
         noise_job = pool.submit(device_noise, corner, work / "noise")
         cold = guarded("cold start", cold_job.result, failures)
         gains = {"alpha": cold["alpha"], "rho": cold["rho"]} if cold else None
         lock_job = pool.submit(lock_run, corner, fits, work / "lock", gains) if gains else None
+        transfer_cold = guarded("cold start, transfer view", transfer_cold_job.result, failures)
+        transfer_gains = ({"alpha": transfer_cold["alpha"], "rho": transfer_cold["rho"]} if transfer_cold
+                          else None)
+        transfer_lock_job = (pool.submit(lock_run, corner, fits, work / "transfer_lock", transfer_gains, "transfer")
+                             if transfer_gains else None)
+        pm = (guarded("phase modulation", lambda: pm_response(corner, fits, work / "modulation", transfer_gains,
+                                                              pool), failures) if transfer_gains else None)
         lock = guarded("lock", lock_job.result, failures) if lock_job else None
+        transfer_lock = (guarded("lock, transfer view", transfer_lock_job.result, failures) if transfer_lock_job
+                         else None)
         ramp = guarded("ramp", ramp_job.result, failures)
+        transfer_ramp = guarded("ramp, transfer view", transfer_ramp_job.result, failures)
         sources = guarded("device noise", noise_job.result, failures)
     if sources:
         ledger.add("noise", sum(sources.get("cpu_s", {}).values()))
-    for name, result in (("lock", lock), ("cold", cold), ("ramp", ramp)):
+    for name, result in (("lock", lock), ("cold", cold), ("ramp", ramp), ("transfer_cold", transfer_cold),
+                         ("transfer_lock", transfer_lock), ("transfer_ramp", transfer_ramp), ("modulation", pm)):
         if result:
             ledger.add(name, result["cpu"])
 
@@ -383,6 +586,32 @@ def run(corner):
         print(f"{name}_coarse_moves = {ramp['coarse_moves']}")
         print(f"{name}_fine_min = {ramp['fine_range'][0]}")
         print(f"{name}_fine_max = {ramp['fine_range'][1]}")
+
+    if transfer_cold:
+        print("run transfer_cold: the cold start with the model's TDC on the measured transfer")
+        print(f"transfer_cold_band = {transfer_cold['band']}")
+        print(f"transfer_cold_tracking_us = {transfer_cold['tracking_us']:.2f}")
+        print(f"transfer_alpha_reg = {transfer_cold['alpha']}")
+        print(f"transfer_rho_reg = {transfer_cold['rho']}")
+        print(f"transfer_k_estimate = {transfer_cold['k_estimate']:.4f}")
+    if pm:
+        print(f"run modulation: {PM_AMPLITUDE * 1e12:g} ps of REF phase at {PM_FREQS.size} tones from "
+              f"{PM_FREQS[0] * 1e-3:g} kHz to {PM_FREQS[-1] * 1e-6:g} MHz with a dither of half a mean step rms, "
+              "presets with the transfer view's calibrated gains, DIV's answer by least squares")
+        print(f"bw_transfer_mhz = {pm['bw_mhz']:.3f}")
+        print(f"peaking_transfer_db = {pm['peaking_db']:.3f}")
+    if transfer_lock:
+        print("run transfer_lock: the lock run on the measured transfer")
+        print(f"lock_transfer_us = {transfer_lock['lock_us']:.3f}")
+    if transfer_ramp:
+        print("run transfer_ramp: the ramp on the measured transfer, error from the mean of the "
+              f"{RAMP_REFERENCE_CYCLES} cycles before it")
+        print(f"ramp_transfer_slips = {transfer_ramp['slips']}")
+        print(f"ramp_transfer_err_ps = {transfer_ramp['err_ps']:.2f}")
+        print(f"ramp_transfer_lock_offset_ps = {transfer_ramp['reference_ps'] - fits['transfer']['lock'] * 1e12:.2f}")
+        print(f"ramp_transfer_coarse_moves = {transfer_ramp['coarse_moves']}")
+        print(f"ramp_transfer_fine_min = {transfer_ramp['fine_range'][0]}")
+        print(f"ramp_transfer_fine_max = {transfer_ramp['fine_range'][1]}")
 
     if gains and sources:
         noise = guarded("jitter", lambda: jitter(sources, fits, gains), failures)

@@ -586,3 +586,8 @@ Review of the third landing
        corner and 7,026 routing violations after 14 minutes.
      - The filter as plain arithmetic on narrow words, the clock inverted once ahead of one tree.
      - Not covered yet (flow_route, flow_slack_slow, flow_slack_fast and review_L2 pending).
+   * - X7
+     - major
+     - The model quantised on a fitted line, hiding the TDC's uneven codes about the setpoint.
+     - The model also reads the 3 ps measured transfer; its ff ramp error (25.2 ps) stays open.
+     - The four transfer rows of the model bench in CI.

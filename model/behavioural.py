@@ -51,10 +51,14 @@ class LoopSetup:
     stop: float = 6e-6
     temp_points: list = field(default_factory=list)
     shift_points: list = field(default_factory=list)
+    # lock point on the measured transfer, which replaces the line's
+    lock_ps: float = None
 
     @property
     def t_set(self):
-        """Interval of the setpoint on the TDC line (the middle of the setpoint's code)."""
+        """Interval of the setpoint: the middle of the setpoint's code on the TDC line, or lock_ps."""
+        if self.lock_ps is not None:
+            return self.lock_ps * 1e-12
         return (self.offset_ps + (self.setpoint + 0.5) * self.step_ps) * 1e-12
 
     def band_table(self):
@@ -75,8 +79,9 @@ def shift_source(setup):
     """REF phase in ns (earlier is positive), as (time, ns) points."""
     if not setup.shift_points:
         return "vshift shift 0 0"
-    points = " ".join(f"{at:.6g} {value:.6g}" for at, value in setup.shift_points)
-    return f"vshift shift 0 pwl(0 0 {points})"
+    pairs = [f"{at:.9g} {value:.6g}" for at, value in setup.shift_points]
+    lines = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "vshift shift 0 pwl(0 0 " + "\n+ ".join(lines) + ")"
 
 
 def write_deck(setup, work, vvp, title):
@@ -125,7 +130,7 @@ aout [{digital_out}] [{' '.join(outputs)}] to_analog
 .control
 set filetype=binary
 tran 0.1n {setup.stop:.6g} 0 {MAX_STEP:.6g}
-write loop.raw v(ref) v(interval) v(start) v(temp) v(freq)
+write loop.raw v(ref) v(interval) v(start) v(temp) v(freq) v(shift)
 quit 0
 .endc
 .end
@@ -166,7 +171,7 @@ def run(setup, work, title="behavioural loop: dco.va, pll_core and the behaviour
     for bad in ["error", "timestep too small", "aborted", "transient solution failed"]:
         if bad in log:
             raise RuntimeError(f"{work.name}: ngspice reported '{bad}', see {work / 'loop.log'}")
-    trace = waves.load_raw(work / "loop.raw", ["ref", "interval", "start", "temp", "freq"])
+    trace = waves.load_raw(work / "loop.raw", ["ref", "interval", "start", "temp", "freq", "shift"])
     if trace["time"][-1] < setup.stop * 0.999:
         raise waves.MeasureError(f"{work.name} ends at {trace['time'][-1]:.4g} s, before {setup.stop:.4g} s")
     cycles = measure.read_cycle_log(work / "cycles.txt")

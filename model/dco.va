@@ -38,55 +38,103 @@ module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, STA
 
   // Measured TDC transfer: tdc_knots points of code against REF-to-DIV interval, intervals rising.
   // OpenVAF takes no arrays, so each point is a pair of scalars. With no points the line is used.
-  parameter integer tdc_knots = 0 from [0:24];
-  parameter real tdc_x00 = 0.0;
-  parameter real tdc_c00 = 0.0;
-  parameter real tdc_x01 = 0.0;
-  parameter real tdc_c01 = 0.0;
-  parameter real tdc_x02 = 0.0;
-  parameter real tdc_c02 = 0.0;
-  parameter real tdc_x03 = 0.0;
-  parameter real tdc_c03 = 0.0;
-  parameter real tdc_x04 = 0.0;
-  parameter real tdc_c04 = 0.0;
-  parameter real tdc_x05 = 0.0;
-  parameter real tdc_c05 = 0.0;
-  parameter real tdc_x06 = 0.0;
-  parameter real tdc_c06 = 0.0;
-  parameter real tdc_x07 = 0.0;
-  parameter real tdc_c07 = 0.0;
-  parameter real tdc_x08 = 0.0;
-  parameter real tdc_c08 = 0.0;
-  parameter real tdc_x09 = 0.0;
-  parameter real tdc_c09 = 0.0;
-  parameter real tdc_x10 = 0.0;
-  parameter real tdc_c10 = 0.0;
-  parameter real tdc_x11 = 0.0;
-  parameter real tdc_c11 = 0.0;
-  parameter real tdc_x12 = 0.0;
-  parameter real tdc_c12 = 0.0;
-  parameter real tdc_x13 = 0.0;
-  parameter real tdc_c13 = 0.0;
-  parameter real tdc_x14 = 0.0;
-  parameter real tdc_c14 = 0.0;
-  parameter real tdc_x15 = 0.0;
-  parameter real tdc_c15 = 0.0;
-  parameter real tdc_x16 = 0.0;
-  parameter real tdc_c16 = 0.0;
-  parameter real tdc_x17 = 0.0;
-  parameter real tdc_c17 = 0.0;
-  parameter real tdc_x18 = 0.0;
-  parameter real tdc_c18 = 0.0;
-  parameter real tdc_x19 = 0.0;
-  parameter real tdc_c19 = 0.0;
-  parameter real tdc_x20 = 0.0;
-  parameter real tdc_c20 = 0.0;
-  parameter real tdc_x21 = 0.0;
-  parameter real tdc_c21 = 0.0;
-  parameter real tdc_x22 = 0.0;
-  parameter real tdc_c22 = 0.0;
-  parameter real tdc_x23 = 0.0;
-  parameter real tdc_c23 = 0.0;
+  parameter integer tdc_knots = 0 from [0:96];
+  parameter real tdc_x00 = 0.0, tdc_c00 = 0.0;
+  parameter real tdc_x01 = 0.0, tdc_c01 = 0.0;
+  parameter real tdc_x02 = 0.0, tdc_c02 = 0.0;
+  parameter real tdc_x03 = 0.0, tdc_c03 = 0.0;
+  parameter real tdc_x04 = 0.0, tdc_c04 = 0.0;
+  parameter real tdc_x05 = 0.0, tdc_c05 = 0.0;
+  parameter real tdc_x06 = 0.0, tdc_c06 = 0.0;
+  parameter real tdc_x07 = 0.0, tdc_c07 = 0.0;
+  parameter real tdc_x08 = 0.0, tdc_c08 = 0.0;
+  parameter real tdc_x09 = 0.0, tdc_c09 = 0.0;
+  parameter real tdc_x10 = 0.0, tdc_c10 = 0.0;
+  parameter real tdc_x11 = 0.0, tdc_c11 = 0.0;
+  parameter real tdc_x12 = 0.0, tdc_c12 = 0.0;
+  parameter real tdc_x13 = 0.0, tdc_c13 = 0.0;
+  parameter real tdc_x14 = 0.0, tdc_c14 = 0.0;
+  parameter real tdc_x15 = 0.0, tdc_c15 = 0.0;
+  parameter real tdc_x16 = 0.0, tdc_c16 = 0.0;
+  parameter real tdc_x17 = 0.0, tdc_c17 = 0.0;
+  parameter real tdc_x18 = 0.0, tdc_c18 = 0.0;
+  parameter real tdc_x19 = 0.0, tdc_c19 = 0.0;
+  parameter real tdc_x20 = 0.0, tdc_c20 = 0.0;
+  parameter real tdc_x21 = 0.0, tdc_c21 = 0.0;
+  parameter real tdc_x22 = 0.0, tdc_c22 = 0.0;
+  parameter real tdc_x23 = 0.0, tdc_c23 = 0.0;
+  parameter real tdc_x24 = 0.0, tdc_c24 = 0.0;
+  parameter real tdc_x25 = 0.0, tdc_c25 = 0.0;
+  parameter real tdc_x26 = 0.0, tdc_c26 = 0.0;
+  parameter real tdc_x27 = 0.0, tdc_c27 = 0.0;
+  parameter real tdc_x28 = 0.0, tdc_c28 = 0.0;
+  parameter real tdc_x29 = 0.0, tdc_c29 = 0.0;
+  parameter real tdc_x30 = 0.0, tdc_c30 = 0.0;
+  parameter real tdc_x31 = 0.0, tdc_c31 = 0.0;
+  parameter real tdc_x32 = 0.0, tdc_c32 = 0.0;
+  parameter real tdc_x33 = 0.0, tdc_c33 = 0.0;
+  parameter real tdc_x34 = 0.0, tdc_c34 = 0.0;
+  parameter real tdc_x35 = 0.0, tdc_c35 = 0.0;
+  parameter real tdc_x36 = 0.0, tdc_c36 = 0.0;
+  parameter real tdc_x37 = 0.0, tdc_c37 = 0.0;
+  parameter real tdc_x38 = 0.0, tdc_c38 = 0.0;
+  parameter real tdc_x39 = 0.0, tdc_c39 = 0.0;
+  parameter real tdc_x40 = 0.0, tdc_c40 = 0.0;
+  parameter real tdc_x41 = 0.0, tdc_c41 = 0.0;
+  parameter real tdc_x42 = 0.0, tdc_c42 = 0.0;
+  parameter real tdc_x43 = 0.0, tdc_c43 = 0.0;
+  parameter real tdc_x44 = 0.0, tdc_c44 = 0.0;
+  parameter real tdc_x45 = 0.0, tdc_c45 = 0.0;
+  parameter real tdc_x46 = 0.0, tdc_c46 = 0.0;
+  parameter real tdc_x47 = 0.0, tdc_c47 = 0.0;
+  parameter real tdc_x48 = 0.0, tdc_c48 = 0.0;
+  parameter real tdc_x49 = 0.0, tdc_c49 = 0.0;
+  parameter real tdc_x50 = 0.0, tdc_c50 = 0.0;
+  parameter real tdc_x51 = 0.0, tdc_c51 = 0.0;
+  parameter real tdc_x52 = 0.0, tdc_c52 = 0.0;
+  parameter real tdc_x53 = 0.0, tdc_c53 = 0.0;
+  parameter real tdc_x54 = 0.0, tdc_c54 = 0.0;
+  parameter real tdc_x55 = 0.0, tdc_c55 = 0.0;
+  parameter real tdc_x56 = 0.0, tdc_c56 = 0.0;
+  parameter real tdc_x57 = 0.0, tdc_c57 = 0.0;
+  parameter real tdc_x58 = 0.0, tdc_c58 = 0.0;
+  parameter real tdc_x59 = 0.0, tdc_c59 = 0.0;
+  parameter real tdc_x60 = 0.0, tdc_c60 = 0.0;
+  parameter real tdc_x61 = 0.0, tdc_c61 = 0.0;
+  parameter real tdc_x62 = 0.0, tdc_c62 = 0.0;
+  parameter real tdc_x63 = 0.0, tdc_c63 = 0.0;
+  parameter real tdc_x64 = 0.0, tdc_c64 = 0.0;
+  parameter real tdc_x65 = 0.0, tdc_c65 = 0.0;
+  parameter real tdc_x66 = 0.0, tdc_c66 = 0.0;
+  parameter real tdc_x67 = 0.0, tdc_c67 = 0.0;
+  parameter real tdc_x68 = 0.0, tdc_c68 = 0.0;
+  parameter real tdc_x69 = 0.0, tdc_c69 = 0.0;
+  parameter real tdc_x70 = 0.0, tdc_c70 = 0.0;
+  parameter real tdc_x71 = 0.0, tdc_c71 = 0.0;
+  parameter real tdc_x72 = 0.0, tdc_c72 = 0.0;
+  parameter real tdc_x73 = 0.0, tdc_c73 = 0.0;
+  parameter real tdc_x74 = 0.0, tdc_c74 = 0.0;
+  parameter real tdc_x75 = 0.0, tdc_c75 = 0.0;
+  parameter real tdc_x76 = 0.0, tdc_c76 = 0.0;
+  parameter real tdc_x77 = 0.0, tdc_c77 = 0.0;
+  parameter real tdc_x78 = 0.0, tdc_c78 = 0.0;
+  parameter real tdc_x79 = 0.0, tdc_c79 = 0.0;
+  parameter real tdc_x80 = 0.0, tdc_c80 = 0.0;
+  parameter real tdc_x81 = 0.0, tdc_c81 = 0.0;
+  parameter real tdc_x82 = 0.0, tdc_c82 = 0.0;
+  parameter real tdc_x83 = 0.0, tdc_c83 = 0.0;
+  parameter real tdc_x84 = 0.0, tdc_c84 = 0.0;
+  parameter real tdc_x85 = 0.0, tdc_c85 = 0.0;
+  parameter real tdc_x86 = 0.0, tdc_c86 = 0.0;
+  parameter real tdc_x87 = 0.0, tdc_c87 = 0.0;
+  parameter real tdc_x88 = 0.0, tdc_c88 = 0.0;
+  parameter real tdc_x89 = 0.0, tdc_c89 = 0.0;
+  parameter real tdc_x90 = 0.0, tdc_c90 = 0.0;
+  parameter real tdc_x91 = 0.0, tdc_c91 = 0.0;
+  parameter real tdc_x92 = 0.0, tdc_c92 = 0.0;
+  parameter real tdc_x93 = 0.0, tdc_c93 = 0.0;
+  parameter real tdc_x94 = 0.0, tdc_c94 = 0.0;
+  parameter real tdc_x95 = 0.0, tdc_c95 = 0.0;
 
   // band table at -40, 27 and 125 C, capacitance with every fine bit off
   parameter real cb00_cold = 1.04960e-12;
@@ -560,8 +608,440 @@ module dco_div(C0, C1, C2, C3, C4, C5, F0, F1, F2, F3, F4, F5, F6, F7, TEMP, STA
         else
           steps = tdc_c22 + 0.5 + (interval - tdc_x22) / tdc_step;
       end
-      if (tdc_knots > 23 && interval > tdc_x23)
-        steps = tdc_c23 + 0.5 + (interval - tdc_x23) / tdc_step;
+      if (tdc_knots > 23 && interval > tdc_x23) begin
+        if (tdc_knots > 24)
+          steps = tdc_c23 + 0.5 + (tdc_c24 - tdc_c23) * (interval - tdc_x23) / (tdc_x24 - tdc_x23);
+        else
+          steps = tdc_c23 + 0.5 + (interval - tdc_x23) / tdc_step;
+      end
+      if (tdc_knots > 24 && interval > tdc_x24) begin
+        if (tdc_knots > 25)
+          steps = tdc_c24 + 0.5 + (tdc_c25 - tdc_c24) * (interval - tdc_x24) / (tdc_x25 - tdc_x24);
+        else
+          steps = tdc_c24 + 0.5 + (interval - tdc_x24) / tdc_step;
+      end
+      if (tdc_knots > 25 && interval > tdc_x25) begin
+        if (tdc_knots > 26)
+          steps = tdc_c25 + 0.5 + (tdc_c26 - tdc_c25) * (interval - tdc_x25) / (tdc_x26 - tdc_x25);
+        else
+          steps = tdc_c25 + 0.5 + (interval - tdc_x25) / tdc_step;
+      end
+      if (tdc_knots > 26 && interval > tdc_x26) begin
+        if (tdc_knots > 27)
+          steps = tdc_c26 + 0.5 + (tdc_c27 - tdc_c26) * (interval - tdc_x26) / (tdc_x27 - tdc_x26);
+        else
+          steps = tdc_c26 + 0.5 + (interval - tdc_x26) / tdc_step;
+      end
+      if (tdc_knots > 27 && interval > tdc_x27) begin
+        if (tdc_knots > 28)
+          steps = tdc_c27 + 0.5 + (tdc_c28 - tdc_c27) * (interval - tdc_x27) / (tdc_x28 - tdc_x27);
+        else
+          steps = tdc_c27 + 0.5 + (interval - tdc_x27) / tdc_step;
+      end
+      if (tdc_knots > 28 && interval > tdc_x28) begin
+        if (tdc_knots > 29)
+          steps = tdc_c28 + 0.5 + (tdc_c29 - tdc_c28) * (interval - tdc_x28) / (tdc_x29 - tdc_x28);
+        else
+          steps = tdc_c28 + 0.5 + (interval - tdc_x28) / tdc_step;
+      end
+      if (tdc_knots > 29 && interval > tdc_x29) begin
+        if (tdc_knots > 30)
+          steps = tdc_c29 + 0.5 + (tdc_c30 - tdc_c29) * (interval - tdc_x29) / (tdc_x30 - tdc_x29);
+        else
+          steps = tdc_c29 + 0.5 + (interval - tdc_x29) / tdc_step;
+      end
+      if (tdc_knots > 30 && interval > tdc_x30) begin
+        if (tdc_knots > 31)
+          steps = tdc_c30 + 0.5 + (tdc_c31 - tdc_c30) * (interval - tdc_x30) / (tdc_x31 - tdc_x30);
+        else
+          steps = tdc_c30 + 0.5 + (interval - tdc_x30) / tdc_step;
+      end
+      if (tdc_knots > 31 && interval > tdc_x31) begin
+        if (tdc_knots > 32)
+          steps = tdc_c31 + 0.5 + (tdc_c32 - tdc_c31) * (interval - tdc_x31) / (tdc_x32 - tdc_x31);
+        else
+          steps = tdc_c31 + 0.5 + (interval - tdc_x31) / tdc_step;
+      end
+      if (tdc_knots > 32 && interval > tdc_x32) begin
+        if (tdc_knots > 33)
+          steps = tdc_c32 + 0.5 + (tdc_c33 - tdc_c32) * (interval - tdc_x32) / (tdc_x33 - tdc_x32);
+        else
+          steps = tdc_c32 + 0.5 + (interval - tdc_x32) / tdc_step;
+      end
+      if (tdc_knots > 33 && interval > tdc_x33) begin
+        if (tdc_knots > 34)
+          steps = tdc_c33 + 0.5 + (tdc_c34 - tdc_c33) * (interval - tdc_x33) / (tdc_x34 - tdc_x33);
+        else
+          steps = tdc_c33 + 0.5 + (interval - tdc_x33) / tdc_step;
+      end
+      if (tdc_knots > 34 && interval > tdc_x34) begin
+        if (tdc_knots > 35)
+          steps = tdc_c34 + 0.5 + (tdc_c35 - tdc_c34) * (interval - tdc_x34) / (tdc_x35 - tdc_x34);
+        else
+          steps = tdc_c34 + 0.5 + (interval - tdc_x34) / tdc_step;
+      end
+      if (tdc_knots > 35 && interval > tdc_x35) begin
+        if (tdc_knots > 36)
+          steps = tdc_c35 + 0.5 + (tdc_c36 - tdc_c35) * (interval - tdc_x35) / (tdc_x36 - tdc_x35);
+        else
+          steps = tdc_c35 + 0.5 + (interval - tdc_x35) / tdc_step;
+      end
+      if (tdc_knots > 36 && interval > tdc_x36) begin
+        if (tdc_knots > 37)
+          steps = tdc_c36 + 0.5 + (tdc_c37 - tdc_c36) * (interval - tdc_x36) / (tdc_x37 - tdc_x36);
+        else
+          steps = tdc_c36 + 0.5 + (interval - tdc_x36) / tdc_step;
+      end
+      if (tdc_knots > 37 && interval > tdc_x37) begin
+        if (tdc_knots > 38)
+          steps = tdc_c37 + 0.5 + (tdc_c38 - tdc_c37) * (interval - tdc_x37) / (tdc_x38 - tdc_x37);
+        else
+          steps = tdc_c37 + 0.5 + (interval - tdc_x37) / tdc_step;
+      end
+      if (tdc_knots > 38 && interval > tdc_x38) begin
+        if (tdc_knots > 39)
+          steps = tdc_c38 + 0.5 + (tdc_c39 - tdc_c38) * (interval - tdc_x38) / (tdc_x39 - tdc_x38);
+        else
+          steps = tdc_c38 + 0.5 + (interval - tdc_x38) / tdc_step;
+      end
+      if (tdc_knots > 39 && interval > tdc_x39) begin
+        if (tdc_knots > 40)
+          steps = tdc_c39 + 0.5 + (tdc_c40 - tdc_c39) * (interval - tdc_x39) / (tdc_x40 - tdc_x39);
+        else
+          steps = tdc_c39 + 0.5 + (interval - tdc_x39) / tdc_step;
+      end
+      if (tdc_knots > 40 && interval > tdc_x40) begin
+        if (tdc_knots > 41)
+          steps = tdc_c40 + 0.5 + (tdc_c41 - tdc_c40) * (interval - tdc_x40) / (tdc_x41 - tdc_x40);
+        else
+          steps = tdc_c40 + 0.5 + (interval - tdc_x40) / tdc_step;
+      end
+      if (tdc_knots > 41 && interval > tdc_x41) begin
+        if (tdc_knots > 42)
+          steps = tdc_c41 + 0.5 + (tdc_c42 - tdc_c41) * (interval - tdc_x41) / (tdc_x42 - tdc_x41);
+        else
+          steps = tdc_c41 + 0.5 + (interval - tdc_x41) / tdc_step;
+      end
+      if (tdc_knots > 42 && interval > tdc_x42) begin
+        if (tdc_knots > 43)
+          steps = tdc_c42 + 0.5 + (tdc_c43 - tdc_c42) * (interval - tdc_x42) / (tdc_x43 - tdc_x42);
+        else
+          steps = tdc_c42 + 0.5 + (interval - tdc_x42) / tdc_step;
+      end
+      if (tdc_knots > 43 && interval > tdc_x43) begin
+        if (tdc_knots > 44)
+          steps = tdc_c43 + 0.5 + (tdc_c44 - tdc_c43) * (interval - tdc_x43) / (tdc_x44 - tdc_x43);
+        else
+          steps = tdc_c43 + 0.5 + (interval - tdc_x43) / tdc_step;
+      end
+      if (tdc_knots > 44 && interval > tdc_x44) begin
+        if (tdc_knots > 45)
+          steps = tdc_c44 + 0.5 + (tdc_c45 - tdc_c44) * (interval - tdc_x44) / (tdc_x45 - tdc_x44);
+        else
+          steps = tdc_c44 + 0.5 + (interval - tdc_x44) / tdc_step;
+      end
+      if (tdc_knots > 45 && interval > tdc_x45) begin
+        if (tdc_knots > 46)
+          steps = tdc_c45 + 0.5 + (tdc_c46 - tdc_c45) * (interval - tdc_x45) / (tdc_x46 - tdc_x45);
+        else
+          steps = tdc_c45 + 0.5 + (interval - tdc_x45) / tdc_step;
+      end
+      if (tdc_knots > 46 && interval > tdc_x46) begin
+        if (tdc_knots > 47)
+          steps = tdc_c46 + 0.5 + (tdc_c47 - tdc_c46) * (interval - tdc_x46) / (tdc_x47 - tdc_x46);
+        else
+          steps = tdc_c46 + 0.5 + (interval - tdc_x46) / tdc_step;
+      end
+      if (tdc_knots > 47 && interval > tdc_x47) begin
+        if (tdc_knots > 48)
+          steps = tdc_c47 + 0.5 + (tdc_c48 - tdc_c47) * (interval - tdc_x47) / (tdc_x48 - tdc_x47);
+        else
+          steps = tdc_c47 + 0.5 + (interval - tdc_x47) / tdc_step;
+      end
+      if (tdc_knots > 48 && interval > tdc_x48) begin
+        if (tdc_knots > 49)
+          steps = tdc_c48 + 0.5 + (tdc_c49 - tdc_c48) * (interval - tdc_x48) / (tdc_x49 - tdc_x48);
+        else
+          steps = tdc_c48 + 0.5 + (interval - tdc_x48) / tdc_step;
+      end
+      if (tdc_knots > 49 && interval > tdc_x49) begin
+        if (tdc_knots > 50)
+          steps = tdc_c49 + 0.5 + (tdc_c50 - tdc_c49) * (interval - tdc_x49) / (tdc_x50 - tdc_x49);
+        else
+          steps = tdc_c49 + 0.5 + (interval - tdc_x49) / tdc_step;
+      end
+      if (tdc_knots > 50 && interval > tdc_x50) begin
+        if (tdc_knots > 51)
+          steps = tdc_c50 + 0.5 + (tdc_c51 - tdc_c50) * (interval - tdc_x50) / (tdc_x51 - tdc_x50);
+        else
+          steps = tdc_c50 + 0.5 + (interval - tdc_x50) / tdc_step;
+      end
+      if (tdc_knots > 51 && interval > tdc_x51) begin
+        if (tdc_knots > 52)
+          steps = tdc_c51 + 0.5 + (tdc_c52 - tdc_c51) * (interval - tdc_x51) / (tdc_x52 - tdc_x51);
+        else
+          steps = tdc_c51 + 0.5 + (interval - tdc_x51) / tdc_step;
+      end
+      if (tdc_knots > 52 && interval > tdc_x52) begin
+        if (tdc_knots > 53)
+          steps = tdc_c52 + 0.5 + (tdc_c53 - tdc_c52) * (interval - tdc_x52) / (tdc_x53 - tdc_x52);
+        else
+          steps = tdc_c52 + 0.5 + (interval - tdc_x52) / tdc_step;
+      end
+      if (tdc_knots > 53 && interval > tdc_x53) begin
+        if (tdc_knots > 54)
+          steps = tdc_c53 + 0.5 + (tdc_c54 - tdc_c53) * (interval - tdc_x53) / (tdc_x54 - tdc_x53);
+        else
+          steps = tdc_c53 + 0.5 + (interval - tdc_x53) / tdc_step;
+      end
+      if (tdc_knots > 54 && interval > tdc_x54) begin
+        if (tdc_knots > 55)
+          steps = tdc_c54 + 0.5 + (tdc_c55 - tdc_c54) * (interval - tdc_x54) / (tdc_x55 - tdc_x54);
+        else
+          steps = tdc_c54 + 0.5 + (interval - tdc_x54) / tdc_step;
+      end
+      if (tdc_knots > 55 && interval > tdc_x55) begin
+        if (tdc_knots > 56)
+          steps = tdc_c55 + 0.5 + (tdc_c56 - tdc_c55) * (interval - tdc_x55) / (tdc_x56 - tdc_x55);
+        else
+          steps = tdc_c55 + 0.5 + (interval - tdc_x55) / tdc_step;
+      end
+      if (tdc_knots > 56 && interval > tdc_x56) begin
+        if (tdc_knots > 57)
+          steps = tdc_c56 + 0.5 + (tdc_c57 - tdc_c56) * (interval - tdc_x56) / (tdc_x57 - tdc_x56);
+        else
+          steps = tdc_c56 + 0.5 + (interval - tdc_x56) / tdc_step;
+      end
+      if (tdc_knots > 57 && interval > tdc_x57) begin
+        if (tdc_knots > 58)
+          steps = tdc_c57 + 0.5 + (tdc_c58 - tdc_c57) * (interval - tdc_x57) / (tdc_x58 - tdc_x57);
+        else
+          steps = tdc_c57 + 0.5 + (interval - tdc_x57) / tdc_step;
+      end
+      if (tdc_knots > 58 && interval > tdc_x58) begin
+        if (tdc_knots > 59)
+          steps = tdc_c58 + 0.5 + (tdc_c59 - tdc_c58) * (interval - tdc_x58) / (tdc_x59 - tdc_x58);
+        else
+          steps = tdc_c58 + 0.5 + (interval - tdc_x58) / tdc_step;
+      end
+      if (tdc_knots > 59 && interval > tdc_x59) begin
+        if (tdc_knots > 60)
+          steps = tdc_c59 + 0.5 + (tdc_c60 - tdc_c59) * (interval - tdc_x59) / (tdc_x60 - tdc_x59);
+        else
+          steps = tdc_c59 + 0.5 + (interval - tdc_x59) / tdc_step;
+      end
+      if (tdc_knots > 60 && interval > tdc_x60) begin
+        if (tdc_knots > 61)
+          steps = tdc_c60 + 0.5 + (tdc_c61 - tdc_c60) * (interval - tdc_x60) / (tdc_x61 - tdc_x60);
+        else
+          steps = tdc_c60 + 0.5 + (interval - tdc_x60) / tdc_step;
+      end
+      if (tdc_knots > 61 && interval > tdc_x61) begin
+        if (tdc_knots > 62)
+          steps = tdc_c61 + 0.5 + (tdc_c62 - tdc_c61) * (interval - tdc_x61) / (tdc_x62 - tdc_x61);
+        else
+          steps = tdc_c61 + 0.5 + (interval - tdc_x61) / tdc_step;
+      end
+      if (tdc_knots > 62 && interval > tdc_x62) begin
+        if (tdc_knots > 63)
+          steps = tdc_c62 + 0.5 + (tdc_c63 - tdc_c62) * (interval - tdc_x62) / (tdc_x63 - tdc_x62);
+        else
+          steps = tdc_c62 + 0.5 + (interval - tdc_x62) / tdc_step;
+      end
+      if (tdc_knots > 63 && interval > tdc_x63) begin
+        if (tdc_knots > 64)
+          steps = tdc_c63 + 0.5 + (tdc_c64 - tdc_c63) * (interval - tdc_x63) / (tdc_x64 - tdc_x63);
+        else
+          steps = tdc_c63 + 0.5 + (interval - tdc_x63) / tdc_step;
+      end
+      if (tdc_knots > 64 && interval > tdc_x64) begin
+        if (tdc_knots > 65)
+          steps = tdc_c64 + 0.5 + (tdc_c65 - tdc_c64) * (interval - tdc_x64) / (tdc_x65 - tdc_x64);
+        else
+          steps = tdc_c64 + 0.5 + (interval - tdc_x64) / tdc_step;
+      end
+      if (tdc_knots > 65 && interval > tdc_x65) begin
+        if (tdc_knots > 66)
+          steps = tdc_c65 + 0.5 + (tdc_c66 - tdc_c65) * (interval - tdc_x65) / (tdc_x66 - tdc_x65);
+        else
+          steps = tdc_c65 + 0.5 + (interval - tdc_x65) / tdc_step;
+      end
+      if (tdc_knots > 66 && interval > tdc_x66) begin
+        if (tdc_knots > 67)
+          steps = tdc_c66 + 0.5 + (tdc_c67 - tdc_c66) * (interval - tdc_x66) / (tdc_x67 - tdc_x66);
+        else
+          steps = tdc_c66 + 0.5 + (interval - tdc_x66) / tdc_step;
+      end
+      if (tdc_knots > 67 && interval > tdc_x67) begin
+        if (tdc_knots > 68)
+          steps = tdc_c67 + 0.5 + (tdc_c68 - tdc_c67) * (interval - tdc_x67) / (tdc_x68 - tdc_x67);
+        else
+          steps = tdc_c67 + 0.5 + (interval - tdc_x67) / tdc_step;
+      end
+      if (tdc_knots > 68 && interval > tdc_x68) begin
+        if (tdc_knots > 69)
+          steps = tdc_c68 + 0.5 + (tdc_c69 - tdc_c68) * (interval - tdc_x68) / (tdc_x69 - tdc_x68);
+        else
+          steps = tdc_c68 + 0.5 + (interval - tdc_x68) / tdc_step;
+      end
+      if (tdc_knots > 69 && interval > tdc_x69) begin
+        if (tdc_knots > 70)
+          steps = tdc_c69 + 0.5 + (tdc_c70 - tdc_c69) * (interval - tdc_x69) / (tdc_x70 - tdc_x69);
+        else
+          steps = tdc_c69 + 0.5 + (interval - tdc_x69) / tdc_step;
+      end
+      if (tdc_knots > 70 && interval > tdc_x70) begin
+        if (tdc_knots > 71)
+          steps = tdc_c70 + 0.5 + (tdc_c71 - tdc_c70) * (interval - tdc_x70) / (tdc_x71 - tdc_x70);
+        else
+          steps = tdc_c70 + 0.5 + (interval - tdc_x70) / tdc_step;
+      end
+      if (tdc_knots > 71 && interval > tdc_x71) begin
+        if (tdc_knots > 72)
+          steps = tdc_c71 + 0.5 + (tdc_c72 - tdc_c71) * (interval - tdc_x71) / (tdc_x72 - tdc_x71);
+        else
+          steps = tdc_c71 + 0.5 + (interval - tdc_x71) / tdc_step;
+      end
+      if (tdc_knots > 72 && interval > tdc_x72) begin
+        if (tdc_knots > 73)
+          steps = tdc_c72 + 0.5 + (tdc_c73 - tdc_c72) * (interval - tdc_x72) / (tdc_x73 - tdc_x72);
+        else
+          steps = tdc_c72 + 0.5 + (interval - tdc_x72) / tdc_step;
+      end
+      if (tdc_knots > 73 && interval > tdc_x73) begin
+        if (tdc_knots > 74)
+          steps = tdc_c73 + 0.5 + (tdc_c74 - tdc_c73) * (interval - tdc_x73) / (tdc_x74 - tdc_x73);
+        else
+          steps = tdc_c73 + 0.5 + (interval - tdc_x73) / tdc_step;
+      end
+      if (tdc_knots > 74 && interval > tdc_x74) begin
+        if (tdc_knots > 75)
+          steps = tdc_c74 + 0.5 + (tdc_c75 - tdc_c74) * (interval - tdc_x74) / (tdc_x75 - tdc_x74);
+        else
+          steps = tdc_c74 + 0.5 + (interval - tdc_x74) / tdc_step;
+      end
+      if (tdc_knots > 75 && interval > tdc_x75) begin
+        if (tdc_knots > 76)
+          steps = tdc_c75 + 0.5 + (tdc_c76 - tdc_c75) * (interval - tdc_x75) / (tdc_x76 - tdc_x75);
+        else
+          steps = tdc_c75 + 0.5 + (interval - tdc_x75) / tdc_step;
+      end
+      if (tdc_knots > 76 && interval > tdc_x76) begin
+        if (tdc_knots > 77)
+          steps = tdc_c76 + 0.5 + (tdc_c77 - tdc_c76) * (interval - tdc_x76) / (tdc_x77 - tdc_x76);
+        else
+          steps = tdc_c76 + 0.5 + (interval - tdc_x76) / tdc_step;
+      end
+      if (tdc_knots > 77 && interval > tdc_x77) begin
+        if (tdc_knots > 78)
+          steps = tdc_c77 + 0.5 + (tdc_c78 - tdc_c77) * (interval - tdc_x77) / (tdc_x78 - tdc_x77);
+        else
+          steps = tdc_c77 + 0.5 + (interval - tdc_x77) / tdc_step;
+      end
+      if (tdc_knots > 78 && interval > tdc_x78) begin
+        if (tdc_knots > 79)
+          steps = tdc_c78 + 0.5 + (tdc_c79 - tdc_c78) * (interval - tdc_x78) / (tdc_x79 - tdc_x78);
+        else
+          steps = tdc_c78 + 0.5 + (interval - tdc_x78) / tdc_step;
+      end
+      if (tdc_knots > 79 && interval > tdc_x79) begin
+        if (tdc_knots > 80)
+          steps = tdc_c79 + 0.5 + (tdc_c80 - tdc_c79) * (interval - tdc_x79) / (tdc_x80 - tdc_x79);
+        else
+          steps = tdc_c79 + 0.5 + (interval - tdc_x79) / tdc_step;
+      end
+      if (tdc_knots > 80 && interval > tdc_x80) begin
+        if (tdc_knots > 81)
+          steps = tdc_c80 + 0.5 + (tdc_c81 - tdc_c80) * (interval - tdc_x80) / (tdc_x81 - tdc_x80);
+        else
+          steps = tdc_c80 + 0.5 + (interval - tdc_x80) / tdc_step;
+      end
+      if (tdc_knots > 81 && interval > tdc_x81) begin
+        if (tdc_knots > 82)
+          steps = tdc_c81 + 0.5 + (tdc_c82 - tdc_c81) * (interval - tdc_x81) / (tdc_x82 - tdc_x81);
+        else
+          steps = tdc_c81 + 0.5 + (interval - tdc_x81) / tdc_step;
+      end
+      if (tdc_knots > 82 && interval > tdc_x82) begin
+        if (tdc_knots > 83)
+          steps = tdc_c82 + 0.5 + (tdc_c83 - tdc_c82) * (interval - tdc_x82) / (tdc_x83 - tdc_x82);
+        else
+          steps = tdc_c82 + 0.5 + (interval - tdc_x82) / tdc_step;
+      end
+      if (tdc_knots > 83 && interval > tdc_x83) begin
+        if (tdc_knots > 84)
+          steps = tdc_c83 + 0.5 + (tdc_c84 - tdc_c83) * (interval - tdc_x83) / (tdc_x84 - tdc_x83);
+        else
+          steps = tdc_c83 + 0.5 + (interval - tdc_x83) / tdc_step;
+      end
+      if (tdc_knots > 84 && interval > tdc_x84) begin
+        if (tdc_knots > 85)
+          steps = tdc_c84 + 0.5 + (tdc_c85 - tdc_c84) * (interval - tdc_x84) / (tdc_x85 - tdc_x84);
+        else
+          steps = tdc_c84 + 0.5 + (interval - tdc_x84) / tdc_step;
+      end
+      if (tdc_knots > 85 && interval > tdc_x85) begin
+        if (tdc_knots > 86)
+          steps = tdc_c85 + 0.5 + (tdc_c86 - tdc_c85) * (interval - tdc_x85) / (tdc_x86 - tdc_x85);
+        else
+          steps = tdc_c85 + 0.5 + (interval - tdc_x85) / tdc_step;
+      end
+      if (tdc_knots > 86 && interval > tdc_x86) begin
+        if (tdc_knots > 87)
+          steps = tdc_c86 + 0.5 + (tdc_c87 - tdc_c86) * (interval - tdc_x86) / (tdc_x87 - tdc_x86);
+        else
+          steps = tdc_c86 + 0.5 + (interval - tdc_x86) / tdc_step;
+      end
+      if (tdc_knots > 87 && interval > tdc_x87) begin
+        if (tdc_knots > 88)
+          steps = tdc_c87 + 0.5 + (tdc_c88 - tdc_c87) * (interval - tdc_x87) / (tdc_x88 - tdc_x87);
+        else
+          steps = tdc_c87 + 0.5 + (interval - tdc_x87) / tdc_step;
+      end
+      if (tdc_knots > 88 && interval > tdc_x88) begin
+        if (tdc_knots > 89)
+          steps = tdc_c88 + 0.5 + (tdc_c89 - tdc_c88) * (interval - tdc_x88) / (tdc_x89 - tdc_x88);
+        else
+          steps = tdc_c88 + 0.5 + (interval - tdc_x88) / tdc_step;
+      end
+      if (tdc_knots > 89 && interval > tdc_x89) begin
+        if (tdc_knots > 90)
+          steps = tdc_c89 + 0.5 + (tdc_c90 - tdc_c89) * (interval - tdc_x89) / (tdc_x90 - tdc_x89);
+        else
+          steps = tdc_c89 + 0.5 + (interval - tdc_x89) / tdc_step;
+      end
+      if (tdc_knots > 90 && interval > tdc_x90) begin
+        if (tdc_knots > 91)
+          steps = tdc_c90 + 0.5 + (tdc_c91 - tdc_c90) * (interval - tdc_x90) / (tdc_x91 - tdc_x90);
+        else
+          steps = tdc_c90 + 0.5 + (interval - tdc_x90) / tdc_step;
+      end
+      if (tdc_knots > 91 && interval > tdc_x91) begin
+        if (tdc_knots > 92)
+          steps = tdc_c91 + 0.5 + (tdc_c92 - tdc_c91) * (interval - tdc_x91) / (tdc_x92 - tdc_x91);
+        else
+          steps = tdc_c91 + 0.5 + (interval - tdc_x91) / tdc_step;
+      end
+      if (tdc_knots > 92 && interval > tdc_x92) begin
+        if (tdc_knots > 93)
+          steps = tdc_c92 + 0.5 + (tdc_c93 - tdc_c92) * (interval - tdc_x92) / (tdc_x93 - tdc_x92);
+        else
+          steps = tdc_c92 + 0.5 + (interval - tdc_x92) / tdc_step;
+      end
+      if (tdc_knots > 93 && interval > tdc_x93) begin
+        if (tdc_knots > 94)
+          steps = tdc_c93 + 0.5 + (tdc_c94 - tdc_c93) * (interval - tdc_x93) / (tdc_x94 - tdc_x93);
+        else
+          steps = tdc_c93 + 0.5 + (interval - tdc_x93) / tdc_step;
+      end
+      if (tdc_knots > 94 && interval > tdc_x94) begin
+        if (tdc_knots > 95)
+          steps = tdc_c94 + 0.5 + (tdc_c95 - tdc_c94) * (interval - tdc_x94) / (tdc_x95 - tdc_x94);
+        else
+          steps = tdc_c94 + 0.5 + (interval - tdc_x94) / tdc_step;
+      end
+      if (tdc_knots > 95 && interval > tdc_x95)
+        steps = tdc_c95 + 0.5 + (interval - tdc_x95) / tdc_step;
     end
     early = 0.5 * (1.0 + tanh((interval + early_window) / (code_width * tdc_step)))
           * 0.5 * (1.0 - tanh(interval / (code_width * tdc_step)));

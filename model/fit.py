@@ -9,7 +9,7 @@ from model.waves import MeasureError
 BANDS = 64
 
 # transfer points that dco.va holds
-TDC_KNOTS = 24
+TDC_KNOTS = 96
 
 
 def tank_capacitance(freq, l_tank):
@@ -92,9 +92,9 @@ def fit_tdc(intervals, codes, top=63):
     return step, -intercept * step
 
 
-def tdc_transfer(intervals, codes, top=63):
+def tdc_transfer(intervals, codes, top=63, limit=TDC_KNOTS):
     """The measured conversions off both clamps as (interval, code) points with the intervals rising,
-    for dco.va's TDC transfer."""
+    for dco.va's TDC transfer, which holds `limit` points at most."""
     intervals = np.asarray(intervals, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if intervals.shape != codes.shape or intervals.ndim != 1:
@@ -108,11 +108,36 @@ def tdc_transfer(intervals, codes, top=63):
     points = intervals[linear][order], codes[linear][order]
     if points[0].size < 2:
         raise MeasureError(f"{points[0].size} TDC conversions off the clamps, 2 or more needed for a transfer")
-    if points[0].size > TDC_KNOTS:
-        raise MeasureError(f"{points[0].size} TDC transfer points, dco.va holds {TDC_KNOTS}")
+    if limit is not None and points[0].size > limit:
+        raise MeasureError(f"{points[0].size} TDC transfer points, dco.va holds {limit}")
     if np.any(np.diff(points[0]) <= 0):
         raise MeasureError("two TDC conversions at the same interval")
     return [(float(x), int(c)) for x, c in zip(*points)]
+
+
+def dense_transfer(intervals, codes, gap, edge=0.5e-12, top=63):
+    """dco.va's transfer points for a sweep that is dense in places. Where two neighbouring conversions
+    lie within `gap` of each other the code changes at their midpoint, within `edge`, and the conversions
+    inside a run of one code add no point. Elsewhere the points are the conversions, joined by straight
+    lines as in tdc_transfer. For example, conversions at 100, 103 and 106 ps reading 5, 5 and 7 give the
+    points (100 ps, 5), (104.25 ps, 5), (104.75 ps, 7) and (106 ps, 7) with a 3 ps gap."""
+    points = tdc_transfer(intervals, codes, top, limit=None)
+    if not (gap > 0 and 0 < edge < gap):
+        raise MeasureError(f"a dense transfer needs 0 < edge < gap, got edge {edge} s and gap {gap} s")
+    xs = [x for x, _ in points]
+    near = gap * (1 + 1e-9)
+    knots = []
+    for k, (x, code) in enumerate(points):
+        dense_before = k > 0 and x - xs[k - 1] <= near
+        dense_after = k + 1 < len(points) and xs[k + 1] - x <= near
+        if not (dense_before and dense_after):
+            knots.append((x, code))
+        if dense_after and points[k + 1][1] != code:
+            middle = 0.5 * (x + xs[k + 1])
+            knots += [(middle - edge / 2, code), (middle + edge / 2, points[k + 1][1])]
+    if len(knots) > TDC_KNOTS:
+        raise MeasureError(f"{len(knots)} TDC transfer points, dco.va holds {TDC_KNOTS}")
+    return knots
 
 
 def transfer_position(points, step, interval):

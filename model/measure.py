@@ -1,5 +1,7 @@
 """Loop figures from the behavioural model's own phase state."""
 
+import math
+
 import numpy as np
 
 from model.waves import MeasureError, phase_error_steps
@@ -93,3 +95,58 @@ def first_in_state(cycles, state):
     if hits.size == 0:
         raise MeasureError(f"the sequencer never reached state {state}")
     return cycles["time_ns"][hits[0]] * 1e-9
+
+
+def tone_plan(freqs, period, settle, least_cycles, least_periods):
+    """(frequency, settling cycles, measured cycles) of each tone: every tone is measured over at least
+    least_cycles reference cycles, and over a span of least_periods of its own periods between its first
+    and last sample, after settle cycles."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size == 0 or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise MeasureError("tone frequencies must be positive and finite")
+    if not (period > 0 and settle >= 0 and least_cycles > 0 and least_periods > 0):
+        raise MeasureError("a tone plan needs a period, settling and a least length")
+    return [(float(freq), int(settle), max(int(least_cycles), math.ceil(least_periods / (freq * period)) + 1))
+            for freq in freqs]
+
+
+def tone_gain(time, output, freq, amplitude, start):
+    """Complex gain of a tone amplitude sin(2 pi freq (t - start)) into output, from a least-squares fit of
+    output to an offset, a slope and the tone's sine and cosine over at least two of its periods."""
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.ndim != 1 or time.shape != output.shape or time.size < 8:
+        raise MeasureError("a tone needs equal 1-D arrays of eight or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(output)) and freq > 0 and amplitude > 0):
+        raise MeasureError("non-finite samples, or no tone")
+    if (time[-1] - time[0]) * freq < 2:
+        raise MeasureError(f"{(time[-1] - time[0]) * freq:.2f} periods of the {freq:.4g} Hz tone, 2 needed")
+    angle = 2 * math.pi * freq * (time - start)
+    centred = time - time.mean()
+    basis = np.column_stack([np.ones_like(time), centred / (time[-1] - time[0]), np.sin(angle), np.cos(angle)])
+    (_, _, sine, cosine), *_ = np.linalg.lstsq(basis, output, rcond=None)
+    return complex(sine, cosine) / amplitude
+
+
+def bandwidth_peaking(freqs, gains):
+    """-3 dB bandwidth (Hz) above the peak and peaking (dB, 0 when nothing rises above 1) of a measured
+    closed-loop response, interpolated in log frequency and dB between tones."""
+    freqs = np.asarray(freqs, dtype=float)
+    magnitude = np.abs(np.asarray(gains, dtype=complex))
+    if freqs.ndim != 1 or freqs.shape != magnitude.shape or freqs.size < 3:
+        raise MeasureError("need equal lists of three or more tones and gains")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(magnitude))) or np.any(magnitude <= 0):
+        raise MeasureError("non-finite or zero gains")
+    if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise MeasureError("tone frequencies must rise")
+    decibels = 20 * np.log10(magnitude)
+    peak = int(np.argmax(decibels))
+    if decibels[peak] < -3.0:
+        raise MeasureError(f"no tone is within 3 dB of the reference ({decibels[peak]:.2f} dB at most)")
+    below = np.nonzero(decibels[peak:] < -3.0)[0]
+    if below.size == 0:
+        raise MeasureError(f"the response has not fallen by 3 dB at {freqs[-1]:.4g} Hz")
+    upper = peak + below[0]
+    share = (-3.0 - decibels[upper - 1]) / (decibels[upper] - decibels[upper - 1])
+    corner = math.exp(math.log(freqs[upper - 1]) + share * math.log(freqs[upper] / freqs[upper - 1]))
+    return corner, max(0.0, float(decibels[peak]))

@@ -165,3 +165,105 @@ def test_gain_encoding():
     assert model_bench.encode_gain(2.0) == 0x28
     with pytest.raises(MeasureError):
         model_bench.encode_gain(0.0)
+
+
+def test_tone_plan_least_cycles_and_periods():
+    plan = measure.tone_plan([50e3, 1e6], PERIOD, 500, 1000, 2)
+    assert plan == [(50e3, 500, 5001), (1e6, 500, 1000)]
+    with pytest.raises(MeasureError):
+        measure.tone_plan([50e3, -1e6], PERIOD, 500, 1000, 2)
+    with pytest.raises(MeasureError):
+        measure.tone_plan([], PERIOD, 500, 1000, 2)
+
+
+def tone_output(gain, phase_deg, freq, cycles=2000, start=1e-6):
+    at = start + PERIOD * np.arange(cycles)
+    angle = 2 * np.pi * freq * (at - start) + np.radians(phase_deg)
+    # an offset, a slow drift and a little noise ride on the answer
+    noise = np.random.default_rng(3).normal(0.0, 0.3e-12, cycles)
+    return at, gain * 25e-12 * np.sin(angle) + 40e-12 + 2e-12 * (at - start) / (at[-1] - start) + noise
+
+
+def test_tone_gain_known_answer():
+    for gain, phase in [(0.7, -40.0), (1.4, 25.0), (0.35, -150.0)]:
+        at, output = tone_output(gain, phase, 300e3)
+        measured = measure.tone_gain(at, output, 300e3, 25e-12, at[0])
+        assert abs(measured) == pytest.approx(gain, rel=0.01)
+        assert np.degrees(np.angle(measured)) == pytest.approx(phase, abs=1.0)
+    # the same answer read against twice the amplitude is half the gain
+    at, output = tone_output(0.7, -40.0, 300e3)
+    assert abs(measure.tone_gain(at, output, 300e3, 50e-12, at[0])) == pytest.approx(0.35, rel=0.01)
+
+
+def test_tone_gain_refuses_short_or_garbled_input():
+    at, output = tone_output(0.7, -40.0, 50e3, cycles=3000)
+    with pytest.raises(MeasureError):
+        measure.tone_gain(at, output, 50e3, 25e-12, at[0])
+    at, output = tone_output(0.7, -40.0, 300e3)
+    output[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tone_gain(at, output, 300e3, 25e-12, at[0])
+    with pytest.raises(MeasureError):
+        measure.tone_gain(at[:-1], output[1:], 300e3, 25e-12, at[0])
+
+
+def second_order(freqs, corner, damping):
+    """A loop with H = wn^2 / (s^2 + 2 zeta wn s + wn^2); at zeta = 1/sqrt(2) its -3 dB point is wn."""
+    s = 2j * np.pi * np.asarray(freqs)
+    wn = 2 * np.pi * corner
+    return wn ** 2 / (s ** 2 + 2 * damping * wn * s + wn ** 2)
+
+
+def test_bandwidth_and_peaking_known_answer():
+    freqs = np.geomspace(50e3, 6e6, 16)
+    bandwidth, peaking = measure.bandwidth_peaking(freqs, second_order(freqs, 1.0e6, 2 ** -0.5))
+    assert bandwidth == pytest.approx(1.0e6, rel=0.03)
+    assert peaking == 0.0
+    bandwidth, _ = measure.bandwidth_peaking(freqs, second_order(freqs, 2.0e6, 2 ** -0.5))
+    assert bandwidth == pytest.approx(2.0e6, rel=0.03)
+    # zeta 0.3 peaks by 4.85 dB at wn sqrt(1 - 2 zeta^2); 16 tones catch most of it
+    _, peaking = measure.bandwidth_peaking(freqs, second_order(freqs, 1.0e6, 0.3))
+    assert 4.0 < peaking <= 4.85
+
+
+def test_bandwidth_peaking_takes_the_highest_tone_in_either_order():
+    freqs = np.array([1e5, 2e5, 4e5, 8e5, 1.6e6, 3.2e6])
+    rising = np.array([1.0, 1.05, 1.19, 1.0, 0.5, 0.2])
+    falling = np.array([1.0, 1.19, 1.05, 1.0, 0.5, 0.2])
+    for gains in (rising, falling):
+        _, peaking = measure.bandwidth_peaking(freqs, gains)
+        assert peaking == pytest.approx(20 * np.log10(1.19))
+    # the corner is taken above the peak, not at a dip below it
+    dipped = np.array([1.0, 0.6, 1.1, 1.0, 0.5, 0.2])
+    bandwidth, _ = measure.bandwidth_peaking(freqs, dipped)
+    assert 8e5 < bandwidth < 1.6e6
+
+
+def test_bandwidth_peaking_refuses_garbled_input():
+    freqs = np.array([1e5, 2e5, 4e5, 8e5])
+    with pytest.raises(MeasureError):
+        measure.bandwidth_peaking(freqs, [1.0, 1.0, 0.9, 0.8])
+    with pytest.raises(MeasureError):
+        measure.bandwidth_peaking(freqs[::-1], [1.0, 1.0, 0.5, 0.2])
+    with pytest.raises(MeasureError):
+        measure.bandwidth_peaking(freqs, [1.0, np.nan, 0.5, 0.2])
+    with pytest.raises(MeasureError):
+        measure.bandwidth_peaking(freqs, [0.5, 0.4, 0.3, 0.2])
+    with pytest.raises(MeasureError):
+        measure.bandwidth_peaking(freqs[:3], [1.0, 0.5, 0.2, 0.1])
+
+
+def test_dense_transfer_known_answer():
+    knots = fit.dense_transfer([100e-12, 103e-12, 106e-12, 109e-12, 150e-12], [5, 5, 7, 6, 9], 3e-12)
+    expected = [(100e-12, 5), (104.25e-12, 5), (104.75e-12, 7), (107.25e-12, 7), (107.75e-12, 6), (109e-12, 6),
+                (150e-12, 9)]
+    assert [code for _, code in knots] == [code for _, code in expected]
+    assert [x for x, _ in knots] == pytest.approx([x for x, _ in expected], abs=1e-18)
+    # the same conversions in any order, and the sparse point past the gap stays a straight line
+    shuffled = fit.dense_transfer([150e-12, 106e-12, 100e-12, 109e-12, 103e-12], [9, 7, 5, 6, 5], 3e-12)
+    assert shuffled == knots
+    assert fit.transfer_position(knots, 10e-12, 129.5e-12) == pytest.approx(8.0)
+    with pytest.raises(MeasureError):
+        fit.dense_transfer([100e-12, 103e-12], [5, 6], 3e-12, edge=3e-12)
+    with pytest.raises(MeasureError):
+        fit.dense_transfer(np.arange(200) * 3e-12, 1 + np.arange(200) // 4, 3e-12)

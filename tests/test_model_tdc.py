@@ -143,7 +143,7 @@ def test_tdc_transfer_refuses_garbled_conversions(case):
         codes = np.array([0, 0, 0, 0, 0, 0, 0, 13])
     else:
         intervals = np.linspace(0.0, 300e-12, fit.TDC_KNOTS + 1)
-        codes = np.arange(1, fit.TDC_KNOTS + 2)
+        codes = 1 + np.arange(fit.TDC_KNOTS + 1) * 61 // (fit.TDC_KNOTS + 1)
     with pytest.raises(MeasureError):
         fit.tdc_transfer(intervals, codes)
 
@@ -182,3 +182,18 @@ def test_tdc_model_samples_at_ref_rising(tmp_path):
                     str(ROOT / "model" / "tdc_model.sv")], check=True)
     out = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True).stdout
     assert [int(line.split()[1]) for line in out.splitlines() if line.startswith("code")] == [5, -64]
+
+
+def test_dco_codes_through_a_dense_transfer(tmp_path):
+    # 3 ps conversions whose codes change 45 times, missing codes and falls among them, fill dco.va's
+    # points up to the last; between two conversions the code changes at their midpoint
+    intervals = 100e-12 + 3e-12 * np.arange(60)
+    codes = 10 + np.arange(60) * 3 // 4
+    codes[[20, 41]] -= 2
+    knots = fit.dense_transfer(intervals, codes, 3e-12)
+    assert 90 <= len(knots) <= fit.TDC_KNOTS
+    probes = list(intervals[::7] + 1.2e-12) + [intervals[20] - 1.2e-12, intervals[41] + 1.2e-12, intervals[-1] + 19e-12]
+    expected = [int(math.floor(fit.transfer_position(knots, 8e-12, x))) for x in probes]
+    assert expected[:3] == [10, 15, 20] and expected[-1] == 56
+    codes_read, _ = run_codes(tmp_path, 8e-12, probes, knots)
+    assert codes_read == expected

@@ -56,10 +56,10 @@ reads 8, and x = 230 ps reads 22 where the line reads 27 (tests/test_model_tdc.p
 | div_edge | 10-90 % time of the DIV edges |
 | ref_edge | first REF rising crossing, which must match the REF source |
 | tdc_step, tdc_offset | fitted TDC step D and offset of the line |
-| tdc_knots, tdc_xNN, tdc_cNN | measured transfer, up to 24 points of interval and code with the intervals rising; none for the line |
+| tdc_knots, tdc_xNN, tdc_cNN | measured transfer, up to 96 points of interval and code with the intervals rising; none for the line |
 | tdc_codes, early_window | range in steps (64) and the EARLY window (1 ns) |
 
-OpenVAF takes no array parameters, so the band table is 192 scalar parameters and the transfer 48.
+OpenVAF takes no array parameters, so the band table is 192 scalar parameters and the transfer 192.
 The coarse index is decoded with hard thresholds, while the fine bits are smooth so that a code change
 does not stall the time step. The transfer picks its segment with plain if statements on the interval,
 which OpenVAF compiles as continuous-time code.
@@ -82,15 +82,22 @@ tracking cycle on.
 
 ## Model bench (benches/model_bench.py)
 
-The bench runs once a corner under signoff. Its transistor runs come first, at most three ngspice
-processes at a time:
+The bench runs once a corner under signoff. It runs the model loop in two views. The line view
+quantises on a line fitted to a sparse TDC sweep and feeds the locked rows (bandwidth, peaking,
+lock_time, ramp_slips, ramp_error and jitter). The transfer view reads the TDC through the conversions
+measured with DIV from the last divider stage, 3 ps apart around the setpoint, and feeds the project's
+rows bandwidth_transfer, peaking_transfer, ramp_slips_transfer and ramp_error_transfer. The transfer
+view is the chip's loop. The line view cannot show the uneven code widths of the TDC, nor how the gain
+calibration reads them, so a loop that fails can pass in it. Its transistor runs come first, at most
+four ngspice processes at a time:
 
 | run | circuit | gives |
 |---|---|---|
 | band_ends | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128, each from its own operating point, 4 ns with f from the last 2.5 ns | preset band, bank interpolation |
 | slope_fit | the same at the preset band, fine at the lock estimate and 16 codes either side, three transients | f at the fit code, local K_f, preset fine |
 | preset_band | the same at the preset band and fit code, at the two temperatures other than the corner's | band table at -40, 27 and 125 C |
-| tdc_fit | transistor TDC with its kit-cell drivers and DIV from a kit buffer, 12 conversions from -20 to 460 ps in one transient after two warm-up cycles, decoded by rtl/tdc_decode.sv | D, offset, line error |
+| tdc_fit | transistor TDC with its kit-cell drivers and DIV from a kit buffer, 12 conversions from -20 to 460 ps in one transient after two warm-up cycles, decoded by rtl/tdc_decode.sv | the line view's D, offset and line error |
+| transfer | the same TDC with DIV from the last divider stage and its wire load: 16 conversions from -20 to 620 ps in two transients, then 3 ps steps over codes 26 to 38 (the setpoint's diagonal and the gain calibration's step) and 6 ps beyond, in four transients | the transfer view's points, mean step and lock point |
 
 K_f is the slope over the 32 codes about the lock code, which the bank's ends predict to within a few
 codes. Each fine code gets its own operating point because a 32-code step in one transient swings the
@@ -101,37 +108,65 @@ the capacitance that moves the preset band there. Only the preset band is theref
 temperature, and the one or two bands that a ramp or a band search error reaches are interpolated.
 
 The TDC line is the least-squares fit of code = (x - t0) / D over the codes off both clamps, and the
-model's offset is t0 - D/2. The model bench quantises on this line rather than through the measured
-points as the loop bench does. Its fit drives DIV from a kit buffer, which reads 2 to 4 codes below
-DIV from the last divider stage (see DIV at the TDC pin), so its points are not the chip's transfer,
-and bandwidth, peaking and jitter take the mean step alone. The fit fails when a code strays more than
-3 steps from the line, which a staircase of 6-step groups does (3.8 steps) and the transistor TDC does
-not (2.4 steps at worst in a tt run of three transients, 1.0 step in the single transient of the
-results below).
+line view's offset is t0 - D/2. Its fit drives DIV from a kit buffer, which reads 2 to 4 codes below
+DIV from the last divider stage (see DIV at the TDC pin). The fit fails when a code strays more than 3
+steps from the line, which a staircase of 6-step groups does (3.8 steps) and the buffer-driven
+transistor TDC does not (at most 2.95 steps in the runs below). With DIV from the stage the same bound
+fails at ss (3.46 steps on 16 points of a 3 ps sweep), which is why the line view keeps the buffer.
+
+The dense sweep is placed from the first sweep: the intervals it reads as codes 26 to 38, less the
+shift between asked and measured intervals, widened by 6 ps. dco.va takes the conversions through
+fit.dense_transfer. Between two neighbouring conversions of the dense sweep the code changes at their
+midpoint over 0.5 ps, and conversions inside a run of one code add no point, so a missing code never
+appears and a code that falls for one conversion does. Elsewhere the points are joined by straight
+lines as in the loop bench. The lock point is the middle of the setpoint's code on this transfer, and
+the transfer view's mean step is the slope of the first sweep's line. For example, conversions at 100,
+103, 106 and 109 ps reading 5, 5, 7 and 6 give code 5 up to 104.5 ps, 7 up to 107.5 ps and 6 above.
 
 Then the model runs go side by side with the device-noise decks of the noise budget:
 
-| run | start | figures |
-|---|---|---|
-| cold | reset at the corner's temperature, DCO free from time zero | gains and K estimate the logic chose, bw_mhz and peaking_db |
-| lock | presets (codes, the cold run's gains, coarse steps from the model's table), fine 8 LSB off the fitted lock code, DIV 60 ps past the setpoint | lock_us |
-| ramp | reset at -40 C, then TEMP from -40 to 125 C over 50 us starting at 100 us | ramp_slips, ramp_err_ps |
+| run | view | start | figures |
+|---|---|---|---|
+| cold | line | reset at the corner's temperature, DCO free from time zero | gains and K estimate the logic chose, bw_mhz and peaking_db |
+| lock | line | presets (codes, the cold run's gains, coarse steps from the model's table), fine 8 LSB off the fitted lock code, DIV 60 ps past the setpoint | lock_us |
+| ramp | line | reset at -40 C, then TEMP from -40 to 125 C over 50 us starting at 100 us | ramp_slips, ramp_err_ps |
+| transfer_cold | transfer | as cold | the gains the logic chose on the measured transfer |
+| transfer_lock | transfer | as lock, with transfer_cold's gains | lock_transfer_us (printed, no row) |
+| transfer_ramp | transfer | as ramp | ramp_transfer_slips, ramp_transfer_err_ps |
+| modulation | transfer | presets with transfer_cold's gains, no start error; REF phase modulated from 8 us, in three runs | bw_transfer_mhz, peaking_transfer_db |
 
-The phase error is always the INTERVAL node sampled at the REF crossings, in steps from the middle of
-the setpoint's code (t_set = offset + (setpoint + 0.5) D), and never a TDC code.
+The phase error is always the INTERVAL node sampled at the REF crossings, never a TDC code. In the line
+view it is taken in steps from the middle of the setpoint's code (t_set = offset + (setpoint + 0.5) D).
 
 - lock_us is the time from START to the first REF edge after which the error stays within two steps.
   The run lasts 6 us, and the last 64 cycles must all be within two steps or the run fails.
 - ramp_slips counts REF edges where the interval jumps by more than half a period, and ramp_err_ps is
   the largest |x - t_set| from the start of the ramp to 2 us after its end. The ramp run fails unless
-  the logic is locked in tracking when the ramp starts.
+  the logic is locked in tracking when the ramp starts. ramp_transfer_err_ps is the largest distance
+  from the mean interval of the 1000 cycles before the ramp, where that loop settled, since on the
+  measured transfer the loop need not settle in the middle of the setpoint's code.
 - bw_mhz and peaking_db are not measured in the transient. They are the -3 dB bandwidth and the
   peaking of the closed-loop phase transfer of the RTL's fixed-point loop (loop_response of
   model/noise_budget.py, 2.5 cycles of latency) with the tracking gains the cold start ended with,
   drift_track's second accumulator (RAMP_SHIFT) and the fitted K = T_ref K_f / (f0 D).
+- bw_transfer_mhz and peaking_transfer_db are measured. REF's phase is modulated by 25 ps at 16 tones
+  spaced evenly in log frequency from 50 kHz to 6 MHz, one after another, and a white REF phase dither
+  of half a mean step rms (fixed seeds) lets the quantiser act as a gain. The modulation moves only the
+  TDC's view of REF (dco.va's SHIFT input), as a REF edge moved earlier does. Each tone settles for 500
+  cycles and is then measured over 1000 cycles or two of its periods, whichever is longer. DIV's phase
+  (SHIFT less the interval) is fitted by least squares to an offset, a slope and the tone's sine and
+  cosine, and its gain is the fitted amplitude over 25 ps. The bandwidth is the frequency above the
+  peak where the gain falls 3 dB below 0 dB, interpolated in log frequency and dB between tones, and
+  the peaking is the largest gain in dB, 0 when no tone rises above 1.
 - jitter_ps is budget() of model/noise_budget.py with this corner's device noise, the fitted K_f, D
   and K, the calibrated gains and the second accumulator. It is an estimate from device noise and
   quantisation, not a measurement of a noisy transient.
+
+The modulation was checked against the z-domain response on the line view, where both describe the
+same loop. pm_response of this bench on the line view with the line view's calibrated gains (a
+development run on the fits of one run a corner, not a bench figure) gave 1.746, 1.666 and 1.712 MHz
+and 1.22, 1.24 and 1.41 dB at tt, ss and ff, against 1.716, 1.736 and 1.723 MHz and 1.25, 1.08 and
+1.44 dB from loop_response.
 
 A failed simulation, a run that ends early, a missing crossing or a garbled log fails the bench, and
 signoff then takes no figure from it.
@@ -238,6 +273,39 @@ calculation, not in the tree), shows why 2^-15 was chosen. It gives the ff ramp 
 15.2 ps with 2^-17, 2^-16, 2^-15 and 2^-14, and tt as 8.3 ps without and 11.9 to 13.7 ps with any of
 them. 2^-16 would leave ff above 20 ps once the quantisation is added, and 2^-14 raises the ff peaking
 to 1.77 dB.
+
+### Loop on the measured transfer
+
+Model bench by signoff sim at tt, ss and ff on the version that added the transfer view (schematic
+transistor runs, model loop). Its line view gave the figures of the sign-off run of 06f48f7 in the
+README again, every row met.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| conversions of the transfer, points in dco.va | 62, 48 | 90, 54 | 57, 33 | 96 points at most |
+| dense sweep | 173 to 322 ps | 234 to 473 ps | 131 to 261 ps | codes 26 to 38 and 6 ps |
+| mean step of the first sweep, lock point | 8.99 ps, 247.1 ps | 12.53 ps, 339.2 ps | 6.68 ps, 186.4 ps | |
+| K estimate of the logic, line view / transfer view | 0.0640 / 0.0562 | 0.0376 / 0.0317 | 0.1060 / 0.0942 | |
+| alpha, rho registers, transfer view | 0x39, 0xAB | 0x3F, 0x9A | 0x4A, 0xBE | |
+| bw_transfer_mhz (measured) | 1.857 MHz | 1.952 MHz | 1.633 MHz | 0.6 to 2.0 MHz |
+| peaking_transfer_db (measured) | 0.91 dB | 1.23 dB | 1.24 dB | 1.5 dB |
+| ramp_transfer_slips | 0 | 0 | 0 | 0 |
+| ramp_transfer_err_ps | 11.29 ps | 9.62 ps | 25.22 ps (missed) | 20 ps |
+| lock_transfer_us (printed, no row) | 1.68 us | 1.10 us | 0.70 us | 4 us |
+| CPU of the transfer's sweeps, of the modulation runs, of the bench | 1021, 146, 1580 s | 1409, 149, 2025 s | 967, 128, 1516 s | |
+
+The codes about the setpoint are far from equally wide. The dense sweep at tt reads code 26 over 30 ps,
+29 and 31 over about 12 ps, 30 over 5 ps, and from 33 on every other code never appears while the
+others are about 2D wide (the TDC note has the widths at each corner). On such a transfer the gain
+calibration reads K 11 to 16 % below the line's, the tracking gains come out that much higher, and the
+measured bandwidth sits above the line view's: 1.95 MHz at ss, near the 2.0 MHz limit.
+
+At ff the loop settles near the top of code 30, which is about 4 ps wide, and codes 29 and 28 below it
+are about 10 ps wide each against a mean step of 6.7 ps. The ff DCO rises by 18.5 MHz from -40 to 27 C,
+and 1.4 us into the ramp, before the second accumulator has learnt the rate, the loop lags by 25 ps
+while the TDC reads only two codes of error. The line view reads 3.6 codes for the same lag and keeps
+the error to 17.6 ps. The attempts to hold the ff ramp on this transfer are listed in the design notes
+below, and the row stays open (signoff/pending).
 
 ## Behavioural lock at design values
 
@@ -516,3 +584,5 @@ from K_f).
 | the TDC read about 3 codes later in the transistor run than its fit predicted (correction_ratio 1.71) | in the loop DIV leaves the last TSPC stage into 40 fF and rises in about 120 ps, in the fit it left a kit buffer in about 26 ps, and the TDC's DIV gate and arbiter switch later on a slow edge | the TDC fit and the settling run make DIV with the divider's last stage and wire load (correction_ratio 0.82 at tt) |
 | the step came one cycle early in the transistor run | acquire_time() put acquire one falling edge after the harness writes use_presets, but START rises one edge later | acquire_time() follows the harness, checked against a short run's START |
 | agree_pct at ss rested on two or three code decisions, and moved by several percent with where the start fell against the codes | one number a run, a 35 ps answer at ss (two codes), and a model TDC on the fitted line that read the start a code off the transistor TDC | the model quantises through the conversions measured at the corner, agree_pct is the largest difference over every cycle after the landing in percent of the step, and the step is sized from K for 7 codes of answer (2.3 % at tt, with the transistors' answer 7.3 codes) |
+| the measured bandwidth 1.95 MHz at ss, near the 2.0 MHz limit, where the line view gives 1.74 | on the uneven codes the gain calibration reads K 11 to 16 % below the line's at every corner, so the tracking gains come out high | the calibration stepped between four codes below and four above the setpoint (signoff sim of the model bench at the three corners) changed nothing at ss (1.95 MHz) and left one cold start of the logic bench at K = 0.1 with a 3 LSB error in tracking, so it was not taken |
+| ramp error 25.2 ps at ff on the measured transfer (ramp_error_transfer) | codes 28 and 29 below the lock point are about 10 ps wide at ff, so a 25 ps lag reads as two codes, and the ramp's first microsecond comes before the second accumulator has learnt the DCO's 69 ppm/K | not fixed. Development runs of the transfer view on the fits of one run a corner, the logic changed in a copy: calibration between two codes below and two above the setpoint 17.2 ps, but 2.26 MHz at ss and 2.03 MHz at ff; second accumulator at 2^-14 21.0 ps with 1.87 dB of peaking at ff; both changes 22.6 ps and 1.56 dB; tracking gains forced at ff 20.2 ps at 2.04 MHz. What is left is even codes about the setpoint, in the TDC or by a linearisation of its codes in the logic |

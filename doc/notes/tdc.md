@@ -215,6 +215,27 @@ taken. A sampler with the same aperture for both edges (the regenerating L state
 the fix, and it belongs with the third design. The decoder cannot remove the effect, because the
 wide code is a real stretch of equal first wins.
 
+### Code widths about the setpoint
+
+The loop locks on code 30 and its excursions stay within a few codes of it, so the widths of the codes
+of the third diagonal set its gain there. A 3 ps sweep from -20 to 620 ps at each corner (the model
+bench's TDC deck, DIV from the last divider stage, run outside signoff on signoff's corner netlists,
+214 conversions a corner, schematic) read these widths, in ps, as the number of conversions a code got
+times 3:
+
+| code | 26 | 27 | 28 | 29 | 30 | 31 | 32 | 33 | 34 | 35 | 36 | 37 | 38 | 39 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 3 | 15 | 15 | 6 | 15 | 0 | 24 | 3 | 24 | 0 | 18 | 6 | 21 |
+| ss | 45 | 0 | 24 | 15 | 12 | 18 | 3 | 24 | 9 | 36 | 0 | 24 | 9 | 27 |
+| ff | 24 | 6 | 12 | 9 | 6 | 9 | 0 | 21 | 0 | 18 | 0 | 18 | 0 | 12 |
+
+Code 26 is the wide code at the change to an even diagonal (next section). From code 32 on, the codes
+come in pairs about 2D wide (24 ps at tt), of which one is nearly all and the other never or barely
+appears. Along an even diagonal the races alternate between the falling-edge (NOR) and the rising-edge
+(NAND) latches, so a difference of about D between the two kinds in when H counts as the winner would
+give this pattern. That has not been traced to a node. Codes 28 to 31 are closer to even, which is why
+the setpoint is 30. The loop with this transfer is in the model note (Loop on the measured transfer).
+
 ### Earlier figures at K = 10
 
 The figures from here to the end of Results were taken at 22/24 with the decoder's former constants,
