@@ -23,28 +23,23 @@ REF_PERIOD = blocks.REF_PERIOD
 SETPOINT = blocks.SETPOINT
 LATENCY = blocks.LATENCY
 
-# Transistor fits, at most four ngspice runs at a time
-PARALLEL = 4
+# Transistor fits, at most three ngspice runs at a time
+PARALLEL = 3
 TEMPS = (-40.0, 27.0, 125.0)
 KF_GUESS = 250e3
 SLOPE_CODES = 16
 END_WINDOW = (1.5e-9, 4e-9)
-TDC_POINTS = 12
-TDC_PARTS = 1
-TDC_SWEEP = (-20e-12, 460e-12)
-TDC_FIRST = 2
-# The TDC's operating point does not converge at ff and -40 C, so its run starts from zero (uic) and
-# settles in the reset cycle and the warm-up cycle before the first conversion.
-TDC_LINE_BOUND = 3.0
 
-# The measured transfer, with DIV from the last divider stage as in the loop: a sweep over the whole range,
+# The TDC with DIV from the last divider stage, as in the loop: a sweep over the whole range for the line,
 # then 3 ps steps over the setpoint's diagonal and the gain calibration's step (codes 26 to 38 at K = 13),
-# placed from the first sweep and widened by a margin.
-# Its conversions start a cycle later than the TDC fit's, as in the loop bench's fit with the stage.
-TRANSFER_FIRST = 3
-TRANSFER_SWEEP = (-20e-12, 620e-12)
-TRANSFER_POINTS = 16
-TRANSFER_PARTS = 2
+# placed from the first sweep and widened by a margin. The TDC's operating point does not converge at ff
+# and -40 C, so each run starts from zero (uic) and settles in the reset and warm-up cycles before its
+# first conversion.
+TDC_SWEEP = (-20e-12, 620e-12)
+TDC_POINTS = 16
+TDC_PARTS = 2
+TDC_FIRST = 3
+TDC_LINE_BOUND = 3.0
 DENSE_STEP = 3e-12
 DENSE_PARTS = 4
 DENSE_CODES = (SETPOINT - 4, SETPOINT + 8)
@@ -114,22 +109,17 @@ def slope_fit(jobs, fine):
 
 def transistor_fits(corner, work, ledger, pool):
     """The pool runs one ngspice process a worker. Jobs are queued in the order they should start: the
-    bank's ends, the transfer's first sweep and the TDC fit, then the runs at the preset band, which need
-    the ends, and the dense sweep, which needs the first sweep."""
-    sweep = np.array_split(np.linspace(*TDC_SWEEP, TDC_POINTS), TDC_PARTS)
+    bank's ends and the TDC's first sweep, then the runs at the preset band, which need the ends, and the
+    dense sweep, which needs the first sweep."""
     home = corner.temp
     if home not in TEMPS:
         raise MeasureError(f"the corner's temperature {home} C is not one of the table's {TEMPS}")
 
     ends = [pool.submit(blocks.band_end, corner, work / "band_ends" / f"coarse{code}", code, None, END_WINDOW, 128)
             for code in (0, fit.BANDS - 1)]
-    first = np.linspace(*TRANSFER_SWEEP, TRANSFER_POINTS)
-    first_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "transfer" / f"sweep{k}", intervals,
-                              TRANSFER_FIRST)
-                  for k, intervals in enumerate(np.array_split(first, TRANSFER_PARTS))]
-    tdc_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST,
-                            "buffer")
-                for k, intervals in enumerate(sweep)]
+    first = np.linspace(*TDC_SWEEP, TDC_POINTS)
+    first_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "tdc_fit" / f"part{k}", intervals, TDC_FIRST)
+                  for k, intervals in enumerate(np.array_split(first, TDC_PARTS))]
 
     # preset band and the lock code estimate from the bank's ends
     (f_top, cpu_top), (f_bottom, cpu_bottom) = (job.result() for job in ends)
@@ -142,9 +132,11 @@ def transistor_fits(corner, work, ledger, pool):
                                END_WINDOW, guess) for temp in TEMPS if temp != home}
 
     first_parts = [job.result() for job in first_jobs]
-    requested = dense_intervals(first, first_parts)
-    dense_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "transfer" / f"dense{k}", intervals,
-                              TRANSFER_FIRST)
+    tdc = blocks.tdc_fit(first_parts)
+    ledger.add("tdc_fit", tdc["cpu"])
+    tdc["line_error"] = fit.check_tdc_line(tdc["intervals"], tdc["codes"], tdc["step"], tdc["t0"], TDC_LINE_BOUND)
+    requested = dense_intervals(first, first_parts, tdc["step"])
+    dense_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "transfer" / f"dense{k}", intervals, TDC_FIRST)
                   for k, intervals in enumerate(np.array_split(requested, DENSE_PARTS))]
 
     slope = slope_fit(slope_jobs, guess)
@@ -154,12 +146,7 @@ def transistor_fits(corner, work, ledger, pool):
         anchors[temp], cpu = job.result()
         ledger.add("preset_band", cpu)
 
-    parts = [job.result() for job in tdc_jobs]
-    tdc = blocks.tdc_fit(parts)
-    ledger.add("tdc_fit", tdc["cpu"])
-    tdc["line_error"] = fit.check_tdc_line(tdc["intervals"], tdc["codes"], tdc["step"], tdc["t0"], TDC_LINE_BOUND)
-
-    transfer = transfer_fit(first_parts, [job.result() for job in dense_jobs])
+    transfer = transfer_fit(tdc, first_parts, [job.result() for job in dense_jobs])
     ledger.add("transfer", transfer["cpu"])
 
     kf = slope["kf"]
@@ -172,7 +159,7 @@ def transistor_fits(corner, work, ledger, pool):
             "k": fit.loop_gain(kf, tdc["step"], REF_PERIOD, F_TARGET)}
 
 
-def dense_intervals(requested, parts):
+def dense_intervals(requested, parts, step):
     """Intervals to ask for in the dense sweep: DENSE_STEP apart from DENSE_MARGIN below the first
     interval that the first sweep's transfer reads as DENSE_CODES[0] to DENSE_MARGIN above the last it
     reads as DENSE_CODES[1]. The stage and buffers move every interval by about the same amount, which
@@ -180,7 +167,6 @@ def dense_intervals(requested, parts):
     measured = np.concatenate([part["intervals"] for part in parts])
     codes = np.concatenate([part["codes"] for part in parts])
     shift = float(np.median(measured - requested))
-    step, _ = fit.fit_tdc(measured, codes)
     points = fit.tdc_transfer(measured, codes)
     grid = np.arange(measured.min(), measured.max(), 0.25e-12)
     position = np.array([fit.transfer_position(points, step, x) for x in grid])
@@ -190,20 +176,17 @@ def dense_intervals(requested, parts):
     return np.arange(inside[0] - DENSE_MARGIN, inside[-1] + DENSE_MARGIN, DENSE_STEP) - shift
 
 
-def transfer_fit(first_parts, dense_parts):
-    """The measured transfer for dco.va from both sweeps, the mean step of the first sweep's line (the
-    slope past the points and the dither's scale), and the lock point: the middle of the setpoint's code,
-    or where the transfer steps past it when the code never appears."""
+def transfer_fit(tdc, first_parts, dense_parts):
+    """The measured transfer for dco.va from both sweeps, and the lock point: the middle of the setpoint's
+    code, or where the transfer steps past it when the code never appears. Past the points the transfer
+    carries on at the first sweep's mean step."""
     parts = first_parts + dense_parts
     intervals = np.concatenate([part["intervals"] for part in parts])
     codes = np.concatenate([part["codes"] for part in parts])
     dense = np.concatenate([part["intervals"] for part in dense_parts])
-    first = np.concatenate([part["intervals"] for part in first_parts])
-    first_codes = np.concatenate([part["codes"] for part in first_parts])
-    step, t0 = fit.fit_tdc(first, first_codes)
     points = fit.dense_transfer(intervals, codes, 1.5 * DENSE_STEP)
     grid = np.arange(dense.min(), dense.max(), 0.05e-12)
-    position = np.floor([fit.transfer_position(points, step, x) for x in grid])
+    position = np.floor([fit.transfer_position(points, tdc["step"], x) for x in grid])
     at = grid[position == SETPOINT]
     if at.size == 0:
         past = grid[position > SETPOINT]
@@ -212,9 +195,9 @@ def transfer_fit(first_parts, dense_parts):
         lock = float(past[0])
     else:
         lock = float(at.mean())
-    return {"points": points, "step": step, "t0": t0, "lock": lock, "conversions": int(intervals.size),
-            "dense_range": (float(dense.min()), float(dense.max())), "intervals": intervals, "codes": codes,
-            "cpu": sum(part["cpu"] for part in parts)}
+    return {"points": points, "lock": lock, "conversions": int(intervals.size),
+            "dense_range": (float(dense.min()), float(dense.max())),
+            "cpu": sum(part["cpu"] for part in dense_parts)}
 
 
 def f_band_at_fit(f_top, f_bottom, coarse, fine, kf):
@@ -239,22 +222,21 @@ def print_fits(fits):
     for temp in sorted(fits["anchors"]):
         label = f"{temp:g}".replace("-", "m")
         print(f"f_fit_{label}c_ghz = {fits['anchors'][temp] * 1e-9:.5f}")
-    print("run tdc_fit: transistor TDC with kit-cell drivers, decoded by rtl/tdc_decode.sv")
+    print("run tdc_fit: transistor TDC with kit-cell drivers, DIV from the last divider stage, 16 conversions over "
+          "-20 to 620 ps, decoded by rtl/tdc_decode.sv")
     tdc = fits["tdc"]
     print(f"tdc_step_ps = {tdc['step'] * 1e12:.3f}")
     print(f"tdc_t0_ps = {tdc['t0'] * 1e12:.2f}")
     print(f"tdc_line_error_steps = {tdc['line_error']:.2f}")
     print(f"loop_gain_k = {fits['k']:.4f}")
     transfer = fits["transfer"]
-    print("run transfer: the same TDC with DIV from the last divider stage, a sweep over the range and 3 ps steps "
-          f"over codes {DENSE_CODES[0]} to {DENSE_CODES[1]}")
+    print(f"run transfer: the same TDC at 3 ps steps over codes {DENSE_CODES[0]} to {DENSE_CODES[1]}, with "
+          "tdc_fit's conversions")
     print(f"transfer_conversions = {transfer['conversions']}")
     print(f"transfer_points = {len(transfer['points'])}")
     print(f"transfer_dense_from_ps = {transfer['dense_range'][0] * 1e12:.1f}")
     print(f"transfer_dense_to_ps = {transfer['dense_range'][1] * 1e12:.1f}")
-    print(f"transfer_step_ps = {transfer['step'] * 1e12:.3f}")
     print(f"transfer_lock_ps = {transfer['lock'] * 1e12:.1f}")
-    print(f"loop_gain_transfer_k = {fit.loop_gain(fits['kf'], transfer['step'], REF_PERIOD, F_TARGET):.4f}")
     sys.stdout.flush()
 
 
@@ -262,9 +244,8 @@ def print_fits(fits):
 # Model runs
 
 def setup_for(corner, fits, **changes):
-    # The line view quantises on the line fitted to the buffer-driven conversions and takes the mean step
-    # alone. Its DIV comes from a kit buffer, which reads 2 to 4 codes below DIV from the last divider
-    # stage. The transfer view (transfer_setup) reads the conversions measured with the stage.
+    # The line view quantises on the line fitted to tdc_fit's conversions and so takes the mean step alone.
+    # The transfer view (transfer_setup) reads the conversions themselves.
     tdc = fits["tdc"]
     step = tdc["step"] * 1e12
     setup = behavioural.LoopSetup(
@@ -278,9 +259,7 @@ def setup_for(corner, fits, **changes):
 
 def transfer_setup(corner, fits, **changes):
     transfer = fits["transfer"]
-    step = transfer["step"] * 1e12
-    setup = setup_for(corner, fits, step_ps=step, offset_ps=transfer["t0"] * 1e12 - step / 2,
-                      tdc_points=transfer["points"], lock_ps=transfer["lock"] * 1e12)
+    setup = setup_for(corner, fits, tdc_points=transfer["points"], lock_ps=transfer["lock"] * 1e12)
     for key, value in changes.items():
         setattr(setup, key, value)
     return setup
@@ -421,7 +400,7 @@ def pm_run(corner, fits, work, gains, tones, step, seed):
 
 def pm_response(corner, fits, work, gains, pool):
     """Bandwidth and peaking of the loop on the measured transfer from its measured response."""
-    step = fits["transfer"]["step"]
+    step = fits["tdc"]["step"]
     jobs = [pool.submit(pm_run, corner, fits, work / f"run{k}", gains, tones, step, PM_SEED + k)
             for k, tones in enumerate(pm_plans())]
     results = [job.result() for job in jobs]

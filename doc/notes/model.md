@@ -96,8 +96,8 @@ four ngspice processes at a time:
 | band_ends | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128, each from its own operating point, 4 ns with f from the last 2.5 ns | preset band, bank interpolation |
 | slope_fit | the same at the preset band, fine at the lock estimate and 16 codes either side, three transients | f at the fit code, local K_f, preset fine |
 | preset_band | the same at the preset band and fit code, at the two temperatures other than the corner's | band table at -40, 27 and 125 C |
-| tdc_fit | transistor TDC with its kit-cell drivers and DIV from a kit buffer, 12 conversions from -20 to 460 ps in one transient after two warm-up cycles, decoded by rtl/tdc_decode.sv | the line view's D, offset and line error |
-| transfer | the same TDC with DIV from the last divider stage and its wire load: 16 conversions from -20 to 620 ps in two transients, then 3 ps steps over codes 26 to 38 (the setpoint's diagonal and the gain calibration's step) and 6 ps beyond, in four transients | the transfer view's points, mean step and lock point |
+| tdc_fit | transistor TDC with its kit-cell drivers and DIV from the last divider stage with its wire load, 16 conversions from -20 to 620 ps in two transients after three warm-up cycles, decoded by rtl/tdc_decode.sv | D, offset and line error |
+| transfer | the same, 3 ps steps over codes 26 to 38 (the setpoint's diagonal and the gain calibration's step) and 6 ps beyond, in four transients | with tdc_fit's conversions, the transfer view's points and lock point |
 
 K_f is the slope over the 32 codes about the lock code, which the bank's ends predict to within a few
 codes. Each fine code gets its own operating point because a 32-code step in one transient swings the
@@ -108,11 +108,10 @@ the capacitance that moves the preset band there. Only the preset band is theref
 temperature, and the one or two bands that a ramp or a band search error reaches are interpolated.
 
 The TDC line is the least-squares fit of code = (x - t0) / D over the codes off both clamps, and the
-line view's offset is t0 - D/2. Its fit drives DIV from a kit buffer, which reads 2 to 4 codes below
-DIV from the last divider stage (see DIV at the TDC pin). The fit fails when a code strays more than 3
-steps from the line, which a staircase of 6-step groups does (3.8 steps) and the buffer-driven
-transistor TDC does not (at most 2.95 steps in the runs below). With DIV from the stage the same bound
-fails at ss (3.46 steps on 16 points of a 3 ps sweep), which is why the line view keeps the buffer.
+line view's offset is t0 - D/2. The fit fails when a code strays more than 3 steps from the line, which
+a staircase of 6-step groups does (3.8 steps). The transistor TDC strays 1.8 to 2.8 steps on these 16
+conversions (the results below); on other 16 points of the 3 ps sweep in the TDC note it strays 3.46
+steps at ss, so the bound depends on where the points fall and the sweep is kept as it is.
 
 The dense sweep is placed from the first sweep: the intervals it reads as codes 26 to 38, less the
 shift between asked and measured intervals, widened by 6 ps. dco.va takes the conversions through
@@ -120,7 +119,7 @@ fit.dense_transfer. Between two neighbouring conversions of the dense sweep the 
 midpoint over 0.5 ps, and conversions inside a run of one code add no point, so a missing code never
 appears and a code that falls for one conversion does. Elsewhere the points are joined by straight
 lines as in the loop bench. The lock point is the middle of the setpoint's code on this transfer, and
-the transfer view's mean step is the slope of the first sweep's line. For example, conversions at 100,
+the transfer carries on at the line's slope past its points. For example, conversions at 100,
 103, 106 and 109 ps reading 5, 5, 7 and 6 give code 5 up to 104.5 ps, 7 up to 107.5 ps and 6 above.
 
 Then the model runs go side by side with the device-noise decks of the noise budget:
@@ -180,9 +179,10 @@ ramp_forced_*.
 Model bench under signoff sim on the merged logic (band search, calibrations, code pipeline register),
 fits from schematic transistor runs and loop rows from the model. The tt run was made before the
 1 Tohm shunt went onto the tank runs (see the design notes); the ss run has it. Both TDC fits below
-drove DIV from a kit buffer, as the model bench still does. With DIV from the divider's last stage
+drove DIV from a kit buffer, as the model bench did then. With DIV from the divider's last stage
 (see the loop bench) the fit at ss strayed 3.29 steps from its line, over the bound of 3 (signoff sim
-of the model bench at ss), so the model bench keeps the buffer; the cause was not analysed. With the
+of the model bench at ss on the TDC's earlier sections), so the model bench kept the buffer until the
+transfer view. With the
 buffer the model bench met its rows again at ss (jitter 1.139 ps, 1.693 MHz, 1.104 dB, 1.156 us, ramp
 error 11.44 ps) and at ff (1.758 MHz, 1.046 dB, 1.236 us, ramp error 24.41 ps, missed as before), and
 at tt with the stage (0.926 ps, 1.703 MHz, 1.119 dB, 1.092 us, 8.51 ps), all signoff sim runs on the
