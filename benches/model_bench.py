@@ -32,9 +32,10 @@ END_WINDOW = (1.5e-9, 4e-9)
 
 # The TDC with DIV from the last divider stage, as in the loop: a sweep over the whole range for the line,
 # then 3 ps steps over the setpoint's diagonal and the gain calibration's step (codes 26 to 38 at K = 13),
-# placed from the first sweep and widened by a margin. The TDC's operating point does not converge at ff
-# and -40 C, so each run starts from zero (uic) and settles in the reset and warm-up cycles before its
-# first conversion.
+# placed from the first sweep and widened by a margin, once with the intervals rising and once falling,
+# since some code edges there move with the conversions before them. The TDC's operating point does not
+# converge at ff and -40 C, so each run starts from zero (uic) and settles in the reset and warm-up
+# cycles before its first conversion.
 TDC_SWEEP = (-20e-12, 620e-12)
 TDC_POINTS = 16
 TDC_PARTS = 2
@@ -44,6 +45,11 @@ DENSE_STEP = 3e-12
 DENSE_PARTS = 4
 DENSE_CODES = (SETPOINT - 4, SETPOINT + 8)
 DENSE_MARGIN = 6e-12
+DIRECTIONS = ("rising", "falling")
+
+# The loop rows are judged on the transfer of each direction and the worse figure is kept; for the
+# bandwidth that is the one nearer to, or further past, an end of the specification's 0.6 to 2.0 MHz.
+BANDWIDTH_RANGE_MHZ = (0.6, 2.0)
 
 # Model runs
 RESIDUAL_FINE = 8
@@ -130,14 +136,18 @@ def transistor_fits(corner, work, ledger, pool):
     slope_jobs = slope_points(corner, work / "slope_fit", coarse, guess, pool)
     other = {temp: pool.submit(blocks.band_end, corner, work / "preset_band" / f"{temp:g}C", coarse, temp,
                                END_WINDOW, guess) for temp in TEMPS if temp != home}
+    bit_jobs = [pool.submit(blocks.band_end, corner, work / "fine_bits" / f"bit{k}", coarse, None, END_WINDOW,
+                            guess ^ (1 << k)) for k in range(8)]
 
     first_parts = [job.result() for job in first_jobs]
     tdc = blocks.tdc_fit(first_parts)
     ledger.add("tdc_fit", tdc["cpu"])
     tdc["line_error"] = fit.check_tdc_line(tdc["intervals"], tdc["codes"], tdc["step"], tdc["t0"], TDC_LINE_BOUND)
     requested = dense_intervals(first, first_parts, tdc["step"])
-    dense_jobs = [pool.submit(blocks.tdc_fit_part, corner, work / "transfer" / f"dense{k}", intervals, TDC_FIRST)
-                  for k, intervals in enumerate(np.array_split(requested, DENSE_PARTS))]
+    dense_jobs = {direction: [pool.submit(blocks.tdc_fit_part, corner, work / f"transfer_{direction}" / f"dense{k}",
+                                          intervals, TDC_FIRST)
+                              for k, intervals in enumerate(dense_parts(requested, direction))]
+                  for direction in DIRECTIONS}
 
     slope = slope_fit(slope_jobs, guess)
     ledger.add("slope_fit", slope["cpu"])
@@ -146,16 +156,27 @@ def transistor_fits(corner, work, ledger, pool):
         anchors[temp], cpu = job.result()
         ledger.add("preset_band", cpu)
 
-    transfer = transfer_fit(tdc, first_parts, [job.result() for job in dense_jobs])
-    ledger.add("transfer", transfer["cpu"])
-
     kf = slope["kf"]
+    flipped = []
+    for job in bit_jobs:
+        freq, cpu = job.result()
+        flipped.append(freq)
+        ledger.add("fine_bits", cpu)
+    on = [slope["f_mid"] if (guess >> k) & 1 else flipped[k] for k in range(8)]
+    off = [flipped[k] if (guess >> k) & 1 else slope["f_mid"] for k in range(8)]
+    weights = fit.bit_weights(on, off, kf, slope["f_mid"], L_TANK)
+
+    transfers = {}
+    for direction in DIRECTIONS:
+        transfers[direction] = transfer_fit(tdc, first_parts, [job.result() for job in dense_jobs[direction]])
+        ledger.add(f"transfer_{direction}", transfers[direction]["cpu"])
+
     fine = fit.fine_for(F_TARGET, slope["f_mid"], guess, kf)
-    table = fit.band_tables(f_top, f_bottom, home, anchors, coarse, guess, kf, L_TANK)
+    table = fit.band_tables(f_top, f_bottom, home, anchors, coarse, guess, kf, L_TANK, weights=weights)
     return {"home": home, "coarse": coarse, "fine": fine, "kf": kf, "f_mid": slope["f_mid"], "fine_fit": guess,
             "kf_residual": slope["kf_residual"], "band_residual": f_band_at_fit(f_top, f_bottom, coarse, guess, kf)
-            - slope["f_mid"],
-            "ends": (f_top, f_bottom), "anchors": anchors, "table": table, "tdc": tdc, "transfer": transfer,
+            - slope["f_mid"], "weights": weights,
+            "ends": (f_top, f_bottom), "anchors": anchors, "table": table, "tdc": tdc, "transfers": transfers,
             "k": fit.loop_gain(kf, tdc["step"], REF_PERIOD, F_TARGET)}
 
 
@@ -176,13 +197,25 @@ def dense_intervals(requested, parts, step):
     return np.arange(inside[0] - DENSE_MARGIN, inside[-1] + DENSE_MARGIN, DENSE_STEP) - shift
 
 
+def dense_parts(requested, direction):
+    """The dense sweep's intervals in DENSE_PARTS transients of neighbouring intervals, each converting
+    them rising or falling."""
+    requested = np.sort(np.asarray(requested, dtype=float))
+    parts = np.array_split(requested, DENSE_PARTS)
+    if direction == "rising":
+        return parts
+    if direction == "falling":
+        return [part[::-1] for part in reversed(parts)]
+    raise MeasureError(f"no sweep direction {direction!r}")
+
+
 def transfer_fit(tdc, first_parts, dense_parts):
     """The measured transfer for dco.va from both sweeps, and the lock point: the middle of the setpoint's
     code, or where the transfer steps past it when the code never appears. Past the points the transfer
     carries on at the first sweep's mean step."""
     parts = first_parts + dense_parts
-    intervals = np.concatenate([part["intervals"] for part in parts])
-    codes = np.concatenate([part["codes"] for part in parts])
+    intervals, codes = fit.merge_repeats(np.concatenate([part["intervals"] for part in parts]),
+                                         np.concatenate([part["codes"] for part in parts]))
     dense = np.concatenate([part["intervals"] for part in dense_parts])
     points = fit.dense_transfer(intervals, codes, 1.5 * DENSE_STEP)
     grid = np.arange(dense.min(), dense.max(), 0.05e-12)
@@ -218,6 +251,11 @@ def print_fits(fits):
     print(f"kf_curvature_khz = {fits['kf_residual'] * 1e-3:.1f}")
     print(f"band_interpolation_error_mhz = {fits['band_residual'] * 1e-6:.2f}")
     print(f"preset_fine = {fits['fine']}")
+    print("run fine_bits: the same blocks at the preset band, the fit code with one fine bit flipped, eight "
+          "transients; the weight of each bit in fine LSB and as a share of its binary weight")
+    for k, weight in enumerate(fits["weights"]):
+        print(f"fine_weight_f{k}_lsb = {weight:.3f}")
+        print(f"fine_weight_f{k}_ratio = {weight / (1 << k):.4f}")
     print("run preset_band: the same blocks at the preset band and fit code at the other two temperatures")
     for temp in sorted(fits["anchors"]):
         label = f"{temp:g}".replace("-", "m")
@@ -229,43 +267,35 @@ def print_fits(fits):
     print(f"tdc_t0_ps = {tdc['t0'] * 1e12:.2f}")
     print(f"tdc_line_error_steps = {tdc['line_error']:.2f}")
     print(f"loop_gain_k = {fits['k']:.4f}")
-    transfer = fits["transfer"]
-    print(f"run transfer: the same TDC at 3 ps steps over codes {DENSE_CODES[0]} to {DENSE_CODES[1]}, with "
-          "tdc_fit's conversions")
-    print(f"transfer_conversions = {transfer['conversions']}")
-    print(f"transfer_points = {len(transfer['points'])}")
-    print(f"transfer_dense_from_ps = {transfer['dense_range'][0] * 1e12:.1f}")
-    print(f"transfer_dense_to_ps = {transfer['dense_range'][1] * 1e12:.1f}")
-    print(f"transfer_lock_ps = {transfer['lock'] * 1e12:.1f}")
+    for direction in DIRECTIONS:
+        transfer = fits["transfers"][direction]
+        print(f"run transfer_{direction}: the same TDC at 3 ps steps over codes {DENSE_CODES[0]} to "
+              f"{DENSE_CODES[1]}, intervals {direction} in each transient, with tdc_fit's conversions")
+        print(f"transfer_{direction}_conversions = {transfer['conversions']}")
+        print(f"transfer_{direction}_points = {len(transfer['points'])}")
+        print(f"transfer_{direction}_dense_from_ps = {transfer['dense_range'][0] * 1e12:.1f}")
+        print(f"transfer_{direction}_dense_to_ps = {transfer['dense_range'][1] * 1e12:.1f}")
+        print(f"transfer_{direction}_lock_ps = {transfer['lock'] * 1e12:.1f}")
     sys.stdout.flush()
 
 
 # ---------------------------------------------------------------------------------------------
 # Model runs
 
-def setup_for(corner, fits, **changes):
-    # The line view quantises on the line fitted to tdc_fit's conversions and so takes the mean step alone.
-    # The transfer view (transfer_setup) reads the conversions themselves.
+def loop_setup(corner, fits, direction, **changes):
+    """The loop on the TDC's measured transfer of one sweep direction, with the fitted line's step beyond
+    its points and for the phase error in steps, and the fine bits at their measured weights."""
     tdc = fits["tdc"]
+    transfer = fits["transfers"][direction]
     step = tdc["step"] * 1e12
     setup = behavioural.LoopSetup(
         vdd=corner.vdd, temp=corner.temp, l_tank=L_TANK, kf=fits["kf"], f_kf=fits["f_mid"],
-        table=fits["table"], coarse=fits["coarse"], fine=fits["fine"],
-        step_ps=step, offset_ps=tdc["t0"] * 1e12 - step / 2, setpoint=SETPOINT)
+        table=fits["table"], fine_weights=fits["weights"], coarse=fits["coarse"], fine=fits["fine"],
+        step_ps=step, offset_ps=tdc["t0"] * 1e12 - step / 2, setpoint=SETPOINT,
+        tdc_points=transfer["points"], lock_ps=transfer["lock"] * 1e12)
     for key, value in changes.items():
         setattr(setup, key, value)
     return setup
-
-
-def transfer_setup(corner, fits, **changes):
-    transfer = fits["transfer"]
-    setup = setup_for(corner, fits, tdc_points=transfer["points"], lock_ps=transfer["lock"] * 1e12)
-    for key, value in changes.items():
-        setattr(setup, key, value)
-    return setup
-
-
-VIEWS = {"line": setup_for, "transfer": transfer_setup}
 
 
 def coarse_steps(fits):
@@ -280,14 +310,14 @@ def coarse_steps(fits):
     return [min(255, max(1, round(2 * step))) for step in (up, down)]
 
 
-def lock_run(corner, fits, work, gains, view="line"):
+def lock_run(corner, fits, work, gains, direction):
     """From preset codes, gains and coarse steps, with a residual frequency error and +60 ps of phase error."""
     step_up, step_down = coarse_steps(fits)
-    setup = VIEWS[view](corner, fits, fine=fits["fine"] + RESIDUAL_FINE, start_error_ps=START_ERROR_PS,
-                        stop=LOCK_STOP, alpha=gains["alpha"], rho=gains["rho"], step_up=step_up,
-                        step_down=step_down)
-    trace, cycles, cpu = behavioural.run(setup, work, f"model lock run, {view} view: dco.va fitted here, "
-                                         "pll_core from presets")
+    setup = loop_setup(corner, fits, direction, fine=fits["fine"] + RESIDUAL_FINE, start_error_ps=START_ERROR_PS,
+                       stop=LOCK_STOP, alpha=gains["alpha"], rho=gains["rho"], step_up=step_up,
+                       step_down=step_down)
+    trace, cycles, cpu = behavioural.run(setup, work, f"model lock run, TDC transfer swept {direction}: dco.va "
+                                         "fitted here, pll_core from presets")
     ref, errors = behavioural.phase_errors(trace, setup)
     start = waves.crossings(trace["time"], trace["start"], setup.vdd / 2)
     if start.size != 1:
@@ -298,10 +328,10 @@ def lock_run(corner, fits, work, gains, view="line"):
     return {"lock_us": lock * 1e6, "start_steps": first, "steps": (step_up, step_down), "cpu": cpu}
 
 
-def cold_run(corner, fits, work, view="line"):
-    setup = VIEWS[view](corner, fits, cold=True, stop=COLD_STOP)
-    trace, cycles, cpu = behavioural.run(setup, work, f"model cold start, {view} view: dco.va fitted here, "
-                                         "pll_core from reset")
+def cold_run(corner, fits, work, direction):
+    setup = loop_setup(corner, fits, direction, cold=True, stop=COLD_STOP)
+    trace, cycles, cpu = behavioural.run(setup, work, f"model cold start, TDC transfer swept {direction}: dco.va "
+                                         "fitted here, pll_core from reset")
     return {"cycles": cycles, "cpu": cpu} | calibration(cycles)
 
 
@@ -315,17 +345,17 @@ def calibration(cycles):
             "band": int(cycles["coarse"][-1])}
 
 
-def ramp_run(corner, fits, work, forced=None, view="line"):
-    """Cold start at -40 C, then the ramp. forced holds tracking gains that replace the calibrated ones. The
-    line view takes the error from the middle of the setpoint's code on the line, and the transfer view from
-    the mean interval over the RAMP_REFERENCE_CYCLES cycles before the ramp, where the loop settled."""
+def ramp_run(corner, fits, work, direction, forced=None):
+    """Cold start at -40 C, then the ramp, with the error from the mean interval over the
+    RAMP_REFERENCE_CYCLES cycles before it, where the loop settled. forced holds tracking gains that
+    replace the calibrated ones."""
     ramp_end = RAMP_START + RAMP_TIME
     points = [(RAMP_START, -40.0), (ramp_end, 125.0)]
-    setup = VIEWS[view](corner, fits, cold=True, temp=-40.0, temp_points=points, stop=ramp_end + RAMP_TAIL)
+    setup = loop_setup(corner, fits, direction, cold=True, temp=-40.0, temp_points=points, stop=ramp_end + RAMP_TAIL)
     if forced:
         setup.force_alpha, setup.force_rho = forced
-    trace, cycles, cpu = behavioural.run(setup, work, f"model ramp, {view} view: cold start at -40 C, then -40 to "
-                                         "125 C in 50 us")
+    trace, cycles, cpu = behavioural.run(setup, work, f"model ramp, TDC transfer swept {direction}: cold start "
+                                         "at -40 C, then -40 to 125 C in 50 us")
     at_ramp = np.nonzero(cycles["time_ns"] * 1e-9 <= RAMP_START)[0]
     if at_ramp.size == 0 or cycles["state"][at_ramp[-1]] != STATE_TRACK or not cycles["lock"][at_ramp[-1]]:
         raise MeasureError("the loop is not locked in tracking when the ramp starts")
@@ -333,12 +363,10 @@ def ramp_run(corner, fits, work, forced=None, view="line"):
     ref = every_ref[(every_ref >= RAMP_START) & (every_ref <= ramp_end + RAMP_TAIL)]
     intervals = measure.sample(trace["time"], trace["interval"] * 1e-9, ref)
     np.savetxt(work / "interval_ps.txt", np.column_stack([ref, intervals * 1e12]), fmt="%.6e")
-    reference = setup.t_set
-    if view == "transfer":
-        before = every_ref[every_ref < RAMP_START][-RAMP_REFERENCE_CYCLES:]
-        if before.size < RAMP_REFERENCE_CYCLES:
-            raise MeasureError(f"only {before.size} REF cycles before the ramp")
-        reference = float(np.mean(measure.sample(trace["time"], trace["interval"] * 1e-9, before)))
+    before = every_ref[every_ref < RAMP_START][-RAMP_REFERENCE_CYCLES:]
+    if before.size < RAMP_REFERENCE_CYCLES:
+        raise MeasureError(f"only {before.size} REF cycles before the ramp")
+    reference = float(np.mean(measure.sample(trace["time"], trace["interval"] * 1e-9, before)))
     during = cycles["time_ns"] * 1e-9 >= RAMP_START
     return {"slips": measure.count_slips(intervals, REF_PERIOD),
             "err_ps": measure.worst_error(intervals, reference) * 1e12, "reference_ps": reference * 1e12,
@@ -356,12 +384,12 @@ def pm_plans():
     return [sorted(run) for run in runs]
 
 
-def pm_run(corner, fits, work, gains, tones, step, seed):
+def pm_run(corner, fits, work, direction, gains, tones, step, seed):
     """REF phase modulated by each tone in turn after PM_START, with the dither, from presets with the
     calibrated gains. Returns the gain of each tone from REF's phase to DIV's."""
     step_up, step_down = coarse_steps(fits)
-    setup = transfer_setup(corner, fits, start_error_ps=0.0, alpha=gains["alpha"], rho=gains["rho"],
-                           step_up=step_up, step_down=step_down)
+    setup = loop_setup(corner, fits, direction, start_error_ps=0.0, alpha=gains["alpha"], rho=gains["rho"],
+                       step_up=step_up, step_down=step_down)
     first = math.ceil((PM_START - behavioural.REF_CROSS) / REF_PERIOD)
     total = sum(settle + cycles for _, settle, cycles in tones)
     edges = behavioural.REF_CROSS + REF_PERIOD * (first + np.arange(total))
@@ -382,8 +410,9 @@ def pm_run(corner, fits, work, gains, tones, step, seed):
         points += [(change - 0.25e-9, points[-1][1] if points else 0.0), (change + 0.25e-9, value * 1e9)]
     setup.shift_points = points
     setup.stop = edges[-1] + PM_TAIL
-    trace, _, cpu = behavioural.run(setup, work, "model phase modulation, transfer view: dco.va fitted here, "
-                                    "pll_core from presets with the calibrated gains, REF phase modulated")
+    trace, _, cpu = behavioural.run(setup, work, f"model phase modulation, TDC transfer swept {direction}: dco.va "
+                                    "fitted here, pll_core from presets with the calibrated gains, REF phase "
+                                    "modulated")
     ref = waves.crossings(trace["time"], trace["ref"], setup.vdd / 2)
     ref = ref[ref >= edges[0] - REF_PERIOD / 4][:total]
     if ref.size != total or np.max(np.abs(ref - edges)) > REF_PERIOD / 4:
@@ -398,16 +427,21 @@ def pm_run(corner, fits, work, gains, tones, step, seed):
     return {"tones": [window[0] for window in windows], "gains": gains_out, "cpu": cpu}
 
 
-def pm_response(corner, fits, work, gains, pool):
-    """Bandwidth and peaking of the loop on the measured transfer from its measured response."""
+def pm_submit(corner, fits, work, direction, gains, pool):
+    """The modulation runs of one direction, queued."""
     step = fits["tdc"]["step"]
-    jobs = [pool.submit(pm_run, corner, fits, work / f"run{k}", gains, tones, step, PM_SEED + k)
+    return [pool.submit(pm_run, corner, fits, work / f"run{k}", direction, gains, tones, step, PM_SEED + k)
             for k, tones in enumerate(pm_plans())]
+
+
+def pm_response(work, jobs):
+    """Bandwidth and peaking of the loop from its measured response to the modulation runs."""
     results = [job.result() for job in jobs]
     tones = np.concatenate([result["tones"] for result in results])
     response = np.concatenate([result["gains"] for result in results])
     order = np.argsort(tones)
     tones, response = tones[order], response[order]
+    work.mkdir(parents=True, exist_ok=True)
     np.savetxt(work / "response.txt", np.column_stack([tones, np.abs(response), np.angle(response, deg=True)]),
                fmt="%.6e", header="tone (Hz), |H|, phase (degrees): REF phase to DIV phase")
     bandwidth, peaking = measure.bandwidth_peaking(tones, response)
@@ -497,110 +531,117 @@ def run(corner):
         fits = transistor_fits(corner, work, ledger, pool)
     print_fits(fits)
 
-    # Device noise runs two decks of its own; the cap on ngspice processes holds them to three in all.
-    # The lock run starts from the calibrated gains, so it follows the cold start.
+    # Every model run waits for one of the three ngspice slots; device noise runs two decks of its own
+    # within the same cap. The lock and modulation runs start from the calibrated gains, so they follow
+    # the cold start of their direction.
     forced = None
     target = os.environ.get("MODEL_RAMP_BW_MHZ")
     if target:
         forced = guarded("forced gains", lambda: gains_for_bandwidth(fits["k"], float(target)), failures)
-    with ThreadPoolExecutor(max_workers=8) as pool:
-        cold_job = pool.submit(cold_run, corner, fits, work / "cold")
-        transfer_cold_job = pool.submit(cold_run, corner, fits, work / "transfer_cold", "transfer")
-        ramp_job = pool.submit(ramp_run, corner, fits, work / "ramp", forced[0] if forced else None)
-        transfer_ramp_job = pool.submit(ramp_run, corner, fits, work / "transfer_ramp", None, "transfer")
+    colds, gains, locks, ramps, pms, noises = {}, {}, {}, {}, {}, {}
+    with ThreadPoolExecutor(max_workers=16) as pool:
+        cold_jobs = {d: pool.submit(cold_run, corner, fits, work / f"cold_{d}", d) for d in DIRECTIONS}
+        ramp_jobs = {d: pool.submit(ramp_run, corner, fits, work / f"ramp_{d}", d, forced[0] if forced else None)
+                     for d in DIRECTIONS}
         noise_job = pool.submit(device_noise, corner, work / "noise")
-        cold = guarded("cold start", cold_job.result, failures)
-        gains = {"alpha": cold["alpha"], "rho": cold["rho"]} if cold else None
-        lock_job = pool.submit(lock_run, corner, fits, work / "lock", gains) if gains else None
-        transfer_cold = guarded("cold start, transfer view", transfer_cold_job.result, failures)
-        transfer_gains = ({"alpha": transfer_cold["alpha"], "rho": transfer_cold["rho"]} if transfer_cold
-                          else None)
-        transfer_lock_job = (pool.submit(lock_run, corner, fits, work / "transfer_lock", transfer_gains, "transfer")
-                             if transfer_gains else None)
-        pm = (guarded("phase modulation", lambda: pm_response(corner, fits, work / "modulation", transfer_gains,
-                                                              pool), failures) if transfer_gains else None)
-        lock = guarded("lock", lock_job.result, failures) if lock_job else None
-        transfer_lock = (guarded("lock, transfer view", transfer_lock_job.result, failures) if transfer_lock_job
-                         else None)
-        ramp = guarded("ramp", ramp_job.result, failures)
-        transfer_ramp = guarded("ramp, transfer view", transfer_ramp_job.result, failures)
+        lock_jobs, pm_jobs = {}, {}
+        for d in DIRECTIONS:
+            colds[d] = guarded(f"cold start, {d}", cold_jobs[d].result, failures)
+            gains[d] = {"alpha": colds[d]["alpha"], "rho": colds[d]["rho"]} if colds[d] else None
+            if gains[d]:
+                lock_jobs[d] = pool.submit(lock_run, corner, fits, work / f"lock_{d}", gains[d], d)
+                pm_jobs[d] = pm_submit(corner, fits, work / f"modulation_{d}", d, gains[d], pool)
+        for d in DIRECTIONS:
+            pms[d] = (guarded(f"phase modulation, {d}", lambda: pm_response(work / f"modulation_{d}", pm_jobs[d]),
+                              failures) if d in pm_jobs else None)
+            locks[d] = guarded(f"lock, {d}", lock_jobs[d].result, failures) if d in lock_jobs else None
+            ramps[d] = guarded(f"ramp, {d}", ramp_jobs[d].result, failures)
         sources = guarded("device noise", noise_job.result, failures)
     if sources:
         ledger.add("noise", sum(sources.get("cpu_s", {}).values()))
-    for name, result in (("lock", lock), ("cold", cold), ("ramp", ramp), ("transfer_cold", transfer_cold),
-                         ("transfer_lock", transfer_lock), ("transfer_ramp", transfer_ramp), ("modulation", pm)):
-        if result:
-            ledger.add(name, result["cpu"])
+    for d in DIRECTIONS:
+        for name, result in (("cold", colds[d]), ("lock", locks[d]), ("ramp", ramps[d]), ("modulation", pms[d])):
+            if result:
+                ledger.add(f"{name}_{d}", result["cpu"])
 
-    if cold:
-        print("run cold: dco.va fitted here, pll_core from reset (band search, acquire, gain and step calibration)")
-        print(f"cold_band = {cold['band']}")
-        print(f"cold_tracking_us = {cold['tracking_us']:.2f}")
-        print(f"alpha_reg = {cold['alpha']}")
-        print(f"rho_reg = {cold['rho']}")
-        print(f"k_estimate = {cold['k_estimate']:.4f}")
-        print(f"k_estimate_error_pct = {100 * (cold['k_estimate'] / fits['k'] - 1):.1f}")
-        response = guarded("loop response", lambda: loop_figures(fits["k"], gains), failures)
-        if response:
-            print("loop response of the calibrated gains at the fitted K (z-domain, noise budget)")
-            print(f"bw_mhz = {response[0]:.3f}")
-            print(f"peaking_db = {response[1]:.3f}")
-    if lock:
-        print("run lock: dco.va fitted here, pll_core from presets (codes, calibrated gains, coarse steps), "
-              "+60 ps and 8 fine LSB off")
-        print(f"lock_us = {lock['lock_us']:.3f}")
-        print(f"lock_start_err_steps = {lock['start_steps']:.2f}")
-        print(f"preset_step_up = {lock['steps'][0]}")
-        print(f"preset_step_down = {lock['steps'][1]}")
-    if ramp:
-        name = "ramp_forced" if forced else "ramp"
-        print("run ramp: cold start at -40 C, then -40 to 125 C in 50 us"
-              + (f", tracking gains forced to {forced[1]:.2f} MHz" if forced else ""))
-        if forced:
-            print(f"ramp_forced_bw_mhz = {forced[1]:.3f}")
-            print(f"ramp_forced_alpha_reg = {forced[0][0]}")
-            print(f"ramp_forced_rho_reg = {forced[0][1]}")
-        print(f"{name}_slips = {ramp['slips']}")
-        print(f"{name}_err_ps = {ramp['err_ps']:.2f}")
-        print(f"{name}_coarse_moves = {ramp['coarse_moves']}")
-        print(f"{name}_fine_min = {ramp['fine_range'][0]}")
-        print(f"{name}_fine_max = {ramp['fine_range'][1]}")
+    step_up, step_down = coarse_steps(fits)
+    print("preset coarse steps of the lock and modulation runs, from the model's band table, half fine LSB")
+    print(f"preset_step_up = {step_up}")
+    print(f"preset_step_down = {step_down}")
+    for d in DIRECTIONS:
+        cold, lock, ramp, pm = colds[d], locks[d], ramps[d], pms[d]
+        transfer = fits["transfers"][d]
+        if cold:
+            print(f"run cold_{d}: dco.va fitted here on the transfer swept {d}, pll_core from reset (band search, "
+                  "acquire, gain and step calibration)")
+            print(f"cold_{d}_band = {cold['band']}")
+            print(f"cold_{d}_tracking_us = {cold['tracking_us']:.2f}")
+            print(f"alpha_reg_{d} = {cold['alpha']}")
+            print(f"rho_reg_{d} = {cold['rho']}")
+            print(f"k_estimate_{d} = {cold['k_estimate']:.4f}")
+            print(f"k_estimate_{d}_error_pct = {100 * (cold['k_estimate'] / fits['k'] - 1):.1f}")
+            response = guarded(f"loop response, {d}", lambda: loop_figures(fits["k"], gains[d]), failures)
+            if response:
+                print(f"loop response of the {d} sweep's calibrated gains at the fitted line's K (z-domain, "
+                      "noise budget)")
+                print(f"zdomain_bw_{d}_mhz = {response[0]:.3f}")
+                print(f"zdomain_peaking_{d}_db = {response[1]:.3f}")
+        if pm:
+            print(f"run modulation_{d}: {PM_AMPLITUDE * 1e12:g} ps of REF phase at {PM_FREQS.size} tones from "
+                  f"{PM_FREQS[0] * 1e-3:g} kHz to {PM_FREQS[-1] * 1e-6:g} MHz with a dither of half a mean step "
+                  f"rms, presets with the {d} sweep's calibrated gains, DIV's answer by least squares")
+            print(f"bw_{d}_mhz = {pm['bw_mhz']:.3f}")
+            print(f"peaking_{d}_db = {pm['peaking_db']:.3f}")
+        if lock:
+            print(f"run lock_{d}: pll_core from presets (codes, calibrated gains, coarse steps), +60 ps and 8 fine "
+                  "LSB off")
+            print(f"lock_{d}_us = {lock['lock_us']:.3f}")
+            print(f"lock_{d}_start_err_steps = {lock['start_steps']:.2f}")
+        if ramp:
+            name = f"ramp_forced_{d}" if forced else f"ramp_{d}"
+            print(f"run ramp_{d}: cold start at -40 C, then -40 to 125 C in 50 us, error from the mean of the "
+                  f"{RAMP_REFERENCE_CYCLES} cycles before it"
+                  + (f", tracking gains forced to {forced[1]:.2f} MHz" if forced else ""))
+            print(f"{name}_slips = {ramp['slips']}")
+            print(f"{name}_err_ps = {ramp['err_ps']:.2f}")
+            print(f"{name}_lock_offset_ps = {ramp['reference_ps'] - transfer['lock'] * 1e12:.2f}")
+            print(f"{name}_coarse_moves = {ramp['coarse_moves']}")
+            print(f"{name}_fine_min = {ramp['fine_range'][0]}")
+            print(f"{name}_fine_max = {ramp['fine_range'][1]}")
+        if gains[d] and sources:
+            noises[d] = guarded(f"jitter, {d}", lambda: jitter(sources, fits, gains[d]), failures)
+            if noises[d]:
+                print(f"noise budget with the {d} sweep's calibrated gains: device noise at this corner, TDC and "
+                      "DCO quantisation, reference (estimate)")
+                print(f"jitter_{d}_ps = {noises[d]['jitter_ps']:.3f}")
+                for source, value in noises[d].get("by_source", {}).items():
+                    print(f"jitter_{d}_{source}_ps = {value:.3f}")
+        else:
+            noises[d] = None
+    if forced:
+        print(f"ramp_forced_bw_mhz = {forced[1]:.3f}")
+        print(f"ramp_forced_alpha_reg = {forced[0][0]}")
+        print(f"ramp_forced_rho_reg = {forced[0][1]}")
 
-    if transfer_cold:
-        print("run transfer_cold: the cold start with the model's TDC on the measured transfer")
-        print(f"transfer_cold_band = {transfer_cold['band']}")
-        print(f"transfer_cold_tracking_us = {transfer_cold['tracking_us']:.2f}")
-        print(f"transfer_alpha_reg = {transfer_cold['alpha']}")
-        print(f"transfer_rho_reg = {transfer_cold['rho']}")
-        print(f"transfer_k_estimate = {transfer_cold['k_estimate']:.4f}")
-    if pm:
-        print(f"run modulation: {PM_AMPLITUDE * 1e12:g} ps of REF phase at {PM_FREQS.size} tones from "
-              f"{PM_FREQS[0] * 1e-3:g} kHz to {PM_FREQS[-1] * 1e-6:g} MHz with a dither of half a mean step rms, "
-              "presets with the transfer view's calibrated gains, DIV's answer by least squares")
-        print(f"bw_transfer_mhz = {pm['bw_mhz']:.3f}")
-        print(f"peaking_transfer_db = {pm['peaking_db']:.3f}")
-    if transfer_lock:
-        print("run transfer_lock: the lock run on the measured transfer")
-        print(f"lock_transfer_us = {transfer_lock['lock_us']:.3f}")
-    if transfer_ramp:
-        print("run transfer_ramp: the ramp on the measured transfer, error from the mean of the "
-              f"{RAMP_REFERENCE_CYCLES} cycles before it")
-        print(f"ramp_transfer_slips = {transfer_ramp['slips']}")
-        print(f"ramp_transfer_err_ps = {transfer_ramp['err_ps']:.2f}")
-        print(f"ramp_transfer_lock_offset_ps = {transfer_ramp['reference_ps'] - fits['transfer']['lock'] * 1e12:.2f}")
-        print(f"ramp_transfer_coarse_moves = {transfer_ramp['coarse_moves']}")
-        print(f"ramp_transfer_fine_min = {transfer_ramp['fine_range'][0]}")
-        print(f"ramp_transfer_fine_max = {transfer_ramp['fine_range'][1]}")
-
-    if gains and sources:
-        noise = guarded("jitter", lambda: jitter(sources, fits, gains), failures)
-        if noise:
-            print("noise budget: device noise at this corner, TDC and DCO quantisation, reference (estimate)")
-            print(f"jitter_ps = {noise['jitter_ps']:.3f}")
-            for source, value in noise.get("by_source", {}).items():
-                print(f"jitter_{source}_ps = {value:.3f}")
-    else:
-        failures.append("jitter")
+    # The rows' figures: the worse of the two directions, missing when either is. A row with a high limit
+    # alone keeps the larger figure, whatever the limit, so 0 stands in for it.
+    kept = [("bw_mhz", pms, "bw_mhz", BANDWIDTH_RANGE_MHZ), ("peaking_db", pms, "peaking_db", (None, 0.0)),
+            ("lock_us", locks, "lock_us", (None, 0.0))]
+    if not forced:
+        kept += [("ramp_slips", ramps, "slips", (None, 0.0)), ("ramp_err_ps", ramps, "err_ps", (None, 0.0))]
+    kept.append(("jitter_ps", noises, "jitter_ps", (None, 0.0)))
+    print("the worse of the rising and falling sweeps' figures")
+    for name, results, key, (low, high) in kept:
+        if not all(results[d] for d in DIRECTIONS):
+            if name != "jitter_ps":
+                failures.append(f"{name} of both sweeps")
+            else:
+                failures.append("jitter")
+            continue
+        values = [results[d][key] for d in DIRECTIONS]
+        worst = values[measure.worse_of(values, low, high)]
+        print(f"{name} = {worst:.3f}" if isinstance(worst, float) else f"{name} = {worst}")
+    sys.stdout.flush()
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = (children.ru_utime + children.ru_stime) - (children_before.ru_utime + children_before.ru_stime)
@@ -614,7 +655,8 @@ def run(corner):
     # makes the bench fail; a missing jitter_ps still fails its row wherever one applies.
     if failures:
         print(f"model bench: {', '.join(failures)} did not give figures", file=sys.stderr)
-    estimates = {"device noise (estimate)", "jitter (estimate)", "jitter"}
+    estimates = {"device noise (estimate)", "jitter (estimate)", "jitter"} | {f"jitter, {d}" for d in DIRECTIONS}
+    estimates |= {f"jitter, {d} (estimate)" for d in DIRECTIONS}
     return 1 if set(failures) - estimates else 0
 
 

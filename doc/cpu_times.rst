@@ -54,13 +54,14 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - 214 s
      - signoff sim, logic bench (the Booth-row filter costs about four times the earlier one's 53 s)
    * - model, a corner
-     - band ends, local fine slope, preset band at the other two temperatures, TDC fit (12
-       conversions), the measured transfer (57 to 90 conversions in six transients),
-       device-noise decks, then the cold start, lock and ramp runs in the line and the transfer
-       view and three phase-modulation runs (about 270 us in all)
-     - 1516 to 2025 s
-     - signoff sim, model bench, tt, ss and ff; the transfer's sweeps 967 to 1409 s, the TDC fit
-       about 165 s and the modulation runs 128 to 149 s of it
+     - band ends, local fine slope, eight fine-bit runs, preset band at the other two temperatures,
+       TDC fit (16 conversions), the transfer swept rising and falling (57 to 90 conversions each in
+       four transients), device-noise decks, then the cold start, lock, ramp and three
+       phase-modulation runs on each of the two transfers
+     - 5339 to 6720 s
+     - signoff sim, model bench, tt, ss and ff, the three side by side on a machine shared with other
+       simulations (the rising sweep at ss 2281 s, against 1409 s for the same conversions in the
+       signoff sim run of the version before); the two sweeps 2905 to 4513 s of it
    * - loop, DCO scan and fit
      - transistor DCO with divider, output path and bias, five transients
      - 370 s
@@ -100,8 +101,8 @@ the first plan, and a settling run with every block as transistors (about 180 s 
 The loop bench makes one transistor run a corner, which carries the phase step, beside its settling
 run. Its chain at tt, run alone with at most two ngspice runs at a time, took 4323 s of CPU (fits 684
 s, settling 1692 s, transistor run 1945 s) and 2299 s of wall time, against the plan's 50 CPU minutes
-a corner. Its fits alone took 710 s at ss and 715 s at ff. The model bench takes 25 to 34 CPU minutes
-a corner, most of it in the 3 ps sweep of the TDC's transfer.
+a corner. Its fits alone took 710 s at ss and 715 s at ff. The model bench takes 89 to 112 CPU minutes
+a corner on a shared machine, most of it in the two 3 ps sweeps of the TDC's transfer.
 
 The loop bench runs at tt, ss and ff in the sign-off run, the three corners' chains side by side. In
 the sign-off run of .ci/run on a clean clone of f9ebb51 each chain took about 4600 s of CPU (tt 4584

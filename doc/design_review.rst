@@ -589,5 +589,6 @@ Review of the third landing
    * - X7
      - major
      - The model quantised on a fitted line, hiding the TDC's uneven codes about the setpoint.
-     - The model also reads the 3 ps measured transfer; its ff ramp error (25.2 ps) stays open.
-     - The four transfer rows of the model bench in CI.
+     - The loop rows read the 3 ps transfers swept both ways, worse kept, with measured fine-bit
+       weights. Misses stay open.
+     - The model bench's loop rows in CI.

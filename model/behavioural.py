@@ -32,6 +32,8 @@ class LoopSetup:
     kf: float = 200e3
     f_kf: float = 4.0e9
     table: list = None
+    # weight of each fine bit in fine LSB, LSB first
+    fine_weights: tuple = fit.BINARY
     coarse: int = 32
     fine: int = 128
     step_ps: float = 8.0
@@ -95,6 +97,8 @@ def write_deck(setup, work, vvp, title):
         "tdc_offset": setup.offset_ps * 1e-12,
         "tdc_knots": len(setup.tdc_points),
     }
+    for k, weight in enumerate(setup.fine_weights):
+        params[f"fine_w{k}"] = weight
     for k, (interval, code) in enumerate(setup.tdc_points):
         params[f"tdc_x{k:02d}"] = interval
         params[f"tdc_c{k:02d}"] = code

@@ -68,6 +68,34 @@ def linear_table(f_top, f_bottom, anchor, coarse, fine, kf, l_tank):
     return [anchored + (bands[band] - bands[coarse]) * scale for band in range(BANDS)]
 
 
+BINARY = tuple(float(1 << k) for k in range(8))
+
+
+def bit_weights(f_on, f_off, kf, f_kf, l_tank):
+    """Weight of each fine bit in fine LSB (the capacitance that kf sets at f_kf) from the frequency
+    with that bit on and off, every other bit the same in the pair. For example, a bit that moves the
+    frequency down by 16 kf from f_kf weighs about 16."""
+    if len(f_on) != 8 or len(f_off) != 8:
+        raise MeasureError(f"bit weights need eight pairs, got {len(f_on)} and {len(f_off)}")
+    unit = fine_unit(kf, f_kf, l_tank)
+    weights = []
+    for k, (on, off) in enumerate(zip(f_on, f_off)):
+        if not (np.isfinite(on) and np.isfinite(off) and on > 0 and off > 0):
+            raise MeasureError(f"fine bit {k}: no frequency with it on and off ({on}, {off})")
+        weight = (tank_capacitance(on, l_tank) - tank_capacitance(off, l_tank)) / unit
+        if not weight > 0:
+            raise MeasureError(f"fine bit {k} does not lower the frequency: weight {weight:.3g} LSB")
+        weights.append(float(weight))
+    return tuple(weights)
+
+
+def fine_weight(code, weights=BINARY):
+    """Fine capacitance of a code in fine LSB, the sum of the weights of its bits."""
+    if not 0 <= code <= 255 or len(weights) != 8:
+        raise MeasureError(f"no fine weight for code {code} with {len(weights)} weights")
+    return float(sum(weight for k, weight in enumerate(weights) if (code >> k) & 1))
+
+
 def fine_for(target, freq, fine, kf):
     """Fine code nearest the target frequency, from a measured frequency at a known fine code."""
     code = fine + round((freq - target) / kf)
@@ -113,6 +141,21 @@ def tdc_transfer(intervals, codes, top=63, limit=TDC_KNOTS):
     if np.any(np.diff(points[0]) <= 0):
         raise MeasureError("two TDC conversions at the same interval")
     return [(float(x), int(c)) for x, c in zip(*points)]
+
+
+def merge_repeats(intervals, codes):
+    """Conversions with one of each interval. Two transients that ask for the same interval at the same
+    place in their run give the same conversion twice, which counts once; the same interval read as two
+    codes fails."""
+    intervals = np.asarray(intervals, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if intervals.shape != codes.shape or intervals.ndim != 1:
+        raise MeasureError("intervals and codes must be equal 1-D arrays")
+    unique, first, inverse = np.unique(intervals, return_index=True, return_inverse=True)
+    for k in range(unique.size):
+        if np.unique(codes[inverse == k]).size > 1:
+            raise MeasureError(f"the interval {unique[k]:.6g} s reads codes {sorted(set(codes[inverse == k]))}")
+    return unique, codes[first]
 
 
 def dense_transfer(intervals, codes, gap, edge=0.5e-12, top=63):
@@ -201,21 +244,22 @@ def type_one_answer(k, alpha0, latency, cycles):
     return float(1.0 - error[halves])
 
 
-def band_tables(f_top, f_bottom, home, anchors, coarse, fine, kf, l_tank, end_fine=128):
+def band_tables(f_top, f_bottom, home, anchors, coarse, fine, kf, l_tank, end_fine=128, weights=BINARY):
     """Band capacitances (fine bits off) at -40, 27 and 125 C. f_top and f_bottom are the bank's ends at
     the home temperature with fine at end_fine; bands in between are linear in 1/f^2, as the bank's
     capacitance is in its code. anchors maps each temperature to the frequency measured at (coarse,
     fine): at home it corrects the interpolation, and at the other temperatures it shifts every band by
-    the same capacitance."""
+    the same capacitance. The fine codes weigh what their bits' weights add up to."""
     temps = (-40.0, 27.0, 125.0)
     missing = [temp for temp in temps if temp not in anchors]
     if missing or home not in temps:
         raise MeasureError(f"band anchors missing at {missing or [home]} C")
     unit = fine_unit(kf, anchors[home], l_tank)
     scale = 1.0 / ((2 * math.pi) ** 2 * l_tank)
-    interpolated = [scale * value - unit * end_fine for value in band_inverse_squares(f_top, f_bottom)]
+    interpolated = [scale * value - unit * fine_weight(end_fine, weights)
+                    for value in band_inverse_squares(f_top, f_bottom)]
     columns = {}
     for temp in temps:
-        shift = tank_capacitance(anchors[temp], l_tank) - unit * fine - interpolated[coarse]
+        shift = tank_capacitance(anchors[temp], l_tank) - unit * fine_weight(fine, weights) - interpolated[coarse]
         columns[temp] = [value + shift for value in interpolated]
     return [tuple(columns[temp][band] for temp in temps) for band in range(BANDS)]

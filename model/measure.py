@@ -150,3 +150,20 @@ def bandwidth_peaking(freqs, gains):
     share = (-3.0 - decibels[upper - 1]) / (decibels[upper] - decibels[upper - 1])
     corner = math.exp(math.log(freqs[upper - 1]) + share * math.log(freqs[upper] / freqs[upper - 1]))
     return corner, max(0.0, float(decibels[peak]))
+
+
+def worse_of(values, low=None, high=None):
+    """Index of the worse of several figures of one row: the one with the least margin to its limits,
+    min(high - value, value - low) over the limits given, which is negative past a limit. The first of
+    equal margins is taken. With only a high limit it is the largest value, with only a low one the
+    smallest."""
+    if low is None and high is None:
+        raise MeasureError("a worse figure needs a limit to judge by")
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasureError(f"no worse figure among {values}")
+    margins = []
+    for value in values:
+        sides = ([high - value] if high is not None else []) + ([value - low] if low is not None else [])
+        margins.append(min(sides))
+    return int(np.argmin(margins))

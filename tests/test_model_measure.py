@@ -267,3 +267,90 @@ def test_dense_transfer_known_answer():
         fit.dense_transfer([100e-12, 103e-12], [5, 6], 3e-12, edge=3e-12)
     with pytest.raises(MeasureError):
         fit.dense_transfer(np.arange(200) * 3e-12, 1 + np.arange(200) // 4, 3e-12)
+
+
+def test_bit_weights_known_answer_and_garbled_input():
+    l_tank, kf, f_kf = 1.2e-9, 250e3, 4.0e9
+    unit = fit.fine_unit(kf, f_kf, l_tank)
+    base = fit.tank_capacitance(f_kf, l_tank)
+    true = [1.0, 2.0, 4.0, 8.0, 16.0, 28.8, 58.0, 116.0]
+    off = [f_kf] * 8
+    on = [fit.tank_frequency(base + weight * unit, l_tank) for weight in true]
+    weights = fit.bit_weights(on, off, kf, f_kf, l_tank)
+    assert weights == pytest.approx(true, rel=1e-9)
+    # a bit read with on and off swapped raises the frequency
+    with pytest.raises(MeasureError):
+        fit.bit_weights(off, on, kf, f_kf, l_tank)
+    with pytest.raises(MeasureError):
+        fit.bit_weights(on[:7], off[:7], kf, f_kf, l_tank)
+    with pytest.raises(MeasureError):
+        fit.bit_weights(on[:7] + [float("nan")], off, kf, f_kf, l_tank)
+
+
+def test_fine_weight_sums_the_set_bits():
+    weights = (1.0, 2.0, 4.0, 8.0, 16.0, 28.8, 58.0, 116.0)
+    assert fit.fine_weight(159, weights) == pytest.approx(1 + 2 + 4 + 8 + 16 + 116)
+    assert fit.fine_weight(160, weights) == pytest.approx(28.8 + 116)
+    assert fit.fine_weight(200) == 200
+    with pytest.raises(MeasureError):
+        fit.fine_weight(256, weights)
+
+
+def test_band_tables_anchor_the_weighted_fine_code():
+    l_tank, kf, step, anchor = 1.2e-9, 250e3, 8e-15, 3.95e9
+    unit = fit.fine_unit(kf, anchor, l_tank)
+    weights = (1.0, 2.0, 4.0, 8.0, 16.0, 28.8, 58.0, 116.0)
+    base = fit.tank_capacitance(anchor, l_tank) - 21 * step - fit.fine_weight(110, weights) * unit
+    f_top = fit.tank_frequency(base + 116.0 * unit, l_tank)
+    f_bottom = fit.tank_frequency(base + 63 * step + 116.0 * unit, l_tank)
+    anchors = {temp: anchor for temp in (-40.0, 27.0, 125.0)}
+    table = fit.band_tables(f_top, f_bottom, 27.0, anchors, 21, 110, kf, l_tank, weights=weights)
+    assert fit.tank_frequency(table[21][1] + fit.fine_weight(110, weights) * unit, l_tank) == pytest.approx(
+        anchor, rel=1e-12)
+    assert table[21][1] == pytest.approx(base + 21 * step, rel=1e-9)
+    binary = fit.band_tables(f_top, f_bottom, 27.0, anchors, 21, 110, kf, l_tank)
+    assert binary[21][1] - table[21][1] == pytest.approx((110 - fit.fine_weight(110, weights)) * unit, rel=1e-6)
+
+
+def test_worse_of_either_order_and_both_limits():
+    assert measure.worse_of([1.2, 3.4], None, 0.0) == 1
+    assert measure.worse_of([3.4, 1.2], None, 0.0) == 0
+    # the bandwidth nearer an end of 0.6 to 2.0 is the worse, above or below
+    assert measure.worse_of([1.9, 1.0], 0.6, 2.0) == 0
+    assert measure.worse_of([1.0, 1.9], 0.6, 2.0) == 1
+    assert measure.worse_of([0.7, 1.8], 0.6, 2.0) == 0
+    assert measure.worse_of([1.8, 0.7], 0.6, 2.0) == 1
+    assert measure.worse_of([2.59, 1.05], 0.6, 2.0) == 0
+    assert measure.worse_of([1.05, 2.59], 0.6, 2.0) == 1
+    assert measure.worse_of([0.5, 2.05], 0.6, 2.0) == 0
+    assert measure.worse_of([2.05, 0.5], 0.6, 2.0) == 1
+    with pytest.raises(MeasureError):
+        measure.worse_of([], None, 0.0)
+    with pytest.raises(MeasureError):
+        measure.worse_of([1.0, float("nan")], None, 0.0)
+    with pytest.raises(MeasureError):
+        measure.worse_of([1.0, 2.0])
+
+
+def test_dense_parts_rise_and_fall_over_the_same_intervals():
+    from benches import model_bench
+    requested = np.arange(100e-12, 160e-12, 3e-12)
+    rising = model_bench.dense_parts(requested[::-1], "rising")
+    falling = model_bench.dense_parts(requested, "falling")
+    assert len(rising) == len(falling) == model_bench.DENSE_PARTS
+    assert all(np.all(np.diff(part) > 0) for part in rising)
+    assert all(np.all(np.diff(part) < 0) for part in falling)
+    assert np.array_equal(np.sort(np.concatenate(rising)), np.sort(np.concatenate(falling)))
+    assert falling[0][0] == requested[-1] and rising[0][0] == requested[0]
+    with pytest.raises(MeasureError):
+        model_bench.dense_parts(requested, "sideways")
+
+
+def test_merge_repeats_counts_a_repeated_conversion_once():
+    intervals, codes = fit.merge_repeats([3e-12, 1e-12, 3e-12, 2e-12], [7, 5, 7, 6])
+    assert list(intervals) == [1e-12, 2e-12, 3e-12]
+    assert list(codes) == [5, 6, 7]
+    with pytest.raises(MeasureError):
+        fit.merge_repeats([1e-12, 1e-12], [5, 6])
+    with pytest.raises(MeasureError):
+        fit.merge_repeats([1e-12, 2e-12], [5])

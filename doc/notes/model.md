@@ -11,7 +11,13 @@ the same DCO module with the transistor TDC.
 We model the LC DCO and the /32 divider as one module, `dco_div`, compiled with OpenVAF
 (`openvaf model/dco.va -o build/model/dco.osdi`). The frequency follows the tank:
 
-f = 1 / (2 pi sqrt(L (C_band[c](T) + C_f fine + c_tc (T - 27))))
+f = 1 / (2 pi sqrt(L (C_band[c](T) + C_f sum_k w_k F_k + c_tc (T - 27))))
+
+where F_k are the fine bits and w_k their weights in fine LSB. The weights are binary unless a bench
+measured them. The model bench measures each one, because the bank's bits are not exactly binary and
+the carries near the lock code move the local DCO gain (at ff the bits below F7 add up to 127.3 LSB
+against F7's 126.2, so fine 127 to 128 steps the frequency the wrong way, model bench by signoff sim at
+ff).
 
 The module integrates the time error against N f_ref on an internal node in nanoseconds,
 d(terr)/dt = f / (N f_ref) - 1, and DIV is tanh(g sin(2 pi f_ref (t - div_delay + terr))). The absolute
@@ -50,6 +56,7 @@ reads 8, and x = 230 ps reads 22 where the line reads 27 (tests/test_model_tdc.p
 |---|---|
 | l_tank | tank inductance (1.2 nH) |
 | kf, f_kf | fine gain in Hz/LSB at f_kf, which sets the fine unit C_f |
+| fine_w0 .. fine_w7 | weight of each fine bit in units of C_f, binary by default |
 | cbNN_cold, cbNN_mid, cbNN_hot | band capacitance with every fine bit off at -40, 27 and 125 C, linear in between |
 | c_tc | extra linear temperature term, 0 unless a fit needs it |
 | div_delay | time of the first DIV rising edge, the initial phase |
@@ -82,167 +89,171 @@ tracking cycle on.
 
 ## Model bench (benches/model_bench.py)
 
-The bench runs once a corner under signoff. It runs the model loop in two views. The line view
-quantises on a line fitted to a sparse TDC sweep and feeds the locked rows (bandwidth, peaking,
-lock_time, ramp_slips, ramp_error and jitter). The transfer view reads the TDC through the conversions
-measured with DIV from the last divider stage, 3 ps apart around the setpoint, and feeds the project's
-rows bandwidth_transfer, peaking_transfer, ramp_slips_transfer and ramp_error_transfer. The transfer
-view is the chip's loop. The line view cannot show the uneven code widths of the TDC, nor how the gain
-calibration reads them, so a loop that fails can pass in it. Its transistor runs come first, at most
-four ngspice processes at a time:
+The bench runs once a corner under signoff. Its loop reads the TDC through the conversions measured
+with DIV from the last divider stage, 3 ps apart around the setpoint, since the TDC's codes there are
+far from equally wide and a loop quantised on a fitted line would hide them. Some code edges there also
+move by a few picoseconds with the conversions before them, so the dense sweep is made twice, once with
+the intervals rising in each transient and once falling. Every loop figure is measured on both
+transfers, and the row takes the worse one (for the bandwidth, the one nearer an end of 0.6 to 2.0 MHz
+or further past it). The transistor runs come first, at most three ngspice processes at a time:
 
 | run | circuit | gives |
 |---|---|---|
 | band_ends | transistor DCO, coil, divider, output path and bias at coarse 0 and 63, fine 128, each from its own operating point, 4 ns with f from the last 2.5 ns | preset band, bank interpolation |
 | slope_fit | the same at the preset band, fine at the lock estimate and 16 codes either side, three transients | f at the fit code, local K_f, preset fine |
+| fine_bits | the same at the preset band, the fit code with one bit flipped, eight transients | the weight of each fine bit |
 | preset_band | the same at the preset band and fit code, at the two temperatures other than the corner's | band table at -40, 27 and 125 C |
-| tdc_fit | transistor TDC with its kit-cell drivers and DIV from the last divider stage with its wire load, 16 conversions from -20 to 620 ps in two transients after three warm-up cycles, decoded by rtl/tdc_decode.sv | D, offset and line error |
-| transfer | the same, 3 ps steps over codes 26 to 38 (the setpoint's diagonal and the gain calibration's step) and 6 ps beyond, in four transients | with tdc_fit's conversions, the transfer view's points and lock point |
+| tdc_fit | transistor TDC with its kit-cell drivers and DIV from the last divider stage with its wire load, 16 conversions from -20 to 620 ps in two transients after three warm-up cycles, decoded by rtl/tdc_decode.sv | mean step, offset and line error |
+| transfer_rising, transfer_falling | the same, 3 ps steps over codes 26 to 38 (the setpoint's diagonal and the gain calibration's step) and 6 ps beyond, in four transients each, the intervals rising or falling within each | with tdc_fit's conversions, the two transfers and their lock points |
 
 K_f is the slope over the 32 codes about the lock code, which the bank's ends predict to within a few
 codes. Each fine code gets its own operating point because a 32-code step in one transient swings the
-frequency by 13 MHz for a nanosecond and settles over about 3 ns. The bands between the bank's ends
-are interpolated linearly in 1/f^2 (the bank's capacitance is linear in its code) and shifted so that
-the preset band meets its measured frequency. At the other two temperatures every band is shifted by
-the capacitance that moves the preset band there. Only the preset band is therefore measured at every
-temperature, and the one or two bands that a ramp or a band search error reaches are interpolated.
+frequency by 13 MHz for a nanosecond and settles over about 3 ns. The weight of bit k is the tank
+capacitance between the fit code with the bit set and with it clear, in units of the capacitance that
+K_f gives one LSB. The bands between the bank's ends are interpolated linearly in 1/f^2 (the bank's
+capacitance is linear in its code) and shifted so that the preset band at the fit code, with its
+weighted fine capacitance, meets its measured frequency. At the other two temperatures every band is
+shifted by the capacitance that moves the preset band there. Only the preset band is therefore measured
+at every temperature, and the one or two bands that a ramp or a band search error reaches are
+interpolated.
 
-The TDC line is the least-squares fit of code = (x - t0) / D over the codes off both clamps, and the
-line view's offset is t0 - D/2. The fit fails when a code strays more than 3 steps from the line, which
-a staircase of 6-step groups does (3.8 steps). The transistor TDC strays 1.8 to 2.8 steps on these 16
-conversions (the results below); on other 16 points of the 3 ps sweep in the TDC note it strays 3.46
-steps at ss, so the bound depends on where the points fall and the sweep is kept as it is.
+The TDC line is the least-squares fit of code = (x - t0) / D over the codes off both clamps. The loop
+uses it only beyond the measured points, to place the dense sweep and as the unit of the phase error
+and the dither. The fit fails when a code strays more than 3 steps from the line, which a staircase of
+6-step groups does (3.8 steps). The transistor TDC strays 1.8 to 2.8 steps on these 16 conversions.
 
 The dense sweep is placed from the first sweep: the intervals it reads as codes 26 to 38, less the
-shift between asked and measured intervals, widened by 6 ps. dco.va takes the conversions through
-fit.dense_transfer. Between two neighbouring conversions of the dense sweep the code changes at their
-midpoint over 0.5 ps, and conversions inside a run of one code add no point, so a missing code never
-appears and a code that falls for one conversion does. Elsewhere the points are joined by straight
-lines as in the loop bench. The lock point is the middle of the setpoint's code on this transfer, and
-the transfer carries on at the line's slope past its points. For example, conversions at 100,
-103, 106 and 109 ps reading 5, 5, 7 and 6 give code 5 up to 104.5 ps, 7 up to 107.5 ps and 6 above.
+shift between asked and measured intervals, widened by 6 ps. dco.va takes the conversions of each
+direction, with tdc_fit's, through fit.dense_transfer. Between two neighbouring conversions of the
+dense sweep the code changes at their midpoint over 0.5 ps, and conversions inside a run of one code
+add no point, so a missing code never appears and a code that falls for one conversion does. Elsewhere
+the points are joined by straight lines. The lock point is the middle of the setpoint's code on the
+transfer, and the transfer carries on at the line's slope past its points. For example, conversions at
+100, 103, 106 and 109 ps reading 5, 5, 7 and 6 give code 5 up to 104.5 ps, 7 up to 107.5 ps and 6
+above.
 
-Then the model runs go side by side with the device-noise decks of the noise budget:
+Then the model runs go side by side with the device-noise decks of the noise budget, each once on the
+rising and once on the falling transfer:
 
-| run | view | start | figures |
-|---|---|---|---|
-| cold | line | reset at the corner's temperature, DCO free from time zero | gains and K estimate the logic chose, bw_mhz and peaking_db |
-| lock | line | presets (codes, the cold run's gains, coarse steps from the model's table), fine 8 LSB off the fitted lock code, DIV 60 ps past the setpoint | lock_us |
-| ramp | line | reset at -40 C, then TEMP from -40 to 125 C over 50 us starting at 100 us | ramp_slips, ramp_err_ps |
-| transfer_cold | transfer | as cold | the gains the logic chose on the measured transfer |
-| transfer_lock | transfer | as lock, with transfer_cold's gains | lock_transfer_us (printed, no row) |
-| transfer_ramp | transfer | as ramp | ramp_transfer_slips, ramp_transfer_err_ps |
-| modulation | transfer | presets with transfer_cold's gains, no start error; REF phase modulated from 8 us, in three runs | bw_transfer_mhz, peaking_transfer_db |
+| run | start | figures |
+|---|---|---|
+| cold | reset at the corner's temperature, DCO free from time zero | the gains and K estimate the logic chose |
+| modulation | presets with the cold run's gains, no start error, REF phase modulated from 8 us, in three runs | bw_mhz, peaking_db |
+| lock | presets (codes, the cold run's gains, coarse steps from the model's table), fine 8 LSB off the fitted lock code, DIV 60 ps past the setpoint | lock_us |
+| ramp | reset at -40 C, then TEMP from -40 to 125 C over 50 us starting at 100 us | ramp_slips, ramp_err_ps |
 
-The phase error is always the INTERVAL node sampled at the REF crossings, never a TDC code. In the line
-view it is taken in steps from the middle of the setpoint's code (t_set = offset + (setpoint + 0.5) D).
+Each figure is printed for both directions (bw_rising_mhz, bw_falling_mhz and so on) and once more
+under the row's name as the worse of the two. The phase error is always the INTERVAL node sampled at
+the REF crossings, never a TDC code.
 
-- lock_us is the time from START to the first REF edge after which the error stays within two steps.
-  The run lasts 6 us, and the last 64 cycles must all be within two steps or the run fails.
-- ramp_slips counts REF edges where the interval jumps by more than half a period, and ramp_err_ps is
-  the largest |x - t_set| from the start of the ramp to 2 us after its end. The ramp run fails unless
-  the logic is locked in tracking when the ramp starts. ramp_transfer_err_ps is the largest distance
-  from the mean interval of the 1000 cycles before the ramp, where that loop settled, since on the
-  measured transfer the loop need not settle in the middle of the setpoint's code.
-- bw_mhz and peaking_db are not measured in the transient. They are the -3 dB bandwidth and the
-  peaking of the closed-loop phase transfer of the RTL's fixed-point loop (loop_response of
-  model/noise_budget.py, 2.5 cycles of latency) with the tracking gains the cold start ended with,
-  drift_track's second accumulator (RAMP_SHIFT) and the fitted K = T_ref K_f / (f0 D).
-- bw_transfer_mhz and peaking_transfer_db are measured. REF's phase is modulated by 25 ps at 16 tones
-  spaced evenly in log frequency from 50 kHz to 6 MHz, one after another, and a white REF phase dither
-  of half a mean step rms (fixed seeds) lets the quantiser act as a gain. The modulation moves only the
-  TDC's view of REF (dco.va's SHIFT input), as a REF edge moved earlier does. Each tone settles for 500
-  cycles and is then measured over 1000 cycles or two of its periods, whichever is longer. DIV's phase
-  (SHIFT less the interval) is fitted by least squares to an offset, a slope and the tone's sine and
-  cosine, and its gain is the fitted amplitude over 25 ps. The bandwidth is the frequency above the
-  peak where the gain falls 3 dB below 0 dB, interpolated in log frequency and dB between tones, and
-  the peaking is the largest gain in dB, 0 when no tone rises above 1.
-- jitter_ps is budget() of model/noise_budget.py with this corner's device noise, the fitted K_f, D
-  and K, the calibrated gains and the second accumulator. It is an estimate from device noise and
-  quantisation, not a measurement of a noisy transient.
+- bw_mhz and peaking_db are measured. REF's phase is modulated by 25 ps at 16 tones spaced evenly in
+  log frequency from 50 kHz to 6 MHz, one after another, and a white REF phase dither of half a mean
+  step rms (fixed seeds) lets the quantiser act as a gain. The modulation moves only the TDC's view of
+  REF (dco.va's SHIFT input), as a REF edge moved earlier does. Each tone settles for 500 cycles and is
+  then measured over 1000 cycles or two of its periods, whichever is longer. DIV's phase (SHIFT less
+  the interval) is fitted by least squares to an offset, a slope and the tone's sine and cosine, and
+  its gain is the fitted amplitude over 25 ps. The bandwidth is the frequency above the peak where the
+  gain falls 3 dB below 0 dB, interpolated in log frequency and dB between tones, and the peaking is
+  the largest gain in dB, 0 when no tone rises above 1.
+- lock_us is the time from START to the first REF edge after which the error stays within two steps
+  of the fitted line, taken from the lock point. The run lasts 6 us, and the last 64 cycles must all
+  be within two steps or the run fails.
+- ramp_slips counts REF edges where the interval jumps by more than half a period. ramp_err_ps is the
+  largest distance of the interval, from the start of the ramp to 2 us after its end, from its mean
+  over the 1000 cycles before the ramp, where the loop settled, since on the measured transfer the
+  loop need not settle in the middle of the setpoint's code. The ramp run fails unless the logic is
+  locked in tracking when the ramp starts.
+- jitter_ps is budget() of model/noise_budget.py with this corner's device noise, the fitted K_f, the
+  line's step and K, the calibrated gains of each direction and the second accumulator. It is an
+  estimate from device noise and quantisation, not a measurement of a noisy transient.
 
-The modulation was checked against the z-domain response on the line view, where both describe the
-same loop. pm_response of this bench on the line view with the line view's calibrated gains (a
-development run on the fits of one run a corner, not a bench figure) gave 1.746, 1.666 and 1.712 MHz
-and 1.22, 1.24 and 1.41 dB at tt, ss and ff, against 1.716, 1.736 and 1.723 MHz and 1.25, 1.08 and
-1.44 dB from loop_response.
+The bench also prints, for each direction, the z-domain response of its calibrated gains at the line's
+K (zdomain_bw_rising_mhz and so on, loop_response of model/noise_budget.py with 2.5 cycles of latency
+and the second accumulator). On a loop quantised on the line both describe the same loop, and there the
+modulation agreed with it: pm_response on the line with its own calibrated gains (a development run on
+the fits of one run a corner, not a bench figure) gave 1.746, 1.666 and 1.712 MHz and 1.22, 1.24 and
+1.41 dB at tt, ss and ff, against 1.716, 1.736 and 1.723 MHz and 1.25, 1.08 and 1.44 dB from
+loop_response.
 
 A failed simulation, a run that ends early, a missing crossing or a garbled log fails the bench, and
-signoff then takes no figure from it.
+signoff then takes no figure from it. A figure missing in either direction leaves its row without a
+figure.
 
 `make model-ramp-1p3 CORNER=tt` runs the bench with the tracking gains forced to the pair nearest a
 1.3 MHz bandwidth at the fitted K (design ratio of rho to alpha), and prints the ramp figures as
-ramp_forced_*.
+ramp_forced_rising_* and ramp_forced_falling_*, with no ramp row figure.
 
 ## Results
 
-Model bench under signoff sim on the merged logic (band search, calibrations, code pipeline register),
-fits from schematic transistor runs and loop rows from the model. The tt run was made before the
-1 Tohm shunt went onto the tank runs (see the design notes); the ss run has it. Both TDC fits below
-drove DIV from a kit buffer, as the model bench did then. With DIV from the divider's last stage
-(see the loop bench) the fit at ss strayed 3.29 steps from its line, over the bound of 3 (signoff sim
-of the model bench at ss on the TDC's earlier sections), so the model bench kept the buffer until the
-transfer view. With the
-buffer the model bench met its rows again at ss (jitter 1.139 ps, 1.693 MHz, 1.104 dB, 1.156 us, ramp
-error 11.44 ps) and at ff (1.758 MHz, 1.046 dB, 1.236 us, ramp error 24.41 ps, missed as before), and
-at tt with the stage (0.926 ps, 1.703 MHz, 1.119 dB, 1.092 us, 8.51 ps), all signoff sim runs on the
-merged fine bank and loop bench.
+Model bench by signoff sim at tt, ss and ff, one corner a run, on this version: schematic transistor
+runs for the fits, the model loop for the rest.
 
-| run | tt | ss |
-|---|---|---|
-| band_ends | 4.2701 GHz at coarse 0, 3.6462 GHz at coarse 63, preset band 24 | 4.2533 and 3.5773 GHz, preset band 20 |
-| slope_fit | 3.99993 GHz at fine 115, K_f = 286.9 kHz/LSB, middle code 5.7 kHz off the secant, preset fine 115 | 4.00103 GHz at fine 123, K_f = 238.8 kHz/LSB, 11.4 kHz off, preset fine 127 |
-| band interpolation, bank's ends against the preset band | 0.43 MHz high | 1.01 MHz low |
-| preset_band at -40, 27, 125 C | 3.99282, 3.99993, 3.99006 GHz | 4.01522, 4.01744, 4.00103 GHz |
-| tdc_fit, 12 conversions | D = 12.027 ps, t0 = 5.69 ps, worst code 1.00 step off the line | D = 16.217 ps, t0 = 14.39 ps, 1.18 steps off |
-| K = T_ref K_f / (f0 D) | 0.0477 | 0.0295 |
-| cold | band 23, tracking at 89.0 us, alpha 0x3A (1.25), rho 0xAD (13/1024) | band 19, tracking at 81.8 us, alpha 0x28 (2.0), rho 0x9A (10/512) |
-| K estimate of the logic | 0.0483 (1.3 % above the fit) | 0.0308 (4.4 % above) |
-| lock | 5.18 steps at the start, preset coarse steps 36 LSB | 3.81 steps at the start, preset coarse steps 48.5 LSB |
-| ramp | fine 151 to 188, no coarse move | fine 77 to 193, one coarse move |
-
-| figure | tt | ss | limit |
+| run | tt | ss | ff |
 |---|---|---|---|
-| bw_mhz (loop response, calibrated gains, fitted K) | 1.718 MHz | 1.686 MHz | 0.6 to 2.0 MHz |
-| peaking_db (loop response, calibrated gains, fitted K) | 1.036 dB | 1.011 dB | 1.5 dB |
-| lock_us (model lock run) | 1.156 us | 1.164 us | 4 us |
-| ramp_slips (model ramp run) | 0 | 0 | 0 |
-| ramp_err_ps (model ramp run) | 8.66 ps | 11.15 ps | 20 ps |
-| jitter_ps (noise budget, estimate) | 0.936 ps | 1.139 ps | 1.5 ps (stretch 1.2 ps at tt) |
+| band_ends, preset band | 4.2698 and 3.6460 GHz, band 24 | 4.2533 and 3.5775 GHz, band 20 | 4.2344 and 3.6799 GHz, band 23 |
+| slope_fit | fine 113, K_f = 282.5 kHz/LSB, preset fine 113 | fine 124, 237.0 kHz/LSB, preset fine 127 | fine 145, 351.8 kHz/LSB, preset fine 145 |
+| fine_bits, F0 to F7 (LSB) | 1.01, 2.31, 4.48, 8.88, 17.09, 32.70, 65.21, 130.01 | 1.09, 2.13, 4.30, 8.51, 16.69, 32.24, 64.34, 128.58 | 0.95, 1.99, 4.24, 8.51, 16.66, 31.88, 63.04, 126.22 |
+| tdc_fit, mean step, line error | 8.99 ps, 1.81 steps | 12.53 ps, 2.07 steps | 6.68 ps, 2.78 steps |
+| K of the line, T_ref K_f / (f0 D) | 0.0629 | 0.0378 | 0.1053 |
+| transfer, rising / falling: conversions, points | 62, 48 / 61, 39 | 90, 54 / 90, 49 | 57, 33 / 57, 44 |
+| lock point, rising / falling | 247.1 / 244.6 ps | 339.2 / 335.2 ps | 186.4 / 186.0 ps |
+| cold, rising / falling: tracking from, K estimate against the line's | 90.0 us, -9.9 / -2.9 % | 81.3 us, -31.6 / -34.2 % | 89.5 us, -19.8 / -25.8 % |
+| alpha, rho registers, rising / falling | 0x38, 0xAB / 0x38, 0xAA | 0x29, 0x9C / 0x2A, 0x9D | 0x4B, 0xBF / 0x4C, 0xA8 |
 
-| CPU (s) | tt | ss |
-|---|---|---|
-| band_ends | 51 | 68 |
-| slope_fit | 77 | 106 |
-| preset_band | 64 | 48 |
-| tdc_fit | 400 | 384 |
-| device noise (noise budget decks) | 197 | 195 |
-| cold, lock, ramp | 45, 3, 67 | 43, 3, 65 |
-| compiles | 6 | 5 |
-| all | 909 | 917 |
-| wall | 631 | 581 |
+| figure | tt rising / falling | ss rising / falling | ff rising / falling | limit |
+|---|---|---|---|---|
+| bw_mhz (modulation) | 1.698 / 1.592 | 1.946 / 2.230 | 1.746 / 2.035 | 0.6 to 2.0 MHz |
+| peaking_db (modulation) | 1.264 / 1.335 | 1.002 / 1.239 | 1.251 / 1.017 | 1.5 dB |
+| lock_us | 1.452 / 1.652 | 1.076 / 1.724 | 0.732 / 0.708 | 4 us |
+| ramp_slips | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| ramp_err_ps | 16.00 / 22.21 | 10.76 / 11.80 | 26.88 / 22.63 | 20 ps |
+| jitter_ps (estimate) | 0.809 / 0.808 | 1.040 / 1.075 | none | 1.5 ps at tt and ss, 1.2 ps stretch at tt |
+| z-domain bandwidth of the calibrated gains at the line's K | 1.830 / 1.807 MHz | 2.658 / 3.068 MHz | 2.160 / 2.405 MHz | |
+| CPU of the bench | 5757 s | 6720 s | 5339 s | |
 
-The jitter estimate splits into TDC quantisation (0.704 ps at tt, 0.941 ps at ss), fine
-quantisation (0.525, 0.439 ps), bias (0.288, 0.436 ps), DCO devices (0.091, 0.101 ps), the assumed
-reference floor (0.091, 0.090 ps) and divider and TDC edges (0.066, 0.106 ps).
+The rows therefore read 1.698, 2.230 and 2.035 MHz, 1.335, 1.239 and 1.251 dB, 1.652, 1.724 and 0.732
+us, no slip, and 22.21, 11.80 and 26.88 ps. The bandwidth misses at ss and ff and the ramp error at tt
+and ff (signoff/pending). At ff the device-noise deck gave no jitter (its kicks left a 63 degree gap in
+the cycle), and no jitter row is set at ff. The three runs shared the machine with each other and with
+other simulations, so their CPU times run high: the transfer's sweep at ss took 1409 s in the signoff
+sim run of the version before and 2281 s here for the same conversions, rising.
 
-Both runs took just over the 15 CPU minutes aimed at, on a shared machine. The TDC fit is almost half
-of it at about 26 s a reference cycle.
+### Why the loop misses on the measured transfer
 
-With the tracking gains forced to 0x4F and 0xAA (1.271 MHz, the nearest pair to 1.3 MHz at the design
-ratio of rho to alpha), the bench at tt with MODEL_RAMP_BW_MHZ=1.3 (the run that `make model-ramp-1p3`
-makes, started through signoff sim) gave no slip and 19.01 ps at worst (ramp_forced_err_ps, same fits
-and logic, 946 s of CPU). The error follows the DCO's drift, which at tt rises from -40 to 27 C and
-falls above, so the loop lags by up to 18.8 ps one way in the first half of the ramp and 14.3 ps the
-other way in the second.
+The codes about the setpoint are far from equally wide (the TDC note has the widths at each corner). At
+tt the rising sweep reads code 26 over more than 35 ps, 29 over 18 ps, 30 over 3 ps and 31 over 15 ps,
+and from 32 on every other code never or barely appears while the others are about 2D wide. Some edges also move with
+the conversions before them: at ss the lock point lies 4 ps lower on the falling sweep, and at tt code
+30 is 3 ps wide on the rising sweep and 12 ps on the falling one. A conversion after the warm-up cycles
+can read differently again (244.4 ps reads 31 at the start of a transient of the rising tt sweep, where
+244.6 ps reads 29 inside it). The gain calibration steps the
+setpoint over 8 such codes, so its K estimate, and the gains, follow whichever way those edges fell. On
+the falling sweep at ss it reads K 34 % below the line's and the tracking gains come out high enough
+for 2.23 MHz.
+
+The fine bank adds to it. Its bits are not exactly binary: F5 to F7 weigh 0.90 of what F1 to F3 give
+them at tt (0.94 at ss, 0.95 at ff), so the large carries step the frequency the wrong way (127 to 128
+by -1.66 LSB at tt, -0.70 at ss and -1.04 at ff, 31 to 32 by -1.07 at tt). At ss the preset fine code
+is 127, and the calibration's excursion crosses that carry.
+
+At ff the codes below the lock point are about 10 ps wide against a mean step of 6.7 ps. The ff DCO
+rises by 18.5 MHz from -40 to 27 C, and early in the ramp, before the second accumulator has learnt the
+rate, the loop lags by more than 20 ps while the TDC reads only two codes of error. At tt the falling
+sweep's error of 22.21 ps comes in the same way from the codes about its lock point. The same loop on a
+uniform TDC at the mean step, with binary fine bits, kept every one of these rows (the line view of the
+version before, sign-off run of .ci/run on 06f48f7: 1.72 to 1.74 MHz, at most 1.44 dB and 17.6 ps). The
+fix the codes call for is even codes about the setpoint, in the TDC or by a linearisation of its codes
+in the logic, and it is not built yet. Whether the fine carries near the lock code then still move the
+bandwidth has not been run.
 
 ### Ramp with the second accumulator
 
 drift_track's second accumulator (see the logic note, Coarse steps and drift tracking) acts in tracking
 only, so of the bench's runs it changes the ramp run and the loop response. The figures below are
 signoff sim runs of the model bench, one corner each, on the logic before the change (the merged
-logic) and after it. At tt and ff both runs were made here, and their fits, calibrated gains and K
-came out the same (K 0.0470 at tt, 0.0809 at ff). The ss run before is the one quoted above.
+logic) and after it, made when the bench quantised on the fitted line with binary fine bits and took
+bw_mhz and peaking_db from the z-domain response. Their fits, calibrated gains and K came out the same
+in both runs (K 0.0470 at tt, 0.0809 at ff).
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after | limit |
 |---|---|---|---|---|---|---|---|
@@ -253,8 +264,8 @@ came out the same (K 0.0470 at tt, 0.0809 at ff). The ss run before is the one q
 | lock_us | 1.092 us | 1.092 us | 1.156 us | 1.156 us | 1.236 us | 1.236 us | 4 us |
 | jitter_ps | 0.925 ps | 0.935 ps | 1.139 ps | 1.147 ps | none | none | 1.5 ps at tt and ss, 1.2 ps stretch at tt |
 
-Every row the bench measures is met at the three corners. The ff ramp error went from 24.4 to 18.8
-ps, while the tt ramp error went from 8.4 to 18.8 ps, so the margin is small at both. lock_us does not
+In those runs every row the bench measured was met at the three corners. The ff ramp error went from
+24.4 to 18.8 ps, while the tt ramp error went from 8.4 to 18.8 ps, so the margin was small at both. lock_us does not
 move, because the error enters its last two-step window before the lock detector asserts lock, and the
 accumulator acts only after that. At ff the noise budget gave no jitter in either run (the kicks of
 its device-noise deck left a 63 degree gap in the cycle), and the jitter rows are not set at ff.
@@ -273,39 +284,6 @@ calculation, not in the tree), shows why 2^-15 was chosen. It gives the ff ramp 
 15.2 ps with 2^-17, 2^-16, 2^-15 and 2^-14, and tt as 8.3 ps without and 11.9 to 13.7 ps with any of
 them. 2^-16 would leave ff above 20 ps once the quantisation is added, and 2^-14 raises the ff peaking
 to 1.77 dB.
-
-### Loop on the measured transfer
-
-Model bench by signoff sim at tt, ss and ff on the version that added the transfer view (schematic
-transistor runs, model loop). Its line view gave the figures of the sign-off run of 06f48f7 in the
-README again, every row met.
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| conversions of the transfer, points in dco.va | 62, 48 | 90, 54 | 57, 33 | 96 points at most |
-| dense sweep | 173 to 322 ps | 234 to 473 ps | 131 to 261 ps | codes 26 to 38 and 6 ps |
-| mean step of the first sweep, lock point | 8.99 ps, 247.1 ps | 12.53 ps, 339.2 ps | 6.68 ps, 186.4 ps | |
-| K estimate of the logic, line view / transfer view | 0.0640 / 0.0562 | 0.0376 / 0.0317 | 0.1060 / 0.0942 | |
-| alpha, rho registers, transfer view | 0x39, 0xAB | 0x3F, 0x9A | 0x4A, 0xBE | |
-| bw_transfer_mhz (measured) | 1.857 MHz | 1.952 MHz | 1.633 MHz | 0.6 to 2.0 MHz |
-| peaking_transfer_db (measured) | 0.91 dB | 1.23 dB | 1.24 dB | 1.5 dB |
-| ramp_transfer_slips | 0 | 0 | 0 | 0 |
-| ramp_transfer_err_ps | 11.29 ps | 9.62 ps | 25.22 ps (missed) | 20 ps |
-| lock_transfer_us (printed, no row) | 1.68 us | 1.10 us | 0.70 us | 4 us |
-| CPU of the transfer's sweeps, of the modulation runs, of the bench | 1021, 146, 1580 s | 1409, 149, 2025 s | 967, 128, 1516 s | |
-
-The codes about the setpoint are far from equally wide. The dense sweep at tt reads code 26 over 30 ps,
-29 and 31 over about 12 ps, 30 over 5 ps, and from 33 on every other code never appears while the
-others are about 2D wide (the TDC note has the widths at each corner). On such a transfer the gain
-calibration reads K 11 to 16 % below the line's, the tracking gains come out that much higher, and the
-measured bandwidth sits above the line view's: 1.95 MHz at ss, near the 2.0 MHz limit.
-
-At ff the loop settles near the top of code 30, which is about 4 ps wide, and codes 29 and 28 below it
-are about 10 ps wide each against a mean step of 6.7 ps. The ff DCO rises by 18.5 MHz from -40 to 27 C,
-and 1.4 us into the ramp, before the second accumulator has learnt the rate, the loop lags by 25 ps
-while the TDC reads only two codes of error. The line view reads 3.6 codes for the same lag and keeps
-the error to 17.6 ps. The attempts to hold the ff ramp on this transfer are listed in the design notes
-below, and the row stays open (signoff/pending).
 
 ## Behavioural lock at design values
 
@@ -584,5 +562,5 @@ from K_f).
 | the TDC read about 3 codes later in the transistor run than its fit predicted (correction_ratio 1.71) | in the loop DIV leaves the last TSPC stage into 40 fF and rises in about 120 ps, in the fit it left a kit buffer in about 26 ps, and the TDC's DIV gate and arbiter switch later on a slow edge | the TDC fit and the settling run make DIV with the divider's last stage and wire load (correction_ratio 0.82 at tt) |
 | the step came one cycle early in the transistor run | acquire_time() put acquire one falling edge after the harness writes use_presets, but START rises one edge later | acquire_time() follows the harness, checked against a short run's START |
 | agree_pct at ss rested on two or three code decisions, and moved by several percent with where the start fell against the codes | one number a run, a 35 ps answer at ss (two codes), and a model TDC on the fitted line that read the start a code off the transistor TDC | the model quantises through the conversions measured at the corner, agree_pct is the largest difference over every cycle after the landing in percent of the step, and the step is sized from K for 7 codes of answer (2.3 % at tt, with the transistors' answer 7.3 codes) |
-| the measured bandwidth 1.95 MHz at ss, near the 2.0 MHz limit, where the line view gives 1.74 | on the uneven codes the gain calibration reads K 11 to 16 % below the line's at every corner, so the tracking gains come out high | the calibration stepped between four codes below and four above the setpoint (signoff sim of the model bench at the three corners) changed nothing at ss (1.95 MHz) and left one cold start of the logic bench at K = 0.1 with a 3 LSB error in tracking, so it was not taken |
-| ramp error 25.2 ps at ff on the measured transfer (ramp_error_transfer) | codes 28 and 29 below the lock point are about 10 ps wide at ff, so a 25 ps lag reads as two codes, and the ramp's first microsecond comes before the second accumulator has learnt the DCO's 69 ppm/K | not fixed. Development runs of the transfer view on the fits of one run a corner, the logic changed in a copy: calibration between two codes below and two above the setpoint 17.2 ps, but 2.26 MHz at ss and 2.03 MHz at ff; second accumulator at 2^-14 21.0 ps with 1.87 dB of peaking at ff; both changes 22.6 ps and 1.56 dB; tracking gains forced at ff 20.2 ps at 2.04 MHz. What is left is even codes about the setpoint, in the TDC or by a linearisation of its codes in the logic |
+| bandwidth 2.23 MHz at ss and 2.04 MHz at ff on the falling sweep (bandwidth) | on the uneven codes the gain calibration reads K 20 to 34 % below the line's at ss and ff, by an amount that follows where the code edges fell in the sweep, and at ss the preset fine code sits on the 127 to 128 carry | not fixed. With the sweep in one direction and binary fine bits the calibration stepped between four codes below and four above the setpoint (signoff sim of the model bench at the three corners) changed nothing at ss (1.95 MHz) and left one cold start of the logic bench at K = 0.1 with a 3 LSB error in tracking, so it was not taken |
+| ramp error 26.9 ps at ff and 22.2 ps at tt (ramp_error) | at ff codes 28 and 29 below the lock point are about 10 ps wide, so a 25 ps lag reads as two codes, and the ramp's first microsecond comes before the second accumulator has learnt the DCO's 69 ppm/K; at tt the falling sweep's codes about its lock point do the same | not fixed. Development runs with the sweep in one direction and binary fine bits, on the fits of one run a corner, the logic changed in a copy: calibration between two codes below and two above the setpoint 17.2 ps at ff, but 2.26 MHz at ss and 2.03 MHz at ff; second accumulator at 2^-14 21.0 ps with 1.87 dB of peaking at ff; both changes 22.6 ps and 1.56 dB; tracking gains forced at ff 20.2 ps at 2.04 MHz. What is left is even codes about the setpoint, in the TDC or by a linearisation of its codes in the logic |

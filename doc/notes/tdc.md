@@ -234,7 +234,7 @@ come in pairs about 2D wide (24 ps at tt), of which one is nearly all and the ot
 appears. Along an even diagonal the races alternate between the falling-edge (NOR) and the rising-edge
 (NAND) latches, so a difference of about D between the two kinds in when H counts as the winner would
 give this pattern. That has not been traced to a node. Codes 28 to 31 are closer to even, which is why
-the setpoint is 30. The loop with this transfer is in the model note (Loop on the measured transfer).
+the setpoint is 30. The loop on this transfer is in the model note (Why the loop misses on the measured transfer).
 
 ### Earlier figures at K = 10
 
