@@ -11,7 +11,7 @@ RTL := rtl/tdc_decode.sv rtl/tdc_constants.sv rtl/loop_filter.sv rtl/dco_code.sv
 
 .PHONY: all build osdi rtl test signoff pending clean \
         bench-dco bench-tdc bench-divider bench-bias bench-output bench-logic bench-loop loop-corners tdc-sweep tdc-monotonic tdc-wire \
-        crossings model-ramp-1p3
+        crossings model-ramp-1p3 model-directions
 
 all: build
 
@@ -44,6 +44,10 @@ loop-corners: build
 # the model bench with the tracking gains forced to a 1.3 MHz bandwidth for the ramp, outside CI
 model-ramp-1p3: build
 	MODEL_RAMP_BW_MHZ=1.3 signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_ramp_1p3_$(CORNER)
+
+# the model bench with the dense sweep both ways and the worse of the two kept, outside CI
+model-directions: build
+	MODEL_DIRECTIONS=rising,falling signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model_directions_$(CORNER)
 
 # the quarter-LSB TDC sweep, outside CI (step about 9.3 ps at tt)
 tdc-sweep: build

@@ -32,8 +32,8 @@ END_WINDOW = (1.5e-9, 4e-9)
 
 # The TDC with DIV from the last divider stage, as in the loop: a sweep over the whole range for the line,
 # then 3 ps steps over the setpoint's diagonal and the gain calibration's step (codes 26 to 38 at K = 13),
-# placed from the first sweep and widened by a margin, once with the intervals rising and once falling,
-# since some code edges there move with the conversions before them. The TDC's operating point does not
+# placed from the first sweep and widened by a margin, with the intervals falling or rising in each
+# transient (DIRECTIONS below), since some code edges there move with the conversions before them. The TDC's operating point does not
 # converge at ff and -40 C, so each run starts from zero (uic) and settles in the reset and warm-up
 # cycles before its first conversion.
 TDC_SWEEP = (-20e-12, 620e-12)
@@ -45,10 +45,22 @@ DENSE_STEP = 3e-12
 DENSE_PARTS = 4
 DENSE_CODES = (SETPOINT - 4, SETPOINT + 8)
 DENSE_MARGIN = 6e-12
-DIRECTIONS = ("rising", "falling")
 
-# The loop rows are judged on the transfer of each direction and the worse figure is kept; for the
-# bandwidth that is the one nearer to, or further past, an end of the specification's 0.6 to 2.0 MHz.
+
+def sweep_directions(text):
+    """The directions of the dense sweep, from a comma list such as "rising,falling"."""
+    directions = tuple(word.strip() for word in text.split(","))
+    if not directions or any(word not in ("rising", "falling") for word in directions) or \
+            len(set(directions)) != len(directions):
+        raise MeasureError(f"sweep directions must be rising, falling or both, not {text!r}")
+    return directions
+
+
+# The sign-off run sweeps falling only: the second sweep costs 1000 to 1400 s of CPU a corner and would
+# take CI past the hour. make model-directions sweeps both ways, and the loop rows are then judged on
+# each transfer with the worse figure kept; for the bandwidth that is the one nearer to, or further
+# past, an end of the specification's 0.6 to 2.0 MHz.
+DIRECTIONS = sweep_directions(os.environ.get("MODEL_DIRECTIONS", "falling"))
 BANDWIDTH_RANGE_MHZ = (0.6, 2.0)
 
 # Model runs
@@ -630,7 +642,8 @@ def run(corner):
     if not forced:
         kept += [("ramp_slips", ramps, "slips", (None, 0.0)), ("ramp_err_ps", ramps, "err_ps", (None, 0.0))]
     kept.append(("jitter_ps", noises, "jitter_ps", (None, 0.0)))
-    print("the worse of the rising and falling sweeps' figures")
+    print(f"the rows' figures, the worse of the {' and '.join(DIRECTIONS)} sweeps'" if len(DIRECTIONS) > 1
+          else f"the rows' figures, from the {DIRECTIONS[0]} sweep")
     for name, results, key, (low, high) in kept:
         if not all(results[d] for d in DIRECTIONS):
             if name != "jitter_ps":

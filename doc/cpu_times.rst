@@ -53,8 +53,8 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - Icarus testbench (79 checks, sixteen cold starts among them) and reset test
      - 214 s
      - signoff sim, logic bench (the Booth-row filter costs about four times the earlier one's 53 s)
-   * - model, a corner
-     - band ends, local fine slope, eight fine-bit runs, preset band at the other two temperatures,
+   * - model, a corner, both sweep directions
+     - make model-directions: band ends, local fine slope, eight fine-bit runs, preset band at the other two temperatures,
        TDC fit (16 conversions), the transfer swept rising and falling (57 to 90 conversions each in
        four transients), device-noise decks, then the cold start, lock, ramp and three
        phase-modulation runs on each of the two transfers

@@ -589,6 +589,6 @@ Review of the third landing
    * - X7
      - major
      - The model quantised on a fitted line, hiding the TDC's uneven codes about the setpoint.
-     - The loop rows read the 3 ps transfers swept both ways, worse kept, with measured fine-bit
-       weights. Misses stay open.
-     - The model bench's loop rows in CI.
+     - The loop rows read the 3 ps transfer with measured fine-bit weights, swept falling in CI and
+       both ways, worse kept, outside it. Misses stay open.
+     - The model bench's loop rows in CI; make model-directions.

@@ -354,3 +354,12 @@ def test_merge_repeats_counts_a_repeated_conversion_once():
         fit.merge_repeats([1e-12, 1e-12], [5, 6])
     with pytest.raises(MeasureError):
         fit.merge_repeats([1e-12, 2e-12], [5])
+
+
+def test_sweep_directions_from_the_environment_text():
+    from benches import model_bench
+    assert model_bench.sweep_directions("falling") == ("falling",)
+    assert model_bench.sweep_directions("rising, falling") == ("rising", "falling")
+    for text in ("", "up", "falling,falling", "rising;falling"):
+        with pytest.raises(MeasureError):
+            model_bench.sweep_directions(text)

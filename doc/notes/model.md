@@ -92,10 +92,13 @@ tracking cycle on.
 The bench runs once a corner under signoff. Its loop reads the TDC through the conversions measured
 with DIV from the last divider stage, 3 ps apart around the setpoint, since the TDC's codes there are
 far from equally wide and a loop quantised on a fitted line would hide them. Some code edges there also
-move by a few picoseconds with the conversions before them, so the dense sweep is made twice, once with
-the intervals rising in each transient and once falling. Every loop figure is measured on both
-transfers, and the row takes the worse one (for the bandwidth, the one nearer an end of 0.6 to 2.0 MHz
-or further past it). The transistor runs come first, at most three ngspice processes at a time:
+move by a few picoseconds with the conversions before them, so the dense sweep can be made with the
+intervals falling in each transient, rising, or both. The sign-off run sweeps falling only, because a
+second sweep costs 1000 to 1400 s of CPU a corner and takes CI past the hour. `make model-directions
+CORNER=ss` sweeps both ways (MODEL_DIRECTIONS=rising,falling): every loop figure is then measured on
+both transfers, and the row's figure is the worse one (for the bandwidth, the one nearer an end of 0.6
+to 2.0 MHz or further past it). The results below come from that target's runs. The transistor runs
+come first, at most three ngspice processes at a time:
 
 | run | circuit | gives |
 |---|---|---|
@@ -104,7 +107,7 @@ or further past it). The transistor runs come first, at most three ngspice proce
 | fine_bits | the same at the preset band, the fit code with one bit flipped, eight transients | the weight of each fine bit |
 | preset_band | the same at the preset band and fit code, at the two temperatures other than the corner's | band table at -40, 27 and 125 C |
 | tdc_fit | transistor TDC with its kit-cell drivers and DIV from the last divider stage with its wire load, 16 conversions from -20 to 620 ps in two transients after three warm-up cycles, decoded by rtl/tdc_decode.sv | mean step, offset and line error |
-| transfer_rising, transfer_falling | the same, 3 ps steps over codes 26 to 38 (the setpoint's diagonal and the gain calibration's step) and 6 ps beyond, in four transients each, the intervals rising or falling within each | with tdc_fit's conversions, the two transfers and their lock points |
+| transfer_falling (transfer_rising) | the same, 3 ps steps over codes 26 to 38 (the setpoint's diagonal and the gain calibration's step) and 6 ps beyond, in four transients a direction, the intervals falling (rising) within each | with tdc_fit's conversions, the transfer of each direction and its lock point |
 
 K_f is the slope over the 32 codes about the lock code, which the bank's ends predict to within a few
 codes. Each fine code gets its own operating point because a 32-code step in one transient swings the
@@ -132,8 +135,8 @@ transfer, and the transfer carries on at the line's slope past its points. For e
 100, 103, 106 and 109 ps reading 5, 5, 7 and 6 give code 5 up to 104.5 ps, 7 up to 107.5 ps and 6
 above.
 
-Then the model runs go side by side with the device-noise decks of the noise budget, each once on the
-rising and once on the falling transfer:
+Then the model runs go side by side with the device-noise decks of the noise budget, each on the
+transfer of every direction swept:
 
 | run | start | figures |
 |---|---|---|
@@ -142,8 +145,8 @@ rising and once on the falling transfer:
 | lock | presets (codes, the cold run's gains, coarse steps from the model's table), fine 8 LSB off the fitted lock code, DIV 60 ps past the setpoint | lock_us |
 | ramp | reset at -40 C, then TEMP from -40 to 125 C over 50 us starting at 100 us | ramp_slips, ramp_err_ps |
 
-Each figure is printed for both directions (bw_rising_mhz, bw_falling_mhz and so on) and once more
-under the row's name as the worse of the two. The phase error is always the INTERVAL node sampled at
+Each figure is printed for every direction swept (bw_falling_mhz, bw_rising_mhz and so on) and once
+more under the row's name, as the worse of the two where both were swept. The phase error is always the INTERVAL node sampled at
 the REF crossings, never a TDC code.
 
 - bw_mhz and peaking_db are measured. REF's phase is modulated by 25 ps at 16 tones spaced evenly in
@@ -185,8 +188,9 @@ ramp_forced_rising_* and ramp_forced_falling_*, with no ramp row figure.
 
 ## Results
 
-Model bench by signoff sim at tt, ss and ff, one corner a run, on this version: schematic transistor
-runs for the fits, the model loop for the rest.
+Model bench by signoff sim at tt, ss and ff with both sweep directions, one corner a run, on this
+version (the runs that `make model-directions` makes): schematic transistor runs for the fits, the model
+loop for the rest. The sign-off run's falling sweep is the same as the falling sweep here.
 
 | run | tt | ss | ff |
 |---|---|---|---|
@@ -211,9 +215,10 @@ runs for the fits, the model loop for the rest.
 | z-domain bandwidth of the calibrated gains at the line's K | 1.830 / 1.807 MHz | 2.658 / 3.068 MHz | 2.160 / 2.405 MHz | |
 | CPU of the bench | 5757 s | 6720 s | 5339 s | |
 
-The rows therefore read 1.698, 2.230 and 2.035 MHz, 1.335, 1.239 and 1.251 dB, 1.652, 1.724 and 0.732
-us, no slip, and 22.21, 11.80 and 26.88 ps. The bandwidth misses at ss and ff and the ramp error at tt
-and ff (signoff/pending). At ff the device-noise deck gave no jitter (its kicks left a 63 degree gap in
+On both directions the rows read 1.698, 2.230 and 2.035 MHz, 1.335, 1.239 and 1.251 dB, 1.652, 1.724
+and 0.732 us, no slip, and 22.21, 11.80 and 26.88 ps. The bandwidth misses at ss and ff and the ramp
+error at tt and ff (signoff/pending). The sign-off run's rows take the falling column, which misses the
+same rows but reads the ff ramp error as 22.63 ps. At ff the device-noise deck gave no jitter (its kicks left a 63 degree gap in
 the cycle), and no jitter row is set at ff. The three runs shared the machine with each other and with
 other simulations, so their CPU times run high: the transfer's sweep at ss took 1409 s in the signoff
 sim run of the version before and 2281 s here for the same conversions, rising.

@@ -232,9 +232,19 @@ times 3:
 Code 26 is the wide code at the change to an even diagonal (next section). From code 32 on, the codes
 come in pairs about 2D wide (24 ps at tt), of which one is nearly all and the other never or barely
 appears. Along an even diagonal the races alternate between the falling-edge (NOR) and the rising-edge
-(NAND) latches, so a difference of about D between the two kinds in when H counts as the winner would
-give this pattern. That has not been traced to a node. Codes 28 to 31 are closer to even, which is why
-the setpoint is 30. The loop on this transfer is in the model note (Why the loop misses on the measured transfer).
+(NAND) latches, and the two kinds decide at different times. We measured that with decks of our own
+outside signoff (the product's TDC without its control block, the rings started a set time apart,
+races on the third diagonal, schematic, one thread each; at ss and ff the falling latch's figure is
+from the ring waveforms replayed into the latch and its sampler). The sampled flags change 6.9 ps apart
+at tt, 11.8 ps at ss and 8.8 ps at ff, 0.55 to 0.95 D, with the NOR latch earlier. The latch outputs
+themselves cross VDD/2 about 1.1 to 1.2 D apart, and the samplers take back part of it, since they
+read a slowly falling output late and clock the rising races 15 to 25 ps earlier. The ring edges are
+slow (155 to 195 ps from 10 to 90 % at tt), so a latch is still resolving when the next H event clocks
+its sampler, and its decision moves by up to 11 ps with the lap before. A skew of the NOR latch's A
+pair (PMOS 0.25 um, NMOS 0.20 um, the same gate width) brought the two within 0.3 ps at tt but left 2.3
+ps at ss and 4.4 ps at ff, because it moves the NOR latch by 12 ps at ss and only 4 ps at ff while the
+gap is largest at ff. No single sizing of that kind evens the codes at every corner, and it was not
+taken. Codes 28 to 31 are closer to even, which is why the setpoint is 30. The loop on this transfer is in the model note (Why the loop misses on the measured transfer).
 
 ### Earlier figures at K = 10
 
