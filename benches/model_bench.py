@@ -33,9 +33,9 @@ END_WINDOW = (1.5e-9, 4e-9)
 # The TDC with DIV from the last divider stage, as in the loop: a sweep over the whole range for the line,
 # then 3 ps steps over the setpoint's diagonal and the gain calibration's step (codes 26 to 38 at K = 13),
 # placed from the first sweep and widened by a margin, with the intervals falling or rising in each
-# transient (DIRECTIONS below), since some code edges there move with the conversions before them. The TDC's operating point does not
-# converge at ff and -40 C, so each run starts from zero (uic) and settles in the reset and warm-up
-# cycles before its first conversion.
+# transient (DIRECTIONS below), since some code edges there move with the conversions before them. The
+# TDC's operating point does not converge at ff and -40 C, so each run starts from zero (uic) and settles
+# in the reset and warm-up cycles before its first conversion.
 TDC_SWEEP = (-20e-12, 620e-12)
 TDC_POINTS = 16
 TDC_PARTS = 2

@@ -54,10 +54,10 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - 214 s
      - signoff sim, logic bench (the Booth-row filter costs about four times the earlier one's 53 s)
    * - model, a corner, both sweep directions
-     - make model-directions: band ends, local fine slope, eight fine-bit runs, preset band at the other two temperatures,
-       TDC fit (16 conversions), the transfer swept rising and falling (57 to 90 conversions each in
-       four transients), device-noise decks, then the cold start, lock, ramp and three
-       phase-modulation runs on each of the two transfers
+     - make model-directions: band ends, local fine slope, eight fine-bit runs, preset band at the
+       other two temperatures, TDC fit (16 conversions), the transfer swept rising and falling (57 to
+       90 conversions each in four transients), device-noise decks, then the cold start, lock, ramp
+       and three phase-modulation runs on each of the two transfers
      - 5339 to 6720 s
      - signoff sim, model bench, tt, ss and ff, the three side by side on a machine shared with other
        simulations (the rising sweep at ss 2281 s, against 1409 s for the same conversions in the
