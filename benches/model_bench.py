@@ -23,8 +23,9 @@ REF_PERIOD = blocks.REF_PERIOD
 SETPOINT = blocks.SETPOINT
 LATENCY = blocks.LATENCY
 
-# Transistor fits, at most three ngspice runs at a time
-PARALLEL = 3
+# Transistor fits, at most two ngspice runs at a time, since the sign-off run starts this bench at three
+# corners beside the loop bench's
+PARALLEL = 2
 TEMPS = (-40.0, 27.0, 125.0)
 KF_GUESS = 250e3
 SLOPE_CODES = 16
@@ -543,7 +544,7 @@ def run(corner):
         fits = transistor_fits(corner, work, ledger, pool)
     print_fits(fits)
 
-    # Every model run waits for one of the three ngspice slots; device noise runs two decks of its own
+    # Every model run waits for one of the ngspice slots; device noise runs two decks of its own
     # within the same cap. The lock and modulation runs start from the calibrated gains, so they follow
     # the cold start of their direction.
     forced = None

@@ -245,7 +245,7 @@ def main():
         reversal = max_reversal(measured, codes)
         tau_l, tau_h = (event_spacing(ring_events[ring]) * 1e12 for ring in ("l", "h"))
         rings = vernier_figures(tau_l, tau_h, STEPS_PER_EVENT)
-        jumps = diagonal_jumps(measured, codes, diagonals, figures["step_ps"])
+        jumps = diagonal_jumps(measured, codes, diagonals, figures["code_unit_ps"])
     except MeasureError as error:
         fail(str(error))
     for middle, diagonal, extra in jumps:
@@ -253,10 +253,13 @@ def main():
     if not conversion:
         fail("no conversion raised DONE")
 
-    print(f"step_ps = {figures['step_ps']:.3f}")
+    # The step is the width of a code, the Vernier difference D; the code unit tau_L / K is narrower
+    # wherever K exceeds the rings' k, since about one code in four is then never output.
+    print(f"step_ps = {rings['d_ps']:.3f}")
+    print(f"code_unit_ps = {figures['code_unit_ps']:.3f}")
     print(f"range_ps = {figures['range_ps']:.1f}")
     # a reversal only counts on a sweep of quarter-LSB steps or finer
-    if fine_step <= figures["step_ps"] / 4:
+    if fine_step <= rings["d_ps"] / 4:
         print(f"max_reversal_lsb = {reversal:.0f}")
     print(f"dnl_max_lsb = {figures['dnl_max_lsb']:.2f}")
     print(f"conv_ns = {max(conversion):.3f}")
@@ -264,7 +267,6 @@ def main():
     print(f"offset_ps = {figures['offset_ps']:.1f}")
     print(f"tau_l_ps = {tau_l:.2f}")
     print(f"tau_h_ps = {tau_h:.2f}")
-    print(f"d_ring_ps = {rings['d_ps']:.2f}")
     print(f"k_ring = {rings['k']:.2f}")
     print(f"decoder_k = {STEPS_PER_EVENT}")
     print(f"k_margin = {rings['k_margin']:.2f}")

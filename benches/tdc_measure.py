@@ -43,7 +43,9 @@ def linear_run(intervals_ps, linear):
 
 
 def transfer_figures(intervals_ps, codes, linear, fine_step_ps):
-    """Step, range, DNL and offset over the longest run of linear codes."""
+    """Code unit, range, DNL and offset over the longest run of linear codes. The code unit is the time
+    per unit of the output code (tau_L / K for the decoder's K); where K exceeds the rings' k some codes
+    are never output, so it is not the width of a code, which vernier_figures gives as D."""
     intervals = np.asarray(intervals_ps, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if not intervals.size == codes.size == np.size(linear):
@@ -72,7 +74,7 @@ def transfer_figures(intervals_ps, codes, linear, fine_step_ps):
     if slope <= 0:
         raise MeasureError("codes fall as the interval grows")
     return {
-        "step_ps": float(step),
+        "code_unit_ps": float(step),
         "range_ps": float(t.max() - t.min()),
         "dnl_max_lsb": float(np.max(np.abs(dnl))),
         "offset_ps": float(-intercept / slope),
@@ -98,7 +100,8 @@ def event_spacing(conversions, skip=3, least=12):
 
 
 def vernier_figures(tau_l, tau_h, steps_per_event):
-    """Resolution D, k = tau_L / D and the decoder's margin K - k from the two rings' event spacings."""
+    """Resolution D = tau_L - tau_H, the mean width of the codes that appear and so the TDC's step, then
+    k = tau_L / D and the decoder's margin K - k, from the two rings' event spacings."""
     resolution = tau_l - tau_h
     if not (np.isfinite(tau_l) and np.isfinite(tau_h)) or tau_h <= 0 or resolution <= 0:
         raise MeasureError(f"the H ring ({tau_h}) must be faster than the L ring ({tau_l})")

@@ -23,7 +23,8 @@ cores, so its wall time is set by the longest chain, not by the sum.
        487.5 ps, six points out to -1 and +1.3 ns, three late-DIV cases each followed by a 200 ps
        conversion, one warm-up)
      - 684 s tt, 731 s ss, 645 s ff
-     - sign-off run of .ci/run on 06f48f7, about 18 s a conversion
+     - sign-off run of .ci/run on 06f48f7, about 18 s a conversion (641 s at tt in signoff sim run
+       beside one other simulation, 594 s with KLU, which was not taken for 7 %)
    * - tdc, mismatch sample
      - 5 conversions (100 ps steps over 50..450 ps) and one warm-up
      - 117 to 132 s
@@ -53,6 +54,13 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - Icarus testbench (79 checks, sixteen cold starts among them) and reset test
      - 214 s
      - signoff sim, logic bench (the Booth-row filter costs about four times the earlier one's 53 s)
+   * - model, a corner, the falling sweep as in the sign-off run
+     - band ends, local fine slope, eight fine-bit runs, preset band at the other two temperatures,
+       TDC fit (16 conversions, 347 s), the transfer swept falling (893 s), device-noise decks (95
+       s), then the cold start, lock, ramp and three phase-modulation runs (368 s)
+     - 1885 s
+     - signoff sim, model bench, tt, run alone with three ngspice runs at a time, 802 s of wall time
+       (the sign-off run now allows two)
    * - model, a corner, both sweep directions
      - make model-directions: band ends, local fine slope, eight fine-bit runs, preset band at the
        other two temperatures, TDC fit (16 conversions), the transfer swept rising and falling (57 to
@@ -85,10 +93,11 @@ cores, so its wall time is set by the longest chain, not by the sum.
      - 8 s
      - loop bench's model_step runs, tt (2 s in the chain run alone)
    * - test suite
-     - make test (measurement tests, the filter, the logic bench and its mutations, synthesis)
-     - 1526 s
-     - make test on the merged logic, the four logic bench runs of the mutations about 250 to
-       400 s each
+     - make test (measurement tests, the filter, the logic bench, its deliberate-bug patches each
+       stopped at the first failed check, synthesis)
+     - 387 s
+     - make test run alone, 363 s of wall time (1188 s on the version before, when each patch ran the
+       whole logic bench, 85 to 118 s a patch)
    * - timing estimate
      - make timing-estimate: Yosys and ABC, then OpenSTA at two corners, three designs
      - 360 s

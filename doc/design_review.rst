@@ -532,12 +532,12 @@ Review of the third landing
        changes and ended conversions late at ss.
      - K and the odd correction follow the sections (X3). The rings were measured at nine pairs and
        three corners and the mismatch samples at ss spread k by about 0.8 a sigma, so K is 13 two
-       apart. With K = 13 the default stays 22/24 (largest k 10.23), which gives a step of 12.7 ps
-       at ss and 422 ps of range at ff. The odd correction is 3 there, from the code jumps at the
+       apart. With K = 13 the default stays 22/24 (largest k 10.23), which gives a code unit tau_L / K
+       of 12.7 ps at ss and 422 ps of range at ff; the step, the code width D, is 16.6 ps at ss. The odd correction is 3 there, from the code jumps at the
        changes of diagonal, and 4 from SECL 24 up, from quarter-LSB sweeps at 24/26.
      - The tdc bench prints tau_L, tau_H, D, k, K - k and the code jump at each change of diagonal
        at every corner; tdc_step, tdc_range and tdc_conversion_end in the sign-off run (run of
-       .ci/run on 06f48f7: 12.72 ps at ss, 422 ps at ff, 3.56 ns at ss). The TDC
+       .ci/run on 06f48f7: D 16.56 ps at ss, missed, 422 ps at ff, 3.56 ns at ss). The TDC
        note gives the ring table and the quarter-LSB sweeps. tests/test_tdc_decode.py decodes ideal
        words with k of 9.44 and 10.29 against K of 10 and 11 and finds a code fall only where K is
        below k.

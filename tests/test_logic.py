@@ -53,7 +53,8 @@ def run_patched(tmp_path, patch):
     assert result.returncode == 0, result.stdout + result.stderr
     work = tmp_path / "work"
     work.mkdir()
-    return run_logic.run(root / "rtl", DECODE, work)
+    # one failed check beyond the listed misses is enough to catch the bug, so the bench stops there
+    return run_logic.run(root / "rtl", DECODE, work, stop_unless=known_misses())
 
 
 @pytest.mark.parametrize("patch", sorted(MUTATIONS.glob("*.patch")), ids=lambda path: path.stem)

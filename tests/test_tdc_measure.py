@@ -19,7 +19,7 @@ def ideal(step_ps=10.0, offset_ps=20.0, fine=2.5):
 def test_ideal_quantiser():
     intervals, codes, linear = ideal()
     figures = transfer_figures(intervals, codes, linear, 2.5)
-    assert figures["step_ps"] == pytest.approx(10.0, rel=0.03)
+    assert figures["code_unit_ps"] == pytest.approx(10.0, rel=0.03)
     assert figures["range_ps"] == pytest.approx(430.0, abs=3)
     assert figures["dnl_max_lsb"] < 0.3
     assert figures["offset_ps"] == pytest.approx(25.0, abs=3)
@@ -27,7 +27,7 @@ def test_ideal_quantiser():
 
 def test_step_scales_with_lsb():
     intervals, codes, linear = ideal(step_ps=20.0)
-    assert transfer_figures(intervals, codes, linear, 2.5)["step_ps"] == pytest.approx(20.0, rel=0.03)
+    assert transfer_figures(intervals, codes, linear, 2.5)["code_unit_ps"] == pytest.approx(20.0, rel=0.03)
 
 
 def test_missing_code_shows_in_dnl():

@@ -16,16 +16,33 @@ CORE_SOURCES = ["loop_filter.sv", "dco_code.sv", "lock_detect.sv", "sequencer.sv
                 "freq_count.sv", "band_search.sv", "gain_cal.sv", "drift_track.sv", "pll_core.sv"]
 
 
-def compile_and_run(name, sources, include_dir, work):
+def compile_and_run(name, sources, include_dir, work, stop_unless=None):
+    """Build and run one bench. With stop_unless (a set of check names), the run is stopped at the first
+    FAIL line whose check is not in it, and the return code is then None."""
     binary = work / f"{name}.vvp"
     build = subprocess.run(
         ["iverilog", "-g2012", "-I", str(include_dir), "-o", str(binary), *map(str, sources)],
         capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError(f"{name}: iverilog failed\n{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    (work / f"{name}.log").write_text(run.stdout + run.stderr)
-    return run.returncode, run.stdout
+    if stop_unless is None:
+        run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+        (work / f"{name}.log").write_text(run.stdout + run.stderr)
+        return run.returncode, run.stdout
+    lines, stopped = [], False
+    with subprocess.Popen(["vvp", "-n", str(binary)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith("FAIL") and line[len("FAIL"):].strip() not in stop_unless:
+                process.kill()
+                stopped = True
+                break
+        process.stdout.close()
+        code = process.wait()
+    text = "".join(lines)
+    (work / f"{name}.log").write_text(text)
+    return (None if stopped else code), text
 
 
 def figure(text, name):
@@ -35,7 +52,9 @@ def figure(text, name):
     return int(found[0])
 
 
-def run(rtl_dir, decode, work):
+def run(rtl_dir, decode, work, stop_unless=None):
+    """Failures of the bench, unknown reset outputs and the log. With stop_unless (a set of check names),
+    the bench stops at the first failed check not in it and its failures are those it printed."""
     rtl_dir = Path(rtl_dir)
     if not Path(decode).is_file():
         raise RuntimeError(f"TDC decoder not found: {decode}")
@@ -45,11 +64,15 @@ def run(rtl_dir, decode, work):
         raise RuntimeError(f"logic sources not found: {', '.join(missing)}")
 
     bench_rc, bench_out = compile_and_run(
-        "tb_pll_core", core + [HERE / "loop_model.sv", HERE / "tb_pll_core.sv"], rtl_dir, work)
+        "tb_pll_core", core + [HERE / "loop_model.sv", HERE / "tb_pll_core.sv"], rtl_dir, work, stop_unless)
     reset_rc, reset_out = compile_and_run(
         "tb_reset", core + [rtl_dir / "farlock_logic.sv", Path(decode), HERE / "tb_reset.sv"], rtl_dir, work)
 
-    failures = figure(bench_out, "failures")
+    if bench_rc is None:
+        failures = sum(line.startswith("FAIL") for line in bench_out.splitlines())
+        bench_rc = 1
+    else:
+        failures = figure(bench_out, "failures")
     reset_x = figure(reset_out, "reset_x")
     if bench_rc != 0 and failures == 0:
         failures = 1

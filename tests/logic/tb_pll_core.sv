@@ -44,6 +44,7 @@ module tb_pll_core;
         end else begin
             failed++;
             $display("FAIL  %s", name);
+            $fflush();  // a run that stops at its first failure reads it at once
         end
     endtask
 

@@ -45,7 +45,7 @@ figure is from the schematic, nothing is extracted yet, and each names the run t
 | DCO lowest frequency, largest codes | 3.59 to 3.69 GHz | at most 3.90 GHz | dco bench, every corner at -40 and 125 C, schematic |
 | DCO highest frequency, smallest codes | 4.35 to 4.39 GHz | at least 4.10 GHz | dco bench, every corner at -40 and 125 C, schematic |
 | smallest overlap of adjacent coarse bands | 74.8 % of the fine span | at least 10 % | dco bench, ss, schematic |
-| TDC mean step, default sections 22/24 | 9.31 ps tt, 12.72 ps ss, 6.91 ps ff | at most 15 ps | tdc bench in the sign-off run of .ci/run (06f48f7), schematic |
+| TDC step (the width of a code, the Vernier difference D), default sections 22/24 | 12.21 ps tt, 16.56 ps ss (missed), 8.59 ps ff | at most 15 ps (the row is for the extracted TDC, not drawn yet) | tdc bench in the sign-off run of .ci/run (06f48f7), schematic; the time per code unit tau_L / K is 9.31, 12.72 and 6.91 ps, and about one code in four is never output |
 | TDC range | 549 ps tt, 700 ps ss, 422 ps ff | at least 400 ps | tdc bench in the same sign-off run, schematic |
 | TDC conversion end after REF | 3.56 ns ss | at most 3.7 ns | tdc bench in the same sign-off run, schematic (3.95 ns with 30 fF more a ring node, make tdc-wire at 22/24 before the section table) |
 | late DIV (+2.5, +3.5 and -1 ns) and the conversion after it | read right at tt and ss; at ff the conversion after each late case reads one code above the sweep's, at a code edge | every conversion right | tdc bench in the same sign-off run, schematic |
@@ -53,7 +53,7 @@ figure is from the schematic, nothing is extracted yet, and each names the run t
 | output swing per side, 4.0 / 2.0 GHz | 0.54 / 0.57 V at ss | at least 0.5 V | output bench, schematic |
 | logic testbench | 109 checks, no failure | no failure | logic bench, Icarus |
 | unknown logic outputs after reset | 0 | 0 | logic bench, Icarus |
-| integrated jitter, 10 kHz to 40 MHz | 0.81 ps tt, 1.08 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench by signoff sim at tt and ss, falling sweep as in the sign-off run, noise budget estimate from device noise and quantisation |
+| integrated jitter, 10 kHz to 40 MHz (estimate) | 0.935 ps tt, 1.147 ps ss | at most 1.5 ps (1.2 ps stretch at tt) | model bench by signoff sim at tt and ss with the TDC quantised at D (12.03 and 16.22 ps), the run of the model note's "Ramp with the second accumulator"; noise budget from simulated device noise and sensitivities, with TDC quantisation taken as white, so the deterministic wander of the quantised loop over a few codes, which a noiseless time-domain run of the shipped logic shows, is not in it. The bench as it stands quantises at the code unit tau_L / K and prints 0.81 and 1.08 ps, which read low |
 | tracking bandwidth after a cold start, from the loop's answer to REF phase modulation | 1.59 MHz tt, 2.23 ss (missed), 2.04 ff (missed) | 0.6 to 2.0 MHz | model bench by signoff sim at each corner, falling sweep, calibrated gains of its own cold start |
 | peaking | 1.34 dB tt, 1.24 ss, 1.02 ff | at most 1.5 dB | the same runs |
 | lock from presets, to within two TDC steps | 1.65 us tt, 1.72 ss, 0.71 ff | at most 4 us | the same runs |

@@ -49,8 +49,13 @@ Each coarse cell is a pair of MIM capacitors, one from each tank node, joined by
 is 16 fF a side with a 6 um switch, about 6 fF differential when in. C0 to C2 are 1, 2 and 4 units. C3 to
 C5 drive 1, 2 and 4 segments of eight units. Every cell is built of the same unit capacitor, so the
 segments and the binary bits share one perimeter-to-area ratio. The plates of a cell are biased at the inverted
-bit through 110 kohm. An off switch then has its gate 1.2 V below its channel and stays off over the
-whole swing, and an on switch is held at ground with full gate drive.
+bit through 110 kohm, so an on switch is held at ground with full gate drive. An off switch has its
+plates at VDD, and the tank swing rides on them: a transistor run of the DCO on coil_pi at codes 0/0,
+loaded by the divider and the output path, read 1.69 V gate-drain and drain-substrate on the C0 switch
+at tt and 1.80 V at ff (1.26 V, -40 C), beyond the kit's 1.6 V rating of the lv MOS (the kit's MOS model
+parameters, safe operating area). The off-state coarse switches are thus stressed beyond their rating,
+gate-drain and drain-bulk, at tt and at the high supply, most at ff and -40 C, and no row holds the
+stress yet (signoff/pending, review_A2).
 
 ## Fine bank
 

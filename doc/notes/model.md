@@ -62,7 +62,7 @@ reads 8, and x = 230 ps reads 22 where the line reads 27 (tests/test_model_tdc.p
 | div_delay | time of the first DIV rising edge, the initial phase |
 | div_edge | 10-90 % time of the DIV edges |
 | ref_edge | first REF rising crossing, which must match the REF source |
-| tdc_step, tdc_offset | fitted TDC step D and offset of the line |
+| tdc_step, tdc_offset | step and offset of the line fitted to the TDC's codes: the time per code unit, tau_L / K at K = 13, not the code width D |
 | tdc_knots, tdc_xNN, tdc_cNN | measured transfer, up to 96 points of interval and code with the intervals rising; none for the line |
 | tdc_codes, early_window | range in steps (64) and the EARLY window (1 ns) |
 
@@ -98,7 +98,7 @@ second sweep costs 1000 to 1400 s of CPU a corner and takes CI past the hour. `m
 CORNER=ss` sweeps both ways (MODEL_DIRECTIONS=rising,falling): every loop figure is then measured on
 both transfers, and the row's figure is the worse one (for the bandwidth, the one nearer an end of 0.6
 to 2.0 MHz or further past it). The results below come from that target's runs. The transistor runs
-come first, at most three ngspice processes at a time:
+come first, at most two ngspice processes at a time:
 
 | run | circuit | gives |
 |---|---|---|
@@ -168,7 +168,12 @@ the REF crossings, never a TDC code.
   locked in tracking when the ramp starts.
 - jitter_ps is budget() of model/noise_budget.py with this corner's device noise, the fitted K_f, the
   line's step and K, the calibrated gains of each direction and the second accumulator. It is an
-  estimate from device noise and quantisation, not a measurement of a noisy transient.
+  estimate from device noise and quantisation, not a measurement of a noisy transient. At K = 13 the
+  line's step is the time per code unit tau_L / K, not the width of a code D, so the TDC term and the
+  figure read low: 0.81 ps at tt and 1.08 ps at ss here, against 0.935 and 1.147 ps from the runs of
+  "Ramp with the second accumulator" below, made when the fitted step was D (12.03 ps tt, 16.22 ps ss).
+  The budget treats TDC quantisation as white noise, so the deterministic wander of the quantised loop
+  over a few codes, which a noiseless time-domain run of the shipped logic shows, is not in it.
 
 The bench also prints, for each direction, the z-domain response of its calibrated gains at the line's
 K (zdomain_bw_rising_mhz and so on, loop_response of model/noise_budget.py with 2.5 cycles of latency

@@ -55,7 +55,16 @@ RTL has.
 
 Both quantisation sources are taken as white and uniform. In lock the TDC code dithers over a few
 steps with the DCO's own noise, and the fine code moves every cycle, so this is the usual assumption,
-but a loop that sat on one code would show tones instead.
+but a loop that sat on one code would show tones instead. The estimate therefore leaves out the
+deterministic wander of the quantised loop over a few codes, which a noiseless time-domain run of the
+shipped logic shows.
+
+The TDC term is set by the width of the codes, D. The model bench passes the noise budget its fitted
+line's step, which at K = 13 is the time per code unit tau_L / K (about three quarters of D, since about
+one code in four is never output), so its printed jitter_ps (0.81 ps at tt, 1.08 ps at ss) reads low.
+With the TDC term at D the model bench gave 0.935 ps at tt and 1.147 ps at ss (signoff sim runs of the
+model bench when its fitted step was D, 12.03 and 16.22 ps; the model note, "Ramp with the second
+accumulator"), estimates from simulated device noise and sensitivities.
 
 ### DCO device noise
 

@@ -14,8 +14,11 @@ repeats every six. Event e is node (e mod 3) + 1, falling for even e. Because bo
 ring gives an event every stage delay, six a lap.
 
 At the default sections (SECL = 22, SECH = 24) L makes an event every 118 ps and H every 106 ps at
-tt, so H gains D = 12.2 ps an event and k = tau_L / D is about 9.7. The mean code step is tau_L / K,
-9.3 ps at tt and 12.7 ps at ss with K = 13 (see "Section codes and decoder constants" below).
+tt, so H gains D = 12.2 ps an event and k = tau_L / D is about 9.7. The step of the TDC, the width of
+its codes, is D: 12.21 ps at tt, 16.56 ps at ss and 8.59 ps at ff in the sign-off run of .ci/run on
+06f48f7 (schematic), so at ss the schematic TDC misses the 15 ps step row (signoff/pending). tau_L / K
+(9.3 ps at tt and 12.7 ps at ss with K = 13) is the time per code unit: with K above k about one code
+in four is never output (see "Section codes and decoder constants" below).
 
 | cell | ports | devices | contents |
 |---|---|---|---|
@@ -92,7 +95,8 @@ first conversion). The loop bench logs every captured word with its code and val
 (tdc_words.txt) and prints invalid_words, the count after START.
 
 K must be at least the largest k of the rings, or the code falls at a change of diagonal. A K above k
-only leaves codes out, so the mean step becomes tau_L / K. On odd diagonals the H complement makes H
+only leaves codes out: the time per code unit becomes tau_L / K, while the codes that appear stay D
+wide on average. On odd diagonals the H complement makes H
 look late by about four codes. K and the odd correction follow the section pair:
 rtl/tdc_constants.sv tables them by SECH - SECL, the decoder takes them from the section registers,
 and TDC_K and TDC_ODD read them back (the logic note has the write rules). At the default 22/24 they
@@ -115,9 +119,10 @@ Every figure here is from the schematic with estimated wire loads.
 
 ### Section codes and decoder constants
 
-The step at ss is tau_L / K, and the range at ff is 64 codes of tau_L / K at ff, where the rings run
-about 1.85 times faster. With a 6-bit code that leaves a narrow window: a step of 13.5 ps or less at ss
-and a range of 400 ps or more at ff need tau_L / K between about 12.4 and 13.5 ps at ss. We measured
+The range at ff is 64 code units of tau_L / K at ff, where the rings run about 1.85 times faster than
+at ss. The section pairs below were chosen with tau_L / K at ss taken as the step, which it is not (the
+step is D, the width of a code): a code unit of 13.5 ps or less at ss and a range of 400 ps or more at
+ff need tau_L / K between about 12.4 and 13.5 ps at ss. We measured
 the rings at several section pairs with the tdc bench itself (signoff sim, 100 ps steps, the median
 spacing of ring events inside each conversion, which the bench now prints as tau_l_ps, tau_h_ps,
 d_ring_ps and k_ring):
@@ -146,7 +151,7 @@ With K = 13 the window of the 6-bit code closes around 22/24. There tau_L / K is
 6.76 ps at ff, about 433 ps over 64 codes, and k is at most 10.23, 2.8 below K. The three candidates
 were run through the whole tdc bench (signoff sim, schematic, nominal):
 
-| sections, K | step at ss | range at ff | conversion end at ss | undecided bits tt / ss / ff |
+| sections, K | code unit tau_L / K at ss | range at ff | conversion end at ss | undecided bits tt / ss / ff |
 |---|---|---|---|---|
 | 24/26, K = 12 | 13.2 ps | 408 ps | 3.15 ns | 11 / 12 / 6 |
 | 21/23, K = 13 | 13.45 ps | 435 ps | 3.85 ns | 9 / 15 / 11 |
@@ -167,7 +172,7 @@ differences take the correction scaled by their D (5, 3 and 3), well inside K - 
 
 The sign-off run of .ci/run on 06f48f7 gave at the defaults (tdc bench, schematic, nominal):
 
-| corner | step_ps | range_ps | conv_ns | tau_L / tau_H (ps) | D (ps) | k | K - k | undecided bits | late_div_errors | CPU |
+| corner | code unit tau_L / K (ps) | range_ps | conv_ns | tau_L / tau_H (ps) | D, the step (ps) | k | K - k | undecided bits | late_div_errors | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 9.31 | 549 | 2.56 | 117.9 / 105.7 | 12.21 | 9.66 | 3.34 | 10 | 0 | 684 s |
 | ss | 12.72 | 700 | 3.56 | 164.1 / 147.5 | 16.56 | 9.91 | 3.09 | 9 | 0 | 731 s |
@@ -276,7 +281,7 @@ over -50..450 ps, six points out to -1 and +1.3 ns and the three late-DIV cases 
 are its signoff sim runs at each corner on the change that added the conversion window (nominal, no
 mismatch):
 
-| corner | step_ps | range_ps | dnl_max_lsb | conv_ns | power_mw | offset_ps | undecided bits | CPU |
+| corner | step_ps (then tau_L / K, K = 10) | range_ps | dnl_max_lsb | conv_ns | power_mw | offset_ps | undecided bits | CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt | 11.66 | 699 | 3.3 | 2.56 | 0.96 | 0.3 | 9 | 633 s |
 | ss | 16.39 | 1000 | 2.1 | 3.59 | 0.85 | -1.2 | 8 | 685 s |
@@ -371,9 +376,9 @@ metastable L state sample, so this one was kept.
   diagonal 1, whose flags are all clear. The decoder now reads these on diagonal 2 (code 20, as the
   next interval). A regenerating latch after the three state samplers would remove the disagreement
   at its source; it is not built.
-- D is 12.2 ps at tt and 16.6 ps at ss at the default 22/24, against the plan's 10 and 12 ps. The
-  mean code step is tau_L / K and meets the step row, but the rings resolve D, so K - k (about three
-  codes in every K) are missing codes. Raising both section codes lowers D while k stays near 10,
+- D, the step, is 12.2 ps at tt and 16.6 ps at ss at the default 22/24, against the plan's 10 and 12
+  ps, so the schematic TDC misses the 15 ps step row at ss. The time per code unit is tau_L / K (12.7
+  ps at ss), but the rings resolve D, so K - k (about three codes in every K) are missing codes. Raising both section codes lowers D while k stays near 10,
   but it also shortens the range at ff, which a 6-bit code cannot afford (tdc_code_7bit).
 - DNL: at a change to an even diagonal about 2 to 4 codes are missing and the next code is 2 to 3
   steps wide (see "Missing codes at the change to an even diagonal"). Inside a diagonal the column
