@@ -174,3 +174,16 @@ After two refactors with the same figures (the tdc bench finds ring crossings on
 bench builds the TDC transfer once), .ci/run on a clean clone of 5caad5a ended SIGNOFF OPEN in 2478 s
 of wall time and 256 CPU minutes of user time, every figure as in the run of 06f48f7 and the project's
 tests (611 passed) 1434 s beside the sign-off. It is still over the budget of about 240 CPU minutes.
+
+The CI run of a7c3332 (the model bench's transfer swept falling, eight fine-bit runs) ended SIGNOFF FAIL
+after 5664 s of wall time and 559 CPU minutes: the tdc bench timed out at 30 minutes at every corner,
+with the loop and model benches running up to twenty simulations on eight cores, and every bench's CPU
+time ran high (the loop bench's chains about 4600 s a corner). With the deliberate-bug patches stopped
+at their first failed check, the model bench at two ngspice runs at a time and the tdc bench's time-out
+at 50 minutes, .ci/run on a clean clone of 82d1cff (read-only shared folder beside it, empty HOME) ended
+SIGNOFF OPEN in 2883 s of wall time and 305 CPU minutes of user time (``/usr/bin/time -v`` around
+.ci/run). The loop bench's chains took 2858 to 2975 s of CPU a corner and 1878 to 2095 s of wall time,
+the model bench 1566 to 1980 s of CPU and 1378 to 1719 s of wall time, the tdc bench 566 to 636 s a
+corner and 111 to 120 s a mismatch sample, and the project's tests (626 passed) 454 s beside the
+sign-off. That is under the hour but over the budget of about 240 CPU minutes (signoff/pending,
+ci_cpu_time).
