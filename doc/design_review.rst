@@ -590,5 +590,6 @@ Review of the third landing
      - major
      - The model quantised on a fitted line, hiding the TDC's uneven codes about the setpoint.
      - The loop rows read the 3 ps transfer with measured fine-bit weights, swept falling in CI and
-       both ways, worse kept, outside it. Misses stay open.
+       both ways, worse kept, outside it. Misses stay open. A code-density table in the logic
+       calibrated K within 9 % but left wide codes' dead zones (ramp 29.5 ps at ss); not adopted.
      - The model bench's loop rows in CI; make model-directions.

@@ -252,9 +252,9 @@ rate, the loop lags by more than 20 ps while the TDC reads only two codes of err
 sweep's error of 22.21 ps comes in the same way from the codes about its lock point. The same loop on a
 uniform TDC at the mean step, with binary fine bits, kept every one of these rows (the line view of the
 version before, sign-off run of .ci/run on 06f48f7: 1.72 to 1.74 MHz, at most 1.44 dB and 17.6 ps). The
-fix the codes call for is even codes about the setpoint, in the TDC or by a linearisation of its codes
-in the logic, and it is not built yet. Whether the fine carries near the lock code then still move the
-bandwidth has not been run.
+fix the codes call for is even codes about the setpoint. A linearisation of the codes in the logic was
+built and run (design notes below) and corrects the gain calibration, but a table cannot open the dead
+zone of a wide code, so the product keeps the raw codes and the circuit fix is not built yet.
 
 ### Ramp with the second accumulator
 
@@ -572,5 +572,6 @@ from K_f).
 | the TDC read about 3 codes later in the transistor run than its fit predicted (correction_ratio 1.71) | in the loop DIV leaves the last TSPC stage into 40 fF and rises in about 120 ps, in the fit it left a kit buffer in about 26 ps, and the TDC's DIV gate and arbiter switch later on a slow edge | the TDC fit and the settling run make DIV with the divider's last stage and wire load (correction_ratio 0.82 at tt) |
 | the step came one cycle early in the transistor run | acquire_time() put acquire one falling edge after the harness writes use_presets, but START rises one edge later | acquire_time() follows the harness, checked against a short run's START |
 | agree_pct at ss rested on two or three code decisions, and moved by several percent with where the start fell against the codes | one number a run, a 35 ps answer at ss (two codes), and a model TDC on the fitted line that read the start a code off the transistor TDC | the model quantises through the conversions measured at the corner, agree_pct is the largest difference over every cycle after the landing in percent of the step, and the step is sized from K for 7 codes of answer (2.3 % at tt, with the transistors' answer 7.3 codes) |
+| the same misses, with a code-density table in the logic (wip/logic_code_density) | the table corrected the K estimate to +8.7, -3.2 and -1.7 % of the line's at tt, ss and ff (signoff sim of the model bench at the three corners, falling sweep, modulation runs after a cold start): bandwidth 1.804, 1.473 and 2.067 MHz, peaking at most 1.36 dB, ramp error 19.31, 29.52 and 23.55 ps. The table places each code at the centre of its width but cannot see inside it: at ss code 31 covers 343 to 365 ps, and where the drift turns the phase crosses it unseen (30.9 ps at 162.5 us); at ff the quantised loop still answers the modulation above 2.0 MHz | not taken, since the ramp error at ss, met on the raw codes (11.80 ps, where a K read 34 % low set a wider loop), would be missed; the codes need to be even in the TDC itself |
 | bandwidth 2.23 MHz at ss and 2.04 MHz at ff on the falling sweep (bandwidth) | on the uneven codes the gain calibration reads K 20 to 34 % below the line's at ss and ff, by an amount that follows where the code edges fell in the sweep, and at ss the preset fine code sits on the 127 to 128 carry | not fixed. With the sweep in one direction and binary fine bits the calibration stepped between four codes below and four above the setpoint (signoff sim of the model bench at the three corners) changed nothing at ss (1.95 MHz) and left one cold start of the logic bench at K = 0.1 with a 3 LSB error in tracking, so it was not taken |
 | ramp error 26.9 ps at ff and 22.2 ps at tt (ramp_error) | at ff codes 28 and 29 below the lock point are about 10 ps wide, so a 25 ps lag reads as two codes, and the ramp's first microsecond comes before the second accumulator has learnt the DCO's 69 ppm/K; at tt the falling sweep's codes about its lock point do the same | not fixed. Development runs with the sweep in one direction and binary fine bits, on the fits of one run a corner, the logic changed in a copy: calibration between two codes below and two above the setpoint 17.2 ps at ff, but 2.26 MHz at ss and 2.03 MHz at ff; second accumulator at 2^-14 21.0 ps with 1.87 dB of peaking at ff; both changes 22.6 ps and 1.56 dB; tracking gains forced at ff 20.2 ps at 2.04 MHz. What is left is even codes about the setpoint, in the TDC or by a linearisation of its codes in the logic |
