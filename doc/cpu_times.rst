@@ -186,4 +186,7 @@ SIGNOFF OPEN in 2883 s of wall time and 305 CPU minutes of user time (``/usr/bin
 the model bench 1566 to 1980 s of CPU and 1378 to 1719 s of wall time, the tdc bench 566 to 636 s a
 corner and 111 to 120 s a mismatch sample, and the project's tests (626 passed) 454 s beside the
 sign-off. That is under the hour but over the budget of about 240 CPU minutes (signoff/pending,
-ci_cpu_time).
+ci_cpu_time). The run of 6b24936, with the same
+benches, ended SIGNOFF OPEN in 3170 s of wall time and 343 CPU minutes, the loop bench's chains taking
+3341 to 3387 s of CPU a corner; the sign-off started two chains about 7 minutes into the run and the
+third about 16 minutes in, and all three shared the machine with the model bench.
