@@ -125,7 +125,7 @@ step is D, the width of a code): a code unit of 13.5 ps or less at ss and a rang
 ff need tau_L / K between about 12.4 and 13.5 ps at ss. We measured
 the rings at several section pairs with the tdc bench itself (signoff sim, 100 ps steps, the median
 spacing of ring events inside each conversion, which the bench now prints as tau_l_ps, tau_h_ps,
-d_ring_ps and k_ring):
+step_ps (D) and k_ring):
 
 | SECL/SECH | tau_L tt / ss / ff (ps) | D tt / ss / ff (ps) | k tt / ss / ff |
 |---|---|---|---|
