@@ -23,7 +23,7 @@ def known_misses():
 
 
 def failed_checks(log):
-    return {line[len("FAIL"):].strip() for line in log.splitlines() if line.startswith("FAIL")}
+    return {run_logic.failed_check(line) for line in log.splitlines() if line.startswith("FAIL")}
 
 
 def test_bench_fails_only_its_listed_misses(tmp_path):

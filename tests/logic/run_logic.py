@@ -16,6 +16,11 @@ CORE_SOURCES = ["loop_filter.sv", "dco_code.sv", "lock_detect.sv", "sequencer.sv
                 "freq_count.sv", "band_search.sv", "gain_cal.sv", "drift_track.sv", "pll_core.sv"]
 
 
+def failed_check(line):
+    """The name of the check a bench line reports failed, or None for any other line."""
+    return line[len("FAIL"):].strip() if line.startswith("FAIL") else None
+
+
 def compile_and_run(name, sources, include_dir, work, stop_unless=None):
     """Build and run one bench. With stop_unless (a set of check names), the run is stopped at the first
     FAIL line whose check is not in it, and the return code is then None."""
@@ -34,7 +39,8 @@ def compile_and_run(name, sources, include_dir, work, stop_unless=None):
                           text=True) as process:
         for line in process.stdout:
             lines.append(line)
-            if line.startswith("FAIL") and line[len("FAIL"):].strip() not in stop_unless:
+            failed = failed_check(line)
+            if failed is not None and failed not in stop_unless:
                 process.kill()
                 stopped = True
                 break
